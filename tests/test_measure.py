@@ -1,0 +1,120 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasureError
+
+CASES = __file__.rsplit("/", 1)[0] + "/cases"
+
+
+def clock(period, delay, duty, stop, step=1e-12, edge=20e-12, high=1.8):
+    """A trapezoidal clock: first rising edge starts at delay."""
+    time = np.arange(0, stop, step)
+    phase = np.mod(time - delay, period)
+    rise, fall = edge, duty * period
+    value = np.where(phase < rise, phase / rise, np.where(phase < fall, 1.0, np.where(phase < fall + rise, 1 - (phase - fall) / rise, 0.0)))
+    value[time < delay] = 0.0
+    return time, high * value
+
+
+# EDGES
+
+def test_sine_frequency_known():
+    time = np.arange(0, 20e-9, 5e-12)
+    value = 0.9 + 0.67 * np.sin(2 * math.pi * 3.2e9 * time)
+    edges = measure.crossings(time, value, 0.9, "rise")
+    assert measure.frequency(edges, 2e-9) == pytest.approx(3.2e9, rel=1e-5)
+
+
+def test_rise_and_fall_differ_by_the_high_time():
+    time, value = clock(10e-9, 1e-9, 0.3, 43e-9)
+    rises = measure.crossings(time, value, 0.9, "rise")
+    falls = measure.crossings(time, value, 0.9, "fall")
+    assert rises[0] == pytest.approx(1e-9 + 10e-12, abs=1e-13)
+    assert falls[0] == pytest.approx(1e-9 + 3e-9 + 10e-12, abs=1e-13)
+    assert len(rises) == 5 and len(falls) == 4
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(MeasureError):
+        measure.frequency([1e-9, 2e-9])
+
+
+# PHASE ERROR
+
+@pytest.mark.parametrize("offset", [120e-12, -80e-12])
+def test_phase_error_sign_and_size(offset):
+    time, ref = clock(10e-9, 1e-9, 0.5, 60e-9)
+    _, fb = clock(10e-9, 1e-9 + offset, 0.5, 60e-9)
+    ref_edges = measure.crossings(time, ref, 0.9, "rise")
+    fb_edges = measure.crossings(time, fb, 0.9, "rise")
+    times, errors = measure.phase_errors(ref_edges, fb_edges, 10e-9)
+    assert len(errors) >= 5
+    assert np.allclose(errors, offset, atol=1e-13)
+
+
+def test_phase_error_ignores_far_edges():
+    times, errors = measure.phase_errors([10e-9, 20e-9], [16e-9, 20.2e-9], 10e-9)
+    assert list(times) == [20e-9]
+    assert errors[0] == pytest.approx(0.2e-9)
+
+
+def test_phase_error_without_feedback_fails():
+    with pytest.raises(MeasureError):
+        measure.phase_errors([1e-9], [], 10e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_errors([1e-9], [7e-9], 10e-9)
+
+
+# SETTLING
+
+def test_settling_of_a_decay():
+    times = np.arange(1, 200) * 10e-9
+    errors = 500e-12 * np.exp(-(times - 10e-9) / 200e-9)
+    settle = measure.settling_time(times, errors, 50e-12, 0.0)
+    exact = 10e-9 + 200e-9 * math.log(10)
+    assert exact <= settle < exact + 10e-9
+
+
+def test_settling_with_a_late_excursion():
+    times = np.arange(1, 11) * 10e-9
+    errors = np.array([400, 30, 20, 10, 70, 10, 5, 0, 0, 0]) * 1e-12
+    assert measure.settling_time(times, errors, 50e-12, 0.0) == pytest.approx(60e-9)
+    assert measure.settling_time(times, -errors, 50e-12, 0.0) == pytest.approx(60e-9)
+
+
+def test_never_settled():
+    times = np.arange(1, 6) * 10e-9
+    assert measure.settling_time(times, [0, 0, 0, 0, 60e-12], 50e-12, 0.0) is None
+
+
+# FILES
+
+def test_read_columns():
+    data = measure.read_columns(f"{CASES}/short_clock.data", ["ref", "fb"])
+    time, ref = data["ref"]
+    assert measure.crossings(time, ref, 0.9, "rise")[0] == pytest.approx(1.5e-10)
+    time, fb = data["fb"]
+    assert measure.crossings(time, fb, 0.9, "fall")[0] == pytest.approx(4.5e-10)
+
+
+def test_missing_file_fails():
+    with pytest.raises(MeasureError):
+        measure.read_columns(f"{CASES}/no_such.data", ["ref", "fb"])
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        measure.read_columns(f"{CASES}/garbled.data", ["ref", "fb"])
+
+
+def test_wrong_column_count_fails():
+    with pytest.raises(MeasureError):
+        measure.read_columns(f"{CASES}/short_clock.data", ["ref", "fb", "vctrl"])
