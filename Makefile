@@ -3,7 +3,7 @@ BENCH ?= loop
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: check test signoff sim lock pending
+.PHONY: check test signoff sim lock pending plots
 
 # README test command: unit tests, then the whole sign-off of every configuration
 check: test signoff pending
@@ -23,3 +23,7 @@ lock:
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# lock transient plot from the last `make lock` run (needs matplotlib)
+plots:
+	$(PYTHON) -m model.plot_lock build/signoff/montail.sim.loop/spec/loop/tt doc/plots/lock_tt.png --title "Lock at tt, whole transistor loop (schematic)"

@@ -31,7 +31,8 @@ cpdb pdb 0 5f
 * A copy of the reference resistor with exactly vdd/4 across it gives the
 * current that the reference should make at this corner.
 vcheck check 0 {vdd/4}
-xrcheck check 0 0 sky130_fd_pr__res_high_po w=1 l=68
+xrcheck1 check check_mid 0 sky130_fd_pr__res_high_po_0p69 l=22.24
+xrcheck2 check_mid 0 0 sky130_fd_pr__res_high_po_0p69 l=22.24
 
 .tran 1n 7u
 

@@ -21,13 +21,14 @@ F_TARGET = 3.2e9
 F_REF = 100e6
 T_REF = 1 / F_REF
 TAIL_CODE = 4                 # tail trim nearest 2f0 at typical, until calibration is modelled
-START_OFFSET = 500e-12        # reference leads feedback by this at the first compared edge
+START_OFFSET = 500e-12        # reference lags feedback by this at the first compared edge
 LOCK_LIMIT = 50e-12
 WINDOW = 20                   # reference cycles judged at the end of the run
 STEP = 6.25e-12               # 50 steps a VCO cycle
-SETTLE_RUN = 1.6e-6           # after the pump is enabled
+SETTLE_RUN = 1.2e-6           # after the pump is enabled
 TUNE_STOP = 40e-9
-PRE_STOP = 100e-9
+PRE_STOP = 45e-9
+TUNE_TOLERANCE = 0.2e6
 POWER_RUN = 300e-9
 POWER_WINDOW = 100e-9
 
@@ -66,16 +67,47 @@ class Bench:
         self.cpu = 0.0
         self.runs = 0
 
-    def deck(self, band, vctrl, stop, ref_delay=None, enable_at=None, saves=()):
+    def controls(self, band, extra):
         vdd = self.vdd
         bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
         bits |= {f"tail{bit}": (TAIL_CODE >> bit) & 1 for bit in range(3)}
-        bits |= {"fallback": 0, "pd": 0, "vctrl_hold": 0, "amp_strobe": 0, "amp_level0": 0, "amp_level1": 0, "out_en": 1}
-        lines = ["* montail closed loop", f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{path}"' for path in self.files]
-        lines += ["", "* SUPPLY AND STATIC CONTROLS", f"vdd vdd 0 {vdd}"]
+        bits |= {"fallback": 0, "pd": 0, "amp_strobe": 0, "amp_level0": 0, "amp_level1": 0} | extra
+        lines = ["", "* SUPPLY AND STATIC CONTROLS", f"vdd vdd 0 {vdd}"]
         for name, level in bits.items():
             lines += [f"v{name} {name}_drive 0 {level * vdd}", f"r{name} {name}_drive {name} 1k"]
+        return lines
+
+    def control_block(self, stop, saves):
+        return ["", ".control", "set num_threads=1", "save " + " ".join(map(vector, saves)),
+                f"tran {STEP / 2:.4e} {stop:.6e} 0 {STEP:.4e}",
+                "wrdata waves.data " + " ".join(map(vector, saves)), "quit", ".endc", ".end"]
+
+    def oscillator_deck(self, band, vctrl, stop):
+        """The oscillator with its real loads (comparator, divider, converters) and vctrl from a source."""
+        vdd = self.vdd
+        lines = ["* montail oscillator tuning", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{path}"' for path in self.files if path.name != "montail.spice"]
+        lines += self.controls(band, {})
+        lines += [f"vctrl vctrl_drive 0 {vctrl:.6f}", "rvctrl vctrl_drive vctrl 1k"]
+        lines += ["", "* OSCILLATOR AND ITS LOADS",
+                  "xbias vdd 0 pd ib_vco ib_cp ib_cml ib_cmp vmid bias",
+                  "xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback tankp tankn vco",
+                  "xamp vdd 0 tankp tankn ib_cmp amp_strobe amp_level0 amp_level1 amp_ok amp_cmp",
+                  "xquad vdd 0 tankp tankn ib_cml ip in qp qn quad_div",
+                  "xconv0 vdd 0 ip in ck0 cml2cmos", "xconv90 vdd 0 qp qn ck90 cml2cmos",
+                  "xconv180 vdd 0 in ip ck180 cml2cmos", "xconv270 vdd 0 qn qp ck270 cml2cmos"]
+        # The pump's mirror is absent here, so a resistor stands in for its diode.
+        lines += ["rib_cp vdd ib_cp 35k"]
+        for pin in ("ck0", "ck90", "ck180", "ck270"):
+            lines += [f"xload_{pin} {pin} 0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74"]
+        lines += ["", "* KICK", f".ic v(tankp)={vdd / 2 + 0.2:.4f} v(tankn)={vdd / 2 - 0.2:.4f} v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
+        return "\n".join(lines + self.control_block(stop, ("tankp", "tankn"))) + "\n"
+
+    def deck(self, band, vctrl, stop, ref_delay=None, enable_at=None, saves=(), outputs=0):
+        vdd = self.vdd
+        lines = ["* montail closed loop", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{path}"' for path in self.files]
+        lines += self.controls(band, {"vctrl_hold": 0, "out_en": outputs})
 
         lines += ["", "* PUMP ENABLE"]
         if enable_at is None:
@@ -107,10 +139,7 @@ class Bench:
             # A noiseless divider would stay at its balanced operating point, so it starts 20 mV off it.
             lines += [f".ic v(x1.tankp)={vdd / 2 + 0.2:.4f} v(x1.tankn)={vdd / 2 - 0.2:.4f}",
                       f".ic v(x1.ip)={vdd - 0.23:.4f} v(x1.in)={vdd - 0.25:.4f}"]
-        lines += ["", ".control", "set num_threads=1", "save " + " ".join(map(vector, saves)),
-                  f"tran {STEP / 2:.4e} {stop:.6e} 0 {STEP:.4e}",
-                  "wrdata waves.data " + " ".join(map(vector, saves)), "rusage totcputime", "quit", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+        return "\n".join(lines + self.control_block(stop, saves)) + "\n"
 
     def simulate(self, name, text, saves):
         folder = self.folder / name
@@ -130,12 +159,17 @@ class Bench:
         return measure.read_columns(folder / "waves.data", list(saves))
 
     def tank_frequency(self, name, band, vctrl):
-        saves = ("x1.tankp", "x1.tankn")
-        waves = self.simulate(name, self.deck(band, vctrl, TUNE_STOP, saves=saves), saves)
-        time, positive = waves["x1.tankp"]
-        _, negative = waves["x1.tankn"]
-        edges = measure.crossings(time, positive - negative, 0.0, "rise")
-        return measure.frequency(edges, TUNE_STOP / 2)
+        if self.behavioural:
+            waves = self.simulate(name, self.deck(band, vctrl, TUNE_STOP, saves=("x1.tankp", "x1.tankn")), ("x1.tankp", "x1.tankn"))
+        else:
+            waves = self.simulate(name, self.oscillator_deck(band, vctrl, TUNE_STOP), ("tankp", "tankn"))
+        time, positive = list(waves.values())[0]
+        _, negative = list(waves.values())[1]
+        return tank_frequency(time, positive - negative)
+
+
+def tank_frequency(time, difference):
+    return measure.frequency(measure.crossings(time, difference, 0.0, "rise"), time[-1] / 2)
 
 
 # TUNING
@@ -182,20 +216,37 @@ def tune(bench, vmid):
 
 # LOCK
 
-def lock(bench, band, vctrl, offset=START_OFFSET, length=SETTLE_RUN, saves=("ref", "fb_clk", "vctrl")):
-    pre = bench.simulate("prerun", bench.deck(band, vctrl, PRE_STOP, saves=("fb_clk",)), ("fb_clk",))
-    time, fb = pre["fb_clk"]
+def prerun(bench, band, vctrl, kvco, outputs):
+    """Whole deck without reference: the feedback edges that the lock run will repeat, and the oscillator's
+    frequency with every block attached. vctrl is corrected where the oscillator alone was tuned off."""
+    saves = ("fb_clk", "x1.tankp", "x1.tankn")
+    for attempt in range(3):
+        waves = bench.simulate(f"prerun{attempt}", bench.deck(band, vctrl, PRE_STOP, saves=saves, outputs=outputs), saves)
+        time, positive = waves["x1.tankp"]
+        _, negative = waves["x1.tankn"]
+        found = tank_frequency(time, positive - negative)
+        if abs(found - F_TARGET) < TUNE_TOLERANCE or bench.behavioural:
+            break
+        vctrl += (F_TARGET - found) / kvco
+    time, fb = waves["fb_clk"]
     edges = measure.crossings(time, fb, bench.vdd / 2, "rise")
-    late = edges[edges > 60e-9]
+    late = edges[edges > 3 * T_REF]
     if len(late) == 0:
-        raise LoopError(f"the feedback divider gave no edge after 60 ns in the pre-run ({len(edges)} in all)")
-    first = late[0]
+        raise LoopError(f"the feedback divider gave no edge after {3 * T_REF * 1e9:.0f} ns in the pre-run ({len(edges)} in all)")
+    return late[0], vctrl, found
 
-    # The pump is enabled midway between feedback edges, and the reference leads the next one by offset.
+
+def lock(bench, band, vctrl, kvco, offset=START_OFFSET, length=SETTLE_RUN, saves=("ref", "fb_clk", "vctrl"), outputs=0):
+    """The outputs stay gated off while the loop settles, as the control logic holds them until lock."""
+    first, vctrl, found = prerun(bench, band, vctrl, kvco, outputs)
+
+    # The reference starts after the first feedback edges and lags them, so that the PFD pairs each reference
+    # edge with the feedback edge just before it. Had a reference edge come first, the PFD would pair it with
+    # the next feedback edge and start almost a whole period away. The pump is enabled midway between edges.
     enable_at = first - T_REF / 2
-    ref_delay = (first - offset - 25e-12) % T_REF + T_REF
+    ref_delay = (first + offset - 25e-12) % T_REF + 2 * T_REF
     stop = enable_at + length
-    waves = bench.simulate("lock", bench.deck(band, vctrl, stop, ref_delay, enable_at, saves), saves)
+    waves = bench.simulate("lock", bench.deck(band, vctrl, stop, ref_delay, enable_at, saves, outputs), saves)
 
     time, ref = waves["ref"]
     _, fb = waves["fb_clk"]
@@ -204,13 +255,13 @@ def lock(bench, band, vctrl, offset=START_OFFSET, length=SETTLE_RUN, saves=("ref
     times, errors = measure.phase_errors(ref_edges[ref_edges > enable_at], fb_edges, T_REF)
     if len(errors) < WINDOW + 5:
         raise LoopError(f"only {len(errors)} reference edges were paired with feedback edges")
-    return times, errors, enable_at, waves
+    return times, errors, enable_at, waves, vctrl, found
 
 
-def power(bench, band, vctrl):
+def power(bench, band, vctrl, kvco):
     """Supply power with the loop preset in lock and every output enabled and loaded."""
     saves = ("ref", "fb_clk", "vdd#branch")
-    times, errors, enable_at, waves = lock(bench, band, vctrl, 0.0, POWER_RUN, saves)
+    times, errors, enable_at, waves, vctrl, found = lock(bench, band, vctrl, kvco, 0.0, POWER_RUN, saves, outputs=1)
     time, current = waves["vdd#branch"]
     window = time >= time[-1] - POWER_WINDOW
     # The source's current is negative while it delivers power.
@@ -234,10 +285,12 @@ def main(argv=None):
         print(f"preset_freq_ghz = {found / 1e9:.6f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
         if args.power:
-            power(bench, band, vctrl)
+            power(bench, band, vctrl, kvco)
             print(f"cpu_s = {bench.cpu:.1f}")
             return 0
-        times, errors, enable_at, waves = lock(bench, band, vctrl)
+        times, errors, enable_at, waves, vctrl, found = lock(bench, band, vctrl, kvco)
+        print(f"vctrl_start_v = {vctrl:.4f}")
+        print(f"start_freq_ghz = {found / 1e9:.6f}")
         settle = measure.settling_time(times, errors, LOCK_LIMIT, enable_at)
         last = errors[-WINDOW:]
         np.savetxt(bench.folder / "phase_error.txt", np.column_stack([times, errors]), header="ref edge (s), fb minus ref (s)")

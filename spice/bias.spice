@@ -45,7 +45,8 @@ cwvgate vgate vss 5f $ estimated wire load
 
 * V-TO-I
 xfol pmirror vgate vfb vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1.5 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ lvt keeps vgate low for the second stage
-xrref vfb vss vss sky130_fd_pr__res_high_po w=1 l=68 $ 22.5 kOhm, loop filter width and type
+xrref1 vfb rref_mid vss sky130_fd_pr__res_high_po_0p69 l=22.24 $ one 11 kOhm segment of the loop filter's resistor
+xrref2 rref_mid vss vss sky130_fd_pr__res_high_po_0p69 l=22.24 $ two segments make 22 kOhm, 20.5 uA at tt
 cwvfb vfb vss 5f $ estimated wire load
 
 * PFET MIRROR

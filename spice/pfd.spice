@@ -1,0 +1,272 @@
+.subckt pfd vdd vss ref fb up upb dn dnb near
+
+* INPUT BUFFERS
+xref_in_p ref_bar ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit size, light load on the input line
+xref_in_n ref_bar ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xref_buf_p ref_clock ref_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x, drives the flip-flop and the delay line
+xref_buf_n ref_clock ref_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+xfb_in_p fb_bar fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit size, light load on the input line
+xfb_in_n fb_bar fb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xfb_buf_p fb_clock fb_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x, drives the flip-flop and the delay line
+xfb_buf_n fb_clock fb_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+
+* UP FLIP-FLOP
+xup_keep_pa up_keep up_ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds set_bar high through a reset
+xup_keep_pb up_keep up_set_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds set_bar high through a reset
+xup_keep_na up_keep up_ready up_keep_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at 2x unit
+xup_keep_nb up_keep_stack up_set_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at 2x unit
+xup_set_pa up_set_bar up_keep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, sets the pulse start
+xup_set_pb up_set_bar ref_clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, sets the pulse start
+xup_set_pc up_set_bar reset_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, sets the pulse start
+xup_set_na up_set_bar up_keep up_set_bar_stack1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xup_set_nb up_set_bar_stack1 ref_clock up_set_bar_stack2 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xup_set_nc up_set_bar_stack2 reset_bar vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xup_clear_pa up_clear_bar up_set_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the set gate
+xup_clear_pb up_clear_bar ref_clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the set gate
+xup_clear_pc up_clear_bar up_ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the set gate
+xup_clear_na up_clear_bar up_set_bar up_clear_bar_stack1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xup_clear_nb up_clear_bar_stack1 ref_clock up_clear_bar_stack2 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xup_clear_nc up_clear_bar_stack2 up_ready vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xup_ready_pa up_ready up_clear_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds the latch cleared
+xup_ready_pb up_ready reset_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds the latch cleared
+xup_ready_na up_ready up_clear_bar up_ready_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at 2x unit
+xup_ready_nb up_ready_stack reset_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at 2x unit
+xup_state_pa up_state up_set_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um for a fast set edge
+xup_state_pb up_state up_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um for a fast set edge
+xup_state_na up_state up_set_bar up_state_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at 2 um
+xup_state_nb up_state_stack up_state_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at 2 um
+xup_state_bar_pa up_state_bar up_state vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um pull-up ends the pulse quickly
+xup_state_bar_pb up_state_bar up_clear_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um pull-up ends the pulse quickly
+xup_state_bar_pc up_state_bar reset_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um pull-up ends the pulse quickly
+xup_state_bar_na up_state_bar up_state up_state_bar_stack1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three at 3 um
+xup_state_bar_nb up_state_bar_stack1 up_clear_bar up_state_bar_stack2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three at 3 um
+xup_state_bar_nc up_state_bar_stack2 reset_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three at 3 um
+xup_pulse_p up_pulse up_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um, drives the output split and the sampler
+xup_pulse_n up_pulse up_state_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet, balanced edges
+xup_done_p up_done up_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own 2 um copy for the reset so its kick stays off the outputs
+xup_done_n up_done up_state_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+
+* DOWN FLIP-FLOP
+xdn_keep_pa dn_keep dn_ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds set_bar high through a reset
+xdn_keep_pb dn_keep dn_set_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds set_bar high through a reset
+xdn_keep_na dn_keep dn_ready dn_keep_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at 2x unit
+xdn_keep_nb dn_keep_stack dn_set_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at 2x unit
+xdn_set_pa dn_set_bar dn_keep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, sets the pulse start
+xdn_set_pb dn_set_bar fb_clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, sets the pulse start
+xdn_set_pc dn_set_bar reset_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, sets the pulse start
+xdn_set_na dn_set_bar dn_keep dn_set_bar_stack1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xdn_set_nb dn_set_bar_stack1 fb_clock dn_set_bar_stack2 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xdn_set_nc dn_set_bar_stack2 reset_bar vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xdn_clear_pa dn_clear_bar dn_set_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the set gate
+xdn_clear_pb dn_clear_bar fb_clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the set gate
+xdn_clear_pc dn_clear_bar dn_ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the set gate
+xdn_clear_na dn_clear_bar dn_set_bar dn_clear_bar_stack1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xdn_clear_nb dn_clear_bar_stack1 fb_clock dn_clear_bar_stack2 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xdn_clear_nc dn_clear_bar_stack2 dn_ready vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ stack of three at 2.25 um
+xdn_ready_pa dn_ready dn_clear_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds the latch cleared
+xdn_ready_pb dn_ready reset_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds the latch cleared
+xdn_ready_na dn_ready dn_clear_bar dn_ready_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at 2x unit
+xdn_ready_nb dn_ready_stack reset_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at 2x unit
+xdn_state_pa dn_state dn_set_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um for a fast set edge
+xdn_state_pb dn_state dn_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um for a fast set edge
+xdn_state_na dn_state dn_set_bar dn_state_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at 2 um
+xdn_state_nb dn_state_stack dn_state_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at 2 um
+xdn_state_bar_pa dn_state_bar dn_state vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um pull-up ends the pulse quickly
+xdn_state_bar_pb dn_state_bar dn_clear_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um pull-up ends the pulse quickly
+xdn_state_bar_pc dn_state_bar reset_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um pull-up ends the pulse quickly
+xdn_state_bar_na dn_state_bar dn_state dn_state_bar_stack1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three at 3 um
+xdn_state_bar_nb dn_state_bar_stack1 dn_clear_bar dn_state_bar_stack2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three at 3 um
+xdn_state_bar_nc dn_state_bar_stack2 reset_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three at 3 um
+xdn_pulse_p dn_pulse dn_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um, drives the output split and the sampler
+xdn_pulse_n dn_pulse dn_state_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet, balanced edges
+xdn_done_p dn_done dn_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own 2 um copy for the reset so its kick stays off the outputs
+xdn_done_n dn_done dn_state_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+
+* RESET
+* Two NAND halves with swapped stacks keep the reset delay the same whichever side is late.
+xreset_a_pa reset_bar up_done vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um per half, drives six gate inputs
+xreset_a_pb reset_bar dn_done vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um per half, drives six gate inputs
+xreset_a_na reset_bar up_done reset_stack_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at 2 um
+xreset_a_nb reset_stack_a dn_done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at 2 um
+xreset_b_pa reset_bar dn_done vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um per half, drives six gate inputs
+xreset_b_pb reset_bar up_done vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um per half, drives six gate inputs
+xreset_b_na reset_bar dn_done reset_stack_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at 2 um
+xreset_b_nb reset_stack_b up_done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at 2 um
+
+* UP OUTPUT DRIVERS
+xup_split_p up_true_bar up_pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2 um matches the pass gate delay
+xup_split_n up_true_bar up_pulse vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half the pfet, balanced edges
+xup_pass_n up_pulse vdd up_comp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate stands in for one inverter delay
+xup_pass_p up_pulse vss up_comp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet
+xup_out_p up up_true_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, drives the pump's gate logic and wire
+xup_out_n up up_true_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+xup_out_bar_p upb up_comp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true driver
+xup_out_bar_n upb up_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+xup_keep_a_p upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak keeper pulls the two crossings together
+xup_keep_a_n upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xup_keep_b_p up upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak keeper pulls the two crossings together
+xup_keep_b_n up upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+
+* DOWN OUTPUT DRIVERS
+xdn_split_p dn_true_bar dn_pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2 um matches the pass gate delay
+xdn_split_n dn_true_bar dn_pulse vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half the pfet, balanced edges
+xdn_pass_n dn_pulse vdd dn_comp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate stands in for one inverter delay
+xdn_pass_p dn_pulse vss dn_comp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet
+xdn_out_p dn dn_true_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, drives the pump's gate logic and wire
+xdn_out_n dn dn_true_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+xdn_out_bar_p dnb dn_comp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the true driver
+xdn_out_bar_n dnb dn_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+xdn_keep_a_p dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak keeper pulls the two crossings together
+xdn_keep_a_n dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xdn_keep_b_p dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak keeper pulls the two crossings together
+xdn_keep_b_n dn dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+
+* LOCK WINDOW DELAY LINES
+* Each line copies the set and reset paths, then adds about 100 ps, so the sample
+* edge follows the reset delay across corners.
+xref_copy_set_pa ref_delay1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the set gate
+xref_copy_set_pb ref_delay1 ref_clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the set gate
+xref_copy_set_pc ref_delay1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the set gate
+xref_copy_set_na ref_delay1 vdd ref_delay1_stack1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ copy of the set gate
+xref_copy_set_nb ref_delay1_stack1 ref_clock ref_delay1_stack2 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ copy of the set gate
+xref_copy_set_nc ref_delay1_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ copy of the set gate
+xref_copy_state_pa ref_delay2 ref_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the state gate
+xref_copy_state_pb ref_delay2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the state gate
+xref_copy_state_na ref_delay2 ref_delay1 ref_delay2_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the state gate
+xref_copy_state_nb ref_delay2_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the state gate
+xref_copy_fall_pa ref_delay3 ref_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xref_copy_fall_pb ref_delay3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xref_copy_fall_pc ref_delay3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xref_copy_fall_na ref_delay3 ref_delay2 ref_delay3_stack1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xref_copy_fall_nb ref_delay3_stack1 vdd ref_delay3_stack2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xref_copy_fall_nc ref_delay3_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xref_copy_done_p ref_delay4 ref_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the done inverter
+xref_copy_done_n ref_delay4 ref_delay3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+xref_copy_reset_pa ref_delay5 ref_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
+xref_copy_reset_pb ref_delay5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
+xref_copy_reset_na ref_delay5 ref_delay4 ref_delay5_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
+xref_copy_reset_nb ref_delay5_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
+xref_copy_rise_pa ref_delay6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xref_copy_rise_pb ref_delay6 ref_delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xref_copy_rise_pc ref_delay6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xref_copy_rise_na ref_delay6 vdd ref_delay6_stack1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xref_copy_rise_nb ref_delay6_stack1 ref_delay5 ref_delay6_stack2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xref_copy_rise_nc ref_delay6_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xref_copy_pulse_p ref_delay7 ref_delay6 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the pulse inverter
+xref_copy_pulse_n ref_delay7 ref_delay6 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet, balanced edges
+xref_margin1_p ref_delay8 ref_delay7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 unit stage, four make the 100 ps margin
+xref_margin1_n ref_delay8 ref_delay7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xref_margin2_p ref_delay9 ref_delay8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 unit stage, four make the 100 ps margin
+xref_margin2_n ref_delay9 ref_delay8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xref_margin3_p ref_delay10 ref_delay9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 unit stage, four make the 100 ps margin
+xref_margin3_n ref_delay10 ref_delay9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xref_margin4_p ref_delay11 ref_delay10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 unit stage, four make the 100 ps margin
+xref_margin4_n ref_delay11 ref_delay10 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xref_sample_p ref_sample ref_delay11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, clocks one flip-flop
+xref_sample_n ref_sample ref_delay11 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xref_sample_bar_p ref_sample_bar ref_sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, clocks one flip-flop
+xref_sample_bar_n ref_sample_bar ref_sample vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+
+xfb_copy_set_pa fb_delay1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the set gate
+xfb_copy_set_pb fb_delay1 fb_clock vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the set gate
+xfb_copy_set_pc fb_delay1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the set gate
+xfb_copy_set_na fb_delay1 vdd fb_delay1_stack1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ copy of the set gate
+xfb_copy_set_nb fb_delay1_stack1 fb_clock fb_delay1_stack2 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ copy of the set gate
+xfb_copy_set_nc fb_delay1_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ copy of the set gate
+xfb_copy_state_pa fb_delay2 fb_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the state gate
+xfb_copy_state_pb fb_delay2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the state gate
+xfb_copy_state_na fb_delay2 fb_delay1 fb_delay2_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the state gate
+xfb_copy_state_nb fb_delay2_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the state gate
+xfb_copy_fall_pa fb_delay3 fb_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xfb_copy_fall_pb fb_delay3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xfb_copy_fall_pc fb_delay3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xfb_copy_fall_na fb_delay3 fb_delay2 fb_delay3_stack1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xfb_copy_fall_nb fb_delay3_stack1 vdd fb_delay3_stack2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xfb_copy_fall_nc fb_delay3_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xfb_copy_done_p fb_delay4 fb_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the done inverter
+xfb_copy_done_n fb_delay4 fb_delay3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+xfb_copy_reset_pa fb_delay5 fb_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
+xfb_copy_reset_pb fb_delay5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
+xfb_copy_reset_na fb_delay5 fb_delay4 fb_delay5_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
+xfb_copy_reset_nb fb_delay5_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
+xfb_copy_rise_pa fb_delay6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xfb_copy_rise_pb fb_delay6 fb_delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xfb_copy_rise_pc fb_delay6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the state_bar gate
+xfb_copy_rise_na fb_delay6 vdd fb_delay6_stack1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xfb_copy_rise_nb fb_delay6_stack1 fb_delay5 fb_delay6_stack2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xfb_copy_rise_nc fb_delay6_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
+xfb_copy_pulse_p fb_delay7 fb_delay6 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the pulse inverter
+xfb_copy_pulse_n fb_delay7 fb_delay6 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet, balanced edges
+xfb_margin1_p fb_delay8 fb_delay7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 unit stage, four make the 100 ps margin
+xfb_margin1_n fb_delay8 fb_delay7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xfb_margin2_p fb_delay9 fb_delay8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 unit stage, four make the 100 ps margin
+xfb_margin2_n fb_delay9 fb_delay8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xfb_margin3_p fb_delay10 fb_delay9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 unit stage, four make the 100 ps margin
+xfb_margin3_n fb_delay10 fb_delay9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xfb_margin4_p fb_delay11 fb_delay10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 unit stage, four make the 100 ps margin
+xfb_margin4_n fb_delay11 fb_delay10 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xfb_sample_p fb_sample fb_delay11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, clocks one flip-flop
+xfb_sample_n fb_sample fb_delay11 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xfb_sample_bar_p fb_sample_bar fb_sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, clocks one flip-flop
+xfb_sample_bar_n fb_sample_bar fb_sample vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+
+* UP SAMPLE FLIP-FLOP
+xup_master_in_n up_pulse ref_sample_bar up_master vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, open while the clock is low
+xup_master_in_p up_pulse ref_sample up_master vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet
+xup_master_inv_p up_master_bar up_master vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xup_master_inv_n up_master_bar up_master vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xup_master_fb_p up_master_hold up_master_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak feedback
+xup_master_fb_n up_master_hold up_master_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xup_master_hold_n up_master_hold ref_sample up_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, closes the loop while the clock is high
+xup_master_hold_p up_master_hold ref_sample_bar up_master vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xup_slave_in_n up_master_bar ref_sample up_slave vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, open while the clock is high
+xup_slave_in_p up_master_bar ref_sample_bar up_slave vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet
+xup_slave_inv_p up_late up_slave vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xup_slave_inv_n up_late up_slave vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xup_slave_fb_p up_slave_hold up_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak feedback
+xup_slave_fb_n up_slave_hold up_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xup_slave_hold_n up_slave_hold ref_sample_bar up_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, closes the loop while the clock is low
+xup_slave_hold_p up_slave_hold ref_sample up_slave vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+
+* DOWN SAMPLE FLIP-FLOP
+xdn_master_in_n dn_pulse fb_sample_bar dn_master vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, open while the clock is low
+xdn_master_in_p dn_pulse fb_sample dn_master vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet
+xdn_master_inv_p dn_master_bar dn_master vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xdn_master_inv_n dn_master_bar dn_master vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xdn_master_fb_p dn_master_hold dn_master_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak feedback
+xdn_master_fb_n dn_master_hold dn_master_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xdn_master_hold_n dn_master_hold fb_sample dn_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, closes the loop while the clock is high
+xdn_master_hold_p dn_master_hold fb_sample_bar dn_master vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xdn_slave_in_n dn_master_bar fb_sample dn_slave vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, open while the clock is high
+xdn_slave_in_p dn_master_bar fb_sample_bar dn_slave vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet
+xdn_slave_inv_p dn_late dn_slave vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xdn_slave_inv_n dn_late dn_slave vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xdn_slave_fb_p dn_slave_hold dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak feedback
+xdn_slave_fb_n dn_slave_hold dn_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xdn_slave_hold_n dn_slave_hold fb_sample_bar dn_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, closes the loop while the clock is low
+xdn_slave_hold_p dn_slave_hold fb_sample dn_slave vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+
+* NEAR OUTPUT
+xnear_pa near_raw_stack up_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair at 4x the nfet
+xnear_pb near_raw dn_late near_raw_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair at 4x the nfet
+xnear_na near_raw up_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+xnear_nb near_raw dn_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+xnear_inv_p near_bar near_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xnear_inv_n near_bar near_raw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
+xnear_out_p near near_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um for the logic pin
+xnear_out_n near near_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+
+* WIRE LOADS
+cwref_clock ref_clock vss 2f $ estimated wire load
+cwfb_clock fb_clock vss 2f $ estimated wire load
+cwup_pulse up_pulse vss 2f $ estimated wire load
+cwdn_pulse dn_pulse vss 2f $ estimated wire load
+cwup_done up_done vss 2f $ estimated wire load
+cwdn_done dn_done vss 2f $ estimated wire load
+cwreset_bar reset_bar vss 4f $ estimated wire load, reaches both flip-flops
+cwup up vss 5f $ estimated wire load to the pump
+cwupb upb vss 5f $ estimated wire load to the pump
+cwdn dn vss 5f $ estimated wire load to the pump
+cwdnb dnb vss 5f $ estimated wire load to the pump
+cwnear near vss 5f $ estimated wire load
+.ends pfd
