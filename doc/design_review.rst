@@ -66,17 +66,17 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - Comparator levels fixed to the typical amplitude cannot find the tuned tail code at ff, where the amplitude is about 1.3 times typical and every code passes the top level, and at tt a tail tank that no code tunes can pass at 60% without triggering fallback.
      - medium
      - Calibration measures every code against levels that reach well above the typical amplitude and takes the peak, and falls back unless the best code beats the fallback amplitude by a set margin. The jitter rows use the calibrated code.
-     - Still open: the comparator has the plan's four levels and the calibration logic is not built. Listed as pending.
+     - Still open, listed as pending. The case holds for our first cut, and is worse: at tt the VCO block bench gives 1.16 V at band 16 for every tail code within 0.7% (the core is current-limited), so every code passes the 75% level and none passes 87%, and calibration would take the middle code with no peak to find. The comparator has the plan's four levels (trips at 60, 75, 87 and 100% of 1.35 V at tt) and the calibration logic is not built.
    * - 12
      - The band search runs in fallback. Clearing fallback for tail calibration raises the frequency, and one neighbour in step 4 cannot undo a shift of a band step or more, so lock times out and the restart repeats the same search.
      - medium
      - After tail calibration, step the band with 256-cycle counts until the count error changes sign, then run step 4. The model keeps separate frequency tables for tail mode and fallback.
-     - Not built yet (logic and model). The VCO block bench measures the shift between the two modes. Listed as pending.
+     - Not built yet (logic and model), listed as pending. The VCO block bench at tt gives a shift from fallback to tail mode of -2.0 MHz at band 0, -4.4 MHz at band 13 and +15.6 MHz at band 31, at most 0.6 of a band step, so the failing case is smaller here than the review assumed, but the fix stays in the plan.
    * - 13
      - Power-down stops the clock that the output gates need to close, so a dying or restarting clock can pass runt pulses, and the synchroniser flops have no defined state at power-up.
      - medium
      - The gated buffer's synchroniser flops are held cleared while pd is high. On stop or reset the logic drops out_en, keeps the clock running until all four gates have closed, then raises pd.
-     - The gate bench shows pd clearing the flops. The stop sequence is part of the logic, which is not built yet, and is listed as pending.
+     - The gate bench (in the sign-off configuration) holds en high while pd is high and sees no output edge and at most 12 mV on the synchroniser flops at tt, ss and ff. The stop sequence is part of the logic, which is not built yet, and is listed as pending.
    * - 14
      - A reference loss during tail calibration returns the sequencer to lock with an unfinished tail code and no fallback decision.
      - medium

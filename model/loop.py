@@ -225,7 +225,7 @@ def prerun(bench, band, vctrl, kvco, outputs):
         time, positive = waves["x1.tankp"]
         _, negative = waves["x1.tankn"]
         found = tank_frequency(time, positive - negative)
-        if abs(found - F_TARGET) < TUNE_TOLERANCE or bench.behavioural:
+        if abs(found - F_TARGET) < TUNE_TOLERANCE or bench.behavioural or attempt == 2:
             break
         vctrl += (F_TARGET - found) / kvco
     time, fb = waves["fb_clk"]

@@ -33,7 +33,7 @@ Every figure below is from a schematic simulation with estimated wire loads, mad
 
 Run S1 is `signoff run signoff/montail.toml` of 2026-12-21 on this tree, with the session's faster build of ngspice 45. CI runs the stock build. The lock settled to within 50 ps 0.70 us (tt), 0.39 us (ss) and 0.85 us (ff) after the pump was enabled. The preset band was 12 at tt, 8 at ss and 17 at ff, and the KVCO measured at the lock point was 59, 55 and 55 MHz/V.
 
-Figures from the block benches, run by hand at tt (schematic, not part of the sign-off run), are in doc/vco.md and doc/pfdcp.md. Among them are the VCO's range of 2.77 to 3.64 GHz over the bank, a VCO amplitude of 1.19 V differential at 3.2 GHz against the planned 1.35 V, and a pump current of 118.5 uA with at most 1% up/dn mismatch over the pump window.
+Figures from the block benches, run by hand at tt (schematic, not part of the sign-off run), are in doc/vco.md, doc/pfdcp.md and doc/blocks.md. Among them are the VCO's range of 2.77 to 3.64 GHz over the bank, a VCO amplitude of 1.19 V differential at 3.2 GHz against the planned 1.35 V, and a pump current of 118.5 uA with at most 1% up/dn mismatch over the pump window.
 
 The closed-loop run at tt starts from a preset band code and vctrl, with the reference 500 ps behind the feedback edge, and simulates the whole PLL on transistors (every block of the diagram but the control logic, whose outputs are held at the values a finished calibration would give). One corner of the loop bench (tuning, pre-run and a 1.2 us lock run) took 721 s of CPU at tt, 686 s at ss and 752 s at ff in run S1. The stock ngspice build that CI uses ran a tuning deck 4.7 times slower, so one corner takes about 55 minutes in CI. That is over the 30 minutes at which the specification asks for the two-run scheme, which is not built yet and stands in the pending list.
 
