@@ -31,11 +31,11 @@ Every figure below is from a schematic simulation with estimated wire loads, mad
 | quad_skew: I to Q skew at the CMOS outputs, 3 sigma of 30 samples | within ±3 ps | 7.27 ps, **unmet** | ss | schematic, not yet extracted | S1 |
 | every other row | | not built yet | | | pending list |
 
-Run S1 is `signoff run signoff/montail.toml` of 2026-12-21 on this tree, with the session's faster build of ngspice 45. CI runs the stock build. The lock settled to within 50 ps 0.70 us (tt), 0.39 us (ss) and 0.85 us (ff) after the pump was enabled. The preset band was 12 at tt, 8 at ss and 17 at ff, and the KVCO measured at the lock point was 59, 55 and 55 MHz/V.
+Run S1 is `signoff run signoff/montail.toml` of 2026-12-21 on commit a7fc89e, with the session's faster build of ngspice 45. CI runs the stock build. The lock settled to within 50 ps 0.70 us (tt), 0.39 us (ss) and 0.85 us (ff) after the pump was enabled. The preset band was 12 at tt, 8 at ss and 17 at ff, and the KVCO measured at the lock point was 59, 55 and 55 MHz/V.
 
 Figures from the block benches, run by hand at tt (schematic, not part of the sign-off run), are in doc/vco.md, doc/pfdcp.md and doc/blocks.md. Among them are the VCO's range of 2.77 to 3.64 GHz over the bank, a VCO amplitude of 1.19 V differential at 3.2 GHz against the planned 1.35 V, and a pump current of 118.5 uA with at most 1% up/dn mismatch over the pump window.
 
-The closed-loop run at tt starts from a preset band code and vctrl, with the reference 500 ps behind the feedback edge, and simulates the whole PLL on transistors (every block of the diagram but the control logic, whose outputs are held at the values a finished calibration would give). One corner of the loop bench (tuning, pre-run and a 1.2 us lock run) took 721 s of CPU at tt, 686 s at ss and 752 s at ff in run S1. The stock ngspice build that CI uses ran a tuning deck 4.7 times slower, so one corner takes about 55 minutes in CI. That is over the 30 minutes at which the specification asks for the two-run scheme, which is not built yet and stands in the pending list.
+The closed-loop run at tt starts from a preset band code and vctrl, with the reference 500 ps behind the feedback edge, and simulates the whole PLL on transistors (every block of the diagram but the control logic, whose outputs are held at the values a finished calibration would give). One corner of the loop bench (tuning, pre-run and a 1.2 us lock run) took 3788 s of CPU at tt, 3624 s at ss and 3948 s at ff in run S2, and 721, 686 and 752 s in run S1. That is over the 30 minutes at which the specification asks for the two-run scheme, which is not built yet and stands in the pending list. Run S2 is `.ci/run` on a clean clone of commit a7fc89e on 2026-12-21, with the stock ngspice build that CI uses and an empty HOME. Later commits changed documents and a retry of the pre-run that no corner reached. It passed (SIGNOFF OPEN, exit 0) in 66 minutes, and gave every figure of the table above unchanged.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -56,7 +56,7 @@ make lock                                      # the closed-loop lock at the typ
 make check
 ```
 
-This runs the unit tests of the measurement code (pytest), then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` does the same after installing the Python packages. A whole run takes about an hour on 8 cores, most of it the closed-loop runs at the three corners. `make sim BENCH=gate CORNER=ss` runs one bench at one corner.
+This runs the unit tests of the measurement code (pytest), then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` does the same after installing the Python packages. A whole run took 66 minutes on 8 cores in run S2, most of it the closed-loop runs at the three corners. `make sim BENCH=gate CORNER=ss` runs one bench at one corner.
 
 ## Files
 
