@@ -160,16 +160,19 @@ class Bench:
 
     def tank_frequency(self, name, band, vctrl):
         if self.behavioural:
-            waves = self.simulate(name, self.deck(band, vctrl, TUNE_STOP, saves=("x1.tankp", "x1.tankn")), ("x1.tankp", "x1.tankn"))
+            tank = ("x1.tankp", "x1.tankn")
+            waves = self.simulate(name, self.deck(band, vctrl, TUNE_STOP, saves=tank), tank)
         else:
-            waves = self.simulate(name, self.oscillator_deck(band, vctrl, TUNE_STOP), ("tankp", "tankn"))
-        time, positive = list(waves.values())[0]
-        _, negative = list(waves.values())[1]
-        return tank_frequency(time, positive - negative)
+            tank = ("tankp", "tankn")
+            waves = self.simulate(name, self.oscillator_deck(band, vctrl, TUNE_STOP), tank)
+        return tank_frequency(waves, *tank)
 
 
-def tank_frequency(time, difference):
-    return measure.frequency(measure.crossings(time, difference, 0.0, "rise"), time[-1] / 2)
+def tank_frequency(waves, positive, negative):
+    """Frequency of the differential tank voltage over the second half of the run."""
+    time, high = waves[positive]
+    _, low = waves[negative]
+    return measure.frequency(measure.crossings(time, high - low, 0.0, "rise"), time[-1] / 2)
 
 
 # TUNING
@@ -222,9 +225,7 @@ def prerun(bench, band, vctrl, kvco, outputs):
     saves = ("fb_clk", "x1.tankp", "x1.tankn")
     for attempt in range(3):
         waves = bench.simulate(f"prerun{attempt}", bench.deck(band, vctrl, PRE_STOP, saves=saves, outputs=outputs), saves)
-        time, positive = waves["x1.tankp"]
-        _, negative = waves["x1.tankn"]
-        found = tank_frequency(time, positive - negative)
+        found = tank_frequency(waves, "x1.tankp", "x1.tankn")
         if abs(found - F_TARGET) < TUNE_TOLERANCE or bench.behavioural or attempt == 2:
             break
         vctrl += (F_TARGET - found) / kvco
