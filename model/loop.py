@@ -71,7 +71,8 @@ class Bench:
         vdd = self.vdd
         bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
         bits |= {f"tail{bit}": (TAIL_CODE >> bit) & 1 for bit in range(3)}
-        bits |= {"fallback": 0, "pd": 0, "amp_strobe": 0, "amp_level0": 0, "amp_level1": 0} | extra
+        bits |= {f"cur{bit}": 0 for bit in range(3)} | {f"amp_level{bit}": 0 for bit in range(7)}
+        bits |= {"fallback": 0, "pd": 0, "amp_strobe": 0} | extra
         lines = ["", "* SUPPLY AND STATIC CONTROLS", f"vdd vdd 0 {vdd}"]
         for name, level in bits.items():
             lines += [f"v{name} {name}_drive 0 {level * vdd}", f"r{name} {name}_drive {name} 1k"]
@@ -125,8 +126,9 @@ class Bench:
         lines += ["rref ref_drive ref 50"]
 
         lines += ["", "* PLL AND LOADS"]
-        lines += ["x1 vdd 0 ref pd band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback cp_en vctrl_hold",
-                  "+ amp_strobe amp_level0 amp_level1 amp_ok near fb_clk out_en ck0 ck90 ck180 ck270 vctrl montail"]
+        lines += ["x1 vdd 0 ref pd band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback cur0 cur1 cur2 cp_en vctrl_hold",
+                  "+ amp_strobe amp_level0 amp_level1 amp_level2 amp_level3 amp_level4 amp_level5 amp_level6 amp_ok near",
+                  "+ fb_clk out_en ck0 ck90 ck180 ck270 vctrl montail"]
         for pin in ("ck0", "ck90", "ck180", "ck270"):
             lines += [f"xload_{pin} {pin} 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07"]
         lines += ["xload_fb fb_clk 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16",

@@ -1,5 +1,6 @@
-.subckt montail vdd vss ref pd band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback cp_en vctrl_hold
-+ amp_strobe amp_level0 amp_level1 amp_ok near fb_clk out_en ck0 ck90 ck180 ck270 vctrl
+.subckt montail vdd vss ref pd band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback cur0 cur1 cur2 cp_en vctrl_hold
++ amp_strobe amp_level0 amp_level1 amp_level2 amp_level3 amp_level4 amp_level5 amp_level6 amp_ok near fb_clk out_en
++ ck0 ck90 ck180 ck270 vctrl
 
 * BIAS
 xbias vdd vss pd ib_vco ib_cp ib_cml ib_cmp vmid bias
