@@ -3,7 +3,7 @@ BENCH ?= loop
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: check test signoff sim lock pending plots
+.PHONY: check test signoff sim lock lock-full logic reset pending plots
 
 # README test command: unit tests, then the whole sign-off of every configuration
 check: test signoff pending
@@ -11,19 +11,38 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even after one fails. The CPU line counts signoff and every simulation it waited for.
 signoff:
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	mkdir -p build; times > build/signoff_cpu.txt; tail -n 1 build/signoff_cpu.txt | awk '{ n = split($$0, t, /[ms ]+/); printf "== sign-off CPU seconds: %.0f\n", 60 * t[1] + t[2] + 60 * t[3] + t[4] }'; \
+	exit $$status
 
 # one bench at one corner while designing
 sim:
 	signoff sim signoff/montail.toml $(BENCH) --corner $(CORNER)
 
 lock:
-	signoff sim signoff/montail.toml loop --corner tt
+	signoff sim signoff/montail.toml loop --corner $(CORNER)
+
+# whole transistor loop from a 500 ps start, run by hand (about an hour of CPU a corner)
+lock-full:
+	@mkdir -p build
+	sed -e 's/^command = "python3 -m model.loop"$$/command = "python3 -m model.loop --full"/' \
+	    -e '/^name = "loop"$$/,/^minutes/ s/^minutes = .*/minutes = 180/' signoff/montail.toml > build/lock_full.toml
+	signoff sim build/lock_full.toml loop --corner $(CORNER)
+
+logic:
+	signoff sim signoff/montail.toml logic --corner tt
+
+reset:
+	signoff sim signoff/montail.toml reset --corner tt
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# lock transient plot from the last `make lock` run (needs matplotlib)
+# plots from the last runs of `make lock`, `make sim BENCH=isf` and `make sim BENCH=vco` (need matplotlib)
 plots:
-	$(PYTHON) -m model.plot_lock build/signoff/montail.sim.loop/spec/loop/tt doc/plots/lock_tt.png --title "Lock at tt, whole transistor loop (schematic)"
+	$(PYTHON) -m model.plot_lock build/signoff/montail.sim.loop/spec/loop/tt doc/plots/lock_tt.png --title "Lock at tt: settling run and transistor runs started in lock (schematic)"
+	$(PYTHON) -m model.plot_noise build/signoff/montail.sim.isf/spec/isf/tt doc/plots/phase_noise_tt.png --title "VCO phase noise at tt, estimate from ISF and .noise (schematic)"
+	$(PYTHON) -m model.plot_tuning build/signoff/montail.sim.vco/spec/vco/tt/vco.json doc/plots/tuning_tt.png

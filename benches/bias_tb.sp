@@ -1,6 +1,7 @@
-MONTAIL bias start-up and output currents
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+MONTAIL bias start-up, output currents and vmid settling
 .include ../spice/bias.spice
+.include ../spice/charge_pump.spice
+.include ../spice/loop_filter.spice
 .param vdd=1.8
 .options method=trap
 
@@ -26,6 +27,35 @@ vcpb cpb 0 pwl(0 0 1u {vdd-0.8})
 vcmlb cmlb 0 pwl(0 0 1u 0.7)
 vcmpb cmpb 0 pwl(0 0 1u 0.6)
 cpdb pdb 0 5f
+
+* VMID HOLD INTO THE LOOP FILTER
+* Each copy restarts with the filter left at one end of the pump window, holds vctrl to vmid through the pump's
+* own gate, and must settle within the 256 reference cycles of the first sequencer step. The supply is up and pd
+* low from the start, as in a restart.
+vddc vddc 0 {vdd}
+vpdc pdsrcc 0 0
+rpdc pdsrcc pdc 1k
+vholdc holdsrcc 0 {vdd}
+rholdc holdsrcc holdc 1k
+vlowc lowc 0 0
+vhighc highc 0 {vdd}
+
+xlow vddc 0 pdc vcol cplow cmll cmpl vmidl bias
+rvcol vddc vcol 10k
+rcml cmll 0 7k
+rcmpl cmpl 0 30k
+xcplow vddc 0 lowc highc lowc highc lowc holdc vmidl cplow vctrll charge_pump
+xlflow vctrll 0 loop_filter
+
+xhigh vddc 0 pdc vcoh cphigh cmlh cmph vmidh bias
+rvcoh vddc vcoh 10k
+rcmh cmlh 0 7k
+rcmph cmph 0 30k
+xcphigh vddc 0 lowc highc lowc highc lowc holdc vmidh cphigh vctrlh charge_pump
+xlfhigh vctrlh 0 loop_filter
+
+.ic v(vctrll)=0.35 v(xlflow.filter_zero)=0.35
+.ic v(vctrlh)={vdd-0.35} v(xlfhigh.filter_zero)={vdd-0.35}
 
 * IDEAL REFERENCE
 * A copy of the reference resistor with exactly vdd/4 across it gives the
@@ -90,6 +120,20 @@ meas tran icheck avg i(vcheck) from=6u to=7u
 let iref_ideal_ua = -icheck*1e6
 let ib_cp_error_pct = (ib_cp_ua/(iref_ideal_ua) - 1)*100
 print iref_ideal_ua ib_cp_error_pct
+
+* VMID SETTLING
+* The error is vctrl against the buffer's own output. The wait of the first sequencer step ends at 2.56 us.
+let error_low = abs(v(vctrll) - v(vmidl))
+let error_high = abs(v(vctrlh) - v(vmidh))
+meas tran settle_low when error_low=0.01 fall=last
+meas tran settle_high when error_high=0.01 fall=last
+meas tran error_low_end find error_low at=2.56u
+meas tran error_high_end find error_high at=2.56u
+let vmid_settle_ns = 1e9*max(settle_low, settle_high)
+let vmid_error_mv = 1e3*max(error_low_end, error_high_end)
+meas tran vmid_restart avg v(vmidl) from=6u to=7u
+let vmid_offset_mv = 1e3*(vmid_restart - vsupply/2)
+print vmid_settle_ns vmid_error_mv vmid_offset_mv
 
 * DIVIDERS
 meas tran vmid_final avg v(vmida) from=6u to=7u

@@ -1,6 +1,5 @@
 coil quality factor at resonance
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/coil_main.spice
 .include ../spice/coil_tail.spice
 

@@ -1,6 +1,7 @@
 gated output buffer: narrowest output pulse over 16 enable phases
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gated_buf.spice
+.include ../spice/cml2cmos.spice
+.include ../spice/tspc_load.spice
 
 .param vdd=1.8
 .param period=625p
@@ -11,8 +12,17 @@ gated output buffer: narrowest output pulse over 16 enable phases
 vdd vdd 0 {vdd}
 
 * CLOCK
-vclk clk_source 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
-rclk clk_source clk 50
+* The clock comes from a converter fed like the divider's outputs (0.36 V differential peak at 1.55 V, through
+* their 500 ohm loads). The converter has its own supply and pd, low throughout, so the clock is running at the
+* release and i(vdd) is the buffer's alone.
+vcmlp cml_sourcep 0 sin(1.55 0.18 {1/period} 0 0 0)
+vcmln cml_sourcen 0 sin(1.55 0.18 {1/period} 0 0 180)
+rcmlp cml_sourcep cmlp 500
+rcmln cml_sourcen cmln 500
+vconv_supply vdd_conv 0 {vdd}
+vconv_pd conv_pd 0 0
+xconv vdd_conv 0 conv_pd cmlp cmln clk cml2cmos
+xclk_load vdd_conv 0 clk tspc_load
 
 * POWER-DOWN
 vpd pd_source 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)

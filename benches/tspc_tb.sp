@@ -1,5 +1,4 @@
 TSPC divide-by-16: ratio, duty and current at 1.6 GHz, ratio at 2.0 GHz, start from any state
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/tspc_div16.spice
 
 .param vdd=1.8
@@ -24,12 +23,12 @@ rclk_mid clk_source clk_mid 50
 rclk_ramp clk_source clk_ramp 50
 
 * DIVIDERS
-xdiv vdd 0 clk out tspc_div16
-xfast vdd_aux 0 clk_fast out_fast tspc_div16
-xhigh vdd_aux 0 clk_high out_high tspc_div16
-xmixed vdd_aux 0 clk_mixed out_mixed tspc_div16
-xmid vdd_aux 0 clk_mid out_mid tspc_div16
-xramp vdd_ramp 0 clk_ramp out_ramp tspc_div16
+xdiv vdd 0 0 clk out tspc_div16
+xfast vdd_aux 0 0 clk_fast out_fast tspc_div16
+xhigh vdd_aux 0 0 clk_high out_high tspc_div16
+xmixed vdd_aux 0 0 clk_mixed out_mixed tspc_div16
+xmid vdd_aux 0 0 clk_mid out_mid tspc_div16
+xramp vdd_ramp 0 0 clk_ramp out_ramp tspc_div16
 
 * LOADS
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16

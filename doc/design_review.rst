@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and who saw only the specification and the plan. They worked concrete cases by hand and reported faults they could show. A second review of the plan, also by hand, added cases 11 to 14. The plan was changed for each case below, and the table names the test or run that covers it. Where that test does not exist yet, the table says so, and the case stands in the sign-off pending list.
+The plan was reviewed before design work by readers who had no part in it and who saw only the specification and the plan. They worked concrete cases by hand and reported faults they could show. A second review of the plan, also by hand, added cases 11 to 14. A review of the first transistor loop, made on its netlists and waveforms with the shortest simulation that shows each case, added cases 15 to 25, and a hand review of the changed plan added cases 26 to 29. The plan was changed for each case below, and the table names the test or run that covers it. Where that test does not exist yet, the table says so, and the case stands in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,78 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - medium
      - Return to lock only if the final band step had finished before the loss, otherwise restart from power-up in fallback.
      - A logic case with a loss in each sequencer step. Not built yet, listed as pending.
+   * - 15
+     - The tail resonators cost amplitude. At 2.25 mA the core is current-limited, and at tt, band 16, tail mode gives 1.162 to 1.170 V over codes 0 to 7 against 1.231 V in fallback (4.9% below). Tail mode wins only in the voltage-limited regime, and no fixed current holds both the tail gain and the 1.95 V stress over the corners (ff reaches 1.951 V at 3.55 mA).
+     - high
+     - The core runs at the edge of the voltage-limited regime, with a 3-bit core-current trim (cur) that calibration sets under a stress-safe comparator level.
+     - COVER15
+   * - 16
+     - The tail banks were centred by an AC test at the operating point, but in oscillation both resonators sit above 2f0 (NMOS tail 154 Ω at +47°, PMOS tail 65 Ω at +58° at code 4), the PMOS side at no code. Amplitude against code is flat within 1%, so no code can be picked from it.
+     - high
+     - Each bank is centred on the running 2f0 from a transient (phase of the tail node's 2f0 voltage against its current), and its range widened so the end codes detune the resonator well outside its bandwidth.
+     - COVER16
+   * - 17
+     - The comparator's four levels (60 to 100% of the typical amplitude) cannot resolve a tail-over-fallback gain of 1 to 6%.
+     - medium
+     - A threshold DAC with a stress-safe top level. Calibration finds the fallback level first, tests each tail code one margin above it, takes the middle of the longest passing run, and falls back when none passes.
+     - COVER17
+   * - 18
+     - Only ck0's converter drives the TSPC input, so ck0 lags the other phases by 4.0 / 4.8 / 3.6 ps (tt / ss / ff) at the converters and 5.7 / 7.1 / 4.7 ps at the pins without mismatch. The quad bench loaded every converter alike and read 0.00 ps, and a 3-sigma row about the mean cannot see a systematic skew.
+     - high
+     - All four converters carry the same load (a dummy TSPC input on ck90, ck180 and ck270), and the quad bench loads each with its real next stage. A nominal skew row joins the 3-sigma row.
+     - COVER18
+   * - 19
+     - The pump's replica matching loop nearly oscillates: a 10 µA, 2 ns kick into the replica node rings at 38 MHz with damping 0.04 at ff (0.08 at tt, 0.13 to 0.17 at ss), worst mid-window, for about ten reference cycles.
+     - high
+     - At least 60° of phase margin in the replica loop over the pump window at every corner.
+     - COVER19
+   * - 20
+     - pd does not power the converters down. Each biases itself at its trip point, so the PLL draws 1.47 / 1.23 / 2.05 mA (tt / ss / ff) with pd high and leaves mid-rail levels on the TSPC and gate inputs.
+     - medium
+     - pd switches in each converter stop its bias and clamp its output low. Every block together draws under 50 µA with pd high.
+     - COVER20
+   * - 21
+     - C2 left out the VCO's load on vctrl (0.43 pF at 2.5 MHz, 0.35 pF at 10 MHz at tt), so C2 was about 0.7 pF, the third pole fell from 11.6 to about 5 MHz and the phase margin from 73° to about 65°.
+     - medium
+     - C2 is everything on vctrl, the varactor wells included. The drawn capacitor shrinks, and the model fits C2 from an AC run at each corner.
+     - COVER21
+   * - 22
+     - The PFD's unit input inverters saw a 129 ps feedback edge and a 40 ps reference edge, so the dn path was 22 ps slower and the loop settled with the feedback about 25 ps early. The pump bench drove both inputs alike.
+     - medium
+     - Matched input stages whose delay does not depend on the edge rate. The pump bench feeds the feedback through the TSPC output stage and the reference through 50 Ω with 50 ps edges.
+     - COVER22
+   * - 23
+     - The whole transistor lock run took 2,200 to 3,950 CPU seconds a corner with the stock ngspice, so CI took 41 to 66 minutes on 8 cores and would pass 120 minutes on 2.
+     - high
+     - The specification's two runs: a settling run with fitted behavioural oscillator and dividers, and transistor runs started in lock with a phase step of each sign. The full run is a make target.
+     - COVER23
+   * - 24
+     - vmid came from 50 kΩ, so with C1 the hold settled in 1 to 2 µs and about 16% of a restart offset remained after step 1's 256 cycles.
+     - low
+     - vmid is buffered.
+     - COVER24
+   * - 25
+     - The tt lock run went from -500 ps to -250 ps in ten cycles and overshot to +112 ps (22% of the step), where a pump loop with the measured Icp, KVCO, R, C1 and C2 predicts -172 to -205 ps and 9 to 10%. The transistor loop is slower at first and less damped than its block values predict.
+     - medium
+     - Find the cause before the model is fitted, mend it where it is a circuit fault, and let the model keep whatever dynamics the transistors show.
+     - COVER25
+   * - 26
+     - Sixteen levels over 60 to 125% are about 3.6% apart near the top, against a tail gain of 1.4% at ss and 2.2 to 4.0% at tt. A tail code passes the fallback level plus one step only by chance, so most ss dice would end in cal_fail.
+     - high
+     - 4 coarse and 3 fine DAC bits, the fine step at most 0.3% of the amplitude. The fallback level is found to the fine step, and codes are tested one fine step above it.
+     - COVER26
+   * - 27
+     - The levels follow vdd, so a top level at 1.31 times typical at ff let the current step stop about three codes too high (2.06 V). The current was set at code 4, off tune at ff, a cal_fail left fallback unchecked, and a fallback level at the top left no level for the margin.
+     - high
+     - The top level comes from ff's stress point. The chosen mode is checked against it after the tail step and again at the final band, lowering cur and repeating when it trips. The fallback level plus the margin is bounded by the DAC's top.
+     - COVER27
+   * - 28
+     - The stop sequence counted reference cycles, so with the reference lost a reset never raised pd, and a power-on reset before the reference started hung the same way. Raising pd directly on reset would clear the gates mid-pulse.
+     - medium
+     - The wait counts fb_clk cycles in the feedback domain. Reset reaches pd only through the sequence, pd rises at once when fb_clk has stopped, and pd is high out of power-on reset.
+     - COVER28
+   * - 29
+     - The two transistor runs take 18.5 to 20.4 CPU-minutes, which left 10 minutes of the 30-minute run limit for the settling run and a second copy of the model bench's ISF, noise and cocotb work.
+     - medium
+     - In loop mode the bench measures only what the loop needs, its runs go in parallel, and it sets its minutes and prints its CPU seconds.
+     - COVER29

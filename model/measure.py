@@ -83,3 +83,138 @@ def settling_time(times, errors, limit, start):
     if not len(outside):
         return times[0] - start
     return times[outside[-1] + 1] - start
+
+
+# QUADRATURE
+
+def clock_period(edges):
+    """Mean spacing of at least two rising edges."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 2:
+        raise MeasureError(f"only {len(edges)} rising edges, so no period")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def quarter_skew(time, first, second, level, start):
+    """Mean lag of second's rising edges behind first's, less a quarter of first's period. Each edge of first
+    is paired with the edge of second nearest a quarter period after it."""
+    rises = crossings(time, first, level, "rise")
+    rises = rises[rises >= start]
+    period = clock_period(rises)
+    later = crossings(time, second, level, "rise")
+    if len(later) == 0:
+        raise MeasureError("the second phase has no rising edge")
+    skews = []
+    for edge in rises:
+        target = edge + period / 4
+        nearest = later[np.argmin(np.abs(later - target))]
+        if abs(nearest - target) < period / 4:
+            skews.append(nearest - target)
+    if not skews:
+        raise MeasureError("no edge of the second phase lies near a quarter period after the first")
+    return float(np.mean(skews))
+
+
+def duty(time, value, level, start):
+    """Mean high time over whole periods after start, as a share of the period."""
+    rises = crossings(time, value, level, "rise")
+    rises = rises[rises >= start]
+    falls = crossings(time, value, level, "fall")
+    period = clock_period(rises)
+    highs = []
+    for edge in rises[:-1]:
+        after = falls[(falls > edge) & (falls < edge + period)]
+        if len(after) != 1:
+            raise MeasureError(f"{len(after)} falling edges in the period after {edge:.4e} s")
+        highs.append(after[0] - edge)
+    return float(np.mean(highs)) / period
+
+
+def divides(time, phases, fin, level, start, tolerance=0.01):
+    """True when each of the four phases (0, 90, 180, 270) runs at fin/2 within the tolerance after start, and
+    they follow each other a quarter period apart within an eighth of a period."""
+    try:
+        for value in phases:
+            rises = crossings(time, value, level, "rise")
+            period = clock_period(rises[rises >= start])
+            if abs(period * fin / 2 - 1) > tolerance:
+                return False
+        for earlier, later in zip(phases, phases[1:]):
+            if abs(quarter_skew(time, earlier, later, level, start)) > period / 8:
+                return False
+    except MeasureError:
+        return False
+    return True
+
+
+def division_range(results, centre):
+    """(lowest, highest) input frequency of the run of frequencies that divide and hold centre. results maps
+    each tested frequency to whether it divided."""
+    if not results.get(centre):
+        raise MeasureError(f"no division at the centre frequency {centre / 1e9:.3f} GHz")
+    tested = sorted(results)
+    index = tested.index(centre)
+    low = high = index
+    while low > 0 and results[tested[low - 1]]:
+        low -= 1
+    while high < len(tested) - 1 and results[tested[high + 1]]:
+        high += 1
+    return tested[low], tested[high]
+
+
+def quad_figures(folder, vdd, centre, low, high, start, range_start):
+    """Figures of the quad bench from its three waveform files."""
+    level = vdd / 2
+    phases = ["ck0_raw", "ck90_raw", "ck180_raw", "ck270_raw"]
+    main = read_columns(folder / "quad_main.data", phases + ["i_diff", "q_diff", "ck0", "ck90", "ck180", "ck270"])
+    time = main["ck0_raw"][0]
+    raw = [main[name][1] for name in phases]
+    if not divides(time, raw, centre, level, start):
+        raise MeasureError(f"the converter outputs do not divide {centre / 1e9:.3f} GHz by two in quadrature")
+    rises = crossings(time, raw[0], level, "rise")
+    figures = {"fout_ghz": 1e-9 / clock_period(rises[rises >= start])}
+    figures["skew_ps"] = 1e12 * quarter_skew(time, raw[0], raw[1], level, start)
+    figures["skew_pin_ps"] = 1e12 * quarter_skew(time, main["ck0"][1], main["ck90"][1], level, start)
+    figures["skew_cml_ps"] = 1e12 * quarter_skew(time, main["i_diff"][1], main["q_diff"][1], 0.0, start)
+    duties = [100 * duty(time, value, level, start) for value in raw]
+    figures["duty_min_pct"] = min(duties)
+    figures["duty_max_pct"] = max(duties)
+
+    results = {centre: True}
+    for name, frequency in (("quad_low.data", low), ("quad_high.data", high)):
+        waves = read_columns(folder / name, phases)
+        results[frequency] = divides(waves["ck0_raw"][0], [waves[phase][1] for phase in phases], frequency, level, range_start)
+    lowest, highest = division_range(results, centre)
+    figures["fin_low_ghz"] = lowest / 1e9
+    figures["fin_high_ghz"] = highest / 1e9
+    return figures
+
+
+def main(argv=None):
+    import argparse
+    import os
+    import sys
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(description="figures of the quad bench, read from its waveform files")
+    parser.add_argument("bench", choices=["quad"])
+    parser.add_argument("--centre", type=float, default=3.2e9, help="input frequency of quad_main.data (Hz)")
+    parser.add_argument("--low", type=float, default=2.4e9, help="input frequency of quad_low.data (Hz)")
+    parser.add_argument("--high", type=float, default=4.2e9, help="input frequency of quad_high.data (Hz)")
+    parser.add_argument("--start", type=float, default=4e-9, help="start of the 3.2 GHz window (s)")
+    parser.add_argument("--range-start", type=float, default=1.25e-9, help="start of the range windows (s)")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = quad_figures(folder, vdd, args.centre, args.low, args.high, args.start, args.range_start)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"quad measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

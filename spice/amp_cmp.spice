@@ -1,4 +1,4 @@
-.subckt amp_cmp vdd vss inp inn ib_cmp strobe level0 level1 ok
+.subckt amp_cmp vdd vss inp inn ib_cmp strobe level0 level1 level2 level3 level4 level5 level6 ok
 
 * BIAS
 xbdiode ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=14 l=3 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 10 uA in, 5 uA a finger
@@ -6,7 +6,8 @@ xbpeak peak ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=7 l=3 ad=2.03 as=2.03 pd=14
 xbreplica replica ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=21 l=3 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74 $ 5 uA replica plus 10 uA of string
 xbstring pbias ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=14 l=3 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 10 uA for the string
 xbpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ lvt for headroom
-xbpsource tap3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 10 uA down the string
+xbpsource tap15 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 10 uA down the string
+xbpre pre_tail ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=28 l=3 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 20 uA preamplifier tail
 cwbias ib_cmp vss 5f $ estimated wire load
 
 * COMMON MODE
@@ -17,102 +18,198 @@ cwinp inp vss 5f $ estimated wire load
 cwinn inn vss 5f $ estimated wire load
 
 * PEAK DETECTOR
-xdp vdd inp peak vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate load on the tank
-xdn vdd inn peak vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate load on the tank
-xcpeak peak vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF hold, 3 mV ripple
+* The four followers sit in isolated p-wells on deep n-well with the body on the source. With the body
+* on vss the peak node, 0.6 V above the replica, lost a body-effect share of the swing.
+xdp vdd inp peak peak sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate load on the tank
+xdn vdd inn peak peak sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate load on the tank
+xcpeak peak vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF hold, 6 mV droop a cycle
 cwpeak peak vss 2f $ estimated wire load
 
-* REPLICA AND THRESHOLD STRING
-* The string hangs on the replica source, so every tap sits a fixed I*R above
-* the detector output at zero amplitude. Segment lengths are trimmed in
-* simulation for 60, 75, 87 and 100% of 1.35 V differential peak.
-xrp vdd common replica vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdp
-xrn vdd common replica vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdn
+* REPLICA DETECTOR
+xrp vdd common replica replica sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdp
+xrn vdd common replica replica sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdn
 xcreplica replica vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ copy of the hold cap
-xs0 replica tap0 vss sky130_fd_pr__res_high_po w=1 l=79 $ 26.1 kOhm, level 0
-xs1 tap0 tap1 vss sky130_fd_pr__res_high_po w=1 l=23.7 $ 8.1 kOhm, level 1 step
-xs2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=18.75 $ 6.5 kOhm, level 2 step
-xs3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=20.8 $ 7.2 kOhm, level 3 step
 cwreplica replica vss 2f $ estimated wire load
-cwtap3 tap3 vss 2f $ estimated wire load
 
-* LEVEL DECODE
+* FINE STRING
+* Every tap sits the string current times its resistance above the replica. The string current is the
+* reference's vdd/4 over R_ref, so the levels follow vdd and the ratio of the string to R_ref sets the
+* full scale. Scale every length of both strings alike to move it.
+* The string current leaves through the fine tap that the fine code picks, so every coarse tap rises by
+* one fine segment a code. Each path crosses three equal switches, whose drop is common to all codes.
+xf1 sink0 sink1 vss sky130_fd_pr__res_high_po w=5 l=1.50 $ 178 Ohm, one fine step of 0.27%
+xf2 sink1 sink2 vss sky130_fd_pr__res_high_po w=5 l=1.50 $ 178 Ohm, one fine step of 0.27%
+xf3 sink2 sink3 vss sky130_fd_pr__res_high_po w=5 l=1.50 $ 178 Ohm, one fine step of 0.27%
+xf4 sink3 sink4 vss sky130_fd_pr__res_high_po w=5 l=1.50 $ 178 Ohm, one fine step of 0.27%
+xf5 sink4 sink5 vss sky130_fd_pr__res_high_po w=5 l=1.50 $ 178 Ohm, one fine step of 0.27%
+xf6 sink5 sink6 vss sky130_fd_pr__res_high_po w=5 l=1.50 $ 178 Ohm, one fine step of 0.27%
+xf7 sink6 sink7 vss sky130_fd_pr__res_high_po w=5 l=1.50 $ 178 Ohm, one fine step of 0.27%
+
+* COARSE STRING
+* Lengths come from the detector's measured transfer at tt, so they creep up with the level.
+xs0 sink0 tap0 vss sky130_fd_pr__res_high_po w=1 l=95.42 $ 31.4 kOhm, level 0 at 60%, less the switch drop
+xs1 tap0 tap1 vss sky130_fd_pr__res_high_po w=1 l=31.02 $ 10.5 kOhm, to 76%
+xs2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=29.25 $ 9.9 kOhm, to 91%
+xs3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=3.23 $ 1.43 kOhm, eight fine steps
+xs4 tap3 tap4 vss sky130_fd_pr__res_high_po w=1 l=3.24 $ 1.43 kOhm, eight fine steps
+xs5 tap4 tap5 vss sky130_fd_pr__res_high_po w=1 l=3.24 $ 1.43 kOhm, eight fine steps
+xs6 tap5 tap6 vss sky130_fd_pr__res_high_po w=1 l=3.25 $ 1.43 kOhm, eight fine steps
+xs7 tap6 tap7 vss sky130_fd_pr__res_high_po w=1 l=3.25 $ 1.43 kOhm, eight fine steps
+xs8 tap7 tap8 vss sky130_fd_pr__res_high_po w=1 l=3.25 $ 1.43 kOhm, eight fine steps
+xs9 tap8 tap9 vss sky130_fd_pr__res_high_po w=1 l=3.26 $ 1.43 kOhm, eight fine steps
+xs10 tap9 tap10 vss sky130_fd_pr__res_high_po w=1 l=3.26 $ 1.43 kOhm, eight fine steps
+xs11 tap10 tap11 vss sky130_fd_pr__res_high_po w=1 l=3.27 $ 1.43 kOhm, eight fine steps
+xs12 tap11 tap12 vss sky130_fd_pr__res_high_po w=1 l=3.27 $ 1.43 kOhm, eight fine steps
+xs13 tap12 tap13 vss sky130_fd_pr__res_high_po w=1 l=3.28 $ 1.43 kOhm, eight fine steps
+xs14 tap13 tap14 vss sky130_fd_pr__res_high_po w=1 l=3.28 $ 1.43 kOhm, eight fine steps
+xs15 tap14 tap15 vss sky130_fd_pr__res_high_po w=1 l=3.29 $ 1.43 kOhm, eight fine steps
+cwtap15 tap15 vss 2f $ estimated wire load
+
+* LEVEL INVERTERS
 xil0p level0_b level0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input, minimum inverter
 xil0n level0_b level0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input, minimum inverter
 xil1p level1_b level1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input, minimum inverter
 xil1n level1_b level1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input, minimum inverter
-xs0pa s0m level1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor2, static
-xs0pb sel0 level0 s0m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor2, static
-xs0na sel0 level1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2, static
-xs0nb sel0 level0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2, static
-xs1pa s1m level1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor2, static
-xs1pb sel1 level0_b s1m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor2, static
-xs1na sel1 level1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2, static
-xs1nb sel1 level0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2, static
-xs2pa s2m level1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor2, static
-xs2pb sel2 level0 s2m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor2, static
-xs2na sel2 level1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2, static
-xs2nb sel2 level0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2, static
-xs3pa s3m level1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor2, static
-xs3pb sel3 level0_b s3m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor2, static
-xs3na sel3 level1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2, static
-xs3nb sel3 level0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2, static
-xi0p sel0_b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum inverter
-xi0n sel0_b sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum inverter
-xi1p sel1_b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum inverter
-xi1n sel1_b sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum inverter
-xi2p sel2_b sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum inverter
-xi2n sel2_b sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum inverter
-xi3p sel3_b sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum inverter
-xi3n sel3_b sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum inverter
+xil2p level2_b level2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input, minimum inverter
+xil2n level2_b level2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input, minimum inverter
+xil3p level3_b level3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input, minimum inverter
+xil3n level3_b level3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input, minimum inverter
+xil4p level4_b level4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input, minimum inverter
+xil4n level4_b level4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input, minimum inverter
+xil5p level5_b level5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input, minimum inverter
+xil5n level5_b level5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input, minimum inverter
+xil6p level6_b level6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input, minimum inverter
+xil6n level6_b level6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input, minimum inverter
 
-* THRESHOLD SELECT
-xt0n tap0 sel0 threshold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low resistance at 1.71 V
-xt0p tap0 sel0_b threshold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low resistance at 1.71 V
-xt1n tap1 sel1 threshold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low resistance at 1.71 V
-xt1p tap1 sel1_b threshold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low resistance at 1.71 V
-xt2n tap2 sel2 threshold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low resistance at 1.71 V
-xt2p tap2 sel2_b threshold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low resistance at 1.71 V
-xt3n tap3 sel3 threshold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low resistance at 1.71 V
-xt3p tap3 sel3_b threshold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low resistance at 1.71 V
-xcthreshold threshold vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches the hold cap, so kickback is common mode
+* FINE SELECT
+xfa0 fa0 level0_b sink0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfa1 fa0 level0 sink1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfa2 fa1 level0_b sink2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfa3 fa1 level0 sink3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfa4 fa2 level0_b sink4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfa5 fa2 level0 sink5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfa6 fa3 level0_b sink6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfa7 fa3 level0 sink7 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfb0 fb0 level1_b fa0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfb1 fb0 level1 fa1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfb2 fb1 level1_b fa2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfb3 fb1 level1 fa3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfc0 replica level2_b fb0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+xfc1 replica level2 fb1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the string current
+
+* COARSE SELECT
+xca0n ca0 level3_b tap0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca0p ca0 level3 tap0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca1n ca0 level3 tap1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca1p ca0 level3_b tap1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca2n ca1 level3_b tap2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca2p ca1 level3 tap2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca3n ca1 level3 tap3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca3p ca1 level3_b tap3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca4n ca2 level3_b tap4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca4p ca2 level3 tap4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca5n ca2 level3 tap5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca5p ca2 level3_b tap5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca6n ca3 level3_b tap6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca6p ca3 level3 tap6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca7n ca3 level3 tap7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca7p ca3 level3_b tap7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca8n ca4 level3_b tap8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca8p ca4 level3 tap8 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca9n ca4 level3 tap9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca9p ca4 level3_b tap9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca10n ca5 level3_b tap10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca10p ca5 level3 tap10 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca11n ca5 level3 tap11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca11p ca5 level3_b tap11 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca12n ca6 level3_b tap12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca12p ca6 level3 tap12 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca13n ca6 level3 tap13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca13p ca6 level3_b tap13 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca14n ca7 level3_b tap14 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca14p ca7 level3 tap14 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xca15n ca7 level3 tap15 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xca15p ca7 level3_b tap15 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcb0n cb0 level4_b ca0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcb0p cb0 level4 ca0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcb1n cb0 level4 ca1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcb1p cb0 level4_b ca1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcb2n cb1 level4_b ca2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcb2p cb1 level4 ca2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcb3n cb1 level4 ca3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcb3p cb1 level4_b ca3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcb4n cb2 level4_b ca4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcb4p cb2 level4 ca4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcb5n cb2 level4 ca5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcb5p cb2 level4_b ca5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcb6n cb3 level4_b ca6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcb6p cb3 level4 ca6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcb7n cb3 level4 ca7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcb7p cb3 level4_b ca7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcc0n cc0 level5_b cb0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcc0p cc0 level5 cb0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcc1n cc0 level5 cb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcc1p cc0 level5_b cb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcc2n cc1 level5_b cb2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcc2p cc1 level5 cb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcc3n cc1 level5 cb3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcc3p cc1 level5_b cb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcd0n threshold level6_b cc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcd0p threshold level6 cc0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+xcd1n threshold level6 cc1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current, sized for settling
+xcd1p threshold level6_b cc1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts at the top taps
+* The threshold node carries no capacitor, so a jump of the level settles within the calibration's
+* 16-cycle wait. The preamplifier keeps the StrongARM's kick off it.
 cwthreshold threshold vss 5f $ estimated wire load
 
+* RIPPLE FILTER
+* The hold node droops 3 mV between tank peaks, and a strobe lands at any phase of that sawtooth. The
+* filter takes it down 80 times.
+xrfpeak peak peak_filtered vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kOhm, 2 ns with the cap
+xcfpeak peak_filtered vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+
+* PREAMPLIFIER
+* The StrongARM's kickback lands on these resistive outputs, which recover in under a ns, and not on
+* the hold and threshold nodes. Driven directly, the decision-dependent kick moved the trips by 2.7%.
+xprep pre_p peak_filtered pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for the 0.6 V input of the lowest level
+xpren pre_n threshold pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for the 0.6 V input of the lowest level
+xrprep vdd pre_p vss sky130_fd_pr__res_high_po w=1 l=183.5 $ 60 kOhm, outputs near 1.2 V, gain about 15
+xrpren vdd pre_n vss sky130_fd_pr__res_high_po w=1 l=183.5 $ 60 kOhm, outputs near 1.2 V, gain about 15
+cwprep pre_p vss 2f $ estimated wire load
+cwpren pre_n vss 2f $ estimated wire load
+
 * STROBE BUFFER
-xsb1p strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage
-xsb1n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first stage
-xsb2p strobe_buf strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
-xsb2n strobe_buf strobe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper
-xsb3p evaluate_b strobe_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the tail and four resets
-xsb3n evaluate_b strobe_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and four resets
-cwevaluate evaluate_b vss 5f $ estimated wire load
+xsb1p strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the strobe pin
+xsb1n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the strobe pin
+xsb2p evaluate strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the tail and four resets
+xsb2n evaluate strobe_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and four resets
+cwevaluate evaluate vss 5f $ estimated wire load
 
 * STRONGARM
-* A pfet input pair takes the low common mode of the detector (0.3 to 0.8 V)
-* with full overdrive at 1.71 V.
-xtail tail evaluate_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast evaluate
-xinp dp peak tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for overdrive, minimum length
-xinn dn threshold tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for overdrive, minimum length
-xregp1 pass fail dn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerative pair
-xregp2 fail pass dp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerative pair
-xregn1 pass fail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regenerative pair
-xregn2 fail pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regenerative pair
-xrst1 pass evaluate_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset low while strobe is low
-xrst2 fail evaluate_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset low while strobe is low
-xrst3 dp evaluate_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset low while strobe is low
-xrst4 dn evaluate_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset low while strobe is low
-cwpass pass vss 2f $ estimated wire load
-cwfail fail vss 2f $ estimated wire load
+* pre_n rises above pre_p when the peak is above the threshold, so pass_b falls.
+xtail tail evaluate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast evaluate
+xinp dp pre_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inputs near 1.2 V, small for little kick
+xinn dn pre_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inputs near 1.2 V, small for little kick
+xregn1 pass_b fail_b dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerative pair
+xregn2 fail_b pass_b dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerative pair
+xregp1 pass_b fail_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerative pair
+xregp2 fail_b pass_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerative pair
+xrst1 pass_b evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset high while strobe is low
+xrst2 fail_b evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset high while strobe is low
+xrst3 dp evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset high while strobe is low
+xrst4 dn evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset high while strobe is low
+cwpass pass_b vss 2f $ estimated wire load
+cwfail fail_b vss 2f $ estimated wire load
 
 * SR LATCH
-xn1pa n1m fail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor2 series pair
-xn1pb okq okq_b n1m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor2 series pair
-xn1na okq fail vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2, light load on the StrongARM
-xn1nb okq okq_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2
-xn2pa n2m pass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor2 series pair
-xn2pb okq_b okq n2m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor2 series pair
-xn2na okq_b pass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2, light load on the StrongARM
-xn2nb okq_b okq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2
+xn1pa okq pass_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2, light load on the StrongARM
+xn1pb okq okq_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2
+xn1na okq pass_b n1m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2 series pair
+xn1nb n1m okq_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2 series pair
+xn2pa okq_b fail_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2, light load on the StrongARM
+xn2pb okq_b okq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2
+xn2na okq_b fail_b n2m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2 series pair
+xn2nb n2m okq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2 series pair
 
 * OUTPUT
 xo1p ok_b okq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the pin load off the latch

@@ -66,9 +66,21 @@ cwnmirror nmirror vss 10f $ estimated wire load
 
 * VMID DIVIDER
 xmsw midtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3 mV drop at 9 uA
-xrm1 midtop vmid vss sky130_fd_pr__res_high_po_0p35 l=99 $ 100 kOhm segment
-xrm2 vmid vss vss sky130_fd_pr__res_high_po_0p35 l=99 $ 100 kOhm segment
-xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF filter
+xrm1 midtop vmid_ref vss sky130_fd_pr__res_high_po_0p35 l=99 $ 100 kOhm segment
+xrm2 vmid_ref vss vss sky130_fd_pr__res_high_po_0p35 l=99 $ 100 kOhm segment
+xcmid vmid_ref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 0.1 us with the divider
+cwvmid_ref vmid_ref vss 5f $ estimated wire load
+
+* VMID BUFFER
+* A follower, so the loop filter settles through its own resistor alone while vctrl is held. It runs from the
+* nfet mirror and turns off with it in power-down.
+xvbtail vbtail nmirror vss vss sky130_fd_pr__nfet_01v8 w=28 l=6 nf=2 ad=8.12 as=8.12 pd=57.16 ps=57.16 $ 20 uA, more than 0.55 V across 44 kOhm draws
+xvbin vbdiode vmid_ref vbtail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ lvt keeps the tail saturated at 0.86 V
+xvbfb vmid vmid vbtail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ matches xvbin
+xvbdiode vbdiode vbdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ mirror load, 7 um fingers
+xvbout vmid vbdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ mirror load, sources up to 20 uA
+xcvmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, dominant pole of the follower
+cwvbdiode vbdiode vss 5f $ estimated wire load
 
 * OUTPUT ROUTES
 cwibvco ib_vco vss 20f $ estimated wire load

@@ -31,7 +31,7 @@ xreplica_pswitch replica vss replica_psteer vdd sky130_fd_pr__pfet_01v8 w=1 l=0.
 xreplica_nswitch replica vdd replica_nsteer vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ closed switch, one sixth
 xreplica_ncascode replica_nsteer ncas replica_sink vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one sixth of the down cascode
 xreplica_sink replica_sink nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ one sixth of the down sink
-xcreplica replica vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the matching loop
+xcreplica replica vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, crossover near 3 MHz with damping above 0.6
 
 * REPLICA AMPLIFIER INPUT FILTER
 * The amplifier sees vctrl through 1 MOhm and 0.5 pF. Steps on vctrl during the pump pulses
@@ -59,10 +59,16 @@ xmatch_load_c match_sink_c match_sink_c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 
 xmatch_load_d match_sink_d match_sink_d vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt diode keeps the pfet pair's drain low
 xmatch_fold_d match_source_a match_sink_d vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1, adds the pfet pair's current to the source side
 xmatch_fold_b match_sink_c match_source_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, adds the nfet pair's current to the sink side
-xmatch_out_p nbias match_source_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 output source
-xmatch_out_n nbias match_sink_c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 output sink
-xrmatch nbias match_zero vss sky130_fd_pr__res_high_po_0p69 l=40 $ 19 kOhm zero for the two-pole matching loop
-xcmatch match_zero vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF integrating capacitor on the sink gate
+xmatch_out_p match_out match_source_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 output source
+xmatch_out_n match_out match_sink_c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 output sink
+xrmatch match_out match_zero vss sky130_fd_pr__res_high_po_0p69 l=36 $ 17.8 kOhm, zero at a quarter of the crossover
+xcmatch match_zero vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF integrator, no offset left at either end of the window
+
+* SINK GATE DRIVE
+* A follower into a sink-unit diode drives the sink gates, so their 1 pF sits behind a low impedance
+* and not on the integrator. On the integrator it made a second pole and the loop rang at 17 to 26 MHz.
+xmatch_follow vdd match_out nbias vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the integrator below 1.5 V
+xmatch_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ sink unit as a diode, 20 uA from the follower
 
 * DUMMY BUFFER
 xbuffer_ntail buffer_ntail nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 20 uA for the nfet pair

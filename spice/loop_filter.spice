@@ -26,7 +26,8 @@ xc1_15 filter_zero vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF plat
 xc1_16 filter_zero vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF plate, sixteen make 20 pF
 
 * C2
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10.91 l=10.91 $ 0.24 pF, the rest of the 0.31 pF is the pump output, resistor end and wire
+* No capacitor is drawn for C2. At 10 MHz the VCO's varactor wells put 0.45 pF on vctrl at tt and the pump
+* output and resistor end about 0.08 pF, which puts the third pole near 7 MHz.
 
 * WIRE LOADS
 cwvctrl vctrl vss 5f $ estimated wire load across the filter

@@ -1,14 +1,16 @@
 .subckt pfd vdd vss ref fb up upb dn dnb near
 
 * INPUT BUFFERS
-xref_in_p ref_bar ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit size, light load on the input line
-xref_in_n ref_bar ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
-xref_buf_p ref_clock ref_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x, drives the flip-flop and the delay line
-xref_buf_n ref_clock ref_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
-xfb_in_p fb_bar fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit size, light load on the input line
-xfb_in_n fb_bar fb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
-xfb_buf_p fb_clock fb_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x, drives the flip-flop and the delay line
-xfb_buf_n fb_clock fb_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+* The first stage trips at 0.38 vdd, so a slow edge reaches its threshold early by about as much as
+* the stage lags it. This keeps the path delay the same for the 50 ps reference and the slower fb_clk edge.
+xref_in_p ref_bar ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-up, only resets the stage
+xref_in_n ref_bar ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the pfet, trips at 0.38 vdd
+xref_buf_p ref_clock ref_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the nfet, trip point at 0.51 vdd
+xref_buf_n ref_clock ref_bar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, the falling edge has 5 ns
+xfb_in_p fb_bar fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-up, only resets the stage
+xfb_in_n fb_bar fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the pfet, trips at 0.38 vdd
+xfb_buf_p fb_clock fb_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the nfet, trip point at 0.51 vdd
+xfb_buf_n fb_clock fb_bar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, the falling edge has 5 ns
 
 * UP FLIP-FLOP
 xup_keep_pa up_keep up_ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds set_bar high through a reset

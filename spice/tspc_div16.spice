@@ -1,4 +1,15 @@
-.subckt tspc_div16 vdd vss clk out
+.subckt tspc_div16 vdd vss pd clk out
+
+* POWER-DOWN
+* The converter holds clk low in power-down, which leaves the y node of stage 1 and the qb nodes of the later
+* stages undriven. Leakage parks them near mid-rail (58 uA through the next gates at tt), so pd pins each one.
+* Stage 1 then holds clock2 low, and every later stage sits in its clock-low phase.
+xpdinv_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input, minimum inverter
+xpdinv_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static input, minimum inverter
+xpd_y1 y1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, y1 has no other driver then
+xpd_qb2 qb2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, qb2 has no other driver then
+xpd_qb3 qb3 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, qb3 has no other driver then
+xpd_qb4 qb4 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, qb4 has no other driver then
 
 * INPUT INVERTER
 xinput_n clock1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ light load on the ck0 net

@@ -1,7 +1,7 @@
-.subckt vco vdd vss vctrl ib_vco band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback outp outn
+.subckt vco vdd vss vctrl ib_vco band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback cur0 cur1 cur2 outp outn
 
 * CORE AND COILS
-xcore vdd vss ib_vco fallback outp outn ns ps vt vco_core
+xcore vdd vss ib_vco fallback cur0 cur1 cur2 outp outn ns ps vt vco_core
 xl1 outp outn vss coil_main
 xl2n ns vss vss coil_tail
 xl2p ps vt vss coil_tail

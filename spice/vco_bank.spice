@@ -3,7 +3,8 @@
 * BIT 0
 xi0ap off0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer
 xi0an off0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control buffer
-xi0bp on0 off0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer
+xi0bp vdd band0 on0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, gate high near vdd - vt
+xi0bl on0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 4 uA, holds the follower's level
 xi0bn on0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control buffer
 xcp0 outp dp0 sky130_fd_pr__cap_mim_m3_1 w=5.236 l=5.236 $ unit, area trimmed for equal steps
 xcn0 outn dn0 sky130_fd_pr__cap_mim_m3_1 w=5.236 l=5.236 $ unit, area trimmed for equal steps
@@ -16,7 +17,8 @@ xrdn0 dn0 vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, off bias at
 * BIT 1
 xi1ap off1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer
 xi1an off1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control buffer
-xi1bp on1 off1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer
+xi1bp vdd band1 on1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, gate high near vdd - vt
+xi1bl on1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 4 uA, holds the follower's level
 xi1bn on1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control buffer
 xcp1 outp dp1 sky130_fd_pr__cap_mim_m3_1 w=10.422 l=5.136 $ 2 units, area trimmed for equal steps
 xcn1 outn dn1 sky130_fd_pr__cap_mim_m3_1 w=10.422 l=5.136 $ 2 units, area trimmed for equal steps
@@ -29,7 +31,8 @@ xrdn1 dn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, off bias at
 * BIT 2
 xi2ap off2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer
 xi2an off2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control buffer
-xi2bp on2 off2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer
+xi2bp vdd band2 on2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, gate high near vdd - vt
+xi2bl on2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 4 uA, holds the follower's level
 xi2bn on2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control buffer
 xcp2 outp dp2 sky130_fd_pr__cap_mim_m3_1 w=10.322 l=10.322 $ 4 units, area trimmed for equal steps
 xcn2 outn dn2 sky130_fd_pr__cap_mim_m3_1 w=10.322 l=10.322 $ 4 units, area trimmed for equal steps
@@ -42,7 +45,8 @@ xrdn2 dn2 vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, off bias at
 * BIT 3
 xi3ap off3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer
 xi3an off3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control buffer
-xi3bp on3 off3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer
+xi3bp vdd band3 on3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, gate high near vdd - vt
+xi3bl on3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 4 uA, holds the follower's level
 xi3bn on3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control buffer
 xcp3 outp dp3 sky130_fd_pr__cap_mim_m3_1 w=20.686 l=10.268 $ 8 units, area trimmed for equal steps
 xcn3 outn dn3 sky130_fd_pr__cap_mim_m3_1 w=20.686 l=10.268 $ 8 units, area trimmed for equal steps
@@ -55,7 +59,8 @@ xrdn3 dn3 vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, off bias at
 * BIT 4
 xi4ap off4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer
 xi4an off4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control buffer
-xi4bp on4 off4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer
+xi4bp vdd band4 on4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, gate high near vdd - vt
+xi4bl on4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 4 uA, holds the follower's level
 xi4bn on4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control buffer
 xcp4 outp dp4 sky130_fd_pr__cap_mim_m3_1 w=20.626 l=20.626 $ 16 units, area trimmed for equal steps
 xcn4 outn dn4 sky130_fd_pr__cap_mim_m3_1 w=20.626 l=20.626 $ 16 units, area trimmed for equal steps

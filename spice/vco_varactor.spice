@@ -1,10 +1,13 @@
 .subckt vco_varactor outp outn vctrl vdd vss
 
 * STAGGERED BIAS
-xrl0 vdd vb2 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ tap step 0.40 V
-xrl1 vb2 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=30 $ tap step 0.30 V
-xrl2 vb1 vb0 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ tap step 0.40 V
-xrl3 vb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=70 $ tap step 0.70 V
+xrl0 vdd vb2 vss sky130_fd_pr__res_high_po w=1.41 l=46 $ top tap 0.75 vdd, its gate's swing reaches 1.95 V to the substrate at ff
+xrl1 vb2 vb1 vss sky130_fd_pr__res_high_po w=1.41 l=30 $ tap step 0.29 V at tt
+xrl2 vb1 vb0 vss sky130_fd_pr__res_high_po w=1.41 l=40 $ tap step 0.39 V at tt
+xrl3 vb0 vss vss sky130_fd_pr__res_high_po w=1.41 l=70 $ bottom tap 0.68 V at tt
+xcb0 vb0 vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, the gate charge settles through the 50 kohm feed alone
+xcb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, the gate charge settles through the 50 kohm feed alone
+xcb2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, the gate charge settles through the 50 kohm feed alone
 
 * SLICE 0
 xccp0 outp gp0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ passes 55 to 75% of the swing

@@ -1,0 +1,171 @@
+"""The analog top as the control logic sees it, advanced one reference cycle at a time."""
+
+import dataclasses
+import random
+
+from model.pll import BANDS, LEVELS, Corner, ModelError, SampledLoop
+
+CONTROLS = ("pd", "band", "tail", "cur", "fallback", "cp_en", "vctrl_hold", "amp_strobe", "amp_level")
+
+
+class PlantError(ModelError):
+    pass
+
+
+def load_corner(path):
+    corner = Corner.from_json(path)
+    if not corner.amp_fallback or not corner.amp_tail or not corner.cmp_levels:
+        raise PlantError(f"{path}: the plant needs amp_fallback, amp_tail and cmp_levels")
+    if not 0 <= corner.stress_level_code < LEVELS:
+        raise PlantError(f"{path}: stress_level_code {corner.stress_level_code} outside 0..{LEVELS - 1}")
+    if any(b <= a for a, b in zip(corner.cmp_levels, corner.cmp_levels[1:])):
+        raise PlantError(f"{path}: cmp_levels must rise with every code")
+    return corner
+
+
+def shifted(corner, offset_hz):
+    """The same corner with every band moved by offset_hz in both modes."""
+    return dataclasses.replace(corner, bands_tail=[f + offset_hz for f in corner.bands_tail],
+                               bands_fallback=[f + offset_hz for f in corner.bands_fallback])
+
+
+def fb_edge_times(result, period, n):
+    """Feedback rising edges of one cycle, in seconds from its reference edge."""
+    count = result["fb_edges"]
+    if count == 0:
+        return []
+    if result["f_vco"] <= 0:
+        raise PlantError("a cycle with feedback edges has no VCO frequency")
+    spacing = n / result["f_vco"]
+    first = result["phase_s"]
+    others = [first + k * spacing for k in (-2, -1, 1, 2)]
+    others = [t for t in others if -period / 2 <= t < period / 2]
+    others.sort(key=lambda t: abs(t - first))
+    return sorted([first] + others[:count - 1])
+
+
+class Plant:
+    """Settings: band_gain is the fractional amplitude change per band code below band 16 (the tank's Rp rises
+    with f). vctrl_stuck pins vctrl once the pump is enabled, and fast_hz moves the VCO up by that much from
+    then on. near_off keeps the lock window closed for that many reference cycles after the pump is enabled."""
+
+    def __init__(self, corner, seed=1, noise_v=0.0, band_gain=0.0, vctrl_stuck=None, fast_hz=0.0, near_off=0,
+                 levels=None):
+        corner.check()
+        self.corner = corner
+        self.levels = list(corner.cmp_levels if levels is None else levels)
+        if len(self.levels) != LEVELS or any(b <= a for a, b in zip(self.levels, self.levels[1:])):
+            raise PlantError(f"the comparator needs {LEVELS} rising levels")
+        self.period = 1 / corner.f_ref
+        self.random = random.Random(seed)
+        self.noise_v = noise_v
+        self.band_gain = band_gain
+        self.vctrl_stuck = vctrl_stuck
+        self.fast_hz = fast_hz
+        self.near_off = near_off
+        self.loop = None
+        self.next_edge = None      # s from the coming reference edge, while vctrl is held
+        self.fast = False
+        self.pumped = 0
+        self.amp_ok = False
+        self.vco_dead = False
+        self.last = {}
+
+    # AMPLITUDE
+
+    def amplitude(self, controls):
+        corner = self.corner
+        if controls["fallback"]:
+            value = corner.amp_fallback[controls["cur"]]
+        else:
+            value = corner.amp_tail[controls["cur"]][controls["tail"]]
+        return value * (1 + self.band_gain * (16 - controls["band"]))
+
+    def level(self, code):
+        return self.levels[code]
+
+    # ONE REFERENCE CYCLE
+
+    def check_controls(self, controls):
+        for name in CONTROLS:
+            value = controls.get(name)
+            if not isinstance(value, int):
+                raise PlantError(f"control {name} is {value!r}, not a resolved code")
+        if not 0 <= controls["band"] < BANDS:
+            raise PlantError(f"band {controls['band']} outside 0..{BANDS - 1}")
+
+    def start_loop(self, controls):
+        corner = self.corner
+        mode = "fallback" if controls["fallback"] else "tail"
+        self.loop = SampledLoop(corner, controls["band"], mode, corner.vmid, self.next_edge)
+        self.next_edge = None
+
+    def held_cycle(self, controls):
+        """With vctrl held at vmid the VCO runs at its band's frequency, so the edges are counted here and the
+        sampled loop is only built when vctrl is released."""
+        corner = self.corner
+        f_vco = corner.bands("fallback" if controls["fallback"] else "tail")[controls["band"]]
+        if self.fast:
+            f_vco += self.fast_hz
+        spacing = corner.n / f_vco
+        edges = []
+        while self.next_edge < self.period / 2:
+            if self.next_edge >= -self.period / 2:
+                edges.append(self.next_edge)
+            self.next_edge += spacing
+        self.next_edge -= self.period
+        return {"fb": edges, "near": False, "amp_ok": self.amp_ok, "vctrl": corner.vmid, "f_vco": f_vco,
+                "phase_s": min(edges, key=abs) if edges else None}
+
+    def step(self, controls, ref_present=True):
+        """Advance one cycle with the controls read at its start. Returns the feedback edges (s from the
+        reference edge), near, amp_ok, vctrl and the VCO frequency."""
+        self.check_controls(controls)
+        if controls["amp_strobe"]:
+            noise = self.random.gauss(0.0, self.noise_v) if self.noise_v else 0.0
+            self.amp_ok = self.amplitude(controls) + noise > self.level(controls["amp_level"])
+
+        if controls["pd"] or self.vco_dead:
+            self.loop = self.next_edge = None
+            self.last = {"fb": [], "near": False, "amp_ok": self.amp_ok, "vctrl": None, "f_vco": 0.0}
+            return self.last
+        if self.loop is None and self.next_edge is None:
+            self.next_edge = self.random.uniform(-0.5, 0.5) * self.period
+        if controls["vctrl_hold"]:
+            if self.loop is not None:
+                self.next_edge = self.loop.phase_s
+                self.loop = None
+            self.last = self.held_cycle(controls)
+            return self.last
+        if self.loop is None:
+            self.start_loop(controls)
+
+        loop = self.loop
+        loop.band = controls["band"]
+        loop.mode = "fallback" if controls["fallback"] else "tail"
+        pumping = bool(controls["cp_en"]) and not controls["vctrl_hold"]
+        if pumping:
+            self.pumped += 1
+            if self.fast_hz and not self.fast:
+                # Move the bands without moving the feedback edge.
+                phase = loop.phase_s
+                loop.corner = shifted(self.corner, self.fast_hz)
+                loop.phase_s = phase
+                self.fast = True
+        if self.fast and loop.corner is self.corner:
+            loop.corner = shifted(self.corner, self.fast_hz)
+        if self.vctrl_stuck is not None and pumping:
+            phase = loop.phase_s
+            loop.filter.set(self.vctrl_stuck, self.vctrl_stuck)
+            loop.phase_s = phase
+
+        result = loop.cycle(bool(controls["cp_en"]), bool(controls["vctrl_hold"]), ref_present)
+        near = result["near"] and pumping and self.pumped > self.near_off
+        self.last = {"fb": fb_edge_times(result, self.period, self.corner.n), "near": near, "amp_ok": self.amp_ok,
+                     "vctrl": result["vctrl"], "f_vco": result["f_vco"], "phase_s": result["phase_s"]}
+        return self.last
+
+    def shift_phase(self, seconds):
+        """Move the feedback edge against the reference, as a reference that returns at another phase does."""
+        if self.loop is not None:
+            self.loop.phase_s = self.loop.phase_s + seconds

@@ -1,0 +1,134 @@
+// Control logic of the MONTAIL PLL.
+module montail_ctrl #(
+  parameter logic [6:0] STRESS_LEVEL = 7'd109
+) (
+  input  logic       ref_clk,
+  input  logic       fb_clk,
+  input  logic       rst_n,
+  input  logic       amp_ok,
+  input  logic       near,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_wr,
+  output logic [7:0] reg_rdata,
+  output logic [4:0] band,
+  output logic [2:0] tail,
+  output logic [2:0] cur,
+  output logic       fallback,
+  output logic       cp_en,
+  output logic       vctrl_hold,
+  output logic       amp_strobe,
+  output logic [6:0] amp_level,
+  output logic       out_en,
+  output logic       pd
+);
+
+  // RESETS
+  logic ref_rst_n, fb_rst_n;
+
+  reset_sync u_ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
+  reset_sync u_fb_reset  (.clk(fb_clk),  .rst_n(rst_n), .rst_n_sync(fb_rst_n));
+
+  // REGISTERS
+  logic        run, out_enable, force_fallback, band_override, tail_override, cur_override;
+  logic [4:0]  band_value;
+  logic [2:0]  tail_value, cur_value;
+  logic        lock, lor, lor_fb;
+  logic        cal_done_flag, cal_fail;
+  logic [3:0]  state_code;
+  logic [15:0] count;
+  logic [4:0]  search_band;
+  logic [2:0]  cal_tail, cal_cur;
+  logic        cal_fallback;
+
+  regs u_regs (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .reg_addr, .reg_wdata, .reg_wr, .reg_rdata,
+    .run, .out_enable, .force_fallback, .band_override, .tail_override, .cur_override,
+    .band_value, .tail_value, .cur_value,
+    .band, .tail, .fallback, .cur,
+    .lock(lock && !lor), .lor, .cal_done(cal_done_flag), .cal_fail, .state(state_code), .count
+  );
+
+  // INPUT SYNCHRONISERS
+  logic near_sync, amp_ok_sync;
+
+  sync2 u_near   (.clk(ref_clk), .rst_n(ref_rst_n), .d(near),   .q(near_sync));
+  sync2 u_amp_ok (.clk(ref_clk), .rst_n(ref_rst_n), .d(amp_ok), .q(amp_ok_sync));
+
+  // SEQUENCER
+  logic init, clear, start_coarse, start_fine, start_cal, start_check;
+  logic lock_enable, seq_hold, seq_cp_en;
+  logic search_done, cal_done, cal_moved;
+
+  sequencer u_sequencer (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .run, .lor, .lock, .search_done, .cal_done, .cal_moved,
+    .init, .clear, .start_coarse, .start_fine, .start_cal, .start_check,
+    .lock_enable, .vctrl_hold(seq_hold), .cp_en(seq_cp_en),
+    .cal_done_flag, .state_code
+  );
+
+  // BAND SEARCH AND COUNTER
+  logic count_start, count_long, count_done;
+
+  band_search u_band_search (
+    .clk(ref_clk), .rst_n(ref_rst_n), .init, .clear, .start_coarse, .start_fine,
+    .count_start, .count_long, .count_done, .count,
+    .band(search_band), .done(search_done)
+  );
+
+  freq_counter u_counter (
+    .ref_clk, .fb_clk, .ref_rst_n, .fb_rst_n,
+    .start(count_start), .long_window(count_long), .abort(init || clear),
+    .done(count_done), .count
+  );
+
+  // AMPLITUDE CALIBRATION
+  logic       decide, decided, over;
+  logic [6:0] fallback_level;
+
+  amp_cal #(.STRESS_LEVEL(STRESS_LEVEL)) u_amp_cal (
+    .clk(ref_clk), .rst_n(ref_rst_n), .init, .clear, .start(start_cal), .check(start_check),
+    .decide, .level(amp_level), .decided, .over,
+    .cur(cal_cur), .tail(cal_tail), .fallback(cal_fallback), .fallback_level,
+    .done(cal_done), .moved(cal_moved), .cal_fail
+  );
+
+  amp_decide u_amp_decide (
+    .clk(ref_clk), .rst_n(ref_rst_n), .clear(init || clear), .start(decide), .amp_ok(amp_ok_sync),
+    .strobe(amp_strobe), .done(decided), .over
+  );
+
+  // LOCK AND REFERENCE WATCH
+  lock_detect u_lock (
+    .clk(ref_clk), .rst_n(ref_rst_n), .enable(lock_enable && !lor), .near(near_sync), .lock
+  );
+
+  lor_detect u_lor (
+    .ref_clk, .fb_clk, .ref_rst_n, .fb_rst_n, .in_lock(lock), .lor_fb, .lor
+  );
+
+  // POWER-DOWN
+  stop_ctrl u_stop (.ref_clk, .fb_clk, .rst_n, .run, .pd);
+
+  // ANALOG CONTROLS
+  // The loss flag from the feedback domain gates the pump and the outputs directly, because the reference
+  // domain stops with the reference.
+  assign band       = band_override ? band_value : search_band;
+  assign tail       = tail_override ? tail_value : cal_tail;
+  assign cur        = cur_override ? cur_value : cal_cur;
+  assign fallback   = force_fallback || cal_fallback;
+  assign cp_en      = seq_cp_en && run && !lor_fb;
+  assign vctrl_hold = seq_hold;
+  assign out_en     = out_enable && lock && state_code == 4'd7 && run && !lor_fb;
+
+`ifndef SYNTHESIS
+  // STEP 2 TO 4 RULE
+  always @(posedge ref_clk)
+    if (ref_rst_n && state_code >= 4'd2 && state_code <= 4'd5)
+      assert (vctrl_hold && !cp_en)
+        else $error("montail_ctrl: step state %0d runs with vctrl_hold %b and cp_en %b", state_code, vctrl_hold, cp_en);
+`endif
+
+endmodule

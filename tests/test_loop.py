@@ -1,0 +1,219 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import loop
+from model.loop import LoopError
+from model.measure import MeasureError
+
+CASES = __file__.rsplit("/", 1)[0] + "/cases"
+T_VCO = 1 / 3.2e9
+
+
+# PORTS
+
+def test_ports_with_continuation():
+    text = open(f"{CASES}/loop_ports.spice").read()
+    ports = loop.subckt_ports(text, "amp_cmp")
+    assert ports[:6] == ["vdd", "vss", "inp", "inn", "ib_cmp", "strobe"]
+    assert ports[-1] == "ok" and len(ports) == 14
+
+
+def test_ports_drop_parameters():
+    text = open(f"{CASES}/loop_ports.spice").read()
+    assert loop.subckt_ports(text, "montail_stand_in") == ["vdd", "vss", "ref", "fb_clk"]
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(LoopError):
+        loop.subckt_ports(open(f"{CASES}/loop_ports.spice").read(), "vco")
+
+
+def test_instance_maps_named_ports():
+    line = loop.instance_line("xamp", "amp_cmp", ["vdd", "vss", "inp", "ok"], {"inp": "tankp", "ok": "amp_ok"})
+    assert line == "xamp vdd 0 tankp amp_ok amp_cmp"
+
+
+def test_instance_with_unknown_port_fails():
+    with pytest.raises(LoopError):
+        loop.instance_line("xamp", "amp_cmp", ["vdd", "vss"], {"level6": "amp_level6"})
+
+
+# CYCLE COUNT
+
+def tank_and_feedback(counts, start=1e-9):
+    """Tank edges every VCO period, and a feedback edge after each group of counts, 50 ps after its last edge."""
+    tank = start + np.arange(sum(counts) + 40) * T_VCO
+    fb, index = [tank[3] + 50e-12], 3
+    for count in counts:
+        index += count
+        fb.append(tank[index] + 50e-12)
+    return tank, np.array(fb)
+
+
+def test_counts_known():
+    tank, fb = tank_and_feedback([32] * 10)
+    assert list(loop.cycle_counts(tank, fb)) == [32] * 10
+    assert loop.count_error(loop.cycle_counts(tank, fb)) == 0
+
+
+@pytest.mark.parametrize("counts, error", [([32, 31, 32, 34], 2), ([34, 32, 31, 32], 2), ([16] * 4, 16)])
+def test_count_error_worst_in_either_order(counts, error):
+    tank, fb = tank_and_feedback(counts)
+    assert list(loop.cycle_counts(tank, fb)) == counts
+    assert loop.count_error(loop.cycle_counts(tank, fb)) == error
+
+
+def test_counts_without_tank_fail():
+    _, fb = tank_and_feedback([32] * 3)
+    with pytest.raises(MeasureError):
+        loop.cycle_counts([], fb)
+    with pytest.raises(MeasureError):
+        loop.cycle_counts(np.arange(10) * T_VCO, fb)
+    with pytest.raises(MeasureError):
+        loop.cycle_counts(np.arange(1000) * T_VCO, fb[:1])
+    with pytest.raises(MeasureError):
+        loop.count_error([])
+
+
+# CORRECTION
+
+def settling(first, cycles=12, decay=0.85):
+    return first * decay ** np.arange(cycles)
+
+
+@pytest.mark.parametrize("first, moved", [(100e-12, 2e-3), (-100e-12, -2e-3)])
+def test_correction_of_either_sign(first, moved):
+    means = 1.0 + np.linspace(0, moved, 12)
+    assert loop.corrects(settling(first), means)
+
+
+@pytest.mark.parametrize("first, moved", [(100e-12, -2e-3), (-100e-12, 2e-3)])
+def test_wrong_direction_fails(first, moved):
+    means = 1.0 + np.linspace(0, moved, 12)
+    assert not loop.corrects(settling(first), means)
+
+
+def test_growing_error_fails():
+    means = 1.0 + np.linspace(0, 2e-3, 12)
+    assert not loop.corrects(settling(100e-12, decay=1.05), means)
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(MeasureError):
+        loop.corrects(settling(100e-12, cycles=8), np.ones(8))
+    with pytest.raises(MeasureError):
+        loop.corrects(np.zeros(12), np.ones(12))
+
+
+def test_period_means_remove_ripple():
+    time = np.arange(0, 50e-9, 1e-12)
+    value = 0.9 + 0.01 * time / 50e-9 + 0.03 * np.sin(2 * math.pi * 6.4e9 * time)
+    means = loop.period_means(time, value, [0, 10e-9, 20e-9, 30e-9])
+    assert means == pytest.approx([0.901, 0.903, 0.905], abs=1e-5)
+    with pytest.raises(MeasureError):
+        loop.period_means(time, value, [0, 60e-9])
+
+
+# STEP RESPONSE AND MODEL GAP
+
+@pytest.mark.parametrize("static", [-20e-12, 15e-12])
+def test_differential_cancels_static_error_and_drift(static):
+    shape = 0.8 ** np.arange(25)
+    drift = 13e-12 * np.arange(25)
+    plus = static - drift + 100e-12 * shape
+    minus = static - drift - 100e-12 * shape
+    found, step = loop.differential(plus, minus)
+    assert step == pytest.approx(100e-12)
+    assert found == pytest.approx(shape)
+
+
+def test_differential_sign_follows_the_runs():
+    shape = 0.8 ** np.arange(25)
+    found, step = loop.differential(-50e-12 * shape, 50e-12 * shape)
+    assert step == pytest.approx(-50e-12)
+    assert found == pytest.approx(shape)
+
+
+def test_differential_needs_two_full_runs():
+    with pytest.raises(MeasureError):
+        loop.differential(np.zeros(25), np.zeros(10))
+    with pytest.raises(MeasureError):
+        loop.differential(np.full(25, 100e-12), np.full(25, 100e-12))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_gap_takes_the_worst(order):
+    measured = np.array([100, 60, 30, 10])[::order] * 1e-12
+    modelled = np.array([100, 50, 30, 12])[::order] * 1e-12
+    assert loop.model_gap(measured, modelled, 100e-12) == pytest.approx(10.0)
+    assert loop.model_gap(measured, modelled, -50e-12) == pytest.approx(20.0)
+
+
+def test_model_gap_needs_equal_lengths():
+    with pytest.raises(MeasureError):
+        loop.model_gap([1, 2], [1], 1.0)
+    with pytest.raises(MeasureError):
+        loop.model_gap([1], [1], 0.0)
+
+
+# BLOCK MEASUREMENTS
+
+@pytest.mark.parametrize("fast, branch, series", [(0.41e-12, 0.29e-12, 169e3), (0.29e-12, 0.41e-12, 40e3)])
+def test_varactor_network_reproduces_the_load(fast, branch, series):
+    net = loop.varactor_network(fast, branch, series)
+    s = 2j * math.pi * np.logspace(5, 8, 13)
+    gate = net["var_cmim"] * s + 1 / net["var_r"]
+    load = s * net["var_c"] * gate / (s * net["var_c"] + gate)
+    fitted = s * fast + s * branch / (1 + s * series * branch)
+    assert load.real == pytest.approx(fitted.real, rel=1e-9)
+    assert load.imag == pytest.approx(fitted.imag, rel=1e-9)
+
+
+def test_varactor_network_without_a_branch():
+    net = loop.varactor_network(0.41e-12, 0.0, 0.0)
+    assert net["var_c"] == pytest.approx(0.41e-12) and net["var_r"] == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        loop.varactor_network(0.0, 0.29e-12, 169e3)
+    with pytest.raises(MeasureError):
+        loop.varactor_network(0.41e-12, -0.29e-12, 169e3)
+
+
+def square(delay, width, stop=30e-9, step=1e-12, rise=20e-12):
+    time = np.arange(0, stop, step)
+    value = np.clip((time - delay) / rise, 0, 1) - np.clip((time - delay - width) / rise, 0, 1)
+    return time, 1.8 * value
+
+
+def test_edge_time():
+    time, value = square(5e-9, 200e-12)
+    assert loop.edge_time(time, value, 0.18, 1.62, 1e-9) == pytest.approx(16e-12, abs=1e-13)
+    _, slow = square(5e-9, 2e-9, rise=40e-12)
+    assert loop.edge_time(time, slow, 0.18, 1.62, 1e-9) == pytest.approx(32e-12, abs=1e-13)
+    with pytest.raises(MeasureError):
+        loop.edge_time(time, value, 0.18, 1.62, 6e-9)
+
+
+def test_first_edge_needs_a_period_before_it():
+    edges = np.array([3.2e-9, 10.4e-9, 20.4e-9, 30.4e-9])
+    assert loop.first_edge(edges) == pytest.approx(20.4e-9)
+    assert loop.first_edge(edges[[0, 2, 3]]) == pytest.approx(30.4e-9)
+    with pytest.raises(MeasureError):
+        loop.first_edge(edges[:3][[0, 2]])
+
+
+def test_placement_leads_in_behind_feedback():
+    enable_at, edges = loop.placement(20.4e-9, -100e-12)
+    assert edges == pytest.approx([10.9e-9, 20.3e-9])
+    assert edges[0] < enable_at < edges[1]
+
+
+def test_chain_delay_adds_stages():
+    tank = np.arange(0, 20e-9, T_VCO / 2)
+    quad = tank + 40e-12
+    clock = quad[::2] + 60e-12
+    fb = clock[20] + 150e-12
+    assert loop.chain_delay([clock, quad, tank], fb) == pytest.approx(250e-12)
+    with pytest.raises(MeasureError):
+        loop.chain_delay([clock, quad, tank + 1e-6], fb)

@@ -1,12 +1,16 @@
 # Block notes
 
-The VCO and the PFD, pump and filter have notes of their own (doc/vco.md, doc/pfdcp.md). This note covers the other blocks. Every figure here comes from a hand run of the block's bench in benches/ (schematic with estimated wire loads), not from the sign-off run, unless it says otherwise. The hand runs at ss and ff used the kit's ss and ff sections with nominal resistors and capacitors at 1.71 V, 105 °C and 1.89 V, -40 °C.
+The VCO and the PFD, pump and filter have notes of their own (doc/vco.md, doc/pfdcp.md). This note covers the other blocks. Every figure here comes from a hand run of the block's bench in benches/ (schematic with estimated wire loads), not from the sign-off run, unless it says otherwise. The earlier hand runs at ss and ff used the kit's ss and ff sections with nominal resistors and capacitors at 1.71 V, 105 °C and 1.89 V, -40 °C. The runs dated 2026-12-22 are `signoff sim` runs of each bench at the configuration's corners, with resistors and capacitors high at ss and low at ff.
 
 ## Bias
 
 A beta multiplier (K = 4, 13.4 kΩ, 5 µA) with a start-up kick biases the reference amplifier only. The V-to-I reference drives vdd/4 from a 4 × 100 kΩ divider (5 pF filter) across R_ref with a two-stage amplifier and an lvt nfet follower. R_ref is two 11 kΩ segments of the loop filter's own res_high_po_0p69 geometry, so Icp·R follows the supply alone. Long lvt mirrors give the outputs, and pd turns every current, both dividers and the amplifier off.
 
-| figure (benches/bias_tb.sp, sign-off run S1) | tt | ss | ff |
+vmid comes from a 2 × 100 kΩ divider with a 2 pF filter and a follower (an lvt nfet pair with an lvt pfet mirror, a 20 µA tail from the nfet mirror, 2 pF on its output). The loop filter then settles through its own 44 kΩ while the pump's hold gate ties vctrl to vmid, where the unbuffered 50 kΩ divider added its own resistance to the time constant. The follower's tail turns off with the mirror in power-down.
+
+The bias bench restarts two copies with the filter's capacitors left at 0.35 V and at vdd - 0.35 V, the pump off and vctrl_hold high, and reads vctrl against vmid. vmid_settle_ns is the time after which the worse copy stays within 10 mV, and vmid_error_mv the worse error at 2.56 µs, the end of the first sequencer step.
+
+| figure (bias bench, schematic) | tt | ss | ff |
 |---|---|---|---|
 | ib_vco (µA, sink) | 103.3 | 83.7 | 128.9 |
 | ib_cp (µA, sink) | 20.65 | 16.72 | 25.80 |
@@ -14,6 +18,12 @@ A beta multiplier (K = 4, 13.4 kΩ, 5 µA) with a start-up kick biases the refer
 | ib_cmp (µA, source) | 10.25 | 8.31 | 12.79 |
 | vdd/4 across a copy of R_ref (µA) | 20.45 | 16.60 | 25.47 |
 | startup_ns | 32.7 | 51.8 | 10.3 |
+| startup after pd (ns) | 105.7 | 147.6 | 33.3 |
+| vmid_settle_ns | 1746 | 2309 | 1051 |
+| vmid_error_mv at 2.56 µs | 4.5 | 8.4 | 1.2 |
+| vmid less vdd/2 (mV) | -0.18 | -0.54 | -0.08 |
+
+Run S1 gave the first six rows. The 2026-12-22 runs with the buffer gave the same currents and start-up times to the digits shown, and all of the rows below them. The ss margin is small: at 2.56 µs the filter's C1 still charges through R (about 1.1 µs at ss), and the remaining error is that current across the hold gate.
 
 The sign-off corners move res_high_po by about ±20%, and every block current follows it, as intended for Icp·R. The VCO's core current and amplitude therefore move too (about -19% at ss and +25% at ff), which the VCO stress row must allow for once its bench exists. The amplifier's phase margin is 86 to 89° at the three corners (scratch AC deck).
 
@@ -34,21 +44,68 @@ The trips move by less than 5% at ss and ff. A decision takes at most 1.02 ns af
 
 Two CML latches in a loop with lvt clock pairs of 36 µm, 16 µm track and hold pairs, 500 Ω res_high_po loads and 1.0 mA tails (11 × the 100 µA diode, because the tails sit 0.3 V below the diode). Each converter AC-couples both sides through 50 fF into a self-biased inverter with a 21 kΩ feedback resistor, then squares the edges with a second stage and weak cross-coupled keepers.
 
-| figure (benches/quad_tb.sp, 3.2 GHz in) | tt | ss | ff |
-|---|---|---|---|
-| ck0 duty (%) | 50.4 | 51.8 | 49.5 |
-| divider current (mA) | 2.02 | 2.00 | 2.04 |
-| four converters (mA) | 1.30 | 1.18 | 1.56 |
-| lowest input divided (GHz) | 0.9 | 0.75 | 1.05 |
-| highest input divided (GHz) | 9.0 | 7.5 | 11.0 |
-| load on each tank side (fF) | 85 | 88 | 81 |
+Every converter carries the same load. The TSPC divider's input is on ck0, and a tspc_load (a copy of that input inverter with the stage-1 clock gates it drives) is on each of ck90, ck180 and ck270. Each converter also drives its gated buffer's clock input.
 
-Under mismatch (30 samples at ss) the skew between ck90 and ck0 is 7.3 ps at 3 sigma in run S1, set almost wholly by the converters; at the divider's own outputs it is 1.4 ps. The quad_skew row is unmet and pending.
+With pd high each converter opens its bias loop and clamps its output low. A transmission gate in series with each feedback resistor opens, gp is pulled to vss and gn to vdd, and every stage then rests at a rail (note "Converter power-down switch in the self-bias loop").
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | |
+| pd | in | high stops the bias and holds out low |
+| inp, inn | in | CML pair from the divider |
+| out | out | CMOS clock |
+
+The quad bench (benches/quad_tb.sp) drives the divider from a sine tank of 1.19 V differential at 0.79 V common mode through 50 Ω on each side, with the tail current from the bias block. It loads ck0 with the TSPC divider, the other phases with tspc_load, and every phase with a gated buffer into 100 fF. model/measure.py reads its waveforms. Skew is the mean lag of ck90's rising edges behind ck0's less a quarter period, and the range is the span of tested input frequencies (2.4, 3.2 and 4.2 GHz) that divide by two in quadrature.
+
+| figure (quad bench, schematic, 2026-12-22) | tt | ss | ff |
+|---|---|---|---|
+| skew at the converter outputs (ps) | -0.004 | -0.023 | -0.003 |
+| skew at the gated outputs (ps) | -0.008 | -0.035 | -0.010 |
+| duty of the four outputs (%) | 52.2 | 52.9 | 50.4 |
+| four converters (mA) | 1.31 | 1.17 | 1.55 |
+| divides from (GHz) | 2.4 | 2.4 | 2.4 |
+| divides up to (GHz) | 4.2 | 4.2 | 4.2 |
+
+2.4 and 4.2 GHz are the ends of the tested range, not limits found. The divider presents about 85 fF to each tank side at tt (note "CML divider: clock pair headroom at a vdd/2 tank"). The skew without mismatch is now well inside ±3 ps at every corner, where the unequal loads of the first loop gave 3.6 to 4.8 ps at the converters.
+
+Under mismatch the skew is not met. Run S1 gave 7.27 ps at 3 sigma at ss with these converters. Converters with a first stage four times wider gave 6.91 ps in this bench (30 samples at ss), which we put down to the divider's own mismatch reaching the single-ended converters. The attempts and the reasons are in the note "Converter sizing for I to Q skew under mismatch". The gated outputs add to it: with the wider converters their skew sigma was 4.79 ps against 2.25 ps at the converter outputs.
 
 ## TSPC divide-by-16
 
 An input inverter, four TSPC stages with qb fed back as d, and a two-inverter output driver. It has no reset, and it divides by exactly 16 from all-low, all-high, mixed and mid-supply starts and from a supply ramp. It divides at 2.0 GHz at ss (5.0 GHz is the highest tried that still divided there), with 50.2 to 50.4% duty and 84 to 89 µA at 1.6 GHz.
 
+The divider has a pd input (ports vdd, vss, pd, clk, out). In power-down its clock is held low, and pd pins the dynamic nodes that would otherwise float to mid-rail (note "TSPC divider with its clock stopped"). With the pins in place the tspc bench (schematic, 2026-12-22) still divides by exactly 16 from every start state, from the supply ramp and at 2.0 GHz.
+
+| figure (tspc bench, 1.6 GHz) | tt | ss | ff |
+|---|---|---|---|
+| duty (%) | 50.2 | 50.4 | 50.2 |
+| current (µA) | 87.4 | 85.9 | 88.7 |
+
 ## Gated output buffer
 
-Each output has two clearable flip-flops clocked by its own phase, a latch transparent while the clock is low, a NAND and a three-stage tapered driver for 100 fF. pd holds both flip-flops cleared. In run S1 the narrowest output pulse over 16 enable phases is 49.5% (tt), 49.7% (ss) and 48.9% (ff) of the period. Each output draws 0.51 mA at 1.6 GHz into 100 fF, and 0.07 mA while disabled with its clock running.
+Each output has two clearable flip-flops clocked by its own phase, a latch transparent while the clock is low, a NAND and a three-stage tapered driver for 100 fF. pd holds both flip-flops cleared. Each output draws 0.51 mA at 1.6 GHz into 100 fF, and 0.07 mA while disabled with its clock running.
+
+The gate bench now takes its clock from a converter, fed like the divider's outputs (0.36 V differential peak at 1.55 V through 500 Ω) and loaded with a tspc_load, where run S1 used a 40 ps pulse through 50 Ω. The converter's own duty (52.9% at ss) now reaches the buffer, which costs pulse width at ss.
+
+| narrowest pulse over 16 enable phases (% of period) | tt | ss | ff |
+|---|---|---|---|
+| run S1, pulse clock | 49.5 | 49.7 | 48.9 |
+| gate bench with the converter, schematic, 2026-12-22 | 49.2 | 46.7 | 49.6 |
+
+## Power-down
+
+The pd bench (benches/pd.sp) holds pd high on the whole PLL, with the controls of the first sequencer step, the reference running and every output loaded, and averages the supply current over four reference cycles. The row allows 50 µA. A scratch copy of the deck with one supply per block showed where the current goes at tt (2026-12-22, schematic).
+
+| block | current with pd high at tt (µA) |
+|---|---|
+| VCO | 77.6 |
+| PFD (reference running) | 31.7 |
+| TSPC divider (before its pd pins) | 57.6 |
+| TSPC divider | 0.002 |
+| bias, comparator, divider, converters, pump, gates, each | under 0.02 |
+
+| figure (pd bench, schematic, 2026-12-22) | tt | ss | ff |
+|---|---|---|---|
+| supply_ua | 109.9 | 96.3 | 131.3 |
+
+The row is not met, and the VCO and the PFD carry nearly all of the rest.

@@ -1,6 +1,6 @@
 # PFD, charge pump and loop filter
 
-The phase detector, the pump and the filter are three leaf cells (spice/pfd.spice, spice/charge_pump.spice, spice/loop_filter.spice). The testbench benches/pfdcp_tb.sp drives them together.
+The phase detector, the pump and the filter are three leaf cells (spice/pfd.spice, spice/charge_pump.spice, spice/loop_filter.spice). The command bench `pfdcp` (model/pfdcp.py, with the fixtures in benches/pfdcp_tb.sp) tests them together with the real bias block, the real feedback edge and the oscillator's load on vctrl.
 
 ## Ports
 
@@ -12,46 +12,80 @@ The phase detector, the pump and the filter are three leaf cells (spice/pfd.spic
 
 ## Phase detector
 
-Each side is a six-NAND edge flip-flop with its D input tied high, in the arrangement of the classic 7474. The clear reaches every latch of the flip-flop at once, so a reset cannot race the master latch. Both flip-flops are cleared by one NAND of their own done copies (an inverter on each state_bar). The NAND is built as two halves with swapped stacks, so the reset delay does not depend on which input arrives last.
+Each side is a six-NAND edge flip-flop with its D input tied high. Both flip-flops are cleared by one NAND of their own done copies, built as two halves with swapped stacks so that the reset delay does not depend on which input arrives last. The outputs are split into true and complement and driven by equal inverters with a weak cross-coupled keeper.
 
-The outputs are split into true and complement by an inverter on one side and a pass gate on the other, then driven by equal inverters with a weak cross-coupled keeper. The up/dn overlap at zero offset is 183 ps at tt, 138 ps at ff and 244 ps at ss.
+The ref and fb inputs enter through identical two-inverter stages. The first inverter has a 4 um nfet and a 0.42 um pfet, so it trips at 0.38 vdd. A slow rising edge reaches that threshold early by about as much as the stage lags it, which keeps the path delay close for the 50 ps reference and the 150 ps fb_clk edge from the divider. The plain inverters of the first cut made the fb path 22 ps slower (see "PFD input paths depended on the edge rate").
 
-The lock window uses one delay line per input. Each line repeats the set path and the reset path with the same gates and adds four inverters of L = 0.25 um, so the sample edge sits about 100 ps after the end of the pulse at every corner. A static master-slave flip-flop samples up_pulse at the delayed ref edge and dn_pulse at the delayed fb edge, and near is the NOR of the two samples. The window is ±86 ps at tt, ±108 ps at ss and ±67 ps at ff, equal on both sides within the 3 ps step of the search.
+The lock window uses one delay line per input, which repeats the set and reset paths and adds four inverters of L = 0.25 um. A master-slave flip-flop samples up_pulse at the delayed ref edge and another samples dn_pulse at the delayed fb edge, and near is high only when both samples are low.
 
 ## Charge pump
 
-The pump steers a cascoded 120 uA source and a cascoded 120 uA sink between vctrl and a dummy node. The source is six units of the 20 uA pfet diode that the bias block loads at ib_cp. The cascodes are short (L = 0.15 um) to keep the switched node small, and their gate biases come from a cascode-type diode on a 10 kOhm res_high_po, so the source and sink each keep 0.2 V whatever the threshold.
+The pump steers a cascoded 120 uA source and a cascoded 120 uA sink between vctrl and a dummy node. Both are mirrored from the bias block's 20 uA at ib_cp, which is vdd/4 across a resistor of the filter's own type, so Icp times R follows the supply. A rail-to-rail buffer with 6:1 output mirrors holds the dummy node at vctrl, and cp_en low parks both currents there. vctrl_hold high closes a transmission gate of about 5.5 kOhm from vctrl to vmid.
 
-A replica branch (one sixth of source, cascodes, closed switches and sink) and a rail-to-rail OTA set the sink gate so that the replica's middle node equals vctrl, which makes the sink match the source at the present vctrl. The OTA sees vctrl through 1 MOhm and 0.5 pF. A second rail-to-rail OTA with 6:1 output mirrors holds the dummy node at vctrl. Both OTAs use an lvt nfet pair and an lvt pfet pair folded through lvt diode loads, because vctrl spans 0.35 V to vdd - 0.35 V.
+A replica branch (one sixth of source, cascodes, closed switches and sink) sets the sink to match the source at the present vctrl. A rail-to-rail amplifier compares the replica's middle node with vctrl, seen through 1 MOhm and 0.5 pF, and integrates the difference on 5 pF behind a 17.8 kOhm zero. An lvt follower into a sink-unit diode carries the integrator's voltage to the sink gates. The replica node has 4 pF and is the loop's other pole.
 
-cp_en low parks both currents on the dummy node. vctrl_hold high closes a transmission gate of about 5.6 kOhm from vctrl to vmid.
+The follower is new. The first cut drove the 1 pF of sink gates from the integrator through the zero resistor, which made a second pole near 8 MHz, and a kick into the replica node rang at 26 MHz with damping 0.08 at tt (see "Replica matching loop rang").
 
 ## Loop filter
 
-R is four 11 kOhm segments of sky130_fd_pr__res_high_po_0p69 (the 0.69 um fixed-width resistor), C1 is sixteen 1.25 pF cap_mim_m3_1 plates. The filter's own shunt capacitance is 0.252 pF, and the pump output adds 0.058 pF, so vctrl carries 0.310 pF with the pump attached. The VCO's load on vctrl is not included.
+R is four 11 kOhm segments of sky130_fd_pr__res_high_po_0p69 and C1 is sixteen 1.25 pF cap_mim_m3_1 plates. No capacitor is drawn for C2. The whole capacitance on vctrl at 10 MHz is 0.53 pF at tt, of which the oscillator's varactor wells are 0.44 pF, so the third pole sits near 7 MHz, about 5 fc. The 0.24 pF drawn before would have put vctrl near 0.78 pF.
+
+## Testbench
+
+The bench writes its own decks and runs them in its folder. Each deck includes the corner's kit header and cell netlist from signoff, and every run folder gets a .spiceinit with the hsa binning mode (see "Bench results depend on the finger binning mode"). Each run prints `name = number` figures and its CPU seconds, and fails on any simulation error, missing edge or unreadable output.
+
+| deck | circuit | figures |
+|---|---|---|
+| phase | bias, a converter driven by a 0.5 V, 1.6 GHz CML clock through 500 Ohm, the TSPC divider, the PFD and the pump, ref through 50 Ohm with 50 ps edges, vctrl held at vmid by the bench through a current sense | static phase error, path skew, fb edge, reset overlap, lock window margins, the pump current's 100 MHz line |
+| pump | bias and pump, up and dn pulses with 50 ps edges through 1 kOhm, vctrl held by the bench | Icp up and dn at 0.35 V, vdd/2 and vdd - 0.35 V, gain of 500 ps of extra pulse, replica kicks at the same three levels, hold gate, R and C1 |
+| oscillator | bias, VCO and the quadrature divider at the corner's preset codes | band nearest 3.2 GHz at vmid and KVCO from vmid - 0.1 V and vmid + 0.1 V |
+| vctrl load | bias, VCO, idle pump and filter, AC at the operating point | C2 at 10 MHz and the impedance of vctrl at 100 MHz |
+
+Definitions:
+- static_phase_error_ps is the offset of the fb edge behind the ref edge at the PFD pins (positive when fb lags) at which the pump's charge per cycle is zero. It is fitted from two cycles 20 ps apart, after a cycle that clears the PFD's start state. Its resolution is about 3 ps, set by the simulator's time steps on the reset pulses.
+- path_skew_ps is the fb path delay from pin to flip-flop clock less the ref path delay, near lock.
+- spur_dbc is 20 log10(KVCO V100 / (2 x 100 MHz)), where V100 is the 100 MHz line of the pump's output current in the cycle nearest zero charge times the impedance of vctrl at 100 MHz (filter, pump and oscillator). It is negative, so the bench entry lists it in as_printed.
+- damping_min is the least damping of the three kicks of 10 uA for 2 ns into the replica node, from a fit of damped exponentials to the response. A response with no ringing mode reads 1. replica_ring_mhz is that mode's natural frequency.
+- window_late_ps and window_early_ps are the times from the end of up_pulse (dn_pulse) to the delayed ref (fb) edge that samples it, near lock. They are the window's edges less the sampling flip-flops' setup time.
+- hold_gate_us is the hold gate's resistance times C1 times ln(0.55 V / 10 mV), the time the gate alone needs to bring vctrl from the top of the pump window to within 10 mV of vmid. vmid's own settling is the bias bench's.
+
+In a mismatch sample the bench runs the phase deck only.
 
 ## Results
 
-From benches/pfdcp_tb.sp, schematic with estimated wire loads. tt is 1.8 V and 27 C, ss is 1.71 V and 105 C, ff is 1.89 V and -40 C, resistors and capacitors nominal.
+Schematic with estimated wire loads. Run P1 is model/pfdcp.py run by hand on 2026-12-22 with signoff's corner header and the cells of the tree at that time, one corner at a time (tt 1.8 V and 27 C, ss 1.71 V and 105 C with resistors and capacitors high, ff 1.89 V and -40 C with both low).
+
+Run P2 is `signoff sim` at each corner of a configuration that holds only this bench, on 2026-12-22, with model/presets.py as it stood then. The table is P2, and so are the mismatch figures below.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| Icp up / dn at vdd/2 (uA) | 118.5 / 118.5 | 119.1 / 119.4 | 117.6 / 117.3 |
-| worst up/dn mismatch, 0.35 V to vdd - 0.35 V (%) | 0.62 | 1.00 | 0.76 |
-| reset overlap (ps) | 183 | 244 | 138 |
-| charge per cycle at zero offset (fC) | 0.056 | -0.188 | 0.202 |
-| static phase error, charge / Icp (ps) | 0.47 | -1.58 | 1.72 |
-| local gain over -20 to 20 ps (charge slope / Icp) | 0.99 to 1.12 | 1.02 to 1.05 | 0.94 to 1.16 |
-| gain over ±300 ps, vctrl forced | 1.007 | 1.000 | 1.012 |
-| lock window (ps) | ±86 | ±108 | ±67 |
-| R, C1 (kOhm, pF) | 44.0, 20.0 | 45.3, 20.0 | 43.5, 20.0 |
-| supply current, PFD and pump (uA) | 587 | 581 | 595 |
+| Icp up / dn at vdd/2 (uA) | 121.34 / 121.24 | 99.14 / 99.37 | 149.44 / 148.84 |
+| worst up/dn mismatch, 0.35 V to vdd - 0.35 V (%) | 1.24 | 1.22 | 1.12 |
+| gain of 500 ps of extra pulse, up / dn | 1.001 / 1.010 | 1.006 / 1.022 | 1.005 / 1.007 |
+| replica kick damping at 0.35 V / vdd/2 / vdd - 0.35 V | 0.71 / 1.0 / 0.92 | 0.63 / 0.89 / 0.83 | 0.83 / 1.0 / 1.0 |
+| replica ring frequency of the least damped kick (MHz) | 2.62 | 1.65 | 4.18 |
+| reset overlap (ps) | 182 | 244 | 139 |
+| fb_clk edge at the PFD pin, 10 to 90% (ps) | 150 | 193 | 119 |
+| fb minus ref path delay (ps) | 7.3 | 11.6 | -1.7 |
+| static phase error, no mismatch (ps) | -6.2 | -10.8 | 0.9 |
+| lock window margins, fb late / fb early (ps) | 106 / 103 | 128 / 131 | 79 / 84 |
+| R, C1 (kOhm, pF) | 44.0, 20.0 | 51.5, 22.5 | 37.1, 17.7 |
+| C2 at 10 MHz, all of vctrl / the VCO's part (pF) | 0.527 / 0.443 | 0.447 / 0.363 | 0.614 / 0.530 |
+| band at 3.2 GHz, frequency at vmid (GHz) | 8, 3.209 | 5, 3.197 | 14, 3.201 |
+| KVCO at vmid (MHz/V) | 52.9 | 47.1 | 49.8 |
+| pump current's 100 MHz line (uA), V100 on vctrl (mV) | 0.102, 0.39 | 0.050, 0.21 | 0.293, 1.05 |
+| reference spur (dBc) | -79.7 | -86.2 | -71.7 |
+| hold gate, from the top of the window to 10 mV (us) | 0.44 | 0.49 | 0.30 |
+| CPU of the run (s) | 69.5 | 59.8 | 74.3 |
 
-near reads 1 at 0 and ±50 ps and 0 at ±150 and ±300 ps at all three corners.
+The tt path delay and static error move by about 2 ps from run to run with the offsets that the search happens to try (4.3 ps and -3.6 ps in a P1 run). In P1, with older preset bands, ss and ff needed a second oscillator deck and took 132 and 183 CPU seconds.
+
+Under mismatch (P2, tt, the kit's mismatch parameters with signoff's fixed seeds 1 to 20, phase deck only), the static phase error ranged from -13.2 ps to +4.9 ps with a mean of -5.4 ps and a sigma of 6.3 ps, inside the specification's stretch limit of 20 ps in every sample. The path skew ranged from 4.3 to 9.5 ps, the reset overlap from 174 to 191 ps and the window margins from 92 to 115 ps (fb late) and 99 to 114 ps (fb early). Each sample took 23 to 45 CPU seconds. signoff also runs the 20 samples at ss and ff. Those P2 runs were stopped by our own 15-minute time-out after 18 samples at ss and 15 at ff: at ss the static phase error ranged from -23.9 ps to +1.3 ps (mean -10.4 ps, sigma 8.3 ps), outside the stretch limit in at least one sample, and at ff from -3.7 ps to +11.2 ps (mean 3.0 ps, sigma 5.0 ps), at 30 to 71 CPU seconds a sample.
 
 ## Limits and caveats
 
-- The decks need `set ngbehavior=hsa`, as in the kit's spinit (see the note on finger binning).
-- The charge figures are the current into the filter over one cycle. At large offsets this undercounts the charge that sits on the pump's own output capacitance, so the large-offset gain is taken with vctrl forced.
-- In ten mismatch samples at tt (tt_mm, fixed seeds 1 to 10, a reduced copy of the bench) the mismatch at vdd/2 ranged from -2.2% to +2.3% and the static phase error from -14.4 ps to +11.6 ps. The replica corrects systematic error only, so the random part comes from the main devices against the replica.
+- The ss path skew is still 11.6 ps against the plan's 5 ps, and the static phase error follows it. The threshold trim that centres tt leaves the slower stage's lag at ss.
+- KVCO is the static one from two operating points. At 100 MHz the varactor gates do not follow vctrl, so the spur figure is, if anything, high.
+- The oscillator deck loads the tank with the quadrature divider and the converters' 50 fF coupling capacitors. The comparator's input is left out to keep the bench inside its CPU budget.
+- The bench's CPU time at a corner grows by 14 to 35 s when the preset band is off 3.2 GHz, because the band search then needs a second oscillator deck.
 - The crossings of the specification were not run for these cells.

@@ -7,3 +7,5 @@ Run in a folder without a start-up file, the testbench showed 7.4% up/dn mismatc
 ## Fix
 
 None needed in the cells. Every figure in our notes comes from runs with the kit's spinit as .spiceinit, which sets the hsa mode. With that mode every multi-finger device we use gives exactly the current density of one finger.
+
+The pfdcp command bench writes its own decks into fresh run folders, which have no start-up file either. Its first runs read -1.6% mismatch at vdd/2 and -7.0% at vdd - 0.35 V at tt for cells that give 0.09% and 1.24% in the hsa mode. The bench now writes `set ngbehavior=hsa` into a .spiceinit in every run folder.
