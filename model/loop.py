@@ -133,7 +133,9 @@ class Bench:
         return lines + [f'.include "{path}"' for path in files]
 
     def control_block(self, stop, saves, step=STEP):
-        return ["", ".control", "set num_threads=1", "save " + " ".join(map(vector, saves)),
+        # A 10 GOhm shunt on every node lets the operating point converge at ff, where source stepping of the
+        # whole top otherwise meets a singular varactor node and falls into a transient op that never ends.
+        return ["", ".option rshunt=1e10", ".control", "set num_threads=1", "save " + " ".join(map(vector, saves)),
                 f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}",
                 "wrdata waves.data " + " ".join(map(vector, saves)), "quit", ".endc", ".end"]
 
