@@ -44,6 +44,7 @@ KVCO_GUESS = 55e6
 BAND_STEP_GUESS = 27e6
 POWER_RUN = 120e-9
 POWER_WINDOW = 50e-9          # whole reference periods
+SHUNT_CORNERS = {"ff"}        # corners whose whole-top operating point needs the node shunt
 
 
 class LoopError(Exception):
@@ -133,9 +134,11 @@ class Bench:
         return lines + [f'.include "{path}"' for path in files]
 
     def control_block(self, stop, saves, step=STEP):
-        # A 10 GOhm shunt on every node lets the operating point converge at ff, where source stepping of the
-        # whole top otherwise meets a singular varactor node and falls into a transient op that never ends.
-        return ["", ".option rshunt=1e10", ".control", "set num_threads=1", "save " + " ".join(map(vector, saves)),
+        # At ff the whole top's operating point meets a singular varactor node and ngspice's transient op never
+        # ends. A 10 GOhm shunt on every node gets past it, but it also moves the tuning by several bands, so it
+        # is used only at the corner that needs it.
+        shunt = [".option rshunt=1e10"] if self.corner in SHUNT_CORNERS else []
+        return ["", *shunt, ".control", "set num_threads=1", "save " + " ".join(map(vector, saves)),
                 f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}",
                 "wrdata waves.data " + " ".join(map(vector, saves)), "quit", ".endc", ".end"]
 

@@ -40,11 +40,11 @@ Every figure below comes from run C1 unless the table says otherwise. Run C1 is 
 | power_typical | at most 36 mW at tt | 19.08 mW | schematic, whole transistor PLL in lock |
 | bias_startup | at most 1000 ns | 32.7 / 51.8 / 10.3 ns | schematic, bias deck |
 | pd_current | at most 50 uA | 142 / 122 / 172 uA, **unmet** | schematic, pd deck |
-| lock_typical, lock_corners | at most 50 ps | 17.5 / 40.1 / FFPHASE ps | settling run: behavioural oscillator and dividers fitted at each corner, transistor bias, PFD, pump and filter |
-| lock_start | at least 300 ps | 500.4 / 500.3 / FFSTART ps | settling run |
-| lock_count | 0 cycles | 0 / 0 / FFCOUNT | whole transistor loop started in lock, phase steps of each sign |
-| lock_correction | 1 | 1 / 0, **unmet at ss** / FFCORR | whole transistor loop started in lock |
-| model_agreement | at most 20% | 4.96 / 4.69 / FFMODEL% | model against the two transistor runs, 25 reference cycles |
+| lock_typical, lock_corners | at most 50 ps | 17.5 / 40.1 / 105.5 ps, **unmet at ff** | settling run: behavioural oscillator and dividers fitted at each corner, transistor bias, PFD, pump and filter (ff: run LF) |
+| lock_start | at least 300 ps | 500.4 / 500.3 / 500.4 ps | settling run (ff: run LF) |
+| lock_count | 0 cycles | 0 / 0 / 0 | whole transistor loop started in lock, phase steps of each sign (ff: run LF) |
+| lock_correction | 1 | 1 / 0, **unmet at ss** / 1 | whole transistor loop started in lock (ff: run LF) |
+| model_agreement | at most 20% | 4.96 / 4.69 / 10.19% | model against the two transistor runs, 25 reference cycles (ff: run LF) |
 | bandwidth | 1.4 to 2.8 MHz | 2.144 / 1.154 / 2.072 MHz, **unmet at ss** | model |
 | peaking | at most 1.5 dB | 0.96 / 1.02 / 1.28 dB | model |
 | jitter_tail (and its stretch row at 1.2 ps) | at most 1.5 ps | 0.791 / 0.842 / 0.641 ps | estimate, model with ISF and .noise |
@@ -65,7 +65,7 @@ Notes on the table:
 
 The loop is signed off by the specification's two runs at each corner, because the whole transistor lock from a 500 ps start takes about an hour of CPU a corner. The loop bench first measures the band and KVCO near the lock point, the pump's currents, the filter, vctrl's load and the dividers' delays, and fits the sampled model to them. The settling run then simulates the transistor bias, PFD, pump and filter with a behavioural oscillator and dividers fitted to those measurements, from a 500 ps start. Two whole transistor runs, started in lock at the preset band, codes and vctrl, take a 100 ps phase step of each sign for 25 reference cycles. They give the count, the sign of the correction, and the model's agreement on half the difference of the two runs. In run C1 the settling run settled within 50 ps in 0.20 us at tt and 0.32 us at ss. The transistor runs took 1,960 and 1,963 CPU seconds at tt, and the loop bench 4,936 CPU seconds in all. At ss the two transistor runs drifted together by -118 ps over their 25 cycles, so the minus step did not shrink in ten cycles (see the loop-ss-correction note).
 
-Run C1's loop bench failed at ff, because the whole top's operating point did not converge in the pre-runs (see the loop-ff-operating-point note). A 10 GOhm shunt on every node mends it. The ff figures of the loop rows come from run LF, which is `signoff sim signoff/montail.toml loop --corner ff` on the working tree with that change, on 2026-12-22 (FFCPU). The shunt leaks at most 0.2 nA from vctrl against the 120 uA pump, but the tt and ss loop and power figures of run C1 were made before it and were not made again. The full transistor lock (`make lock-full`) was not run on the repaired design.
+Run C1's loop bench failed at ff, because the whole top's operating point did not converge in the pre-runs. A 10 GOhm shunt on every node gets past it, but it moves the tuning at ff to band 18 at 21.6 MHz/V (band 14 without it), so the bench now adds it at ff alone (see the loop-ff-operating-point note). The ff figures of the loop rows come from run LF, which is `signoff sim signoff/montail.toml loop --corner ff` on 2026-12-22 with the shunt at ff, as the bench now runs it. Its settling run ended 105.5 ps from lock, and its two transistor runs started about 310 ps from lock and took 1,637 and 1,610 CPU seconds (4,297 CPU seconds for the bench). The tt and ss decks are those of run C1. The full transistor lock (`make lock-full`) was not run on the repaired design.
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
