@@ -43,6 +43,7 @@ xdut vdd 0 pd clk en out gated_buf
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 .option method=trap
+.options klu
 .control
 set num_threads=1
 tran 2p 165n 0 5p

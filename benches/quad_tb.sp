@@ -64,6 +64,10 @@ xload_ck270 ck270 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 .ic v(ip)=1.56 v(in)=1.54 v(qp)=1.55 v(qn)=1.55
 
 .options method=trap
+.options klu
+* Ten times the default gmin holds the TSPC divider's dynamic nodes in the operating point, which otherwise
+* needs gmin stepping at ff with KLU.
+.option gmin=1e-11
 .control
 set num_threads=1
 

@@ -4,7 +4,7 @@ montail vco testbench, one operating point with the real tank loads
 .include spice/coil_tail.spice
 .include spice/vco.spice
 
-.param vctrl='vdd/2' band=8 tail=3 cur=7 fallback=0
+.param vctrl='vdd/2' band=9 tail=3 cur=7 fallback=0
 .param bit0='band-2*floor(band/2)' bit1='floor(band/2)-2*floor(band/4)'
 .param bit2='floor(band/4)-2*floor(band/8)' bit3='floor(band/8)-2*floor(band/16)'
 .param bit4='floor(band/16)-2*floor(band/32)'
@@ -49,7 +49,7 @@ rlevel statics amp_level 1k
 
 * DEVICE UNDER TEST AND ITS LOADS
 xbias vdd 0 pd ib_vco ib_cp ib_cml ib_cmp vmid bias
-xvco vdd 0 vctrl ib_vco band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback cur0 cur1 cur2 tankp tankn vco
+xvco vdd 0 pd vctrl ib_vco band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback cur0 cur1 cur2 tankp tankn vco
 xamp vdd 0 tankp tankn ib_cmp amp_strobe amp_level amp_level amp_level amp_level amp_level amp_level amp_level amp_ok amp_cmp
 xquad vdd 0 tankp tankn ib_cml ip in qp qn quad_div
 xconv0 vdd 0 pd ip in ck0 cml2cmos
@@ -66,6 +66,8 @@ xload270 ck270 0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 * KICK
 * A kick of more than about 0.3 V stalls the first steps under HSPICE compatibility mode.
 .ic v(tankp)={vdd/2+0.25} v(tankn)={vdd/2-0.25} v(ip)={vdd-0.23} v(in)={vdd-0.25}
+
+.options klu
 
 .control
 set num_threads=1

@@ -107,7 +107,9 @@ class Runner:
 
     def transient(self, name, text, saves, stop):
         vectors = " ".join(f"v({node})" for node in saves)
-        control = ["", ".control", "set num_threads=1", "option method=trap", f"save {vectors}",
+        # Ten times the default gmin holds the TSPC divider's dynamic nodes while its clock stands still in the
+        # operating point, which otherwise fails at ff once KLU is the solver.
+        control = ["", ".option gmin=1e-11", ".options klu", ".control", "set num_threads=1", "option method=trap", f"save {vectors}",
                    f"tran {STEP / 2:.4e} {stop:.6e} 0 {STEP:.4e}", f"wrdata waves.data {vectors}", "quit", ".endc", ".end"]
         folder, _ = self.simulate(name, text + "\n".join(control) + "\n")
         return measure.read_columns(folder / "waves.data", list(saves))
@@ -351,7 +353,7 @@ def pump_pulses(workdir, header, netlist, vdd, vctrl):
     runner = Runner(workdir, header, netlist, vdd)
     lags = [LAGS[0], LAGS[1], -LAGS[0], -LAGS[1]]
     text, stop = pump_deck(runner, vctrl, lags)
-    control = ["", ".control", "set num_threads=1", "option method=trap", "save i(vsense) v(up) v(dn)",
+    control = ["", ".options klu", ".control", "set num_threads=1", "option method=trap", "save i(vsense) v(up) v(dn)",
                f"tran 5e-12 {stop:.6e} 0 20e-12", "wrdata waves.data i(vsense) v(up) v(dn)", "quit", ".endc", ".end"]
     folder, _ = runner.simulate("pump_pulses", text + "\n".join(control) + "\n")
     waves = measure.read_columns(folder / "waves.data", ["i(vsense)", "v(up)", "v(dn)"])

@@ -491,7 +491,7 @@ class Oscillator:
             lines += [f"b{name} {out_of} {into} i=0"] if not terms else [f"b{name} {out_of} {into} i=" + terms[0]]
             lines += [f"+ +{term}" for term in terms[1:]]
         names = " ".join(f"v({vector})" for vector in saves)
-        lines += ["", ".control", "set num_threads=1", "option method=trap", f"save {names}",
+        lines += ["", ".options klu", ".control", "set num_threads=1", "option method=trap", f"save {names}",
                   f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata waves.data {names}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 

@@ -44,7 +44,6 @@ KVCO_GUESS = 55e6
 BAND_STEP_GUESS = 27e6
 POWER_RUN = 120e-9
 POWER_WINDOW = 50e-9          # whole reference periods
-SHUNT_CORNERS = {"ff"}        # corners whose whole-top operating point needs the node shunt
 
 
 class LoopError(Exception):
@@ -134,11 +133,12 @@ class Bench:
         return lines + [f'.include "{path}"' for path in files]
 
     def control_block(self, stop, saves, step=STEP):
-        # At ff the whole top's operating point meets a singular varactor node and ngspice's transient op never
-        # ends. A 10 GOhm shunt on every node gets past it, but it also moves the tuning by several bands, so it
-        # is used only at the corner that needs it.
-        shunt = [".option rshunt=1e10"] if self.corner in SHUNT_CORNERS else []
-        return ["", *shunt, ".control", "set num_threads=1", "save " + " ".join(map(vector, saves)),
+        # The TSPC divider's dynamic nodes have no DC path while its clock stands still, and at ff the whole
+        # top's operating point then fails every stepping method. Ten times the default gmin across the device
+        # junctions settles them. A node shunt would also do it, but it leaks the charge nodes that ngspice
+        # builds for the varactor model and moves the tuning by several bands.
+        return ["", ".option gmin=1e-11", ".options klu", ".control", "set num_threads=1",
+                "save " + " ".join(map(vector, saves)),
                 f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}",
                 "wrdata waves.data " + " ".join(map(vector, saves)), "quit", ".endc", ".end"]
 
@@ -200,6 +200,10 @@ class Bench:
             # A noiseless divider would stay at its balanced operating point, so it starts 20 mV off it.
             lines += [f".ic v(x1.tankp)={vdd / 2 + 0.2:.4f} v(x1.tankn)={vdd / 2 - 0.2:.4f}",
                       f".ic v(x1.ip)={vdd - 0.23:.4f} v(x1.in)={vdd - 0.25:.4f}"]
+            # The TSPC divider's clock starts low, as the converter's clamp leaves it after power-down. With its
+            # clock at the converter's bias point the divider's dynamic nodes leave the ff operating point
+            # without a solution.
+            lines += [".ic v(x1.ck0_raw)=0"]
         step = FB_STEP if behavioural else STEP
         return "\n".join(lines + self.control_block(stop, saves, step)) + "\n"
 
@@ -327,17 +331,15 @@ def corrects(errors, vctrl_means, cycles=CHECK_CYCLES):
     return bool(np.sign(moved) == np.sign(errors[0]) and abs(errors[cycles]) < abs(errors[0]))
 
 
-def differential(plus, minus, cycles=MODEL_CYCLES):
-    """Response to a phase step from two runs with steps of opposite sign. Half their difference cancels what
-    both runs share (the loop's static error, and any drift of the oscillator after start-up). Returns the
-    response as a share of the step, and the step."""
-    plus, minus = np.asarray(plus, float)[:cycles], np.asarray(minus, float)[:cycles]
-    if len(plus) < cycles or len(minus) < cycles:
-        raise MeasureError(f"{cycles} errors needed from each run, have {len(plus)} and {len(minus)}")
-    step = (plus[0] - minus[0]) / 2
+def step_response(errors, cycles=MODEL_CYCLES):
+    """Response to a phase step from a run started in lock, as a share of its first error, and that error."""
+    errors = np.asarray(errors, float)[:cycles]
+    if len(errors) < cycles:
+        raise MeasureError(f"{cycles} errors needed from the run, have {len(errors)}")
+    step = float(errors[0])
     if abs(step) < 1e-12:
-        raise MeasureError("the two runs start with the same error")
-    return (plus - minus) / (2 * step), float(step)
+        raise MeasureError("the run starts without a phase step")
+    return errors / step, step
 
 
 def model_gap(measured, modelled, step):
@@ -611,11 +613,11 @@ def two_runs(bench, band, pre, values, kvco, tried):
     step_saves = ("ref", "fb_clk", "vctrl", "x1.tankp", "x1.tankn")
     enable_at, _ = placement(pre["first"], 0.0)
     step_decks = {}
-    # The reference moves earlier for a positive step, so the feedback edge lags it. Both runs go to their
-    # 25th compared edge, since the model is compared with half their difference.
-    for sign, name in ((1, "step_plus"), (-1, "step_minus")):
+    # The reference moves earlier for a positive step, so the feedback edge lags it. The plus run goes to its
+    # 25th compared edge for the model, the minus run to its eleventh for the correction test.
+    for sign, name, cycles in ((1, "step_plus", MODEL_CYCLES - 1), (-1, "step_minus", CHECK_CYCLES)):
         _, ref_first = placement(pre["first"], -sign * PHASE_STEP)
-        stop = pre["first"] + (MODEL_CYCLES - 1 + 0.3) * T_REF
+        stop = pre["first"] + (cycles + 0.3) * T_REF
         step_decks[name] = bench.deck(band, pre["vctrl"], stop, ref_first, enable_at, step_saves)
 
     jobs = [bench.start("settling", settle_deck)] + [bench.start(name, text) for name, text in step_decks.items()]
@@ -642,9 +644,10 @@ def two_runs(bench, band, pre, values, kvco, tried):
     print("# step_plus and step_minus runs (whole transistor loop started in lock): count_error, correction_ok")
 
     plus, minus = steps["step_plus"]["errors"], steps["step_minus"]["errors"]
-    common = (plus[:MODEL_CYCLES] + minus[:MODEL_CYCLES]) / 2
+    common = (plus[:CHECK_CYCLES + 1] + minus[:CHECK_CYCLES + 1]) / 2
     print(f"common_error_start_ps = {common[0] * 1e12:.2f}")
-    print(f"common_error_end_ps = {common[-1] * 1e12:.2f}")
+    print(f"common_error_10_ps = {common[-1] * 1e12:.2f}")
+    print("# common error: half the sum of the two runs, which the steps cancel out of")
     return seconds, plus, minus, fit
 
 
@@ -665,18 +668,18 @@ def read_step(path, saves, vdd, enable_at):
     return {"times": times, "errors": errors, "counts": counts, "means": means, "ok": corrects(errors, means)}
 
 
-def compare_model(bench, values, kvco, pre, plus, minus, band, step):
+def compare_model(bench, values, kvco, pre, plus, band, step):
     from model import pll
 
     corner = fitted_corner(bench, values, kvco, pre, band, step)
-    measured, size = differential(plus, minus, MODEL_CYCLES)
+    measured, size = step_response(plus, MODEL_CYCLES)
     modelled = pll.phase_step_response(corner, size, MODEL_CYCLES) / size
     gap = model_gap(measured, modelled, 1.0)
     corner.to_json(bench.folder / "corner.json")
     np.savetxt(bench.folder / "model_step.txt", np.column_stack([measured * size, modelled * size]),
-               header="half the difference of the step_plus and step_minus errors, and the model's response (s)")
+               header="errors of the step_plus run, and the model's response to the same step (s)")
     print(f"model_error_pct = {gap:.2f}")
-    print("# model_error_pct: half the difference of the step_plus and step_minus runs against the model fitted to "
+    print("# model_error_pct: the step_plus run over 25 reference cycles against the model fitted to "
           "this corner's block runs")
     return corner
 
@@ -765,7 +768,7 @@ def main(argv=None):
         print(f"cpu_settling_s = {seconds['settling']:.1f}")
         print(f"cpu_step_plus_s = {seconds['step_plus']:.1f}")
         print(f"cpu_step_minus_s = {seconds['step_minus']:.1f}")
-        compare_model(bench, values, kvco, pre, plus, minus, band, fit["band_step"])
+        compare_model(bench, values, kvco, pre, plus, band, fit["band_step"])
         print(f"cpu_s = {bench.cpu:.1f}")
         print(f"runs = {bench.runs}")
     except (LoopError, MeasureError, ModelError) as error:

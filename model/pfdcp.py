@@ -289,7 +289,7 @@ def oscillator(bench, band, levels):
               instance("xquad", "quad_div", nets | {"ip": "ip", "in": "in", "qp": "qp", "qn": "qn"})]
     lines += [f"xload_{name} {name} 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5" for name in ("ip", "in", "qp", "qn")]
     lines += ["", "* KICK", f".ic v(tankp)={vdd / 2 + 0.2:.4f} v(tankn)={vdd / 2 - 0.2:.4f} v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
-    lines += ["", ".option method=trap", ".control", "set num_threads=1"]
+    lines += ["", ".option method=trap", ".options klu", ".control", "set num_threads=1"]
     start = VCO_STOP - VCO_WINDOW
     for index, level in enumerate(levels):
         lines += [f"alter vtune dc = {level:.5f}", f"tran {VCO_STEP:.4e} {VCO_STOP:.4e} 0 {VCO_STEP:.4e}", "let tank = v(tankp) - v(tankn)",
@@ -376,7 +376,7 @@ def phase_deck(bench, ref_edges, stop):
               "ven cp_en 0 {vdd}", "vhold vctrl_hold 0 0", instance("xcp", "charge_pump", nets | {"vctrl": "pump_out"}),
               "vsense pump_out vctrl 0", "vforce vctrl 0 {vdd/2}", instance("xlf", "loop_filter", nets), start_state(vdd)]
     saves = "v(ref) v(fb) v(xpfd.ref_clock) v(xpfd.fb_clock) v(up) v(dn) v(xpfd.up_pulse) v(xpfd.dn_pulse) v(xpfd.ref_sample) v(xpfd.fb_sample) i(vsense)"
-    lines += ["", options, ".control", "set num_threads=1", f"tran {PHASE_STEP / 2:.4e} {stop:.6e} 0 {PHASE_STEP:.4e}",
+    lines += ["", options, ".options klu", ".control", "set num_threads=1", f"tran {PHASE_STEP / 2:.4e} {stop:.6e} 0 {PHASE_STEP:.4e}",
               f"wrdata phase.data {saves}", 'echo "@@ done 1"', ".endc", ".end"]
     return lines
 

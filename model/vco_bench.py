@@ -349,7 +349,7 @@ class Bench:
 
         # Each setting is a fresh start-up in the same session, which saves parsing the kit again.
         vectors = " ".join(saves)
-        lines += ["", ".control", "set num_threads=1", "option method=trap", f"save {vectors}"]
+        lines += ["", ".options klu", "", ".control", "set num_threads=1", "option method=trap", f"save {vectors}"]
         for index, setting in enumerate(settings):
             if index:
                 lines += [f"alter v{name} dc = {level * vdd}" for name, level in self.controls(setting).items()]

@@ -4,57 +4,60 @@
 xpdinv_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input, minimum inverter
 xpdinv_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static input, minimum inverter
 
+* PREAMPLIFIER
+* The pair compares inp with inn, so the edge is taken at the differential crossing rather than at one side's mean.
+* Its drains swing about 0.8 V, enough to switch the self-biased stage hard.
+xa1p o1n inp s1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ offset against the CML edge rate, input load about 40 fF
+xa1n o1p inn s1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ offset against the CML edge rate, input load about 40 fF
+xr1p vdd o1p vss sky130_fd_pr__res_high_po w=2.85 l=8.7 $ about 1.2 kohm, wide so the two rise times match
+xr1n vdd o1n vss sky130_fd_pr__res_high_po w=2.85 l=8.7 $ about 1.2 kohm, wide so the two rise times match
+xs1 s1 pdb t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail switch, small beside the resistor
+* The tail current sets the preamplifier's delay, so its resistor is wide to keep the head mismatch small.
+xrt1 t1 vss vss sky130_fd_pr__res_high_po w=5.73 l=6.65 $ about 0.5 kohm, 0.74 mA at ss and 1.34 mA at ff
+
 * INPUT COUPLING
-* Each side is AC coupled into an inverter biased at its own trip point, so the CML common mode and the static inverter offset drop out.
-xcp gp inp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, top plate on the gate
-xcn gn inn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, top plate on the gate
-xrp gp fbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, bias settles within about 1 ns
-xrn gn fbn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, bias settles within about 1 ns
+* Each side is AC coupled into an inverter biased at its own trip point, so the static inverter offset drops out.
+xcp gp o1p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, top plate on the gate
+xcn gn o1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, top plate on the gate
+xrp gp fbp vss sky130_fd_pr__res_high_po w=0.35 l=6 $ 7 kohm, bias settles within about 1.5 ns
+xrn gn fbn vss sky130_fd_pr__res_high_po w=0.35 l=6 $ 7 kohm, bias settles within about 1.5 ns
 
 * BIAS SWITCHES AND CLAMPS
-* pd opens both feedback paths and pins gp low and gn high. Every stage then sits at a rail with no path between
-* them, the keepers agree with the second stage, and out is held low. Each gate node carries one clamp of each
-* type, one of them always off, so that both sides see the same load.
-* The feedback switches are transmission gates because ap and an swing to vdd. An nfet alone clips them near
-* 1.2 V, which moves the self-bias point and gave 59.7% duty.
-xsfp_n fbp pdb ap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm beside 21 kohm
-xsfp_p fbp pd ap vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the top of the swing
-xsfn_n fbn pdb an vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm beside 21 kohm
-xsfn_p fbn pd an vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the top of the swing
+* pd stops the tail, opens both feedback paths and pins gp low and gn high. Every stage then sits at a rail with no
+* path between them, and out is held low. Each gate node carries one clamp of each type, one of them always off, so
+* that both sides see the same load.
+* The feedback switches are transmission gates because ap and an swing to vdd. They are wide because their
+* resistance in series with 7 kohm moves the bias point, and their mismatch gave 0.5 ps of delay spread at 1 um.
+xsfp_n fbp pdb ap vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ well under 7 kohm
+xsfp_p fbp pd ap vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ passes the top of the swing
+xsfn_n fbn pdb an vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ well under 7 kohm
+xsfn_p fbn pd an vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ passes the top of the swing
 xclp_n gp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls gp low in power-down
 xclp_p gp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, matches xcln_p
 xcln_p gn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls gn high in power-down
 xcln_n gn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, matches xclp_n
 
 * SELF-BIASED STAGE
-xn1p ap gp vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ area against delay mismatch, 70 uA bias
-xp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=2 ad=1.6 as=1.6 pd=12.16 ps=12.16 $ 2.5x nfet, trip point near vdd/2
-xn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ area against delay mismatch, 70 uA bias
-xp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=2 ad=1.6 as=1.6 pd=12.16 ps=12.16 $ 2.5x nfet, trip point near vdd/2
-
-* SECOND STAGE
-xn2p bp ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, threshold sees a slow edge
-xp2p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 nf=1 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ sized for 50% duty after the long nfet
-xn2n bn an vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, threshold sees a slow edge
-xp2n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 nf=1 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ sized for 50% duty after the long nfet
-
-* CROSS-COUPLED KEEPERS
-xnkp bn bp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, ties the two sides in antiphase
-xpkp bn bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=1 ad=0.30 as=0.30 pd=2.68 ps=2.68 $ weak, ties the two sides in antiphase
-xnkn bp bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, ties the two sides in antiphase
-xpkn bp bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=1 ad=0.30 as=0.30 pd=2.68 ps=2.68 $ weak, ties the two sides in antiphase
+* The rising edge of out is the nfet's pull-down at low overdrive, so the nfet carries most of the spread and is
+* the longer, larger device.
+xn1p ap gp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ area against delay mismatch
+xp1p ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ trip point and duty near 50%
+xn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ same as xn1p, equal load on o1n
+xp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ same as xp1p, equal load on o1n
 
 * OUTPUT DRIVER
-xn3 out bn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ TSPC input, gated buffer clock and wire
-xp3 out bn vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 nf=1 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ 2.5x nfet for equal edges
-xn3d outd bp vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ dummy, equal load on bp
-xp3d outd bp vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 nf=1 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ dummy, equal load on bp
+xn3 out ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ TSPC input, gated buffer clock and wire
+xp3 out ap vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 2.5x nfet for equal edges
+xn3d outd an vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ dummy, equal load on an
+xp3d outd an vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ dummy, equal load on an
 
 * ESTIMATED WIRE LOADS
+cwo1p o1p vss 2f $ estimated wire load
+cwo1n o1n vss 2f $ estimated wire load
 cwgp gp vss 1f $ estimated wire load
 cwgn gn vss 1f $ estimated wire load
-cwbp bp vss 2f $ estimated wire load
-cwbn bn vss 2f $ estimated wire load
+cwap ap vss 2f $ estimated wire load
+cwan an vss 2f $ estimated wire load
 cwout out vss 4f $ estimated wire load, to divider and gated buffer
 
 .ends cml2cmos

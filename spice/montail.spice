@@ -6,7 +6,7 @@
 xbias vdd vss pd ib_vco ib_cp ib_cml ib_cmp vmid bias
 
 * OSCILLATOR
-xvco vdd vss vctrl ib_vco band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback cur0 cur1 cur2 tankp tankn vco
+xvco vdd vss pd vctrl ib_vco band0 band1 band2 band3 band4 tail0 tail1 tail2 fallback cur0 cur1 cur2 tankp tankn vco
 xamp vdd vss tankp tankn ib_cmp amp_strobe amp_level0 amp_level1 amp_level2 amp_level3 amp_level4 amp_level5 amp_level6
 + amp_ok amp_cmp
 
@@ -22,7 +22,7 @@ xfb vdd vss pd ck0_raw fb_clk tspc_div16
 xload90 vdd vss ck90_raw tspc_load
 xload180 vdd vss ck180_raw tspc_load
 xload270 vdd vss ck270_raw tspc_load
-xpfd vdd vss ref fb_clk up upb dn dnb near pfd
+xpfd vdd vss pd ref fb_clk up upb dn dnb near pfd
 xcp vdd vss up upb dn dnb cp_en vctrl_hold vmid ib_cp vctrl charge_pump
 xlf vctrl vss loop_filter
 

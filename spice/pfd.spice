@@ -1,14 +1,24 @@
-.subckt pfd vdd vss ref fb up upb dn dnb near
+.subckt pfd vdd vss pd ref fb up upb dn dnb near
+
+* POWER-DOWN
+xpd_inv_p pd_bar pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, static in use
+xpd_inv_n pd_bar pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
 
 * INPUT BUFFERS
 * The first stage trips at 0.38 vdd, so a slow edge reaches its threshold early by about as much as
 * the stage lags it. This keeps the path delay the same for the 50 ps reference and the slower fb_clk edge.
-xref_in_p ref_bar ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-up, only resets the stage
-xref_in_n ref_bar ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the pfet, trips at 0.38 vdd
+* The first stage is a NOR with pd. Its series pull-up is as strong as one 0.42 um pfet, which sets that
+* trip point, and the narrow pfet is the one on the input to keep its load small. pd holds both clocks high.
+xref_in_pa ref_in_stack pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ with the 0.56 um pfet as strong as one 0.42 um pfet
+xref_in_pb ref_bar ref ref_in_stack vdd sky130_fd_pr__pfet_01v8 w=0.56 l=0.15 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ small input load, only resets the stage
+xref_in_n ref_bar ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the pull-up, trips at 0.38 vdd
+xref_in_pd ref_bar pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds the stage in power-down
 xref_buf_p ref_clock ref_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the nfet, trip point at 0.51 vdd
 xref_buf_n ref_clock ref_bar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, the falling edge has 5 ns
-xfb_in_p fb_bar fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-up, only resets the stage
-xfb_in_n fb_bar fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the pfet, trips at 0.38 vdd
+xfb_in_pa fb_in_stack pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ with the 0.56 um pfet as strong as one 0.42 um pfet
+xfb_in_pb fb_bar fb fb_in_stack vdd sky130_fd_pr__pfet_01v8 w=0.56 l=0.15 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ small input load, only resets the stage
+xfb_in_n fb_bar fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the pull-up, trips at 0.38 vdd
+xfb_in_pd fb_bar pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds the stage in power-down
 xfb_buf_p fb_clock fb_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the nfet, trip point at 0.51 vdd
 xfb_buf_n fb_clock fb_bar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, the falling edge has 5 ns
 
@@ -45,8 +55,11 @@ xup_state_bar_nb up_state_bar_stack1 up_clear_bar up_state_bar_stack2 vss sky130
 xup_state_bar_nc up_state_bar_stack2 reset_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three at 3 um
 xup_pulse_p up_pulse up_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um, drives the output split and the sampler
 xup_pulse_n up_pulse up_state_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet, balanced edges
-xup_done_p up_done up_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own 2 um copy for the reset so its kick stays off the outputs
-xup_done_n up_done up_state_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+* The done gate is a NAND with pd_bar, so pd holds the reset on and up and dn low.
+xup_done_pa up_done up_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own 2 um copy for the reset so its kick stays off the outputs
+xup_done_pb up_done pd_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds done high in power-down
+xup_done_na up_done up_state_bar up_done_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um over 3 um pulls down like one 1 um nfet with less load on state_bar
+xup_done_nb up_done_stack pd_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static gate, twice the switching nfet
 
 * DOWN FLIP-FLOP
 xdn_keep_pa dn_keep dn_ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds set_bar high through a reset
@@ -81,8 +94,10 @@ xdn_state_bar_nb dn_state_bar_stack1 dn_clear_bar dn_state_bar_stack2 vss sky130
 xdn_state_bar_nc dn_state_bar_stack2 reset_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three at 3 um
 xdn_pulse_p dn_pulse dn_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um, drives the output split and the sampler
 xdn_pulse_n dn_pulse dn_state_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet, balanced edges
-xdn_done_p dn_done dn_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own 2 um copy for the reset so its kick stays off the outputs
-xdn_done_n dn_done dn_state_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+xdn_done_pa dn_done dn_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own 2 um copy for the reset so its kick stays off the outputs
+xdn_done_pb dn_done pd_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds done high in power-down
+xdn_done_na dn_done dn_state_bar dn_done_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um over 3 um pulls down like one 1 um nfet with less load on state_bar
+xdn_done_nb dn_done_stack pd_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static gate, twice the switching nfet
 
 * RESET
 * Two NAND halves with swapped stacks keep the reset delay the same whichever side is late.
@@ -142,8 +157,10 @@ xref_copy_fall_pc ref_delay3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 xref_copy_fall_na ref_delay3 ref_delay2 ref_delay3_stack1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
 xref_copy_fall_nb ref_delay3_stack1 vdd ref_delay3_stack2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
 xref_copy_fall_nc ref_delay3_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
-xref_copy_done_p ref_delay4 ref_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the done inverter
-xref_copy_done_n ref_delay4 ref_delay3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+xref_copy_done_pa ref_delay4 ref_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the done gate
+xref_copy_done_pb ref_delay4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the done gate
+xref_copy_done_na ref_delay4 ref_delay3 ref_delay4_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the done gate
+xref_copy_done_nb ref_delay4_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the done gate
 xref_copy_reset_pa ref_delay5 ref_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
 xref_copy_reset_pb ref_delay5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
 xref_copy_reset_na ref_delay5 ref_delay4 ref_delay5_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
@@ -185,8 +202,10 @@ xfb_copy_fall_pc fb_delay3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 a
 xfb_copy_fall_na fb_delay3 fb_delay2 fb_delay3_stack1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
 xfb_copy_fall_nb fb_delay3_stack1 vdd fb_delay3_stack2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
 xfb_copy_fall_nc fb_delay3_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the state_bar gate
-xfb_copy_done_p fb_delay4 fb_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the done inverter
-xfb_copy_done_n fb_delay4 fb_delay3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, balanced edges
+xfb_copy_done_pa fb_delay4 fb_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the done gate
+xfb_copy_done_pb fb_delay4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the done gate
+xfb_copy_done_na fb_delay4 fb_delay3 fb_delay4_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the done gate
+xfb_copy_done_nb fb_delay4_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the done gate
 xfb_copy_reset_pa fb_delay5 fb_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
 xfb_copy_reset_pb fb_delay5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves
 xfb_copy_reset_na fb_delay5 fb_delay4 fb_delay5_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of both reset halves

@@ -1,4 +1,4 @@
-.subckt vco_core vdd vss ib_vco fallback cur0 cur1 cur2 outp outn ns ps vt
+.subckt vco_core vdd vss pd ib_vco fallback cur0 cur1 cur2 outp outn ns ps vt vdd_bias
 
 * CROSS-COUPLED PAIRS
 xmn1 outp outn ns vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28 $ wide, lowers the tank common mode for tail headroom
@@ -47,10 +47,14 @@ xi2n fallback_on fallback_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad
 xmfn ns fallback_on vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96 $ about 13 ohm across L2n
 xmfp ps fallback_b vt vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=507.84 ps=507.84 $ about 20 ohm across L2p
 
+* POWER-DOWN
+xmpd vdd_bias pd vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96 ad=139.2 as=139.2 pd=1015.68 ps=1015.68 $ header for the bank and varactor bias, under 4 mV drop at its largest load
+
 * WIRING
 cwoutp outp vss 10f $ estimated wire load, tank bus
 cwoutn outn vss 10f $ estimated wire load, tank bus
 cwns ns vss 5f $ estimated wire load
 cwps ps vss 5f $ estimated wire load
 cwvt vt vss 5f $ estimated wire load
+cwbias vdd_bias vss 20f $ estimated wire load, rail to the banks and the ladder
 .ends vco_core

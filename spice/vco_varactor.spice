@@ -1,36 +1,34 @@
 .subckt vco_varactor outp outn vctrl vdd vss
 
 * STAGGERED BIAS
-xrl0 vdd vb2 vss sky130_fd_pr__res_high_po w=1.41 l=46 $ top tap 0.75 vdd, its gate's swing reaches 1.95 V to the substrate at ff
-xrl1 vb2 vb1 vss sky130_fd_pr__res_high_po w=1.41 l=30 $ tap step 0.29 V at tt
-xrl2 vb1 vb0 vss sky130_fd_pr__res_high_po w=1.41 l=40 $ tap step 0.39 V at tt
-xrl3 vb0 vss vss sky130_fd_pr__res_high_po w=1.41 l=70 $ bottom tap 0.68 V at tt
-xcb0 vb0 vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, the gate charge settles through the 50 kohm feed alone
-xcb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, the gate charge settles through the 50 kohm feed alone
-xcb2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, the gate charge settles through the 50 kohm feed alone
+* The taps carry no capacitors, so the gates' charge after a change of swing settles through the feed and the ladder in about 9 ns.
+xrl0 vdd vb2 vss sky130_fd_pr__res_high_po w=5.64 l=46 $ top tap 0.75 vdd, its gate's swing reaches 1.95 V to the substrate at ff
+xrl1 vb2 vb1 vss sky130_fd_pr__res_high_po w=5.64 l=30 $ tap step 0.29 V at tt
+xrl2 vb1 vb0 vss sky130_fd_pr__res_high_po w=5.64 l=40 $ tap step 0.39 V at tt
+xrl3 vb0 vss vss sky130_fd_pr__res_high_po w=5.64 l=70 $ bottom tap 0.67 V at tt
 
 * SLICE 0
 xccp0 outp gp0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ passes 55 to 75% of the swing
 xvp0 gp0 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=48 $ short fingers, Q above 10
-xrbp0 gp0 vb0 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm feed, 17 ns
+xrbp0 gp0 vb0 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 xccn0 outn gn0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ passes 55 to 75% of the swing
 xvn0 gn0 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=48 $ short fingers, Q above 10
-xrbn0 gn0 vb0 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm feed, 17 ns
+xrbn0 gn0 vb0 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 
 * SLICE 1
 xccp1 outp gp1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ passes 55 to 75% of the swing
 xvp1 gp1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=13 $ short fingers, Q above 10
-xrbp1 gp1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm feed, 17 ns
+xrbp1 gp1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 xccn1 outn gn1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ passes 55 to 75% of the swing
 xvn1 gn1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=13 $ short fingers, Q above 10
-xrbn1 gn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm feed, 17 ns
+xrbn1 gn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 
 * SLICE 2
 xccp2 outp gp2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ passes 55 to 75% of the swing
 xvp2 gp2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=50 $ short fingers, Q above 10
-xrbp2 gp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm feed, 17 ns
+xrbp2 gp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 xccn2 outn gn2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ passes 55 to 75% of the swing
 xvn2 gn2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=50 $ short fingers, Q above 10
-xrbn2 gn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm feed, 17 ns
+xrbn2 gn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 
 .ends vco_varactor

@@ -118,29 +118,26 @@ def test_period_means_remove_ripple():
 
 # STEP RESPONSE AND MODEL GAP
 
-@pytest.mark.parametrize("static", [-20e-12, 15e-12])
-def test_differential_cancels_static_error_and_drift(static):
+@pytest.mark.parametrize("size", [100e-12, -60e-12])
+def test_step_response_is_a_share_of_the_first_error(size):
+    shape = 0.8 ** np.arange(30)
+    found, step = loop.step_response(size * shape)
+    assert step == pytest.approx(size)
+    assert len(found) == 25
+    assert found == pytest.approx(shape[:25])
+
+
+def test_step_response_keeps_what_the_run_adds():
     shape = 0.8 ** np.arange(25)
-    drift = 13e-12 * np.arange(25)
-    plus = static - drift + 100e-12 * shape
-    minus = static - drift - 100e-12 * shape
-    found, step = loop.differential(plus, minus)
-    assert step == pytest.approx(100e-12)
-    assert found == pytest.approx(shape)
+    found, _ = loop.step_response(100e-12 * shape + 5e-12)
+    assert found[-1] == pytest.approx((100e-12 * shape[-1] + 5e-12) / 105e-12)
 
 
-def test_differential_sign_follows_the_runs():
-    shape = 0.8 ** np.arange(25)
-    found, step = loop.differential(-50e-12 * shape, 50e-12 * shape)
-    assert step == pytest.approx(-50e-12)
-    assert found == pytest.approx(shape)
-
-
-def test_differential_needs_two_full_runs():
+def test_step_response_needs_a_full_run_and_a_step():
     with pytest.raises(MeasureError):
-        loop.differential(np.zeros(25), np.zeros(10))
+        loop.step_response(np.full(10, 100e-12))
     with pytest.raises(MeasureError):
-        loop.differential(np.full(25, 100e-12), np.full(25, 100e-12))
+        loop.step_response(np.zeros(25))
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -42,11 +42,11 @@ The trips move by less than 5% at ss and ff. A decision takes at most 1.02 ns af
 
 ## CML quadrature divider and converters
 
-Two CML latches in a loop with lvt clock pairs of 36 µm, 16 µm track and hold pairs, 500 Ω res_high_po loads and 1.0 mA tails (11 × the 100 µA diode, because the tails sit 0.3 V below the diode). Each converter AC-couples both sides through 50 fF into a self-biased inverter with a 21 kΩ feedback resistor, then squares the edges with a second stage and weak cross-coupled keepers.
+Two CML latches in a loop with lvt clock pairs of 36 µm, 16 µm track and hold pairs, 500 Ω res_high_po loads and 1.0 mA tails (11 × the 100 µA diode, because the tails sit 0.3 V below the diode). Each converter starts with an nfet pair (16/0.2 µm) with 1.2 kΩ res_high_po loads and a tail resistor of about 0.5 kΩ, so its edge is taken at the differential crossing of the divider's outputs. The pair's drains swing about 0.8 V and are AC coupled through 100 fF into a self-biased inverter on each side (7 kΩ feedback resistor), and the inverter on the inp side drives the output inverter. The other side drives an identical dummy, so the preamplifier is loaded alike on both drains.
 
 Every converter carries the same load. The TSPC divider's input is on ck0, and a tspc_load (a copy of that input inverter with the stage-1 clock gates it drives) is on each of ck90, ck180 and ck270. Each converter also drives its gated buffer's clock input.
 
-With pd high each converter opens its bias loop and clamps its output low. A transmission gate in series with each feedback resistor opens, gp is pulled to vss and gn to vdd, and every stage then rests at a rail (note "Converter power-down switch in the self-bias loop").
+With pd high each converter stops its preamplifier's tail, opens its bias loop and clamps its output low. A transmission gate in series with each feedback resistor opens, gp is pulled to vss and gn to vdd, and every stage then rests at a rail (note "Converter power-down switch in the self-bias loop").
 
 | port | direction | meaning |
 |---|---|---|
@@ -57,18 +57,18 @@ With pd high each converter opens its bias loop and clamps its output low. A tra
 
 The quad bench (benches/quad_tb.sp) drives the divider from a sine tank of 1.19 V differential at 0.79 V common mode through 50 Ω on each side, with the tail current from the bias block. It loads ck0 with the TSPC divider, the other phases with tspc_load, and every phase with a gated buffer into 100 fF. model/measure.py reads its waveforms. Skew is the mean lag of ck90's rising edges behind ck0's less a quarter period, and the range is the span of tested input frequencies (2.4, 3.2 and 4.2 GHz) that divide by two in quadrature.
 
-| figure (quad bench, schematic, 2026-12-22) | tt | ss | ff |
+| figure (quad bench, schematic, 2026-12-22, attempt 3 converters) | tt | ss | ff |
 |---|---|---|---|
-| skew at the converter outputs (ps) | -0.004 | -0.023 | -0.003 |
-| skew at the gated outputs (ps) | -0.008 | -0.035 | -0.010 |
-| duty of the four outputs (%) | 52.2 | 52.9 | 50.4 |
-| four converters (mA) | 1.31 | 1.17 | 1.55 |
+| skew at the converter outputs (ps) | -0.009 | -0.039 | 0.001 |
+| skew at the gated outputs (ps) | -0.012 | -0.054 | 0.001 |
+| duty of the four outputs (%) | 49.6 | 49.5 | 49.3 |
+| four converters (mA) | 6.54 | 5.35 | 8.61 |
 | divides from (GHz) | 2.4 | 2.4 | 2.4 |
 | divides up to (GHz) | 4.2 | 4.2 | 4.2 |
 
 2.4 and 4.2 GHz are the ends of the tested range, not limits found. The divider presents about 85 fF to each tank side at tt (note "CML divider: clock pair headroom at a vdd/2 tank"). The skew without mismatch is now well inside ±3 ps at every corner, where the unequal loads of the first loop gave 3.6 to 4.8 ps at the converters.
 
-Under mismatch the skew is not met. Run S1 gave 7.27 ps at 3 sigma at ss with these converters. Converters with a first stage four times wider gave 6.91 ps in this bench (30 samples at ss), which we put down to the divider's own mismatch reaching the single-ended converters. The attempts and the reasons are in the note "Converter sizing for I to Q skew under mismatch". The gated outputs add to it: with the wider converters their skew sigma was 4.79 ps against 2.25 ps at the converter outputs.
+Under mismatch the skew row is met. With 30 samples at ss the converter outputs spread from -1.74 to +1.22 ps with a sigma of 0.75 ps, so the mean less and plus 3 sigma are -2.36 and +2.16 ps, where the first cut gave -11.70 and +10.40 ps in run C1. A second draw of 30 samples gave -2.57 and +2.67 ps. The CML outputs alone have a sigma of 0.47 to 0.51 ps. The preamplifier costs about 1.3 mA per converter more than the first cut at tt. The attempts and the device shares of the spread are in the note "Converter sizing for I to Q skew under mismatch". The gated outputs spread the skew further, to a sigma of 5.2 ps in the same samples, which no row covers yet.
 
 ## TSPC divide-by-16
 
@@ -85,12 +85,13 @@ The divider has a pd input (ports vdd, vss, pd, clk, out). In power-down its clo
 
 Each output has two clearable flip-flops clocked by its own phase, a latch transparent while the clock is low, a NAND and a three-stage tapered driver for 100 fF. pd holds both flip-flops cleared. Each output draws 0.51 mA at 1.6 GHz into 100 fF, and 0.07 mA while disabled with its clock running.
 
-The gate bench now takes its clock from a converter, fed like the divider's outputs (0.36 V differential peak at 1.55 V through 500 Ω) and loaded with a tspc_load, where run S1 used a 40 ps pulse through 50 Ω. The converter's own duty (52.9% at ss) now reaches the buffer, which costs pulse width at ss.
+The gate bench now takes its clock from a converter, fed like the divider's outputs (0.36 V differential peak at 1.55 V through 500 Ω) and loaded with a tspc_load, where run S1 used a 40 ps pulse through 50 Ω. The converter's own duty reaches the buffer. The first-cut converter's 52.9% at ss cost pulse width there, and the attempt 3 converter runs at 49.3 to 49.6% at every corner.
 
 | narrowest pulse over 16 enable phases (% of period) | tt | ss | ff |
 |---|---|---|---|
 | run S1, pulse clock | 49.5 | 49.7 | 48.9 |
 | gate bench with the converter, schematic, 2026-12-22 | 49.2 | 46.7 | 49.6 |
+| gate bench with the attempt 3 converter, schematic, 2026-12-22 | 48.7 | 48.3 | 48.3 |
 
 ## Power-down
 

@@ -1,12 +1,12 @@
 # Closed loop
 
-The `loop` bench (`python3 -m model.loop`) shows lock at each corner. A lock of the whole transistor PLL from a 500 ps start takes about an hour of CPU a corner with the stock ngspice, so the bench runs three shorter runs in its place, in parallel and one thread each. The full lock stays available as `make lock-full CORNER=tt`.
+The `loop` bench (`python3 -m model.loop`) shows lock at each corner. A lock of the whole transistor PLL from a 500 ps start takes over an hour of CPU a corner with the stock ngspice, so the bench runs three shorter runs in its place, in parallel and one thread each. The full lock stays available as `make lock-full CORNER=tt`.
 
 | run | oscillator and dividers | start | length | figures |
 |---|---|---|---|---|
 | settling | behavioural stand-in fitted at this corner, with the transistor bias, PFD, pump and filter | reference 500 ps behind feedback | 1.2 us after the pump is enabled | phase_error_ps, start_error_ps, settle_us |
 | step_plus | transistors, the whole top | in lock, reference 100 ps early (feedback lags) | 25 compared reference edges | count_error, correction_ok, model_error_pct |
-| step_minus | transistors, the whole top | in lock, reference 100 ps late | 25 compared reference edges | count_error, correction_ok, model_error_pct |
+| step_minus | transistors, the whole top | in lock, reference 100 ps late | 11 compared reference edges | count_error, correction_ok |
 
 The settling run's figures are followed by a printed line that names the run. Figures with a step_plus_ or step_minus_ prefix belong to that run, and count_error and correction_ok are the worse of the two transistor runs.
 
@@ -48,7 +48,13 @@ Every run repeats the pre-runs' start-up (a kick on the tank and on the quadratu
 
 ## Model comparison
 
-The model is compared with half the difference of the two step runs, which is the loop's response to the step with everything the runs share taken out: the loop's static error, and the oscillator's drift after start-up (see below). Both runs therefore last 25 compared reference edges. model_error_pct is the largest gap between that response and `model.pll.phase_step_response` of a Corner fitted from the block measurements above, for the same step, as a share of the step. The Corner takes C2 as the filter's own plus the pump's load at the crossover, and the oscillator's load as its varactor branch.
+The model is compared with the step_plus run over its 25 compared edges. model_error_pct is the largest gap between that run's errors and `model.pll.phase_step_response` of a Corner fitted from the block measurements above, for the same step, as a share of the step. The Corner takes C2 as the filter's own plus the pump's load at the crossover, and the oscillator's load as its varactor branch. Whatever the run adds of its own (the loop's static error, any drift of the oscillator) counts against the model, so the bench also prints half the sum of the two runs over their first eleven edges, from which the steps cancel.
+
+The runs used to last 25 edges each, and the model was compared with half their difference, because the oscillator drifted by several MHz for hundreds of ns after start-up. That drift came from the bias of the band bank's off drains and of the varactor gates (see the varactor-tap-drift note). With those biases now settling within about 40 ns, the minus run stops at its eleventh edge, which saves about 14 reference periods of the whole transistor deck a corner.
+
+## Solver and operating point
+
+Every whole-top deck uses KLU, which ran the transistor deck 1.76 times faster than the default sparse solver with edges identical to 0.001 ps (12 ns at tt, schematic, 2026-12-22). It also sets `.option gmin=1e-11` and starts the TSPC divider's clock input low, because the divider's dynamic nodes otherwise leave the whole top without an operating point at ff (see the loop-ff-operating-point note).
 
 ## Results
 

@@ -6,7 +6,7 @@ The phase detector, the pump and the filter are three leaf cells (spice/pfd.spic
 
 | cell | ports, in order |
 |---|---|
-| pfd | vdd vss ref fb up upb dn dnb near |
+| pfd | vdd vss pd ref fb up upb dn dnb near |
 | charge_pump | vdd vss up upb dn dnb cp_en vctrl_hold vmid ib_cp vctrl |
 | loop_filter | vctrl vss |
 
@@ -14,7 +14,9 @@ The phase detector, the pump and the filter are three leaf cells (spice/pfd.spic
 
 Each side is a six-NAND edge flip-flop with its D input tied high. Both flip-flops are cleared by one NAND of their own done copies, built as two halves with swapped stacks so that the reset delay does not depend on which input arrives last. The outputs are split into true and complement and driven by equal inverters with a weak cross-coupled keeper.
 
-The ref and fb inputs enter through identical two-inverter stages. The first inverter has a 4 um nfet and a 0.42 um pfet, so it trips at 0.38 vdd. A slow rising edge reaches that threshold early by about as much as the stage lags it, which keeps the path delay close for the 50 ps reference and the 150 ps fb_clk edge from the divider. The plain inverters of the first cut made the fb path 22 ps slower (see "PFD input paths depended on the edge rate").
+The ref and fb inputs enter through identical two-inverter stages. The first inverter has a 4 um nfet against a pull-up as strong as one 0.42 um pfet, so it trips at 0.38 vdd. A slow rising edge reaches that threshold early by about as much as the stage lags it, which keeps the path delay close for the 50 ps reference and the 150 ps fb_clk edge from the divider. The plain inverters of the first cut made the fb path 22 ps slower (see "PFD input paths depended on the edge rate").
+
+In power-down the first inverter of each input stage is a NOR with pd, which holds ref_clock and fb_clock high, and each flip-flop's done inverter is a NAND with pd_bar, which holds the reset on. Both flip-flops are then cleared, up and dn are low, and nothing switches while the reference runs. The clocks alone would not do, because a clock that was already high at pd gives no edge and the other side's flip-flop could stay set. The NOR's series pfets (0.56 um on the input, 1.68 um on pd) are as strong as the single 0.42 um pfet of the plain inverter, so the trip point did not move (see "PFD kept switching with pd high").
 
 The lock window uses one delay line per input, which repeats the set and reset paths and adds four inverters of L = 0.25 um. A master-slave flip-flop samples up_pulse at the delayed ref edge and another samples dn_pulse at the delayed fb edge, and near is high only when both samples are low.
 
@@ -53,9 +55,9 @@ In a mismatch sample the bench runs the phase deck only.
 
 ## Results
 
-Schematic with estimated wire loads. Run P1 is model/pfdcp.py run by hand on 2026-12-22 with signoff's corner header and the cells of the tree at that time, one corner at a time (tt 1.8 V and 27 C, ss 1.71 V and 105 C with resistors and capacitors high, ff 1.89 V and -40 C with both low).
+Schematic with estimated wire loads. Run P1 was model/pfdcp.py run by hand on 2026-12-22 with signoff's corner header and the cells of the tree at that time, one corner at a time (tt 1.8 V and 27 C, ss 1.71 V and 105 C with resistors and capacitors high, ff 1.89 V and -40 C with both low). Run P2 was `signoff sim` at each corner of a configuration that holds only this bench, on 2026-12-22, before the PFD had its pd port.
 
-Run P2 is `signoff sim` at each corner of a configuration that holds only this bench, on 2026-12-22, with model/presets.py as it stood then. The table is P2, and so are the mismatch figures below.
+Run P3 is `signoff sim` of the same configuration at each corner without mismatch, with the PFD's pd port in, on the tree of 2026-12-22 at about 06:15 UTC. The table is P3. The phase and oscillator decks use KLU, which on the same decks gave the same edges and frequencies as the default solver to under 0.01 ps and 1 kHz. It cut the phase deck's CPU from 32.7 to 25.2 s at tt and left the oscillator deck's unchanged.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -64,28 +66,33 @@ Run P2 is `signoff sim` at each corner of a configuration that holds only this b
 | gain of 500 ps of extra pulse, up / dn | 1.001 / 1.010 | 1.006 / 1.022 | 1.005 / 1.007 |
 | replica kick damping at 0.35 V / vdd/2 / vdd - 0.35 V | 0.71 / 1.0 / 0.92 | 0.63 / 0.89 / 0.83 | 0.83 / 1.0 / 1.0 |
 | replica ring frequency of the least damped kick (MHz) | 2.62 | 1.65 | 4.18 |
-| reset overlap (ps) | 182 | 244 | 139 |
-| fb_clk edge at the PFD pin, 10 to 90% (ps) | 150 | 193 | 119 |
-| fb minus ref path delay (ps) | 7.3 | 11.6 | -1.7 |
-| static phase error, no mismatch (ps) | -6.2 | -10.8 | 0.9 |
-| lock window margins, fb late / fb early (ps) | 106 / 103 | 128 / 131 | 79 / 84 |
+| reset overlap (ps) | 188 | 252 | 143 |
+| fb_clk edge at the PFD pin, 10 to 90% (ps) | 151 | 193 | 121 |
+| fb minus ref path delay (ps) | 7.7 | 13.0 | -1.5 |
+| static phase error, no mismatch (ps) | -7.4 | -11.5 | 2.9 |
+| lock window margins, fb late / fb early (ps) | 105 / 102 | 126 / 129 | 75 / 84 |
 | R, C1 (kOhm, pF) | 44.0, 20.0 | 51.5, 22.5 | 37.1, 17.7 |
-| C2 at 10 MHz, all of vctrl / the VCO's part (pF) | 0.527 / 0.443 | 0.447 / 0.363 | 0.614 / 0.530 |
-| band at 3.2 GHz, frequency at vmid (GHz) | 8, 3.209 | 5, 3.197 | 14, 3.201 |
-| KVCO at vmid (MHz/V) | 52.9 | 47.1 | 49.8 |
-| pump current's 100 MHz line (uA), V100 on vctrl (mV) | 0.102, 0.39 | 0.050, 0.21 | 0.293, 1.05 |
-| reference spur (dBc) | -79.7 | -86.2 | -71.7 |
+| C2 at 10 MHz, all of vctrl / the VCO's part (pF) | 0.588 / 0.504 | 0.483 / 0.399 | 0.702 / 0.618 |
+| band at 3.2 GHz, frequency at vmid (GHz) | 9, 3.194 | 5, 3.211 | 14, 3.208 |
+| KVCO at vmid (MHz/V) | 53.1 | 48.4 | 50.6 |
+| pump current's 100 MHz line (uA), V100 on vctrl (mV) | 0.101, 0.38 | 0.022, 0.09 | 0.174, 0.61 |
+| reference spur (dBc) | -79.9 | -93.3 | -76.3 |
 | hold gate, from the top of the window to 10 mV (us) | 0.44 | 0.49 | 0.30 |
-| CPU of the run (s) | 69.5 | 59.8 | 74.3 |
+| CPU of the run (s) | 59.5 | 58.0 | 108.3 |
+
+Runs of the bench on the old and new PFD cells, back to back on the tree of about 05:10 (tt) and 05:25 UTC (ff), gave a static phase error of -6.2 and -7.0 ps at tt and 0.9 and 0.6 ps at ff, a reset overlap of 182 and 188 ps at tt and 139 and 142 ps at ff, and a spur of -79.7 and -81.2 dBc at tt and -71.8 and -68.5 dBc at ff. The pd gates thus add about 5 ps of reset overlap and move the static error by under 1 ps. The spur figure moves by several dB from run to run with the cycle that happens to lie nearest zero charge (-68.5 and -76.3 dBc at ff on the new cell, 30 minutes apart).
 
 The tt path delay and static error move by about 2 ps from run to run with the offsets that the search happens to try (4.3 ps and -3.6 ps in a P1 run). In P1, with older preset bands, ss and ff needed a second oscillator deck and took 132 and 183 CPU seconds.
 
-Under mismatch (P2, tt, the kit's mismatch parameters with signoff's fixed seeds 1 to 20, phase deck only), the static phase error ranged from -13.2 ps to +4.9 ps with a mean of -5.4 ps and a sigma of 6.3 ps, inside the specification's stretch limit of 20 ps in every sample. The path skew ranged from 4.3 to 9.5 ps, the reset overlap from 174 to 191 ps and the window margins from 92 to 115 ps (fb late) and 99 to 114 ps (fb early). Each sample took 23 to 45 CPU seconds. signoff also runs the 20 samples at ss and ff. Those P2 runs were stopped by our own 15-minute time-out after 18 samples at ss and 15 at ff: at ss the static phase error ranged from -23.9 ps to +1.3 ps (mean -10.4 ps, sigma 8.3 ps), outside the stretch limit in at least one sample, and at ff from -3.7 ps to +11.2 ps (mean 3.0 ps, sigma 5.0 ps), at 30 to 71 CPU seconds a sample.
+Under mismatch, with the pd gates in (model/pfdcp.py by hand on 2026-12-22, signoff's tt header with mismatch on and seeds 1 to 20, one sample at a time, phase deck only), the static phase error ranged from -18.9 ps to +11.4 ps with a mean of -6.6 ps and a sigma of 8.7 ps, inside the stretch limit of 20 ps in every sample. The path skew ranged from 3.5 to 9.1 ps, the reset overlap from 182 to 194 ps and the window margins from 96 to 109 ps (fb late) and 93 to 115 ps (fb early). Each sample took 27 to 56 CPU seconds. The added devices change the order of the kit's random draws for the PFD and every device after it, so a seed does not give the same sample as in P2, and the two sets of 20 can be compared only as spreads. The sigma is wider than P2's (8.7 against 6.3 ps), so we ran seeds 21 to 40 the same way on both cells. The old cell gave -19.4 to +13.9 ps (mean -5.1 ps, sigma 8.2 ps) and the new one -26.2 to +4.6 ps (mean -6.9 ps, sigma 7.9 ps), so the spread belongs to the pump and the PFD as they were and not to the pd gates. Two of the new cell's samples in that second set lie outside the stretch limit of 20 ps, and the old cell came within 0.6 ps of it, so the limit holds in signoff's 20 samples by a small margin only.
+
+Under mismatch (P2, old PFD cell, tt, the kit's mismatch parameters with signoff's fixed seeds 1 to 20, phase deck only), the static phase error ranged from -13.2 ps to +4.9 ps with a mean of -5.4 ps and a sigma of 6.3 ps, inside the specification's stretch limit of 20 ps in every sample. The path skew ranged from 4.3 to 9.5 ps, the reset overlap from 174 to 191 ps and the window margins from 92 to 115 ps (fb late) and 99 to 114 ps (fb early). Each sample took 23 to 45 CPU seconds. signoff also runs the 20 samples at ss and ff. Those P2 runs were stopped by our own 15-minute time-out after 18 samples at ss and 15 at ff: at ss the static phase error ranged from -23.9 ps to +1.3 ps (mean -10.4 ps, sigma 8.3 ps), outside the stretch limit in at least one sample, and at ff from -3.7 ps to +11.2 ps (mean 3.0 ps, sigma 5.0 ps), at 30 to 71 CPU seconds a sample.
 
 ## Limits and caveats
 
-- The ss path skew is still 11.6 ps against the plan's 5 ps, and the static phase error follows it. The threshold trim that centres tt leaves the slower stage's lag at ss.
+- The ss path skew is still 13.0 ps against the plan's 5 ps, and the static phase error follows it. The threshold trim that centres tt leaves the slower stage's lag at ss.
 - KVCO is the static one from two operating points. At 100 MHz the varactor gates do not follow vctrl, so the spur figure is, if anything, high.
-- The oscillator deck loads the tank with the quadrature divider and the converters' 50 fF coupling capacitors. The comparator's input is left out to keep the bench inside its CPU budget.
+- The oscillator deck loads the tank with the quadrature divider and 50 fF on each of its outputs for the converters. The converters of about 06:00 UTC load each output with two 16/0.2 um gates instead, which this stand-in does not follow. The comparator's input is left out to keep the bench inside its CPU budget.
 - The bench's CPU time at a corner grows by 14 to 35 s when the preset band is off 3.2 GHz, because the band search then needs a second oscillator deck.
 - The crossings of the specification were not run for these cells.
+- `signoff sim` of this bench without `--samples 0` starts the mismatch samples in parallel, eight at a time on this machine. Hand runs of single samples keep to one process.

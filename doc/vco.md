@@ -7,7 +7,7 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 | cell | file | contents |
 |---|---|---|
 | vco | spice/vco.spice | assembly of the cells below and the three coils |
-| vco_core | spice/vco_core.spice | nfet_01v8 and pfet_01v8 cross-coupled pairs, tail mirror with its core-current trim, Ctop, fallback switches |
+| vco_core | spice/vco_core.spice | nfet_01v8 and pfet_01v8 cross-coupled pairs, tail mirror with its core-current trim, Ctop, fallback switches, pd header of the bias rail |
 | vco_bank | spice/vco_bank.spice | 5-bit binary MIM bank with NMOS switches, fixed MIM |
 | vco_varactor | spice/vco_varactor.spice | three AC-coupled cap_var_lvt slices on a res_high_po tap ladder |
 | tail_bank_n, tail_bank_p | spice/tail_bank_n.spice, spice/tail_bank_p.spice | fixed MIM and 3-bit MIM bank on each common-source node |
@@ -16,6 +16,7 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 | port | direction | meaning |
 |---|---|---|
 | vdd, vss | supply | |
+| pd | in | high cuts every bias current of the VCO |
 | vctrl | in | tuning voltage, pump window 0.35 V to vdd - 0.35 V |
 | ib_vco | in | 100 uA sunk by the bias block from the mirror diode |
 | band0 to band4 | in | main band; a higher code adds capacitance and lowers f |
@@ -31,71 +32,80 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 - Calibration picks the core current with the comparator's stress-safe level, so the trim covers the spread of the V-to-I reference (ff gives about 1.22 times the tt current) while no corner runs into the stress limit.
 - L2n runs from the NMOS sources to vss, L2p from the PMOS sources to the Ctop node (5 pF MIM). Each tail bank is a fixed MIM and three binary bits of about 70 fF (NMOS node) and 90 fF (PMOS node) a unit. Both are centred on the running 2f0 near code 3.5 at tt, found from the phase of the tail node's 2f0 voltage against the 2f0 current into its resonator in a transient. The end codes detune each resonator well outside its bandwidth.
 - The switches of the band bank and both tail banks are driven through an nfet follower, so an on switch sees about vdd - vt on its gate. With the full supply on the gate, the drain's swing below ground put the switch at 1.98 V at ff.
-- Bank switch drains are held at vdd/2 through 200 kohm dividers while off, so that no junction forward-biases.
-- The varactor taps are 0.68, 1.06 and 1.35 V at tt (the top one at 0.75 vdd, set by the top slice's stress at ff), each with a 4 pF MIM capacitor so that a gate's charge settles through its own 50 kohm feed (about 17 ns), not through the ladder. The ladder is res_high_po 1.41 um wide (about 46 kohm, 40 uA) so that the taps themselves settle quickly.
+- Bank switch drains are held at vdd/2 while off, so that no junction forward-biases. Each divider scales with its bit's capacitance (10 kohm for bit 4 up to 100 kohm for bit 0), so an off drain settles in about 7 ns after the first cycles of a start pull it down. The inverter above each divider scales with it. With every bit off the dividers draw about 360 uA at tt.
+- The varactor taps are 0.67, 1.06 and 1.35 V at tt (the top one at 0.75 vdd, set by the top slice's stress at ff). The ladder is res_high_po 5.64 um wide (about 160 uA at tt), the gates are fed through 20 kohm, and the taps carry no capacitors, so a gate's charge settles through its feed and the ladder in about 9 ns.
+- The banks and the varactor ladder take their bias from a local rail, vdd_bias, through a 480 um PMOS header in vco_core. pd high turns it off, and with it every divider, follower and the ladder. The header drops under 4 mV.
 - The fallback input closes an NMOS switch across L2n and a PMOS switch across L2p. The NMOS switch's gate has a 0.5 pF MIM capacitor, which stops the tail swing from lifting it above vdd.
 
 ## Results
 
-The figures below are from the `vco` bench, run with `signoff sim` on a private configuration on 2026-12-22 (schematic, runs ending at 01:47 for tt, 01:58 for ss, 02:08 for ff). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures below are from the `vco` bench, run with `signoff sim` on a private configuration on 2026-12-22 after the bias-settling change (schematic, runs ending at 06:00 for tt, 05:51 for ss, 05:55 for ff). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency in tail mode, band 31 at vctrl 0.35 V (GHz) | 2.7137 | 2.5964 | 2.8561 |
-| highest frequency in tail mode, band 0 at vdd - 0.35 V (GHz) | 3.4477 | 3.3547 | 3.5718 |
-| lowest frequency in fallback (GHz) | 2.7039 | 2.6002 | 2.8332 |
-| highest frequency in fallback (GHz) | 3.4670 | 3.3639 | 3.5940 |
-| least overlap of adjacent bands in tail mode (% of a step) | 51.7 | 27.5 | 73.4 |
-| least overlap in fallback (% of a step) | 40.3 | 27.5 | 48.8 |
-| band below the least overlap, both modes (simulated pair) | 15 | 15 | 15 |
-| band found in fallback at cur 0 | 10 | 6 | 14 |
+| lowest frequency in tail mode, band 31 at vctrl 0.35 V (GHz) | 2.7139 | 2.5973 | 2.8560 |
+| highest frequency in tail mode, band 0 at vdd - 0.35 V (GHz) | 3.4654 | 3.3745 | 3.5900 |
+| lowest frequency in fallback (GHz) | 2.7045 | 2.6013 | 2.8335 |
+| highest frequency in fallback (GHz) | 3.4843 | 3.3829 | 3.6123 |
+| least overlap of adjacent bands in tail mode (% of a step) | 50.4 | 41.9 | 93.3 |
+| least overlap in fallback (% of a step) | 40.8 | 42.2 | 60.2 |
+| band below the least overlap, both modes (simulated pair) | 0 | 15 | 15 |
+| band found in fallback at cur 0 | 10 | 7 | 15 |
 | calibrated cur code | 7 | 7 | 2 |
 | calibrated tail code | 3 | 3 | 3 |
 | calibration ended in fallback | 0 | 0 | 0 |
-| amplitude in fallback (V diff peak) | 1.6845 | 1.4353 | 1.7228 |
-| tail gain at the calibrated code (%) | 4.17 | 0.69 | 8.81 |
-| largest terminal voltage, tail mode (V) | 1.932 | 1.835 | 1.931 |
-| largest terminal voltage, fallback (V) | 1.894 | 1.818 | 1.921 |
-| NMOS tail phase at 2f0, calibrated code (deg) | 31.3 | -0.3 | 56.8 |
-| PMOS tail phase at 2f0, calibrated code (deg) | 12.7 | -14.5 | 44.8 |
-| final band in the calibrated mode | 8 | 5 | 14 |
-| its frequency at vmid (GHz) | 3.2035 | 3.1913 | 3.1958 |
-| KVCO at vmid - 0.35 V (MHz/V) | 45.9 | 52.8 | 39.5 |
-| KVCO at vmid (MHz/V) | 51.2 | 44.5 | 49.3 |
-| KVCO at vmid + 0.35 V (MHz/V) | 31.0 | 22.1 | 36.6 |
-| oscillator starts | 36 | 36 | 36 |
-| CPU seconds of the bench | 786.7 | 687.4 | 739.3 |
+| amplitude in fallback (V diff peak) | 1.6691 | 1.3987 | 1.6964 |
+| tail gain at the calibrated code (%) | 3.82 | 0.13 | 7.98 |
+| largest terminal voltage, tail mode (V) | 1.883 | 1.787 | 1.913 |
+| largest terminal voltage, fallback (V) | 1.849 | 1.764 | 1.918 |
+| NMOS tail phase at 2f0, calibrated code (deg) | 29.8 | 2.0 | 58.0 |
+| PMOS tail phase at 2f0, calibrated code (deg) | 11.3 | -11.8 | 46.7 |
+| final band in the calibrated mode | 9 | 5 | 14 |
+| its frequency at vmid (GHz) | 3.1884 | 3.2045 | 3.2022 |
+| KVCO at vmid - 0.35 V (MHz/V) | 45.4 | 54.7 | 40.5 |
+| KVCO at vmid (MHz/V) | 51.8 | 45.9 | 51.0 |
+| KVCO at vmid + 0.35 V (MHz/V) | 32.1 | 23.6 | 38.0 |
+| oscillator starts | 33 | 33 | 33 |
+| CPU seconds of the bench | 371.3 | 427.0 | 413.0 |
 
-Every VCO row of the specification is met at all three corners: coverage of 3.12 to 3.28 GHz in both modes, at least 20% overlap, at most 1.95 V on any device terminal pair and a tail gain above zero. The thinnest margins are at ss, with the top of the bank 2.3% above 3.28 GHz and 27.5% overlap at the MSB step (bands 15 and 16), and at ff, where the stress-safe level stops the trim at cur 2 with 1.931 V. The tail gain is +0.69% at ss, where the core is close to current-limited even at the top code, and +8.81% at ff.
+Every VCO row of the specification is met at all three corners: coverage of 3.12 to 3.28 GHz in both modes, at least 20% overlap, at most 1.95 V on any device terminal pair and a tail gain above zero. The thinnest margins are the tail gain at ss (+0.13%, where the core is close to current-limited even at the top code), the top of the bank at ss (2.9% above 3.28 GHz) and the stress at ff (1.918 V in fallback). The lower-resistance bias costs about 1 to 3% of amplitude in both modes, which lowered the stress at every corner and the ss tail gain from +0.69%.
 
 Amplitude (V diff peak) against tail code at the calibrated cur, at the band found in fallback, vctrl at vmid:
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | fallback |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, cur 7 | 1.7716 | 1.7665 | 1.7607 | 1.7548 | 1.7486 | 1.7422 | 1.7356 | 1.7299 | 1.6845 |
-| ss, cur 7 | 1.4520 | 1.4492 | 1.4470 | 1.4452 | 1.4436 | 1.4421 | 1.4408 | 1.4399 | 1.4353 |
-| ff, cur 2 | 1.8876 | 1.8850 | 1.8803 | 1.8745 | 1.8665 | 1.8580 | 1.8495 | 1.8407 | 1.7228 |
+| tt, cur 7 | 1.7485 | 1.7437 | 1.7385 | 1.7329 | 1.7272 | 1.7216 | 1.7157 | 1.7102 | 1.6691 |
+| ss, cur 7 | 1.4030 | 1.4016 | 1.4013 | 1.4005 | 1.4004 | 1.4001 | 1.4001 | 1.3997 | 1.3987 |
+| ff, cur 2 | 1.8422 | 1.8400 | 1.8369 | 1.8317 | 1.8258 | 1.8186 | 1.8108 | 1.8026 | 1.6964 |
 
 Amplitude and largest terminal voltage at tail code 4 for each cur code the search tried:
 
 | corner | cur code | amplitude (V diff peak) | largest terminal voltage (V) |
 |---|---|---|---|
-| tt | 4 | 1.6345 | 1.875 |
-| tt | 5 | 1.6832 | 1.896 |
-| tt | 6 | 1.7201 | 1.911 |
-| tt | 7 | 1.7486 | 1.922 |
-| ss | 4 | 1.3119 | 1.765 |
-| ss | 5 | 1.3654 | 1.789 |
-| ss | 6 | 1.4085 | 1.811 |
-| ss | 7 | 1.4436 | 1.827 |
-| ff | 2 | 1.8665 | 1.927 |
-| ff | 3 | 1.9328 | 1.960 |
-| ff | 4 | 1.9785 | 2.007 |
-| ff | 5 | 2.0116 | 2.041 |
+| tt | 6 | 1.6969 | 1.865 |
+| tt | 7 | 1.7272 | 1.877 |
+| ss | 6 | 1.3635 | 1.755 |
+| ss | 7 | 1.4004 | 1.771 |
+| ff | 2 | 1.8258 | 1.909 |
+| ff | 3 | 1.8984 | 1.927 |
+
+At ff, cur 3 stays under 1.95 V but its amplitude is above the comparator's stress-safe level, so calibration stops at cur 2.
 
 ![Tuning curves at tt in both modes](plots/tuning_tt.png)
 
-The plot is made by `python3 -m model.plot_tuning` from the vco.json of the tt run ending 01:47. Each line joins one band's ends at 0.35 V and vdd - 0.35 V from the bank fit (the checked pair is simulated), and the dots are the simulated KVCO points.
+The committed plot was made by `python3 -m model.plot_tuning` from the vco.json of the tt run ending 01:47, before the bias-settling change, and has not been redrawn. Each line joins one band's ends at 0.35 V and vdd - 0.35 V from the bank fit (the checked pair is simulated), and the dots are the simulated KVCO points.
+
+### Settling after start-up
+
+A 250 ns run of the VCO with its loads, vctrl at vdd/2 from a source and the preset codes shows how long the frequency takes to settle after the tank kick (schematic, 2026-12-22). The deviation is taken in 10 ns windows against the mean of the last 40 ns.
+
+| corner | worst deviation from 40 ns on | frequency at 5 to 7.5 ns, against the final value | CPU seconds |
+|---|---|---|---|
+| tt | 0.155 MHz | -0.27 MHz | 246 |
+| ss | 0.247 MHz | -2.19 MHz | 277 |
+| ff | 0.188 MHz | -1.27 MHz | 287 |
+
+Before the change the frequency was still rising at 250 ns (see the tap-drift note). The bench reads frequency at 5 to 7.5 ns, so its band frequencies lie up to about 2 MHz below the settled ones.
 
 ## Calibration in the bench
 
@@ -111,15 +121,13 @@ The tail gain is the amplitude at the calibrated code over the fallback amplitud
 
 Coverage is taken at the calibrated cur and tail code at both ends of the pump window (0.35 V and vdd - 0.35 V). The binary bank is fitted in 1/f^2 from bands 0, 1, 2, 4, 8 and 16 at the top of the window, with bands 0 and 31 at the window's ends in each mode. In each mode the adjacent pair whose fitted overlap is least is then simulated at the two ends that set its overlap, and the overlap printed is the least over the fitted pairs with that pair's simulated values. The bench prints which pair it checked. KVCO is the slope over 0.2 V centred on vmid and on vmid +- 0.35 V at the final band.
 
-Each oscillator start runs 10.5 ns (8 ns of settling) where amplitude, stress or phase is read, and 7.5 ns where only the frequency is read, with 50 steps a cycle (trap). Two ngspice sessions run at once, each starting the oscillator for several settings in turn. In a 20 ns run at tt (band 10, cur 5, a 0.35 V kick, plain ngspice) the frequency rose by 0.44 MHz from 5 ns to 16 ns and the amplitude fell by 0.5% from 7 ns to 16 ns, so fallback and tail amplitudes are always compared at equal times.
+Each oscillator start runs 10.5 ns (8 ns of settling) where amplitude, stress or phase is read, and 7.5 ns where only the frequency is read, with 50 steps a cycle (trap) and KLU. Two ngspice sessions run at once, each starting the oscillator for several settings in turn. Fallback and tail amplitudes are always compared at equal times, because the amplitude still moves by a few tenths of a percent after 8 ns.
 
 ## Open items
 
-- KVCO droops away from vmid (see the table above). It lies within 55 MHz/V +- 10% only at vmid at tt, and falls to 22 to 37 MHz/V at vmid + 0.35 V. The top varactor tap cannot rise while the top slice's gate to the substrate sets the stress, so the model must take KVCO at its real lock point from its own block runs.
-- With pd high the VCO draws about 79 uA (tt), over the 50 uA that the whole PLL may draw, because its bank and varactor bias dividers stay on. The VCO has no pd port yet.
+- KVCO droops away from vmid (see the table above). It lies within 55 MHz/V +- 10% only near vmid, and falls to 24 to 38 MHz/V at vmid + 0.35 V. The top varactor tap cannot rise while the top slice's gate to the substrate sets the stress, so the model must take KVCO at its real lock point from its own block runs (see the KVCO-droop note).
 - Amplitude against tail code falls from code 0 to code 7 with no top, so calibration picks the middle of the passing run, not the tuned code. The bench prints both tail phases at the chosen code.
-- The runs in the table started their band and current searches from interim presets and took 11 to 13 CPU-minutes a corner on a shared, loaded machine. With the calibrated codes now in model/presets.py, a rerun at tt (ending 02:15) gave the same figures in 33 starts and 361.2 CPU seconds. ss and ff have not been rerun that way.
-- The varactor ladder was then widened to 1.41 um (same lengths, a quarter of the resistance) to shorten the taps' settling after start-up, which the whole-PLL runs showed as a drift of about 4 MHz over 120 ns. A tt rerun after that change (ending 02:21) gave the same figures within 0.1 in the last digit shown (overlap 51.6% in tail mode, 1.893 V in fallback, KVCO 45.9, 51.1 and 31.0 MHz/V) in 33 starts and 481.6 CPU seconds. ss and ff were not rerun after it, and no run here has measured the drift itself since.
+- The tail gain at ss is +0.13%, about half the comparator's fine step there (0.27% of the amplitude).
 
 Each design failure met on the way, with its cause and fix, has its own short note among the design notes.
 

@@ -21,6 +21,24 @@ The window for KVCO is 55 MHz/V +- 10%, so both ends miss it. The second attempt
 
 The slices were staggered for the old core, whose tank swung 1.19 V differential. The trimmed core swings about 1.65 V, so each gate swings about +-0.55 V around its tap and every slice's C-V curve is spread over a wider range of vctrl. The slope now peaks near 0.8 V. A slice centred near 1.25 V needs a tap near 1.55 V, but the top slice's gate to the substrate is already the largest terminal pair of the VCO (1.90 to 1.94 V at tt), so the top tap cannot rise.
 
+## Third attempt: a small top slice
+
+After the bias-settling change the vco bench gave 45.4, 51.8 and 32.1 MHz/V at tt, 54.7, 45.9 and 23.6 MHz/V at ss and 40.5, 51.0 and 38.0 MHz/V at ff (vmid - 0.35 V, vmid, vmid + 0.35 V, schematic, 2026-12-22). We then tried a fourth slice above the others, on a scratch copy of the leaves:
+
+- coupling MIM 7 um by 7 um (about half of the others), so its gate swings about a third of the tank
+- cap_var_lvt vm = 40 and a 20 kohm feed
+- its own tap vb3 on a split top resistor of the ladder, with vb2 left at 0.75 vdd
+- the bank's fixed MIM cut from 13.8 to 13.1 um to give back the added capacitance
+
+| run (vco bench, schematic, 2026-12-22) | vmid - 0.35 V | vmid | vmid + 0.35 V | largest terminal voltage |
+|---|---|---|---|---|
+| tt, vb3 at 0.85 vdd | 46.7 MHz/V | 62.9 MHz/V | 50.4 MHz/V | 1.922 V |
+| ff, vb3 at 0.85 vdd | 40.9 MHz/V | 54.4 MHz/V | 55.3 MHz/V | 1.944 V |
+| ff, vb3 at 0.84 vdd | 41.0 MHz/V | 54.9 MHz/V | 55.6 MHz/V | 1.925 V |
+| ss, vb3 at 0.84 vdd | bench failed | | | |
+
+The top slice lifts KVCO at vmid + 0.35 V by 17 to 18 MHz/V at tt and ff, and coverage and overlap grew at both (ff overlap 121.9% in tail mode). At ss the bench stopped with "band 15 is not below band 14". The simulated bottom of band 15 (2.929 GHz at 0.35 V) lies about 45 MHz above the value that the bench's 1/f^2 bank fit predicts from bands 16 and 31. With the added slice the varactor's share of the tank no longer adds the same way at both ends of the window, so the fitted neighbour of a simulated band end is no longer trustworthy. The ss coverage and overlap could not be shown, so the attempt was not kept.
+
 ## Status
 
-Not fixed. A fix needs a top slice with a smaller coupling capacitor (less gate swing, so a higher tap stays under the stress limit) and a re-staggered ladder. Until then the model must take KVCO at its real lock point from the bench, not a constant.
+Not fixed. A kept version of the small top slice needs a bank check that simulates both ends of the bands around the least overlap, rather than one end of each, and then reruns at all three corners with the stress at ff watched (1.925 V against 1.913 V without the slice).

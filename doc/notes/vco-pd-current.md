@@ -2,19 +2,27 @@
 
 ## What we saw
 
-The whole-PLL power-down deck (tt, schematic, 2026-12-22) found the VCO drawing 79 uA with pd high, with the tail off. The specification's pd row allows 50 uA for the whole PLL.
+The whole-PLL power-down deck (benches/pd.sp, run C1, tt, schematic) found the VCO drawing about 78 uA of the PLL's 142 uA with pd high, with the tail off. The specification's pd row allows 50 uA for the whole PLL.
 
 ## Cause
 
-Nothing in the VCO sees pd. The bias of the switched capacitors and of the varactors stays on:
+Nothing in the VCO saw pd. The bias of the switched capacitors and of the varactors stayed on:
 
-- Each off bit of the band bank holds both switch drains at vdd/2 through two 200 kohm dividers, 9 uA a bit.
-- Each off bit of the two tail banks holds its drain the same way, 4.5 uA a bit.
-- The varactor ladder is about 186 kohm from vdd to ground, about 10 uA.
-- Each follower that holds an on switch's gate draws a few uA through its long load device.
+- Each off bit of the band bank held both switch drains at vdd/2 through two 200 kohm dividers, 9 uA a bit.
+- Each off bit of the two tail banks held its drain the same way, 4.5 uA a bit.
+- The varactor ladder drew about 40 uA after it was widened.
+- Each follower that holds an on switch's gate drew a few uA through its long load device.
 
-At band 16 and tail code 4 this adds up to about 75 uA, which matches the measurement.
+## Fix
 
-## Status
+The vco subcircuit has a pd port after vss. A PMOS header in vco_core (480 um wide) feeds a local rail, vdd_bias, which supplies the band bank, both tail banks and the varactor ladder in place of vdd. pd high turns the header off, so every divider, follower and the ladder lose their supply. The mirror needs no switch, because the bias block stops ib_vco in power-down.
 
-Not fixed. The VCO's port list has no pd, so a fix is either a pd port (an interface change for the top and every VCO deck) or bias dividers of about five times the resistance, whose larger time constants the band settling would then have to allow for.
+An operating-point deck of our own (VCO and bias block, pd high, schematic, 2026-12-22) gave the currents below into the VCO's supply. They are the same with the codes of the pd deck (band 16, tail code 4, fallback), with band 0 and tail code 0, and with band 31 and tail code 7.
+
+| corner | pd high | header drop at pd low, band 0 and tail code 0 |
+|---|---|---|
+| tt | 0.064 uA | 3.6 mV |
+| ss | 0.73 uA | 3.5 mV |
+| ff | 0.011 uA | 3.7 mV |
+
+The drop lowers the varactor taps by under 3 mV, which lowers the top slice's stress slightly. The first header (240 um) was checked with the vco bench at tt before the start-up drift fix, and every figure matched the previous run within 0.1% (overlap 51.5% against 51.6%, stress 1.931 V against 1.932 V, tail gain 4.18% against 4.17%, KVCO 45.97, 51.07 and 30.97 MHz/V). The header was then doubled for the larger bias currents of that fix.
