@@ -44,6 +44,7 @@ KVCO_GUESS = 55e6
 BAND_STEP_GUESS = 27e6
 POWER_RUN = 120e-9
 POWER_WINDOW = 50e-9          # whole reference periods
+CLOCK_START_CORNERS = {"ff"}  # corners whose operating point needs the divider clock held low
 
 
 class LoopError(Exception):
@@ -200,10 +201,11 @@ class Bench:
             # A noiseless divider would stay at its balanced operating point, so it starts 20 mV off it.
             lines += [f".ic v(x1.tankp)={vdd / 2 + 0.2:.4f} v(x1.tankn)={vdd / 2 - 0.2:.4f}",
                       f".ic v(x1.ip)={vdd - 0.23:.4f} v(x1.in)={vdd - 0.25:.4f}"]
-            # The TSPC divider's clock starts low, as the converter's clamp leaves it after power-down. With its
-            # clock at the converter's bias point the divider's dynamic nodes leave the ff operating point
-            # without a solution.
-            lines += [".ic v(x1.ck0_raw)=0"]
+            # At ff the TSPC divider's clock starts low, as the converter's clamp leaves it after power-down.
+            # With its clock at the converter's bias point the divider's dynamic nodes leave the ff operating
+            # point without a solution, while at tt the same start has none.
+            if self.corner in CLOCK_START_CORNERS:
+                lines += [".ic v(x1.ck0_raw)=0"]
         step = FB_STEP if behavioural else STEP
         return "\n".join(lines + self.control_block(stop, saves, step)) + "\n"
 

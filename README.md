@@ -18,6 +18,21 @@ MONTAIL is a 3.2 GHz integer-N charge-pump LC PLL on SKY130 that clocks the CK a
 
 ## Results
 
+The design changed after run C1: the VCO and PFD power down, the VCO's bias settles within about 40 ns of start-up, the converters have a preamplifier, and the loop bench runs a 25-cycle and a ten-cycle transistor run with KLU. Figures of the changed design, all schematic, 2026-12-22 (tt / ss / ff):
+
+| row | figure | run |
+|---|---|---|
+| pd_current | 1.30 / 4.36 / 0.39 uA | pd deck, private runs and run C2 |
+| quad_skew | mean minus and plus 3 sigma -2.36 and +2.16 ps at ss | quad deck, private run |
+| power_typical | 29.14 mW | LP, power bench at tt |
+| lock_typical, lock_corners | 39.25 / 13.13 / 22.24 ps | LT, LS, LF2 (settling run) |
+| lock_count, lock_correction | 0 and 1 at every corner | LT, LS, LF2 |
+| model_agreement | 17.07 / 12.79 / 19.50% | LT, LS, LF2 |
+| isf_tail | 2.431 / 4.249 / 1.806 dB, unmet at tt and ss | run C2 |
+| bandwidth | 1.483 / 1.879 / 2.070 MHz | model bench, private runs |
+
+Run C2 is `.ci/run` on a clean clone of commit 1b0d856: 40 minutes, 12,498 CPU-s of sign-off. It ended SIGNOFF FAIL only because the loop and power benches found no operating point at tt, which the next commit mends (see the loop-ff-operating-point note). LT, LS, LF2 and LP are `signoff sim` runs of the loop and power benches on copies of the tree with the decks the bench now writes. The stretch row static_phase_error missed by one sample in C2 (-20.6 ps at tt sample 13). The table below is run C1's and holds for the rows not listed above.
+
 Every figure below comes from run C1 unless the table says otherwise. Run C1 is `.ci/run` on a clean clone of commit 00dbcee on 2026-12-22, with the stock ngspice 45, an empty HOME and CI=true. Values are tt / ss / ff. Transistor figures are schematic simulations with estimated wire loads (no block is drawn yet). Model figures come from the sampled loop model fitted to that corner's block runs. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
 | row | limit | tt / ss / ff | from |

@@ -38,3 +38,5 @@ With the converters of the third skew attempt (a differential preamplifier ahead
 | as run, with ck0_raw (the divider's clock) held at 0 V or at vdd in the operating point | converges by true gmin stepping in 27 to 40 CPU-s |
 
 The divider's clock now sits at the new converter's bias point in the operating point, where its dynamic nodes are even less defined than before. The whole-top decks therefore start ck0_raw at 0 V with an .ic, which is also where the converter's clamp leaves it after power-down, and keep gmin at 1e-11. KLU cannot take .nodeset lines in these decks (ngspice stops with "KLU mode cannot create a new element"), so nodesets were not an option.
+
+Run C2 (`.ci/run` on a clean clone of commit 1b0d856, 2026-12-22, 40 minutes) then found that the same .ic leaves the tt pre-runs without an operating point (singular at a varactor node after every stepping method failed), so the loop and power benches gave no value at tt. The .ic is now set at ff alone. The tt and ss decks are then those of the private runs LT and LS of 2026-12-22, which passed every loop row, and the ff decks those of run LF2, which passed too. The divider's start remains fragile, and a start that holds at every corner is still to be found.
