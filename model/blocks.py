@@ -28,6 +28,9 @@ LAGS = (150e-12, 450e-12)       # feedback lags of the pump's pulse runs, each a
 AC_FIT = (30e3, 30e6)
 BRANCH_FIT = (1e6, 50e6)        # the loop's band; slower settling of the varactor taps is left out
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# KLU for speed. Ten times the default gmin holds the TSPC divider's dynamic nodes while its clock stands still
+# in the operating point, which otherwise fails at ff.
+TRANSIENT_OPTIONS = [".option gmin=1e-11", ".options klu"]
 
 
 class BlockError(Exception):
@@ -107,9 +110,7 @@ class Runner:
 
     def transient(self, name, text, saves, stop):
         vectors = " ".join(f"v({node})" for node in saves)
-        # Ten times the default gmin holds the TSPC divider's dynamic nodes while its clock stands still in the
-        # operating point, which otherwise fails at ff once KLU is the solver.
-        control = ["", ".option gmin=1e-11", ".options klu", ".control", "set num_threads=1", "option method=trap", f"save {vectors}",
+        control = ["", *TRANSIENT_OPTIONS, ".control", "set num_threads=1", "option method=trap", f"save {vectors}",
                    f"tran {STEP / 2:.4e} {stop:.6e} 0 {STEP:.4e}", f"wrdata waves.data {vectors}", "quit", ".endc", ".end"]
         folder, _ = self.simulate(name, text + "\n".join(control) + "\n")
         return measure.read_columns(folder / "waves.data", list(saves))

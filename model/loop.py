@@ -134,11 +134,9 @@ class Bench:
         return lines + [f'.include "{path}"' for path in files]
 
     def control_block(self, stop, saves, step=STEP):
-        # The TSPC divider's dynamic nodes have no DC path while its clock stands still, and at ff the whole
-        # top's operating point then fails every stepping method. Ten times the default gmin across the device
-        # junctions settles them. A node shunt would also do it, but it leaks the charge nodes that ngspice
-        # builds for the varactor model and moves the tuning by several bands.
-        return ["", ".option gmin=1e-11", ".options klu", ".control", "set num_threads=1",
+        # A node shunt would also find the ff operating point, but it leaks the charge nodes that ngspice builds
+        # for the varactor model and moves the tuning by several bands.
+        return ["", *blocks.TRANSIENT_OPTIONS, ".control", "set num_threads=1",
                 "save " + " ".join(map(vector, saves)),
                 f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}",
                 "wrdata waves.data " + " ".join(map(vector, saves)), "quit", ".endc", ".end"]
