@@ -42,8 +42,8 @@ TUNE_SPAN = 0.05
 VCTRL_LOW = 0.35              # pump window
 KVCO_GUESS = 55e6
 BAND_STEP_GUESS = 27e6
-POWER_RUN = 120e-9
-POWER_WINDOW = 50e-9          # whole reference periods
+POWER_RUN = 60e-9             # after the pump is enabled; the loop starts in lock
+POWER_WINDOW = 40e-9          # whole reference periods, the last of the run
 CLOCK_START_CORNERS = {"ff"}  # corners whose operating point needs the divider clock held low
 
 
@@ -699,16 +699,28 @@ def fitted_corner(bench, values, kvco, pre, band, step):
                       r_var_branch=values["r_var_branch"])
 
 
+def mean_supply(time, current, start, stop):
+    """Mean current that the supply delivers from start to stop. The source's current is negative while it
+    delivers power."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or time[inside][-1] - time[inside][0] < 0.99 * (stop - start):
+        raise LoopError(f"the supply current does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return -np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def power(bench, band, pre):
     """Supply power with the loop started in lock and every output enabled and loaded."""
     saves = ("ref", "fb_clk", "vdd#branch")
     times, errors, enable_at, waves = full_lock(bench, band, pre, 0.0, POWER_RUN, saves, outputs=1)
     time, current = waves["vdd#branch"]
-    window = time >= time[-1] - POWER_WINDOW
-    # The source's current is negative while it delivers power.
-    average = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    end = time[-1]
+    average = mean_supply(time, current, end - POWER_WINDOW, end)
+    # Each half of the window is two whole reference periods; they differ where the supply has not settled.
+    first = mean_supply(time, current, end - POWER_WINDOW, end - POWER_WINDOW / 2)
+    second = mean_supply(time, current, end - POWER_WINDOW / 2, end)
     print(f"total_mw = {average * bench.vdd * 1e3:.3f}")
     print(f"supply_ma = {average * 1e3:.3f}")
+    print(f"supply_drift_pct = {(second - first) / average * 100:.3f}")
     print(f"phase_error_ps = {np.max(np.abs(errors)) * 1e12:.2f}")
 
 

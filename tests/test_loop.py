@@ -214,3 +214,26 @@ def test_chain_delay_adds_stages():
     assert loop.chain_delay([clock, quad, tank], fb) == pytest.approx(250e-12)
     with pytest.raises(MeasureError):
         loop.chain_delay([clock, quad, tank + 1e-6], fb)
+
+
+def test_mean_supply_of_a_delivering_source():
+    # The source delivers 2 mA, which ngspice writes as -2 mA through it.
+    time = np.linspace(0, 40e-9, 4001)
+    assert loop.mean_supply(time, np.full_like(time, -2e-3), 0.0, 40e-9) == pytest.approx(2e-3, rel=1e-9)
+
+
+def test_mean_supply_takes_only_its_window():
+    # -1 mA over the first half and -3 mA over the second: each half reads its own, in either order.
+    time = np.linspace(0, 40e-9, 4001)
+    current = np.where(time < 20e-9, -1e-3, -3e-3)
+    assert loop.mean_supply(time, current, 0.0, 19.99e-9) == pytest.approx(1e-3, rel=1e-6)
+    assert loop.mean_supply(time, current, 20.01e-9, 40e-9) == pytest.approx(3e-3, rel=1e-6)
+    assert loop.mean_supply(time, current[::-1], 20.01e-9, 40e-9) == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_mean_supply_needs_the_whole_window():
+    time = np.linspace(0, 30e-9, 3001)
+    with pytest.raises(LoopError):
+        loop.mean_supply(time, np.full_like(time, -2e-3), 0.0, 40e-9)
+    with pytest.raises(LoopError):
+        loop.mean_supply(time, np.full_like(time, -2e-3), 50e-9, 60e-9)
