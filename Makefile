@@ -45,4 +45,4 @@ pending:
 plots:
 	$(PYTHON) -m model.plot_lock build/signoff/montail.sim.loop/spec/loop/tt doc/plots/lock_tt.png --title "Lock at tt: settling run and transistor runs started in lock (schematic)"
 	$(PYTHON) -m model.plot_noise build/signoff/montail.sim.isf/spec/isf/tt doc/plots/phase_noise_tt.png --title "VCO phase noise at tt, estimate from ISF and .noise (schematic)"
-	$(PYTHON) -m model.plot_tuning build/signoff/montail.sim.vco/spec/vco/tt/vco.json doc/plots/tuning_tt.png
+	$(PYTHON) -m model.plot_tuning build/signoff/montail.sim.vco/spec/vco/tt/vco.json doc/plots/tuning_tt.png --title "VCO tuning at tt, both modes (schematic)"

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def plot(record, output):
+def plot(record, output, title=""):
     figure, axes = plt.subplots(1, 2, figsize=(10, 4.5), sharey=True)
     low, high = 0.35, record["vdd"] - 0.35
     for axis, mode in zip(axes, ("tail", "fallback")):
@@ -25,6 +25,8 @@ def plot(record, output):
     axes[0 if mode == "tail" else 1].plot(vctrl, [f / 1e9 for f in frequency], "k.", label=f"band {record['kvco_band']}, simulated")
     axes[0 if mode == "tail" else 1].legend(loc="upper left", fontsize=8)
     axes[0].set_ylabel("frequency (GHz)")
+    if title:
+        figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
 
@@ -33,12 +35,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="tuning curves of the vco bench in both modes")
     parser.add_argument("record", help="vco.json from a vco bench run")
     parser.add_argument("output", nargs="?", default="doc/plots/tuning_tt.png")
+    parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
     path = Path(args.record)
     if not path.is_file():
         print(f"{path} is missing; run the vco bench first", file=sys.stderr)
         return 1
-    plot(json.loads(path.read_text()), args.output)
+    plot(json.loads(path.read_text()), args.output, args.title)
     return 0
 
 

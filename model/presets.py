@@ -11,10 +11,11 @@ class Preset:
 
 
 # CALIBRATED CODES
-# From the vco bench runs of 2026-12-22 (schematic) after the bias-settling change: ss at 05:51, ff at 05:55, tt at 06:00.
+# From the vco bench runs of 2026-12-22 (schematic) after the bias-settling change: ss at 05:51, ff at 05:55, tt at 06:00,
+# and ss's tail code from run C3 (.ci/run of commit 9bd3f1f), where calibration at ss took code 0.
 PRESETS = {
     "tt": Preset(cur=7, tail=3, band=9, search_band=10),
-    "ss": Preset(cur=7, tail=3, band=5, search_band=7),
+    "ss": Preset(cur=7, tail=0, band=5, search_band=7),
     "ff": Preset(cur=2, tail=3, band=14, search_band=15),
 }
 

@@ -18,69 +18,60 @@ MONTAIL is a 3.2 GHz integer-N charge-pump LC PLL on SKY130 that clocks the CK a
 
 ## Results
 
-The design changed after run C1: the VCO and PFD power down, the VCO's bias settles within about 40 ns of start-up, the converters have a preamplifier, and the loop bench runs a 25-cycle and a ten-cycle transistor run with KLU. Figures of the changed design, all schematic, 2026-12-22 (tt / ss / ff):
-
-| row | figure | run |
-|---|---|---|
-| pd_current | 1.30 / 4.36 / 0.39 uA | pd deck, private runs and run C2 |
-| quad_skew | mean minus and plus 3 sigma -2.36 and +2.16 ps at ss | quad deck, private run |
-| power_typical | 29.14 mW | LP, power bench at tt |
-| lock_typical, lock_corners | 39.25 / 13.13 / 22.24 ps | LT, LS, LF2 (settling run) |
-| lock_count, lock_correction | 0 and 1 at every corner | LT, LS, LF2 |
-| model_agreement | 17.07 / 12.79 / 19.50% | LT, LS, LF2 |
-| isf_tail | 2.431 / 4.249 / 1.806 dB, unmet at tt and ss | run C2 |
-| bandwidth | 1.483 / 1.879 / 2.070 MHz | model bench, private runs |
-
-Run C2 is `.ci/run` on a clean clone of commit 1b0d856: 40 minutes, 12,498 CPU-s of sign-off. It ended SIGNOFF FAIL only because the loop and power benches found no operating point at tt, which the next commit mends (see the loop-ff-operating-point note). LT, LS, LF2 and LP are `signoff sim` runs of the loop and power benches on copies of the tree with the decks the bench now writes. The stretch row static_phase_error missed by one sample in C2 (-20.6 ps at tt sample 13). The table below is run C1's and holds for the rows not listed above.
-
-Every figure below comes from run C1 unless the table says otherwise. Run C1 is `.ci/run` on a clean clone of commit 00dbcee on 2026-12-22, with the stock ngspice 45, an empty HOME and CI=true. Values are tt / ss / ff. Transistor figures are schematic simulations with estimated wire loads (no block is drawn yet). Model figures come from the sampled loop model fitted to that corner's block runs. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
+Every figure in this section comes from run C3 unless its line names another run. Run C3 is `.ci/run` on a clean clone of commit 9bd3f1f on 2026-12-22 (14:35 UTC), with the stock ngspice 45, an empty HOME and CI=true. It took 15 minutes 55 seconds on 8 cores and 6,038 CPU seconds (100.6 CPU-minutes) in all, 6,033 of them in the sign-off run, and ended `SIGNOFF OPEN`: everything that failed is on the pending list. Values are tt / ss / ff. Transistor figures are schematic simulations with estimated wire loads (no block is drawn yet). Model figures come from the sampled loop model fitted to that corner's block runs. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
 | row | limit | tt / ss / ff | from |
 |---|---|---|---|
-| vco_low_tail, vco_high_tail | at most 3.12, at least 3.28 GHz | 2.714–3.448 / 2.596–3.355 / 2.856–3.572 GHz | schematic, vco bench |
-| vco_low_fallback, vco_high_fallback | at most 3.12, at least 3.28 GHz | 2.704–3.467 / 2.600–3.364 / 2.833–3.594 GHz | schematic, vco bench |
-| vco_overlap_tail, vco_overlap_fallback | at least 20% of a step | 51.6, 40.3 / 27.4, 27.5 / 73.3, 48.7% | schematic, vco bench |
-| vco_stress | at most 1.95 V | 1.932 / 1.835 / 1.931 V | schematic, vco bench at the calibrated codes |
-| vco_tail_gain | at least 0% | 4.17 / 0.69 / 8.81% | schematic, vco bench, calibration rule on the comparator's levels |
-| isf_tank | at most 1.0 dB | 0.670 / 0.823 / 0.624 dB | schematic and model, isf bench |
-| isf_tail | at most 2.0 dB | 2.013 / 3.616 / 1.725 dB, **unmet** | schematic and model, isf bench |
-| isf_device | at most 2.0 dB | 1.471 / 1.640 / 1.224 dB | schematic and model, isf bench |
-| vco_tail_noise | at least 0 dB | 3.11 / 1.22 / 4.44 dB | estimate, isf bench |
-| ref_spur | at most -45 dBc | -79.7 / -86.2 / -71.7 dBc | schematic, pfdcp bench |
-| static_phase_error (stretch) | within ±20 ps, 20 samples at tt | -13.2 to +4.9 ps over the 20 samples at tt (met); -6.2 / -10.8 / +0.9 ps without mismatch | schematic, pfdcp bench |
-| gate_pulse | at least 40% | 49.2 / 46.7 / 49.6% | schematic, gate deck |
-| quad_skew_nominal | within ±3 ps | -0.004 / -0.023 / -0.003 ps | schematic, quad deck |
-| quad_skew | within ±3 ps at 3 sigma, 30 samples at ss | mean minus and plus 3 sigma -11.70 and +10.40 ps, **unmet** | schematic, quad deck |
+| vco_low_tail, vco_high_tail | at most 3.12, at least 3.28 GHz | 2.714–3.466 / 2.588–3.378 / 2.857–3.591 GHz | schematic, vco bench |
+| vco_low_fallback, vco_high_fallback | at most 3.12, at least 3.28 GHz | 2.705–3.485 / 2.601–3.384 / 2.834–3.613 GHz | schematic, vco bench |
+| vco_overlap_tail, vco_overlap_fallback | at least 20% of a step | 50.4, 40.7 / 38.3, 41.9 / 93.2, 60.0% | schematic, vco bench |
+| vco_stress | at most 1.95 V | 1.884 / 1.797 / 1.918 V | schematic, vco bench at the calibrated codes |
+| vco_tail_gain | at least 0% | 3.84 / 0.33 / 7.98% | schematic, vco bench, calibration rule on the comparator's levels |
+| isf_tank | at most 1.0 dB | 0.648 / 0.910 / 0.610 dB | schematic and model, isf bench |
+| isf_tail | at most 2.0 dB | 2.431 / 4.249 / 1.806 dB, **unmet at tt and ss** | schematic and model, isf bench |
+| isf_device | at most 2.0 dB | 1.449 / 1.727 / 1.233 dB | schematic and model, isf bench |
+| vco_tail_noise | at least 0 dB | 2.90 / 1.07 / 4.27 dB | estimate, isf bench |
+| ref_spur | at most -45 dBc | -79.9 / -93.3 / -76.3 dBc | schematic, pfdcp bench |
+| static_phase_error (stretch) | within ±20 ps, 20 samples at tt | -20.6 to +7.0 ps over the 20 samples at tt, **one sample outside** (sample 13); -7.4 / -11.5 / +2.9 ps without mismatch | schematic, pfdcp bench |
+| gate_pulse | at least 40% | 48.65 / 48.34 / 48.29% | schematic, gate deck |
+| quad_skew_nominal | within ±3 ps | -0.009 / -0.039 / +0.001 ps | schematic, quad deck |
+| quad_skew | within ±3 ps at 3 sigma, 30 samples at ss | mean minus and plus 3 sigma -2.36 and +2.16 ps | schematic, quad deck |
 | quad_range_low, quad_range_high | at most 2.6, at least 3.8 GHz | divides at 2.4 and 4.2 GHz, the tested extremes, at every corner | schematic, quad deck |
-| power_typical | at most 36 mW at tt | 19.08 mW | schematic, whole transistor PLL in lock |
+| power_typical | at most 36 mW at tt | 29.15 mW | schematic, whole transistor PLL in lock, outputs enabled and loaded |
 | bias_startup | at most 1000 ns | 32.7 / 51.8 / 10.3 ns | schematic, bias deck |
-| pd_current | at most 50 uA | 142 / 122 / 172 uA, **unmet** | schematic, pd deck |
-| lock_typical, lock_corners | at most 50 ps | 17.5 / 40.1 / 105.5 ps, **unmet at ff** | settling run: behavioural oscillator and dividers fitted at each corner, transistor bias, PFD, pump and filter (ff: run LF) |
-| lock_start | at least 300 ps | 500.4 / 500.3 / 500.4 ps | settling run (ff: run LF) |
-| lock_count | 0 cycles | 0 / 0 / 0 | whole transistor loop started in lock, phase steps of each sign (ff: run LF) |
-| lock_correction | 1 | 1 / 0, **unmet at ss** / 1 | whole transistor loop started in lock (ff: run LF) |
-| model_agreement | at most 20% | 4.96 / 4.69 / 10.19% | model against the two transistor runs, 25 reference cycles (ff: run LF) |
-| bandwidth | 1.4 to 2.8 MHz | 2.144 / 1.154 / 2.072 MHz, **unmet at ss** | model |
-| peaking | at most 1.5 dB | 0.96 / 1.02 / 1.28 dB | model |
-| jitter_tail (and its stretch row at 1.2 ps) | at most 1.5 ps | 0.791 / 0.842 / 0.641 ps | estimate, model with ISF and .noise |
-| jitter_fallback | at most 2.5 ps | 0.792 / 0.843 / 0.643 ps | estimate, model with ISF and .noise |
-| relock | at most 5 us | 3.80 / 4.64 / 3.22 us | model with the RTL in cocotb |
+| pd_current | at most 50 uA | 1.30 / 4.36 / 0.39 uA | schematic, pd deck |
+| lock_typical, lock_corners | at most 50 ps | 39.25 / 13.13 / 22.24 ps | settling run: behavioural oscillator and dividers fitted at each corner, transistor bias, PFD, pump and filter |
+| lock_start | at least 300 ps | 500.32 / 500.29 / 500.43 ps | settling run |
+| lock_count | 0 cycles | 0 / 0 / 0 | whole transistor loop started in lock, phase steps of each sign |
+| lock_correction | 1 | 1 / 1 / 1 | whole transistor loop started in lock, phase steps of each sign |
+| model_agreement | at most 20% | 17.07 / 12.79 / 19.50% | model against the 25-cycle transistor step run |
+| bandwidth | 1.4 to 2.8 MHz | 1.483 / 1.879 / 2.070 MHz | model |
+| peaking | at most 1.5 dB | 1.10 / 0.78 / 1.27 dB | model |
+| jitter_tail (and its stretch row at 1.2 ps) | at most 1.5 ps | 0.727 / 1.026 / 0.652 ps | estimate, model with ISF and .noise |
+| jitter_fallback | at most 2.5 ps | 0.728 / 1.026 / 0.653 ps | estimate, model with ISF and .noise |
+| relock | at most 5 us | 3.88 / 4.38 / 3.41 us | model with the RTL in cocotb |
 | relock_band | 0 codes | 0 / 0 / 0 | model with the RTL in cocotb |
-| cold_start | at most 100 us | 72.0 / 76.0 / 72.5 us | model with the RTL in cocotb |
+| cold_start | at most 100 us | 74.99 / 71.25 / 75.36 us | model with the RTL in cocotb |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 19 cases | RTL in cocotb around the model |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | flow rows | | not built yet | pending list |
 | quad_div_skew (divider configuration) | within ±3 ps at 3 sigma | not drawn yet | pending list |
 
 Notes on the table:
-- The calibrated codes (cur, tail) are 7, 3 at tt, 7, 3 at ss and 2, 3 at ff. Calibration never ended in fallback. KVCO at the final band is 45.9 / 51.1 / 31.0 MHz/V at vmid - 0.35 V, vmid and vmid + 0.35 V at tt, so the varactor droops above vmid (22 MHz/V at ss), which is why the ss bandwidth misses its row.
-- In tail mode the jitter is set by the pump's current noise (0.63 to 0.83 ps), so the two modes read nearly alike although the VCO is 1.2 to 4.4 dB quieter at 1 MHz with the tail resonators.
+- The calibrated codes (cur, tail) are 7, 3 at tt and ss and 2, 3 at ff, and calibration never ended in fallback. The final bands are 10, 5 and 14 in the vco bench, and the loop tunes to bands 9, 5 and 14 at 3.2 GHz.
+- KVCO at the final band is 45.4 / 51.9 / 31.9 MHz/V at vmid - 0.35 V, vmid and vmid + 0.35 V at tt (24.0 MHz/V at vmid + 0.35 V at ss), so the varactor droops above vmid. At the lock points the loop bench measures 39.2 / 53.3 / 50.4 MHz/V.
+- The pump's current noise sets most of the jitter (0.71 / 1.01 / 0.64 ps), against 0.03 to 0.06 ps from the VCO, so the two modes read nearly alike although the VCO is 1.1 to 4.3 dB quieter at 1 MHz with the tail resonators.
+- The settling run at tt ends on the slow tail of the loop's zero (R C1 is 0.88 us): it overshoots to +57 ps at 0.64 us and falls to +30 ps at 1.2 us, so the last 20 cycles read 39.25 ps.
 - The comparator's bench (`amp`) and its threshold-settling deck (`amp_settle`) are in the configuration but judge no row, so `signoff run` does not run them. Their figures come from `make sim BENCH=amp` at each corner and are in doc/comparator.md.
 - Jitter and the reference profile are described in doc/model.md, the ISF in doc/isf.md.
 
-The loop is signed off by the specification's two runs at each corner, because the whole transistor lock from a 500 ps start takes about an hour of CPU a corner. The loop bench first measures the band and KVCO near the lock point, the pump's currents, the filter, vctrl's load and the dividers' delays, and fits the sampled model to them. The settling run then simulates the transistor bias, PFD, pump and filter with a behavioural oscillator and dividers fitted to those measurements, from a 500 ps start. Two whole transistor runs, started in lock at the preset band, codes and vctrl, take a 100 ps phase step of each sign for 25 reference cycles. They give the count, the sign of the correction, and the model's agreement on half the difference of the two runs. In run C1 the settling run settled within 50 ps in 0.20 us at tt and 0.32 us at ss. The transistor runs took 1,960 and 1,963 CPU seconds at tt, and the loop bench 4,936 CPU seconds in all. At ss the two transistor runs drifted together by -118 ps over their 25 cycles, so the minus step did not shrink in ten cycles (see the loop-ss-correction note).
+### The loop
 
-Run C1's loop bench failed at ff, because the whole top's operating point did not converge in the pre-runs. A 10 GOhm shunt on every node gets past it, but it moves the tuning at ff to band 18 at 21.6 MHz/V (band 14 without it), so the bench now adds it at ff alone (see the loop-ff-operating-point note). The ff figures of the loop rows come from run LF, which is `signoff sim signoff/montail.toml loop --corner ff` on 2026-12-22 with the shunt at ff, as the bench now runs it. Its settling run ended 105.5 ps from lock, and its two transistor runs started about 310 ps from lock and took 1,637 and 1,610 CPU seconds (4,297 CPU seconds for the bench). The tt and ss decks are those of run C1. The full transistor lock (`make lock-full`) was not run on the repaired design.
+The loop is signed off by the specification's two runs at each corner, because the whole transistor lock from a 500 ps start takes about 1.5 CPU-hours a corner. The loop bench first measures the band and KVCO near the lock point, the pump's currents, the filter, vctrl's load and the dividers' delays, and fits the sampled model to them. The settling run then simulates the transistor bias, PFD, pump and filter with a behavioural oscillator and dividers fitted to those measurements, from a 500 ps start. Two whole transistor runs, started in lock at the preset band, codes and vctrl, take a 100 ps phase step of each sign: the plus run lasts 25 reference cycles and the minus run ten. They give the count and the sign of the correction, and the plus run is compared with the model. doc/loop.md has the method and each run's figures.
+
+In run C3 the loop bench took 1,050 / 1,019 / 1,094 CPU seconds (tt / ss / ff), of which the 25-cycle transistor run took 471 / 459 / 501 s and the ten-cycle run 266 / 253 / 262 s. The power bench took 364 CPU seconds at tt. The settling runs settled within 50 ps in 0.83 / 0.23 / 0.65 us.
+
+The whole transistor lock from a 500 ps start (`make lock-full CORNER=tt`, run LX2) is recorded in doc/loop.md.
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
@@ -88,7 +79,7 @@ Run C1's loop bench failed at ff, because the whole top's operating point did no
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The plots are made by `make plots` (model/plot_lock.py, model/plot_tuning.py and model/plot_noise.py) from the last `make lock`, `make sim BENCH=vco` and `make sim BENCH=isf` runs at tt. The committed plots were drawn from run C1's folders at tt.
+The plots are made by `make plots` (model/plot_lock.py, model/plot_tuning.py and model/plot_noise.py) from the last `make lock`, `make sim BENCH=vco` and `make sim BENCH=isf` runs at tt. The committed plots were drawn from runs T1 and T2, which are `signoff sim` of the vco, isf, model, amp, quad and pfdcp benches (T1) and of the loop and power benches (T2) at tt on copies of the tree on 2026-12-22, with the circuits and benches of commit 9bd3f1f. T2's loop figures are those of C3 at tt to the last digit printed.
 
 ## Set-up
 

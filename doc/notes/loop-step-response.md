@@ -28,3 +28,7 @@ Only the last row comes near the first lock (about 50% after ten cycles, 22% ove
 With the tap capacitors, at tt (band 9, vctrl 0.941 V, schematic, 2026-12-22), the oscillator alone loads vctrl with 0.538 pF at the 1.41 MHz crossover, fitted as 0.355 pF direct and 0.185 pF through 92 kOhm (17 ns, the gate feed). The pump adds 0.106 pF and the filter 0.007 pF, since its drawn C2 has gone. With these values the model gives 46% after ten cycles and 10.9% overshoot at cycle 42, a bandwidth of 2.09 MHz and 0.95 dB of peaking.
 
 On transistors at tt after the fix, half the difference of two whole-PLL runs started in lock with a +100 ps and a -100 ps step (hand runs of the loop bench's step decks, eleven compared edges, 2026-12-22) was 44.4% of the step after ten cycles, within 1.25% of the step of the model's response at every cycle. The behavioural settling run from -500 ps on the same fit overshot 48 ps (9.6%) at cycle 40. Both runs started in lock also drift, which is a separate effect of the oscillator's start-up and cancels in the difference (doc/loop.md).
+
+## Later
+
+The 4 pF tap capacitors were taken out again when they turned out to hold a slow drift of the oscillator after start-up. The gates are now fed through 20 kOhm from a ladder of about 160 uA, and their charge settles in about 10 ns without a capacitor on any tap (see the vco-varactor-tap-drift note). The loop and model benches still fit the oscillator's load as the varactor branch at each corner: at tt in run C3 (.ci/run of commit 9bd3f1f, 2026-12-22) the loop bench fitted 0.304 pF in parallel with 0.134 pF through 66.7 kOhm, and the 25-cycle step run agreed with the model within 17.07% of the step.
