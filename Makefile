@@ -25,7 +25,7 @@ sim:
 lock:
 	signoff sim signoff/montail.toml loop --corner $(CORNER)
 
-# whole transistor loop from a 500 ps start, run by hand (about an hour of CPU a corner)
+# whole transistor loop from a 500 ps start, run by hand (50 to 100 CPU-minutes a corner)
 lock-full:
 	@mkdir -p build
 	sed -e 's/^command = "python3 -m model.loop"$$/command = "python3 -m model.loop --full"/' \

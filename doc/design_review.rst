@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and who saw only the specification and the plan. They worked concrete cases by hand and reported faults they could show. A second review of the plan, also by hand, added cases 11 to 14. A review of the first transistor loop, made on its netlists and waveforms with the shortest simulation that shows each case, added cases 15 to 25, and a hand review of the changed plan added cases 26 to 29. The plan was changed for each case below, and the table names the test or run that covers it. Where that test does not exist yet, the table says so, and the case stands in the sign-off pending list. Run C3, which most figures below come from, is `.ci/run` on a clean clone of commit 9bd3f1f on 2026-12-22 (schematic; see the README's Results).
+The plan was reviewed before design work by readers who had no part in it and who saw only the specification and the plan. They worked concrete cases by hand and reported faults they could show. A second review of the plan, also by hand, added cases 11 to 14. A review of the first transistor loop, made on its netlists and waveforms with the shortest simulation that shows each case, added cases 15 to 25, and a hand review of the changed plan added cases 26 to 29. The plan was changed for each case below, and the table names the test or run that covers it. Where that test does not exist yet, the table says so, and the case stands in the sign-off pending list. Run C4, which most figures below come from, is `.ci/run` on a clean clone of commit 1d89274 on 2026-12-22 (schematic; see the README's Results).
 
 .. list-table::
    :header-rows: 1
@@ -86,12 +86,12 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - The tail resonators cost amplitude. At 2.25 mA the core is current-limited, and at tt, band 16, tail mode gives 1.162 to 1.170 V over codes 0 to 7 against 1.231 V in fallback (4.9% below). Tail mode wins only in the voltage-limited regime, and no fixed current holds both the tail gain and the 1.95 V stress over the corners (ff reaches 1.951 V at 3.55 mA).
      - high
      - The core runs at the edge of the voltage-limited regime, with a 3-bit core-current trim (cur) that calibration sets under a stress-safe comparator level.
-     - The vco bench prints vco.tail_gain_pct and vco.stress_v at the code calibration picks at every corner (rows vco_tail_gain and vco_stress). Run C3 gave +3.84 / +0.33 / +7.98% and 1.884 / 1.797 / 1.918 V (tt / ss / ff) at cur codes 7, 7 and 2. The isf bench prints the tail mode's phase-noise benefit (row vco_tail_noise).
+     - The vco bench prints vco.tail_gain_pct and vco.stress_v at the code calibration picks at every corner (rows vco_tail_gain and vco_stress). Run C4 gave +3.84 / +0.33 / +7.98% and 1.884 / 1.797 / 1.918 V (tt / ss / ff) at cur codes 7, 7 and 2. The isf bench prints the tail mode's phase-noise benefit (row vco_tail_noise).
    * - 16
      - The tail banks were centred by an AC test at the operating point, but in oscillation both resonators sit above 2f0 (NMOS tail 154 Ω at +47°, PMOS tail 65 Ω at +58° at code 4), the PMOS side at no code. Amplitude against code is flat within 1%, so no code can be picked from it.
      - high
      - Each bank is centred on the running 2f0 from a transient (phase of the tail node's 2f0 voltage against its current), and its range widened so the end codes detune the resonator well outside its bandwidth.
-     - The vco bench prints both tails' phase at 2f0 at the calibrated code: NMOS and PMOS tail 29.8 and 11.2° at tt (code 3), 60.5 and 48.5° at ss (code 0) and 58.0 and 46.7° at ff (code 3) in run C3. Amplitude against code still falls from code 0 to 7 with no top, so calibration takes the middle of the passing run, and at ss it ends at code 0; listed as tail_amplitude_peak.
+     - The vco bench prints both tails' phase at 2f0 at the calibrated code: NMOS and PMOS tail 29.8 and 11.2° at tt (code 3), 60.5 and 48.5° at ss (code 0) and 58.0 and 46.7° at ff (code 3) in run C4. Amplitude against code still falls from code 0 to 7 with no top, so calibration takes the middle of the passing run, and at ss it ends at code 0; listed as tail_amplitude_peak.
    * - 17
      - The comparator's four levels (60 to 100% of the typical amplitude) cannot resolve a tail-over-fallback gain of 1 to 6%.
      - medium
@@ -101,32 +101,32 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - Only ck0's converter drives the TSPC input, so ck0 lags the other phases by 4.0 / 4.8 / 3.6 ps (tt / ss / ff) at the converters and 5.7 / 7.1 / 4.7 ps at the pins without mismatch. The quad bench loaded every converter alike and read 0.00 ps, and a 3-sigma row about the mean cannot see a systematic skew.
      - high
      - All four converters carry the same load (a dummy TSPC input on ck90, ck180 and ck270), and the quad bench loads each with its real next stage. A nominal skew row joins the 3-sigma row.
-     - Row quad_skew_nominal (quad bench, every corner) and row quad_skew (30 samples at ss). In run C3 the nominal skew is under 0.04 ps at every corner, and the mean minus and plus 3 sigma at ss are -2.36 and +2.16 ps, after a differential preamplifier went ahead of each converter (see the conv-skew-mismatch note). At the pins the gated buffers widen the sigma to 5.17 ps, which no row judges, listed as pin_skew.
+     - Row quad_skew_nominal (quad bench, every corner) and row quad_skew (30 samples at ss). In run C4 the nominal skew is under 0.04 ps at every corner, and the mean minus and plus 3 sigma at ss are -2.36 and +2.16 ps, after a differential preamplifier went ahead of each converter (see the conv-skew-mismatch note). At the pins the gated buffers widen the sigma to 5.17 ps, which no row judges, listed as pin_skew.
    * - 19
      - The pump's replica matching loop nearly oscillates: a 10 µA, 2 ns kick into the replica node rings at 38 MHz with damping 0.04 at ff (0.08 at tt, 0.13 to 0.17 at ss), worst mid-window, for about ten reference cycles.
      - high
      - At least 60° of phase margin in the replica loop over the pump window at every corner.
-     - The pfdcp bench prints the replica loop's damping from a kick at three vctrl values (0.71 / 0.63 / 0.83 at tt / ss / ff in run C3, was 0.08 at tt).
+     - The pfdcp bench prints the replica loop's damping from a kick at three vctrl values (0.71 / 0.63 / 0.83 at tt / ss / ff in run C4, was 0.08 at tt).
    * - 20
      - pd does not power the converters down. Each biases itself at its trip point, so the PLL draws 1.47 / 1.23 / 2.05 mA (tt / ss / ff) with pd high and leaves mid-rail levels on the TSPC and gate inputs.
      - medium
      - pd switches in each converter stop its bias and clamp its output low. Every block together draws under 50 µA with pd high.
-     - Row pd_current (pd deck, every corner). The converters, the TSPC divider, the VCO's bias network (through a header) and the PFD's inputs power down, and the PLL draws 1.30 / 4.36 / 0.39 µA (tt / ss / ff) with pd high in run C3.
+     - Row pd_current (pd deck, every corner). The converters, the TSPC divider, the VCO's bias network (through a header) and the PFD's inputs power down, and the PLL draws 1.30 / 4.36 / 0.39 µA (tt / ss / ff) with pd high in run C4.
    * - 21
      - C2 left out the VCO's load on vctrl (0.43 pF at 2.5 MHz, 0.35 pF at 10 MHz at tt), so C2 was about 0.7 pF, the third pole fell from 11.6 to about 5 MHz and the phase margin from 73° to about 65°.
      - medium
      - C2 is everything on vctrl, the varactor wells included. The drawn capacitor shrinks, and the model fits C2 from an AC run at each corner.
-     - The loop filter has no drawn C2. The model and loop benches fit vctrl's load from AC runs at each corner, and the model bench's bandwidth and peaking rows judge the result. In run C3 the third pole sits at 6.71 / 4.16 / 4.02 fc (tt / ss / ff), under the plan's 4.5 fc at ss and ff (listed as vco_third_pole).
+     - The loop filter has no drawn C2. The model and loop benches fit vctrl's load from AC runs at each corner, and the model bench's bandwidth and peaking rows judge the result. In run C4 the third pole sits at 6.71 / 3.74 / 4.02 fc (tt / ss / ff), under the plan's 4.5 fc at ss and ff (listed as vco_third_pole).
    * - 22
      - The PFD's unit input inverters saw a 129 ps feedback edge and a 40 ps reference edge, so the dn path was 22 ps slower and the loop settled with the feedback about 25 ps early. The pump bench drove both inputs alike.
      - medium
      - Matched input stages whose delay does not depend on the edge rate. The pump bench feeds the feedback through the TSPC output stage and the reference through 50 Ω with 50 ps edges.
-     - The pfdcp bench feeds fb through a converter and the TSPC divider and the reference through 50 Ω with 50 ps edges, and prints the path skew and the static phase error (stretch row, 20 samples). The skew fell from 22 ps to 7.7 ps at tt but is 13.0 ps at ss and -1.5 ps at ff (run C3), above the plan's 5 ps at tt and ss, and one of the 20 samples at tt reads -20.6 ps, outside the stretch row's 20 ps; listed as pfd_path_skew.
+     - The pfdcp bench feeds fb through a converter and the TSPC divider and the reference through 50 Ω with 50 ps edges, and prints the path skew and the static phase error (stretch row, 20 samples). The skew fell from 22 ps to 7.7 ps at tt but is 13.0 ps at ss and -1.5 ps at ff (run C4), above the plan's 5 ps at tt and ss, and one of the 20 samples at tt reads -20.6 ps, outside the stretch row's 20 ps; listed as pfd_path_skew.
    * - 23
      - The whole transistor lock run took 2,200 to 3,950 CPU seconds a corner with the stock ngspice, so CI took 41 to 66 minutes on 8 cores and would pass 120 minutes on 2.
      - high
      - The specification's two runs: a settling run with fitted behavioural oscillator and dividers, and transistor runs started in lock with a phase step of each sign. The full run is a make target.
-     - Rows lock_count and lock_correction (transistor runs started in lock) and model_agreement at every corner, with lock_typical, lock_corners and lock_start on the settling run. The full transistor lock is `make lock-full`. In run C3 the loop bench took 1,019 to 1,094 CPU seconds a corner, and the whole .ci/run 16 minutes and 101 CPU-minutes on 8 cores.
+     - Rows lock_count and lock_correction (transistor runs started in lock) and model_agreement at every corner, with lock_typical, lock_corners and lock_start on the settling run. The full transistor lock is `make lock-full`. In run C4 the loop bench took 1,396 to 1,493 CPU seconds a corner, and the whole .ci/run 22 minutes and 128 CPU-minutes on 8 cores.
    * - 24
      - vmid came from 50 kΩ, so with C1 the hold settled in 1 to 2 µs and about 16% of a restart offset remained after step 1's 256 cycles.
      - low
@@ -156,4 +156,4 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - The two transistor runs take 18.5 to 20.4 CPU-minutes, which left 10 minutes of the 30-minute run limit for the settling run and a second copy of the model bench's ISF, noise and cocotb work.
      - medium
      - In loop mode the bench measures only what the loop needs, its runs go in parallel, and it sets its minutes and prints its CPU seconds.
-     - Every command bench prints cpu_s, the loop bench runs its settling run and both transistor runs in parallel, and .ci/run prints the sign-off run's CPU seconds. Run C3 took 16 minutes and 101 CPU-minutes in all on 8 cores. The same loop bench at tt took 2,130 CPU seconds on the morning of 2026-12-22 and 1,050 in C3, so the margin to 240 CPU-minutes depends on the machine's speed (see the loop-ci-cpu note).
+     - Every command bench prints cpu_s, the loop bench runs its settling run and both transistor runs in parallel, and .ci/run prints the sign-off run's CPU seconds. Runs C3 and C4 took 16 and 22 minutes and 101 and 128 CPU-minutes in all on 8 cores. The same loop bench at tt took 2,130 CPU seconds on the morning of 2026-12-22, 1,050 in C3 and 1,404 in C4, so the margin to 240 CPU-minutes depends on the machine's speed (see the loop-ci-cpu note).

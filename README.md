@@ -18,7 +18,7 @@ MONTAIL is a 3.2 GHz integer-N charge-pump LC PLL on SKY130 that clocks the CK a
 
 ## Results
 
-Every figure in this section comes from run C3 unless its line names another run. Run C3 is `.ci/run` on a clean clone of commit 9bd3f1f on 2026-12-22 (14:35 UTC), with the stock ngspice 45, an empty HOME and CI=true. It took 15 minutes 55 seconds on 8 cores and 6,038 CPU seconds (100.6 CPU-minutes) in all, 6,033 of them in the sign-off run, and ended `SIGNOFF OPEN`: everything that failed is on the pending list. Values are tt / ss / ff. Transistor figures are schematic simulations with estimated wire loads (no block is drawn yet). Model figures come from the sampled loop model fitted to that corner's block runs. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
+Every figure in this section comes from run C4 unless its line names another run. Run C4 is `.ci/run` on a clean clone of commit 1d89274 on 2026-12-22 (15:18 UTC), with the stock ngspice 45, an empty HOME and CI=true. It took 21 minutes 39 seconds on 8 cores and 7,666 CPU seconds (127.8 CPU-minutes) in all, 7,656 of them in the sign-off run, and ended `SIGNOFF OPEN`: everything that failed is on the pending list. One more simulation (run LX2 below) ran on the machine at the same time. Run C3, the same on commit 9bd3f1f an hour earlier, took 15 minutes 55 seconds and 100.6 CPU-minutes; its figures differ from C4's only at ss in the benches that take the ss tail code, which changed from 3 to 0 between them. Values are tt / ss / ff. Transistor figures are schematic simulations with estimated wire loads (no block is drawn yet). Model figures come from the sampled loop model fitted to that corner's block runs. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
 | row | limit | tt / ss / ff | from |
 |---|---|---|---|
@@ -27,11 +27,11 @@ Every figure in this section comes from run C3 unless its line names another run
 | vco_overlap_tail, vco_overlap_fallback | at least 20% of a step | 50.4, 40.7 / 38.3, 41.9 / 93.2, 60.0% | schematic, vco bench |
 | vco_stress | at most 1.95 V | 1.884 / 1.797 / 1.918 V | schematic, vco bench at the calibrated codes |
 | vco_tail_gain | at least 0% | 3.84 / 0.33 / 7.98% | schematic, vco bench, calibration rule on the comparator's levels |
-| isf_tank | at most 1.0 dB | 0.648 / 0.910 / 0.610 dB | schematic and model, isf bench |
-| isf_tail | at most 2.0 dB | 2.431 / 4.249 / 1.806 dB, **unmet at tt and ss** | schematic and model, isf bench |
-| isf_device | at most 2.0 dB | 1.449 / 1.727 / 1.233 dB | schematic and model, isf bench |
-| vco_tail_noise | at least 0 dB | 2.90 / 1.07 / 4.27 dB | estimate, isf bench |
-| ref_spur | at most -45 dBc | -79.9 / -93.3 / -76.3 dBc | schematic, pfdcp bench |
+| isf_tank | at most 1.0 dB | 0.648 / 0.767 / 0.610 dB | schematic and model, isf bench |
+| isf_tail | at most 2.0 dB | 2.431 / 3.623 / 1.806 dB, **unmet at tt and ss** | schematic and model, isf bench |
+| isf_device | at most 2.0 dB | 1.449 / 1.869 / 1.233 dB | schematic and model, isf bench |
+| vco_tail_noise | at least 0 dB | 2.90 / 1.36 / 4.27 dB | estimate, isf bench |
+| ref_spur | at most -45 dBc | -79.9 / -93.2 / -76.3 dBc | schematic, pfdcp bench |
 | static_phase_error (stretch) | within ±20 ps, 20 samples at tt | -20.6 to +7.0 ps over the 20 samples at tt, **one sample outside** (sample 13); -7.4 / -11.5 / +2.9 ps without mismatch | schematic, pfdcp bench |
 | gate_pulse | at least 40% | 48.65 / 48.34 / 48.29% | schematic, gate deck |
 | quad_skew_nominal | within ±3 ps | -0.009 / -0.039 / +0.001 ps | schematic, quad deck |
@@ -40,38 +40,38 @@ Every figure in this section comes from run C3 unless its line names another run
 | power_typical | at most 36 mW at tt | 29.15 mW | schematic, whole transistor PLL in lock, outputs enabled and loaded |
 | bias_startup | at most 1000 ns | 32.7 / 51.8 / 10.3 ns | schematic, bias deck |
 | pd_current | at most 50 uA | 1.30 / 4.36 / 0.39 uA | schematic, pd deck |
-| lock_typical, lock_corners | at most 50 ps | 39.25 / 13.13 / 22.24 ps | settling run: behavioural oscillator and dividers fitted at each corner, transistor bias, PFD, pump and filter |
-| lock_start | at least 300 ps | 500.32 / 500.29 / 500.43 ps | settling run |
+| lock_typical, lock_corners | at most 50 ps | 39.25 / 10.92 / 22.24 ps | settling run: behavioural oscillator and dividers fitted at each corner, transistor bias, PFD, pump and filter |
+| lock_start | at least 300 ps | 500.32 / 500.30 / 500.43 ps | settling run |
 | lock_count | 0 cycles | 0 / 0 / 0 | whole transistor loop started in lock, phase steps of each sign |
 | lock_correction | 1 | 1 / 1 / 1 | whole transistor loop started in lock, phase steps of each sign |
-| model_agreement | at most 20% | 17.07 / 12.79 / 19.50% | model against the 25-cycle transistor step run |
-| bandwidth | 1.4 to 2.8 MHz | 1.483 / 1.879 / 2.070 MHz | model |
-| peaking | at most 1.5 dB | 1.10 / 0.78 / 1.27 dB | model |
-| jitter_tail (and its stretch row at 1.2 ps) | at most 1.5 ps | 0.727 / 1.026 / 0.652 ps | estimate, model with ISF and .noise |
-| jitter_fallback | at most 2.5 ps | 0.728 / 1.026 / 0.653 ps | estimate, model with ISF and .noise |
-| relock | at most 5 us | 3.88 / 4.38 / 3.41 us | model with the RTL in cocotb |
+| model_agreement | at most 20% | 17.07 / 5.25 / 19.50% | model against the 25-cycle transistor step run |
+| bandwidth | 1.4 to 2.8 MHz | 1.483 / 2.053 / 2.070 MHz | model |
+| peaking | at most 1.5 dB | 1.10 / 0.75 / 1.27 dB | model |
+| jitter_tail (and its stretch row at 1.2 ps) | at most 1.5 ps | 0.727 / 1.068 / 0.652 ps | estimate, model with ISF and .noise |
+| jitter_fallback | at most 2.5 ps | 0.728 / 1.068 / 0.653 ps | estimate, model with ISF and .noise |
+| relock | at most 5 us | 3.88 / 4.44 / 3.41 us | model with the RTL in cocotb |
 | relock_band | 0 codes | 0 / 0 / 0 | model with the RTL in cocotb |
-| cold_start | at most 100 us | 74.99 / 71.25 / 75.36 us | model with the RTL in cocotb |
+| cold_start | at most 100 us | 74.99 / 73.43 / 75.36 us | model with the RTL in cocotb |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 19 cases | RTL in cocotb around the model |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | flow rows | | not built yet | pending list |
 | quad_div_skew (divider configuration) | within ±3 ps at 3 sigma | not drawn yet | pending list |
 
 Notes on the table:
-- The calibrated codes (cur, tail) are 7, 3 at tt and ss and 2, 3 at ff, and calibration never ended in fallback. The final bands are 10, 5 and 14 in the vco bench, and the loop tunes to bands 9, 5 and 14 at 3.2 GHz.
-- KVCO at the final band is 45.4 / 51.9 / 31.9 MHz/V at vmid - 0.35 V, vmid and vmid + 0.35 V at tt (24.0 MHz/V at vmid + 0.35 V at ss), so the varactor droops above vmid. At the lock points the loop bench measures 39.2 / 53.3 / 50.4 MHz/V.
-- The pump's current noise sets most of the jitter (0.71 / 1.01 / 0.64 ps), against 0.03 to 0.06 ps from the VCO, so the two modes read nearly alike although the VCO is 1.1 to 4.3 dB quieter at 1 MHz with the tail resonators.
+- The calibrated codes (cur, tail) are 7, 3 at tt, 7, 0 at ss and 2, 3 at ff, and calibration never ended in fallback. The benches that start from the calibrated codes take them from model/presets.py. The final bands are 10, 5 and 14 in the vco bench, and the loop tunes to bands 9, 5 and 14 at 3.2 GHz.
+- KVCO at the final band is 45.4 / 51.9 / 31.9 MHz/V at vmid - 0.35 V, vmid and vmid + 0.35 V at tt (24.0 MHz/V at vmid + 0.35 V at ss), so the varactor droops above vmid. At the lock points the loop bench measures 39.2 / 57.2 / 50.4 MHz/V.
+- The pump's current noise sets most of the jitter (0.71 / 1.05 / 0.64 ps), against 0.03 to 0.06 ps from the VCO, so the two modes read nearly alike although the VCO is 1.4 to 4.3 dB quieter at 1 MHz with the tail resonators.
 - The settling run at tt ends on the slow tail of the loop's zero (R C1 is 0.88 us): it overshoots to +57 ps at 0.64 us and falls to +30 ps at 1.2 us, so the last 20 cycles read 39.25 ps.
 - The comparator's bench (`amp`) and its threshold-settling deck (`amp_settle`) are in the configuration but judge no row, so `signoff run` does not run them. Their figures come from `make sim BENCH=amp` at each corner and are in doc/comparator.md.
 - Jitter and the reference profile are described in doc/model.md, the ISF in doc/isf.md.
 
 ### The loop
 
-The loop is signed off by the specification's two runs at each corner, because the whole transistor lock from a 500 ps start takes about 1.5 CPU-hours a corner. The loop bench first measures the band and KVCO near the lock point, the pump's currents, the filter, vctrl's load and the dividers' delays, and fits the sampled model to them. The settling run then simulates the transistor bias, PFD, pump and filter with a behavioural oscillator and dividers fitted to those measurements, from a 500 ps start. Two whole transistor runs, started in lock at the preset band, codes and vctrl, take a 100 ps phase step of each sign: the plus run lasts 25 reference cycles and the minus run ten. They give the count and the sign of the correction, and the plus run is compared with the model. doc/loop.md has the method and each run's figures.
+The loop is signed off by the specification's two runs at each corner, because the whole transistor lock from a 500 ps start takes 50 CPU-minutes to 1.6 CPU-hours a corner, depending on the machine. The loop bench first measures the band and KVCO near the lock point, the pump's currents, the filter, vctrl's load and the dividers' delays, and fits the sampled model to them. The settling run then simulates the transistor bias, PFD, pump and filter with a behavioural oscillator and dividers fitted to those measurements, from a 500 ps start. Two whole transistor runs, started in lock at the preset band, codes and vctrl, take a 100 ps phase step of each sign: the plus run lasts 25 reference cycles and the minus run ten. They give the count and the sign of the correction, and the plus run is compared with the model. doc/loop.md has the method and each run's figures.
 
-In run C3 the loop bench took 1,050 / 1,019 / 1,094 CPU seconds (tt / ss / ff), of which the 25-cycle transistor run took 471 / 459 / 501 s and the ten-cycle run 266 / 253 / 262 s. The power bench took 364 CPU seconds at tt. The settling runs settled within 50 ps in 0.83 / 0.23 / 0.65 us.
+In run C4 the loop bench took 1,404 / 1,396 / 1,493 CPU seconds (tt / ss / ff), of which the 25-cycle transistor run took 642 / 661 / 667 s and the ten-cycle run 351 / 329 / 379 s. The power bench took 497 CPU seconds at tt. In C3 the same benches took about 25% less (1,050 CPU seconds for the loop bench at tt), so these times move with the machine (see the loop-ci-cpu note). The settling runs settled within 50 ps in 0.83 / 0.21 / 0.65 us.
 
-The whole transistor lock from a 500 ps start (`make lock-full CORNER=tt`, run LX2) is recorded in doc/loop.md.
+The whole transistor lock from a 500 ps start, `make lock-full CORNER=tt` (run LX2, on a copy of commit 9bd3f1f with the same circuits and tt codes), started 500.89 ps from lock, was within 50 ps for good from 0.93 us and ended with 44.40 ps over its last 20 cycles (mean 38.55 ps). It took 2,990 CPU seconds and 52 minutes on one thread. The settling run at tt gives 39.25 ps on the same measure (details in doc/loop.md).
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
@@ -79,7 +79,7 @@ The whole transistor lock from a 500 ps start (`make lock-full CORNER=tt`, run L
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The plots are made by `make plots` (model/plot_lock.py, model/plot_tuning.py and model/plot_noise.py) from the last `make lock`, `make sim BENCH=vco` and `make sim BENCH=isf` runs at tt. The committed plots were drawn from runs T1 and T2, which are `signoff sim` of the vco, isf, model, amp, quad and pfdcp benches (T1) and of the loop and power benches (T2) at tt on copies of the tree on 2026-12-22, with the circuits and benches of commit 9bd3f1f. T2's loop figures are those of C3 at tt to the last digit printed.
+The plots are made by `make plots` (model/plot_lock.py, model/plot_tuning.py and model/plot_noise.py) from the last `make lock`, `make sim BENCH=vco` and `make sim BENCH=isf` runs at tt. The committed plots were drawn from runs T1 and T2, which are `signoff sim` of the vco, isf, model, amp, quad and pfdcp benches (T1) and of the loop and power benches (T2) at tt on copies of the tree on 2026-12-22, with the circuits, benches and tt codes of commit 1d89274. T2's loop and power figures are those of C4 at tt to the last digit printed.
 
 ## Set-up
 
@@ -89,7 +89,7 @@ The machine needs ngspice 45, the SKY130 kit (sky130A under `$PDK_ROOT`), Python
 python3 -m pip install -r requirements.txt     # pinned Python packages
 make lock                                      # the loop bench at the typical corner
 make sim BENCH=vco CORNER=ss                   # one bench at one corner
-make lock-full CORNER=tt                       # the whole transistor lock from a 500 ps start (about an hour of CPU)
+make lock-full CORNER=tt                       # the whole transistor lock from a 500 ps start (50 to 100 CPU-minutes)
 ```
 
 ## Tests
@@ -98,7 +98,7 @@ make lock-full CORNER=tt                       # the whole transistor lock from 
 make check
 ```
 
-This runs the unit tests of the measurement code and the model (pytest), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the sign-off run. `.ci/run` does the same after installing the Python packages. Run C1 took 65 minutes on 8 cores, and its sign-off run 20,751 CPU seconds (346 CPU-minutes), of which about 52 CPU-minutes went to the two ff pre-runs that hung. That is over the 45 minutes and 240 CPU-minutes that CI aims at, mostly because of the loop bench's two transistor runs (about 1,950 CPU seconds each a corner). It stands in the pending list as ci_time, and on a 2-core machine the run would pass CI's 120 minutes.
+This runs the unit tests of the measurement code and the model (pytest), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the sign-off run. `.ci/run` does the same after installing the Python packages. Run C4 took 21 minutes 39 seconds on 8 cores and 127.8 CPU-minutes in all, and run C3 15 minutes 55 seconds and 100.6 CPU-minutes, within the 45 minutes and 240 CPU-minutes that CI aims at. The loop bench's three corners take about half of it (52% in C3, 56% in C4). On a 2-core machine the same work would take roughly 50 to 65 minutes of wall time at C3's or C4's speed, inside CI's 120 minutes; on the morning of 2026-12-22 the same benches ran about twice as slowly (see the loop-ci-cpu note).
 
 ## Files
 

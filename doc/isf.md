@@ -56,55 +56,52 @@ Each source then gives L(Δf) = mean over φ of Γ²(φ) i²(φ) / (2 q_max² Δ
 
 ## Results
 
-Runs of the isf bench by `signoff sim` on 2026-12-22, ending 01:43 (tt), 01:53 (ss) and 02:02 UTC (ff), with the bench as it stands, schematic with estimated wire loads. The codes are those of model/presets.py at the time (cur 4, tail 4, bands 12, 8 and 17), which the VCO's calibration has not set yet. tt is 1.8 V and 27 C, ss 1.71 V and 105 C, ff 1.89 V and -40 C.
+From the isf bench in run C4 (`.ci/run` on a clean clone of commit 1d89274, 2026-12-22), schematic with estimated wire loads, at the calibrated codes of model/presets.py (cur and tail 7, 3 at tt, 7, 0 at ss and 2, 3 at ff; bands 9, 5 and 14). tt is 1.8 V and 27 C, ss 1.71 V and 105 C, ff 1.89 V and -40 C.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| tank_error_db, (12) | 0.699 | 0.794 | 0.640 | at most 1.0 |
-| tail_error_db, complete terms (worst tail) | 2.698 (ns) | 5.301 (ns) | 1.723 (ns) | at most 2.0 |
-| device_error_db, complete terms (worst device) | 1.462 | 1.745 | 1.278 | at most 2.0 |
-| tail_closed_error_db, (14) | 13.607 | 16.453 | 4.641 | |
-| device_closed_error_db, (16) and (17) | 3.292 | 3.675 | 2.593 | |
-| half_kick_step_ratio | 0.5014 | 0.5006 | 0.5056 | 0.5 when linear |
-| L at 1 MHz, tail mode (dBc/Hz, estimate) | -126.95 | -123.17 | -130.86 | |
-| L at 1 MHz, fallback (dBc/Hz, estimate) | -124.75 | -122.77 | -126.15 | |
-| tail_benefit_db (fallback minus tail) | 2.20 | 0.39 | 4.71 | at least 0 |
-| cpu_s | 557.5 | 539.4 | 508.6 | 480 (budget) |
+| tank_error_db, (12) | 0.648 | 0.767 | 0.610 | at most 1.0 |
+| tail_error_db, complete terms (worst tail) | 2.431 (ns) | 3.623 (ns) | 1.806 (ns) | at most 2.0 |
+| device_error_db, complete terms (worst device) | 1.449 | 1.869 | 1.233 | at most 2.0 |
+| tail_closed_error_db, (14) | 9.284 | 22.459 | 6.312 | |
+| device_closed_error_db, (16) and (17) | 3.096 | 3.939 | 2.959 | |
+| half_kick_step_ratio | 0.4905 | 0.5113 | 0.5060 | 0.5 when linear |
+| L at 1 MHz, tail mode (dBc/Hz, estimate) | -127.47 | -124.20 | -129.81 | |
+| L at 1 MHz, fallback (dBc/Hz, estimate) | -124.57 | -122.85 | -125.54 | |
+| tail_benefit_db (fallback minus tail) | 2.90 | 1.36 | 4.27 | at least 0 |
+| cpu_s | 171.0 | 165.5 | 175.0 | |
 
 | oscillation, tail mode | tt | ss | ff |
 |---|---|---|---|
-| f0 (GHz) | 3.1152 | 3.1278 | 3.1137 |
-| A1 (V, differential) | 1.628 | 1.280 | 2.007 |
-| A1 in fallback (V) | 1.589 | 1.303 | 1.842 |
-| A2n, A2p (mV) | 32.4, 54.4 | 31.1, 11.7 | 137.1, 124.9 |
-| C1, C2n, C2p (pF) | 1.305, 1.094, 1.392 | 1.295, 1.202, 1.512 | 1.306, 0.972, 1.249 |
-| D | 1.0061 | 1.0026 | 1.0287 |
-| steps a cycle | 53.9 | 53.7 | 54.0 |
+| f0 (GHz) | 3.1894 | 3.2089 | 3.2039 |
+| A1 (V, differential) | 1.784 | 1.467 | 1.870 |
+| A1 in fallback (V) | 1.707 | 1.453 | 1.727 |
+| A2n, A2p (mV) | 63.1, 85.6 | 11.1, 45.5 | 101.5, 107.2 |
+| C1, C2n, C2p (pF) | 1.245, 1.010, 1.289 | 1.230, 0.900, 1.128 | 1.234, 0.895, 1.146 |
+| D | 1.0136 | 1.0037 | 1.0208 |
+| steps a cycle | 52.7 | 52.4 | 52.4 |
 
 Phase noise at 1 MHz by source (dBc/Hz, estimate):
 
 | source | tt tail | tt fallback | ss tail | ss fallback | ff tail | ff fallback |
 |---|---|---|---|---|---|---|
-| tank | -131.89 | -131.64 | -128.15 | -128.32 | -135.65 | -134.72 |
-| NMOS pair | -131.66 | -130.50 | -127.26 | -128.12 | -136.56 | -132.10 |
-| PMOS pair | -132.60 | -131.13 | -129.09 | -129.12 | -136.14 | -132.16 |
-| NMOS tail network | -142.08 | -132.44 | -142.15 | -132.83 | -143.81 | -133.08 |
-| PMOS tail network | -141.10 | -133.64 | -139.11 | -132.79 | -143.68 | -134.25 |
-| total | -126.95 | -124.75 | -123.17 | -122.77 | -130.86 | -126.15 |
+| tank | -132.47 | -131.98 | -129.12 | -129.02 | -134.52 | -133.70 |
+| NMOS pair | -132.37 | -130.32 | -128.39 | -128.36 | -135.18 | -131.62 |
+| PMOS pair | -133.05 | -130.75 | -130.16 | -129.08 | -135.35 | -131.86 |
+| NMOS tail network | -141.86 | -132.23 | -142.63 | -132.12 | -143.34 | -132.20 |
+| PMOS tail network | -140.79 | -133.09 | -139.68 | -131.99 | -142.90 | -133.72 |
+| total | -127.47 | -124.57 | -124.20 | -122.85 | -129.81 | -125.54 |
 
-In tail mode the tank and the two pairs give nearly all of the noise at every corner. In fallback the switches across the tail coils add about 10 dB of tail-network noise. That is most of the tail mode's benefit at tt, and more than all of it at ss, where the tail mode's amplitude is 1.8% below fallback's and the benefit is 0.39 dB. At ff both tails swing well over 100 mV, the amplitude is 9% above fallback's and the benefit is 4.71 dB.
-
-The cells changed while we worked. Earlier runs of the same bench (ending 01:14, 01:23 and 01:32 UTC) read 0.711, 0.835 and 0.635 dB for the tank, 3.218, 6.293 and 1.729 dB for the worst tail, 1.429, 1.902 and 1.300 dB for the worst device and 1.76, 0.03 and 4.72 dB of tail benefit, at tt, ss and ff.
+In tail mode the tank and the two pairs give nearly all of the noise at every corner. In fallback the switches across the tail coils add about 10 dB of tail-network noise, which is most of the tail mode's benefit at tt and all of it at ss, where the tail mode's amplitude is only 0.9% above fallback's and the benefit is 1.36 dB. At ff both tails swing about 100 mV at 2f0, the amplitude is 8% above fallback's and the benefit is 4.27 dB. At ss, at tail code 0, the NMOS tail swings only 11 mV at 2f0, which is where the closed-form tail term (14) misses most.
 
 ![Phase noise and ISF at tt](plots/phase_noise_tt.png)
 
-The plot is made by `python3 -m model.plot_noise RUN doc/plots/phase_noise_tt.png` from the tt run's folder (build/signoff/NAME.sim.isf/spec/isf/tt), here the run ending 01:43 UTC. The lower panel shows the kicks against the complete terms.
+The plot is made by `python3 -m model.plot_noise RUN doc/plots/phase_noise_tt.png` from the tt run's folder (build/signoff/NAME.sim.isf/spec/isf/tt), here that of run T1 (`signoff sim` of the isf bench at tt on 2026-12-22, with the circuits of commit 1d89274; its figures are C4's at tt). The lower panel shows the kicks against the complete terms.
 
 ## Open points
 
-- tail_error_db misses its 2 dB limit at tt and ss on the NMOS tail (complete term 24% low in rms at tt and 44% low at ss), after three attempts (doc/notes/isf-tail-closed-form.md).
-- The bench took 508 to 558 s a corner at a load average of 12 to 13 on 8 cores, over its 8-minute budget (doc/notes/isf-kick-cpu.md).
-- The codes are interim presets, so every figure moves when the VCO's calibration sets cur, tail and band.
+- tail_error_db misses its 2 dB limit at tt and ss on the NMOS tail (complete term 21% low in rms at tt and 32% low at ss in run C4), after three attempts (the isf-tail-closed-form note).
+- The bench took 166 to 175 CPU seconds a corner in run C4; on the morning of 2026-12-22 it took 508 to 558 s under a load of 12 to 13 (the isf-kick-cpu note).
 - Flicker noise, the tail current source and the bias block are not in the estimate.
 
 ## Using the model

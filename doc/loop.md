@@ -1,6 +1,6 @@
 # Closed loop
 
-The `loop` bench (`python3 -m model.loop`) shows lock at each corner. A lock of the whole transistor PLL from a 500 ps start takes over an hour of CPU a corner with the stock ngspice, so the bench runs three shorter runs in its place, in parallel and one thread each. The full lock stays available as `make lock-full CORNER=tt`.
+The `loop` bench (`python3 -m model.loop`) shows lock at each corner. A lock of the whole transistor PLL from a 500 ps start takes 50 CPU-minutes or more a corner with the stock ngspice (run LX2), so the bench runs three shorter runs in its place, in parallel and one thread each. The full lock stays available as `make lock-full CORNER=tt`.
 
 | run | oscillator and dividers | start | length | figures |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ Before the three runs the bench measures what the stand-in and the model need, t
 | oscillator's load on vctrl | blocks/vco_ac | AC run of the VCO alone, fitted as c_var_fast in parallel with c_var_branch through r_var_branch |
 | pump's load on vctrl | blocks/pump_ac | AC run of the pump alone, read at the crossover and added to C2 |
 
-The oscillator follows the voltage across its varactors, whose gates are fed through 50 kOhm, so its tuning lags vctrl and its load is not a plain capacitor. The pump's load is kept apart because it tunes nothing (see the note on splitting vctrl's load).
+The oscillator follows the voltage across its varactors, whose gates are fed through 20 kOhm from the bias ladder, so its tuning lags vctrl a little and its load is not a plain capacitor. The pump's load is kept apart because it tunes nothing (see the note on splitting vctrl's load).
 
 ## Behavioural stand-in
 
@@ -58,68 +58,71 @@ Every whole-top deck uses KLU, which ran the transistor deck 1.76 times faster t
 
 ## Results
 
-Every figure here is from schematic simulations at tt on 2026-12-22, with estimated wire loads and the stock ngspice, under a machine load of 12 to 15 on 8 cores. The design was changing during the day, so the runs below do not all see the same cells.
+Every figure here comes from run C4, which is `.ci/run` on a clean clone of commit 1d89274 on 2026-12-22 (schematic, estimated wire loads, stock ngspice 45). The bench ran at each corner with the preset codes of model/presets.py.
 
-| run | what was run |
-|---|---|
-| L1 | the loop bench through a private configuration, 00:41 start: tuning, pre-runs and block runs (VCO and pump fitted together), then the three runs. Its 60-minute time-out stopped it while the transistor runs were going. |
-| L2 | the bench's block runs with vctrl's load split (the present code) and its settling run, 01:17 start, on L1's band, preset vctrl and pre-run figures |
-| P10, M10 | L1's step_plus and step_minus decks run by hand to the eleventh compared edge, 01:13 and 01:46 starts |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, cur code, tail code | 9, 7, 3 | 5, 7, 0 | 14, 2, 3 |
+| oscillator alone at vmid at that band | 3.1888 GHz | 3.2079 GHz | 3.2031 GHz |
+| band step | 25.43 MHz | 29.43 MHz | 21.86 MHz |
+| preset vctrl, KVCO at the lock point | 1.1199 V, 39.17 MHz/V | 0.6915 V, 57.23 MHz/V | 0.8632 V, 50.39 MHz/V |
+| divider delay, fb_clk 10 to 90% | 422.5 ps, 149.2 ps | 677.1 ps, 192.6 ps | 239.1 ps, 118.1 ps |
+| Icp up / dn, PFD reset | 120.51 / 120.54 uA, 184.2 ps | 97.12 / 98.67 uA, 244.2 ps | 150.05 / 147.12 uA, 140.2 ps |
+| R, C1 | 44.00 kOhm, 20.01 pF | 51.52 kOhm, 22.48 pF | 37.09 kOhm, 17.67 pF |
+| C2 at the crossover (filter, pump and oscillator) | 0.571 pF | 0.624 pF | 0.831 pF |
+| oscillator's load: fast, branch, branch R | 0.304 pF, 0.134 pF, 66.7 kOhm | 0.346 pF, 0.165 pF, 73.8 kOhm | 0.395 pF, 0.321 pF, 27.8 kOhm |
+| settling run: start error | 500.32 ps | 500.30 ps | 500.43 ps |
+| settling run: largest error over the last 20 cycles (lock rows) | 39.25 ps | 10.92 ps | 22.24 ps |
+| settling run: mean error over the last 20 cycles | 34.47 ps | 9.16 ps | 18.53 ps |
+| settling run: within 50 ps for good from | 0.83 us | 0.21 us | 0.65 us |
+| step_plus: start error, after ten cycles | 99.07 ps, 65.64 ps | 99.29 ps, 40.69 ps | 99.74 ps, 56.65 ps |
+| step_minus: start error, after ten cycles | -100.89 ps, -47.12 ps | -100.70 ps, -52.12 ps | -100.18 ps, -45.42 ps |
+| vctrl move over ten cycles, plus and minus | +12.2 mV, -63.1 mV | +18.9 mV, -45.7 mV | +17.9 mV, -57.2 mV |
+| count error, correction | 0, 1 | 0, 1 | 0, 1 |
+| half the sum of the two runs, start and cycle 10 | -0.91 ps, +9.26 ps | -0.71 ps, -5.72 ps | -0.22 ps, +5.61 ps |
+| model_error_pct (step_plus against the model, 25 cycles) | 17.07% | 5.25% | 19.50% |
 
-| figure | value | run |
-|---|---|---|
-| band (preset band 12) | 9 | L1 tuning |
-| oscillator alone at vmid, band 9 | 3.1979 GHz | L1 tuning |
-| band step | 23.97 MHz | L1 tuning |
-| preset vctrl, KVCO | 0.9406 V, 53.19 MHz/V | L1 pre-runs |
-| divider delay, fb_clk 10 to 90% | 463.6 ps, 148.5 ps | L1 pre-runs |
-| Icp up / dn, PFD reset | 120.88 / 121.96 uA, 178.7 ps | L2 |
-| R, C1, filter C2 | 43.996 kOhm, 20.010 pF, 0.007 pF | L2 |
-| pump's load at the 1.41 MHz crossover | 0.106 pF | L2 |
-| oscillator's load | 0.538 pF at 1.41 MHz, fitted as 0.355 pF and 0.185 pF through 92 kOhm | L2 |
-| start_error_ps | 500.33 | L2 settling |
-| phase_error_ps (last 20 cycles of a 1.5 us run) | 12.43 | L2 settling |
-| mean error over the last 20 cycles | +10.90 ps | L2 settling |
-| error after ten cycles, overshoot | -241.5 ps, +48.0 ps (9.6%) at cycle 40 | L2 settling |
-| settle_us (within 50 ps for good) | 0.196 | L2 settling |
-| model for the same corner: after ten cycles, overshoot | 45.6%, 10.9% at cycle 42 | model/pll.py with L2's values |
-| model bandwidth, peaking | 2.09 MHz, 0.95 dB | model/pll.py with L2's values |
-| VCO cycles per feedback period, first ten periods | 32 in each | P10 |
-| step_plus error: start, after ten cycles | +99.2 ps, -7.0 ps | P10 |
-| step_plus vctrl move over ten cycles (period means) | +14.0 mV, correction_ok 1 | P10 |
-| step_minus error: start, after ten cycles | -100.75 ps, -95.68 ps | M10 |
-| step_minus vctrl move over ten cycles (period means) | -60.8 mV, correction_ok 1 | M10 |
-| VCO cycles per feedback period, first ten periods | 32 in each | M10 |
-| half the difference of P10 and M10, as a share of the 99.98 ps step, cycles 0 to 10 | 1.000 0.976 0.936 0.885 0.827 0.764 0.698 0.633 0.568 0.505 0.444 | P10, M10 |
-| model's response to the same step | 1.000 0.976 0.937 0.886 0.829 0.767 0.703 0.639 0.576 0.515 0.456 | model/pll.py with L2's values |
-| largest gap over those eleven cycles | 1.25% of the step | P10, M10 and the model |
+The settling run at tt ends on the slow tail of the loop's zero (R C1 is 0.88 us): it overshoots to +57 ps at 0.64 us and falls to +30 ps at 1.2 us, which is why its last 20 cycles read 39 ps and their mean 34 ps.
 
-The settling run overshoots 48 ps, just inside the 50 ps limit, so settle_us comes out at 0.196 us although the error only falls below 20 ps after about 1 us.
-
-The transistor runs started in lock do not hold still without the step. Between 5 and 125 ns the tank frequency of P10, less KVCO times vctrl's move, rose from 3.1990 to 3.2030 GHz and was still rising, and the pre-runs show 1.75 MHz between 5 and 25 ns. The mean of the two runs' errors went from -0.8 ps to -51.3 ps over the ten cycles, so the step_plus error closed to -7 ps while step_minus hardly moved. The drift is the same in both runs, and half their difference follows the model within 1.25% of the step over the eleven cycles that were run. Its source is not found yet. The suspects are the 4 pF capacitors now on the varactor bias taps, which settle through the ladder in about a microsecond. The 25-cycle comparison that the bench makes has not been run yet.
+The two transistor runs now drift together by 6 to 9 ps over ten cycles, where they drifted by 50 ps before the VCO's bias was made to settle within about 40 ns (see the vco-varactor-tap-drift note). What remains still counts against the model in model_error_pct, which is why ff, with the largest drift, has the least margin (19.50% against 20%).
 
 ## CPU time
 
-| run | CPU s | simulated |
-|---|---|---|
-| L1 tuning and pre-runs (six 40 ns oscillator runs in two rounds of three, two 27 ns pre-runs) | 1234 | |
-| L1 block runs (pump pulses and the joint AC fit) | 35.5 | |
-| L2 block runs, behavioural pre-run and a 1.5 us settling run | 460.8 | |
-| P10 (step_plus deck to 123 ns) | 1083 | 123 ns, 8.8 CPU s per ns |
-| M10 (step_minus deck to 123 ns) | 946 | 123 ns, 7.7 CPU s per ns |
+| run | tt | ss | ff |
+|---|---|---|---|
+| tuning and pre-runs (three 25 ns oscillator runs at once, two 27 ns whole-top pre-runs at once) | 263.6 | 267.1 | 289.4 |
+| block runs (pump pulses, AC runs of the filter, pump and oscillator) | 12.0 | 10.1 | 15.1 |
+| settling run (1.2 us, behavioural oscillator and dividers) | 131.6 | 124.6 | 134.5 |
+| step_plus (whole top, 25 cycles) | 641.8 | 661.2 | 667.3 |
+| step_minus (whole top, ten cycles) | 351.1 | 328.8 | 379.2 |
+| the bench | 1,404.0 | 1,396.0 | 1,492.6 |
 
-The whole transistor deck ran at 7.7 to 8.8 CPU s per simulated ns under this load, against 3.0 to 3.3 on a free machine. At that rate a full bench run at tt (one tuning round of 25 ns runs, two 258 ns step runs, the 1.2 us settling run) needs about 5,700 CPU s and more than an hour of wall time, over the specification's 30 minutes and 45 CPU-minutes. At 3.3 CPU s per ns (and the oscillator and stand-in runs scaled alike) it is about 2,150 CPU s (36 CPU-minutes) and 17 minutes of wall time with the three runs in parallel.
+CPU seconds of run C4, in which the loop bench ran at each corner beside the other benches and a full-lock run. In run C3, an hour earlier, the same bench took 1,050 / 1,019 / 1,094 CPU seconds (the ss figure with the old ss tail code). The three runs go in parallel, so the bench's wall time is about that of the tuning, the pre-runs and step_plus: 9.3 minutes at tt in run T2, a `signoff sim` of the same bench on a machine otherwise nearly idle. The same bench took 2,130 CPU seconds at tt on the morning of 2026-12-22 with the same decks, so these figures move with the machine's speed by up to a factor of two (see the loop-ci-cpu note).
 
 ## Power
 
-The `power` bench (`python3 -m model.loop --power`) tunes as above with the outputs enabled, starts the whole transistor PLL in lock with every output enabled into 100 fF, runs 120 ns after the pump is enabled, and averages the supply current over the last 50 ns (five reference periods). It prints total_mw, supply_ma and cpu_s. A shortened run of the same path at tt (band 9, 20 ns after the enable, schematic, 2026-12-22) tuned to vctrl 1.144 V and KVCO 50.46 MHz/V with the outputs enabled and drew 18.33 mW over its last 10 ns. The bench's own 120 ns run has not been made.
+The `power` bench (`python3 -m model.loop --power`) tunes as above with the outputs enabled, starts the whole transistor PLL in lock with every output enabled into 100 fF, runs 60 ns after the pump is enabled, and averages the supply current over the last 40 ns (four reference periods). It prints total_mw, supply_ma, supply_drift_pct (the second half of that window against the first) and cpu_s. In run C4 it drew 29.145 mW at tt (16.19 mA), with a drift of -0.011% between the halves and 1.69 ps of phase error, in 497 CPU seconds (364 in C3). A 120 ns run averaged over its last 50 ns gave the same 29.14 mW (run LP of the morning).
 
 ## Full lock
 
-`make lock-full CORNER=tt` runs the whole transistor loop from the 500 ps start for 1.2 us after the pump is enabled (`python3 -m model.loop --full`) and prints the settling run's figures for it. It takes about an hour of CPU and is not part of CI.
+`make lock-full CORNER=tt` runs the whole transistor loop from the 500 ps start for 1.2 us after the pump is enabled (`python3 -m model.loop --full`) and prints the settling run's figures for it. It is not part of CI. It makes no step runs, so `signoff sim` reports the count, correction and model rows as not measured and the target exits non-zero; the figures it prints are still those of the full run.
+
+Run LX2 is `make lock-full CORNER=tt` on a copy of commit 9bd3f1f (the same circuits and tt codes as now), 2026-12-22, beside run C4:
+
+| figure | whole transistor loop (LX2) | settling run at tt (C4) |
+|---|---|---|
+| start error | 500.89 ps | 500.32 ps |
+| largest error over the last 20 cycles | 44.40 ps | 39.25 ps |
+| mean error over the last 20 cycles | 38.55 ps | 34.47 ps |
+| within 50 ps for good from | 0.93 us | 0.83 us |
+| overshoot | +70 ps at about 0.6 us | +57 ps at 0.64 us |
+| vctrl at the end | 1.163 V | 1.124 V |
+| CPU | 2,990 s (52 minutes of wall time, one thread) | 103 s |
+
+The whole transistor loop overshoots about 13 ps more than the behavioural settling run and ends 5 ps further from lock, on the same slow tail of the loop's zero. Both meet the 50 ps of lock_typical. An earlier run of the same target on the morning of 2026-12-22 gave the same 44.40 ps in 5,744 CPU seconds.
 
 ## Plot
 
 ![Lock at tt](plots/lock_tt.png)
 
-doc/plots/lock_tt.png shows L2's settling run beside P10 and M10 with the model. `make plots` (model/plot_lock.py) draws the same from a loop bench folder.
+doc/plots/lock_tt.png shows the settling run of run T2 (`signoff sim` of the loop bench at tt, 2026-12-22, whose figures are C4's at tt to the last digit printed) beside its two transistor runs and the model's response to the plus step. `make plots` (model/plot_lock.py) draws the same from a loop bench folder.

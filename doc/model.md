@@ -39,7 +39,7 @@ Each call of `SampledLoop.cycle` covers the half period before a reference edge 
 
 ### Varactor branch
 
-The VCO's load on vctrl is not a plain capacitor. The varactor gates are fed through 50 kOhm from the bias ladder's taps, so part of the gate charge settles in tens of nanoseconds, inside the loop's band, and the taps themselves settle more slowly. At tt (model bench run of 2026-12-22 started at 01:16, schematic, band 9 at vctrl 0.956 V) the load read 1.28 pF at 10 kHz, 0.67 pF at 1 MHz, 0.51 pF at 10 MHz and 0.40 pF at 100 MHz. The load is fitted from 1 to 50 MHz as `c_var_fast` in parallel with `c_var_branch` through `r_var_branch`, which leaves out the slow settling of the taps below 1 MHz. In the model this becomes a varactor Cv from vctrl to the gate node, with Cm and Rv from the gate to ground:
+The VCO's load on vctrl is not a plain capacitor. The varactor gates are fed through resistors from the bias ladder's taps (50 kOhm at first, 20 kOhm now), so part of the gate charge settles in nanoseconds to tens of nanoseconds, near the loop's band. With the first feeds, at tt (model bench run of 2026-12-22 started at 01:16, schematic, band 9 at vctrl 0.956 V) the load read 1.28 pF at 10 kHz, 0.67 pF at 1 MHz, 0.51 pF at 10 MHz and 0.40 pF at 100 MHz. The load is fitted from 1 to 50 MHz as `c_var_fast` in parallel with `c_var_branch` through `r_var_branch`, which leaves out the slow settling of the taps below 1 MHz. In the model this becomes a varactor Cv from vctrl to the gate node, with Cm and Rv from the gate to ground:
 
 | model element | from the fit |
 |---|---|
@@ -105,48 +105,47 @@ The loop bench computes loop.model_error_pct with `phase_step_response(corner, s
 
 ## Results
 
-From the `model` bench, schematic with estimated wire loads, runs of 2026-12-22: tt and ff started at 01:45 and ss at 02:05, under a machine load of 8 to 15 on 8 cores. Other blocks changed during the day, so each column is the tree at its own start. Jitter figures are estimates from the ISF, .noise and the model.
+From the `model` bench in run C4 (`.ci/run` on a clean clone of commit 1d89274, 2026-12-22), schematic with estimated wire loads. Jitter figures are estimates from the ISF, .noise and the model.
 
 | figure | specification | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth (MHz) | 1.4 to 2.8 | 2.078 | **1.152** | 2.082 |
-| peaking (dB) | at most 1.5 | 0.98 | 1.02 | 1.27 |
-| jitter with tail resonators (ps rms) | at most 1.5 (stretch 1.2) | 0.787 | 0.843 | 0.642 |
-| jitter in fallback (ps rms) | at most 2.5 | 0.788 | 0.844 | 0.643 |
-| cold start (us) | at most 100 | 74.1 | 76.2 | 50.8 |
-| relock, worst return phase (us) | at most 5 | 4.15 | 4.64 | 3.28 |
+| bandwidth (MHz) | 1.4 to 2.8 | 1.483 | 2.053 | 2.070 |
+| peaking (dB) | at most 1.5 | 1.10 | 0.75 | 1.27 |
+| jitter with tail resonators (ps rms) | at most 1.5 (stretch 1.2) | 0.727 | 1.068 | 0.652 |
+| jitter in fallback (ps rms) | at most 2.5 | 0.728 | 1.068 | 0.653 |
+| cold start (us) | at most 100 | 74.99 | 73.43 | 75.36 |
+| relock, worst return phase (us) | at most 5 | 3.88 | 4.44 | 3.41 |
 | band shift across relock (codes) | 0 | 0 | 0 | 0 |
 | cocotb failures | | 0 | 0 | 0 |
 
 | fitted parameter | tt | ss | ff |
 |---|---|---|---|
-| preset cur, tail code | 4, 4 | 7, 3 | 4, 4 |
-| Icp up / dn (uA) | 120.11 / 121.61 | 96.94 / 97.76 | 148.99 / 147.93 |
+| preset cur, tail code | 7, 3 | 7, 0 | 2, 3 |
+| Icp up / dn (uA) | 120.32 / 120.32 | 97.18 / 98.76 | 150.11 / 146.92 |
 | R (kOhm), C1 (pF) | 44.00, 20.01 | 51.52, 22.48 | 37.09, 17.67 |
 | filter C2 (pF) | 0.007 | 0.008 | 0.007 |
-| vctrl load: fast, branch (pF), branch R (kOhm) | 0.448, 0.258, 71.8 | 0.318, 0.114, 182.6 | 0.440, 0.300, 55.4 |
-| branch fit error, 1 to 50 MHz (%) | 1.4 | 1.2 | 2.1 |
-| C2 at fc (pF) | 0.707 | 0.439 | 0.741 |
-| KVCO at the lock point (MHz/V) | 52.89 | 33.98 | 50.80 |
-| lock band, lock vctrl (V), vmid (V) | 8, 0.685, 0.900 | 5, 1.098, 0.855 | 13, 0.976, 0.945 |
-| t_reset (ps) | 178.7 | 237.6 | 135.5 |
-| divider delay (ps) | 814.9 | 1118.8 | 602.6 |
-| fc (MHz), third pole over fc | 1.399, 3.79 | 0.848, 8.47 | 1.391, 4.34 |
-| band fit error at the check band, tail / fallback (%) | -0.010 / -0.051 | -0.004 / -0.035 | -0.032 / -0.046 |
-| pump charge at zero error (fC) | 0.27 | -0.79 | -0.16 |
-| pump noise share of the jitter (ps) | 0.773 | 0.831 | 0.626 |
-| model overshoot after a 100 ps step (%, at reference edge) | 11.5 (41) | 11.1 (78) | 14.1 (41) |
-| CPU (s) | 580 | 378 | 635 |
+| vctrl load: fast, branch (pF), branch R (kOhm) | 0.358, 0.159, 74.7 | 0.401, 0.206, 69.9 | 0.453, 0.352, 29.0 |
+| branch fit error, 1 to 50 MHz (%) | 1.6 | 0.9 | 1.6 |
+| C2 at fc (pF) | 0.524 | 0.611 | 0.809 |
+| KVCO at the lock point (MHz/V) | 40.11 | 55.37 | 50.33 |
+| lock band, lock vctrl (V), vmid (V) | 9, 1.150, 0.900 | 5, 0.717, 0.855 | 14, 0.888, 0.945 |
+| t_reset (ps) | 184.2 | 244.2 | 140.2 |
+| divider delay (ps) | 734.4 | 994.8 | 546.9 |
+| fc (MHz), third pole over fc | 1.056, 6.71 | 1.390, 3.74 | 1.379, 4.02 |
+| band fit error at the check band, tail / fallback (%) | -0.009 / -0.045 | 0.002 / 0.003 | -0.055 / -0.069 |
+| pump charge at zero error (fC) | -0.74 | 0.02 | -0.51 |
+| pump noise share of the jitter (ps) | 0.714 | 1.055 | 0.636 |
+| CPU (s) | 213.0 | 183.3 | 233.4 |
 
-The pump's current noise sets most of the jitter: at tt the VCO gives 0.040 ps in tail mode and 0.054 ps in fallback, the reference 0.122 ps, R 0.077 ps and the pump 0.773 ps.
+The pump's current noise sets most of the jitter: at tt the VCO gives 0.041 ps in tail mode and 0.057 ps in fallback, the reference 0.109 ps, R 0.067 ps and the pump 0.714 ps.
 
-At ss the bandwidth misses its row, because KVCO at the ss lock point is two thirds of tt's (see the note on the loop at ss). An earlier ss run (01:16, cur 4 and tail 4, lock band 6) also missed the relock row with 6.37 us. The third pole sits under 4.5 fc at tt and ff, because the VCO's load on vctrl (0.71 to 0.74 pF at fc) is larger than the 0.35 to 0.43 pF of the plan.
+The tt lock point sits at 1.15 V, where the varactor's KVCO has fallen to 40 MHz/V, so tt has the narrowest bandwidth (1.48 MHz) and the widest third-pole ratio. The third pole sits under the plan's 4.5 fc at ss and ff, because the VCO's load on vctrl (0.61 and 0.81 pF with the pump at fc) is larger than the 0.35 to 0.43 pF of the plan (listed as vco_third_pole). The earlier runs of this bench, before the VCO's bias change and the new presets, missed the bandwidth row at ss with 1.15 MHz (see the model-ss-bandwidth note).
 
 ## Limits
 
 - The jitter leaves out the dividers, the PFD and the buffers, and the VCO's noise from the ISF is white device noise only, so no flicker noise is counted in it.
-- The varactor branch is fitted from 1 to 50 MHz. The slower settling of the bias ladder's taps, which adds about 0.6 pF below 1 MHz at tt, is not in the model.
+- The varactor branch is fitted from 1 to 50 MHz, so whatever the load does below 1 MHz is not in the model. Before the varactor feeds and ladder changed, the taps added about 0.6 pF there at tt; that has not been measured again since.
 - The model locks in tail mode at the lock band. A corner whose calibration ends in fallback would need the band and KVCO in that mode.
 - In the pump runs the feedback edge comes from a 50 Ohm source with 50 ps edges, not from the TSPC output stage.
 - The amplitude tables are coarse (see above), so the codes that calibration picks in the cocotb cases are not a prediction of the chip's.
-- CPU time grows with the machine's load. The figures below name the load they were taken under.
+- CPU time moves with the machine's speed, by up to a factor of two on this machine (see the loop-ci-cpu note).

@@ -39,61 +39,61 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 
 ## Results
 
-The figures below are from the `vco` bench, run with `signoff sim` on a private configuration on 2026-12-22 after the bias-settling change (schematic, runs ending at 06:00 for tt, 05:51 for ss, 05:55 for ff). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures below are from the `vco` bench in run C4 (`.ci/run` on a clean clone of commit 1d89274, 2026-12-22, schematic). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency in tail mode, band 31 at vctrl 0.35 V (GHz) | 2.7139 | 2.5973 | 2.8560 |
-| highest frequency in tail mode, band 0 at vdd - 0.35 V (GHz) | 3.4654 | 3.3745 | 3.5900 |
-| lowest frequency in fallback (GHz) | 2.7045 | 2.6013 | 2.8335 |
-| highest frequency in fallback (GHz) | 3.4843 | 3.3829 | 3.6123 |
-| least overlap of adjacent bands in tail mode (% of a step) | 50.4 | 41.9 | 93.3 |
-| least overlap in fallback (% of a step) | 40.8 | 42.2 | 60.2 |
+| lowest frequency in tail mode, band 31 at vctrl 0.35 V (GHz) | 2.7144 | 2.5879 | 2.8565 |
+| highest frequency in tail mode, band 0 at vdd - 0.35 V (GHz) | 3.4657 | 3.3784 | 3.5907 |
+| lowest frequency in fallback (GHz) | 2.7050 | 2.6005 | 2.8340 |
+| highest frequency in fallback (GHz) | 3.4847 | 3.3844 | 3.6132 |
+| least overlap of adjacent bands in tail mode (% of a step) | 50.4 | 38.3 | 93.2 |
+| least overlap in fallback (% of a step) | 40.7 | 41.9 | 60.0 |
 | band below the least overlap, both modes (simulated pair) | 0 | 15 | 15 |
 | band found in fallback at cur 0 | 10 | 7 | 15 |
 | calibrated cur code | 7 | 7 | 2 |
-| calibrated tail code | 3 | 3 | 3 |
+| calibrated tail code | 3 | 0 | 3 |
 | calibration ended in fallback | 0 | 0 | 0 |
-| amplitude in fallback (V diff peak) | 1.6691 | 1.3987 | 1.6964 |
-| tail gain at the calibrated code (%) | 3.82 | 0.13 | 7.98 |
-| largest terminal voltage, tail mode (V) | 1.883 | 1.787 | 1.913 |
-| largest terminal voltage, fallback (V) | 1.849 | 1.764 | 1.918 |
-| NMOS tail phase at 2f0, calibrated code (deg) | 29.8 | 2.0 | 58.0 |
-| PMOS tail phase at 2f0, calibrated code (deg) | 11.3 | -11.8 | 46.7 |
+| amplitude in fallback (V diff peak) | 1.6700 | 1.3997 | 1.6969 |
+| tail gain at the calibrated code (%) | 3.84 | 0.33 | 7.98 |
+| largest terminal voltage, tail mode (V) | 1.884 | 1.797 | 1.912 |
+| largest terminal voltage, fallback (V) | 1.850 | 1.764 | 1.918 |
+| NMOS tail phase at 2f0, calibrated code (deg) | 29.8 | 60.5 | 58.0 |
+| PMOS tail phase at 2f0, calibrated code (deg) | 11.2 | 48.5 | 46.7 |
 | final band in the calibrated mode | 9 | 5 | 14 |
-| its frequency at vmid (GHz) | 3.1884 | 3.2045 | 3.2022 |
-| KVCO at vmid - 0.35 V (MHz/V) | 45.4 | 54.7 | 40.5 |
-| KVCO at vmid (MHz/V) | 51.8 | 45.9 | 51.0 |
-| KVCO at vmid + 0.35 V (MHz/V) | 32.1 | 23.6 | 38.0 |
+| its frequency at vmid (GHz) | 3.1889 | 3.2074 | 3.2028 |
+| KVCO at vmid - 0.35 V (MHz/V) | 45.4 | 55.0 | 40.4 |
+| KVCO at vmid (MHz/V) | 51.9 | 46.6 | 51.0 |
+| KVCO at vmid + 0.35 V (MHz/V) | 31.9 | 24.0 | 38.0 |
 | oscillator starts | 33 | 33 | 33 |
-| CPU seconds of the bench | 371.3 | 427.0 | 413.0 |
+| CPU seconds of the bench | 212.8 | 193.4 | 228.0 |
 
-Every VCO row of the specification is met at all three corners: coverage of 3.12 to 3.28 GHz in both modes, at least 20% overlap, at most 1.95 V on any device terminal pair and a tail gain above zero. The thinnest margins are the tail gain at ss (+0.13%, where the core is close to current-limited even at the top code), the top of the bank at ss (2.9% above 3.28 GHz) and the stress at ff (1.918 V in fallback). The lower-resistance bias costs about 1 to 3% of amplitude in both modes, which lowered the stress at every corner and the ss tail gain from +0.69%.
+Every VCO row of the specification is met at all three corners: coverage of 3.12 to 3.28 GHz in both modes, at least 20% overlap, at most 1.95 V on any device terminal pair and a tail gain above zero. The thinnest margins are the tail gain at ss (+0.33%, where the core is close to current-limited even at the top code), the top of the bank at ss (3.0% above 3.28 GHz) and the stress at ff (1.918 V in fallback). At ss the amplitude falls so little with the tail code that only the lowest codes pass one fine step above the fallback level, and calibration takes code 0; the preset for ss follows it.
 
 Amplitude (V diff peak) against tail code at the calibrated cur, at the band found in fallback, vctrl at vmid:
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | fallback |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, cur 7 | 1.7485 | 1.7437 | 1.7385 | 1.7329 | 1.7272 | 1.7216 | 1.7157 | 1.7102 | 1.6691 |
-| ss, cur 7 | 1.4030 | 1.4016 | 1.4013 | 1.4005 | 1.4004 | 1.4001 | 1.4001 | 1.3997 | 1.3987 |
-| ff, cur 2 | 1.8422 | 1.8400 | 1.8369 | 1.8317 | 1.8258 | 1.8186 | 1.8108 | 1.8026 | 1.6964 |
+| tt, cur 7 | 1.7498 | 1.7455 | 1.7398 | 1.7341 | 1.7285 | 1.7229 | 1.7167 | 1.7114 | 1.6700 |
+| ss, cur 7 | 1.4043 | 1.4029 | 1.4025 | 1.4018 | 1.4015 | 1.4012 | 1.4011 | 1.4008 | 1.3997 |
+| ff, cur 2 | 1.8413 | 1.8428 | 1.8371 | 1.8323 | 1.8275 | 1.8193 | 1.8122 | 1.8040 | 1.6969 |
 
 Amplitude and largest terminal voltage at tail code 4 for each cur code the search tried:
 
 | corner | cur code | amplitude (V diff peak) | largest terminal voltage (V) |
 |---|---|---|---|
-| tt | 6 | 1.6969 | 1.865 |
-| tt | 7 | 1.7272 | 1.877 |
-| ss | 6 | 1.3635 | 1.755 |
-| ss | 7 | 1.4004 | 1.771 |
-| ff | 2 | 1.8258 | 1.909 |
-| ff | 3 | 1.8984 | 1.927 |
+| tt | 6 | 1.6983 | 1.866 |
+| tt | 7 | 1.7285 | 1.877 |
+| ss | 6 | 1.3647 | 1.755 |
+| ss | 7 | 1.4015 | 1.771 |
+| ff | 2 | 1.8275 | 1.909 |
+| ff | 3 | 1.8993 | 1.927 |
 
 At ff, cur 3 stays under 1.95 V but its amplitude is above the comparator's stress-safe level, so calibration stops at cur 2.
 
 ![Tuning curves at tt in both modes](plots/tuning_tt.png)
 
-The committed plot was made by `python3 -m model.plot_tuning` from the vco.json of the tt run ending 01:47, before the bias-settling change, and has not been redrawn. Each line joins one band's ends at 0.35 V and vdd - 0.35 V from the bank fit (the checked pair is simulated), and the dots are the simulated KVCO points.
+The committed plot was made by `python3 -m model.plot_tuning` from the vco.json of run T1 (`signoff sim` of the vco bench at tt, 2026-12-22 afternoon, with the circuits of commit 1d89274; its figures are C4's at tt). Each line joins one band's ends at 0.35 V and vdd - 0.35 V from the bank fit (the checked pair is simulated), and the dots are the simulated KVCO points.
 
 ### Settling after start-up
 

@@ -14,4 +14,4 @@ We also found that signoff starts its runs in the order of the specification's r
 
 ## Fix
 
-No circuit changed for this. The power bench now runs 60 ns after the pump is enabled in place of 120 ns and averages the last 40 ns (four reference periods). It also prints the drift between the two halves of that window: -0.011% at tt in C3, with 29.145 mW as in LP's 120 ns run. At C3's speed the whole CI needs about 100 CPU-minutes; at the morning's speed the same work would need about 220, still under 240 but with little margin. The ci_time row was taken off the pending list on C3's figures.
+No circuit changed for this. The power bench now runs 60 ns after the pump is enabled in place of 120 ns and averages the last 40 ns (four reference periods). It also prints the drift between the two halves of that window: -0.011% at tt in C3, with 29.145 mW as in LP's 120 ns run. At C3's speed the whole CI needs about 100 CPU-minutes; at the morning's speed the same work would need about 220, still under 240 but with little margin. The ci_time row was taken off the pending list on C3's figures. Run C4 (`.ci/run` of commit 1d89274, with the ss tail code changed and a full-lock run on the machine at the same time) took 21 minutes 39 seconds and 127.8 CPU-minutes, and its loop bench 1,404 CPU seconds at tt on the same decks as C3.
