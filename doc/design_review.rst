@@ -5,154 +5,184 @@ The plan was reviewed before design work by readers who had no part in it and wh
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 5 29 8 28 26
 
    * - #
+     - Record
      - Failing case
      - Severity
      - Fix
      - Covered by
    * - 1
+     - 1
      - A pump current from a beta multiplier makes Icp·R vary as 1/(µR). Bandwidth reaches 3.0 to 3.5 MHz at ss and peaking 1.5 to 1.7 dB at ff, and the typical bandwidth was underestimated (1.35 to 1.44 fc, not 1.33).
      - high
      - Icp is vdd/4 across a res_high_po of the loop filter's type, so Icp·R follows the supply only. Loop re-centred at Icp 120 µA, R 44 kΩ, C1 20 pF, C2 0.31 pF, KVCO 55 MHz/V within ±10% over vmid ± 0.35 V.
      - Model bench bandwidth and peaking rows at every corner. The pfdcp bench prints Icp at every corner, and the loop bench prints the KVCO at the lock point.
    * - 2
+     - 2
      - A lock window that sampled only up or dn after a delayed reference edge reads "near" every cycle when the feedback leads, because dn is reset by the reference edge first. A VCO 18 MHz fast would lock with 240 ps of error.
      - high
      - Two-sided window: up sampled at a delayed reference edge and dn at a delayed feedback edge, near only when both are low.
      - The pfdcp bench prints the window for both signs of error, and the cocotb cases with the VCO fast and with vctrl clamped must not lock.
    * - 3
+     - 3
      - A loss-of-reference detector that samples a reference toggle once per feedback cycle fires falsely as the phase slews during pull-in, relock or band search. The sequencer stops with the reference, so the hold state could not be entered, and the freeze charge was understated.
      - high
      - Loss after two empty feedback periods (one in lock), armed in every state. A loss aborts and repeats a count window, clears lock at once, and holds until 16 good reference cycles after the return. The model's relock includes about 0.1 V of pump charge before the freeze.
      - cocotb cases (a loss in each step, the return phase swept over a cycle with exactly one hold each, a return interrupted by a second loss) and the model bench's relock and relock_band rows.
    * - 4
+     - 4
      - A 512-cycle count with nearest-band decisions leaves the lock point up to 0.77 of a step from the centre (vmid ± 0.43 V at ss), where the varactor gain has drooped.
      - medium
      - Binary search with 256-cycle counts, then the chosen band and the neighbour the count points to over 2048 cycles. Staggered varactor slices hold KVCO within ±10% over vmid ± 0.35 V.
      - The vco bench (f at both ends of the pump window, KVCO at vmid ± 0.35 V), a cocotb case half a step plus one count from a band centre, and the model bench's cold start. KVCO droops above vmid, listed as vco_kvco.
    * - 5
+     - 5
      - A 3.5 mA core with a Q 11, 2 nH tank gives 1.97 V differential, which stresses each cross-coupled device beyond 1.95 V (2.03 V at Q 12).
      - medium
      - Core current 2.4 mA (about 1.35 V at Q 11, 1.48 V at Q 12).
      - The vco bench's stress row in both modes at every corner. The plan's current was later raised to the edge of the voltage-limited regime, with a trim, under case 15.
    * - 6
+     - 6
      - Beta-multiplier currents go as 1/(µR²). At the crossings of the specification's ranges they move by ×0.57 and ×1.76, halving the VCO amplitude or breaking the stress row, collapsing the CML swing and moving the bandwidth out of its window.
      - high
      - Block currents are mirrored from the V-to-I reference. The beta multiplier biases only amplifiers and starts the bias.
      - The bias block bench prints every output current at tt, ss and ff. The crossing runs (make crossings, doc/crossings.rst) are not built yet.
    * - 7
+     - 7
      - A comparator threshold from a divider of vdd does not track the tuned amplitude, which follows the tail current and the coil's Q. At ss every code passes, and at ff the window is within the comparator's offset.
      - medium
      - A 2-bit threshold DAC on a replica detector's reference. Calibration descends from the highest level and takes the middle of the longest passing run at the first level where any code passes, and falls back when no code passes at the lowest level.
      - Replaced by cases 17, 26 and 27. The amp bench prints the trip points at every corner, and the cocotb cases calibrate on each corner's curve.
    * - 8
+     - 8
      - A lock timeout that restarted the search at step 2 with the pump on and vctrl free made every lockable band read 256, so the search drifted to a band that locks only at a rail.
      - medium
      - Every restart passes through step 1 (vctrl held, pump off), asserted in the RTL.
      - cocotb case in which the first lock is refused, with vctrl held and the pump off throughout the retried steps, and the RTL assertion.
    * - 9
+     - 9
      - COUNT read as two bytes with no snapshot can straddle an update near 0x1FF/0x200.
      - medium
      - Reading the low byte latches the high byte.
      - cocotb register case reading COUNT back to back across many updates.
    * - 10
+     - 10
      - With a 2.85 to 3.55 GHz bank the top of the range at ss is only 2.8% above 3.28 GHz.
      - medium
      - Bank 2.80 to 3.60 GHz at typical (LSB about 21 fF).
      - The vco bench's coverage rows at every corner in both modes.
    * - 11
+     -
      - Comparator levels fixed to the typical amplitude cannot find the tuned tail code at ff, where the amplitude is about 1.3 times typical and every code passes the top level, and at tt a tail tank that no code tunes can pass at 60% without triggering fallback.
      - medium
      - Calibration measures every code against levels that reach well above the typical amplitude and takes the peak, and falls back unless the best code beats the fallback amplitude by a set margin. The jitter rows use the calibrated code.
      - The first cut showed the case and worse, with amplitude flat within 0.7% over the tail codes at tt. It is now covered by cases 15, 17, 26 and 27: the 7-bit DAC reaches 121% of the typical amplitude, and calibration finds the fallback level and tests each code one fine step above it. The cocotb cases calibrate on each corner's curve and on one where no code passes.
    * - 12
+     -
      - The band search runs in fallback. Clearing fallback for tail calibration raises the frequency, and one neighbour in step 4 cannot undo a shift of a band step or more, so lock times out and the restart repeats the same search.
      - medium
      - After tail calibration, step the band with 256-cycle counts until the count error changes sign, then run step 4. The model keeps separate frequency tables for tail mode and fallback.
      - The cocotb band re-step case, and the model's separate band tables for tail mode and fallback (model bench). The first-cut VCO block bench at tt gave a shift from fallback to tail mode of at most 0.6 of a band step.
    * - 13
+     -
      - Power-down stops the clock that the output gates need to close, so a dying or restarting clock can pass runt pulses, and the synchroniser flops have no defined state at power-up.
      - medium
      - The gated buffer's synchroniser flops are held cleared while pd is high. On stop or reset the logic drops out_en, keeps the clock running until all four gates have closed, then raises pd.
      - The gate bench (in the sign-off configuration) holds en high while pd is high and sees no output edge and at most 12 mV on the synchroniser flops at tt, ss and ff. The stop sequence is covered by case 28's cocotb cases.
    * - 14
+     -
      - A reference loss during tail calibration returns the sequencer to lock with an unfinished tail code and no fallback decision.
      - medium
      - Return to lock only if the final band step had finished before the loss, otherwise restart from power-up in fallback.
      - The cocotb case with a reference loss in each sequencer step, which must restart from step 1 before step 4 ends and hold afterwards.
    * - 15
+     - 11
      - The tail resonators cost amplitude. At 2.25 mA the core is current-limited, and at tt, band 16, tail mode gives 1.162 to 1.170 V over codes 0 to 7 against 1.231 V in fallback (4.9% below). Tail mode wins only in the voltage-limited regime, and no fixed current holds both the tail gain and the 1.95 V stress over the corners (ff reaches 1.951 V at 3.55 mA).
      - high
      - The core runs at the edge of the voltage-limited regime, with a 3-bit core-current trim (cur) that calibration sets under a stress-safe comparator level.
      - The vco bench prints vco.tail_gain_pct and vco.stress_v at the code calibration picks at every corner (rows vco_tail_gain and vco_stress). Run C4 gave +3.84 / +0.33 / +7.98% and 1.884 / 1.797 / 1.918 V (tt / ss / ff) at cur codes 7, 7 and 2. The isf bench prints the tail mode's phase-noise benefit (row vco_tail_noise).
    * - 16
+     - 12
      - The tail banks were centred by an AC test at the operating point, but in oscillation both resonators sit above 2f0 (NMOS tail 154 Ω at +47°, PMOS tail 65 Ω at +58° at code 4), the PMOS side at no code. Amplitude against code is flat within 1%, so no code can be picked from it.
      - high
      - Each bank is centred on the running 2f0 from a transient (phase of the tail node's 2f0 voltage against its current), and its range widened so the end codes detune the resonator well outside its bandwidth.
      - The vco bench prints both tails' phase at 2f0 at the calibrated code: NMOS and PMOS tail 29.8 and 11.2° at tt (code 3), 60.5 and 48.5° at ss (code 0) and 58.0 and 46.7° at ff (code 3) in run C4. Amplitude against code still falls from code 0 to 7 with no top, so calibration takes the middle of the passing run, and at ss it ends at code 0; listed as tail_amplitude_peak.
    * - 17
+     - 13
      - The comparator's four levels (60 to 100% of the typical amplitude) cannot resolve a tail-over-fallback gain of 1 to 6%.
      - medium
      - A threshold DAC with a stress-safe top level. Calibration finds the fallback level first, tests each tail code one margin above it, takes the middle of the longest passing run, and falls back when none passes.
      - The amp bench prints the trip points and the fine step at every corner. The cocotb cases calibrate on each corner's amplitude-against-code curve and on a curve where no code passes.
    * - 18
+     - 14
      - Only ck0's converter drives the TSPC input, so ck0 lags the other phases by 4.0 / 4.8 / 3.6 ps (tt / ss / ff) at the converters and 5.7 / 7.1 / 4.7 ps at the pins without mismatch. The quad bench loaded every converter alike and read 0.00 ps, and a 3-sigma row about the mean cannot see a systematic skew.
      - high
      - All four converters carry the same load (a dummy TSPC input on ck90, ck180 and ck270), and the quad bench loads each with its real next stage. A nominal skew row joins the 3-sigma row.
      - Row quad_skew_nominal (quad bench, every corner) and row quad_skew (30 samples at ss). In run C4 the nominal skew is under 0.04 ps at every corner, and the mean minus and plus 3 sigma at ss are -2.36 and +2.16 ps, after a differential preamplifier went ahead of each converter (see the conv-skew-mismatch note). At the pins the gated buffers widen the sigma to 5.17 ps, which no row judges, listed as pin_skew.
    * - 19
+     - 15
      - The pump's replica matching loop nearly oscillates: a 10 µA, 2 ns kick into the replica node rings at 38 MHz with damping 0.04 at ff (0.08 at tt, 0.13 to 0.17 at ss), worst mid-window, for about ten reference cycles.
      - high
      - At least 60° of phase margin in the replica loop over the pump window at every corner.
      - The pfdcp bench prints the replica loop's damping from a kick at three vctrl values (0.71 / 0.63 / 0.83 at tt / ss / ff in run C4, was 0.08 at tt).
    * - 20
+     - 16
      - pd does not power the converters down. Each biases itself at its trip point, so the PLL draws 1.47 / 1.23 / 2.05 mA (tt / ss / ff) with pd high and leaves mid-rail levels on the TSPC and gate inputs.
      - medium
      - pd switches in each converter stop its bias and clamp its output low. Every block together draws under 50 µA with pd high.
      - Row pd_current (pd deck, every corner). The converters, the TSPC divider, the VCO's bias network (through a header) and the PFD's inputs power down, and the PLL draws 1.30 / 4.36 / 0.39 µA (tt / ss / ff) with pd high in run C4.
    * - 21
+     - 17
      - C2 left out the VCO's load on vctrl (0.43 pF at 2.5 MHz, 0.35 pF at 10 MHz at tt), so C2 was about 0.7 pF, the third pole fell from 11.6 to about 5 MHz and the phase margin from 73° to about 65°.
      - medium
      - C2 is everything on vctrl, the varactor wells included. The drawn capacitor shrinks, and the model fits C2 from an AC run at each corner.
      - The loop filter has no drawn C2. The model and loop benches fit vctrl's load from AC runs at each corner, and the model bench's bandwidth and peaking rows judge the result. In run C4 the third pole sits at 6.71 / 3.74 / 4.02 fc (tt / ss / ff), under the plan's 4.5 fc at ss and ff (listed as vco_third_pole).
    * - 22
+     - 18
      - The PFD's unit input inverters saw a 129 ps feedback edge and a 40 ps reference edge, so the dn path was 22 ps slower and the loop settled with the feedback about 25 ps early. The pump bench drove both inputs alike.
      - medium
      - Matched input stages whose delay does not depend on the edge rate. The pump bench feeds the feedback through the TSPC output stage and the reference through 50 Ω with 50 ps edges.
      - The pfdcp bench feeds fb through a converter and the TSPC divider and the reference through 50 Ω with 50 ps edges, and prints the path skew and the static phase error (stretch row, 20 samples). The skew fell from 22 ps to 7.7 ps at tt but is 13.0 ps at ss and -1.5 ps at ff (run C4), above the plan's 5 ps at tt and ss, and one of the 20 samples at tt reads -20.6 ps, outside the stretch row's 20 ps; listed as pfd_path_skew.
    * - 23
+     - 19
      - The whole transistor lock run took 2,200 to 3,950 CPU seconds a corner with the stock ngspice, so CI took 41 to 66 minutes on 8 cores and would pass 120 minutes on 2.
      - high
      - The specification's two runs: a settling run with fitted behavioural oscillator and dividers, and transistor runs started in lock with a phase step of each sign. The full run is a make target.
      - Rows lock_count and lock_correction (transistor runs started in lock) and model_agreement at every corner, with lock_typical, lock_corners and lock_start on the settling run. The full transistor lock is `make lock-full`. In run C4 the loop bench took 1,396 to 1,493 CPU seconds a corner, and the whole .ci/run 22 minutes and 128 CPU-minutes on 8 cores.
    * - 24
+     - 20
      - vmid came from 50 kΩ, so with C1 the hold settled in 1 to 2 µs and about 16% of a restart offset remained after step 1's 256 cycles.
      - low
      - vmid is buffered.
      - The bias bench prints vmid's settling with the pump's hold gate and the filter as load (4.5 / 8.4 / 1.2 mV from vmid after 2.56 µs at tt / ss / ff).
    * - 25
+     - 21
      - The tt lock run went from -500 ps to -250 ps in ten cycles and overshot to +112 ps (22% of the step), where a pump loop with the measured Icp, KVCO, R, C1 and C2 predicts -172 to -205 ps and 9 to 10%. The transistor loop is slower at first and less damped than its block values predict.
      - medium
      - Find the cause before the model is fitted, mend it where it is a circuit fault, and let the model keep whatever dynamics the transistors show.
      - The cause was the varactor gates' bias, fed through 50 kΩ from taps a few hundred kΩ from the rails, so part of the varactor charge settled in 50 to 200 ns, inside the loop band. The feeds are now 20 kΩ from a ladder of about 160 µA with no tap capacitors, so the gate charge settles in about 10 ns (see the vco-varactor-tap-drift note), and the model carries the remaining varactor branch, fitted from an AC run at each corner. Row model_agreement compares the model with the transistor phase-step runs. See the loop-step-response note.
    * - 26
+     - 22
      - Sixteen levels over 60 to 125% are about 3.6% apart near the top, against a tail gain of 1.4% at ss and 2.2 to 4.0% at tt. A tail code passes the fallback level plus one step only by chance, so most ss dice would end in cal_fail.
      - high
      - 4 coarse and 3 fine DAC bits, the fine step at most 0.3% of the amplitude. The fallback level is found to the fine step, and codes are tested one fine step above it.
      - The amp bench prints the fine step (0.25% of the amplitude at tt and 0.27% at ff). The cocotb case on the ss curve, with +0.69% of tail gain, must end in a tail code.
    * - 27
+     - 23
      - The levels follow vdd, so a top level at 1.31 times typical at ff let the current step stop about three codes too high (2.06 V). The current was set at code 4, off tune at ff, a cal_fail left fallback unchecked, and a fallback level at the top left no level for the margin.
      - high
      - The top level comes from ff's stress point. The chosen mode is checked against it after the tail step and again at the final band, lowering cur and repeating when it trips. The fallback level plus the margin is bounded by the DAC's top.
      - The vco bench measures stress at the codes that calibration picks. The cocotb cases on the ff curve include a stress trip at the final band.
    * - 28
+     - 24
      - The stop sequence counted reference cycles, so with the reference lost a reset never raised pd, and a power-on reset before the reference started hung the same way. Raising pd directly on reset would clear the gates mid-pulse.
      - medium
      - The wait counts fb_clk cycles in the feedback domain. Reset reaches pd only through the sequence, pd rises at once when fb_clk has stopped, and pd is high out of power-on reset.
      - cocotb cases for the stop sequence, a reset during a reference loss, and a reset or stop with the VCO stopped. The Icarus reset test counts unknown outputs during and after reset (row logic_reset).
    * - 29
+     - 25
      - The two transistor runs take 18.5 to 20.4 CPU-minutes, which left 10 minutes of the 30-minute run limit for the settling run and a second copy of the model bench's ISF, noise and cocotb work.
      - medium
      - In loop mode the bench measures only what the loop needs, its runs go in parallel, and it sets its minutes and prints its CPU seconds.

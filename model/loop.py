@@ -99,7 +99,7 @@ class Bench:
         self.header = Path(need("SIGNOFF_HEADER"))
         self.netlist = Path(need("SIGNOFF_NETLIST"))
         self.vdd = float(need("SIGNOFF_VDD"))
-        self.corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+        self.corner = corner or need("SIGNOFF_CORNER")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise LoopError(f"{path} is missing")
