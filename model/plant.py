@@ -1,7 +1,9 @@
 """The analog top as the control logic sees it, advanced one reference cycle at a time."""
 
 import dataclasses
+import json
 import random
+from pathlib import Path
 
 from model.pll import BANDS, LEVELS, Corner, ModelError, SampledLoop
 
@@ -13,7 +15,24 @@ class PlantError(ModelError):
 
 
 def load_corner(path):
-    corner = Corner.from_json(path)
+    """A corner file, which may carry a generator's header under "generated"."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise PlantError(f"{path}: unreadable corner ({error})") from None
+    if not isinstance(data, dict):
+        raise PlantError(f"{path}: a corner must be a JSON object")
+    header = data.pop("generated", None)
+    if header is not None and not isinstance(header, dict):
+        raise PlantError(f"{path}: the generated header must be an object")
+    names = {item.name for item in dataclasses.fields(Corner)}
+    unknown = set(data) - names
+    if unknown:
+        raise PlantError(f"{path}: unknown fields {sorted(unknown)}")
+    try:
+        corner = Corner(**data)
+    except TypeError as error:
+        raise PlantError(f"{path}: {error}") from None
     if not corner.amp_fallback or not corner.amp_tail or not corner.cmp_levels:
         raise PlantError(f"{path}: the plant needs amp_fallback, amp_tail and cmp_levels")
     if not 0 <= corner.stress_level_code < LEVELS:
@@ -45,12 +64,14 @@ def fb_edge_times(result, period, n):
 
 
 class Plant:
-    """Settings: band_gain is the fractional amplitude change per band code below band 16 (the tank's Rp rises
-    with f). vctrl_stuck pins vctrl once the pump is enabled, and fast_hz moves the VCO up by that much from
-    then on. near_off keeps the lock window closed for that many reference cycles after the pump is enabled."""
+    """Settings: band_gain is the fractional amplitude change per band code below band_reference (the tank's Rp
+    rises with f). vctrl_stuck pins vctrl once the pump is enabled, and fast_hz moves the VCO up by that much
+    from then on. near_off keeps the lock window closed for that many reference cycles after the pump is
+    enabled. amp_stuck pins the comparator's decision at 0 or 1. The amplitude is scaled up by ramp_rate a
+    cycle, to at most ramp_limit, once the pump has run for ramp_after cycles."""
 
     def __init__(self, corner, seed=1, noise_v=0.0, band_gain=0.0, vctrl_stuck=None, fast_hz=0.0, near_off=0,
-                 levels=None):
+                 levels=None, amp_stuck=None, ramp_rate=0.0, ramp_limit=0.0, ramp_after=0, band_reference=16):
         corner.check()
         self.corner = corner
         self.levels = list(corner.cmp_levels if levels is None else levels)
@@ -63,6 +84,16 @@ class Plant:
         self.vctrl_stuck = vctrl_stuck
         self.fast_hz = fast_hz
         self.near_off = near_off
+        if amp_stuck not in (None, 0, 1):
+            raise PlantError(f"amp_stuck must be None, 0 or 1, not {amp_stuck!r}")
+        if ramp_rate < 0 or ramp_limit < 0 or ramp_after < 0:
+            raise PlantError("the amplitude ramp takes no negative setting")
+        self.amp_stuck = amp_stuck
+        self.ramp_rate = ramp_rate
+        self.ramp_limit = ramp_limit
+        self.ramp_after = ramp_after
+        self.band_reference = band_reference
+        self.dead_cycles = None    # cycles left before a stopped VCO starts again, None for never
         self.loop = None
         self.next_edge = None      # s from the coming reference edge, while vctrl is held
         self.fast = False
@@ -73,13 +104,23 @@ class Plant:
 
     # AMPLITUDE
 
+    def scale(self):
+        return 1 + min(self.ramp_limit, self.ramp_rate * max(0, self.pumped - self.ramp_after))
+
     def amplitude(self, controls):
         corner = self.corner
+        if controls["pd"] or self.vco_dead:
+            return 0.0
         if controls["fallback"]:
             value = corner.amp_fallback[controls["cur"]]
         else:
             value = corner.amp_tail[controls["cur"]][controls["tail"]]
-        return value * (1 + self.band_gain * (16 - controls["band"]))
+        return value * (1 + self.band_gain * (self.band_reference - controls["band"])) * self.scale()
+
+    def stop_vco(self, cycles=None):
+        """Stop the VCO, to start again after that many cycles (never when None)."""
+        self.vco_dead = True
+        self.dead_cycles = cycles
 
     def level(self, code):
         return self.levels[code]
@@ -121,9 +162,17 @@ class Plant:
         """Advance one cycle with the controls read at its start. Returns the feedback edges (s from the
         reference edge), near, amp_ok, vctrl and the VCO frequency."""
         self.check_controls(controls)
+        if self.vco_dead and self.dead_cycles is not None:
+            if self.dead_cycles == 0:
+                self.vco_dead = False
+                self.dead_cycles = None
+            else:
+                self.dead_cycles -= 1
         if controls["amp_strobe"]:
             noise = self.random.gauss(0.0, self.noise_v) if self.noise_v else 0.0
             self.amp_ok = self.amplitude(controls) + noise > self.level(controls["amp_level"])
+        if self.amp_stuck is not None:
+            self.amp_ok = bool(self.amp_stuck)
 
         if controls["pd"] or self.vco_dead:
             self.loop = self.next_edge = None

@@ -1,4 +1,4 @@
-// Amplitude calibration: core current, fallback level, tail code and stress check.
+// Amplitude calibration and the top-level checks that guard it, at start-up and in lock.
 module amp_cal #(
   parameter logic [6:0] STRESS_LEVEL = 7'd109,
   parameter int         MARGIN       = 1      // fine steps above the fallback level
@@ -8,7 +8,13 @@ module amp_cal #(
   input  logic       init,       // step 1 settings
   input  logic       clear,
   input  logic       start,      // whole calibration
-  input  logic       check,      // stress check at the final band
+  input  logic       check,      // top level at the final band
+  input  logic       watch,      // in lock
+  input  logic       cur_override,
+  input  logic [2:0] cur_value,
+  input  logic       tail_override,
+  input  logic [2:0] tail_value,
+  input  logic       force_fallback,
   output logic       decide,
   output logic [6:0] level,
   input  logic       decided,
@@ -18,20 +24,24 @@ module amp_cal #(
   output logic       fallback,
   output logic [6:0] fallback_level,
   output logic       done,
-  output logic       moved,      // cur was lowered, so the band must be stepped again
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       fault
 );
 
-  localparam int RETRIES = 7;
+  localparam int RETRIES      = 7;
+  localparam int WATCH_CYCLES = 1024;
 
-  typedef enum logic [2:0] {IDLE, CURRENT, FALLBACK, TAIL, PICK, STRESS} state_t;
+  typedef enum logic [3:0] {IDLE, VERIFY_LOW, VERIFY_TOP, CURRENT, FALLBACK, TAIL, PICK, STRESS, CHECK, WATCH}
+    state_t;
 
   state_t     state;
-  logic       busy;
+  logic       busy, descend;
   logic [2:0] bit_index, retries;
   logic [7:0] pass;
   logic [7:0] test_level;
   logic [3:0] middle;
+  logic [6:0] found_level;
+  logic [9:0] watch_timer;
 
   // MIDDLE OF THE LONGEST PASSING RUN
   function automatic logic [3:0] longest_middle(input logic [7:0] codes);
@@ -55,16 +65,19 @@ module amp_cal #(
     return best_start + ((best_length - 4'd1) >> 1);
   endfunction
 
-  assign middle     = longest_middle(pass);
-  assign test_level = {1'b0, fallback_level} + 8'(MARGIN);
+  assign middle      = longest_middle(pass);
+  assign test_level  = {1'b0, fallback_level} + 8'(MARGIN);
+  assign found_level = over ? level : fallback_level;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state          <= IDLE;
       busy           <= 1'b0;
+      descend        <= 1'b0;
       bit_index      <= '0;
       retries        <= '0;
       pass           <= '0;
+      watch_timer    <= '0;
       decide         <= 1'b0;
       level          <= '0;
       cur            <= '0;
@@ -72,11 +85,16 @@ module amp_cal #(
       fallback       <= 1'b1;
       fallback_level <= '0;
       done           <= 1'b0;
-      moved          <= 1'b0;
       cal_fail       <= 1'b0;
+      fault          <= 1'b0;
     end else begin
       decide <= 1'b0;
       done   <= 1'b0;
+
+      // One strobe of the top level every 1024 cycles in lock.
+      if (watch && !init && !clear) watch_timer <= watch_timer + 10'd1;
+      else                          watch_timer <= '0;
+
       if (init) begin
         state    <= IDLE;
         busy     <= 1'b0;
@@ -84,8 +102,8 @@ module amp_cal #(
         tail     <= 3'd4;
         fallback <= 1'b1;
         retries  <= '0;
-        moved    <= 1'b0;
         cal_fail <= 1'b0;
+        fault    <= 1'b0;
       end else if (clear) begin
         state <= IDLE;
         busy  <= 1'b0;
@@ -95,17 +113,57 @@ module amp_cal #(
             if (start) begin
               cur      <= '0;
               tail     <= 3'd4;
-              fallback <= 1'b0;
+              fallback <= 1'b1;
               retries  <= '0;
-              moved    <= 1'b0;
               cal_fail <= 1'b0;
-              state    <= CURRENT;
+              fault    <= 1'b0;
+              state    <= VERIFY_LOW;
             end else if (check) begin
-              moved <= 1'b0;
-              state <= STRESS;
+              state <= CHECK;
+            end else if (watch && !fault && watch_timer == 10'(WATCH_CYCLES - 1)) begin
+              state <= WATCH;
             end
 
-          // CORE CURRENT, tail code 4, raised while under the stress level
+          // COMPARATOR CHECK in fallback at the lowest cur: level 0 must trip and the top level must not
+          VERIFY_LOW:
+            if (!busy) begin
+              level  <= '0;
+              decide <= 1'b1;
+              busy   <= 1'b1;
+            end else if (decided) begin
+              busy <= 1'b0;
+              if (over) begin
+                state <= VERIFY_TOP;
+              end else begin
+                cal_fail <= 1'b1;
+                fault    <= 1'b1;
+                done     <= 1'b1;
+                state    <= IDLE;
+              end
+            end
+
+          VERIFY_TOP:
+            if (!busy) begin
+              level  <= STRESS_LEVEL;
+              decide <= 1'b1;
+              busy   <= 1'b1;
+            end else if (decided) begin
+              busy <= 1'b0;
+              if (over) begin
+                cal_fail <= 1'b1;
+                fault    <= 1'b1;
+                done     <= 1'b1;
+                state    <= IDLE;
+              end else begin
+                // An override code is walked down from its value, the normal start walks up from 0.
+                descend  <= cur_override;
+                cur      <= cur_override ? cur_value : 3'd0;
+                fallback <= 1'b0;
+                state    <= CURRENT;
+              end
+            end
+
+          // CORE CURRENT at tail code 4, the last code under the top level
           CURRENT:
             if (!busy) begin
               level  <= STRESS_LEVEL;
@@ -113,14 +171,14 @@ module amp_cal #(
               busy   <= 1'b1;
             end else if (decided) begin
               busy <= 1'b0;
-              if (over || cur == 3'd7) begin
+              if (descend ? !(over && cur != 3'd0) : (over || cur == 3'd7)) begin
                 if (over && cur != 3'd0) cur <= cur - 3'd1;
                 fallback       <= 1'b1;
                 fallback_level <= '0;
                 bit_index      <= 3'd6;
                 state          <= FALLBACK;
               end else begin
-                cur <= cur + 3'd1;
+                cur <= descend ? cur - 3'd1 : cur + 3'd1;
               end
             end
 
@@ -131,15 +189,23 @@ module amp_cal #(
               decide <= 1'b1;
               busy   <= 1'b1;
             end else if (decided) begin
-              busy <= 1'b0;
-              if (over) fallback_level <= level;
-              if (bit_index == 3'd0) begin
+              busy           <= 1'b0;
+              fallback_level <= found_level;
+              if (bit_index != 3'd0) begin
+                bit_index <= bit_index - 3'd1;
+              end else if (found_level == '0) begin
+                // Level 0 tripped at cur 0, so a fallback level of 0 here is a comparator fault.
+                cur      <= '0;
+                tail     <= 3'd4;
+                cal_fail <= 1'b1;
+                fault    <= 1'b1;
+                done     <= 1'b1;
+                state    <= IDLE;
+              end else begin
                 fallback <= 1'b0;
                 tail     <= 3'd0;
                 pass     <= '0;
                 state    <= TAIL;
-              end else begin
-                bit_index <= bit_index - 3'd1;
               end
             end
 
@@ -160,20 +226,15 @@ module amp_cal #(
               else              tail  <= tail + 3'd1;
             end
 
+          // MODE AND TAIL CODE, overrides replacing the choice
           PICK: begin
-            if (pass == 8'd0) begin
-              fallback <= 1'b1;
-              tail     <= 3'd4;
-              cal_fail <= 1'b1;
-            end else begin
-              fallback <= 1'b0;
-              tail     <= middle[2:0];
-              cal_fail <= 1'b0;
-            end
-            state <= STRESS;
+            tail     <= tail_override ? tail_value : (pass == 8'd0) ? 3'd4 : middle[2:0];
+            fallback <= force_fallback || (!tail_override && pass == 8'd0);
+            cal_fail <= !force_fallback && !tail_override && pass == 8'd0;
+            state    <= STRESS;
           end
 
-          // STRESS CHECK of the chosen mode
+          // STRESS CHECK of the chosen mode, repeating the fallback level and tail code steps on a trip
           STRESS:
             if (!busy) begin
               level  <= STRESS_LEVEL;
@@ -181,18 +242,48 @@ module amp_cal #(
               busy   <= 1'b1;
             end else if (decided) begin
               busy <= 1'b0;
-              if (over && cur != 3'd0 && retries != 3'(RETRIES)) begin
+              if (!over) begin
+                done  <= 1'b1;
+                state <= IDLE;
+              end else if (cur == 3'd0 || retries == 3'(RETRIES)) begin
+                cur      <= '0;
+                tail     <= 3'd4;
+                fallback <= 1'b1;
+                cal_fail <= 1'b1;
+                fault    <= 1'b1;
+                done     <= 1'b1;
+                state    <= IDLE;
+              end else begin
                 cur            <= cur - 3'd1;
                 retries        <= retries + 3'd1;
-                moved          <= 1'b1;
                 fallback       <= 1'b1;
                 fallback_level <= '0;
                 bit_index      <= 3'd6;
                 state          <= FALLBACK;
+              end
+            end
+
+          // TOP LEVEL AT THE FINAL BAND, or in lock: a trip lowers cur by one code and tests again
+          CHECK, WATCH:
+            if (!busy) begin
+              level  <= STRESS_LEVEL;
+              decide <= 1'b1;
+              busy   <= 1'b1;
+            end else if (decided) begin
+              busy <= 1'b0;
+              if (over && cur == 3'd0) begin
+                tail     <= 3'd4;
+                fallback <= 1'b1;
+                cal_fail <= 1'b1;
+                fault    <= 1'b1;
+                done     <= 1'b1;
+                state    <= IDLE;
+              end else if (over) begin
+                cur <= cur - 3'd1;
+                // In lock the next strobe comes with the timer, so that the loop settles between steps.
+                if (state == WATCH) state <= IDLE;
               end else begin
-                // A trip with no code left to lower ends the calibration as failed.
-                if (over) cal_fail <= 1'b1;
-                done  <= 1'b1;
+                done  <= state == CHECK;
                 state <= IDLE;
               end
             end

@@ -1,11 +1,14 @@
-// Band search by frequency count, binary in fallback, then a re-step and a long count in the chosen mode.
+// Band search by frequency count, binary in fallback, then a re-step and the long counts in the chosen mode.
 module band_search (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        init,        // step 1 band
   input  logic        clear,
   input  logic        start_coarse,
-  input  logic        start_fine,
+  input  logic        start_fine,    // re-step
+  input  logic        start_long,    // long counts of the band and a neighbour
+  input  logic        band_override,
+  input  logic [4:0]  band_value,
   output logic        count_start,
   output logic        count_long,
   input  logic        count_done,
@@ -60,7 +63,10 @@ module band_search (
       end else begin
         case (state)
           IDLE:
-            if (start_coarse) begin
+            if (band_override && (start_coarse || start_fine || start_long)) begin
+              band <= band_value;
+              done <= 1'b1;
+            end else if (start_coarse) begin
               result     <= '0;
               bit_index  <= 3'd4;
               band       <= 5'd16;
@@ -73,6 +79,11 @@ module band_search (
               first_step <= 1'b1;
               count_long <= 1'b0;
               next_use   <= RESTEP;
+              timer      <= '0;
+              state      <= SETTLING;
+            end else if (start_long) begin
+              count_long <= 1'b1;
+              next_use   <= PAIR_FIRST;
               timer      <= '0;
               state      <= SETTLING;
             end
@@ -109,9 +120,8 @@ module band_search (
             if (error == 0 || (!first_step && (error > 0) != direction_up)
                 || steps == 3'(RESTEPS)
                 || (error > 0 && band == 5'd31) || (error < 0 && band == 5'd0)) begin
-              count_long <= 1'b1;
-              next_use   <= PAIR_FIRST;
-              state      <= SETTLING;
+              done  <= 1'b1;
+              state <= IDLE;
             end else begin
               direction_up <= error > 0;
               first_step   <= 1'b0;

@@ -24,22 +24,20 @@ module montail_ctrl #(
 );
 
   // RESETS
-  logic ref_rst_n, fb_rst_n;
+  // The sequencer also resets the fb domain from a flop, to clear a loss flag that a stopped fb_clk holds.
+  logic ref_rst_n, fb_rst_n, fb_restart;
 
   reset_sync u_ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
-  reset_sync u_fb_reset  (.clk(fb_clk),  .rst_n(rst_n), .rst_n_sync(fb_rst_n));
+  reset_sync u_fb_reset  (.clk(fb_clk),  .rst_n(rst_n && !fb_restart), .rst_n_sync(fb_rst_n));
 
   // REGISTERS
   logic        run, out_enable, force_fallback, band_override, tail_override, cur_override;
   logic [4:0]  band_value;
   logic [2:0]  tail_value, cur_value;
   logic        lock, lor, lor_fb;
-  logic        cal_done_flag, cal_fail;
+  logic        cal_done_flag, cal_fail, cal_fault;
   logic [3:0]  state_code;
   logic [15:0] count;
-  logic [4:0]  search_band;
-  logic [2:0]  cal_tail, cal_cur;
-  logic        cal_fallback;
 
   regs u_regs (
     .clk(ref_clk), .rst_n(ref_rst_n),
@@ -57,15 +55,15 @@ module montail_ctrl #(
   sync2 u_amp_ok (.clk(ref_clk), .rst_n(ref_rst_n), .d(amp_ok), .q(amp_ok_sync));
 
   // SEQUENCER
-  logic init, clear, start_coarse, start_fine, start_cal, start_check;
-  logic lock_enable, seq_hold, seq_cp_en;
-  logic search_done, cal_done, cal_moved;
+  logic init, clear, start_coarse, start_fine, start_long, start_cal, start_check;
+  logic lock_enable, watch, seq_hold, seq_cp_en;
+  logic search_done, cal_done, fb_stopped;
 
   sequencer u_sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n),
-    .run, .lor, .lock, .search_done, .cal_done, .cal_moved,
-    .init, .clear, .start_coarse, .start_fine, .start_cal, .start_check,
-    .lock_enable, .vctrl_hold(seq_hold), .cp_en(seq_cp_en),
+    .run, .lor, .lock, .fb_stopped, .search_done, .cal_done, .cal_fault,
+    .init, .clear, .start_coarse, .start_fine, .start_long, .start_cal, .start_check,
+    .lock_enable, .watch, .vctrl_hold(seq_hold), .cp_en(seq_cp_en), .fb_restart,
     .cal_done_flag, .state_code
   );
 
@@ -73,9 +71,10 @@ module montail_ctrl #(
   logic count_start, count_long, count_done;
 
   band_search u_band_search (
-    .clk(ref_clk), .rst_n(ref_rst_n), .init, .clear, .start_coarse, .start_fine,
+    .clk(ref_clk), .rst_n(ref_rst_n), .init, .clear, .start_coarse, .start_fine, .start_long,
+    .band_override, .band_value,
     .count_start, .count_long, .count_done, .count,
-    .band(search_band), .done(search_done)
+    .band, .done(search_done)
   );
 
   freq_counter u_counter (
@@ -89,10 +88,11 @@ module montail_ctrl #(
   logic [6:0] fallback_level;
 
   amp_cal #(.STRESS_LEVEL(STRESS_LEVEL)) u_amp_cal (
-    .clk(ref_clk), .rst_n(ref_rst_n), .init, .clear, .start(start_cal), .check(start_check),
+    .clk(ref_clk), .rst_n(ref_rst_n), .init, .clear, .start(start_cal), .check(start_check), .watch,
+    .cur_override, .cur_value, .tail_override, .tail_value, .force_fallback,
     .decide, .level(amp_level), .decided, .over,
-    .cur(cal_cur), .tail(cal_tail), .fallback(cal_fallback), .fallback_level,
-    .done(cal_done), .moved(cal_moved), .cal_fail
+    .cur, .tail, .fallback, .fallback_level,
+    .done(cal_done), .cal_fail, .fault(cal_fault)
   );
 
   amp_decide u_amp_decide (
@@ -110,25 +110,27 @@ module montail_ctrl #(
   );
 
   // POWER-DOWN
-  stop_ctrl u_stop (.ref_clk, .fb_clk, .rst_n, .run, .pd);
+  stop_ctrl u_stop (.ref_clk, .fb_clk, .rst_n, .run, .fb_stopped, .pd);
 
   // ANALOG CONTROLS
   // The loss flag from the feedback domain gates the pump and the outputs directly, because the reference
   // domain stops with the reference.
-  assign band       = band_override ? band_value : search_band;
-  assign tail       = tail_override ? tail_value : cal_tail;
-  assign cur        = cur_override ? cur_value : cal_cur;
-  assign fallback   = force_fallback || cal_fallback;
   assign cp_en      = seq_cp_en && run && !lor_fb;
   assign vctrl_hold = seq_hold;
-  assign out_en     = out_enable && lock && state_code == 4'd7 && run && !lor_fb;
+  assign out_en     = out_enable && lock && state_code == 4'd8 && run && !lor_fb && !cal_fault;
 
 `ifndef SYNTHESIS
   // STEP 2 TO 4 RULE
   always @(posedge ref_clk)
-    if (ref_rst_n && state_code >= 4'd2 && state_code <= 4'd5)
+    if (ref_rst_n && state_code >= 4'd2 && state_code <= 4'd6)
       assert (vctrl_hold && !cp_en)
         else $error("montail_ctrl: step state %0d runs with vctrl_hold %b and cp_en %b", state_code, vctrl_hold, cp_en);
+
+  // FAULT RULE
+  always @(posedge ref_clk)
+    if (ref_rst_n && cal_fault)
+      assert (!out_en && cur == 3'd0 && fallback)
+        else $error("montail_ctrl: fault with out_en %b, cur %0d and fallback %b", out_en, cur, fallback);
 `endif
 
 endmodule

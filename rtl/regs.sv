@@ -47,10 +47,14 @@ module regs (
       tail_value <= 3'd4;
       cur_value  <= '0;
     end else if (reg_wr) begin
+      // The overrides and their codes are written only while run is low, because the start checks them.
       case (reg_addr)
-        CTRL: {cur_override, tail_override, band_override, force_fallback, out_enable, run} <= reg_wdata[5:0];
-        BAND: band_value <= reg_wdata[4:0];
-        TAIL: {cur_value, tail_value} <= {reg_wdata[6:4], reg_wdata[2:0]};
+        CTRL: begin
+          {out_enable, run} <= reg_wdata[1:0];
+          if (!run) {cur_override, tail_override, band_override, force_fallback} <= reg_wdata[5:2];
+        end
+        BAND: if (!run) band_value <= reg_wdata[4:0];
+        TAIL: if (!run) {cur_value, tail_value} <= {reg_wdata[6:4], reg_wdata[2:0]};
         default: ;
       endcase
     end

@@ -1,22 +1,26 @@
-// Start-up sequencer: power-up, band search, calibration, final band, lock and hold.
+// Start-up sequencer: power-up, band search, calibration, final band, lock, hold and fault.
 module sequencer (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       run,
   input  logic       lor,
   input  logic       lock,
+  input  logic       fb_stopped,
   input  logic       search_done,
   input  logic       cal_done,
-  input  logic       cal_moved,
+  input  logic       cal_fault,
   output logic       init,
   output logic       clear,
   output logic       start_coarse,
   output logic       start_fine,
+  output logic       start_long,
   output logic       start_cal,
   output logic       start_check,
   output logic       lock_enable,
+  output logic       watch,
   output logic       vctrl_hold,
   output logic       cp_en,
+  output logic       fb_restart,
   output logic       cal_done_flag,
   output logic [3:0] state_code
 );
@@ -31,9 +35,11 @@ module sequencer (
     CALIBRATE = 4'd3,
     FINAL     = 4'd4,
     CHECK     = 4'd5,
-    LOCK_WAIT = 4'd6,
-    LOCKED    = 4'd7,
-    HOLD      = 4'd8
+    COUNT     = 4'd6,
+    LOCK_WAIT = 4'd7,
+    LOCKED    = 4'd8,
+    HOLD      = 4'd9,
+    FAULT     = 4'd10
   } state_t;
 
   state_t      state;
@@ -42,6 +48,7 @@ module sequencer (
 
   assign state_code  = state;
   assign lock_enable = (state == LOCK_WAIT) || (state == LOCKED);
+  assign watch       = state == LOCKED;
   assign cp_en       = lock_enable;
   assign vctrl_hold  = !(lock_enable || (state == HOLD && final_done));
 
@@ -50,11 +57,13 @@ module sequencer (
       state         <= IDLE;
       timer         <= '0;
       final_done    <= 1'b0;
+      fb_restart    <= 1'b0;
       cal_done_flag <= 1'b0;
       init          <= 1'b1;
       clear         <= 1'b0;
       start_coarse  <= 1'b0;
       start_fine    <= 1'b0;
+      start_long    <= 1'b0;
       start_cal     <= 1'b0;
       start_check   <= 1'b0;
     end else begin
@@ -62,13 +71,20 @@ module sequencer (
       clear        <= 1'b0;
       start_coarse <= 1'b0;
       start_fine   <= 1'b0;
+      start_long   <= 1'b0;
       start_cal    <= 1'b0;
       start_check  <= 1'b0;
 
       if (!run) begin
         if (state != IDLE) clear <= 1'b1;
-        state <= IDLE;
-      end else if (lor && state != IDLE && state != HOLD) begin
+        fb_restart <= 1'b0;
+        state      <= IDLE;
+      end else if (cal_fault && (state == CALIBRATE || state == CHECK || state == LOCKED)) begin
+        // Calibration has parked cur at 0 in fallback, and the outputs stay off until run is cleared.
+        clear         <= 1'b1;
+        cal_done_flag <= 1'b1;
+        state         <= FAULT;
+      end else if (lor && state != IDLE && state != HOLD && state != FAULT) begin
         // Loss of reference: keep the codes and wait for the reference to be good again.
         clear <= 1'b1;
         state <= HOLD;
@@ -106,7 +122,7 @@ module sequencer (
               state      <= FINAL;
             end
 
-          // STEP 4
+          // STEP 4: re-step, top level at that band, then the long counts
           FINAL:
             if (search_done) begin
               start_check <= 1'b1;
@@ -115,15 +131,16 @@ module sequencer (
 
           CHECK:
             if (cal_done) begin
-              if (cal_moved) begin
-                start_fine <= 1'b1;
-                state      <= FINAL;
-              end else begin
-                final_done    <= 1'b1;
-                cal_done_flag <= 1'b1;
-                timer         <= '0;
-                state         <= LOCK_WAIT;
-              end
+              start_long <= 1'b1;
+              state      <= COUNT;
+            end
+
+          COUNT:
+            if (search_done) begin
+              final_done    <= 1'b1;
+              cal_done_flag <= 1'b1;
+              timer         <= '0;
+              state         <= LOCK_WAIT;
             end
 
           // STEP 5
@@ -147,9 +164,12 @@ module sequencer (
               state <= LOCK_WAIT;
             end
 
+          // The loss flag clears only on fb_clk edges, so a VCO that stopped during the loss would hold it
+          // forever. The fb domain is then reset, which clears the flag, and the start is taken from step 1.
           HOLD:
             if (!lor) begin
-              timer <= '0;
+              fb_restart <= 1'b0;
+              timer      <= '0;
               if (final_done) begin
                 state <= LOCK_WAIT;
               end else begin
@@ -157,7 +177,12 @@ module sequencer (
                 cal_done_flag <= 1'b0;
                 state         <= POWER;
               end
+            end else if (fb_stopped) begin
+              fb_restart <= 1'b1;
+              final_done <= 1'b0;
             end
+
+          FAULT: ;
 
           default: state <= IDLE;
         endcase

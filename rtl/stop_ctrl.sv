@@ -4,6 +4,7 @@ module stop_ctrl (
   input  logic fb_clk,
   input  logic rst_n,
   input  logic run,         // ref domain
+  output logic fb_stopped,  // ref domain
   output logic pd
 );
 
@@ -32,7 +33,6 @@ module stop_ctrl (
   // FEEDBACK WATCH on the reference clock, not reset either so that it keeps watching through a reset
   logic [2:0] beat_ref;
   logic [1:0] quiet;
-  logic       fb_stopped;
 
   always_ff @(posedge ref_clk) begin
     beat_ref <= {beat_ref[1:0], beat};

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -117,3 +118,84 @@ def test_short_or_flat_levels_raise(corner, levels):
 def test_given_levels_replace_the_corner_levels(corner):
     plant = Plant(corner, levels=[0.01 * code for code in range(128)])
     assert plant.step(controls(amp_strobe=1, amp_level=127))["amp_ok"] is True
+
+
+# FAULT AND DRIFT SETTINGS
+
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_stuck_comparator_ignores_the_level(corner, stuck):
+    plant = Plant(corner, amp_stuck=stuck)
+    assert plant.step(controls(amp_strobe=1, amp_level=0))["amp_ok"] is bool(stuck)
+    assert plant.step(controls(amp_strobe=1, amp_level=127))["amp_ok"] is bool(stuck)
+
+
+@pytest.mark.parametrize("settings", [{"amp_stuck": 2}, {"ramp_rate": -1e-5}, {"ramp_after": -1}])
+def test_bad_fault_settings_raise(corner, settings):
+    with pytest.raises(PlantError):
+        Plant(corner, **settings)
+
+
+def test_ramp_waits_rises_and_stops(corner):
+    plant = Plant(corner, ramp_rate=1e-3, ramp_limit=0.05, ramp_after=10)
+    base = corner.amp_tail[3][4]
+    plant.pumped = 10
+    assert plant.amplitude(controls()) == pytest.approx(base)
+    plant.pumped = 30
+    assert plant.amplitude(controls()) == pytest.approx(base * 1.02)
+    plant.pumped = 500
+    assert plant.amplitude(controls()) == pytest.approx(base * 1.05)
+
+
+def test_ramp_counts_pumped_cycles_only(corner):
+    plant = Plant(corner, ramp_rate=1e-3, ramp_limit=0.5)
+    for _ in range(20):
+        plant.step(controls(vctrl_hold=1, cp_en=0))
+    assert plant.scale() == 1
+    for _ in range(20):
+        plant.step(controls(vctrl_hold=0, cp_en=1))
+    assert plant.scale() == pytest.approx(1.02)
+
+
+def test_band_gain_counts_from_its_reference(corner):
+    plant = Plant(corner, band_gain=0.01, band_reference=10)
+    base = corner.amp_tail[3][4]
+    assert plant.amplitude(controls(band=10)) == pytest.approx(base)
+    assert plant.amplitude(controls(band=7)) == pytest.approx(base * 1.03)
+
+
+def test_stopped_vco_gives_no_edge_and_no_amplitude_then_starts(corner):
+    plant = Plant(corner)
+    plant.stop_vco(5)
+    assert plant.amplitude(controls()) == 0
+    dead = [plant.step(controls(amp_strobe=1, amp_level=0)) for _ in range(5)]
+    assert all(result["fb"] == [] and result["amp_ok"] is False for result in dead)
+    edges = sum(len(plant.step(controls())["fb"]) for _ in range(100))
+    assert 95 <= edges <= 105 and not plant.vco_dead
+
+
+def test_vco_stopped_for_good_stays_stopped(corner):
+    plant = Plant(corner)
+    plant.stop_vco()
+    assert all(plant.step(controls())["fb"] == [] for _ in range(200))
+
+
+def test_power_down_has_no_amplitude(corner):
+    assert Plant(corner).amplitude(controls(pd=1)) == 0
+
+
+# GENERATED CORNER FILES
+
+def test_generated_header_is_set_aside(tmp_path):
+    data = json.loads((CASES / "logic_tt.json").read_text())
+    data = {"generated": {"source": "curves.json"}, **data}
+    (tmp_path / "corner.json").write_text(json.dumps(data))
+    assert load_corner(tmp_path / "corner.json").kvco == data["kvco"]
+
+
+@pytest.mark.parametrize("change", [{"generated": "by hand"}, {"made_by": "hand"}])
+def test_bad_header_or_unknown_field_raises(tmp_path, change):
+    data = json.loads((CASES / "logic_tt.json").read_text())
+    data.update(change)
+    (tmp_path / "corner.json").write_text(json.dumps(data))
+    with pytest.raises(PlantError):
+        load_corner(tmp_path / "corner.json")

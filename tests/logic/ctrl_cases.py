@@ -5,14 +5,19 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from harness import (CALIBRATE, CHECK, COUNT_HIGH, COUNT_LOW, CTRL, FINAL, HOLD, LOCK_WAIT, LOCKED, OUT_ENABLE,
-                     PERIOD_PS, POWER, RUN, SEARCH, STATE_NAMES, STATUS, TAIL, Bench, CaseFailure, corner_file,
-                     environment_corner)
+from harness import (BAND, BAND_OVERRIDE, CALIBRATE, CHECK, COUNT, COUNT_HIGH, COUNT_LOW, CTRL, CUR_OVERRIDE, FAULT,
+                     FINAL, FORCE_FALLBACK, HOLD, LOCK_WAIT, LOCKED, OUT_ENABLE, PERIOD_PS, POWER, RUN, SEARCH,
+                     STATE_NAMES, STATUS, TAIL, TAIL_OVERRIDE, Bench, CaseFailure, corner_file, environment_corner)
+from model.logic_curves import (AMBIGUOUS_SIGMAS, FAULT as FAULT_OUTCOME, Outcome, calibration_outcomes,
+                                calibration_rule)
 from model.plant import load_corner
 
 NOISE_V = 1e-3              # comparator input noise, rms
 COLDSTART_LIMIT = 20_000    # reference cycles
 TARGET_HZ = 3.2e9
+DECISION = 48               # cycles from a code change to the decision that lowers it, with margin
+WATCH = 1024                # cycles between top-level strobes in lock
+HOLD_LIMIT = 64             # cycles in hold with the reference back
 
 
 def check(condition, message):
@@ -36,10 +41,10 @@ def save_figures(**values):
 
 # COMMON STEPS
 
-async def power_on(bench, out_enable=True):
+async def power_on(bench, out_enable=True, overrides=0):
     await bench.start()
     await bench.reset()
-    await bench_write(bench, CTRL, RUN | (OUT_ENABLE if out_enable else 0))
+    await bench_write(bench, CTRL, RUN | (OUT_ENABLE if out_enable else 0) | overrides)
 
 
 async def bench_write(bench, addr, data):
@@ -59,7 +64,7 @@ async def bench_read(bench, addr):
 async def cold_start(bench, limit=COLDSTART_LIMIT):
     start = bench.cycle
     taken = await bench.until(lambda row: row["out_en"] == 1, limit)
-    check(taken is not None, f"no lock within {limit} reference cycles, state {bench.state()}")
+    check(taken is not None, f"no lock within {limit} reference cycles, state {STATE_NAMES.get(bench.state())}")
     return (bench.cycle - start) * PERIOD_PS * 1e-6
 
 
@@ -97,9 +102,10 @@ def durations(bench, since=0):
 
 def assert_search_rule(bench, since=0):
     for row in bench.trace[since:]:
-        if row["state"] in (SEARCH, CALIBRATE, FINAL, CHECK):
+        if row["state"] in (SEARCH, CALIBRATE, FINAL, CHECK, COUNT):
             check(row["vctrl_hold"] == 1 and row["cp_en"] == 0,
-                  f"cycle {row['cycle']}: state {row['state']} with vctrl_hold {row['vctrl_hold']} cp_en {row['cp_en']}")
+                  f"cycle {row['cycle']}: state {row['state']} with vctrl_hold {row['vctrl_hold']} "
+                  f"cp_en {row['cp_en']}")
 
 
 def nearest_band(corner, mode):
@@ -107,23 +113,121 @@ def nearest_band(corner, mode):
     return min(range(32), key=lambda code: abs(table[code] - TARGET_HZ))
 
 
-async def check_cold_start(dut, name):
-    corner = load_corner(corner_file(name))
+# AMPLITUDE AND HOLD RULES
+
+def setting(row):
+    return row["cur"], row["tail"], row["fallback"], row["band"]
+
+
+def assert_top_kept(bench, since=0):
+    """Every setting whose amplitude is over the top level is gone by the end of the step that set it: step 3's
+    stress check, step 4's check at the re-step band, or the first strobe in lock for a setting made in the long
+    counts or later. Anywhere else it may last one decision. The top level is widened by the comparator's noise,
+    which no decision can resolve. Returns the highest amplitude against the top level (V) and the longest time
+    a setting stayed over it (cycles)."""
+    top = stress_level(bench) + AMBIGUOUS_SIGMAS * bench.plant.noise_v
+    rows = bench.trace[since:]
+    worst = max((row["amp"] for row in rows), default=0.0) - stress_level(bench)
+    longest, start = 0, None
+
+    def leaves(index, group):
+        return next((k for k in range(index, len(rows)) if rows[k]["state"] not in group), len(rows))
+
+    for index in range(len(rows) + 1):
+        row = rows[index] if index < len(rows) else None
+        over = row is not None and row["amp"] > top
+        if start is not None and (not over or setting(row) != setting(rows[start])):
+            first = rows[start]
+            longest = max(longest, index - start)
+            if first["state"] == CALIBRATE:
+                deadline = leaves(start, (CALIBRATE,))
+            elif first["state"] in (FINAL, CHECK):
+                deadline = leaves(start, (FINAL, CHECK))
+            elif first["state"] in (COUNT, LOCK_WAIT, LOCKED):
+                locked = next((k for k in range(start, len(rows)) if rows[k]["state"] == LOCKED), None)
+                deadline = len(rows) if locked is None else locked + WATCH + DECISION
+            else:
+                deadline = start + DECISION
+            check(index <= deadline,
+                  f"cycle {first['cycle']}: amplitude {first['amp']:.4f} V over the top level at cur {first['cur']}, "
+                  f"tail {first['tail']}, fallback {first['fallback']}, band {first['band']} for {index - start} "
+                  f"cycles from {STATE_NAMES[first['state']]}")
+            start = None
+        if over and start is None:
+            start = index
+    return worst, longest
+
+
+def over_top(margin, held):
+    return f"highest amplitude {margin * 1e3:+.1f} mV from the top level, a setting over it for {held} cycles"
+
+
+def assert_hold_left(bench, since=0):
+    """The sequencer leaves every hold within HOLD_LIMIT cycles of the reference's return."""
+    back = 0
+    for row in bench.trace[since:]:
+        if row["state"] != HOLD or not row["ref"]:
+            back = 0
+            continue
+        back += 1
+        check(back <= HOLD_LIMIT, f"cycle {row['cycle']}: still in hold {back} cycles after the reference returned")
+
+
+def last_visit(bench, state):
+    """Index of the first row of the last visit of a state."""
+    found = None
+    for index, row in enumerate(bench.trace):
+        if row["state"] == state and (index == 0 or bench.trace[index - 1]["state"] != state):
+            found = index
+    return found
+
+
+def outcome_of(row):
+    return Outcome(row["cur"], row["tail"], bool(row["fallback"]), bool(row["cal_fail"]), bool(row["fault"]))
+
+
+def expected_outcomes(bench, **overrides):
+    """The rule's outcomes on the plant's own curves and levels, at the bands the last start used."""
+    plant = bench.plant
+    search = bench.trace[last_visit(bench, CALIBRATE)]["band"]
+    checked = last_visit(bench, CHECK)
+    check_band = bench.trace[checked]["band"] if checked is not None else search
+
+    def curve(cur, tail, fallback, band):
+        return plant.amplitude({"pd": 0, "cur": cur, "tail": tail, "fallback": int(fallback), "band": band})
+
+    return calibration_outcomes(curve, plant.levels, search, check_band, noise_v=plant.noise_v, **overrides)
+
+
+def check_outcome(bench, row, **overrides):
+    found = outcome_of(row)
+    expected = expected_outcomes(bench, **overrides)
+    check(found in expected, f"calibration ended at {found}, the rule gives {sorted(expected)}")
+    return found
+
+
+def describe(bench, row):
+    mode = "fallback" if row["fallback"] else "tail"
+    return (f"band {row['band']}, {mode}, tail {row['tail']}, cur {row['cur']}, amplitude {row['amp']:.4f} V, "
+            f"top level {stress_level(bench):.4f} V")
+
+
+async def check_cold_start(dut, name, corner=None):
+    corner = corner or load_corner(corner_file(name))
     bench = Bench(dut, corner, noise_v=NOISE_V)
     await power_on(bench)
     took = await cold_start(bench)
     row = bench.trace[-1]
-    mode = "fallback" if row["fallback"] else "tail"
-    level = stress_level(bench)
-    amp = amplitude(bench, row)
-    report(dut, f"{name}: lock after {took:.1f} us, band {row['band']}, {mode}, tail {row['tail']}, cur {row['cur']}, "
-                f"amplitude {amp:.4f} V against the stress level {level:.4f} V; {durations(bench)}")
+    found = check_outcome(bench, row)
+    margin, held = assert_top_kept(bench)
+    report(dut, f"{name}: lock after {took:.1f} us, {describe(bench, row)}, outcome {tuple(found)}, highest "
+                f"amplitude {margin * 1e3:+.1f} mV from the top level; {durations(bench)}")
     assert_search_rule(bench)
+    assert_hold_left(bench)
     check(all(row["pd_raw"] in (0, 1) for row in bench.trace[16:]), "pd unknown after 16 cycles of reset")
     check(HOLD not in states(bench), "a loss of reference was flagged with the reference present")
     check(took < 100, f"cold start took {took:.1f} us")
-    check(amp < level, f"the chosen setting exceeds the stress level ({amp:.4f} V)")
-    check(mode == "tail", "calibration ended in fallback")
+    mode = "fallback" if row["fallback"] else "tail"
     check(abs(row["band"] - nearest_band(corner, mode)) <= 1, f"band {row['band']} is not next to the nearest band")
     return bench, took
 
@@ -142,25 +246,16 @@ async def coldstart_ss(dut):
 
 @cocotb.test()
 async def coldstart_ss_low_gain(dut):
-    """The ss curves with the best tail code only 0.69% over fallback at cur 7, the VCO bench's latest ss figure."""
+    """The ss curves with the best tail code only 0.69% over fallback at cur 7."""
     corner = load_corner(corner_file("ss"))
     gains = [-0.015 + (0.0069 + 0.015) * cur / 7 for cur in range(8)]
     corner.amp_fallback = [max(row) / (1 + gain) for row, gain in zip(corner.amp_tail, gains)]
-    bench = Bench(dut, corner, noise_v=NOISE_V)
-    await power_on(bench)
-    took = await cold_start(bench)
-    row = bench.trace[-1]
-    report(dut, f"ss at +0.69%: lock after {took:.1f} us, fallback {row['fallback']}, tail {row['tail']}, "
-                f"cur {row['cur']}")
-    check(row["fallback"] == 0, "calibration ended in fallback")
-    check(row["tail"] in (3, 4), f"tail code {row['tail']} is not on the top of the curve")
+    await check_cold_start(dut, "ss at +0.69%", corner)
 
 
 @cocotb.test()
 async def coldstart_ff(dut):
-    bench, _ = await check_cold_start(dut, "ff")
-    highest = max(row["cur"] for row in bench.trace if row["state"] == CALIBRATE)
-    check(bench.trace[-1]["cur"] < highest, "the ff stress check did not lower the core current")
+    await check_cold_start(dut, "ff")
 
 
 async def locked_bench(dut, name="tt", **settings):
@@ -183,39 +278,52 @@ async def calibration_no_pass(dut):
     status = await bench_read(bench, STATUS)
     tail = await bench_read(bench, TAIL)
     report(dut, f"no passing code: fallback {row['fallback']}, STATUS 0x{status:02x}, TAIL 0x{tail:02x}")
+    check_outcome(bench, row)
     check(row["fallback"] == 1, "calibration did not end in fallback")
     check(status & 0x08, "STATUS does not flag cal_fail")
     check(status & 0x04, "STATUS does not flag cal_done")
     check(tail & 0x08, "TAIL does not read fallback")
-    check(amplitude(bench, row) < stress_level(bench), "fallback exceeds the stress level")
+    assert_top_kept(bench)
     check(abs(row["band"] - nearest_band(corner, "fallback")) <= 1, f"band {row['band']} is off the fallback table")
 
 
 @cocotb.test()
-async def calibration_ff_final_band_trip(dut):
-    """The ff curves 8% lower, with tail mode 75 MHz below fallback, so the final band lies three codes down,
-    where the amplitude is 1% a code higher."""
+async def final_band_trip(dut):
+    """The ff curves scaled so that the best tail code crosses the top level between cur 3 and 4, and tail mode
+    75 MHz below fallback, so that the re-step moves the band two or three codes down. There the amplitude is 3%
+    or more over the top level."""
     corner = load_corner(corner_file("ff"))
-    corner.amp_fallback = [amp * 0.92 for amp in corner.amp_fallback]
-    corner.amp_tail = [[amp * 0.92 for amp in row] for row in corner.amp_tail]
+    top = corner.cmp_levels[corner.stress_level_code]
+    scale = top / ((max(corner.amp_tail[3]) + max(corner.amp_tail[4])) / 2)
+    corner.amp_fallback = [amp * scale for amp in corner.amp_fallback]
+    corner.amp_tail = [[amp * scale for amp in row] for row in corner.amp_tail]
     corner.bands_tail = [f - 75e6 for f in corner.bands_fallback]
-    bench = Bench(dut, corner, noise_v=NOISE_V, band_gain=0.01)
+    bench = Bench(dut, corner, noise_v=NOISE_V)
+
+    def band_gain(b, row):
+        # The amplitude rises with f from the search band, so that two codes down it is 3% over the top level.
+        if row["state"] == FINAL and b.plant.band_gain == 0:
+            b.plant.band_reference = row["band"]
+            b.plant.band_gain = (1.03 * top / b.plant.amplitude(row) - 1) / 2
+
+    bench.hooks.append(band_gain)
     await power_on(bench)
-    await cold_start(bench)
+    took = await cold_start(bench)
     row = bench.trace[-1]
     order = states(bench)
-    checks = order.count(CHECK)
-    curs = [r["cur"] for r in bench.trace if r["state"] == CHECK]
-    amp = amplitude(bench, row)
-    report(dut, f"ff trip: states {[STATE_NAMES[s] for s in order]}, cur at checks {sorted(set(curs), reverse=True)}, "
-                f"band {row['band']}, amplitude {amp:.4f} V, stress level {stress_level(bench):.4f} V")
+    checks = [r for r in bench.trace if r["state"] == CHECK]
+    trips = checks[0]["cur"] - checks[-1]["cur"]
+    found = check_outcome(bench, row)
+    margin, held = assert_top_kept(bench)
+    report(dut, f"final band trip: lock after {took:.1f} us, states {[STATE_NAMES[s] for s in order]}, band "
+                f"{checks[0]['band']} at the check, cur {checks[0]['cur']} to {checks[-1]['cur']}, "
+                f"{describe(bench, row)}, outcome {tuple(found)}, {over_top(margin, held)}; {durations(bench)}")
     check(HOLD not in order, "a loss of reference was flagged with the reference present")
-    check(checks >= 2, "the stress check at the final band never tripped")
-    check(order.index(CHECK) < len(order) - 1 and FINAL in order[order.index(CHECK):],
-          "a trip at the final band did not step the band again")
-    check(amp < stress_level(bench), f"the final setting exceeds the stress level ({amp:.4f} V)")
-    check(row["fallback"] == 0, "calibration ended in fallback")
+    check(trips >= 1, "the top level did not trip at the final band")
+    check([order.count(state) for state in (FINAL, CHECK, COUNT)] == [1, 1, 1], "a trip repeated a part of step 4")
+    check(took < 100, f"cold start took {took:.1f} us")
     assert_search_rule(bench)
+    assert_hold_left(bench)
 
 
 @cocotb.test()
@@ -227,7 +335,7 @@ async def band_restep(dut):
     await power_on(bench)
     await cold_start(bench)
     searched = [r["band"] for r in bench.trace if r["state"] == CALIBRATE][-1]
-    final_rows = [r["band"] for r in bench.trace if r["state"] == FINAL]
+    final_rows = [r["band"] for r in bench.trace if r["state"] in (FINAL, CHECK, COUNT)]
     moves = sum(1 for a, b in zip(final_rows, final_rows[1:]) if a != b)
     row = bench.trace[-1]
     report(dut, f"re-step: search band {searched}, final band {row['band']}, nearest tail band "
@@ -254,6 +362,154 @@ async def band_half_step(dut):
     check(row["band"] == 14, f"band {row['band']} chosen, band 14 is nearer")
 
 
+# COMPARATOR FAULTS AND DRIFT
+
+async def stuck_comparator(dut, level):
+    corner = load_corner(corner_file("ff"))
+    bench = Bench(dut, corner, noise_v=NOISE_V, amp_stuck=level)
+    await power_on(bench)
+    taken = await bench.until(lambda row: row["state"] == FAULT, COLDSTART_LIMIT)
+    check(taken is not None, f"no fault with amp_ok stuck at {level}, state {STATE_NAMES.get(bench.state())}")
+    await bench.run_cycles(2 * WATCH)
+    row = bench.trace[-1]
+    status = await bench_read(bench, STATUS)
+    highest = max(r["cur"] for r in bench.trace)
+    expected = calibration_rule(lambda *decision: bool(level), row["band"], row["band"])
+    margin, held = assert_top_kept(bench)
+    report(dut, f"amp_ok stuck at {level}: fault after {taken * PERIOD_PS * 1e-6:.1f} us, STATUS 0x{status:02x}, "
+                f"highest cur {highest}, {describe(bench, row)}, {over_top(margin, held)}")
+    check(expected == FAULT_OUTCOME, "the rule itself does not find the fault")
+    check(outcome_of(row) == FAULT_OUTCOME, f"ended at {outcome_of(row)}, not the fault outcome")
+    check(highest == 0, f"cur reached {highest} with a stuck comparator")
+    check(all(r["out_en"] == 0 for r in bench.trace), "out_en rose with a stuck comparator")
+    check(status >> 4 == FAULT and status & 0x0c == 0x0c, f"STATUS 0x{status:02x} does not show the fault")
+    check(bench.state() == FAULT, "the sequencer left the fault")
+    assert_hold_left(bench)
+
+
+@cocotb.test()
+async def comparator_stuck_low(dut):
+    await stuck_comparator(dut, 0)
+
+
+@cocotb.test()
+async def comparator_stuck_high(dut):
+    await stuck_comparator(dut, 1)
+
+
+@cocotb.test()
+async def amplitude_drift_in_lock(dut):
+    """After lock the tt amplitude rises by 14% over 60 us (supply rising or the coil cooling), far faster than
+    either can, yet under one code a strobe. The strobes in lock must lower cur as far as needed and no further."""
+    limit, cycles = 0.14, 6000
+    bench = await locked_bench(dut, "tt", ramp_rate=0.14 / 6000, ramp_limit=limit, ramp_after=1000)
+    locked_at = len(bench.trace)
+    before = bench.trace[-1]
+    await bench.run_cycles(1000 + cycles + 2 * WATCH)
+    row = bench.trace[-1]
+    top = stress_level(bench)
+    window = AMBIGUOUS_SIGMAS * bench.plant.noise_v
+    scale = bench.plant.scale()
+    plant = bench.plant
+
+    def scaled(cur):
+        return plant.amplitude(dict(row, cur=cur))
+
+    # The last code under the top level, allowing for a decision within the noise either way
+    possible = max(cur for cur in range(before["cur"] + 1) if cur == 0 or scaled(cur) <= top + window)
+    certain = max(cur for cur in range(before["cur"] + 1) if cur == 0 or scaled(cur) <= top - window)
+    steps = [(r["cycle"], r["cur"]) for a, r in zip(bench.trace[locked_at:], bench.trace[locked_at + 1:])
+             if r["cur"] != a["cur"]]
+    margin, held = assert_top_kept(bench)
+    report(dut, f"drift of +{(scale - 1) * 100:.1f}%: cur {before['cur']} to {row['cur']} at cycles {steps}, "
+                f"{describe(bench, row)}, {over_top(margin, held)}")
+    check(abs(scale - 1 - limit) < 1e-9, "the ramp did not finish")
+    check(row["state"] == LOCKED and all(r["out_en"] == 1 for r in bench.trace[locked_at:]), "lock or out_en dropped")
+    check(certain <= row["cur"] <= possible, f"cur {row['cur']}, the last code under the top level is {possible}")
+    check(all(a - b == 1 for (_, a), (_, b) in zip([(0, before["cur"])] + steps, steps)), "cur moved by more than one")
+    check(row["amp"] <= top + window, f"the amplitude ends {(row['amp'] - top) * 1e3:.1f} mV over the top level")
+    assert_hold_left(bench)
+
+
+# OVERRIDES
+
+OVERRIDES = CUR_OVERRIDE | TAIL_OVERRIDE | BAND_OVERRIDE | FORCE_FALLBACK
+
+
+async def write_overrides(bench, cur=7, tail=7, band=0, control=RUN | OUT_ENABLE | OVERRIDES):
+    await bench_write(bench, TAIL, cur << 4 | tail)
+    await bench_write(bench, BAND, band)
+    await bench_write(bench, CTRL, control)
+
+
+@cocotb.test()
+async def override_in_lock(dut):
+    """Every override with cur 7 written in lock at ff: none takes effect while run is high."""
+    bench = await locked_bench(dut, "ff")
+    before = bench.trace[-1]
+    since = len(bench.trace)
+    await write_overrides(bench)
+    await bench.run_cycles(2 * WATCH + DECISION)
+    control = await bench_read(bench, CTRL)
+    row = bench.trace[-1]
+    margin, held = assert_top_kept(bench)
+    report(dut, f"overrides in lock: CTRL 0x{control:02x}, {describe(bench, row)}, highest amplitude "
+                f"{margin * 1e3:+.1f} mV from the top level")
+    check(control == RUN | OUT_ENABLE, f"CTRL reads 0x{control:02x} after override writes in lock")
+    check(setting(row) == setting(before), f"the codes moved from {setting(before)} to {setting(row)}")
+    check(all(r["out_en"] == 1 for r in bench.trace[since:]), "out_en dropped")
+    assert_hold_left(bench)
+
+
+@cocotb.test()
+async def override_in_calibration(dut):
+    """The same writes during amplitude calibration at ff: the start ends where it would without them."""
+    bench = Bench(dut, load_corner(corner_file("ff")), noise_v=NOISE_V)
+    await power_on(bench)
+    taken = await bench.until(lambda row: row["state"] == CALIBRATE, COLDSTART_LIMIT)
+    check(taken is not None, "calibration never started")
+    await bench.run_cycles(100)
+    await write_overrides(bench)
+    took = await cold_start(bench)
+    control = await bench_read(bench, CTRL)
+    row = bench.trace[-1]
+    found = check_outcome(bench, row)
+    margin, held = assert_top_kept(bench)
+    report(dut, f"overrides in calibration: CTRL 0x{control:02x}, lock after {took:.1f} us more, "
+                f"{describe(bench, row)}, outcome {tuple(found)}, {over_top(margin, held)}")
+    check(control == RUN | OUT_ENABLE, f"CTRL reads 0x{control:02x} after override writes in calibration")
+    assert_search_rule(bench)
+    assert_hold_left(bench)
+
+
+@cocotb.test()
+async def override_at_start(dut):
+    """cur 7, tail code 6 and the nearest tail band written with run low and taken at ff when run rises: the
+    start walks cur down until the top level holds, and keeps the band and tail code."""
+    corner = load_corner(corner_file("ff"))
+    band = nearest_band(corner, "tail")
+    bench = Bench(dut, corner, noise_v=NOISE_V)
+    await bench.start()
+    await bench.reset()
+    await write_overrides(bench, cur=7, tail=6, band=band, control=CUR_OVERRIDE | TAIL_OVERRIDE | BAND_OVERRIDE)
+    await bench_write(bench, CTRL, RUN | OUT_ENABLE | CUR_OVERRIDE | TAIL_OVERRIDE | BAND_OVERRIDE)
+    took = await cold_start(bench)
+    row = bench.trace[-1]
+    found = check_outcome(bench, row, cur_override=7, tail_override=6)
+    highest = max(r["cur"] for r in bench.trace)
+    bands = {r["band"] for r in bench.trace if r["state"] in (CALIBRATE, FINAL, CHECK, COUNT, LOCK_WAIT, LOCKED)}
+    margin, held = assert_top_kept(bench)
+    report(dut, f"overrides at the start: lock after {took:.1f} us, highest cur {highest}, bands {sorted(bands)}, "
+                f"{describe(bench, row)}, outcome {tuple(found)}, highest amplitude {margin * 1e3:+.1f} mV from the "
+                f"top level; {durations(bench)}")
+    check(highest == 7, "the override cur was never applied")
+    check(bands == {band}, f"bands {sorted(bands)} used with band {band} overridden")
+    check(row["tail"] == 6 and row["fallback"] == 0, "the tail code override was not kept")
+    check(took < 100, f"cold start took {took:.1f} us")
+    assert_search_rule(bench)
+    assert_hold_left(bench)
+
+
 # LOSS OF REFERENCE
 
 async def lose_reference(bench, cycles):
@@ -278,7 +534,8 @@ def check_frozen(bench, start, cycles, lock_before):
 async def lor_each_step(dut):
     bench = Bench(dut, load_corner(corner_file("tt")), noise_v=NOISE_V)
     await power_on(bench)
-    for target, delay in ((POWER, 100), (SEARCH, 150), (CALIBRATE, 200), (FINAL, 1000), (LOCK_WAIT, 20), (LOCKED, 100)):
+    for target, delay in ((POWER, 100), (SEARCH, 150), (CALIBRATE, 200), (FINAL, 100), (COUNT, 1000), (LOCK_WAIT, 20),
+                          (LOCKED, 100)):
         taken = await bench.until(lambda row: row["state"] == target, COLDSTART_LIMIT)
         check(taken is not None, f"state {STATE_NAMES[target]} never reached")
         await bench.run_cycles(delay)
@@ -361,6 +618,75 @@ async def lor_interrupted_return(dut):
         check(bench.trace[-1][key] == value, f"{key} changed across the loss")
 
 
+def hold_left(bench, back):
+    """Cycles from the reference's return to the end of the hold that follows it."""
+    rows = bench.trace
+    entered = next((index for index in range(back, len(rows)) if rows[index]["state"] == HOLD), None)
+    check(entered is not None, "no hold after the return")
+    left = next((index for index in range(entered, len(rows)) if rows[index]["state"] != HOLD), None)
+    check(left is not None, "the sequencer never left hold")
+    return left - back
+
+
+async def stop_during_loss(bench, revive):
+    """In lock, the reference goes and the VCO stops 5 cycles later. The VCO starts again revive cycles after the
+    reference returns (never when None)."""
+    held = len(bench.trace)
+    bench.ref_present = False
+    await bench.run_cycles(5)
+    bench.plant.stop_vco()
+    await bench.run_cycles(20)
+    bench.ref_present = True
+    if revive is not None:
+        bench.plant.dead_cycles = revive
+    return held
+
+
+@cocotb.test()
+async def lor_vco_stopped(dut):
+    """The VCO stops during a loss and starts again 50 cycles after the reference returns: the sequencer leaves
+    hold through step 1 and locks again."""
+    bench = await locked_bench(dut)
+    start = await stop_during_loss(bench, 50)
+    back = len(bench.trace)
+    took = await cold_start(bench)
+    order = states(bench, start)
+    left = hold_left(bench, back)
+    row = bench.trace[-1]
+    margin, held = assert_top_kept(bench)
+    report(dut, f"VCO stopped during a loss: states {[STATE_NAMES[s] for s in order]}, hold left {left} cycles after "
+                f"the return, lock {took:.1f} us after it, {describe(bench, row)}, highest amplitude "
+                f"{margin * 1e3:+.1f} mV from the top level")
+    check(order[:3] == [LOCKED, HOLD, POWER], f"states {order}, not a restart from step 1")
+    check(order.count(HOLD) == 1, "more than one hold")
+    check(took < 100, f"the restart took {took:.1f} us")
+    check_outcome(bench, row)
+    assert_hold_left(bench)
+
+
+@cocotb.test()
+async def lor_vco_dead(dut):
+    """The VCO stops during a loss and stays stopped: the sequencer leaves hold and ends in the fault."""
+    bench = await locked_bench(dut)
+    start = await stop_during_loss(bench, None)
+    back = len(bench.trace)
+    taken = await bench.until(lambda row: row["state"] == FAULT, COLDSTART_LIMIT)
+    check(taken is not None, f"no fault with the VCO stopped, state {STATE_NAMES.get(bench.state())}")
+    await bench.run_cycles(200)
+    order = states(bench, start)
+    left = hold_left(bench, back)
+    row = bench.trace[-1]
+    status = await bench_read(bench, STATUS)
+    report(dut, f"VCO dead after a loss: states {[STATE_NAMES[s] for s in order]}, hold left {left} cycles after the "
+                f"return, fault {taken * PERIOD_PS * 1e-6:.1f} us after it, STATUS 0x{status:02x}")
+    check(order[:3] == [LOCKED, HOLD, POWER], f"states {order}, not a restart from step 1")
+    check(outcome_of(row) == FAULT_OUTCOME, f"ended at {outcome_of(row)}, not the fault outcome")
+    check(all(r["out_en"] == 0 for r in bench.trace[back:]), "out_en rose with the VCO stopped")
+    check(status >> 4 == FAULT and status & 0x0c == 0x0c, f"STATUS 0x{status:02x} does not show the fault")
+    assert_top_kept(bench)
+    assert_hold_left(bench)
+
+
 # LOCK
 
 @cocotb.test()
@@ -437,11 +763,14 @@ async def read_count_pair(bench):
 async def count_readback(dut):
     # The first lock is refused, so that the counts of two whole starts are read.
     bench = Bench(dut, load_corner(corner_file("tt")), noise_v=NOISE_V, near_off=4200)
-    history = []
+    history, updates = [0], []
 
     def remember(b, row):
+        # done and the new count come on the same edge, so equal counts in a row are each an update.
+        if row is not None and int(b.dut.u_counter.done.value):
+            updates.append(int(b.dut.u_counter.count.value))
         value = int(b.dut.u_counter.count.value)
-        if not history or history[-1] != value:
+        if history[-1] != value:
             history.append(value)
 
     bench.hooks.append(remember)
@@ -459,10 +788,10 @@ async def count_readback(dut):
     remember(bench, None)
     torn = [value for value in reads if value not in history]
     distinct = sorted(set(reads))
-    report(dut, f"COUNT: {len(reads)} pairs read over {len(history) - 1} updates, {len(distinct)} distinct counts, "
-                f"{len(torn)} torn")
+    report(dut, f"COUNT: {len(reads)} pairs read over {len(updates)} updates ({updates}), {len(distinct)} distinct "
+                f"counts, {len(torn)} torn")
     check(not torn, f"torn COUNT reads: {torn[:5]}")
-    check(len(history) > 15 and len(distinct) >= 10, "too few count updates seen")
+    check(len(updates) > 15 and len(distinct) >= 10, "too few count updates seen")
     check(any(value >= 0x100 for value in distinct) and any(value < 0x100 for value in distinct),
           "the counts never straddled 0x100")
 

@@ -11,13 +11,13 @@ ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 PERIOD_PS = 10_000
 
-STATE_NAMES = {0: "idle", 1: "power", 2: "search", 3: "calibrate", 4: "final", 5: "check", 6: "lock_wait",
-               7: "locked", 8: "hold"}
-IDLE, POWER, SEARCH, CALIBRATE, FINAL, CHECK, LOCK_WAIT, LOCKED, HOLD = range(9)
+STATE_NAMES = {0: "idle", 1: "power", 2: "search", 3: "calibrate", 4: "final", 5: "check", 6: "count",
+               7: "lock_wait", 8: "locked", 9: "hold", 10: "fault"}
+IDLE, POWER, SEARCH, CALIBRATE, FINAL, CHECK, COUNT, LOCK_WAIT, LOCKED, HOLD, FAULT = range(11)
 
 # REGISTERS
 CTRL, BAND, TAIL, STATUS, COUNT_LOW, COUNT_HIGH = range(6)
-RUN, OUT_ENABLE = 0x01, 0x02
+RUN, OUT_ENABLE, FORCE_FALLBACK, BAND_OVERRIDE, TAIL_OVERRIDE, CUR_OVERRIDE = 0x01, 0x02, 0x04, 0x08, 0x10, 0x20
 
 
 class CaseFailure(AssertionError):
@@ -43,8 +43,11 @@ class Bench:
     def __init__(self, dut, corner, **plant_settings):
         self.dut = dut
         self.corner = corner
-        # The comparator's own levels and stress code, which the corner files copy.
-        self.plant = Plant(corner, levels=comparator.levels(corner.vdd), **plant_settings)
+        # The corner's levels, and its stress code, which must be the RTL's.
+        if corner.stress_level_code != comparator.STRESS_CODE:
+            raise CaseFailure(f"corner {corner.name}: stress code {corner.stress_level_code}, the comparator's is "
+                              f"{comparator.STRESS_CODE}")
+        self.plant = Plant(corner, **plant_settings)
         self.stress_code = comparator.STRESS_CODE
         self.ref_present = True
         self.cycle = 0
@@ -69,7 +72,8 @@ class Bench:
         row.update(cycle=self.cycle, state=resolved(dut.u_sequencer.state), lock=resolved(dut.u_lock.lock),
                    out_en=resolved(dut.out_en), lor=resolved(dut.u_lor.lor), lor_fb=resolved(dut.u_lor.lor_fb),
                    cal_fail=resolved(dut.u_amp_cal.cal_fail), pd_raw=resolved(dut.pd, unknown=-1),
-                   ref=self.ref_present, near=resolved(dut.near, unknown=0), fb=self.plant.last.get("fb"))
+                   ref=self.ref_present, near=resolved(dut.near, unknown=0), fb=self.plant.last.get("fb"),
+                   amp=self.plant.amplitude(controls), fault=resolved(dut.u_amp_cal.fault))
         if not self.trace or self.trace[-1]["state"] != row["state"]:
             self.entries[row["state"]] = self.entries.get(row["state"], 0) + 1
         self.trace.append(row)
