@@ -3,7 +3,7 @@ BENCH ?= loop
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: check test signoff sim lock lock-full logic reset pending plots
+.PHONY: check test signoff sim lock lock-full logic reset logic-cases pending plots
 
 # README test command: unit tests, then the whole sign-off of every configuration
 check: test signoff pending
@@ -37,6 +37,10 @@ logic:
 
 reset:
 	signoff sim signoff/montail.toml reset --corner tt
+
+# logic bench corner files from the newest vco bench curves run of each corner under build/signoff
+logic-cases:
+	$(PYTHON) -m model.logic_curves --corners tt,ss,ff --out tests/cases
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

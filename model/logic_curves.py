@@ -242,19 +242,15 @@ def calibration_rule(over, search_band, check_band, cur_override=None, tail_over
     if not over(0, 4, True, band, 0) or over(0, 4, True, band, top):
         return FAULT
 
-    # CORE CURRENT
-    if cur_override is None:
-        cur = 0
-        while True:
-            tripped = over(cur, 4, False, band, top)
-            if tripped or cur == 7:
-                cur = cur - 1 if tripped and cur else cur
-                break
-            cur += 1
-    else:
-        cur = cur_override
-        while over(cur, 4, False, band, top) and cur:
-            cur -= 1
+    # CORE CURRENT, an override code being the ceiling
+    ceiling = 7 if cur_override is None else cur_override
+    cur = 0
+    while True:
+        tripped = over(cur, 4, False, band, top)
+        if tripped or cur == ceiling:
+            cur = cur - 1 if tripped and cur else cur
+            break
+        cur += 1
 
     retries, tail = 0, 4
     while True:

@@ -35,7 +35,8 @@ module amp_cal #(
     state_t;
 
   state_t     state;
-  logic       busy, descend;
+  logic       busy;
+  logic [2:0] ceiling;
   logic [2:0] bit_index, retries;
   logic [7:0] pass;
   logic [7:0] test_level;
@@ -68,12 +69,12 @@ module amp_cal #(
   assign middle      = longest_middle(pass);
   assign test_level  = {1'b0, fallback_level} + 8'(MARGIN);
   assign found_level = over ? level : fallback_level;
+  assign ceiling     = cur_override ? cur_value : 3'd7;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state          <= IDLE;
       busy           <= 1'b0;
-      descend        <= 1'b0;
       bit_index      <= '0;
       retries        <= '0;
       pass           <= '0;
@@ -155,15 +156,13 @@ module amp_cal #(
                 done     <= 1'b1;
                 state    <= IDLE;
               end else begin
-                // An override code is walked down from its value, the normal start walks up from 0.
-                descend  <= cur_override;
-                cur      <= cur_override ? cur_value : 3'd0;
                 fallback <= 1'b0;
                 state    <= CURRENT;
               end
             end
 
           // CORE CURRENT at tail code 4, the last code under the top level
+          // An override code is the ceiling of this walk, so that it is never applied over the top level.
           CURRENT:
             if (!busy) begin
               level  <= STRESS_LEVEL;
@@ -171,14 +170,14 @@ module amp_cal #(
               busy   <= 1'b1;
             end else if (decided) begin
               busy <= 1'b0;
-              if (descend ? !(over && cur != 3'd0) : (over || cur == 3'd7)) begin
+              if (over || cur == ceiling) begin
                 if (over && cur != 3'd0) cur <= cur - 3'd1;
                 fallback       <= 1'b1;
                 fallback_level <= '0;
                 bit_index      <= 3'd6;
                 state          <= FALLBACK;
               end else begin
-                cur <= descend ? cur - 3'd1 : cur + 3'd1;
+                cur <= cur + 3'd1;
               end
             end
 

@@ -200,7 +200,7 @@ def test_a_fallback_level_of_0_is_a_fault():
     assert calibration_rule(over, 13, 13) == FAULT
 
 
-def test_a_cur_override_walks_down_from_its_value():
+def test_a_cur_override_is_the_ceiling_of_the_current_step():
     amplitude = curve(fallback_base=0.855)        # tail code 4 crosses the top between cur 3 and 4
     assert calibration_rule(decide(amplitude), 13, 13, cur_override=7).cur == 3
     assert calibration_rule(decide(amplitude), 13, 13, cur_override=2).cur == 2

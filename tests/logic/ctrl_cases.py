@@ -370,17 +370,21 @@ async def stuck_comparator(dut, level):
     await power_on(bench)
     taken = await bench.until(lambda row: row["state"] == FAULT, COLDSTART_LIMIT)
     check(taken is not None, f"no fault with amp_ok stuck at {level}, state {STATE_NAMES.get(bench.state())}")
+    # The comparator check comes first, so the fault follows one or two decisions into calibration.
+    checked = len(bench.trace) - 1 - last_visit(bench, CALIBRATE)
     await bench.run_cycles(2 * WATCH)
     row = bench.trace[-1]
     status = await bench_read(bench, STATUS)
     highest = max(r["cur"] for r in bench.trace)
     expected = calibration_rule(lambda *decision: bool(level), row["band"], row["band"])
     margin, held = assert_top_kept(bench)
-    report(dut, f"amp_ok stuck at {level}: fault after {taken * PERIOD_PS * 1e-6:.1f} us, STATUS 0x{status:02x}, "
+    report(dut, f"amp_ok stuck at {level}: fault after {taken * PERIOD_PS * 1e-6:.1f} us, {checked} cycles into "
+                f"calibration, STATUS 0x{status:02x}, "
                 f"highest cur {highest}, {describe(bench, row)}, {over_top(margin, held)}")
     check(expected == FAULT_OUTCOME, "the rule itself does not find the fault")
     check(outcome_of(row) == FAULT_OUTCOME, f"ended at {outcome_of(row)}, not the fault outcome")
     check(highest == 0, f"cur reached {highest} with a stuck comparator")
+    check(checked <= (level + 1) * DECISION, f"the fault took {checked} cycles of calibration")
     check(all(r["out_en"] == 0 for r in bench.trace), "out_en rose with a stuck comparator")
     check(status >> 4 == FAULT and status & 0x0c == 0x0c, f"STATUS 0x{status:02x} does not show the fault")
     check(bench.state() == FAULT, "the sequencer left the fault")
@@ -395,6 +399,28 @@ async def comparator_stuck_low(dut):
 @cocotb.test()
 async def comparator_stuck_high(dut):
     await stuck_comparator(dut, 1)
+
+
+@cocotb.test()
+async def fallback_level_zero(dut):
+    """The tt fallback amplitude under level 0 at every cur but 0, as a detector that folds would read it: the
+    fallback level search ends at 0, which is a fault."""
+    corner = load_corner(corner_file("tt"))
+    corner.amp_fallback = corner.amp_fallback[:1] + [0.5] * 7
+    bench = Bench(dut, corner, noise_v=NOISE_V)
+    await power_on(bench)
+    taken = await bench.until(lambda row: row["state"] == FAULT, COLDSTART_LIMIT)
+    check(taken is not None, f"no fault, state {STATE_NAMES.get(bench.state())}")
+    await bench.run_cycles(100)
+    row = bench.trace[-1]
+    expected = expected_outcomes(bench)
+    margin, held = assert_top_kept(bench)
+    report(dut, f"fallback level 0: fault after {taken * PERIOD_PS * 1e-6:.1f} us, {describe(bench, row)}, "
+                f"{over_top(margin, held)}")
+    check(expected == {FAULT_OUTCOME}, f"the rule gives {sorted(expected)}")
+    check(outcome_of(row) == FAULT_OUTCOME, f"ended at {outcome_of(row)}, not the fault outcome")
+    check(all(r["out_en"] == 0 for r in bench.trace), "out_en rose")
+    assert_hold_left(bench)
 
 
 @cocotb.test()
@@ -482,32 +508,45 @@ async def override_in_calibration(dut):
     assert_hold_left(bench)
 
 
-@cocotb.test()
-async def override_at_start(dut):
-    """cur 7, tail code 6 and the nearest tail band written with run low and taken at ff when run rises: the
-    start walks cur down until the top level holds, and keeps the band and tail code."""
-    corner = load_corner(corner_file("ff"))
+async def override_at_start(dut, name, cur, tail):
+    """cur, tail code and the nearest tail band written with run low and taken when run rises. The override cur
+    is the ceiling of the current step, and the band and tail code are kept."""
+    corner = load_corner(corner_file(name))
     band = nearest_band(corner, "tail")
     bench = Bench(dut, corner, noise_v=NOISE_V)
     await bench.start()
     await bench.reset()
-    await write_overrides(bench, cur=7, tail=6, band=band, control=CUR_OVERRIDE | TAIL_OVERRIDE | BAND_OVERRIDE)
+    await write_overrides(bench, cur=cur, tail=tail, band=band, control=CUR_OVERRIDE | TAIL_OVERRIDE | BAND_OVERRIDE)
     await bench_write(bench, CTRL, RUN | OUT_ENABLE | CUR_OVERRIDE | TAIL_OVERRIDE | BAND_OVERRIDE)
     took = await cold_start(bench)
     row = bench.trace[-1]
-    found = check_outcome(bench, row, cur_override=7, tail_override=6)
+    found = check_outcome(bench, row, cur_override=cur, tail_override=tail)
     highest = max(r["cur"] for r in bench.trace)
     bands = {r["band"] for r in bench.trace if r["state"] in (CALIBRATE, FINAL, CHECK, COUNT, LOCK_WAIT, LOCKED)}
     margin, held = assert_top_kept(bench)
-    report(dut, f"overrides at the start: lock after {took:.1f} us, highest cur {highest}, bands {sorted(bands)}, "
-                f"{describe(bench, row)}, outcome {tuple(found)}, highest amplitude {margin * 1e3:+.1f} mV from the "
-                f"top level; {durations(bench)}")
-    check(highest == 7, "the override cur was never applied")
+    report(dut, f"overrides cur {cur}, tail {tail}, band {band} at the start at {name}: lock after {took:.1f} us, "
+                f"highest cur {highest}, bands {sorted(bands)}, {describe(bench, row)}, outcome {tuple(found)}, "
+                f"{over_top(margin, held)}; {durations(bench)}")
+    check(highest <= cur, f"cur reached {highest} over the override {cur}")
     check(bands == {band}, f"bands {sorted(bands)} used with band {band} overridden")
-    check(row["tail"] == 6 and row["fallback"] == 0, "the tail code override was not kept")
+    check(row["tail"] == tail and row["fallback"] == 0, "the tail code override was not kept")
     check(took < 100, f"cold start took {took:.1f} us")
     assert_search_rule(bench)
     assert_hold_left(bench)
+    return row
+
+
+@cocotb.test()
+async def override_at_start_tt(dut):
+    """At tt calibration would take cur 7, so cur 5 must end at 5."""
+    row = await override_at_start(dut, "tt", 5, 2)
+    check(row["cur"] == 5, f"cur {row['cur']}, not the override 5")
+
+
+@cocotb.test()
+async def override_at_start_ff(dut):
+    """At ff cur 7 would take the amplitude to 2.24 V, so the top level must hold it down."""
+    await override_at_start(dut, "ff", 7, 6)
 
 
 # LOSS OF REFERENCE
@@ -657,7 +696,7 @@ async def lor_vco_stopped(dut):
     report(dut, f"VCO stopped during a loss: states {[STATE_NAMES[s] for s in order]}, hold left {left} cycles after "
                 f"the return, lock {took:.1f} us after it, {describe(bench, row)}, highest amplitude "
                 f"{margin * 1e3:+.1f} mV from the top level")
-    check(order[:3] == [LOCKED, HOLD, POWER], f"states {order}, not a restart from step 1")
+    check(order[:3] == [LOCKED, HOLD, POWER], f"states {[STATE_NAMES[s] for s in order]}, not a restart from step 1")
     check(order.count(HOLD) == 1, "more than one hold")
     check(took < 100, f"the restart took {took:.1f} us")
     check_outcome(bench, row)
@@ -679,7 +718,7 @@ async def lor_vco_dead(dut):
     status = await bench_read(bench, STATUS)
     report(dut, f"VCO dead after a loss: states {[STATE_NAMES[s] for s in order]}, hold left {left} cycles after the "
                 f"return, fault {taken * PERIOD_PS * 1e-6:.1f} us after it, STATUS 0x{status:02x}")
-    check(order[:3] == [LOCKED, HOLD, POWER], f"states {order}, not a restart from step 1")
+    check(order[:3] == [LOCKED, HOLD, POWER], f"states {[STATE_NAMES[s] for s in order]}, not a restart from step 1")
     check(outcome_of(row) == FAULT_OUTCOME, f"ended at {outcome_of(row)}, not the fault outcome")
     check(all(r["out_en"] == 0 for r in bench.trace[back:]), "out_en rose with the VCO stopped")
     check(status >> 4 == FAULT and status & 0x0c == 0x0c, f"STATUS 0x{status:02x} does not show the fault")
