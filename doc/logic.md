@@ -6,15 +6,15 @@ The control logic is SystemVerilog in rtl/, one module a file, with montail_ctrl
 
 | module | clock | contents |
 |---|---|---|
-| montail_ctrl | both | top: resets, input synchronisers, override muxes, the pump and output gating |
-| sequencer | ref_clk | steps 1 to 6, hold after a loss of reference, lock timeout |
-| band_search | ref_clk | binary search in fallback, re-step and long counts in the chosen mode |
+| montail_ctrl | both | top: resets, input synchronisers, the pump and output gating |
+| sequencer | ref_clk | steps 1 to 6, hold after a loss of reference, the fault state, lock timeout |
+| band_search | ref_clk | binary search in fallback, re-step and long counts in the chosen mode, band override |
 | freq_counter | both | fb_clk counter, snapshots by toggle handshake, 256- and 2048-cycle windows |
-| amp_cal | ref_clk | core current, fallback level, tail code and stress check |
+| amp_cal | ref_clk | comparator check, core current, fallback level, tail code, stress check, top-level checks at the final band and in lock, overrides of cur, tail code and mode |
 | amp_decide | ref_clk | one comparator decision: 16-cycle wait, majority of three strobes |
 | lock_detect | ref_clk | 64 consecutive near samples to lock, 4 misses in 64 to drop |
 | lor_detect | both | reference toggle watched on both fb_clk edges, the loss flag and its clearing |
-| stop_ctrl | both | pd after a stop, timed on fb_clk |
+| stop_ctrl | both | pd after a stop, timed on fb_clk, and the fb_clk watch |
 | regs | ref_clk | register block |
 | sync2, reset_sync | one each | two-flop synchroniser, reset with synchronous release |
 
@@ -32,7 +32,7 @@ The control logic is SystemVerilog in rtl/, one module a file, with montail_ctrl
 | amp_strobe, amp_level[6:0] | out | comparator clock and threshold code |
 | out_en, pd | out | gated-output enable, power-down |
 
-The top has one parameter, STRESS_LEVEL, the amp_level code of the stress-safe top level. It is 109, the comparator's STRESS_CODE, and the logic bench fails when the two differ.
+The top has one parameter, STRESS_LEVEL, the amp_level code of the top (stress-safe) level. It is 109, the comparator's STRESS_CODE, and the logic bench fails when the two differ. If the comparator's code changes, only the parameter's value changes.
 
 ## Registers
 
@@ -45,7 +45,7 @@ The top has one parameter, STRESS_LEVEL, the amp_level code of the stress-safe t
 | 4 | COUNT low | 7:0 of the last frequency count; reading it latches the high byte | read |
 | 5 | COUNT high | 15:8 as latched by the last read of address 4 | read |
 
-Every register resets to zero, except the BAND and TAIL override values (band 16, tail code 4, cur 0). A read is any cycle with reg_addr set and reg_wr low. The overrides replace the calibrated codes at the outputs and are meant for test only, since the calibration does not see them.
+Every register resets to zero, except the BAND and TAIL override values (band 16, tail code 4, cur 0). A read is any cycle with reg_addr set and reg_wr low. The override bits of CTRL and the values in BAND and TAIL are written only while run reads low. A write while run is high changes run and out_enable alone, so a single write can set the overrides together with run.
 
 ## Start-up sequence
 
@@ -56,24 +56,51 @@ Setting run starts the sequencer, and clearing it stops it from any state. The s
 | 0 | idle | run low |
 | 1 | power | step 1: fallback, band 16, tail code 4, cur 0, vctrl held, pump off, 256 cycles |
 | 2 | search | step 2: binary band search in fallback |
-| 3 | calibrate | step 3: core current, fallback level, tail code, stress check |
-| 4 | final | step 4: re-step and long counts in the chosen mode |
-| 5 | check | step 4: stress check at the final band |
-| 6 | lock_wait | step 5: vctrl released, pump on, waiting for lock, 4096-cycle timeout |
-| 7 | locked | step 6: out_en follows out_enable |
-| 8 | hold | reference lost: codes kept, pump off |
+| 3 | calibrate | step 3: comparator check, core current, fallback level, tail code, stress check |
+| 4 | final | step 4: re-step with 256-cycle counts in the chosen mode |
+| 5 | check | step 4: top level at the re-step band |
+| 6 | count | step 4: long counts of the band and its neighbour |
+| 7 | lock_wait | step 5: vctrl released, pump on, waiting for lock, 4096-cycle timeout |
+| 8 | locked | step 6: out_en follows out_enable, top level strobed every 1024 cycles |
+| 9 | hold | reference lost: codes kept, pump off |
+| 10 | fault | comparator or stress fault: cur 0, fallback, outputs off until run is cleared |
 
-Every restart (lock timeout, a loss before step 4 has finished) goes through power. An assertion in montail_ctrl reports every cycle of states 2 to 5 with vctrl_hold low or cp_en high, and both benches fail on such a report.
+Every restart (lock timeout, a loss before step 4 has finished, a stopped fb_clk in hold) goes through power. An assertion in montail_ctrl reports every cycle of states 2 to 6 with vctrl_hold low or cp_en high, and a second one reports a fault with out_en high, cur above 0 or fallback low. Both benches fail on such a report.
 
-Band search counts fb_clk over 256 reference cycles after a 16-cycle wait and compares the count with 256. A higher band code lowers the frequency, so the search keeps a bit while the count reaches 256. Step 4 repeats 256-cycle counts in the chosen mode, stepping one band towards the target each time, until the error changes sign, for at most four steps and never past band 0 or 31. It then counts that band over 2048 cycles, counts the neighbour that the error points to, and keeps the nearer.
+Band search counts fb_clk over 256 reference cycles after a 16-cycle wait and compares the count with 256. A higher band code lowers the frequency, so the search keeps a bit while the count reaches 256. Step 4 repeats 256-cycle counts in the chosen mode, stepping one band towards the target each time, until the error changes sign, for at most four steps and never past band 0 or 31. After the top-level check it counts that band over 2048 cycles, counts the neighbour that the error points to, and keeps the nearer.
 
-Calibration works on the majority of three strobes, each read four cycles after its strobe, after a 16-cycle wait:
-- Core current: fallback cleared, tail code 4, cur raised from 0 while the amplitude stays under STRESS_LEVEL. The last code under it is kept.
+## Amplitude calibration and the top level
+
+Every comparator decision waits 16 cycles and takes the majority of three strobes, each read four cycles after its strobe. A decision takes 34 to 36 cycles. Calibration runs these steps at the search band:
+- Comparator check: in fallback at cur 0, level 0 must trip and STRESS_LEVEL must not.
+- Core current: fallback cleared, tail code 4, cur raised from 0 while the amplitude stays under STRESS_LEVEL. The last code under it is kept (cur 0 if cur 0 already trips).
 - Fallback level: fallback set, the highest level that the fallback amplitude exceeds, by a 7-bit binary search (L_fb).
-- Tail code: fallback cleared, codes 0 to 7 tested at L_fb + 1. The middle of the longest passing run is chosen (the lower middle for an even run). With no passing code, or with L_fb + 1 above 127, fallback is set and cal_fail raised.
+- Tail code: fallback cleared, codes 0 to 7 tested at L_fb + 1. The middle of the longest passing run is chosen (the first such run, and the lower middle for an even run). With no passing code, or with L_fb + 1 above 127, fallback is set and cal_fail raised.
 - Stress check: the chosen mode against STRESS_LEVEL. A trip lowers cur by one and repeats the fallback level and tail code steps, at most seven times in all.
 
-The same stress check runs at the final band. A trip there lowers cur, repeats the calibration from the fallback level, and then steps the band again. A trip with cur already at 0, or after the seventh retry, ends the calibration with cal_fail set.
+Step 4 then tests the chosen mode against STRESS_LEVEL at the band the re-step ends on, before the long counts. A trip lowers cur by one code at that band and tests again, without repeating any count, so each trip costs one decision (0.35 us).
+
+In lock the top level is strobed every 1024 cycles, counted from the entry to locked. A trip lowers cur by one code, and the next strobe comes with the timer, so that a rising amplitude is followed one code at a time while the loop absorbs each small frequency step.
+
+## Faults
+
+The following are faults:
+- a failed comparator check,
+- a fallback level of 0 (level 0 tripped at cur 0, so the comparator or its detector is broken),
+- a stress trip in step 3 with cur already 0 or after the seventh retry,
+- a trip at the final band or in lock with cur already 0.
+
+A fault sets cur to 0, fallback, tail code 4, cal_fail and cal_done, and the sequencer parks in the fault state with vctrl held and the pump off. out_en stays low, and both the state and the out_en gate look at the fault. Only clearing run, or a reset, leaves the fault. A fault is told apart from a calibration with no passing tail code by the state field of STATUS. In the second case cal_fail is set as well, but the PLL runs in fallback and locks with its outputs enabled.
+
+## Overrides
+
+The overrides take effect only when run rises, because they can be written only while run is low, and they enter the start at the points where the rule makes its choices:
+- cur_override makes the cur value the ceiling of the core current step. The step still raises cur from 0 and stops at the first code that trips, so an override code over the top level is never applied, and the stress checks that follow lower it as they would a calibrated code.
+- tail_override replaces the chosen tail code, in tail mode. The tail code search still runs but does not set cal_fail.
+- force_fallback selects fallback as the mode, with the tail code of the search (or the override).
+- band_override replaces the band search and the re-step and long counts of step 4 with the band value. The top level is still tested at that band.
+
+Writing cur 7 and every override in lock therefore changes nothing until the next start, and the codes the overrides set are checked against the top level like calibrated ones.
 
 ## Lock and loss of reference
 
@@ -82,6 +109,8 @@ Lock needs 64 consecutive near samples. In lock, 4 misses within a window of 64 
 Each reference edge toggles a flop, and the fb_clk domain samples that toggle on both of its edges. A period counts as empty only when neither sampler saw a change, because a sampler sitting on the reference edge can miss two toggles in a row when the frequency steps (see the note "Loss of reference flagged with the reference present"). Out of lock a loss is two empty periods in a row. In lock the falling fb_clk edge sits half a period from every reference edge, so the toggle is compared there without a synchroniser and one missing edge sets the flag half a period later.
 
 The flag gates cp_en and out_en directly, since the ref_clk domain stops with the reference. When the reference returns, the ref_clk domain sees the flag and the sequencer enters hold. The flag clears once the ref_clk domain has counted 16 reference cycles and the fb_clk domain has seen 16 periods in a row with a toggle. The second condition matters when the reference stops again during the count, which freezes the ref_clk side's count. A loss before step 4 has finished restarts from power. A loss after it keeps band, tail code and cur and returns to lock_wait.
+
+The flag clears only on fb_clk edges, so a VCO that stops during a loss would keep the sequencer in hold. In hold the sequencer therefore watches fb_clk through stop_ctrl's watch (no fb_clk edge for two reference cycles). When it has stopped, the sequencer resets the fb_clk domain through its reset synchroniser, which clears the flag, and starts again from power. If the VCO does not start again, the comparator check finds no amplitude and the start ends in the fault.
 
 ## Stop and power-down
 
@@ -100,49 +129,76 @@ Note that this leaves pd unknown in simulation until the drain fills, ten fb_clk
 | in lock, flag clear request | ref_clk | fb_clk | two falling-edge flops |
 | stop | ref_clk, rst_n | fb_clk | two flops, then the eight-stage drain |
 | fb_clk activity | fb_clk | ref_clk | falling-edge toggle, three flops |
+| fb_clk domain restart | ref_clk | fb_clk | a ref_clk flop ANDed into rst_n of the fb_clk reset_sync (asynchronous assertion, release on fb_clk) |
 | loss flag into cp_en, out_en | fb_clk | outputs | AND with ref_clk flops, no flop |
 
 ## Testbench
 
-The cocotb bench (tests/logic/ctrl_cases.py, with tests/logic/harness.py) closes the RTL around model/plant.py, which advances the analog top one reference cycle at a time. The plant reads the outputs at the falling reference edge and drives ref_clk, fb_clk, amp_ok and near as timed edges. While vctrl is held, it counts VCO cycles at the band's frequency itself, and once vctrl is released, the sampled loop of model/pll.py gives the fb_clk edges, vctrl and near. The amplitude comes from each corner's curves over cur and tail code, the comparator decision from the levels of model/comparator.py with 1 mV rms of seeded noise added at each strobe.
+The cocotb bench (tests/logic/ctrl_cases.py, with tests/logic/harness.py) closes the RTL around model/plant.py, which advances the analog top one reference cycle at a time. The plant reads the outputs at the falling reference edge and drives ref_clk, fb_clk, amp_ok and near as timed edges. While vctrl is held, it counts VCO cycles at the band's frequency itself, and once vctrl is released, the sampled loop of model/pll.py gives the fb_clk edges, vctrl and near. The amplitude comes from the corner's curves over cur and tail code, and the comparator decides against the corner's cmp_levels with 1 mV rms of seeded noise added at each strobe. The corner's stress_level_code must equal STRESS_CODE.
 
-The corner files tests/cases/logic_tt.json, logic_ss.json and logic_ff.json hold the following. Only the anchor points are measured. The shape of the curves between them is our own assumption, and the bench uses them as test inputs, not as predictions.
-- Band tables, 1/f² linear between the frequencies of bands 0, 16 and 31 at tt ("VCO", Results at typical) and of bands 0 and 31 at ss and ff ("VCO", Corners), in both modes.
-- KVCO from the first loop at tt (59.2 MHz/V) and from "VCO", Corners at ss and ff (56.3 and 55.0 MHz/V) and the pump current of the first loop scaled with vdd. R, C1, C2, the reset pulse and the divider delay are the plan's values.
-- Tail code 4 amplitude against cur, linear through points of the VCO bench (schematic, near 3.2 GHz, vctrl at vmid, run by hand on 2026-12-22): tt 1.543 V at cur 4 and 1.590 V at cur 5, ss 1.386 V at cur 7, ff 1.845 V at cur 2 and 1.952 V at cur 4.
-- Gain of the best tail code over fallback rising with cur to the figures of the design review of the first loop (case 11): +4.0% (tt), +1.4% (ss) and +5.9% (ff). At tt and ss, codes 3 and 4 are on top. At ff the top is at codes 5 and 6, with code 4 5.6% lower, because the review found code 4 off tune at ff (case 23).
-- A copy of the comparator's levels(vdd) and STRESS_CODE as of 2026-12-22 00:38. The bench itself takes both from model/comparator.py at run time.
+The plant has these settings for the cases:
+
+| setting | effect |
+|---|---|
+| band_gain, band_reference | fractional amplitude change per band code below the reference band |
+| amp_stuck | amp_ok pinned at 0 or 1 |
+| ramp_rate, ramp_limit, ramp_after | amplitude scaled up by ramp_rate a cycle, to at most ramp_limit, once the pump has run ramp_after cycles |
+| stop_vco(cycles) | the VCO stops (no fb_clk edges, no amplitude) and starts again after that many cycles, or never |
+| vctrl_stuck, fast_hz, near_off | vctrl pinned, the VCO moved up, the lock window kept closed |
+
+Calibration cases do not assert fixed codes. A Python reference of the rule (calibration_rule in model/logic_curves.py) runs on the plant's own curves and levels, at the search band and the re-step band that the RTL used, with every override the case set. A decision whose amplitude lies within 5 mV (5 sigma of the noise) of its level is taken both ways, and the RTL's codes at the first out_en must be one of the outcomes reached.
+
+Two rules are checked in every new case. The first is that every setting whose amplitude is over the top level (widened by 5 mV) must be gone by the end of the step that made it. That is step 3's stress check for a setting made in calibration, step 4's check for one made in the re-step, and the first strobe in lock for one made in the long counts or later. Anywhere else it may last 48 cycles, one decision with margin. The second is that the sequencer must leave every hold within 64 cycles of the reference's return.
+
+## Corner files
+
+The corner files tests/cases/logic_tt.json, logic_ss.json and logic_ff.json are generated by model/logic_curves.py (`make logic-cases`) from the curves.json that `python3 -m model.vco_bench --curves` writes for each corner, the newest run of each corner under build/signoff being used. A file can also be named, as in `python3 -m model.logic_curves build/signoff/<run>/spec/vco/tt/curves.json`. The generated file holds:
+- amp_fallback and amp_tail from the run, at its calibration band and vmid,
+- both band tables at vmid, linear between the run's coverage at vctrl 0.35 V and vdd - 0.35 V (KVCO droops towards the top of the window, so the tables are an estimate to a few MHz),
+- cmp_levels, the comparator's design levels scaled by the ratio of measured trip to design level, interpolated in code between the measured codes and held beyond them,
+- vdd, vmid and the stress code from the run (the generator stops if the code is not STRESS_CODE),
+- the loop fields (pump, filter, KVCO, reset pulse, divider delay, vctrl_min and the varactor branch) kept from the file it replaces.
+
+A "generated" header names the source file, its SHA-256 and time, the commit, the run's temperature and band, the trips and the vco bench's own calibration. load_corner sets the header aside.
+
+Until the curves runs exist, the files are the hand-made ones described in the results below, and the generator is tested on a made-up curves file (tests/cases/logic_curves_made_up.json).
 
 ## Results
 
-Run L5 is `signoff sim` of the logic and reset benches at tt on 2026-12-22 between 02:09 and 02:11, with the two [[bench]] entries of the sign-off configuration in a private configuration. It is the RTL around the model, and no figure is from transistors.
+Run L6 is `signoff sim signoff/montail.toml logic --corner tt` and `reset` on 2026-12-22 at 17:58 and 17:59 UTC, at commit 9daf02e, on the hand-made corner files. It is the RTL around the model, and no figure is from transistors. The hand-made files hold band tables interpolated between a few measured bands, and tail and fallback curves anchored on VCO bench points near 3.2 GHz of 2026-12-22, with shapes that are our assumption (tops at tail codes 3 and 4 at tt and ss, at 5 and 6 at ff). Their cmp_levels are the comparator's design levels.
 
-| case | checks | result in run L5 |
+| case | checks | result in run L6 |
 |---|---|---|
-| coldstart_tt, _ss, _ff | lock within 100 us, pd defined after 16 reset cycles, no hold, the stress level kept, tail mode, band next to the nearest | pass. 74.2, 74.7 and 83.1 us. Tail codes 3, 3 and 5, cur 7, 7 and 0 |
-| coldstart_ss_low_gain | the ss curves with the best code only 0.69% over fallback at cur 7 (the VCO bench's ss figure of 2026-12-22 02:00): a tail code on the top of the curve | pass. Tail code 3, cur 7, 74.7 us |
-| calibration_no_pass | tail 3% under fallback at every code: fallback, cal_fail in STATUS, TAIL reads fallback | pass |
-| calibration_ff_final_band_trip | ff curves 8% lower, tail mode 75 MHz below fallback, 1% more amplitude a band code lower: a trip at the final band, a second band step, final setting under the stress level | pass. cur 2 at the first check, 1 at the second, band 10 |
-| band_restep | tail mode 60 MHz above fallback: final band the nearest in tail mode, at most four steps | pass. Band 13 after search, 15 after step 4 |
-| band_half_step | 3.2 GHz half a step plus one 2048-cycle count from band 13: band 14 chosen | pass |
-| lor_each_step | 30-cycle loss in power, search, calibrate, final, lock_wait and locked: one hold, restart from power before step 4 ends, codes held after it, pump and out_en off during the loss | pass. Relock 3.45 and 3.52 us |
-| lor_interrupted_return | in lock, 20 cycles lost, 5 back, 20 lost again: one hold, the flag cleared no sooner than 16 cycles after the last return, codes held | pass. Flag cleared after 17 cycles, relock 3.45 us |
-| relock_phase_sweep | 20-cycle loss at 16 return phases: one hold each, band unchanged, relock under 5 us | pass. Worst 3.52 us |
-| lock_refused | near held low for 4200 pumped cycles: the 4096-cycle timeout restarts from power, hold and pump checked throughout, lock on the retry | pass |
-| vco_fast, vctrl_clamped | VCO 60 MHz fast once pumped, or vctrl held at vdd - 0.35 V: no lock, the timeout restarts from power | pass. Longest run of near samples 4 and 0 |
-| count_readback | COUNT read back to back over two whole starts: no pair outside the counter's own values | pass. 6086 pairs over 16 updates, none torn |
-| stop_sequence | run cleared in lock: at least 8 fb_clk edges from out_en falling to pd rising, then run set again: a second cold start with no hold | pass. 10 edges, second lock after 71.7 us |
-| reset_during_lor | reset with the reference lost: pd after at least 8 fb_clk edges, out_en low | pass. 10 edges |
-| reset_vco_stopped, stop_vco_stopped | reset or stop with fb_clk stopped: pd high within three reference cycles | pass |
+| coldstart_tt, _ss, _ff | lock within 100 us, outcome of the rule, band next to the nearest, no hold, pd defined after 16 reset cycles | pass. 71.7, 75.3 and 84.8 us. tt cur 7, tail code 3, ss cur 7, tail code 3, ff cur 0, tail code 5 |
+| coldstart_ss_low_gain | the ss curves with the best code only 0.69% over fallback at cur 7 | pass. cur 7, tail code 3, 75.3 us |
+| calibration_no_pass | tail 3% under fallback at every code: fallback, cal_fail and cal_done in STATUS, TAIL reads fallback, outcome of the rule | pass |
+| final_band_trip | ff curves scaled so the best code crosses the top level between cur 3 and 4, tail mode 75 MHz below fallback, amplitude rising below the search band: a trip at the check, no part of step 4 repeated, lock within 100 us | pass. Band 10 at the check, cur 3 to 1, 91.6 us |
+| band_restep, band_half_step | re-step to the nearest tail band in at most four steps, the nearer of two bands by the long counts | pass. Band 13 to 15, band 14 |
+| comparator_stuck_low, _high | amp_ok stuck at ff: fault within one or two decisions of calibration, cur never above 0, out_en never high, STATUS state 10 with cal_fail and cal_done | pass. Fault after 36 and 70 cycles of calibration, STATUS 0xac |
+| fallback_level_zero | fallback amplitude under level 0 above cur 0: fault, outputs off | pass |
+| amplitude_drift_in_lock | tt amplitude up 14% over 60 us after lock: cur lowered one code a strobe to the last code under the top level, lock and out_en held | pass. cur 7 to 4, 13.6 mV over the top level for at most 575 cycles |
+| override_in_lock | every override with cur 7, band 0 and tail code 7 written in lock at ff | pass. CTRL reads 0x03, codes unchanged, out_en held |
+| override_in_calibration | the same writes during calibration at ff | pass. Outcome of the rule without overrides (cur 0, tail code 5) |
+| override_at_start_tt, _ff | cur, tail code and band written with run low: band and tail code kept, cur under its ceiling, outcome of the rule | pass. tt cur 5 (ceiling), tail code 2, 12.7 us. ff cur 7 taken to 0, tail code 6, 23.8 us |
+| lor_each_step | 30-cycle loss in power, search, calibrate, final, count, lock_wait and locked: one hold, restart from power before step 4 ends, codes held after it | pass. Relock 3.05 and 3.52 us |
+| lor_interrupted_return | 20 cycles lost, 5 back, 20 lost again: one hold, the flag cleared no sooner than 16 cycles after the last return | pass. 17 cycles, relock 3.45 us |
+| relock_phase_sweep | 20-cycle loss at 16 return phases: band unchanged, relock under 5 us | pass. Worst 3.52 us |
+| lor_vco_stopped | the VCO stops during a loss and starts 50 cycles after the return: hold left through power, lock again | pass. Hold left 8 cycles after the return, lock 72.5 us after it |
+| lor_vco_dead | the VCO stops during a loss for good: hold left through power, fault | pass. Hold left after 8 cycles, fault 16.8 us after the return |
+| lock_refused, vco_fast, vctrl_clamped | no lock: the 4096-cycle timeout restarts from power | pass |
+| count_readback | COUNT read back to back over two starts: no torn pair | pass. 6039 pairs over 16 updates |
+| stop_sequence, reset_during_lor | at least 8 fb_clk edges from out_en falling to pd rising, restart after the stop | pass. 10 edges, second lock after 72.7 us |
+| reset_vco_stopped, stop_vco_stopped | pd high within three reference cycles with fb_clk stopped | pass |
 
-The bench ran 19 cases with no failure in 67.9 CPU seconds. Icarus prints a failed RTL assertion and runs on, so the bench also reads the simulation log and adds a failed case when the step rule's assertion fired. It did not fire. Two more cases, coldstart_model and relock_model, serve the model bench through run_model_cases() with its fitted corner, and the logic bench leaves them out.
+The bench ran 29 cases with no failure in 67.7 CPU seconds. Icarus prints a failed RTL assertion and runs on, so the bench also reads the simulation log and adds a failed case when an assertion fired. None did. Two more cases, coldstart_model and relock_model, serve the model bench through run_model_cases() with its fitted corner. The model bench at tt (18:02 UTC, same commit, model corner fitted to the schematic) gave a cold start of 75.05 us and a worst relock of 3.84 us with no failed case.
 
-The reset test (tests/logic/reset_tb.sv) holds rst_n low with every input but the clocks unknown, releases it with the inputs known, runs 3000 cycles after setting run with random amp_ok and near, then resets again with the inputs unknown. It samples every output at each falling reference edge, from the 16th cycle of the power-on reset. In run L5 it took 3161 samples and found no unknown output (9 unknown outputs before the 16th cycle, all pd). It used 0.28 CPU seconds, and the bench fails if the RTL's assertion fires.
+The reset test (tests/logic/reset_tb.sv) holds rst_n low with every input but the clocks unknown, releases it with the inputs known, runs 3000 cycles after setting run with random amp_ok and near, then resets again with the inputs unknown. It samples every output at each falling reference edge, from the 16th cycle of the power-on reset. In run L6 it took 3161 samples and found no unknown output (9 unknown outputs before the 16th cycle, all pd), in 0.17 CPU seconds.
 
-Yosys with read_slang (`synth -top montail_ctrl` and `check -assert`, 2026-12-22) maps montail_ctrl to 1750 generic cells, 326 of them flops, with no latch, and slang reports no error or warning.
+Yosys with read_slang (`synth -top montail_ctrl` and `check -assert`) maps montail_ctrl to 2005 generic cells, 347 of them flops, with no latch, and slang reports no error or warning.
 
 ## Not covered
 
 - A reset with both clocks stopped cannot raise pd, as above.
-- The plant ignores the 2 MHz that each tail code moves the frequency. Its amplitude curves do not depend on the band, except through the band gain of the trip case.
+- The plant ignores the 2 MHz that each tail code and the frequency that each cur code move the VCO. Its amplitude curves do not depend on the band, except through band_gain.
+- The long counts can end on the neighbour of the band that step 4 tested. Its amplitude is then checked only by the first strobe in lock, 1024 cycles after lock.
 - The OpenROAD flow and its slack are not part of this work.
