@@ -275,19 +275,87 @@ def worst(figures):
     return name, figures[name]
 
 
-def noise_to_phase_noise(gamma, density, q_max, offsets):
+def noise_to_phase_noise(gamma, density, q_max, offsets, low=None):
     """L(offset) in dBc/Hz of a white current source of one-sided density (A^2/Hz, one value or one per
-    phase) through its ISF (samples over one cycle): Gamma_rms^2 i^2 / (2 q_max^2 dw^2)."""
+    phase) through its ISF (samples over one cycle): Gamma_rms^2 i^2 / (2 q_max^2 dw^2). When the density
+    at low frequency differs from that near the harmonics, low (phases x offsets) replaces it in the ISF's
+    dc term."""
     gamma, density = np.asarray(gamma, float), np.asarray(density, float)
     if gamma.size < 8 or not np.all(np.isfinite(gamma)) or not np.all(np.isfinite(density)) or np.any(density < 0):
         raise IsfError("the ISF or the noise density is missing or not finite")
-    weighted = np.mean(gamma ** 2 * density)
     offsets = np.asarray(offsets, float)
+    weighted = np.mean(gamma ** 2 * density)
+    if low is not None:
+        low = checked_spectrum(low, gamma.size, offsets.size)
+        weighted = weighted - np.mean(gamma * np.sqrt(density)) ** 2 + np.mean(gamma[:, None] * np.sqrt(low), axis=0) ** 2
     return 10 * np.log10(weighted / (2 * q_max ** 2 * (2 * math.pi * offsets) ** 2))
+
+
+def flicker_to_phase_noise(gamma, density, q_max, offsets):
+    """L(offset) in dBc/Hz of a low-frequency noise through the ISF's dc term: the density (phases x
+    offsets, A^2/Hz at each offset) modulates the same noise at every phase, so the phase drifts at
+    mean(Gamma sqrt(i^2)) / q_max and L = mean(Gamma sqrt(i^2))^2 / (2 q_max^2 dw^2)."""
+    gamma = np.asarray(gamma, float)
+    offsets = np.asarray(offsets, float)
+    if gamma.size < 8 or not np.all(np.isfinite(gamma)):
+        raise IsfError("the ISF is missing or not finite")
+    density = checked_spectrum(density, gamma.size, offsets.size)
+    drift = np.mean(gamma[:, None] * np.sqrt(density), axis=0)
+    return 10 * np.log10(drift ** 2 / (2 * q_max ** 2 * (2 * math.pi * offsets) ** 2))
+
+
+def checked_spectrum(density, phases, offsets):
+    density = np.asarray(density, float)
+    if density.shape != (phases, offsets):
+        raise IsfError(f"a spectrum holds {density.shape} values, expected {phases} phases by {offsets} offsets")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise IsfError("a spectrum is not a finite density")
+    return density
 
 
 def power_sum_db(levels):
     return 10 * np.log10(np.sum([10 ** (np.asarray(level) / 10) for level in levels], axis=0))
+
+
+def crossover(frequencies, falling, flat):
+    """Frequency at which the level `falling` (dB) meets `flat`, by interpolation in log frequency, or by a
+    straight line through the two nearest points when they do not meet inside the range."""
+    frequencies = np.log10(np.asarray(frequencies, float))
+    difference = np.asarray(falling, float) - np.asarray(flat, float)
+    if difference.shape != frequencies.shape or difference.size < 2 or not np.all(np.isfinite(difference)):
+        raise IsfError("the levels to compare are missing, unequal or not finite")
+    change = np.nonzero((difference[:-1] >= 0) & (difference[1:] < 0))[0]
+    if len(change):
+        index = change[0]
+    else:
+        index = 0 if difference[0] < 0 else len(difference) - 2
+    slope = (difference[index + 1] - difference[index]) / (frequencies[index + 1] - frequencies[index])
+    if not slope < 0:
+        raise IsfError("the levels do not converge with frequency, so they have no crossover")
+    return 10 ** (frequencies[index] - difference[index] / slope)
+
+
+def nyquist(admittance, temperature):
+    """One-sided noise current density (A^2/Hz) of a passive network from its admittance: 4 k T Re(Y)."""
+    conductance = complex(admittance).real
+    if not conductance >= 0 or not math.isfinite(conductance):
+        raise IsfError(f"a passive network reads a conductance of {conductance:.4g} S")
+    return 4 * BOLTZMANN * temperature * conductance
+
+
+def figure_of_merit(level, f0, offset, power):
+    """FoM in dBc/Hz from L (dBc/Hz) at the offset and the DC power (W)."""
+    if not power > 0:
+        raise IsfError(f"the core power is {power!r} W")
+    return -level + 20 * math.log10(f0 / offset) - 10 * math.log10(power / 1e-3)
+
+
+def fom_limit(q, temperature):
+    """The figure of merit of a tank of quality factor q with no other noise at full efficiency,
+    10 log10(2 Q^2 1 mW / (k T)), eq. (1) of the reference paper."""
+    if not q > 0 or not temperature > 0:
+        raise IsfError(f"quality factor {q!r} or temperature {temperature!r} is not positive")
+    return 10 * math.log10(2 * q ** 2 * 1e-3 / (BOLTZMANN * temperature))
 
 
 # NETLIST
@@ -313,11 +381,6 @@ def instance_nodes(words, cells):
     return words[1:-1], words[-1].lower()
 
 
-def connect(name, cell, cells, rename):
-    if cell not in cells:
-        raise IsfError(f"subcircuit {cell} is not in the netlist")
-    ports = cells[cell][0]
-    return f"{name} " + " ".join(rename(port) for port in ports) + f" {cell}"
 
 
 # SIMULATION
@@ -357,7 +420,25 @@ class Runner:
         return results
 
 
+
+
 # OSCILLATOR DECK
+
+SUPPLY_METER = "vcore_supply"
+NETWORK_NAMES = {"coil_main": "coil", "vco_bank": "bank", "vco_varactor": "varactor",
+                 "amp_cmp": "comparator", "quad_div": "divider", "cml2cmos": "converter"}
+
+
+@dataclass
+class Element:
+    level: str                # core, vco (the assembly around the core) or deck (around the vco)
+    name: str
+    vectors: list             # deck vector of each node
+    tail: list                # model or cell and parameters, or the value
+
+    def line(self, rename, suffix):
+        return " ".join([f"{self.name}_{suffix}"] + [rename(vector) for vector in self.vectors] + self.tail)
+
 
 class Oscillator:
     """The VCO with its real loads (bias, comparator, quadrature divider, converters) at one set of codes."""
@@ -431,6 +512,24 @@ class Oscillator:
                 return vectors[2]
         raise IsfError(f"no {kind} device")
 
+    def elements(self):
+        """Every element of the oscillator but the pair: the core's own, the instances of the vco assembly
+        around the core, and the instances and elements of the deck around the vco."""
+        pair_names = {name for name, *_ in self.pair()}
+        found = []
+        for words in self.cells["vco_core"][1]:
+            if words[0].lower() in pair_names:
+                continue
+            nodes = element_nodes(words, self.cells)
+            found.append(Element("core", words[0].lower(), [self.core_vector(node) for node in nodes], words[1 + len(nodes):]))
+        for words in self.cells["vco"][1]:
+            nodes, cell = instance_nodes(words, self.cells)
+            if cell == "vco_core":
+                continue
+            found.append(Element("vco", words[0].lower(), [self.vco_vector(node) for node in nodes],
+                                 [cell] + [word for word in words if "=" in word]))
+        return found + self.deck_elements()
+
     # DECKS
 
     def drivers(self, nodes):
@@ -442,7 +541,7 @@ class Oscillator:
         lines += [f"vvctrl vctrl_drive 0 {self.vctrl:.6f}", "rvctrl vctrl_drive vctrl 1k"]
         return lines
 
-    def circuit(self):
+    def deck_elements(self):
         def amp(port):
             level = re.match(r"level(\d)$", port)
             return {"inp": "tankp", "inn": "tankn", "strobe": "amp_strobe", "ok": "amp_ok", "vss": "0"}.get(
@@ -457,24 +556,32 @@ class Oscillator:
         def converter(positive, negative, out):
             return lambda port: {"inp": positive, "inn": negative, "out": out, "vss": "0"}.get(port, port)
 
-        lines = ["", "* OSCILLATOR AND ITS LOADS",
-                 connect("xbias", "bias", self.cells, plain),
-                 connect("xvco", "vco", self.cells, on_tank),
-                 connect("xamp", "amp_cmp", self.cells, amp),
-                 connect("xquad", "quad_div", self.cells, on_tank),
-                 connect("xconv0", "cml2cmos", self.cells, converter("ip", "in", "ck0")),
-                 connect("xconv90", "cml2cmos", self.cells, converter("qp", "qn", "ck90")),
-                 connect("xconv180", "cml2cmos", self.cells, converter("in", "ip", "ck180")),
-                 connect("xconv270", "cml2cmos", self.cells, converter("qn", "qp", "ck270"))]
+        found = []
+        for name, cell, rename in (("xbias", "bias", plain), ("xamp", "amp_cmp", amp), ("xquad", "quad_div", on_tank),
+                                   ("xconv0", "cml2cmos", converter("ip", "in", "ck0")),
+                                   ("xconv90", "cml2cmos", converter("qp", "qn", "ck90")),
+                                   ("xconv180", "cml2cmos", converter("in", "ip", "ck180")),
+                                   ("xconv270", "cml2cmos", converter("qn", "qp", "ck270"))):
+            found.append(Element("deck", name, [rename(port) for port in self.cells[cell][0]], [cell]))
         # The pump's mirror is absent here, so a resistor stands in for its diode.
-        lines += ["rib_cp vdd ib_cp 35k"]
+        found.append(Element("deck", "rib_cp", ["vdd", "ib_cp"], ["35k"]))
         for pin in ("ck0", "ck90", "ck180", "ck270"):
-            lines += [f"xload_{pin} {pin} 0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74"]
+            found.append(Element("deck", f"xload_{pin}", [pin, "0"], ["sky130_fd_pr__cap_mim_m3_1", "w=2.74", "l=2.74"]))
+        return found
+
+    def circuit(self):
+        vco_ports = [{"outp": "tankp", "outn": "tankn", "vss": "0", "vdd": "vdd_core"}.get(port, port)
+                     for port in self.cells["vco"][0]]
+        lines = ["", "* OSCILLATOR AND ITS LOADS", " ".join(["xvco"] + vco_ports + ["vco"])]
+        lines += [" ".join([element.name] + element.vectors + element.tail) for element in self.deck_elements()]
+        # A 0 V source meters the VCO's own supply current for the figure of merit.
+        lines += [f"{SUPPLY_METER} vdd vdd_core 0"]
         nodes = [node for line in lines[2:] for node in line.split()[1:-1]]
         return self.drivers(nodes) + lines
 
     def transient(self, stop, step, saves, kicks=()):
-        """kicks: (name, into, out of, [(time, charge)], sigma) Gaussian charge pulses."""
+        """kicks: (name, into, out of, [(time, charge)], sigma) Gaussian charge pulses. saves are node vectors,
+        or source currents written i(name)."""
         vdd = self.vdd
         lines = ["* montail isf oscillator", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{path}"' for path in self.files]
@@ -490,7 +597,7 @@ class Oscillator:
                      for time, charge in pulses]
             lines += [f"b{name} {out_of} {into} i=0"] if not terms else [f"b{name} {out_of} {into} i=" + terms[0]]
             lines += [f"+ +{term}" for term in terms[1:]]
-        names = " ".join(f"v({vector})" for vector in saves)
+        names = " ".join(vector if vector.startswith("i(") else f"v({vector})" for vector in saves)
         lines += ["", ".options klu", ".control", "set num_threads=1", "option method=trap", f"save {names}",
                   f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata waves.data {names}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -503,20 +610,35 @@ class Oscillator:
 
     def tail_coil(self, node):
         """Cell of the coil on a tail node of the vco assembly."""
+        return self.tail_coil_line(node)[0]
+
+    def tail_coil_line(self, node):
+        """Cell of the coil on a tail node and the vector at its other end."""
         for words in self.cells["vco"][1]:
             nodes, cell = instance_nodes(words, self.cells)
-            if cell.startswith("coil") and self.vco_vector(nodes[0]) == node:
-                return cell
+            vectors = [self.vco_vector(net) for net in nodes[:2]]
+            if cell.startswith("coil") and node in vectors:
+                return cell, vectors[1 - vectors.index(node)]
         raise IsfError(f"no coil on {node}")
 
-    # NOISE DECK
+    # NOISE DECKS
+    # Each network or device sits alone with its other nets held at the oscillator's voltages by ideal
+    # sources, so that a test source sees nothing else. The held sources are fixtures of the estimate.
 
-    def noise_deck(self, swing, bias):
-        """.noise of the tank's and tails' passive networks and of each core device at every bias point."""
-        lines = ["* montail isf noise", f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{path}"' for path in self.files]
-        held = {}
+    def deck_start(self, title):
+        lines = [f"* montail isf {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        return lines + [f'.include "{path}"' for path in self.files]
 
+    def deck_end(self, lines, body, held, commands):
+        nodes = [node for line in body for node in line.split()[1:]]
+        lines += self.drivers(nodes)
+        lines += ["", "* HELD NETS"] + [f"v{node} {node} 0 dc {value:.6f}" for node, value in held.items()]
+        lines += ["", "* NETWORKS AND DEVICES"] + body
+        lines += ["", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"] + commands
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def holder(self, bias, held):
         def hold(vector):
             if vector in ("0", "vdd") or CONTROLS.match(vector) or vector == "vctrl":
                 return vector
@@ -525,63 +647,74 @@ class Oscillator:
             node = "h_" + re.sub(r"\W", "_", vector)
             held[node] = bias["dc"][vector]
             return node
+        return hold
 
-        # Passive networks: every instance of the vco assembly on the tank or a tail node, but the core,
-        # and the core's own parts on the tail nodes but the pair. Their other nets are held at the
-        # oscillator's mean voltages.
-        networks = {"tank": ("tankp", "tankn"), "tail_n": (self.tail_node("n"),), "tail_p": (self.tail_node("p"),)}
-        pair_names = {name for name, *_ in self.pair()}
-        body, commands, impedances = [], [], []
-        for source, watched in networks.items():
-            local = {vector: f"{source}_{index}" for index, vector in enumerate(watched)}
+    def tank_networks(self):
+        """Every element on the tank but the pair, in groups that are each a source of their own: the
+        instances of the vco assembly and the loads of the deck by cell, the core's wiring with the coil."""
+        groups = {}
+        for element in self.elements():
+            if not {"tankp", "tankn"} & set(element.vectors):
+                continue
+            group = "coil" if element.level == "core" else NETWORK_NAMES.get(element.tail[0], element.tail[0])
+            groups.setdefault(group, []).append(element)
+        if "coil" not in groups:
+            raise IsfError("no coil across the tank")
+        return groups
 
-            def name(vector, local=local):
-                return local.get(vector) or hold(vector)
+    def tail_networks(self):
+        """The tail nodes' own networks: every element on a tail node but the pair and the tank's."""
+        networks = {}
+        for kind in ("n", "p"):
+            node = self.tail_node(kind)
+            networks[f"tail_{kind}"] = (node, [element for element in self.elements() if element.level != "deck"
+                                               and node in element.vectors and not {"tankp", "tankn"} & set(element.vectors)])
+        return networks
 
-            for words in self.cells["vco"][1]:
-                nodes, cell = instance_nodes(words, self.cells)
-                vectors = [self.vco_vector(node) for node in nodes]
-                if cell == "vco_core" or not set(vectors) & set(watched):
-                    continue
-                if source != "tank" and {"tankp", "tankn"} & set(vectors):
-                    continue
-                params = [word for word in words if "=" in word]
-                body.append(" ".join([f"{words[0]}_{source}"] + [name(vector) for vector in vectors] + [cell] + params))
-            for words in self.cells["vco_core"][1]:
-                if words[0].lower() in pair_names:
-                    continue
-                nodes = element_nodes(words, self.cells)
-                count = len(nodes)
-                vectors = [self.core_vector(node) for node in nodes]
-                if not set(vectors) & set(watched):
-                    continue
-                if {"tankp", "tankn"} & set(vectors) and source != "tank":
-                    continue
-                body.append(" ".join([f"{words[0]}_{source}"] + [name(vector) for vector in vectors] + words[1 + count:]))
-            first = local[watched[0]]
-            if source == "tank":
-                second = local[watched[1]]
-                body += [f"itest_{source} {second} {first} dc 0 ac 1",
-                         f"lbias_{source} {first} h_tank_cm 1u"]
-                held["h_tank_cm"] = bias["tank_cm"]
-                output, frequency = f"v({first},{second})", swing.f0
-            else:
-                body += [f"itest_{source} 0 {first} dc 0 ac 1"]
-                output, frequency = f"v({first})", 2 * swing.f0
-            commands += [f"noise {output} itest_{source} lin 1 {frequency:.6e} {frequency:.6e}",
-                         f"echo noise_result {source} 0 $&inoise_spectrum"]
-            if source != "tank":
-                impedances.append((source, first))
+    def networks_deck(self, swing, bias):
+        """.ac of the tank's and tails' networks, each alone, at f0 and 2f0, and .noise of the loads on the tank."""
+        lines = self.deck_start("noise networks")
+        held, body, commands = {}, [], []
+        hold = self.holder(bias, held)
+        held["h_tank_cm"] = bias["tank_cm"]
+        groups = self.tank_networks()
+        for group, members in groups.items():
+            local = {"tankp": f"{group}_p", "tankn": f"{group}_n"}
+            body += [element.line(lambda vector, local=local: local.get(vector) or hold(vector), group) for element in members]
+            # The fixture's coils set the common mode and carry no noise.
+            body += [f"itest_{group} {group}_n {group}_p dc 0 ac 1", f"lbias_{group}_p {group}_p h_tank_cm 1u",
+                     f"lbias_{group}_n {group}_n h_tank_cm 1u"]
+        commands += [f"ac lin 1 {swing.f0:.6e} {swing.f0:.6e}"]
+        for group in groups:
+            commands += [f"let zr_{group} = real(v({group}_p) - v({group}_n))", f"let zi_{group} = imag(v({group}_p) - v({group}_n))",
+                         f"echo ac_result {group} $&zr_{group} $&zi_{group}"]
 
-        # Each tail network's impedance at 2f0, from which its capacitance is taken. Every test source drives
-        # its own network, and the networks share only held nets.
+        tails = self.tail_networks()
+        for source, (node, members) in tails.items():
+            local = {node: f"{source}_0"}
+            body += [element.line(lambda vector, local=local: local.get(vector) or hold(vector), source) for element in members]
+            body += [f"itest_{source} 0 {source}_0 dc 0 ac 1"]
+        # Each tail network's impedance at 2f0, from which its capacitance is taken.
         commands += [f"ac lin 1 {2 * swing.f0:.6e} {2 * swing.f0:.6e}"]
-        for source, node in impedances:
-            commands += [f"let zr_{source} = real(v({node}))", f"let zi_{source} = imag(v({node}))",
+        for source in tails:
+            commands += [f"let zr_{source} = real(v({source}_0))", f"let zi_{source} = imag(v({source}_0))",
                          f"echo ac_result {source} $&zr_{source} $&zi_{source}"]
 
-        # Core devices: each alone, its terminals at the oscillator's voltages at each bias point, the drain
-        # current read through a 1 ohm transresistance.
+        for group in self.load_groups():
+            commands += [f"noise v({group}_p,{group}_n) itest_{group} lin 1 {swing.f0:.6e} {swing.f0:.6e}",
+                         f"echo noise_result {group} 0 $&inoise_spectrum"]
+        return self.deck_end(lines, body, held, commands)
+
+    def load_groups(self):
+        return [group for group, members in self.tank_networks().items() if members[0].level == "deck"]
+
+    def pair_deck(self, swing, bias):
+        """Each core device alone, its terminals at the oscillator's voltages at each bias point: the drain's
+        noise current at f0, and its spectrum over the offsets by device part, through a 1 ohm transresistance."""
+        lines = self.deck_start("noise pair")
+        body, commands = [], []
+        low, high = OFFSETS[0], OFFSETS[-1]
+        per_decade = round((len(OFFSETS) - 1) / math.log10(high / low))
         for device_name, kind, side, vectors, words in self.pair():
             tag = device_name
             nodes = [f"{tag}_{terminal}" for terminal in "dgsb"]
@@ -597,13 +730,95 @@ class Oscillator:
                     commands.append(f"alter v{tag}_{terminal} dc = {value:.6f}")
                 commands += [f"noise v({tag}_out) v{tag}_d lin 1 {swing.f0:.6e} {swing.f0:.6e}",
                              f"echo noise_result {tag} {point} $&onoise_spectrum"]
+                # Only a noise run with a summary keeps each device's parts, and its spectrum is noise1 once
+                # the older plots are gone.
+                commands += ["destroy all", f"noise v({tag}_out) v{tag}_d dec {per_decade} {low:.6e} {high:.6e} 1",
+                             "setplot noise1", f"wrdata {tag}_{point:02d}.data all"]
+        return self.deck_end(lines, body, {}, commands)
 
-        nodes = [node for line in body for node in line.split()[1:]]
-        lines += self.drivers(nodes)
-        lines += ["", "* HELD NETS"] + [f"v{node} {node} 0 dc {value:.6f}" for node, value in held.items()]
-        lines += ["", "* NETWORKS AND DEVICES"] + body
-        lines += ["", ".control", "set num_threads=1"] + commands + ["quit", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+    def supply_side(self):
+        """Kind of the tail node fed by a tail current source, and the node at the far end of its coil; None
+        when both coils end on a rail."""
+        sides = []
+        for kind in ("n", "p"):
+            cell, far = self.tail_coil_line(self.tail_node(kind))
+            if far not in ("0", "vdd"):
+                sides.append((kind, far))
+        if len(sides) > 1:
+            raise IsfError("both tail coils end on a current source; the estimate takes one tail source")
+        return sides[0] if sides else None
+
+    def supply_network(self):
+        """The tail current source and what feeds it, grown net by net from the far end of the tail coil:
+        {element name: (group, element)} and the nets inside. The core's elements make up the mirror, the
+        deck's (the bias block) the bias, and those that join the tail node to the source the link."""
+        side = self.supply_side()
+        if side is None:
+            return None, {}, set()
+        kind, far = side
+        node = self.tail_node(kind)
+        tails = {self.tail_node("n"), self.tail_node("p")}
+        blocked = {"0", "vdd", "vctrl", "tankp", "tankn"} | tails
+        inside, taken, grown = {far}, {}, True
+        elements = self.elements()
+        while grown:
+            grown = False
+            for element in elements:
+                if element.name in taken or not set(element.vectors) & inside:
+                    continue
+                nets = set(element.vectors)
+                if nets & {"tankp", "tankn"} or nets & (tails - {node}):
+                    continue
+                if node in nets:
+                    taken[element.name] = ("link", element)
+                    continue
+                if element.level == "deck":
+                    taken[element.name] = ("bias", element)
+                    continue
+                taken[element.name] = ("mirror", element)
+                for vector in nets - blocked:
+                    if not CONTROLS.match(vector) and vector not in inside:
+                        inside.add(vector)
+                        grown = True
+        if not any(group == "mirror" for group, _ in taken.values()):
+            raise IsfError(f"nothing drives {far}")
+        return (kind, node, far), taken, inside
+
+    def supply_deck(self, swing, bias):
+        """The tail source with its bias, the tail node held at each bias point through a 1 ohm
+        transresistance: its noise current into the tail node at 2f0 and over the offsets, by device."""
+        (side, taken, inside) = self.supply_network()
+        if side is None:
+            return None
+        kind, node, far = side
+        lines = self.deck_start("noise supply")
+        held, body, commands = {}, [], []
+        hold = self.holder(bias, held)
+
+        def rename(vector):
+            if vector == node:
+                return "supply_tail"
+            if vector in inside:
+                return "s_" + re.sub(r"\W", "_", vector)
+            return hold(vector)
+
+        body += [element.line(rename, group) for group, element in taken.values()]
+        body += ["vsupply supply_hold 0 dc 0 ac 1", "vsupply_sense supply_hold supply_tail 0",
+                 "hsupply supply_out 0 vsupply_sense 1"]
+        # The tail node is held so that the far end sits at its own voltage at each point: the coil's mean
+        # drop is taken off.
+        drop = bias["dc"][far] - bias["dc"][node]
+        low, high = OFFSETS[0], OFFSETS[-1]
+        per_decade = round((len(OFFSETS) - 1) / math.log10(high / low))
+        commands += [f"alter vsupply dc = {bias['dc'][far] - drop:.6f}", "op", "let supply_current = i(vsupply_sense)",
+                     "echo op_result supply $&supply_current"]
+        for point in range(len(bias["phases"])):
+            commands += [f"alter vsupply dc = {bias['points'][far][point] - drop:.6f}",
+                         "destroy all", f"noise v(supply_out) vsupply dec {per_decade} {low:.6e} {high:.6e} 1",
+                         "setplot noise1", f"wrdata supply_{point:02d}_low.data all",
+                         "destroy all", f"noise v(supply_out) vsupply lin 1 {2 * swing.f0:.6e} {2 * swing.f0:.6e} 1",
+                         "setplot noise1", f"wrdata supply_{point:02d}_high.data all"]
+        return self.deck_end(lines, body, held, commands)
 
 
 def spice_number(text):
@@ -663,6 +878,83 @@ def read_noise(log, names, points):
     return result
 
 
+def read_parts(path, frequencies):
+    """A wrdata file of a noise run with its summary: {column: density (A^2/Hz, 1 ohm)} of every part of
+    every device, at the given frequencies. The device totals, the input-referred spectrum and the
+    frequency columns are dropped, and the parts must add up to the output spectrum."""
+    path = Path(path)
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except FileNotFoundError:
+        raise IsfError(f"{path}: no noise file; the noise run did not finish") from None
+    except ValueError as error:
+        raise IsfError(f"{path}: unreadable noise file ({error})") from None
+    if not names or rows.shape[1] != len(names) or names[0] != "frequency":
+        raise IsfError(f"{path}: {rows.shape[1]} columns against {len(names)} names")
+    if not np.all(np.isfinite(rows)) or np.any(rows < 0):
+        raise IsfError(f"{path}: a density is not finite")
+    frequencies = np.atleast_1d(np.asarray(frequencies, float))
+    if rows.shape[0] != frequencies.size or not np.allclose(rows[:, 0], frequencies, rtol=1e-6):
+        raise IsfError(f"{path}: the noise run's frequencies are not the expected {frequencies.size}")
+    columns = {name: rows[:, index] for index, name in enumerate(names) if name.startswith("onoise")}
+    if "onoise_spectrum" not in columns:
+        raise IsfError(f"{path}: no output spectrum")
+    spectrum = columns.pop("onoise_spectrum") ** 2
+    # A device's total is also listed as a column, and each of its parts begins with its name.
+    totals = {name for name in columns if any(other.startswith(name + ".") or other.startswith(name + "_")
+                                                  for other in columns if other != name)}
+    parts = {name: values ** 2 for name, values in columns.items() if name not in totals}
+    if not parts:
+        raise IsfError(f"{path}: no device parts; the noise run needs a summary")
+    total = np.sum(list(parts.values()), axis=0)
+    if not np.allclose(total, spectrum, rtol=1e-3, atol=1e-40):
+        raise IsfError(f"{path}: the device parts add up to {np.max(total / np.maximum(spectrum, 1e-300)):.4g} of the spectrum")
+    return parts
+
+
+def part_sums(parts, group=None):
+    """White and 1/f densities of the parts of one group (named by the suffix of the instance, as
+    xmta_mirror), or of all parts."""
+    white, flicker, found = 0.0, 0.0, False
+    for name, density in parts.items():
+        if group is not None and not re.search(rf"_{group}(?=[._]|$)", name):
+            continue
+        found = True
+        if name.endswith("1overf"):
+            flicker = flicker + density
+        else:
+            white = white + density
+    if not found:
+        raise IsfError(f"no noise part of group {group}")
+    return np.asarray(white, float), np.asarray(flicker, float)
+
+
+def read_temperature(header):
+    """Circuit temperature (K) from the .temp line that signoff writes into the header."""
+    header = Path(header)
+    if not header.is_file():
+        raise IsfError(f"{header} is missing")
+    found = re.findall(r"^\s*\.temp\s+([-+]?[\d.]+(?:e[-+]?\d+)?)", header.read_text(), re.M | re.I)
+    if not found:
+        raise IsfError(f"{header} sets no temperature")
+    return float(found[-1]) + 273.15
+
+
+def read_op(log, name):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[:2] == ["op_result", name]:
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise IsfError(f"unreadable operating point line: {line.strip()}") from None
+            if math.isfinite(value):
+                return value
+    raise IsfError(f"operating point {name} is missing or not finite")
+
+
 # SWING AND BIAS FROM A RUN
 
 def measure_swing(oscillator, waves, cycles):
@@ -704,7 +996,37 @@ def bias_points(waves, edges, vectors):
     return {"phases": phases, "points": points, "dc": dc, "tank_cm": tank_cm}
 
 
+
+def supply_power(waves, edges, vdd, cycles=BIAS_CYCLES):
+    """The VCO's own DC power (W): vdd times its metered supply current over the last whole cycles."""
+    time, current = waves[f"i({SUPPLY_METER})"]
+    mean = harmonic(time, current, edges, 0, cycles).real / 2
+    if not mean > 0:
+        raise IsfError(f"the VCO draws {mean * 1e3:.4g} mA from its supply")
+    return vdd * mean
+
+
 # PHASE NOISE
+
+@dataclass
+class Spectrum:
+    """Noise of one source at the cycle's bias points (A^2/Hz)."""
+    high: np.ndarray          # phases, white density near the harmonics
+    low: np.ndarray           # phases x offsets, white density at each offset
+    flicker: np.ndarray       # phases x offsets, 1/f density at each offset
+
+
+@dataclass
+class Densities:
+    tank: dict                # source -> density at f0 of a differential current into outp, out of outn
+    admittance: dict          # source -> admittance across the tank at f0 (S)
+    tail: dict                # tail_n, tail_p -> density at 2f0 into the tail node
+    devices: dict             # pair device -> Spectrum of its drain current
+    supply: dict              # mirror, bias -> Spectrum of the current into the tail node
+    side: str | None          # kind of the tail node the supply feeds
+    supply_current: float     # A, DC current of the supply network into the tail node
+    temperature: float        # K
+
 
 def element_nodes(words, cells):
     if words[0][0].lower() in "clr":
@@ -713,7 +1035,7 @@ def element_nodes(words, cells):
 
 
 def noise_vectors(oscillator):
-    """Every deck vector that the noise deck holds at a bias value."""
+    """Every deck vector that a noise deck holds at a bias value, and the VCO's supply current."""
     vectors = {"tankp", "tankn"}
     nets = list(oscillator.cells["vco_core"][0])
     nets += [net for words in oscillator.cells["vco_core"][1] for net in element_nodes(words, oscillator.cells)]
@@ -722,23 +1044,122 @@ def noise_vectors(oscillator):
     for words in oscillator.cells["vco"][1]:
         for net in instance_nodes(words, oscillator.cells)[0]:
             vectors.add(oscillator.vco_vector(net))
-    return sorted(vector for vector in vectors if vector not in ("0", "vdd") and not CONTROLS.match(vector))
+    for element in oscillator.deck_elements():
+        vectors.update(element.vectors)
+    vectors = sorted(vector for vector in vectors if vector not in ("0", "vdd") and not CONTROLS.match(vector))
+    return vectors + [f"i({SUPPLY_METER})"]
 
 
-def phase_noise(oscillator, swing, bias, densities, complete=True, offsets=OFFSETS):
-    """Phase noise by source. complete picks the tail and device terms from (6) and (13) over (14), (16), (17)."""
+def noise_decks(oscillator, swing, bias, prefix):
+    """(name, deck) of the noise runs of one mode."""
+    jobs = [(f"{prefix}_networks", oscillator.networks_deck(swing, bias)), (f"{prefix}_pair", oscillator.pair_deck(swing, bias))]
+    supply = oscillator.supply_deck(swing, bias)
+    if supply is not None:
+        jobs.append((f"{prefix}_supply", supply))
+    return jobs
+
+
+def densities_of(oscillator, results, swing, prefix):
+    """Noise densities of a mode's noise runs ({name: (folder, log)}), and the tail capacitances set in
+    swing from the tail networks' impedances. The passive networks carry no noise of their own in .noise
+    where the kit models a resistance behaviourally (the varactor's), so theirs is 4 k T Re(Y)."""
+    temperature = read_temperature(oscillator.header)
+    folder, log = results[f"{prefix}_networks"]
+    groups = oscillator.tank_networks()
+    loads = oscillator.load_groups()
+    impedances = read_impedances(log, list(groups) + ["tail_n", "tail_p"])
+    admittance = {group: 1 / impedances[group] for group in groups}
+    load_noise = read_noise(log, loads, {})
+    tank = {group: load_noise[group][0] ** 2 if group in loads else nyquist(admittance[group], temperature)
+            for group in groups}
+    omega = 4 * math.pi * swing.f0
+    tail = {}
+    for kind in ("n", "p"):
+        name = f"tail_{kind}"
+        tail[name] = nyquist(1 / impedances[name], temperature)
+        coil = oscillator.coil_inductance(oscillator.tail_coil(oscillator.tail_node(kind)))
+        setattr(swing, f"c2{kind}", network_capacitance(impedances[name], omega, coil))
+
+    folder, log = results[f"{prefix}_pair"]
+    names = [name for name, *_ in oscillator.pair()]
+    high = read_noise(log, names, {name: BIAS_POINTS for name in names})
+    devices = {}
+    for name in names:
+        sums = [part_sums(read_parts(folder / f"{name}_{point:02d}.data", OFFSETS)) for point in range(BIAS_POINTS)]
+        devices[name] = Spectrum(high=high[name] ** 2, low=np.array([white for white, _ in sums]),
+                                 flicker=np.array([flicker for _, flicker in sums]))
+
+    supply, current = {}, 0.0
+    side = oscillator.supply_side()
+    if side is not None:
+        folder, log = results[f"{prefix}_supply"]
+        current = read_op(log, "supply")
+        for group in ("mirror", "bias"):
+            low = [part_sums(read_parts(folder / f"supply_{point:02d}_low.data", OFFSETS), group) for point in range(BIAS_POINTS)]
+            top = [part_sums(read_parts(folder / f"supply_{point:02d}_high.data", [2 * swing.f0]), group)
+                   for point in range(BIAS_POINTS)]
+            supply[group] = Spectrum(high=np.array([white[0] for white, _ in top]), low=np.array([white for white, _ in low]),
+                                     flicker=np.array([flicker for _, flicker in low]))
+    return Densities(tank=tank, admittance=admittance, tail=tail, devices=devices, supply=supply,
+                     side=side[0] if side else None, supply_current=current, temperature=temperature)
+
+
+def phase_noise(oscillator, swing, bias, densities, complete=True):
+    """Phase noise at OFFSETS by source. complete picks the tail and device terms from (6) and (13) over
+    (14), (16), (17). Every source but flicker is white. Flicker holds the 1/f noise of the pair and the
+    tail source, through the ISF's dc term."""
     phases = bias["phases"]
-    tails = (tail_n_full, tail_p_full) if complete else (tail_n, tail_p)
-    by_source = {
-        "tank": noise_to_phase_noise(tank(swing, phases), densities["tank"], swing.q_max, offsets),
-        "tail_n": noise_to_phase_noise(tails[0](swing, phases), densities["tail_n"], swing.q_max, offsets),
-        "tail_p": noise_to_phase_noise(tails[1](swing, phases), densities["tail_p"], swing.q_max, offsets),
-    }
+    tails = {"n": tail_n_full if complete else tail_n, "p": tail_p_full if complete else tail_p}
+    gamma = tank(swing, phases)
+    by_source = {name: noise_to_phase_noise(gamma, density, swing.q_max, OFFSETS) for name, density in densities.tank.items()}
+    for kind in ("n", "p"):
+        by_source[f"tail_{kind}"] = noise_to_phase_noise(tails[kind](swing, phases), densities.tail[f"tail_{kind}"],
+                                                         swing.q_max, OFFSETS)
     for kind, label in (("n", "nmos"), ("p", "pmos")):
-        parts = [noise_to_phase_noise(device(kind, side, complete)(swing, phases), densities[name], swing.q_max, offsets)
-                 for name, device_kind, side, _, _ in oscillator.pair() if device_kind == kind]
+        parts = []
+        for name, device_kind, side, _, _ in oscillator.pair():
+            if device_kind == kind:
+                spectrum = densities.devices[name]
+                parts.append(noise_to_phase_noise(device(kind, side, complete)(swing, phases), spectrum.high,
+                                                  swing.q_max, OFFSETS, spectrum.low))
         by_source[label] = power_sum_db(parts)
+    for group, spectrum in densities.supply.items():
+        by_source[group] = noise_to_phase_noise(tails[densities.side](swing, phases), spectrum.high, swing.q_max,
+                                                OFFSETS, spectrum.low)
+    flicker = flicker_parts(oscillator, swing, bias, densities, complete)
+    by_source["flicker"] = power_sum_db(list(flicker.values()))
     return power_sum_db(list(by_source.values())), by_source
+
+
+def flicker_parts(oscillator, swing, bias, densities, complete=True):
+    """1/f noise through the ISF's dc term, by source: nmos, pmos (each pair), mirror and bias."""
+    phases = bias["phases"]
+    tails = {"n": tail_n_full if complete else tail_n, "p": tail_p_full if complete else tail_p}
+    parts = {}
+    for kind, label in (("n", "nmos"), ("p", "pmos")):
+        # Both devices of a pair go through one dc term each; their 1/f noises are independent.
+        levels = [flicker_to_phase_noise(device(kind, side, complete)(swing, phases), densities.devices[name].flicker,
+                                         swing.q_max, OFFSETS)
+                  for name, device_kind, side, _, _ in oscillator.pair() if device_kind == kind]
+        parts[label] = power_sum_db(levels)
+    for group, spectrum in densities.supply.items():
+        parts[group] = flicker_to_phase_noise(tails[densities.side](swing, phases), spectrum.flicker, swing.q_max, OFFSETS)
+    return parts
+
+
+def flicker_corner(spectra):
+    """1/f corner (Hz) of the summed noise of the given spectra, averaged over the cycle."""
+    white = np.mean([np.mean(spectrum.low, axis=0) for spectrum in spectra], axis=0)
+    flicker = np.mean([np.mean(spectrum.flicker, axis=0) for spectrum in spectra], axis=0)
+    return crossover(OFFSETS, 10 * np.log10(flicker), 10 * np.log10(white))
+
+
+def tank_quality(swing, densities):
+    """Quality factor of the tank at f0 with every network and load across it, from their conductance."""
+    conductance = sum(admittance.real for admittance in densities.admittance.values())
+    if not conductance > 0:
+        raise IsfError(f"the tank's networks read {conductance:.4g} S")
+    return 2 * math.pi * swing.f0 * swing.c1 / conductance
 
 
 def oscillate(runner, oscillator, name, stop, cycles=BIAS_CYCLES):
@@ -750,32 +1171,19 @@ def oscillate(runner, oscillator, name, stop, cycles=BIAS_CYCLES):
     return swing, edges, waves, vectors
 
 
-def noise_of(runner, oscillator, name, swing, edges, waves, vectors):
+def noise_of(runner, oscillator, swing, edges, waves, vectors, prefix="noise"):
     bias = bias_points(waves, edges, vectors)
-    [(folder, log)] = runner.many([(name, oscillator.noise_deck(swing, bias))], workers=1)
-    return bias, densities_of(oscillator, log, swing)
-
-
-def densities_of(oscillator, log, swing):
-    """Noise densities (A^2/Hz) of a noise run, and the tail capacitances set in swing from its impedances."""
-    points = {device_name: BIAS_POINTS for device_name, *_ in oscillator.pair()}
-    names = ["tank", "tail_n", "tail_p"] + list(points)
-    # Each line holds a spectral density in A/sqrt(Hz) (1 ohm for the devices).
-    densities = {key: value ** 2 for key, value in read_noise(log, names, points).items()}
-    impedances = read_impedances(log, ["tail_n", "tail_p"])
-    omega = 4 * math.pi * swing.f0
-    for kind in ("n", "p"):
-        coil = oscillator.coil_inductance(oscillator.tail_coil(oscillator.tail_node(kind)))
-        setattr(swing, f"c2{kind}", network_capacitance(impedances[f"tail_{kind}"], omega, coil))
-    return densities
+    jobs = noise_decks(oscillator, swing, bias, prefix)
+    results = dict(zip([name for name, _ in jobs], runner.many(jobs)))
+    return bias, densities_of(oscillator, results, swing, prefix)
 
 
 def vco_phase_noise(workdir, header, netlist, vdd, mode, cur, tail, band):
     """VCO phase noise at its running frequency from the analytic ISF and .noise at the cycle's bias points,
-    without kicks. Returns (offsets in Hz, L in dBc/Hz, {source: L}, CPU seconds). White noise only."""
+    without kicks. Returns (offsets in Hz, L in dBc/Hz, {source: L}, CPU seconds). An estimate."""
     runner = Runner(Path(workdir) / f"noise_{mode}")
     oscillator = Oscillator(header, netlist, vdd, mode, cur, tail, band)
     swing, edges, waves, vectors = oscillate(runner, oscillator, "transient", NOISE_RUN)
-    bias, densities = noise_of(runner, oscillator, "noise", swing, edges, waves, vectors)
+    bias, densities = noise_of(runner, oscillator, swing, edges, waves, vectors)
     total, by_source = phase_noise(oscillator, swing, bias, densities)
     return OFFSETS.copy(), total, by_source, runner.cpu

@@ -146,15 +146,14 @@ def main(argv=None):
             raise BenchError(f"the kicks run past the end of the run without kicks ({stop * 1e9:.2f} ns)")
         jobs = [(f"kicks{index}", tail.transient(stop, step, ["tankp", "tankn"], trains(run, run_times, table)))
                 for index, (run, run_times) in enumerate(zip(runs, times))]
-        jobs += [("noise_tail", tail.noise_deck(swing, tail_bias)),
-                 ("noise_fallback", fallback.noise_deck(fallback_swing, fallback_bias))]
-        results = runner.many(jobs)
-        folders |= {name: result[0] for (name, _), result in zip(jobs, results)}
-        logs = {name: result[1] for (name, _), result in zip(jobs, results)}
+        jobs += isf.noise_decks(tail, swing, tail_bias, "noise_tail")
+        jobs += isf.noise_decks(fallback, fallback_swing, fallback_bias, "noise_fallback")
+        results = dict(zip([name for name, _ in jobs], runner.many(jobs)))
+        folders |= {name: result[0] for name, result in results.items()}
 
         # The tail capacitances come from the networks' impedance at 2f0 in the noise runs.
-        tail_densities = isf.densities_of(tail, logs["noise_tail"], swing)
-        fallback_densities = isf.densities_of(fallback, logs["noise_fallback"], fallback_swing)
+        tail_densities = isf.densities_of(tail, results, swing, "noise_tail")
+        fallback_densities = isf.densities_of(fallback, results, fallback_swing, "noise_fallback")
 
         # MEASURED ISF
         sigma = 2 * math.pi * swing.f0 * SIGMA
@@ -220,21 +219,55 @@ def main(argv=None):
 
         # PHASE NOISE
         at = int(np.argmin(np.abs(isf.OFFSETS - OFFSET)))
-        level = {}
-        for mode, oscillator, mode_swing, bias, densities in (
-                ("tail", tail, swing, tail_bias, tail_densities),
-                ("fallback", fallback, fallback_swing, fallback_bias, fallback_densities)):
+        level, power, fom = {}, {}, {}
+        for mode, oscillator, mode_swing, bias, densities, mode_waves, mode_edges in (
+                ("tail", tail, swing, tail_bias, tail_densities, waves, edges),
+                ("fallback", fallback, fallback_swing, fallback_bias, fallback_densities, fallback_waves, fallback_edges)):
             total, by_source = isf.phase_noise(oscillator, mode_swing, bias, densities)
             level[mode] = total[at]
             np.savetxt(folder / f"phase_noise_{mode}.csv", np.column_stack([isf.OFFSETS, total] + list(by_source.values())),
                        delimiter=",", header="offset, total, " + ", ".join(by_source) + "; offset in Hz, the rest in dBc/Hz")
             for name, curve in sorted(by_source.items(), key=lambda item: -item[1][at]):
                 print(f"pn_{mode}_{name}_1mhz_dbc = {curve[at]:.2f}")
+            for name, curve in isf.flicker_parts(oscillator, mode_swing, bias, densities).items():
+                print(f"pn_{mode}_flicker_{name}_1mhz_dbc = {curve[at]:.2f}")
+            white = isf.power_sum_db([curve for name, curve in by_source.items() if name != "flicker"])
+            print(f"pn_{mode}_corner_khz = {isf.crossover(isf.OFFSETS, by_source['flicker'], white) / 1e3:.2f}")
+            power[mode] = isf.supply_power(mode_waves, mode_edges, vdd)
+            fom[mode] = isf.figure_of_merit(total[at], mode_swing.f0, isf.OFFSETS[at], power[mode])
             print(f"{mode}_a1_v = {mode_swing.a1:.4f}")
             print(f"{mode}_f0_ghz = {mode_swing.f0 / 1e9:.5f}")
+            print(f"{mode}_core_current_ma = {power[mode] / vdd * 1e3:.4f}")
+            print(f"{mode}_mirror_current_ma = {abs(densities.supply_current) * 1e3:.4f}")
+            if abs(densities.supply_current) > power[mode] / vdd:
+                raise BenchError(f"the tail source's own deck carries {abs(densities.supply_current) * 1e3:.3f} mA, "
+                                 f"more than the VCO draws ({power[mode] / vdd * 1e3:.3f} mA)")
+
+        # Device noise corners, averaged over the cycle, in tail mode.
+        for kind, label in (("n", "nmos"), ("p", "pmos")):
+            spectra = [tail_densities.devices[name] for name, device_kind, *_ in tail.pair() if device_kind == kind]
+            print(f"{label}_flicker_corner_khz = {isf.flicker_corner(spectra) / 1e3:.1f}")
+        for group, spectrum in tail_densities.supply.items():
+            print(f"{group}_flicker_corner_khz = {isf.flicker_corner([spectrum]) / 1e3:.1f}")
+
         print(f"pn_tail_1mhz_dbc = {level['tail']:.2f}")
         print(f"pn_fallback_1mhz_dbc = {level['fallback']:.2f}")
         print(f"tail_benefit_db = {level['fallback'] - level['tail']:.2f}")
+
+        # FIGURE OF MERIT
+        quality = isf.tank_quality(swing, tail_densities)
+        limit = isf.fom_limit(quality, tail_densities.temperature)
+        print(f"core_power_mw = {power['tail'] * 1e3:.3f}")
+        print(f"fallback_core_power_mw = {power['fallback'] * 1e3:.3f}")
+        print(f"tank_q = {quality:.3f}")
+        print(f"fom_dbc_hz = {fom['tail']:.2f}")
+        print(f"fom_fallback_dbc_hz = {fom['fallback']:.2f}")
+        print(f"fom_limit_dbc_hz = {limit:.2f}")
+        print(f"enf_db = {limit - fom['tail']:.2f}")
+        for mode, value in fom.items():
+            if value > limit:
+                raise BenchError(f"the figure of merit in {mode} mode, {value:.2f} dBc/Hz, is above the tank's limit of "
+                                 f"{limit:.2f} dBc/Hz, so the estimate misses noise")
         print(f"runs = {runner.runs}")
         print(f"cpu_s = {runner.cpu:.1f}")
     except (BenchError, IsfError, MeasureError, KeyError) as error:

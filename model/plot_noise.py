@@ -26,25 +26,28 @@ def main(argv=None):
     tail = read_curves(folder / "phase_noise_tail.csv")
     fallback = read_curves(folder / "phase_noise_fallback.csv")
     samples = np.loadtxt(folder / "isf_samples.csv", delimiter=",", ndmin=2)
-    sources = (folder / "isf_sources.txt").read_text().split()
-    if len(sources) != len(samples):
-        raise SystemExit(f"{folder}: {len(samples)} ISF samples against {len(sources)} source names")
+    kicked = (folder / "isf_sources.txt").read_text().split()
+    if len(kicked) != len(samples):
+        raise SystemExit(f"{folder}: {len(samples)} ISF samples against {len(kicked)} source names")
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 7.5))
     offset = tail["offset"] / 1e6
     top.semilogx(offset, fallback["total"], "k--", linewidth=1.2, label="fallback, total")
     top.semilogx(offset, tail["total"], "k", linewidth=1.6, label="tail mode, total")
-    for name in ("tank", "nmos", "pmos", "tail_n", "tail_p"):
-        top.semilogx(offset, tail[name], linewidth=0.8, label=f"tail mode, {name}")
+    sources = [name for name in tail if name not in ("offset", "total")]
+    for index, name in enumerate(sources):
+        top.semilogx(offset, tail[name], linewidth=0.8, color=plt.cm.tab20(index % 20),
+                     linestyle="--" if name == "flicker" else "-", label=f"tail mode, {name}")
     top.set_xlabel("offset (MHz)")
-    top.set_ylabel("L (dBc/Hz)")
-    top.set_ylim(min(tail["total"].min(), fallback["total"].min()) - 5, max(fallback["total"].max(), tail["total"].max()) + 5)
+    top.set_ylabel("L (dBc/Hz), estimate from the ISF and .noise")
+    lowest = min(tail[name].min() for name in sources)
+    top.set_ylim(max(lowest, tail["total"].min() - 45) - 5, max(fallback["total"].max(), tail["total"].max()) + 5)
     top.grid(True, which="both", alpha=0.3)
-    top.legend(fontsize=7, ncol=2, loc="lower left")
+    top.legend(fontsize=6, ncol=3, loc="lower left")
 
-    sources = np.array(sources)
+    kicked = np.array(kicked)
     for name, colour in (("tank", "C0"), ("tail_n", "C1"), ("tail_p", "C2"), ("xmn1", "C3"), ("xmp1", "C4")):
-        rows = samples[sources == name]
+        rows = samples[kicked == name]
         if not len(rows):
             continue
         order = np.argsort(rows[:, 0])

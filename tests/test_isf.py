@@ -238,3 +238,192 @@ def test_missing_netlist_fails():
         isf.read_subckts(f"{CASES}/isf_no_such.spice")
     with pytest.raises(IsfError):
         isf.spice_number("abc")
+
+
+# NOISE SOURCES
+
+PHASES = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+
+
+def test_low_density_takes_the_dc_term():
+    gamma = 0.5 + np.cos(PHASES)
+    density = 1e-22
+    offsets = [1e5, 1e6]
+    base = isf.noise_to_phase_noise(gamma, density, 2e-12, offsets)
+    same = isf.noise_to_phase_noise(gamma, density, 2e-12, offsets, np.full((32, 2), density))
+    assert np.allclose(same, base)
+    # Four times the density near dc adds three times the dc term (0.25) to mean(gamma^2) = 0.75.
+    louder = isf.noise_to_phase_noise(gamma, density, 2e-12, offsets, np.full((32, 2), 4 * density))
+    assert louder[0] - base[0] == pytest.approx(10 * math.log10(2), abs=1e-6)
+    with pytest.raises(IsfError):
+        isf.noise_to_phase_noise(gamma, density, 2e-12, offsets, np.full((32, 3), density))
+
+
+def test_flicker_through_the_dc_term():
+    offsets = np.array([1e4, 1e5, 1e6])
+    flicker = np.outer(np.ones(32), 1e-18 / offsets)
+    level = isf.flicker_to_phase_noise(np.full(32, 0.3), flicker, 2e-12, offsets)
+    expected = 10 * np.log10(0.09 * 1e-18 / offsets / (2 * (2e-12) ** 2 * (2 * math.pi * offsets) ** 2))
+    assert np.allclose(level, expected)
+    assert level[0] - level[1] == pytest.approx(30.0)
+    # A cosine ISF with a steady noise has no dc term, but a noise that grows with the ISF has one.
+    assert np.all(isf.flicker_to_phase_noise(np.cos(PHASES), flicker, 2e-12, offsets) < level - 200)
+    modulated = np.outer((1 + np.cos(PHASES)) ** 2, 1e-18 / offsets)
+    level = isf.flicker_to_phase_noise(np.cos(PHASES), modulated, 2e-12, offsets)
+    assert np.allclose(level, 10 * np.log10(0.25 * 1e-18 / offsets / (2 * (2e-12) ** 2 * (2 * math.pi * offsets) ** 2)))
+
+
+def test_flicker_bad_spectrum_fails():
+    with pytest.raises(IsfError):
+        isf.flicker_to_phase_noise(np.cos(PHASES), np.ones((31, 3)), 2e-12, [1e4, 1e5, 1e6])
+    with pytest.raises(IsfError):
+        isf.flicker_to_phase_noise(np.cos(PHASES), -np.ones((32, 3)), 2e-12, [1e4, 1e5, 1e6])
+
+
+@pytest.mark.parametrize("corner", [3e5, 2e3, 4e8])
+def test_crossover_of_a_1_over_f_level(corner):
+    offsets = isf.OFFSETS
+    flat = np.full(offsets.size, -140.0)
+    assert isf.crossover(offsets, flat + 10 * np.log10(corner / offsets), flat) == pytest.approx(corner, rel=1e-6)
+
+
+def test_crossover_without_convergence_fails():
+    offsets = isf.OFFSETS
+    with pytest.raises(IsfError):
+        isf.crossover(offsets, np.full(offsets.size, -130.0), np.full(offsets.size, -140.0))
+    with pytest.raises(IsfError):
+        isf.crossover(offsets, -150 + 10 * np.log10(offsets), np.full(offsets.size, -140.0))
+    with pytest.raises(IsfError):
+        isf.crossover(offsets[:-1], np.zeros(offsets.size), np.zeros(offsets.size))
+
+
+def test_nyquist_density():
+    assert isf.nyquist(1 / complex(100, 0), 300.0) == pytest.approx(4 * isf.BOLTZMANN * 300 / 100)
+    assert isf.nyquist(complex(2e-3, 5e-2), 150.0) == pytest.approx(2 * isf.BOLTZMANN * 150 * 4e-3)
+    with pytest.raises(IsfError):
+        isf.nyquist(complex(-1e-3, 0), 300.0)
+
+
+def test_figure_of_merit_known_answers():
+    assert isf.figure_of_merit(-120.0, 3.2e9, 1e6, 10e-3) == pytest.approx(120 + 20 * math.log10(3200) - 10)
+    assert isf.figure_of_merit(-120.0, 3.2e9, 1e6, 5e-3) - isf.figure_of_merit(-120.0, 3.2e9, 1e6, 10e-3) == pytest.approx(3.0103, abs=1e-4)
+    with pytest.raises(IsfError):
+        isf.figure_of_merit(-120.0, 3.2e9, 1e6, 0.0)
+
+
+def test_fom_limit_of_eq_1():
+    # 173.8 dBc/Hz + 10 log(2 Q^2) at 300 K.
+    assert isf.fom_limit(10, 300.0) == pytest.approx(173.8 + 10 * math.log10(200), abs=0.05)
+    assert isf.fom_limit(20, 300.0) - isf.fom_limit(10, 300.0) == pytest.approx(6.0206, abs=1e-4)
+    assert isf.fom_limit(10, 600.0) - isf.fom_limit(10, 300.0) == pytest.approx(-3.0103, abs=1e-4)
+    with pytest.raises(IsfError):
+        isf.fom_limit(0, 300.0)
+
+
+# NOISE FILES
+
+def test_read_parts_by_group():
+    parts = isf.read_parts(f"{CASES}/isf_parts.data", [1e4, 1e5, 1e6])
+    assert len(parts) == 5
+    white, flicker = isf.part_sums(parts, "mirror")
+    assert white == pytest.approx([9e-24] * 3)
+    assert flicker == pytest.approx([16e-24, 1.6e-24, 0.16e-24])
+    white, flicker = isf.part_sums(parts, "bias")
+    assert white == pytest.approx([1e-24] * 3)
+    assert flicker == pytest.approx([4e-24, 0.4e-24, 0.04e-24])
+    white, flicker = isf.part_sums(parts)
+    assert white == pytest.approx([35e-24] * 3)
+    with pytest.raises(IsfError):
+        isf.part_sums(parts, "tail")
+
+
+def test_read_parts_bad_input_fails():
+    with pytest.raises(IsfError):
+        isf.read_parts(f"{CASES}/isf_parts_short.data", [1e4, 1e5, 1e6])
+    with pytest.raises(IsfError):
+        isf.read_parts(f"{CASES}/isf_parts_garbled.data", [1e4, 1e5, 1e6])
+    with pytest.raises(IsfError):
+        isf.read_parts(f"{CASES}/isf_parts.data", [1e4, 1e5, 2e6])
+    with pytest.raises(IsfError):
+        isf.read_parts(f"{CASES}/isf_no_such.data", [1e4, 1e5, 1e6])
+
+
+def test_read_temperature():
+    assert isf.read_temperature(f"{CASES}/isf_header.spice") == pytest.approx(378.15)
+    with pytest.raises(IsfError):
+        isf.read_temperature(f"{CASES}/isf_header_no_temp.spice")
+
+
+def test_read_op():
+    log = "noise_result tank 0 1e-12\nop_result supply -4.0045e-03\n"
+    assert isf.read_op(log, "supply") == pytest.approx(-4.0045e-3)
+    with pytest.raises(IsfError):
+        isf.read_op(log, "mirror")
+    with pytest.raises(IsfError):
+        isf.read_op("op_result supply nan\n", "supply")
+
+
+def test_supply_power_is_the_mean_over_cycles():
+    time = np.arange(0, 10e-9, 2e-12)
+    phase = 2 * math.pi * F0 * time
+    rising = isf.zero_crossings(time, np.sin(phase))
+    current = 4e-3 + 1e-3 * np.sin(2 * phase) + 0.5e-3 * np.cos(phase)
+    waves = {f"i({isf.SUPPLY_METER})": (time, current)}
+    assert isf.supply_power(waves, rising, 1.8, cycles=8) == pytest.approx(1.8 * 4e-3, rel=1e-3)
+    with pytest.raises(IsfError):
+        isf.supply_power({f"i({isf.SUPPLY_METER})": (time, -current)}, rising, 1.8, cycles=8)
+
+
+# NOISE DECKS OF THE VCO
+
+LEAF_CELLS = ["bias", "vco_core", "vco_bank", "vco_varactor", "tail_bank_n", "tail_bank_p", "amp_cmp", "quad_div", "cml2cmos"]
+
+
+@pytest.fixture
+def vco(tmp_path):
+    root = isf.ROOT / "spice"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((root / f"{cell}.spice").read_text() + "\n" for cell in LEAF_CELLS))
+    return isf.Oscillator(tmp_path / "header.spice", netlist, 1.8, "tail", 7, 3, 9)
+
+
+def test_tank_sources_split_by_network(vco):
+    groups = vco.tank_networks()
+    assert {"coil", "bank", "varactor", "comparator", "divider"} <= set(groups)
+    pair = {name for name, *_ in vco.pair()}
+    for members in groups.values():
+        assert all({"tankp", "tankn"} & set(element.vectors) and element.name not in pair for element in members)
+    assert vco.load_groups() == [group for group in groups if groups[group][0].level == "deck"]
+
+
+def test_supply_network_stops_at_the_tail_node(vco):
+    side, taken, inside = vco.supply_network()
+    kind, node, far = side
+    assert node == vco.tail_node(kind)
+    groups = {name: group for name, (group, _) in taken.items()}
+    assert groups["xbias"] == "bias"
+    assert any(group == "link" and element.tail[0].startswith("coil") and {node, far} <= set(element.vectors)
+               for group, element in taken.values())
+    for group, element in taken.values():
+        nets = set(element.vectors)
+        assert not nets & {"tankp", "tankn"}
+        assert (node in nets) == (group == "link")
+    assert any(group == "mirror" and far in element.vectors for group, element in taken.values())
+    assert node not in inside and far in inside
+
+
+def test_noise_decks_hold_every_net(vco):
+    vectors = isf.noise_vectors(vco)
+    assert vectors[-1] == f"i({isf.SUPPLY_METER})"
+    phases = 2 * math.pi * np.arange(isf.BIAS_POINTS) / isf.BIAS_POINTS
+    bias = {"phases": phases, "points": {vector: np.full(isf.BIAS_POINTS, 0.9) for vector in vectors},
+            "dc": {vector: 0.9 for vector in vectors}, "tank_cm": 0.8}
+    jobs = dict(isf.noise_decks(vco, swing(), bias, "noise"))
+    assert set(jobs) == {"noise_networks", "noise_pair", "noise_supply"}
+    assert jobs["noise_supply"].count("wrdata supply_") == 2 * isf.BIAS_POINTS
+    assert jobs["noise_pair"].count("wrdata ") == 4 * isf.BIAS_POINTS
+    for group in vco.tank_networks():
+        assert f"echo ac_result {group} " in jobs["noise_networks"]
+    del bias["dc"]["ib_cmp"]
+    with pytest.raises(IsfError):
+        isf.noise_decks(vco, swing(), bias, "noise")

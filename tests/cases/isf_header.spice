@@ -1,0 +1,4 @@
+* tt
+.param corner_factor=1
+.option seed=1 
+.temp 105

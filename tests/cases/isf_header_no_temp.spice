@@ -1,0 +1,3 @@
+* tt
+.param corner_factor=1
+.option seed=1 
