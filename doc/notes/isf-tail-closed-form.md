@@ -29,3 +29,5 @@ We use the complete tail terms, (6) with f from (13) taken through (A.2), and fo
 Attempt 2 is the tt run ending 01:04 UTC and attempt 3 the one ending 01:14 UTC, both on 2026-12-22 (attempt 1 is the closed-form column of the second). The tank and both device pairs now meet their limits at tt. The NMOS tail term is still 27% low in rms (0.128 against 0.176), so tail_error_db misses its 2 dB limit. The sharing term assumes the kicked charge divides between C2n and 2C1, and our wide NMOS pair and the single-ended bank may not hold that split.
 
 Later runs with the VCO's cells of that hour (ending 01:43, 01:53 and 02:02 UTC) read 2.70, 5.30 and 1.72 dB on the NMOS tail, 2.05, 2.79 and 1.45 dB on the PMOS tail and 1.46, 1.75 and 1.28 dB on the worst device, at tt, ss and ff. The NMOS tail misses at tt and ss, and the PMOS tail now also misses at tt and ss by under 0.8 dB.
+
+With the noise sources added (commit 4e25433, runs ending 17:58, 18:01 and 18:03 UTC on 2026-12-22 at ss, ff and tt), the kick figures are unchanged to within 0.006 dB: 2.430, 3.623 and 1.807 dB on the NMOS tail at tt, ss and ff, and 1.864, 2.024 and 1.287 dB on the PMOS tail.
