@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -94,6 +95,12 @@ def decision_delays(time, strobe, ok, vdd):
     return np.array([edge - strobe_edges[strobe_edges < edge][-1] for edge in ok_edges])
 
 
+def cpu_seconds():
+    """CPU seconds of every simulation this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = list(values)
@@ -104,6 +111,151 @@ def worst(values):
 
 # DECK
 
+def trip_deck(code, low, high, *, header, netlist, vdd, common_mode, record=False):
+    """One transient that bisects the trip of one code between low and high (V diff peak)."""
+    lines = ["* montail amplitude comparator trip", f'.include "{header}"', f'.include "{netlist}"',
+             "", "* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", "vpd pd 0 0",
+             "xbias vdd 0 pd ib_vco ib_cp ib_cml ib_cmp vmid bias",
+             # The other bias outputs see resistors in place of their diodes.
+             "rib_vco vdd ib_vco 8k", "rib_cp vdd ib_cp 40k", "rib_cml ib_cml 0 7k",
+             "", "* TANK STAND-IN",
+             f"venvelope envelope 0 dc {low:.6f}",
+             f"btankp tankp_drive 0 v = {common_mode} + v(envelope) / 2 * sin(2 * pi * {TANK_FREQUENCY:.6e} * time)",
+             f"btankn tankn_drive 0 v = {common_mode} - v(envelope) / 2 * sin(2 * pi * {TANK_FREQUENCY:.6e} * time)",
+             f"rtankp tankp_drive inp {TANK_IMPEDANCE}", f"rtankn tankn_drive inn {TANK_IMPEDANCE}",
+             "", "* STROBE AND LEVEL"]
+    lines += [f"vstrobe strobe_drive 0 pulse(0 {vdd} {STROBE_DELAY - 25e-12:.4e} 50p 50p "
+              f"{STROBE_PERIOD / 2 - 50e-12:.4e} {STROBE_PERIOD:.4e})", "rstrobe strobe_drive strobe 50"]
+    for bit in range(7):
+        lines += [f"vlevel{bit} level{bit}_drive 0 {((code >> bit) & 1) * vdd}", f"rlevel{bit} level{bit}_drive level{bit} 1k"]
+    lines += ["", "* COMPARATOR AND LOAD",
+              "xcmp vdd 0 inp inn ib_cmp strobe level0 level1 level2 level3 level4 level5 level6 ok amp_cmp",
+              "xload_ok ok 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24"]
+
+    # The detector needs more than one strobe period to follow a step of the amplitude (down at every
+    # corner, up as well at ss), so a trial decides on its second strobe, or its third after a step
+    # down. The low end of the bracket comes first and the high end second, and the rest bisect it, so
+    # no step falls by more than a quarter of the bracket.
+    last_read = STROBE_DELAY + READ_AFTER + STROBE_PERIOD * (3 * TRIALS - 2)
+    control = ["", ".options method=trap", ".control", "set num_threads=1",
+               f"let low = {low:.6f}", f"let high = {high:.6f}", "let amp = low", "let trial = 0", "let index = 1",
+               f"stop when time = {STROBE_DELAY + READ_AFTER + STROBE_PERIOD:.6e}",
+               f"tran {STEP:.4e} {last_read:.6e} 0 {STEP:.4e}",
+               f"while trial < {TRIALS}",
+               "  let last = length(time) - 1",
+               "  let okv = v(ok)[last]",
+               "  echo trial $&trial $&amp $&okv",
+               f"  if okv > {vdd / 2}",
+               "    let high = amp",
+               "  else",
+               "    let low = amp",
+               "  end",
+               "  let trial = trial + 1",
+               "  let previous = amp",
+               "  let amp = (low + high) / 2",
+               "  if trial < 1.5",
+               "    let amp = high",
+               "  end",
+               "  alter @venvelope[dc] = amp",
+               "  let index = index + 2",
+               "  if amp < previous",
+               "    let index = index + 1",
+               "  end",
+               f"  if trial < {TRIALS}",
+               f"    let tnext = {STROBE_DELAY + READ_AFTER:.6e} + {STROBE_PERIOD:.6e} * index",
+               "    stop when time = $&tnext",
+               "    resume",
+               "  end",
+               "end"]
+    if record:
+        control.append("wrdata edges.data v(strobe) v(ok)")
+    control += ["quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def corner_header(header, vdd, temp=None):
+    """The corner's header with its supply, and its temperature when one is given, replaced."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise AmpError(f"cannot read the header {header}: {error}") from None
+    kept = [line for line in text.splitlines() if not re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE)]
+    if temp is not None:
+        kept = [line for line in kept if not re.match(r"\s*\.temp\b", line, re.IGNORECASE)]
+        kept.append(f".temp {temp}")
+    kept.append(f".param vdd={vdd}")
+    return "\n".join(kept) + "\n"
+
+
+def run_ngspice(folder, text):
+    """Run one deck in its own folder and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    # signoff writes this file only for deck benches; without it the kit bins multi-finger devices on their total width
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise AmpError(f"cannot run ngspice in {folder}: {error}") from None
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|"
+                                                        r"Unable to open|no such vector|could not find", line)]
+    if done.returncode or bad:
+        raise AmpError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
+    return log
+
+
+def bisect(folder, code, *, header, netlist, vdd, common_mode, record=False):
+    """Bisect the trip amplitude of one code. A bracket that misses the trip moves and widens.
+    Returns (trip, half width, run folder)."""
+    level = comparator.levels(vdd)[code]
+    low, high = level * (1 - BRACKET), level * (1 + BRACKET)
+    for attempt in range(RETRIES):
+        run = Path(folder) / f"code{code}_{attempt}"
+        log = run_ngspice(run, trip_deck(code, low, high, header=header, netlist=netlist, vdd=vdd,
+                                         common_mode=common_mode, record=record))
+        trials = [(amplitude, passed) for _, amplitude, passed in parse_trials(log, vdd)]
+        if len(trials) != TRIALS:
+            raise MeasureError(f"code {code}: {len(trials)} decisions read, expected {TRIALS}")
+        (_, bottom_passed), (_, top_passed) = trials[0], trials[1]
+        if top_passed and not bottom_passed:
+            trip, half_width = trip_point(trials)
+            return trip, half_width, run
+        # The next bracket overlaps the last by a quarter, so a trip on its edge is not missed.
+        width = high - low
+        low, high = (high - width / 4, high + width * 3 / 4) if not top_passed else (low - width * 3 / 4, low + width / 4)
+    raise MeasureError(f"code {code}: no bracket held the trip after {RETRIES} runs (last {low:.4f} to {high:.4f} V)")
+
+
+def measure_trips(folder, codes, *, header, netlist, vdd, temp=None, common_mode, parallel=2):
+    """Trip amplitude (V diff peak) of each code on the transistor comparator and bias block, with a tank
+    stand-in at common_mode. vdd, and temp when given, replace the header's. Raises on any failure."""
+    codes = list(codes)
+    if not codes:
+        raise AmpError("no code to measure")
+    for code in codes:
+        comparator.fraction(code)
+    if isinstance(parallel, bool) or not isinstance(parallel, int) or parallel < 1:
+        raise AmpError(f"parallel must be a positive integer, not {parallel!r}")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise AmpError(f"{path} is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    local_header = folder / "header.spice"
+    local_header.write_text(corner_header(header, vdd, temp))
+
+    def one(code):
+        trip, _, _ = bisect(folder, code, header=local_header.resolve(), netlist=Path(netlist).resolve(), vdd=vdd,
+                            common_mode=common_mode)
+        return code, trip
+
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        return dict(pool.map(one, sorted(set(codes))))
+
+
 class Bench:
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -113,108 +265,14 @@ class Bench:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise AmpError(f"{path} is missing")
-        self.cpu = 0.0
-        self.runs = 0
-
-    def deck(self, code, low, high):
-        vdd = self.vdd
-        lines = ["* montail amplitude comparator trip", f'.include "{self.header}"', f'.include "{self.netlist}"',
-                 "", "* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", "vpd pd 0 0",
-                 "xbias vdd 0 pd ib_vco ib_cp ib_cml ib_cmp vmid bias",
-                 # The other bias outputs see resistors in place of their diodes.
-                 "rib_vco vdd ib_vco 8k", "rib_cp vdd ib_cp 40k", "rib_cml ib_cml 0 7k",
-                 "", "* TANK STAND-IN",
-                 f"venvelope envelope 0 dc {low:.6f}",
-                 f"btankp tankp_drive 0 v = {TANK_COMMON} + v(envelope) / 2 * sin(2 * pi * {TANK_FREQUENCY:.6e} * time)",
-                 f"btankn tankn_drive 0 v = {TANK_COMMON} - v(envelope) / 2 * sin(2 * pi * {TANK_FREQUENCY:.6e} * time)",
-                 f"rtankp tankp_drive inp {TANK_IMPEDANCE}", f"rtankn tankn_drive inn {TANK_IMPEDANCE}",
-                 "", "* STROBE AND LEVEL"]
-        lines += [f"vstrobe strobe_drive 0 pulse(0 {vdd} {STROBE_DELAY - 25e-12:.4e} 50p 50p "
-                  f"{STROBE_PERIOD / 2 - 50e-12:.4e} {STROBE_PERIOD:.4e})", "rstrobe strobe_drive strobe 50"]
-        for bit in range(7):
-            lines += [f"vlevel{bit} level{bit}_drive 0 {((code >> bit) & 1) * vdd}", f"rlevel{bit} level{bit}_drive level{bit} 1k"]
-        lines += ["", "* COMPARATOR AND LOAD",
-                  "xcmp vdd 0 inp inn ib_cmp strobe level0 level1 level2 level3 level4 level5 level6 ok amp_cmp",
-                  "xload_ok ok 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24"]
-
-        # The detector needs more than one strobe period to follow a step of the amplitude (down at every
-        # corner, up as well at ss), so a trial decides on its second strobe, or its third after a step
-        # down. The low end of the bracket comes first and the high end second, and the rest bisect it, so
-        # no step falls by more than a quarter of the bracket.
-        last_read = STROBE_DELAY + READ_AFTER + STROBE_PERIOD * (3 * TRIALS - 2)
-        control = ["", ".options method=trap", ".control", "set num_threads=1",
-                   f"let low = {low:.6f}", f"let high = {high:.6f}", "let amp = low", "let trial = 0", "let index = 1",
-                   f"stop when time = {STROBE_DELAY + READ_AFTER + STROBE_PERIOD:.6e}",
-                   f"tran {STEP:.4e} {last_read:.6e} 0 {STEP:.4e}",
-                   f"while trial < {TRIALS}",
-                   "  let last = length(time) - 1",
-                   "  let okv = v(ok)[last]",
-                   "  echo trial $&trial $&amp $&okv",
-                   f"  if okv > {vdd / 2}",
-                   "    let high = amp",
-                   "  else",
-                   "    let low = amp",
-                   "  end",
-                   "  let trial = trial + 1",
-                   "  let previous = amp",
-                   "  let amp = (low + high) / 2",
-                   "  if trial < 1.5",
-                   "    let amp = high",
-                   "  end",
-                   "  alter @venvelope[dc] = amp",
-                   "  let index = index + 2",
-                   "  if amp < previous",
-                   "    let index = index + 1",
-                   "  end",
-                   f"  if trial < {TRIALS}",
-                   f"    let tnext = {STROBE_DELAY + READ_AFTER:.6e} + {STROBE_PERIOD:.6e} * index",
-                   "    stop when time = $&tnext",
-                   "    resume",
-                   "  end",
-                   "end",
-                   "wrdata edges.data v(strobe) v(ok)",
-                   "quit", ".endc", ".end"]
-        return "\n".join(lines + control) + "\n"
-
-    def simulate(self, name, text):
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(text)
-        # signoff writes this file only for deck benches; without it the kit bins multi-finger devices on their total width
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.runs += 1
-        log = done.stdout + done.stderr
-        (folder / "ngspice.log").write_text(log)
-        bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|"
-                                                            r"Unable to open|no such vector|could not find", line)]
-        if done.returncode or bad:
-            raise AmpError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
-        return log, folder
 
     def trip(self, code):
-        """Bisect the trip amplitude of one code. A bracket that misses the trip moves and widens."""
-        level = comparator.levels(self.vdd)[code]
-        low, high = level * (1 - BRACKET), level * (1 + BRACKET)
-        for attempt in range(RETRIES):
-            log, folder = self.simulate(f"code{code}_{attempt}", self.deck(code, low, high))
-            trials = [(amplitude, passed) for _, amplitude, passed in parse_trials(log, self.vdd)]
-            if len(trials) != TRIALS:
-                raise MeasureError(f"code {code}: {len(trials)} decisions read, expected {TRIALS}")
-            (_, bottom_passed), (_, top_passed) = trials[0], trials[1]
-            if top_passed and not bottom_passed:
-                trip, half_width = trip_point(trials)
-                waves = measure.read_columns(folder / "edges.data", ["strobe", "ok"])
-                time, strobe = waves["strobe"]
-                _, ok = waves["ok"]
-                return trip, half_width, decision_delays(time, strobe, ok, self.vdd)
-            # The next bracket overlaps the last by a quarter, so a trip on its edge is not missed.
-            width = high - low
-            low, high = (high - width / 4, high + width * 3 / 4) if not top_passed else (low - width * 3 / 4, low + width / 4)
-        raise MeasureError(f"code {code}: no bracket held the trip after {RETRIES} runs (last {low:.4f} to {high:.4f} V)")
+        trip, half_width, run = bisect(self.folder, code, header=self.header, netlist=self.netlist, vdd=self.vdd,
+                                       common_mode=TANK_COMMON, record=True)
+        waves = measure.read_columns(run / "edges.data", ["strobe", "ok"])
+        time, strobe = waves["strobe"]
+        _, ok = waves["ok"]
+        return trip, half_width, decision_delays(time, strobe, ok, self.vdd)
 
 
 def main():
@@ -240,8 +298,7 @@ def main():
         print(f"fine_step_pct = {100 * fine / typical:.4f}")
         print(f"offset_mv = {worst(offsets) * 1e3:.2f}")
         print(f"decide_ns = {max(delays) * 1e9:.3f}")
-        print(f"cpu_s = {bench.cpu:.1f}")
-        print(f"runs = {bench.runs}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
     except (AmpError, MeasureError, comparator.LevelError) as error:
         print(f"amp bench failed: {error}", file=sys.stderr)
         return 1
