@@ -66,10 +66,11 @@ def test_bad_code_fails(code):
 
 def test_trials_from_a_log():
     trials = amp_bench.parse_trials((CASES / "amp_trials.log").read_text(), 1.8)
-    assert len(trials) == 10
-    assert trials[0] == (0, 1.65424, False)
-    assert trials[1] == (1, 1.89866, True)
-    assert trials[-1] == (9, 1.73349, True)
+    assert sorted(trials) == ["h120", "h127", "s120"]
+    assert len(trials["h120"]) == 10 and len(trials["s120"]) == 4 and len(trials["h127"]) == 7
+    assert trials["h120"][0] == (1.79037, False)
+    assert trials["h120"][1] == (1.90111, True)
+    assert trials["s120"][-1] == (1.84562, False)
 
 
 def test_garbled_trial_line_fails():
@@ -79,21 +80,37 @@ def test_garbled_trial_line_fails():
 
 def test_log_without_trials_fails():
     with pytest.raises(MeasureError):
-        amp_bench.parse_trials("Circuit: * montail amplitude comparator trip\n", 1.8)
+        amp_bench.parse_trials("Circuit: * montail amplitude comparator\n", 1.8)
 
 
 def test_undecided_ok_fails():
     with pytest.raises(MeasureError):
-        amp_bench.parse_trials("trial 3 1.5 0.9\n", 1.8)
+        amp_bench.parse_trials("trial h5 3 1.5 0.9 4e-8\n", 1.8)
+
+
+def test_unbracketed_code_fails():
+    text = "trial h16 0 1.36 1.8 4.35e-8\nunbracketed h16\ntrial h23 0 1.4 0 6.85e-8\n"
+    with pytest.raises(MeasureError):
+        amp_bench.parse_trials(text, 1.8)
+
+
+@pytest.mark.parametrize("times", [("4.35e-8", "4.35e-8"), ("6.85e-8", "4.35e-8")])
+def test_reads_that_do_not_move_on_fail(times):
+    # a transient that ended early repeats its last time point
+    text = f"trial h16 0 1.36 0 {times[0]}\ntrial h16 1 1.46 1.8 {times[1]}\n"
+    with pytest.raises(MeasureError):
+        amp_bench.parse_trials(text, 1.8)
 
 
 # TRIP POINT
 
 def test_trip_from_the_log():
     trials = amp_bench.parse_trials((CASES / "amp_trials.log").read_text(), 1.8)
-    trip, half_width = amp_bench.trip_point([(amplitude, passed) for _, amplitude, passed in trials])
-    assert trip == pytest.approx((1.73253 + 1.73349) / 2)
-    assert half_width == pytest.approx((1.73349 - 1.73253) / 2)
+    trip, half_width = amp_bench.trip_point(trials["h120"])
+    assert trip == pytest.approx((1.84661 + 1.84704) / 2)
+    assert half_width == pytest.approx((1.84704 - 1.84661) / 2)
+    stepped, _ = amp_bench.trip_point(trials["s120"])
+    assert stepped == pytest.approx((1.84562 + 1.84622) / 2)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -174,3 +191,70 @@ def test_worst_keeps_the_sign(values, expected):
 def test_worst_of_nothing_fails():
     with pytest.raises(MeasureError):
         amp_bench.worst([])
+
+
+# STRESS
+
+PORTS = {port: port for port in amp_bench.PORTS} | {"vss": "0"}
+
+
+def test_cell_devices_of_the_comparator():
+    devices = dict(amp_bench.cell_devices((Path(__file__).parents[1] / "spice" / "amp_cmp.spice").read_text(), "amp_cmp", PORTS))
+    assert devices["xdp"] == ["xcmp.follow", "inp", "xcmp.peak", "xcmp.peak"]
+    assert devices["xdcascode"] == ["vdd", "vdd", "xcmp.follow", "xcmp.follow"]
+    assert devices["xcpeak"] == ["xcmp.peak", "0"]
+
+
+def test_cell_devices_join_continuations_and_skip_comments():
+    text = ".subckt cell a b\n* note\nxm1 a b\n+ b b sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ why\nr1 a b 1k\n.ends cell\n"
+    assert amp_bench.cell_devices(text, "cell", {"a": "a", "b": "0"}) == [("xm1", ["a", "0", "0", "0"])]
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt cell a b\nxm1 a b b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends cell\n",       # three terminals on a fet
+    ".subckt cell a b\nxm1 a b b b sky130_fd_pr__diode w=1\n.ends cell\n",                # unknown device
+    ".subckt cell a c\nxm1 a c c c sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends cell\n",     # pins differ
+    ".subckt other a b\nxm1 a b b b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends other\n",   # no such cell
+])
+def test_bad_cell_fails(text):
+    with pytest.raises(MeasureError):
+        amp_bench.cell_devices(text, "cell", {"a": "a", "b": "0"})
+
+
+def test_worst_terminal_voltage_known():
+    devices = [("xa", ["n1", "n2", "0", "0"]), ("xb", ["n2", "n3"])]
+    waves = {"n1": np.array([1.0, 1.89, 1.2]), "n2": np.array([-0.15, 0.05, 0.1]), "n3": np.array([1.0, 1.5, 1.2])}
+    volts, device, nets = amp_bench.worst_terminal_voltage(waves, devices)
+    assert volts == pytest.approx(1.89)
+    assert device == "xa" and nets == ("n1", "0")
+    volts, device, nets = amp_bench.worst_terminal_voltage(waves, devices[::-1])
+    assert volts == pytest.approx(1.89) and device == "xa"
+    waves["n3"] = np.array([1.0, 2.1, 1.2])
+    volts, device, nets = amp_bench.worst_terminal_voltage(waves, devices)
+    assert volts == pytest.approx(2.05) and device == "xb" and nets == ("n2", "n3")
+
+
+def test_worst_terminal_voltage_sees_a_negative_trough():
+    volts, _, _ = amp_bench.worst_terminal_voltage({"g": np.array([0.8, -0.2]), "d": np.array([1.8, 1.8])},
+                                                   [("xm", ["d", "g", "0", "0"])])
+    assert volts == pytest.approx(2.0)
+
+
+def test_unrecorded_net_fails():
+    with pytest.raises(MeasureError):
+        amp_bench.worst_terminal_voltage({"a": np.array([1.0])}, [("xm", ["a", "b"])])
+
+
+def test_corner_header_replaces_supply_and_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.include models.spice\n.temp 27\n.param vdd=1.8\n")
+    text = amp_bench.corner_header(header, 1.89, -40)
+    assert ".temp -40" in text and ".temp 27" not in text
+    assert ".param vdd=1.89" in text and ".param vdd=1.8\n" not in text
+    assert ".include models.spice" in text
+    assert ".temp 27" in amp_bench.corner_header(header, 1.89)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(amp_bench.AmpError):
+        amp_bench.corner_header(tmp_path / "none.spice", 1.8)
