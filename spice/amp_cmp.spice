@@ -52,7 +52,7 @@ xrcascode vdd vdd replica_follow replica_follow sky130_fd_pr__nfet_01v8_lvt w=8 
 xcreplica_follow replica_follow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ copy of xcfollow
 xrp replica_follow common replica replica sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdp
 xrn replica_follow common replica replica sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdn
-xrrdroop replica vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ copy of xrdroop
+xrrdroop replica vss vss sky130_fd_pr__res_high_po_0p35 l=7 $ 7 kOhm, about 30 uA
 xcreplica replica vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, steadies the string's foot
 cwreplica replica vss 2f $ estimated wire load
 
@@ -62,17 +62,17 @@ cwreplica replica vss 2f $ estimated wire load
 * full scale. Scale every length of both strings alike to move it.
 * The string current leaves through the fine tap that the fine code picks, so every coarse tap rises by
 * one fine segment a code. Each path crosses three equal switches, whose drop is common to all codes.
-xf1 sink0 sink1 vss sky130_fd_pr__res_high_po w=5 l=1.19 $ 159 Ohm, one fine step of 0.27%
-xf2 sink1 sink2 vss sky130_fd_pr__res_high_po w=5 l=1.19 $ 159 Ohm, one fine step of 0.27%
-xf3 sink2 sink3 vss sky130_fd_pr__res_high_po w=5 l=1.19 $ 159 Ohm, one fine step of 0.27%
-xf4 sink3 sink4 vss sky130_fd_pr__res_high_po w=5 l=1.19 $ 159 Ohm, one fine step of 0.27%
-xf5 sink4 sink5 vss sky130_fd_pr__res_high_po w=5 l=1.19 $ 159 Ohm, one fine step of 0.27%
-xf6 sink5 sink6 vss sky130_fd_pr__res_high_po w=5 l=1.19 $ 159 Ohm, one fine step of 0.27%
-xf7 sink6 sink7 vss sky130_fd_pr__res_high_po w=5 l=1.19 $ 159 Ohm, one fine step of 0.27%
+xf1 sink0 sink1 vss sky130_fd_pr__res_high_po w=5 l=1.20 $ 159 Ohm, one fine step of 0.27%
+xf2 sink1 sink2 vss sky130_fd_pr__res_high_po w=5 l=1.20 $ 159 Ohm, one fine step of 0.27%
+xf3 sink2 sink3 vss sky130_fd_pr__res_high_po w=5 l=1.20 $ 159 Ohm, one fine step of 0.27%
+xf4 sink3 sink4 vss sky130_fd_pr__res_high_po w=5 l=1.20 $ 159 Ohm, one fine step of 0.27%
+xf5 sink4 sink5 vss sky130_fd_pr__res_high_po w=5 l=1.20 $ 159 Ohm, one fine step of 0.27%
+xf6 sink5 sink6 vss sky130_fd_pr__res_high_po w=5 l=1.20 $ 159 Ohm, one fine step of 0.27%
+xf7 sink6 sink7 vss sky130_fd_pr__res_high_po w=5 l=1.20 $ 159 Ohm, one fine step of 0.27%
 
 * COARSE STRING
 * Lengths come from the detector's measured transfer at tt, so they creep up with the level.
-xs0 sink0 tap0 vss sky130_fd_pr__res_high_po w=1 l=82.12 $ 27.3 kOhm, level 0 at 60%, less the switch drop
+xs0 sink0 tap0 vss sky130_fd_pr__res_high_po w=1 l=104.92 $ 34.7 kOhm, level 0 at 60%, less the switch drop
 xs1 tap0 tap1 vss sky130_fd_pr__res_high_po w=1 l=27.19 $ 9.3 kOhm, to 76%
 xs2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=25.85 $ 8.8 kOhm, to 91%
 xs3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=2.74 $ 1.28 kOhm, eight fine steps
