@@ -13,7 +13,7 @@ FINE_STEP = 0.0027             # of the typical amplitude
 COARSE = (0.60, 0.76) + tuple(0.91 + FINE_CODES * FINE_STEP * k for k in range(14))
 
 FINE_STEP_CODES = 1
-STRESS_CODE = 109              # 1.89 V at ff, just under the 1.95 V stress point there
+STRESS_CODE = 97               # trips at 1.812 V at ss, 1.89 V and -40 C, under the 1.827 V stress point there
 
 
 class LevelError(ValueError):

@@ -1,6 +1,6 @@
 // Amplitude calibration: core current, fallback level, tail code and stress check.
 module amp_cal #(
-  parameter logic [6:0] STRESS_LEVEL = 7'd109,
+  parameter logic [6:0] STRESS_LEVEL = 7'd97,
   parameter int         MARGIN       = 1      // fine steps above the fallback level
 ) (
   input  logic       clk,

@@ -1,6 +1,6 @@
 // Control logic of the MONTAIL PLL.
 module montail_ctrl #(
-  parameter logic [6:0] STRESS_LEVEL = 7'd109
+  parameter logic [6:0] STRESS_LEVEL = 7'd97
 ) (
   input  logic       ref_clk,
   input  logic       fb_clk,
