@@ -26,7 +26,7 @@ cwinn inn vss 5f $ estimated wire load
 * PEAK DETECTOR
 * The followers and cascodes sit in isolated p-wells on deep n-well with the body on the source. With the
 * body on vss the peak node lost a body-effect share of the swing.
-* The cascode holds the followers' drains about 0.45 V under vdd, because the tank's trough goes below vss
+* The cascode holds the followers' drains about 0.6 V under vdd, because the tank's trough goes below vss
 * and a drain at vdd put 2.01 V from gate to drain at 1.89 V.
 xdcascode vdd vdd follow follow sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low drop at the top amplitudes of ss
 xcfollow follow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, feeds the followers' current pulses
@@ -48,6 +48,8 @@ xrreset reset_mid vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kOhm, doubles
 cwdecided decided vss 2f $ estimated wire load
 
 * REPLICA DETECTOR
+* The replica runs at about 30 uA, because at that current its drift with temperature matches the
+* detector's. At the detector's own current the levels moved 4% between ss and ff.
 xrcascode vdd vdd replica_follow replica_follow sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xdcascode
 xcreplica_follow replica_follow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ copy of xcfollow
 xrp replica_follow common replica replica sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdp
@@ -188,8 +190,8 @@ xcd1p threshold level6_b cc1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 cwthreshold threshold vss 5f $ estimated wire load
 
 * RIPPLE FILTER
-* The hold node droops 3 mV between tank peaks, and a strobe lands at any phase of that sawtooth. The
-* filter takes it down 80 times.
+* The hold node droops between tank peaks, and a strobe lands at any phase of that sawtooth. The filter
+* leaves about 0.25 mV of it at the preamplifier.
 xrfpeak peak peak_filtered vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kOhm, 1 ns with the cap
 xcfpeak peak_filtered vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.05 pF
 
@@ -198,8 +200,8 @@ xcfpeak peak_filtered vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.05 pF
 * the hold and threshold nodes. Driven directly, the decision-dependent kick moved the trips by 2.7%.
 xprep pre_p peak_filtered pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for the 0.6 V input of the lowest level
 xpren pre_n threshold pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for the 0.6 V input of the lowest level
-xrprep vdd pre_p vss sky130_fd_pr__res_high_po w=1 l=183.5 $ 60 kOhm, outputs near 1.2 V, gain about 15
-xrpren vdd pre_n vss sky130_fd_pr__res_high_po w=1 l=183.5 $ 60 kOhm, outputs near 1.2 V, gain about 15
+xrprep vdd pre_p vss sky130_fd_pr__res_high_po w=1 l=183.5 $ 60 kOhm, outputs near 1.2 V, gain about 7
+xrpren vdd pre_n vss sky130_fd_pr__res_high_po w=1 l=183.5 $ 60 kOhm, outputs near 1.2 V, gain about 7
 cwprep pre_p vss 2f $ estimated wire load
 cwpren pre_n vss 2f $ estimated wire load
 
@@ -230,7 +232,7 @@ xcfail fail_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF
 
 * SR LATCH
 * Two inverters stand between the StrongARM and the latch. Loaded directly by the latch, the outputs saw a
-* load that followed the last decision, and the trip moved by 0.45% with the decisions before it.
+* load that followed the last decision, and the trip moved by 0.5% with the decisions before it.
 * Every node from here to okq_b carries 8 fF, because at ff and -40 C the fast edges kicked the high side
 * of each gate up to 0.1 V over the supply. The set and clear inputs sit at the bottom of the NAND stacks,
 * so the node inside a stack is held at vss between decisions.

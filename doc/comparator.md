@@ -1,8 +1,14 @@
 # Amplitude comparator
 
-The comparator (spice/amp_cmp.spice, one leaf cell) tells the calibration whether the tank amplitude exceeds a threshold chosen by a 7-bit code. Two lvt nfet followers on the tank charge a 0.25 pF hold capacitor to the peak of the swing. A copy of the detector, biased at the tank's common mode through two 200 kOhm resistors, gives the replica node, which is where the detector would sit at zero amplitude. A res_high_po string hangs on the replica node and carries a copy of ib_cmp, so every tap sits a fixed resistance times that current above it. A transmission-gate tree picks the coarse tap, and the fine code picks the point where the string current leaves the string, which lifts every tap by one fine segment a code. The hold node passes through a 20 kOhm, 0.1 pF filter, which takes out its droop sawtooth (doc/notes/amp-detector-ripple.md). An lvt preamplifier (gain about 15) then compares it with the tap, a StrongARM decides on each rising edge of the strobe, and a NAND latch holds ok until the next strobe. The preamplifier keeps the StrongARM's kickback off the two high-impedance nodes (doc/notes/amp-kickback-hysteresis.md), so the threshold node needs no capacitor and settles quickly after a level change.
+The comparator (spice/amp_cmp.spice, one leaf cell) tells the calibration whether the tank amplitude exceeds a threshold chosen by a 7-bit code. Two lvt nfet followers on the tank charge a 0.1 pF hold capacitor to the peak of the swing, and a 50 kOhm resistor drains it, so the hold node settles within a few ns of a change of the amplitude. A copy of the detector, biased at the tank's common mode through two 200 kOhm resistors, gives the replica node, which is where the detector would sit at zero amplitude. A res_high_po string hangs on the replica node and carries a copy of ib_cmp, so every tap sits a fixed resistance times that current above it. A transmission-gate tree picks the coarse tap, and the fine code picks the point where the string current leaves the string, which lifts every tap by one fine segment a code.
 
-ib_cmp is the reference's vdd/4 across R_ref, mirrored, so the taps are a fixed fraction of vdd set by the ratio of the string to R_ref. To move the full scale, every string length is scaled alike. The detector followers sit in isolated p-wells on deep n-well with the body on the source, which the layout must keep.
+The hold node passes through a 20 kOhm, 0.05 pF filter, which takes out the droop sawtooth between tank peaks. An lvt preamplifier (gain about 7) compares it with the tap, a StrongARM decides on each rising edge of the strobe, and a NAND latch behind two inverters holds ok until the next strobe. The preamplifier keeps the StrongARM's kickback off the hold and threshold nodes (doc/notes/amp-kickback-hysteresis.md), and the inverters keep the latch's state off the StrongARM (doc/notes/amp-latch-memory.md).
+
+As soon as the StrongARM has decided, a NAND of its two outputs switches a second 50 kOhm onto the hold node until the strobe falls. The hold node drops below the peak of the present amplitude and the followers charge it back within 20 ns, so every decision finds the node charged from below, whatever the amplitude was before (doc/notes/amp-hold-reset.md).
+
+A cascode holds the followers' drains about 0.6 V under vdd. The tank's trough goes below vss, and with the drains at vdd a follower saw 2.01 V from gate to drain at 1.89 V (doc/notes/amp-detector-stress.md). The replica has the same cascode and draws about 30 uA, which makes its drift with temperature match the detector's (doc/notes/amp-level-temperature.md). The followers and cascodes sit in isolated p-wells on deep n-well with the body on the source, which the layout must keep.
+
+ib_cmp is the reference's vdd/4 across R_ref, mirrored, so the taps are a fixed fraction of vdd set by the ratio of the string to R_ref. To move the full scale, every string length is scaled alike. The preamplifier's tail is fed through a separate pair of mirrors, so that its moving drain does not disturb ib_cmp and the string current (doc/notes/amp-bias-kick.md). The cell draws about 89 uA from vdd at tt, not counting ib_cmp.
 
 ## Ports
 
@@ -18,7 +24,7 @@ ib_cmp is the reference's vdd/4 across R_ref, mirrored, so the taps are a fixed 
 
 ## Levels
 
-The level table is `levels(vdd)` in model/comparator.py. It gives the trip amplitude (differential peak) of every code and is what the calibration model uses. The levels follow vdd.
+The level table is `levels(vdd)` in model/comparator.py. It gives the trip amplitude (differential peak) of every code and is what the logic's bench and the loop model use. The levels follow vdd.
 
 | codes | level at 1.8 V |
 |---|---|
@@ -26,43 +32,64 @@ The level table is `levels(vdd)` in model/comparator.py. It gives the trip ampli
 | 8 to 15 | 76% plus fine steps |
 | 16 to 127 | 91% to 121% in coarse steps of eight fine steps |
 | fine step | 0.27% of 1.55 V (4.185 mV) |
-| STRESS_CODE (109) | 1.800 V at tt, 1.890 V at ff |
+| STRESS_CODE (97) | 1.749 V at 1.8 V, 1.837 V at 1.89 V |
 
-The two lowest coarse taps are far apart and the others are exactly eight fine steps apart. The table therefore rises with every code, and the fine step holds from 1.41 V to 1.88 V at tt (1.34 to 1.78 V at ss, 1.48 to 1.97 V at ff). The VCO bench's provisional tuned amplitudes of the same day (about 1.39 V at ss, 1.54 to 1.69 V at tt, 1.85 to 1.95 V at ff) lie inside. A fine step is well under the smallest tail-over-fallback gain, and the comparator's offset is the same for the fallback and the tail decisions because they use the same taps.
+The two lowest coarse taps are far apart and the others are eight fine steps apart, so the table rises with every code. The string was trimmed at tt so that the measured trips land on the table (doc/notes/amp-level-gain.md). The detector's transfer is nearly straight, about 0.395 V at the filtered hold node per volt of amplitude from 1.0 to 2.0 V, so the fine step is the same at both ends of the range.
 
-The string is sized from the detector's transfer measured at tt (the peak node rises about 0.445 V per volt of amplitude at 1.3 to 1.8 V, and about 0.22 V near 0.93 V), then trimmed on the amp bench at tt so that the measured trips land on the table (doc/notes/amp-level-gain.md).
+The measured fine region (codes 16 to 127) runs from 1.362 to 1.809 V at ss and from 1.482 to 1.978 V at ff. The fallback amplitudes of about 1.35 to 1.95 V lie inside it, except for the lowest 12 mV at ss.
+
+## Top level
+
+The top, stress-safe level (STRESS_CODE, and the RTL's STRESS_LEVEL parameter) is code 97. It is set from the stress point at 1.89 V that the VCO bench measured (doc/vco.md, Stress point at 1.89 V). With the detector protected, the lowest stress point is 1.827 V, set by the VCO's varactor slices at ss and -40 C in tail mode. Code 97 trips 15 mV (3.6 fine steps) under it there. The margin covers the comparator's noise and mismatch, because the trips below were measured on the circuit.
+
+| process, 1.89 V, -40 C | trip of code 97 (V) | trip of code 109 (V) | levels(1.89) at code 97 (V) |
+|---|---|---|---|
+| ss | 1.8120 | | 1.8370 |
+| tt | 1.8144 | 1.8664 | 1.8370 |
+| ff | 1.8415 | 1.8952 | 1.8370 |
+
+These come from `measure_trips` (tank stand-in at 0.80 V common mode, schematic, commit 138e8d8, 2026-12-22 19:37 to 19:40). At ss the codes from 88 to 98 trip from 1.7740 to 1.8165 V, 4.1 to 4.6 mV apart.
 
 ## Use
 
 - The latch powers up in either state, so ok means nothing before the first strobe.
-- After the largest jump of the level (code 0 to 127) the threshold comes within a quarter of a fine step of its final value in the time given under Results (settle), which must stay under the 16-cycle wait of the calibration.
-- The detector needs more than one strobe period to follow a step of the amplitude down, and at ss a large step up as well (doc/notes/amp-falling-step.md). At tt and ff three strobes suffice, well inside the calibration's 16-cycle wait after every change of cur, tail code or mode. At ss that wait has not been checked (see Results).
-- The top of the table (1.875 V at tt) lies above STRESS_CODE, so that L_fb plus a margin of one or two fine steps fits under it at every corner.
+- A decision needs the hold node recharged after the previous strobe's reset. The strobe must stay low at least 20 ns between decisions (the logic leaves 40 ns).
+- After the largest jump of the level (code 0 to 127) the threshold comes within a quarter of a fine step of its final value in the settle time given under Results, well inside the calibration's 16-cycle wait.
+- `measure_trips` in model/amp_bench.py bisects the trips of any list of codes at a given supply, temperature and common mode, on the transistor comparator and bias block. The VCO bench calibrates on it. It takes about 23 CPU seconds a code when several codes share a run, and about 33 for a run of one code.
 
 ## Results
 
-From the `amp` command bench (model/amp_bench.py) and the `amp_settle` deck (benches/amp_cmp_tb.sp), schematic with estimated wire loads, run with `signoff sim` on a scratch configuration of bias and amp_cmp on 2026-12-22. A 3.2 GHz tank stand-in at 0.79 V common mode drives inp and inn through 50 Ohm a side, the strobe comes through 50 Ohm with 50 ps edges, and ok drives a 5 fF MIM load.
+From the `amp` command bench (model/amp_bench.py) and the `amp_settle` deck (benches/amp_cmp_tb.sp), schematic with estimated wire loads, commit 138e8d8, run with `signoff sim` on 2026-12-22 between 19:23 and 19:35. A 3.2 GHz tank stand-in at 0.79 V common mode drives inp and inn through 50 Ohm a side, the strobe steps through 100 Ohm onto 0.5 pF and then 50 Ohm (edges of about 110 ps), and ok drives a 5 fF MIM load.
 
-The amp bench bisects the trip of each code within one transient (a bracket of ±7% of the level, then 8 halvings), with the 100 MHz strobe running throughout. The fine step is the trip of code 127 less that of code 120, over 7. The offset is the largest difference between a measured trip and `levels(vdd)` at codes 0, 120 and 127. The settle figure is the time from a jump of the level from code 0 to code 127 until the threshold, sampled before each strobe, stays within a quarter of a fine step (0.47 mV) of its value 215 ns after the jump.
+The amp bench runs two transients at once. Each bisects the trips of two codes with the amplitude held, one strobe of 4 ns every 25 ns, from a bracket of ±3% of the level down to a half width of 0.3 mV. The second code's bracket is predicted from the first code's offset. After a change of the coarse bits the bench waits 100 ns, after the fine bits alone 40 ns.
+
+- The fine step is taken within the top coarse group (codes 120 to 127) and the lowest fine group (codes 16 to 23), and fine_step_pct is the larger of the two as a share of 1.55 V times vdd/1.8.
+- The step error compares two trips of code 120. The held trip is the bisection above. For the stepped trip, every trial holds the amplitude 8% higher for 40 ns after a strobe, steps down to the trial amplitude, waits the logic's 160 ns and decides on the next strobe. Its trials start at the held trip and gallop outwards by 0.6 mV, doubling, until they hold the trip, which they then halve to 0.6 mV. The figure is the magnitude of the difference as a share of the held trip.
+- The offset is the largest difference between a measured trip and `levels(vdd)`.
+- The stress figure is the largest voltage across two terminals of any device of the cell, with the tank stand-in at 1.95 V differential peak and 0.80 V common mode, vdd at 1.89 V and -40 C, code 127 and the strobe running, read over the last 50 ns of a 70 ns run.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| levels(vdd) at codes 0 / 120 / 127 (V) | 0.9300 / 1.8457 / 1.8750 | 0.8835 / 1.7535 / 1.7813 | 0.9765 / 1.9380 / 1.9688 |
-| trip at code 0 (V) | 0.92975 | 0.91466 | 0.95968 |
-| trip at code 120 (V) | 1.8442 | 1.7808 | 1.9375 |
-| trip at code 127 (V) | 1.8715 | 1.7964 | 1.9683 |
-| bisection resolution at code 127 (mV, each side) | 0.52 | 0.49 | 0.54 |
-| fine step (mV) | 3.89 | 2.23, not settled (see below) | 4.39 |
-| fine step (% of 1.55 V times vdd/1.8) | 0.251 | 0.151, not settled | 0.270 |
-| offset (mV) | -3.6 (code 127) | +31.2 (code 0) | -16.8 (code 0) |
-| decision time, worst (ns) | 0.49 | 0.66 | 0.42 |
-| threshold settle after code 0 to 127 (ns) | 84.9 | 124.9 | 54.9 |
-| CPU of the amp bench (s) | 138.2 | 196.7 (one bracket run again) | 128.0 |
+| levels(vdd) at codes 16 / 23 / 120 / 127 (V) | 1.4105 / 1.4398 / 1.8457 / 1.8750 | 1.3400 / 1.3678 / 1.7535 / 1.7813 | 1.4810 / 1.5118 / 1.9380 / 1.9688 |
+| trip at code 16 (V) | 1.4107 | 1.3621 | 1.4819 |
+| trip at code 23 (V) | 1.4402 | 1.3902 | 1.5129 |
+| trip at code 120, held (V) | 1.8460 | 1.7800 | 1.9469 |
+| trip at code 127 (V) | 1.8755 | 1.8086 | 1.9779 |
+| fine step, codes 16 to 23 (mV) | 4.225 | 4.014 | 4.436 |
+| fine step, codes 120 to 127 (mV) | 4.225 | 4.089 | 4.436 |
+| fine step (% of the typical amplitude) | 0.2726 | 0.2777 | 0.2725 |
+| trip at code 120 after an 8% step down and the 160 ns wait (V) | 1.8451 | 1.7791 | 1.9460 |
+| step error (%) | 0.0485 | 0.0506 | 0.0465 |
+| resolution of the step error (%) | 0.028 | 0.029 | 0.027 |
+| offset from the table (mV) | +0.49 | +27.3 | +9.15 |
+| decision time, worst (ns) | 1.34 | 1.95 | 0.90 |
+| threshold settle after code 0 to 127 (ns) | 54.9 | 74.9 | 44.9 |
+| worst terminal voltage at 1.95 V, 1.89 V and -40 C (V) | 1.946 | 1.945 | 1.937 |
+| the followers' worst (gate to drain, V) | 1.436 | 1.394 | 1.491 |
+| CPU of the amp bench (s) | 187.9 | 183.2 | 187.5 |
 
-At tt and ff the trips of the upper codes sit within 3.6 mV of the table, and the fine step is at most 0.27% of the nominal level scale. Code 0 does not follow vdd: it trips 31 mV (3.5%) above the table at ss and 17 mV (1.7%) below it at ff, because the detector's own offset does not scale with the supply, and it is the largest share of the lowest level.
+Both rows hold at every corner. The stepped trip lies about 1 mV under the held one at every corner, because 21 ns after the reset the filtered hold node is still a fraction of a mV short of its settled value in the held bisection. In the logic's own sequence the next strobe comes 40 ns after the reset, where the difference has gone.
 
-The ss figures of the upper codes are not settled. With a two-strobe wait after a step down, code 120 tripped at 1.7530 V and code 127 at 1.7808 V. With the three-strobe wait of the final bench they trip at 1.7808 and 1.7964 V, and the fine step taken between them (2.23 mV) is half the design value, so the detector at 105 C has still not followed the bisection's steps down. Slow rises bend the bisection the other way, so the run gives no bound either. The bench must hold each amplitude longer at ss, and whether the calibration's 16-cycle wait is enough there has not been simulated. Until then the ss trips of the upper codes are not figures of the circuit.
+The ss trips lie 1.5 to 1.7% above the table and the ff trips 0.1 to 0.5% above it, because the detector's transfer still falls slightly with temperature and the table follows vdd alone. The worst terminal voltage of the cell belongs to the StrongARM and latch nodes at the strobe's edges, which overshoot the supply by up to 57 mV. The followers stay under 1.5 V.
 
-The offset is common to the fallback and tail decisions, because both use the same comparator and taps. What it moves is the stress check, and at ff, where the stress point lies, the upper codes hold the table within 0.5 mV.
-
-The bench's step is 12.5 ps (25 a tank cycle). At tt a run with 6.25 ps gave the same decisions at all three codes. The amp bench takes 128 to 197 CPU seconds a corner on the loaded machine, over the minute that the CI budget allows it.
+The followers' figures come from the stress deck rerun by itself at commit 7b072b4 (2026-12-22 19:55), which gave the same worst terminal voltages.

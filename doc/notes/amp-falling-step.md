@@ -16,3 +16,5 @@ The hold capacitor (0.25 pF) falls only through the 5 uA droop current, 20 mV/ns
 ## Fix
 
 The bench tries the low end of the bracket first and the high end second, so no step falls by more than a quarter of the bracket. A trial decides on its second strobe, or on its third after a step down. A bracket that still reads wrong at either end is moved and run again. The calibration sequence waits 16 reference cycles after every change of cur, tail code or mode before it strobes, which covers this. The logic must not read a decision within the first three strobes after the amplitude has dropped.
+
+The hold reset and the faster detector later replaced this wait (doc/notes/amp-hold-reset.md).

@@ -15,3 +15,5 @@ The first error came from the StrongARM's kick on the threshold node (doc/notes/
 ## Fix
 
 The coarse segments were scaled to take out the -1.55%, using the fitted slope at each level, and the first segment was then shortened by 0.93 um to move code 0 down by 14 mV. Results at every corner are in doc/comparator.md.
+
+After the detector was rebuilt (cascode, resistive droop, hold reset, replica at about 30 uA), the string was trimmed the same way from the transfer measured at tt: every tap from the held transfer, the fine segments to 159 Ohm for 0.27% at a slope of 0.394, and a second pass on the measured tap voltages. The bench then gave trips within 0.5 mV of the table at tt (doc/comparator.md).
