@@ -232,10 +232,11 @@ def longest_middle(passes):
 
 
 def calibration_rule(over, search_band, check_band, cur_override=None, tail_override=None, force_fallback=False,
-                     margin=MARGIN):
+                     margin=MARGIN, top=None):
     """The codes amp_cal leaves at the end of step 4 for one sequence of decisions. over(cur, tail, fallback,
-    band, level) is a comparator decision, amplitude over the level of that code."""
-    top = comparator.STRESS_CODE
+    band, level) is a comparator decision, amplitude over the level of that code. top is the stress-safe code,
+    the comparator's STRESS_CODE unless given."""
+    top = comparator.STRESS_CODE if top is None else top
     band = search_band
 
     # COMPARATOR CHECK

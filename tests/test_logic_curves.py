@@ -85,9 +85,16 @@ def test_trips_that_fold_the_levels_raise():
         measured_levels(1.8, {40: design[40], 41: design[40] * 0.99})
 
 
+def made_up_at_top(tmp_path):
+    """The made-up curves with the comparator's present stress code, which the generator insists on."""
+    data = made_up()
+    data["stress_code"] = TOP
+    return written(tmp_path, data, "logic_curves_made_up.json")
+
+
 def test_generated_corner_keeps_the_loop_and_takes_the_run(tmp_path):
     target = tmp_path / "logic_tt.json"
-    generate(MADE_UP, target, base=CASES / "logic_tt.json")
+    generate(made_up_at_top(tmp_path), target, base=CASES / "logic_tt.json")
     corner, base = load_corner(target), load_corner(CASES / "logic_tt.json")
     assert corner.kvco == base.kvco and corner.r == base.r and corner.div_delay == base.div_delay
     assert corner.amp_tail[2][5] == pytest.approx(1.3731)
@@ -95,7 +102,7 @@ def test_generated_corner_keeps_the_loop_and_takes_the_run(tmp_path):
     assert corner.bands_fallback[31] == pytest.approx(3.56e9 - 25e6 * 31 + 22e6)
     assert corner.cmp_levels[109] == pytest.approx(1.78171)
     header = json.loads(target.read_text())["generated"]
-    assert header["source"] == "tests/cases/logic_curves_made_up.json"
+    assert header["source"].endswith("logic_curves_made_up.json")
     assert len(header["commit"]) == 40 and len(header["source_sha256"]) == 64
     assert header["vco_calibration"]["cur"] == 7
 
@@ -133,14 +140,17 @@ def test_the_newest_run_of_a_corner_is_found(tmp_path):
 
 def test_command_line_writes_the_corner_file(tmp_path):
     shutil.copy(CASES / "logic_tt.json", tmp_path / "logic_tt.json")
-    assert logic_curves.main([str(MADE_UP), "--out", str(tmp_path)]) == 0
+    (tmp_path / "in").mkdir()
+    source = made_up_at_top(tmp_path / "in")
+    assert logic_curves.main([str(source), "--out", str(tmp_path)]) == 0
     assert load_corner(tmp_path / "logic_tt.json").amp_fallback[0] == pytest.approx(1.30)
     assert logic_curves.main([str(CASES / "logic_curves_short.json"), "--out", str(tmp_path)]) == 1
 
 
 # CALIBRATION RULE
 
-LEVELS = [0.01 * code for code in range(128)]       # top level 1.09 V
+LEVELS = [0.01 * code for code in range(128)]
+TOP_TEST = 109                                      # top level 1.09 V
 GAINS = [0.0, 0.01, 0.03, 0.04, 0.04, 0.03, 0.01, 0.0]
 
 
@@ -157,7 +167,7 @@ def decide(amplitude):
 
 def test_rule_on_a_known_curve():
     # Tail code 4 crosses 1.09 V between cur 6 and 7; fallback at cur 6 is 1.005 V, so codes 1 to 6 pass 1.01 V.
-    assert calibration_rule(decide(curve()), 13, 13) == Outcome(6, 3, False, False, False)
+    assert calibration_rule(decide(curve()), 13, 13, top=TOP_TEST) == Outcome(6, 3, False, False, False)
 
 
 def test_middle_of_the_longest_run_in_both_orders():
@@ -169,56 +179,56 @@ def test_middle_of_the_longest_run_in_both_orders():
 
 def test_no_passing_code_ends_in_fallback():
     # Without tail gain cur 7 stays under the top level (1.055 V), and no code passes 1.06 V.
-    assert calibration_rule(decide(curve(gains=[0.0] * 8)), 13, 13) == Outcome(7, 4, True, True, False)
+    assert calibration_rule(decide(curve(gains=[0.0] * 8)), 13, 13, top=TOP_TEST) == Outcome(7, 4, True, True, False)
 
 
 def test_a_stress_trip_lowers_cur_and_repeats_the_tail_step():
     gains = [0.0, 0.01, 0.03, 0.09, 0.04, 0.03, 0.01, 0.0]
     # Code 3 at cur 6 is 1.095 V, over the top level, so cur 5 is tried, where codes 1 to 6 pass again.
-    assert calibration_rule(decide(curve(gains=gains)), 13, 13) == Outcome(5, 3, False, False, False)
+    assert calibration_rule(decide(curve(gains=gains)), 13, 13, top=TOP_TEST) == Outcome(5, 3, False, False, False)
 
 
 def test_a_trip_at_the_final_band_lowers_cur_there_only():
     amplitude = curve(check_boost=0.1)
-    assert calibration_rule(decide(amplitude), 13, 12) == Outcome(4, 3, False, False, False)
-    assert calibration_rule(decide(amplitude), 13, 13) == Outcome(6, 3, False, False, False)
+    assert calibration_rule(decide(amplitude), 13, 12, top=TOP_TEST) == Outcome(4, 3, False, False, False)
+    assert calibration_rule(decide(amplitude), 13, 13, top=TOP_TEST) == Outcome(6, 3, False, False, False)
 
 
 def test_a_trip_at_cur_0_is_a_fault():
-    assert calibration_rule(decide(curve(check_boost=0.5)), 13, 12) == FAULT
+    assert calibration_rule(decide(curve(check_boost=0.5)), 13, 12, top=TOP_TEST) == FAULT
 
 
 @pytest.mark.parametrize("stuck", [False, True])
 def test_a_stuck_comparator_is_a_fault(stuck):
-    assert calibration_rule(lambda *decision: stuck, 13, 13) == FAULT
+    assert calibration_rule(lambda *decision: stuck, 13, 13, top=TOP_TEST) == FAULT
 
 
 def test_a_fallback_level_of_0_is_a_fault():
     # Level 0 trips at cur 0, but at cur 6 the fallback amplitude is under level 1 (a comparator that folds).
     def over(cur, tail, fallback, band, level):
         return level == 0 if fallback and cur else curve()(cur, tail, fallback, band) > LEVELS[level]
-    assert calibration_rule(over, 13, 13) == FAULT
+    assert calibration_rule(over, 13, 13, top=TOP_TEST) == FAULT
 
 
 def test_a_cur_override_is_the_ceiling_of_the_current_step():
     amplitude = curve(fallback_base=0.855)        # tail code 4 crosses the top between cur 3 and 4
-    assert calibration_rule(decide(amplitude), 13, 13, cur_override=7).cur == 3
-    assert calibration_rule(decide(amplitude), 13, 13, cur_override=2).cur == 2
+    assert calibration_rule(decide(amplitude), 13, 13, cur_override=7, top=TOP_TEST).cur == 3
+    assert calibration_rule(decide(amplitude), 13, 13, cur_override=2, top=TOP_TEST).cur == 2
 
 
 def test_tail_and_fallback_overrides_replace_the_choice():
-    assert calibration_rule(decide(curve()), 13, 13, tail_override=1) == Outcome(6, 1, False, False, False)
-    assert calibration_rule(decide(curve()), 13, 13, force_fallback=True) == Outcome(6, 3, True, False, False)
+    assert calibration_rule(decide(curve()), 13, 13, tail_override=1, top=TOP_TEST) == Outcome(6, 1, False, False, False)
+    assert calibration_rule(decide(curve()), 13, 13, force_fallback=True, top=TOP_TEST) == Outcome(6, 3, True, False, False)
 
 
 def test_a_decision_inside_the_noise_goes_both_ways():
     # Tail code 4 at cur 7 is 1.0925 V, 2.5 mV over the top level.
     amplitude = curve(fallback_base=0.7025)
-    assert calibration_outcomes(amplitude, LEVELS, 13, 13) == {Outcome(6, 3, False, False, False)}
-    found = calibration_outcomes(amplitude, LEVELS, 13, 13, noise_v=1e-3)
+    assert calibration_outcomes(amplitude, LEVELS, 13, 13, top=TOP_TEST) == {Outcome(6, 3, False, False, False)}
+    found = calibration_outcomes(amplitude, LEVELS, 13, 13, noise_v=1e-3, top=TOP_TEST)
     assert Outcome(6, 3, False, False, False) in found and any(outcome.cur == 7 for outcome in found)
 
 
 def test_too_many_paths_raise():
     with pytest.raises(CurvesError):
-        calibration_outcomes(curve(), LEVELS, 13, 13, noise_v=0.2, limit=10)
+        calibration_outcomes(curve(), LEVELS, 13, 13, noise_v=0.2, limit=10, top=TOP_TEST)

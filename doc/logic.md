@@ -32,7 +32,7 @@ The control logic is SystemVerilog in rtl/, one module a file, with montail_ctrl
 | amp_strobe, amp_level[6:0] | out | comparator clock and threshold code |
 | out_en, pd | out | gated-output enable, power-down |
 
-The top has one parameter, STRESS_LEVEL, the amp_level code of the top (stress-safe) level. It is 109, the comparator's STRESS_CODE, and the logic bench fails when the two differ. If the comparator's code changes, only the parameter's value changes.
+The top has one parameter, STRESS_LEVEL, the amp_level code of the top (stress-safe) level. It is 97, the comparator's STRESS_CODE, and the logic bench fails when the two differ. If the comparator's code changes, only the parameter's value changes.
 
 ## Registers
 
