@@ -11,25 +11,39 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from model import comparator, measure, presets
 from model.measure import MeasureError
-from model.presets import PRESETS
 
 ROOT = Path(__file__).resolve().parent.parent
 ASSEMBLIES = ["spice/coil_main.spice", "spice/coil_tail.spice", "spice/vco.spice"]
+LOADS = ["amp_cmp", "quad_div", "cml2cmos"]
 
 F_TARGET = 3.2e9
 STEP = 6.25e-12               # 50 steps a cycle at 3.2 GHz
-SETTLE = 8e-9                 # start-up and bias settling before amplitude, stress and phase are read
-QUICK_SETTLE = 5e-9           # the same before a frequency alone is read
-WINDOW = 2.5e-9               # measured span, about 8 cycles
+QUICK = 7.5e-9                # a start where only the frequency is read
+QUICK_READ = 2.5e-9           # its measured span, after the kick has died down
 PUMP_MARGIN = 0.35            # pump window is this far inside the rails
 KVCO_SPAN = 0.1               # half the vctrl step of each KVCO slope
 STRESS_LIMIT = 1.95
-FINE_STEP = 0.003             # stand-in fine step while the comparator's levels are not in the tree
 PARALLEL = 2
 CODES = range(8)
-KICK = 0.25                   # start-up kick on the tank
+KICK_CURRENT = 8e-3            # start-up pulse across the tank, about 0.3 V on its 1.3 pF
+KICK_DELAY = 50e-12
+COMMON_START = 0.43           # tank common mode at the start, a share of vdd, near where it runs
+KICK_WIDTH = 40e-12
+DRIFT_VDD = 1.89
+DRIFT_TEMP = -40.0
+TAIL_MARGIN = 1               # fine steps over the fallback level at which tail codes are tested
+STRESS_RETRIES = 7
+
+# SETTLING
+SETTLE_SLOPE = 0.0005 / 1e-9  # 0.05% of the amplitude a nanosecond
+SLOPE_WINDOW = 3e-9           # span of each slope fit
+READ_WINDOW = 2e-9            # settled span at the end of a segment that every figure is read from
+FIRST_LENGTH = 30e-9          # first segment of a session, from the kick
+NEXT_LENGTH = 12e-9           # every later segment, after a change of codes
+LONGEST = 96e-9               # a segment is lengthened up to this before the bench gives up
+LENGTHEN = 2
 
 # Ports of the loads, by the name of each subcircuit pin.
 LOAD_NETS = {
@@ -42,11 +56,17 @@ RESONATOR_CURRENTS = {
     + [f"@c.xvco.xtail{side}.{cap}.c1[i]" for cap in ("xcfix", "xc0", "xc1", "xc2")]
     for side in ("n", "p")
 }
-KIT_TERMINALS = {
-    "sky130_fd_pr__nfet_01v8": 4, "sky130_fd_pr__pfet_01v8": 4, "sky130_fd_pr__pfet_01v8_lvt": 4,
-    "sky130_fd_pr__nfet_01v8_lvt": 4, "sky130_fd_pr__cap_mim_m3_1": 2, "sky130_fd_pr__cap_var_lvt": 3,
-    "sky130_fd_pr__res_high_po": 3,
-}
+# The whole DC current of the core flows through L2p in tail mode, since Ctop and the bank block it.
+CORE_CURRENT = "l.xvco.xl2p.l1#branch"
+TAIL_SOURCE = "xvco.vt"
+KIT_TERMINALS = [
+    (re.compile(r"sky130_fd_pr__(special_)?[np]fet_"), 4),
+    (re.compile(r"sky130_fd_pr__cap_mim_m\d"), 2),
+    (re.compile(r"sky130_fd_pr__cap_var"), 3),
+    (re.compile(r"sky130_fd_pr__res_(x?high_po|generic)"), 3),
+    (re.compile(r"sky130_fd_pr__diode_"), 2),
+]
+TANK = ("tankp", "tankn")
 
 
 class VcoError(Exception):
@@ -84,6 +104,13 @@ def subcircuits(text):
     return found
 
 
+def kit_terminals(cell):
+    for pattern, count in KIT_TERMINALS:
+        if pattern.match(cell):
+            return count
+    return None
+
+
 def device_terminals(library, top, nets, prefix=""):
     """Every kit device under subcircuit top, flattened: (instance path, [hierarchical nets])."""
     if top not in library:
@@ -105,18 +132,29 @@ def device_terminals(library, top, nets, prefix=""):
         positional = [word for word in words[1:] if "=" not in word]
         cell = positional[-1]
         pins = positional[:-1]
-        if cell in KIT_TERMINALS:
-            if len(pins) != KIT_TERMINALS[cell]:
+        if cell.startswith("sky130_fd_pr__"):
+            count = kit_terminals(cell)
+            if count is None:
+                raise VcoError(f"{prefix}{words[0]}: kit device {cell} has no terminal count here")
+            if len(pins) != count:
                 raise VcoError(f"{prefix}{words[0]}: {len(pins)} pins on {cell}")
             devices.append((f"{prefix}{words[0]}", [net(pin) for pin in pins]))
-        elif cell.startswith("sky130_fd_pr__"):
-            raise VcoError(f"{prefix}{words[0]}: kit device {cell} has no terminal count here")
         else:
             devices += device_terminals(library, cell, [net(pin) for pin in pins], f"{prefix}{words[0]}.")
     return devices
 
 
-def stress(waves, devices, start=None):
+def on_tank(devices, tank=TANK):
+    """The devices with a terminal on the tank, or on the far plate of a capacitor from it, since such a node
+    follows the tank's swing."""
+    coupled = set(tank)
+    for name, nets in devices:
+        if len(nets) == 2 and set(nets) & set(tank):
+            coupled |= set(nets) - {"0"}
+    return [(name, nets) for name, nets in devices if set(nets) & coupled]
+
+
+def stress(waves, devices, start=None, stop=None):
     """Largest voltage between any two terminals of one device over the waveform. Returns (volts, device, nets)."""
     worst = (-1.0, None, None)
     for name, nets in devices:
@@ -128,9 +166,12 @@ def stress(waves, devices, start=None):
             if node not in waves:
                 raise MeasureError(f"node {node} of {name} is not in the waveform")
             time, value = waves[node]
+            inside = np.ones(len(time), bool)
             if start is not None:
-                value = value[time >= start]
-            traces.append(value)
+                inside &= time >= start
+            if stop is not None:
+                inside &= time <= stop
+            traces.append(value[inside])
         length = max((len(trace) for trace in traces if trace is not None), default=0)
         if length == 0:
             raise MeasureError(f"{name} has no samples in the window")
@@ -147,22 +188,68 @@ def stress(waves, devices, start=None):
 
 # WAVEFORM MEASUREMENTS
 
-def rising_edges(time, value, start):
+def rising_edges(time, value, start, stop=None):
     edges = measure.crossings(time, value, 0.0, "rise")
     edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
     if len(edges) < 4:
         raise MeasureError(f"only {len(edges)} rising zero crossings after {start * 1e9:.2f} ns; the oscillator is not running")
     return edges
 
 
-def oscillation(time, value, start):
-    """Frequency and peak amplitude of a differential tank voltage over whole cycles after start."""
+def oscillation(time, value, start, stop=None):
+    """Frequency and peak amplitude of a differential tank voltage over whole cycles from start to stop."""
     time, value = np.asarray(time, float), np.asarray(value, float)
-    edges = rising_edges(time, value, start)
+    edges = rising_edges(time, value, start, stop)
     frequency = measure.frequency(edges)
     inside = (time >= edges[0]) & (time <= edges[-1])
     amplitude = (np.max(value[inside]) - np.min(value[inside])) / 2
     return frequency, amplitude
+
+
+def extreme(time, value, index):
+    """Time and value of the vertex of the parabola through a sample and its two neighbours."""
+    before, here, after = value[index - 1], value[index], value[index + 1]
+    curve = before - 2 * here + after
+    shift = 0.5 * (before - after) / curve if curve != 0 else 0.0
+    shift = min(0.5, max(-0.5, shift))
+    return time[index] + shift * (time[index + 1] - time[index]), here - 0.25 * (before - after) * shift
+
+
+def cycle_amplitudes(time, value, start, stop):
+    """Peak amplitude of every whole cycle between rising zero crossings from start to stop, with each peak and
+    trough refined by a parabola. Returns (mid times, amplitudes)."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    edges = rising_edges(time, value, start, stop)
+    mids, amplitudes = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = np.nonzero((time > first) & (time < last))[0]
+        if len(inside) < 5 or inside[0] == 0 or inside[-1] == len(time) - 1:
+            raise MeasureError(f"too few samples in the cycle at {first * 1e9:.3f} ns")
+        top = extreme(time, value, int(inside[np.argmax(value[inside])]))[1]
+        bottom = extreme(time, value, int(inside[np.argmin(value[inside])]))[1]
+        mids.append((first + last) / 2)
+        amplitudes.append((top - bottom) / 2)
+    return np.array(mids), np.array(amplitudes)
+
+
+def settle_time(times, amplitudes, start, limit=SETTLE_SLOPE, window=SLOPE_WINDOW):
+    """Time from start until the amplitude moves less than limit (a share of itself a second) over every
+    later window. The slope of each window is a straight-line fit to the cycles in it."""
+    times, amplitudes = np.asarray(times, float), np.asarray(amplitudes, float)
+    ends = np.nonzero(times - start >= window)[0]
+    if len(ends) == 0:
+        raise MeasureError(f"the segment from {start * 1e9:.2f} ns is shorter than one {window * 1e9:.1f} ns slope window")
+    settled = times[ends[0]]
+    for end in ends:
+        inside = (times > times[end] - window) & (times <= times[end])
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError(f"fewer than three cycles in the window ending at {times[end] * 1e9:.2f} ns")
+        slope = np.polyfit(times[inside], amplitudes[inside], 1)[0] / np.mean(amplitudes[inside])
+        if abs(slope) >= limit:
+            settled = times[end]
+    return settled - start
 
 
 def phasor(time, value, frequency, start, cycles, harmonic=1):
@@ -189,6 +276,14 @@ def tail_phase(time, voltage, current, fundamental, start, cycles):
     return math.degrees(np.angle(volts / amps))
 
 
+def peak_code(amplitudes):
+    """Tail code of the highest amplitude."""
+    amplitudes = [float(value) for value in amplitudes]
+    if len(amplitudes) != 8 or not all(math.isfinite(value) for value in amplitudes):
+        raise MeasureError(f"{len(amplitudes)} tail amplitudes, expected 8 finite values")
+    return int(np.argmax(amplitudes))
+
+
 # COVERAGE
 
 def overlap_pct(low, high):
@@ -211,29 +306,60 @@ def overlap_pct(low, high):
 
 # CALIBRATION RULE
 
-def level_code(amplitude, levels):
-    """The comparator DAC code that a binary search finds: the highest level the amplitude still exceeds."""
-    levels = list(levels)
-    if len(levels) != 128:
-        raise MeasureError(f"{len(levels)} comparator levels, expected 128")
+class MissingTrip(MeasureError):
+    """The rule needs the trip of a comparator code that was not measured."""
+
+    def __init__(self, code):
+        super().__init__(f"no measured trip for comparator code {code}")
+        self.code = code
+
+
+def trip_of(trips, code):
+    if code not in trips:
+        raise MissingTrip(code)
+    value = trips[code]
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"trip of code {code} is {value!r}, not a positive amplitude")
+    return float(value)
+
+
+def trips_above(amplitude, trips, code):
+    """A strobe at this code reads amp_ok high."""
+    return amplitude > trip_of(trips, code)
+
+
+def level_code(amplitude, trips):
+    """The DAC code that the logic's binary search finds (MSB first): the search keeps a bit where the amplitude
+    still exceeds that code's trip."""
     code = 0
     for bit in reversed(range(7)):
         trial = code | (1 << bit)
-        if amplitude > levels[trial]:
+        if trips_above(amplitude, trips, trial):
             code = trial
     return code
 
 
-def tail_code(amplitudes, fallback, levels, margin=1):
+def search_path(amplitude, trips):
+    """The codes the binary search strobes, in order."""
+    path, code = [], 0
+    for bit in reversed(range(7)):
+        trial = code | (1 << bit)
+        path.append(trial)
+        if trips_above(amplitude, trips, trial):
+            code = trial
+    return path
+
+
+def tail_code(amplitudes, fallback, trips, margin=TAIL_MARGIN):
     """Tail code by the logic's rule, or None for fallback: every code is tested at the fallback level plus the
     margin, and the middle of the longest run of passing codes wins (the lower run on a tie)."""
     amplitudes = list(amplitudes)
     if len(amplitudes) != 8:
         raise MeasureError(f"{len(amplitudes)} tail amplitudes, expected 8")
-    test = level_code(fallback, levels) + margin
+    test = level_code(fallback, trips) + margin
     if test > 127:
         return None, test
-    passing = [amplitude > levels[test] for amplitude in amplitudes]
+    passing = [trips_above(amplitude, trips, test) for amplitude in amplitudes]
     best, start = (0, 0), None
     for code, ok in enumerate(passing + [False]):
         if ok and start is None:
@@ -248,19 +374,53 @@ def tail_code(amplitudes, fallback, levels, margin=1):
     return first + (length - 1) // 2, test
 
 
-def stand_in_levels(fallback):
-    """Uniform ladder with the stand-in fine step, with the fallback amplitude a third of a step above a level."""
-    base = fallback * (1 - FINE_STEP / 3) - 64 * FINE_STEP * fallback
-    return [base + code * FINE_STEP * fallback for code in range(128)]
+def core_code(amplitudes, trips, top):
+    """Core-current code by the logic's current step: raise cur from 0 while the amplitude at tail code 4 stays
+    under the top level, and keep the last code under it."""
+    if not amplitudes:
+        raise MeasureError("no amplitude for the current step")
+    cur = None
+    for code in sorted(amplitudes):
+        if code != (0 if cur is None else cur + 1):
+            raise MeasureError(f"the current step needs cur {0 if cur is None else cur + 1} before cur {code}")
+        if trips_above(amplitudes[code], trips, top):
+            break
+        cur = code
+    return 0 if cur is None else cur
 
 
-def comparator_levels(vdd):
-    """The comparator's levels and stress-safe code, or None where its model is not in the tree yet."""
-    try:
-        from model import comparator
-    except ImportError:
-        return None, None
-    return list(comparator.levels(vdd)), int(comparator.STRESS_CODE)
+def comparator_check(fallback_amplitude, trips, top):
+    """Fallback at the lowest cur: level 0 must trip and the top level must not."""
+    return trips_above(fallback_amplitude, trips, 0) and not trips_above(fallback_amplitude, trips, top)
+
+
+def in_lock(amplitudes, cur, trips, top):
+    """The logic's check in lock: while the top level trips, lower cur by one code. amplitudes maps cur to the
+    amplitude in the chosen mode. Returns the cur it ends on."""
+    while cur > 0 and trips_above(trip_needed(amplitudes, cur), trips, top):
+        cur -= 1
+    return cur
+
+
+def trip_needed(amplitudes, cur):
+    if cur not in amplitudes:
+        raise MeasureError(f"no amplitude at cur {cur} for the check in lock")
+    return amplitudes[cur]
+
+
+def design_codes(amplitude, vdd, margin=TAIL_MARGIN):
+    """The codes that the binary search and the tail-code test would strobe on the design table."""
+    table = {code: level for code, level in enumerate(comparator.levels(vdd))}
+    found = level_code(amplitude, table)
+    return set(search_path(amplitude, table)) | {min(127, found + margin)}
+
+
+def preset_match(preset, cur, code, final_band):
+    """1 when the calibration gives the preset's codes: cur, tail code, mode, and final band within one code."""
+    fallback = code is None
+    same = (preset.cur == cur and preset.fallback == fallback and (fallback or preset.tail == code)
+            and abs(preset.band - final_band) <= 1)
+    return int(same)
 
 
 # DECK
@@ -277,6 +437,9 @@ class Setting:
         mode = "fb" if self.fallback else f"t{self.tail}"
         return f"b{self.band}_c{self.cur}_{mode}_v{self.vctrl:.3f}"
 
+    def key(self):
+        return (self.band, self.cur, None if self.fallback else self.tail, round(self.vctrl, 6))
+
 
 class Bench:
     def __init__(self, folder):
@@ -290,19 +453,32 @@ class Bench:
                 raise VcoError(f"{path} is missing")
         text = self.netlist.read_text() + "\n" + "\n".join((ROOT / name).read_text() for name in ASSEMBLIES)
         self.library = subcircuits(text)
-        for cell in ("vco", "bias", "amp_cmp", "quad_div", "cml2cmos"):
+        for cell in ["vco", "bias"] + LOADS:
             if cell not in self.library:
                 raise VcoError(f"subcircuit {cell} is not in the netlist")
-        self.devices = device_terminals(self.library, "vco", self.vco_nets(), "xvco.")
-        self.stress_nodes = sorted({node for _, nets in self.devices for node in nets} - {"0"})
+        vco = device_terminals(self.library, "vco", self.vco_nets(), "xvco.")
+        loads = []
+        for instance, cell, extra in self.load_instances():
+            loads += device_terminals(self.library, cell, self.load_nets(cell, extra), f"{instance}.")
+        self.devices = vco + on_tank(loads)
+        self.stress_nodes = sorted({node for _, nets in self.devices for node in nets} - {"0"} | {TAIL_SOURCE})
         self.runs = 0
+        self.sessions = 0
 
     def vco_nets(self):
         ports = self.library["vco"][0]
         nets = {"vss": "0", "outp": "tankp", "outn": "tankn"}
         return [nets.get(port, port) for port in ports]
 
-    def load(self, instance, cell, extra):
+    @staticmethod
+    def load_instances():
+        return [("xamp", "amp_cmp", {}), ("xquad", "quad_div", {}),
+                ("xconv0", "cml2cmos", {"inp": "ip", "inn": "in", "out": "ck0"}),
+                ("xconv90", "cml2cmos", {"inp": "qp", "inn": "qn", "out": "ck90"}),
+                ("xconv180", "cml2cmos", {"inp": "in", "inn": "ip", "out": "ck180"}),
+                ("xconv270", "cml2cmos", {"inp": "qn", "inn": "qp", "out": "ck270"})]
+
+    def load_nets(self, cell, extra):
         nets = []
         for port in self.library[cell][0]:
             level = re.fullmatch(r"level(\d)", port)
@@ -314,54 +490,87 @@ class Bench:
                 nets.append(LOAD_NETS[port])
             else:
                 raise VcoError(f"no net for port {port} of {cell}")
-        return f"{instance} {' '.join(nets)} {cell}"
+        return nets
 
     def controls(self, setting):
         levels = {f"amp_level{bit}": 0 for bit in range(7)}
         return (code_bits("band", setting.band, 5) | code_bits("tail", setting.tail, 3) | code_bits("cur", setting.cur, 3)
                 | levels | {"fallback": int(setting.fallback), "pd": 0, "amp_strobe": 0})
 
-    def deck(self, settings, stop, start, saves):
-        vdd = self.vdd
+    def deck(self, segments, saves, vdd, temp, start=0.0, common=None):
+        """One transient that holds each (setting, length) in turn. The first starts from the kick, and each
+        later one changes the codes of the running oscillator, as the logic does."""
+        first = segments[0][0]
+        common = COMMON_START * vdd if common is None else common
         lines = ["* montail vco with its loads", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{ROOT / name}"' for name in ASSEMBLIES]
+        if temp is not None:
+            lines += [f".temp {temp}"]
 
         lines += ["", "* SUPPLY AND STATIC CONTROLS", f"vdd vdd 0 {vdd}"]
-        for name, level in self.controls(settings[0]).items():
+        for name, level in self.controls(first).items():
             lines += [f"v{name} {name}_drive 0 {level * vdd}", f"r{name} {name}_drive {name} 1k"]
-        lines += [f"vctrl vctrl_drive 0 {settings[0].vctrl:.6f}", "rvctrl vctrl_drive vctrl 1k"]
+        lines += [f"vctrl vctrl_drive 0 {first.vctrl:.6f}", "rvctrl vctrl_drive vctrl 1k"]
 
         lines += ["", "* OSCILLATOR AND ITS LOADS", "xbias vdd 0 pd ib_vco ib_cp ib_cml ib_cmp vmid bias",
-                  "xvco " + " ".join(self.vco_nets()) + " vco",
-                  self.load("xamp", "amp_cmp", {}),
-                  self.load("xquad", "quad_div", {}),
-                  self.load("xconv0", "cml2cmos", {"inp": "ip", "inn": "in", "out": "ck0"}),
-                  self.load("xconv90", "cml2cmos", {"inp": "qp", "inn": "qn", "out": "ck90"}),
-                  self.load("xconv180", "cml2cmos", {"inp": "in", "inn": "ip", "out": "ck180"}),
-                  self.load("xconv270", "cml2cmos", {"inp": "qn", "inn": "qp", "out": "ck270"})]
+                  "xvco " + " ".join(self.vco_nets()) + " vco"]
+        lines += [f"{instance} {' '.join(self.load_nets(cell, extra))} {cell}" for instance, cell, extra in self.load_instances()]
         # The pump's mirror is absent here, so a resistor stands in for its diode.
         lines += ["rib_cp vdd ib_cp 35k"]
         for pin in ("ck0", "ck90", "ck180", "ck270"):
             lines += [f"xload_{pin} {pin} 0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74"]
 
-        # A kick of more than about 0.3 V stalls the first steps under HSPICE compatibility mode.
-        lines += ["", "* KICK", f".ic v(tankp)={vdd / 2 + KICK:.4f} v(tankn)={vdd / 2 - KICK:.4f} v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
+        # A charge pulse starts the tank from its bias point. An .ic on the tank instead left the varactor gates
+        # 0.19 V off their taps, which then took about 40 ns to settle through the feeds.
+        lines += ["", "* KICK", f"ikick tankp tankn pulse(0 {KICK_CURRENT} {KICK_DELAY:.3e} 20p 20p {KICK_WIDTH:.3e})",
+                  f".ic v(tankp)={common:.4f} v(tankn)={common:.4f} v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
 
-        # Each setting is a fresh start-up in the same session, which saves parsing the kit again.
         vectors = " ".join(saves)
+        ends = np.cumsum([length for _, length in segments])
         lines += ["", ".options klu", "", ".control", "set num_threads=1", "option method=trap", f"save {vectors}"]
-        for index, setting in enumerate(settings):
-            if index:
-                lines += [f"alter v{name} dc = {level * vdd}" for name, level in self.controls(setting).items()]
-                lines += [f"alter vctrl dc = {setting.vctrl:.6f}"]
-            lines += [f"tran {STEP / 2:.4e} {stop:.6e} {start:.6e} {STEP:.4e}", f"wrdata waves{index}.data {vectors}", "destroy all"]
-        lines += ["quit", ".endc", ".end"]
+        if len(segments) > 1:
+            lines += [f"stop when time = {ends[0]:.6e}"]
+        lines += [f"tran {STEP / 2:.4e} {ends[-1]:.6e} {start:.6e} {STEP:.4e}"]
+        for index, (setting, _) in enumerate(segments[1:], 1):
+            lines += [f"alter v{name} dc = {level * vdd}" for name, level in self.controls(setting).items()]
+            lines += [f"alter vctrl dc = {setting.vctrl:.6f}"]
+            if index < len(segments) - 1:
+                lines += [f"stop when time = {ends[index]:.6e}"]
+            lines += ["resume"]
+        lines += ["wrdata waves.data " + vectors, "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, settings, full=False):
-        """One ngspice session that starts the oscillator once for each setting."""
-        saves = ["v(tankp)", "v(tankn)"]
-        names = ["tankp", "tankn"]
+    def run_deck(self, folder, text, names, count):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        self.runs += count
+        self.sessions += 1
+        log = done.stdout + done.stderr
+        (folder / "ngspice.log").write_text(log)
+        bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|"
+                                                            r"Unable to open|no such vector|could not find|not available", line)]
+        if done.returncode or bad:
+            raise VcoError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
+        return read_waves(folder / "waves.data", names)
+
+    def session(self, settings, tag, full=False, vdd=None, temp=None):
+        """Settings held in turn in one running oscillator, each until its amplitude has settled. A segment that
+        has not settled by its end is lengthened and the session run again, up to LONGEST."""
+        vdd = self.vdd if vdd is None else vdd
+        lengths = [FIRST_LENGTH] + [NEXT_LENGTH] * (len(settings) - 1)
+        while True:
+            try:
+                return self.segments(list(zip(settings, lengths)), tag, full, vdd, temp)
+            except Unsettled as error:
+                index = error.index
+                if lengths[index] >= LONGEST:
+                    raise VcoError(f"{tag}: {settings[index].name()} had not settled after {lengths[index] * 1e9:.0f} ns "
+                                   f"(last slope window ended {error.settle * 1e9:.1f} ns after the change)") from None
+                lengths[index] = min(LONGEST, lengths[index] * LENGTHEN)
+
+    def segments(self, segments, tag, full, vdd, temp):
+        saves, names = ["v(tankp)", "v(tankn)"], ["tankp", "tankn"]
         if full:
             extra = [node for node in self.stress_nodes if node not in names]
             saves += [f"v({node})" for node in extra]
@@ -370,58 +579,132 @@ class Bench:
                 for index, vector in enumerate(vectors):
                     saves.append(vector)
                     names.append(f"ires_{side}{index}")
-        settle = SETTLE if full else QUICK_SETTLE
-        stop = settle + WINDOW
-        folder = self.folder / (settings[0].name() + ("_full" if full else "") + (f"_and{len(settings) - 1}" if len(settings) > 1 else ""))
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(self.deck(settings, stop, settle - 2 * STEP, saves))
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        self.runs += len(settings)
-        log = done.stdout + done.stderr
-        (folder / "ngspice.log").write_text(log)
-        bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|"
-                                                            r"Unable to open|no such vector|could not find|not available", line)]
-        if done.returncode or bad:
-            raise VcoError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
-        results = []
-        for index, setting in enumerate(settings):
-            waves = measure.read_columns(folder / f"waves{index}.data", names)
-            time, positive = waves["tankp"]
-            _, negative = waves["tankn"]
-            frequency, amplitude = oscillation(time, positive - negative, settle)
-            results.append({"setting": setting, "f": frequency, "amp": amplitude, "waves": waves if full else None})
+        saves.append(CORE_CURRENT)
+        names.append("icore")
+        if TAIL_SOURCE not in names:
+            saves.append(f"v({TAIL_SOURCE})")
+            names.append(TAIL_SOURCE)
+        total = sum(length for _, length in segments)
+        folder = self.folder / f"{tag}_{segments[0][0].name()}_{len(segments)}x_{total * 1e9:.0f}ns"
+        waves = self.run_deck(folder, self.deck(segments, saves, vdd, temp), names, len(segments))
+        time, positive = waves["tankp"]
+        _, negative = waves["tankn"]
+        difference = positive - negative
+        results, begin = [], 0.0
+        for index, (setting, length) in enumerate(segments):
+            end = begin + length
+            mids, amplitudes = cycle_amplitudes(time, difference, begin, end)
+            settle = settle_time(mids, amplitudes, begin)
+            if begin + settle > end - READ_WINDOW:
+                raise Unsettled(index, settle)
+            read = end - READ_WINDOW
+            edges = rising_edges(time, difference, read, end)
+            result = {"setting": setting, "vdd": vdd, "temp": temp, "settle": settle, "read": (edges[0], edges[-1]),
+                      "amp": float(np.mean(amplitudes[(mids >= edges[0]) & (mids <= edges[-1])])),
+                      "f": measure.frequency(edges)}
+            inside = (time >= edges[0]) & (time <= edges[-1])
+            result["common"] = float(np.mean((positive[inside] + negative[inside]) / 2))
+            result["core_ma"] = abs(float(np.mean(waves["icore"][1][inside]))) * 1e3
+            result["tail_source_v"] = vdd - float(np.mean(waves[TAIL_SOURCE][1][inside]))
+            if full:
+                blocks = {}
+                for name, nets in self.devices:
+                    blocks.setdefault(name.split(".")[0], []).append((name, nets))
+                result["blocks"] = {block: stress(waves, devices, edges[0], edges[-1]) for block, devices in blocks.items()}
+                volts, device, nets = max(result["blocks"].values(), key=lambda worst: worst[0])
+                result.update(stress=volts, device=device, nets=nets, phase=self.phases(waves, result["f"], edges))
+            results.append(result)
+            begin = end
         return results
 
-    def run_all(self, settings, full=False):
-        """Settings shared out in order between the parallel sessions."""
+    def phases(self, waves, frequency, edges):
+        time = waves["tankp"][0]
+        phases = {}
+        for side in ("n", "p"):
+            current = sum(waves[f"ires_{side}{index}"][1] for index in range(len(RESONATOR_CURRENTS[side])))
+            phases[side] = tail_phase(time, waves[f"xvco.{side}s"][1], current, frequency, edges[0], len(edges) - 1)
+        return phases
+
+    def quick(self, settings):
+        """Separate starts that read the frequency alone, shared out between the parallel sessions."""
         settings = list(settings)
         if not settings:
             return []
         size = math.ceil(len(settings) / PARALLEL)
         batches = [settings[index:index + size] for index in range(0, len(settings), size)]
         with ThreadPoolExecutor(PARALLEL) as pool:
-            return [result for batch in pool.map(lambda batch: self.simulate(batch, full), batches) for result in batch]
+            return [result for batch in pool.map(self.quick_batch, batches) for result in batch]
 
-    def judged(self, result):
-        """Stress and both tail phases of a full run."""
-        waves = result["waves"]
-        time = waves["tankp"][0]
-        edges = rising_edges(time, waves["tankp"][1] - waves["tankn"][1], SETTLE)
-        phases = {}
-        for side in ("n", "p"):
-            current = sum(waves[f"ires_{side}{index}"][1] for index in range(len(RESONATOR_CURRENTS[side])))
-            phases[side] = tail_phase(time, waves[f"xvco.{side}s"][1], current, result["f"], edges[0], len(edges) - 1)
-        volts, device, nets = stress(waves, self.devices, SETTLE)
-        return {"stress": volts, "device": device, "nets": nets, "phase": phases}
+    def quick_batch(self, settings):
+        # Each setting is a fresh start-up in the same session, which saves parsing the kit again.
+        lines = self.deck([(settings[0], QUICK)], ["v(tankp)", "v(tankn)"], self.vdd, None,
+                          start=QUICK - QUICK_READ - 2 * STEP).splitlines()
+        control = lines.index(".control")
+        body = lines[:control + 4]
+        tran = next(line for line in lines if line.startswith("tran "))
+        for index, setting in enumerate(settings):
+            if index:
+                body += [f"alter v{name} dc = {level * self.vdd}" for name, level in self.controls(setting).items()]
+                body += [f"alter vctrl dc = {setting.vctrl:.6f}"]
+            body += [tran, f"wrdata waves{index}.data v(tankp) v(tankn)", "destroy all"]
+        body += ["quit", ".endc", ".end"]
+        folder = self.folder / ("quick_" + settings[0].name() + (f"_and{len(settings) - 1}" if len(settings) > 1 else ""))
+        self.run_deck(folder, "\n".join(body) + "\n", None, len(settings))
+        results = []
+        for index, setting in enumerate(settings):
+            waves = read_waves(folder / f"waves{index}.data", ["tankp", "tankn"])
+            time, positive = waves["tankp"]
+            frequency, _ = oscillation(time, positive - waves["tankn"][1], QUICK - QUICK_READ)
+            results.append({"setting": setting, "f": frequency})
+        return results
+
+    def parallel(self, jobs):
+        """(function, arguments) pairs run at once, at most PARALLEL of them."""
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+            return [future.result() for future in futures]
+
+
+class Unsettled(Exception):
+    def __init__(self, index, settle):
+        super().__init__(f"segment {index} had not settled")
+        self.index, self.settle = index, settle
+
+
+def read_waves(path, names):
+    """An ngspice wrdata file as {name: (time, value)}; a time column precedes each vector."""
+    if names is None:
+        return None
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no waveform file; the simulation did not finish") from None
+    lines = text.strip().split("\n")
+    width = 2 * len(names)
+    if len(lines) < 2 or any(len(line.split()) != width for line in (lines[0], lines[-1])):
+        raise MeasureError(f"{path}: rows do not hold {width} columns for {names}")
+    try:
+        numbers = np.array(text.split(), dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: unreadable waveform") from None
+    if numbers.size != width * len(lines):
+        raise MeasureError(f"{path}: {numbers.size} values in {len(lines)} rows, expected {width} a row")
+    numbers = numbers.reshape(len(lines), width)
+    if not np.all(np.isfinite(numbers)):
+        raise MeasureError(f"{path}: the waveform holds nan or inf")
+    time = numbers[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: (time, numbers[:, 2 * index + 1]) for index, name in enumerate(names)}
 
 
 # SEQUENCE
 
-def nearest_band(bench, start, cur, tail, fallback, vctrl, full=False):
+def nearest_band(bench, start, cur, tail, fallback, vctrl):
     """Band nearest the target at vctrl, stepping from start by the measured slope. Returns (band, {band: result})."""
     tried, band = {}, start
     for attempt in range(5):
-        tried[band], = bench.simulate([Setting(band, cur, tail, fallback, vctrl)], full)
+        tried[band], = bench.quick([Setting(band, cur, tail, fallback, vctrl)])
         below = [code for code, result in tried.items() if result["f"] < F_TARGET]
         above = [code for code, result in tried.items() if result["f"] >= F_TARGET]
         if below and above and min(below) - max(above) == 1:
@@ -439,58 +722,151 @@ def nearest_band(bench, start, cur, tail, fallback, vctrl, full=False):
     return best, tried
 
 
-def calibrate(bench, band, levels, top):
-    """The logic's amplitude calibration at one band: core current, fallback level, tail code, stress check."""
+class Comparator:
+    """Measured trips of the transistor comparator, gathered as the rule asks for codes."""
+
+    def __init__(self, bench, vdd, temp=None, tag="trips"):
+        self.bench, self.vdd, self.temp, self.tag = bench, vdd, temp, tag
+        self.trips, self.common = {}, None
+
+    def need(self, codes, common):
+        try:
+            from model.amp_bench import measure_trips
+        except ImportError as error:
+            raise VcoError(f"the comparator's measure_trips is missing: {error}") from None
+        if self.common is None:
+            self.common = common
+        fresh = sorted(set(codes) - set(self.trips))
+        if fresh:
+            found = measure_trips(self.bench.folder / f"{self.tag}_{len(self.trips)}", fresh, header=self.bench.header,
+                                  netlist=self.bench.netlist, vdd=self.vdd, temp=self.temp, common_mode=self.common,
+                                  parallel=PARALLEL)
+            missing = set(fresh) - set(found)
+            if missing:
+                raise VcoError(f"measure_trips gave no trip for codes {sorted(missing)}")
+            self.trips.update({int(code): float(value) for code, value in found.items()})
+        return self.trips
+
+    def decide(self, rule, *arguments, guess=()):
+        """Run one decision of the rule on measured trips, measuring the codes it reaches until it has them all."""
+        self.need(guess, self.common)
+        for attempt in range(8):
+            try:
+                return rule(*arguments, self.trips)
+            except MissingTrip as missing:
+                self.need([missing.code], self.common)
+        raise VcoError(f"{rule.__name__} kept asking for new comparator codes")
+
+
+def cur_session(bench, band, cur):
+    """Tail code 4 from the kick, as the current step reads it, then fallback and the other codes in the running
+    oscillator, as the fallback level and the tail-code test read them."""
     vmid = bench.vdd / 2
-    tried = {}
+    order = [4] + [code for code in CODES if code != 4]
+    settings = [Setting(band, cur, 4, False, vmid), Setting(band, cur, 4, True, vmid)]
+    settings += [Setting(band, cur, code, False, vmid) for code in order[1:]]
+    results = bench.session(settings, f"cal_c{cur}")
+    tails = {4: results[0]}
+    tails.update({code: result for code, result in zip(order[1:], results[2:])})
+    return {"cur": cur, "fallback": results[1], "tails": tails, "segments": results}
 
-    def core(codes):
-        fresh = [code for code in codes if code not in tried]
-        for code, result in zip(fresh, bench.run_all([Setting(band, code, 4, False, vmid) for code in fresh], full=True)):
-            result.update(bench.judged(result))
-            tried[code] = result
 
-    def trips(code):
-        if levels is None:
-            return tried[code]["stress"] > STRESS_LIMIT
-        return tried[code]["amp"] > top
+def calibrate(bench, band, preset, comparator_run):
+    """The logic's amplitude calibration at the search band, on measured trips: comparator check, current step,
+    fallback level, tail code and stress check."""
+    top = comparator.STRESS_CODE
+    sessions = {}
 
-    # Core current: the last code under the stress-safe level. The amplitude rises with the code, so the search
-    # starts at the preset code and moves by pairs until the lowest tripping code has a passing code below it.
-    start = min(6, PRESETS[bench.corner].cur if bench.corner in PRESETS else 3)
-    core([start, start + 1])
-    while True:
-        tripping = [code for code in tried if trips(code)]
-        if tripping:
-            first = min(tripping)
-            if first == 0 or first - 1 in tried:
-                cur = max(0, first - 1)
+    def visit(curs):
+        fresh = sorted({cur for cur in curs if 0 <= cur <= 7} - set(sessions))
+        jobs = [(cur_session, (bench, band, cur)) for cur in fresh]
+        for cur, result in zip(fresh, bench.parallel(jobs)):
+            sessions[cur] = result
+
+    # Comparator check and the first pair of current codes
+    vmid = bench.vdd / 2
+    first = min(6, preset.cur)
+    check, = bench.session([Setting(band, 0, 4, True, vmid)], "check_c0")
+    visit([first, first + 1])
+    common = sessions[first]["fallback"]["common"]
+    guess = {0, top} | design_codes(sessions[first]["fallback"]["amp"], bench.vdd)
+    comparator_run.need(guess, common)
+    if not comparator_check_on(comparator_run, check["amp"], top):
+        raise VcoError(f"comparator check failed in fallback at cur 0 ({check['amp']:.4f} V): level 0 at "
+                       f"{comparator_run.trips[0]:.4f} V, top level at {comparator_run.trips[top]:.4f} V")
+
+    # Core current: the amplitude rises with the code, so the visited codes move by pairs from the preset until
+    # the lowest tripping code has a passing code below it.
+    for attempt in range(8):
+        over = [cur for cur in sessions if trips_above(sessions[cur]["tails"][4]["amp"], comparator_run.trips, top)]
+        if over:
+            lowest = min(over)
+            if lowest == 0 or lowest - 1 in sessions:
+                cur = max(0, lowest - 1)
                 break
-            core([max(0, first - 2), first - 1])
-        elif max(tried) == 7:
+            visit([lowest - 2, lowest - 1])
+        elif max(sessions) == 7:
             cur = 7
             break
         else:
-            core([max(tried) + 1, min(7, max(tried) + 2)])
+            visit([max(sessions) + 1, max(sessions) + 2])
+    else:
+        raise VcoError("the current step did not end")
 
-    for retry in range(8):
-        codes = [code for code in CODES if not (code == 4 and cur in tried)]
-        runs = bench.run_all([Setting(band, cur, 4, True, vmid)] + [Setting(band, cur, code, False, vmid) for code in codes], full=True)
-        fallback = runs[0]
-        tails = dict(zip(codes, runs[1:]))
-        if 4 not in tails:
-            tails[4] = tried[cur]
-        for result in runs:
-            result.update(bench.judged(result))
-        amplitudes = [tails[code]["amp"] for code in CODES]
-        ladder = levels if levels is not None else stand_in_levels(fallback["amp"])
-        chosen, test = tail_code(amplitudes, fallback["amp"], ladder)
-        mode = fallback if chosen is None else tails[chosen]
-        tripped = (mode["stress"] > STRESS_LIMIT) if levels is None else (mode["amp"] > top)
-        if not tripped or cur == 0:
+    # Fallback level, tail code and stress check
+    for retry in range(STRESS_RETRIES + 1):
+        visit([cur])
+        run = sessions[cur]
+        amplitudes = [run["tails"][code]["amp"] for code in CODES]
+        guess = design_codes(run["fallback"]["amp"], bench.vdd)
+        code, test = comparator_run.decide(tail_code, amplitudes, run["fallback"]["amp"], guess=guess)
+        chosen = run["fallback"] if code is None else run["tails"][code]
+        if cur == 0 or not trips_above(chosen["amp"], comparator_run.trips, top):
             break
         cur -= 1
-    return {"cur": cur, "code": chosen, "fallback": fallback, "tails": tails, "test_level": test, "core": tried}
+    return {"cur": cur, "code": code, "test_level": test, "sessions": sessions, "check": check}
+
+
+def comparator_check_on(comparator_run, amplitude, top):
+    return comparator_run.decide(lambda value, trips: comparator_check(value, trips, top), amplitude, guess=(0, top))
+
+
+def stress_session(bench, cur, code, bands):
+    """The calibrated codes in both modes at each band, for the stress figure, read in the running oscillator."""
+    vmid = bench.vdd / 2
+    tail = 4 if code is None else code
+    settings = []
+    for band in bands:
+        settings += [Setting(band, cur, tail, code is None, vmid), Setting(band, cur, tail, True, vmid)]
+    return bench.session(settings, f"stress_c{cur}", full=True)
+
+
+def drift(bench, band, cur, code, comparator_run):
+    """This corner's calibrated codes at 1.89 V and -40 C, with the logic's check in lock: while the top level
+    trips, cur falls by one code. Returns (cur it ends on, its result, {cur: result})."""
+    top = comparator.STRESS_CODE
+    vmid = DRIFT_VDD / 2
+    tail = 4 if code is None else code
+    runs = {}
+
+    def visit(curs):
+        fresh = sorted({value for value in curs if 0 <= value <= 7} - set(runs))
+        jobs = [(bench.session, ([Setting(band, value, tail, code is None, vmid)], f"drift_c{value}", True, DRIFT_VDD, DRIFT_TEMP))
+                for value in fresh]
+        for value, (result,) in zip(fresh, bench.parallel(jobs)):
+            runs[value] = result
+
+    visit([cur, cur - 1])
+    comparator_run.need([top], runs[cur]["common"])
+    for attempt in range(8):
+        amplitudes = {value: result["amp"] for value, result in runs.items()}
+        try:
+            ended = in_lock(amplitudes, cur, comparator_run.trips, top)
+            return ended, runs[ended], runs
+        except MeasureError:
+            lowest = min(runs)
+            visit([lowest - 1, lowest - 2])
+    raise VcoError("the check in lock did not end")
 
 
 def coverage(bench, cur, tail):
@@ -500,7 +876,7 @@ def coverage(bench, cur, tail):
     basis = [0, 1, 2, 4, 8, 16]
     runs = [Setting(band, cur, tail, False, high) for band in basis]
     runs += [Setting(31, cur, tail, False, low), Setting(0, cur, tail, True, high), Setting(31, cur, tail, True, low)]
-    results = bench.run_all(runs)
+    results = bench.quick(runs)
     inverse = {setting_key(result["setting"]): 1 / result["f"] ** 2 for result in results}
     weights = [inverse[(2 ** bit, False, high)] - inverse[(0, False, high)] for bit in range(5)]
 
@@ -514,7 +890,7 @@ def coverage(bench, cur, tail):
         f_low, f_high = fitted(fallback, low), fitted(fallback, high)
         shares = 100 * (f_high[1:] - f_low[:-1]) / ((f_low[:-1] + f_high[:-1] - f_low[1:] - f_high[1:]) / 2)
         worst = int(np.argmin(shares))
-        checked = bench.run_all([Setting(worst, cur, tail, fallback, low), Setting(worst + 1, cur, tail, fallback, high)])
+        checked = bench.quick([Setting(worst, cur, tail, fallback, low), Setting(worst + 1, cur, tail, fallback, high)])
         f_low[worst], f_high[worst + 1] = checked[0]["f"], checked[1]["f"]
         share, pair = overlap_pct(f_low, f_high)
         report["fallback" if fallback else "tail"] = {
@@ -533,80 +909,127 @@ def kvco(bench, band, cur, tail, fallback):
     vmid = bench.vdd / 2
     centres = {"low": vmid - 0.35, "mid": vmid, "high": vmid + 0.35}
     points = sorted({round(centre + sign * KVCO_SPAN, 6) for centre in centres.values() for sign in (-1, 1)})
-    results = bench.run_all([Setting(band, cur, tail, fallback, vctrl) for vctrl in points])
+    results = bench.quick([Setting(band, cur, tail, fallback, vctrl) for vctrl in points])
     curve = {round(result["setting"].vctrl, 6): result["f"] for result in results}
     slopes = {name: (curve[round(centre + KVCO_SPAN, 6)] - curve[round(centre - KVCO_SPAN, 6)]) / (2 * KVCO_SPAN)
               for name, centre in centres.items()}
     return slopes, curve
 
 
+def curves(bench, band):
+    """Every cur code in fallback and at every tail code, at the calibration band and vmid."""
+    vmid = bench.vdd / 2
+    jobs = [(bench.session, ([Setting(band, cur, 4, True, vmid)] + [Setting(band, cur, code, False, vmid) for code in CODES],
+                             f"curves_c{cur}")) for cur in range(8)]
+    found = {}
+    for start in range(0, len(jobs), PARALLEL):
+        for cur, results in zip(range(start, start + PARALLEL), bench.parallel(jobs[start:start + PARALLEL])):
+            found[cur] = results
+    return {"amp_tail": [[found[cur][1 + code]["amp"] for code in CODES] for cur in range(8)],
+            "amp_fallback": [found[cur][0]["amp"] for cur in range(8)],
+            "f_tail": [[found[cur][1 + code]["f"] for code in CODES] for cur in range(8)],
+            "f_fallback": [found[cur][0]["f"] for cur in range(8)],
+            "settle": max(result["settle"] for results in found.values() for result in results)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="VCO coverage, calibration, stress and tail tuning at one corner")
-    parser.parse_args(argv)
+    parser.add_argument("--curves", action="store_true", help="also sweep every cur and tail code and write curves.json")
+    args = parser.parse_args(argv)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         bench = Bench(need("SIGNOFF_DIR"))
+        try:
+            preset = presets.preset(bench.corner)
+        except KeyError as error:
+            raise VcoError(str(error)) from None
         vmid = bench.vdd / 2
-        levels, stress_code = comparator_levels(bench.vdd)
-        top = levels[stress_code] if levels is not None else None
+        top = comparator.STRESS_CODE
+        trips = Comparator(bench, bench.vdd, tag="trips")
 
         # BAND SEARCH IN FALLBACK AT THE LOWEST CURRENT
-        preset = PRESETS.get(bench.corner)
-        guess = 16 if preset is None else preset.search_band if preset.search_band is not None else preset.band
-        search, _ = nearest_band(bench, guess, 0, 4, True, vmid)
+        search, _ = nearest_band(bench, preset.search_band if preset.search_band is not None else preset.band, 0, 4, True, vmid)
 
         # AMPLITUDE CALIBRATION
-        cal = calibrate(bench, search, levels, top)
+        cal = calibrate(bench, search, preset, trips)
         cur, code = cal["cur"], cal["code"]
-        fallback = cal["fallback"]
-        tail_run = cal["tails"][4 if code is None else code]
-        tail_gain = (tail_run["amp"] / fallback["amp"] - 1) * 100
+        run = cal["sessions"][cur]
+        tail = 4 if code is None else code
 
-        # FINAL BAND IN THE CHOSEN MODE
-        chosen = fallback if code is None else tail_run
-        step = 27e6
-        start = min(31, max(0, int(round(search + (chosen["f"] - F_TARGET) / step))))
-        final, finals = nearest_band(bench, start, cur, 4 if code is None else code, code is None, vmid, full=True)
-        final_run = finals[final]
-        final_run.update(bench.judged(final_run))
-        mode_stress = max(chosen["stress"], final_run["stress"])
-        stress_tail = tail_run["stress"] if code is None else mode_stress
-        stress_fallback = fallback["stress"] if code is not None else mode_stress
+        # FINAL BAND IN THE CHOSEN MODE, WITH THE TOP LEVEL TESTED THERE
+        chosen = run["fallback"] if code is None else run["tails"][code]
+        start = min(31, max(0, int(round(search + (chosen["f"] - F_TARGET) / 27e6))))
+        final, _ = nearest_band(bench, start, cur, tail, code is None, vmid)
+        for retry in range(8):
+            judged = stress_session(bench, cur, code, [final, search])
+            if cur == 0 or not trips_above(judged[0]["amp"], trips.trips, top):
+                break
+            cur -= 1
+        at_final, fallback_final, at_search, fallback_search = judged
+        worst = max(judged, key=lambda result: result["stress"])
+
+        # STRESS AFTER A RISE OF THE SUPPLY AND A FALL OF THE TEMPERATURE
+        drift_trips = Comparator(bench, DRIFT_VDD, DRIFT_TEMP, tag="drift_trips")
+        drift_cur, drifted, drift_runs = drift(bench, final, cur, code, drift_trips)
 
         # KVCO AND COVERAGE
-        slopes, curve = kvco(bench, final, cur, 4 if code is None else code, code is None)
-        bands = coverage(bench, cur, 4 if code is None else code)
-    except (VcoError, MeasureError) as error:
+        slopes, curve = kvco(bench, final, cur, tail, code is None)
+        bands = coverage(bench, cur, tail)
+
+        segments = [result for session in cal["sessions"].values() for result in session["segments"]]
+        segments += [cal["check"]] + list(judged) + list(drift_runs.values())
+        extra = curves(bench, search) if args.curves else None
+    except (VcoError, MeasureError, comparator.LevelError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
+    tails = [run["tails"][level] for level in CODES]
+    fallback = run["fallback"]
+    selected = fallback if code is None else run["tails"][code]
     for mode in ("tail", "fallback"):
         print(f"fmin_{mode}_ghz = {bands[mode]['fmin'] / 1e9:.4f}")
         print(f"fmax_{mode}_ghz = {bands[mode]['fmax'] / 1e9:.4f}")
         print(f"overlap_{mode}_pct = {bands[mode]['overlap']:.1f}")
         print(f"overlap_{mode}_pair = {bands[mode]['pair']}")
         print(f"overlap_{mode}_checked_pair = {bands[mode]['checked_pair']}")
-    print(f"stress_v = {max(stress_tail, stress_fallback):.3f}")
-    print(f"stress_tail_v = {stress_tail:.3f}")
-    print(f"stress_fallback_v = {stress_fallback:.3f}")
-    for level, result in sorted(cal["core"].items()):
-        print(f"amp_cur{level}_v = {result['amp']:.4f}")
-        print(f"stress_cur{level}_v = {result['stress']:.3f}")
+    print(f"stress_v = {worst['stress']:.3f}")
+    print(f"stress_tail_v = {max(at_final['stress'], at_search['stress']):.3f}" if code is not None else
+          f"stress_tail_v = {max(at_final['stress'], at_search['stress']):.3f}")
+    print(f"stress_fallback_v = {max(fallback_final['stress'], fallback_search['stress']):.3f}")
+    print(f"stress_device = {worst['device']} {worst['nets'][0]} {worst['nets'][1]}")
+    for block, (volts, device, nets) in sorted(worst["blocks"].items()):
+        print(f"stress_{block}_v = {volts:.3f}")
+    for level, session in sorted(cal["sessions"].items()):
+        print(f"amp_cur{level}_v = {session['tails'][4]['amp']:.4f}")
+        print(f"core_ma_cur{level} = {session['tails'][4]['core_ma']:.3f}")
     for level in CODES:
-        print(f"amp_tail{level}_v = {cal['tails'][level]['amp']:.4f}")
+        print(f"amp_tail{level}_v = {tails[level]['amp']:.4f}")
     print(f"amp_fallback_v = {fallback['amp']:.4f}")
-    print(f"tail_gain_pct = {tail_gain:.2f}")
+    print(f"tail_fshift_mhz = {(tails[7]['f'] - tails[0]['f']) / 1e6:.2f}")
+    print(f"tail_gain_pct = {(selected['amp'] / fallback['amp'] - 1) * 100 if code is not None else (tails[4]['amp'] / fallback['amp'] - 1) * 100:.2f}")
+    print(f"tail_peak_code = {peak_code([result['amp'] for result in tails])}")
+    print(f"tail_source_v = {at_search['tail_source_v']:.3f}")
     print(f"cal_cur_code = {cur}")
-    print(f"cal_tail_code = {4 if code is None else code}")
+    print(f"cal_tail_code = {tail}")
     print(f"cal_fallback = {int(code is None)}")
     print(f"cal_band = {search}")
+    print(f"cal_test_level = {cal['test_level']}")
     print(f"final_band = {final}")
-    print(f"final_freq_ghz = {final_run['f'] / 1e9:.4f}")
-    print(f"comparator_levels = {int(levels is not None)}")
-    print(f"tail_phase_n_deg = {tail_run['phase']['n']:.1f}")
-    print(f"tail_phase_p_deg = {tail_run['phase']['p']:.1f}")
+    print(f"final_freq_ghz = {at_final['f'] / 1e9:.4f}")
+    print(f"tail_phase_n_deg = {at_search['phase']['n']:.1f}")
+    print(f"tail_phase_p_deg = {at_search['phase']['p']:.1f}")
+    print(f"preset_match = {preset_match(preset, cur, code, final)}")
+    print(f"stress_drift_v = {drifted['stress']:.3f}")
+    print(f"stress_drift_device = {drifted['device']}")
+    print(f"drift_cur_code = {drift_cur}")
+    print(f"amp_drift_v = {drifted['amp']:.4f}")
+    print(f"trip_top_drift_v = {drift_trips.trips[top]:.4f}")
+    for level, value in sorted(trips.trips.items()):
+        print(f"trip{level}_v = {value:.4f}")
+    print(f"trip_common_v = {trips.common:.3f}")
+    print(f"settle_ns = {max(result['settle'] for result in segments) * 1e9:.1f}")
     print(f"kvco_mhz_per_v = {slopes['mid'] / 1e6:.2f}")
     print(f"kvco_low_mhz_per_v = {slopes['low'] / 1e6:.2f}")
     print(f"kvco_high_mhz_per_v = {slopes['high'] / 1e6:.2f}")
@@ -614,9 +1037,19 @@ def main(argv=None):
     print(f"cpu_s = {cpu:.1f}")
 
     record = {"corner": bench.corner, "vdd": bench.vdd, "bands": bands, "kvco_curve": sorted(curve.items()),
-              "kvco_band": final, "cur": cur, "tail": code, "amp_tail": [cal["tails"][level]["amp"] for level in CODES],
-              "amp_fallback": fallback["amp"]}
+              "kvco_band": final, "cur": cur, "tail": code, "amp_tail": [result["amp"] for result in tails],
+              "f_tail": [result["f"] for result in tails], "amp_fallback": fallback["amp"]}
     (bench.folder / "vco.json").write_text(json.dumps(record, indent=1))
+    if extra is not None:
+        written = {"corner": bench.corner, "vdd": bench.vdd, "temp": float(need("SIGNOFF_TEMP")), "band": search,
+                   "vmid": vmid, "amp_tail": extra["amp_tail"], "amp_fallback": extra["amp_fallback"],
+                   "f_tail": extra["f_tail"], "f_fallback": extra["f_fallback"],
+                   "trips": {str(level): value for level, value in sorted(trips.trips.items())},
+                   "stress_code": top,
+                   "calibration": {"cur": cur, "tail": tail, "fallback": code is None, "search_band": search, "final_band": final},
+                   "bands": bands}
+        (bench.folder / "curves.json").write_text(json.dumps(written, indent=1))
+        print(f"curves_settle_ns = {extra['settle'] * 1e9:.1f}")
     return 0
 
 

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -131,7 +132,7 @@ def test_falling_tuning_fails():
 
 # CALIBRATION RULE
 
-LADDER = [0.6 + 0.005 * code for code in range(128)]
+LADDER = {code: 0.6 + 0.005 * code for code in range(128)}
 
 
 def test_level_code_is_the_highest_level_exceeded():
@@ -141,9 +142,11 @@ def test_level_code_is_the_highest_level_exceeded():
     assert vco_bench.level_code(0.0, LADDER) == 0
 
 
-def test_level_code_needs_every_level():
-    with pytest.raises(MeasureError):
-        vco_bench.level_code(1.0, LADDER[:64])
+def test_level_code_needs_every_level_it_strobes():
+    partial = {code: level for code, level in LADDER.items() if code != 96}
+    with pytest.raises(vco_bench.MissingTrip) as missing:
+        vco_bench.level_code(1.2, partial)
+    assert missing.value.code == 96
 
 
 def test_tail_code_middle_of_longest_run():
@@ -168,15 +171,6 @@ def test_no_passing_code_is_fallback():
 
 def test_fallback_at_the_top_level_is_fallback():
     assert vco_bench.tail_code([10.0] * 8, 5.0, LADDER) == (None, 128)
-
-
-def test_stand_in_ladder_step_and_position():
-    levels = vco_bench.stand_in_levels(1.2)
-    assert levels[1] - levels[0] == pytest.approx(1.2 * vco_bench.FINE_STEP, rel=1e-9)
-    code = vco_bench.level_code(1.2, levels)
-    assert levels[code] < 1.2 < levels[code + 1]
-    assert vco_bench.tail_code([1.2 * 1.001] * 8, 1.2, levels)[0] is None
-    assert vco_bench.tail_code([1.2 * 1.004] * 8, 1.2, levels)[0] == 3
 
 
 # NETLIST AND STRESS
@@ -216,3 +210,215 @@ def test_stress_missing_node_fails():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError):
         vco_bench.stress({"a": (time, time)}, [("x1", ["a", "missing"])])
+
+
+def test_res_high_po_variant_has_three_terminals():
+    library = vco_bench.subcircuits(open(f"{CASES}/vco_loads.spice").read())
+    devices = dict(vco_bench.device_terminals(library, "det", ["vdd", "0", "tankp", "tankn", "peak"], "xamp."))
+    assert devices["xamp.xr1"] == ["tankp", "xamp.mid", "0"]
+
+
+def test_unknown_kit_device_fails():
+    library = vco_bench.subcircuits(open(f"{CASES}/vco_loads.spice").read())
+    with pytest.raises(VcoError):
+        vco_bench.device_terminals(library, "odd", ["a", "b"], "x.")
+
+
+def test_tank_devices_of_a_load():
+    library = vco_bench.subcircuits(open(f"{CASES}/vco_loads.spice").read())
+    devices = vco_bench.device_terminals(library, "det", ["vdd", "0", "tankp", "tankn", "peak"], "xamp.")
+    names = [name for name, _ in vco_bench.on_tank(devices)]
+    # the detector pair, the resistor and the coupling cap touch the tank, and the device behind the cap follows it
+    assert sorted(names) == ["xamp.xcc", "xamp.xdn", "xamp.xdp", "xamp.xmg", "xamp.xr1"]
+
+
+def test_detector_trough_sets_the_stress():
+    # a gate on the tank with its drain at vdd sees vdd plus the depth of the trough below ground
+    time = np.linspace(0, 1e-9, 201)
+    tank = 0.8 + 0.9 * np.sin(2 * math.pi * 3.2e9 * time)
+    waves = {"vdd": (time, np.full_like(time, 1.89)), "tankp": (time, tank), "xamp.peak": (time, np.full_like(time, 1.0))}
+    devices = [("xamp.xdp", ["vdd", "tankp", "xamp.peak", "xamp.peak"])]
+    volts, device, nets = vco_bench.stress(waves, devices)
+    assert volts == pytest.approx(1.89 - (0.8 - 0.9), abs=1e-3)
+    assert set(nets) == {"vdd", "tankp"}
+
+
+# SETTLING
+
+def settling_tank(tau, stop=40e-9, rise=False, frequency=3.2e9, step=6.25e-12):
+    time = np.arange(0, stop, step)
+    share = 0.05 * np.exp(-time / tau)
+    amplitude = 1.5 * (1 - share if rise else 1 + share)
+    return time, amplitude * np.sin(2 * math.pi * frequency * time + 0.3)
+
+
+def test_cycle_amplitudes_of_a_steady_sine():
+    time = np.arange(0, 5e-9, 6.25e-12)
+    mids, amplitudes = vco_bench.cycle_amplitudes(time, 0.8 * np.sin(2 * math.pi * 3.2e9 * time + 1.0), 0.5e-9, 4.5e-9)
+    assert len(amplitudes) >= 11
+    assert np.all(np.abs(amplitudes / 0.8 - 1) < 2e-4)
+    assert np.all(np.diff(mids) == pytest.approx(1 / 3.2e9, rel=1e-3))
+
+
+def test_settle_time_of_an_exponential():
+    # relative slope 0.05 / tau * exp(-t / tau) falls to 0.05% a nanosecond at 20.2 ns for tau = 8 ns, and the
+    # fit over each 3 ns window lags that by about half a window
+    time, value = settling_tank(8e-9)
+    mids, amplitudes = vco_bench.cycle_amplitudes(time, value, 0, 40e-9)
+    settle = vco_bench.settle_time(mids, amplitudes, 0)
+    assert 20.5e-9 < settle < 23e-9
+    slow = vco_bench.cycle_amplitudes(*settling_tank(16e-9, stop=60e-9), 0, 60e-9)
+    assert vco_bench.settle_time(*slow, 0) > 30e-9
+
+
+def test_settle_time_same_for_rise_and_fall():
+    falling = vco_bench.cycle_amplitudes(*settling_tank(8e-9), 0, 40e-9)
+    rising = vco_bench.cycle_amplitudes(*settling_tank(8e-9, rise=True), 0, 40e-9)
+    assert vco_bench.settle_time(*rising, 0) == pytest.approx(vco_bench.settle_time(*falling, 0), abs=0.7e-9)
+
+
+def test_settle_time_from_a_later_start():
+    mids, amplitudes = vco_bench.cycle_amplitudes(*settling_tank(8e-9), 0, 40e-9)
+    assert vco_bench.settle_time(mids, amplitudes, 10e-9) == pytest.approx(vco_bench.settle_time(mids, amplitudes, 0) - 10e-9, abs=0.4e-9)
+
+
+def test_a_ramp_never_settles():
+    time = np.arange(0, 30e-9, 6.25e-12)
+    value = (1.0 + 0.002e9 * time) * np.sin(2 * math.pi * 3.2e9 * time)
+    mids, amplitudes = vco_bench.cycle_amplitudes(time, value, 0, 30e-9)
+    assert vco_bench.settle_time(mids, amplitudes, 0) == pytest.approx(mids[-1], abs=1e-12)
+
+
+def test_settle_needs_a_whole_window():
+    mids, amplitudes = vco_bench.cycle_amplitudes(*settling_tank(8e-9, stop=2.5e-9), 0, 2.5e-9)
+    with pytest.raises(MeasureError):
+        vco_bench.settle_time(mids, amplitudes, 0)
+
+
+# TAIL PEAK AND PRESETS
+
+def test_peak_code_in_both_orders():
+    amplitudes = [1.0, 1.1, 1.2, 1.3, 1.25, 1.2, 1.1, 1.0]
+    assert vco_bench.peak_code(amplitudes) == 3
+    assert vco_bench.peak_code(amplitudes[::-1]) == 4
+
+
+def test_peak_code_needs_eight_finite_values():
+    with pytest.raises(MeasureError):
+        vco_bench.peak_code([1.0] * 7)
+    with pytest.raises(MeasureError):
+        vco_bench.peak_code([1.0] * 7 + [float("nan")])
+
+
+def test_preset_match():
+    preset = vco_bench.presets.Preset(cur=5, tail=3, band=9, search_band=10)
+    assert vco_bench.preset_match(preset, 5, 3, 9) == 1
+    assert vco_bench.preset_match(preset, 5, 3, 10) == 1
+    assert vco_bench.preset_match(preset, 5, 3, 7) == 0
+    assert vco_bench.preset_match(preset, 4, 3, 9) == 0
+    assert vco_bench.preset_match(preset, 5, 4, 9) == 0
+    assert vco_bench.preset_match(preset, 5, None, 9) == 0
+    fallback = vco_bench.presets.Preset(cur=5, tail=4, band=9, fallback=True)
+    assert vco_bench.preset_match(fallback, 5, None, 9) == 1
+    assert vco_bench.preset_match(fallback, 5, 4, 9) == 0
+
+
+def test_missing_preset_fails():
+    with pytest.raises(KeyError):
+        vco_bench.presets.preset("sf")
+
+
+# RULE ON MEASURED TRIPS
+
+def test_core_code_keeps_the_last_code_under_the_top_level():
+    trips = dict(LADDER)
+    top = 100                                                     # 1.1 V
+    rising = {code: 0.901 + 0.05 * code for code in range(8)}   # cur 4 is 1 mV over the top level
+    assert vco_bench.core_code(rising, trips, top) == 3
+    rising[4] = 1.099
+    assert vco_bench.core_code(rising, trips, top) == 4
+    assert vco_bench.core_code({0: 1.5, 1: 1.6}, trips, top) == 0
+
+
+def test_core_code_needs_the_codes_in_order():
+    with pytest.raises(MeasureError):
+        vco_bench.core_code({0: 0.9, 2: 1.0}, dict(LADDER), 100)
+
+
+def test_comparator_check():
+    trips = dict(LADDER)
+    assert vco_bench.comparator_check(0.9, trips, 100)
+    assert not vco_bench.comparator_check(0.55, trips, 100)    # level 0 does not trip
+    assert not vco_bench.comparator_check(1.2, trips, 100)     # the top level trips
+
+
+def test_in_lock_lowers_cur_while_the_top_level_trips():
+    trips = dict(LADDER)
+    amplitudes = {7: 1.2, 6: 1.15, 5: 1.09, 4: 1.05}
+    assert vco_bench.in_lock(amplitudes, 7, trips, 100) == 5
+    assert vco_bench.in_lock(amplitudes, 5, trips, 100) == 5
+    with pytest.raises(MeasureError):
+        vco_bench.in_lock({7: 1.2}, 7, trips, 100)
+
+
+def test_design_codes_cover_the_search_and_the_test_level():
+    levels = vco_bench.comparator.levels(1.8)
+    amplitude = (levels[70] + levels[71]) / 2
+    codes = vco_bench.design_codes(amplitude, 1.8)
+    assert {64, 96, 80, 72, 68, 70, 71} <= codes
+    assert vco_bench.level_code(amplitude, {code: levels[code] for code in codes}) == 70
+
+
+class FakeTrips:
+    def __init__(self, levels, drop=()):
+        self.levels, self.drop, self.asked = levels, set(drop), []
+
+    def __call__(self, folder, codes, *, header, netlist, vdd, temp=None, common_mode, parallel=2):
+        self.asked.append(sorted(codes))
+        return {code: self.levels[code] for code in codes if code not in self.drop}
+
+
+class FakeBench:
+    folder = Path("unused")
+    header = netlist = Path("unused")
+
+
+def test_rule_measures_the_codes_it_reaches(monkeypatch):
+    from model import amp_bench
+    levels = {code: 0.6 + 0.005 * code for code in range(128)}
+    fake = FakeTrips(levels)
+    monkeypatch.setattr(amp_bench, "measure_trips", fake)
+    comparator = vco_bench.Comparator(FakeBench(), 1.8)
+    comparator.common = 0.8
+    fallback = levels[40] + 0.001
+    passing, failing = levels[41] + 0.001, levels[41] - 0.001
+    amplitudes = [failing, passing, passing, passing, failing, failing, failing, failing]
+    assert comparator.decide(vco_bench.tail_code, amplitudes, fallback, guess=[64]) == (2, 41)
+    assert len(fake.asked) > 2 and {32, 48, 40, 44, 42, 41} <= set(comparator.trips)
+
+
+def test_rule_fails_on_a_missing_trip(monkeypatch):
+    from model import amp_bench
+    levels = {code: 0.6 + 0.005 * code for code in range(128)}
+    monkeypatch.setattr(amp_bench, "measure_trips", FakeTrips(levels, drop=[32]))
+    comparator = vco_bench.Comparator(FakeBench(), 1.8)
+    comparator.common = 0.8
+    with pytest.raises(VcoError):
+        comparator.decide(vco_bench.tail_code, [0.8] * 8, levels[40] + 0.001, guess=[64])
+
+
+# WAVEFORM FILES
+
+def test_read_waves_of_the_tank_case():
+    waves = vco_bench.read_waves(f"{CASES}/vco_tank.data", ["tankp", "tankn"])
+    assert set(waves) == {"tankp", "tankn"}
+    assert len(waves["tankp"][0]) == len(waves["tankn"][1]) > 100
+
+
+def test_read_waves_garbled_and_short_fail():
+    with pytest.raises(MeasureError):
+        vco_bench.read_waves(f"{CASES}/vco_garbled.data", ["tankp", "tankn"])
+    with pytest.raises(MeasureError):
+        vco_bench.read_waves(f"{CASES}/vco_tank.data", ["tankp", "tankn", "extra"])
+    with pytest.raises(MeasureError):
+        vco_bench.read_waves(f"{CASES}/missing.data", ["tankp"])

@@ -107,6 +107,25 @@ A 250 ns run of the VCO with its loads, vctrl at vdd/2 from a source and the pre
 
 Before the change the frequency was still rising at 250 ns (see the tap-drift note). The bench reads frequency at 5 to 7.5 ns, so its band frequencies lie up to about 2 MHz below the settled ones.
 
+## Stress point at 1.89 V
+
+The comparator's top level follows vdd, so it is set from the tank amplitude at which the worst device on the tank nodes reaches 1.95 V with the supply at 1.89 V. We measured it at each process at -40 C and at the process's corner temperature, with the codes of that corner's preset band, vctrl at 0.945 V and tail code 4 or fallback. Each amplitude is settled (less than 0.05% a nanosecond) and the stress is read over the settled cycles, over every device of the VCO and every device of the loads with a terminal on the tank (the comparator's detector and common-mode resistors, the divider's clock pairs). The amplitude at 1.95 V is interpolated between cur 4 and cur 7, or extrapolated where both lie on one side (marked).
+
+| process, temperature | mode | stress point (V diff peak) | device that sets it | VCO devices alone | detector alone |
+|---|---|---|---|---|---|
+| tt, -40 C | tail | 1.780 | detector follower xdp (vdd to tankp) | 1.797 | 1.760 |
+| tt, -40 C | fallback | 1.797 | top varactor slice, gate to substrate | 1.797 | 1.917 |
+| tt, 27 C | tail | 1.809 | top varactor slice, gate to substrate | 1.811 | 1.873 |
+| tt, 27 C | fallback | 1.98 (extrapolated) | fallback switch xmfn, then the top varactor slice | 1.981 | 1.993 |
+| ss, -40 C | tail | 1.593 (extrapolated) | top varactor slice, gate to substrate | 1.593 | 1.884 |
+| ss, -40 C | fallback | 1.584 (extrapolated) | top varactor slice, gate to substrate | 1.583 | 2.014 |
+| ss, 105 C | tail | 1.623 | top varactor slice, gate to substrate | 1.622 | 2.19 (extrapolated) |
+| ss, 105 C | fallback | 1.664 | top varactor slice, gate to substrate | 1.664 | 2.25 (extrapolated) |
+| ff, -40 C | tail | 1.86 (extrapolated) | NMOS pair, then the detector | 1.922 | 1.69 (extrapolated) |
+| ff, -40 C | fallback | 1.83 (extrapolated) | fallback switch xmfn, then the detector | 1.64 (extrapolated) | 1.826 |
+
+These are schematic figures with the circuits of commit aecb4ca and the comparator as it stood there (runs of 2026-12-22, about 18:30, a script over the bench's own session code). The worst process is ss at -40 C, where the top varactor slice reaches 1.95 V at about 1.59 V of amplitude. The next limit is the comparator's detector at about 1.76 V (tt, -40 C). The varactor's top tap is being lowered to move the first limit above the second, and the table will be measured again with the final circuits.
+
 ## Calibration in the bench
 
 The `vco` bench (model/vco_bench.py, run by signoff at each corner) repeats the control logic's amplitude calibration on the transistor VCO with its real loads: the bias block, the comparator, the quadrature divider and four converters, each output loaded as in the loop bench. It takes the comparator's 128 levels and its stress-safe code from the comparator's model (model/comparator.py) at the corner's supply.
