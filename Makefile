@@ -3,7 +3,7 @@ BENCH ?= loop
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: check test signoff sim lock lock-full logic reset pending plots
+.PHONY: check test signoff sim lock lock-full curves logic reset pending plots
 
 # README test command: unit tests, then the whole sign-off of every configuration
 check: test signoff pending
@@ -31,6 +31,13 @@ lock-full:
 	sed -e 's/^command = "python3 -m model.loop"$$/command = "python3 -m model.loop --full"/' \
 	    -e '/^name = "loop"$$/,/^minutes/ s/^minutes = .*/minutes = 180/' signoff/montail.toml > build/lock_full.toml
 	signoff sim build/lock_full.toml loop --corner $(CORNER)
+
+# VCO amplitude and frequency at every cur and tail code after the vco bench, for the logic's cases (build/.../curves.json)
+curves:
+	@mkdir -p build
+	sed -e 's/^command = "python3 -m model.vco_bench"$$/command = "python3 -m model.vco_bench --curves"/' \
+	    -e '/^name = "vco"$$/,/^minutes/ s/^minutes = .*/minutes = 60/' signoff/montail.toml > build/curves.toml
+	signoff sim build/curves.toml vco --corner $(CORNER)
 
 logic:
 	signoff sim signoff/montail.toml logic --corner tt

@@ -307,16 +307,16 @@ def overlap_pct(low, high):
 # CALIBRATION RULE
 
 class MissingTrip(MeasureError):
-    """The rule needs the trip of a comparator code that was not measured."""
+    """The rule needs the trips of comparator codes that were not measured."""
 
-    def __init__(self, code):
-        super().__init__(f"no measured trip for comparator code {code}")
-        self.code = code
+    def __init__(self, codes):
+        self.codes = sorted({int(code) for code in codes})
+        super().__init__(f"no measured trip for comparator codes {self.codes}")
 
 
 def trip_of(trips, code):
     if code not in trips:
-        raise MissingTrip(code)
+        raise MissingTrip([code])
     value = trips[code]
     if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise MeasureError(f"trip of code {code} is {value!r}, not a positive amplitude")
@@ -329,25 +329,35 @@ def trips_above(amplitude, trips, code):
 
 
 def level_code(amplitude, trips):
-    """The DAC code that the logic's binary search finds (MSB first): the search keeps a bit where the amplitude
-    still exceeds that code's trip."""
-    code = 0
-    for bit in reversed(range(7)):
-        trial = code | (1 << bit)
-        if trips_above(amplitude, trips, trial):
-            code = trial
-    return code
-
-
-def search_path(amplitude, trips):
-    """The codes the binary search strobes, in order."""
-    path, code = [], 0
-    for bit in reversed(range(7)):
-        trial = code | (1 << bit)
-        path.append(trial)
-        if trips_above(amplitude, trips, trial):
-            code = trial
-    return path
+    """The DAC code that the logic's binary search finds: the highest code whose trip the amplitude exceeds.
+    It is taken from adjacent measured codes that bracket the amplitude, which gives the binary search's code
+    wherever the trips rise with the code; the measured trips are checked for that. Where the bracket is not
+    measured yet, MissingTrip names the two codes next to the nearer measured one."""
+    codes = sorted(trips)
+    values = [trip_of(trips, code) for code in codes]
+    for (first, low), (second, high) in zip(zip(codes, values), zip(codes[1:], values[1:])):
+        if high <= low:
+            raise MeasureError(f"the trip of code {second} ({high:.4f} V) is not above that of code {first} ({low:.4f} V)")
+    below = [code for code in codes if amplitude > trips[code]]
+    above = [code for code in codes if amplitude <= trips[code]]
+    if not below:
+        if codes and codes[0] == 0:
+            return 0
+        raise MissingTrip([0])
+    low = max(below)
+    if low == 127:
+        return low
+    if not above:
+        raise MissingTrip([code for code in (low + 1, low + 2) if code <= 127])
+    high = min(above)
+    if high - low == 1:
+        return low
+    # Walk in from the measured code whose trip lies nearer the amplitude.
+    if trips[high] - amplitude < amplitude - trips[low]:
+        wanted = [high - 1, high - 2]
+    else:
+        wanted = [low + 1, low + 2]
+    raise MissingTrip([code for code in wanted if low < code < high])
 
 
 def tail_code(amplitudes, fallback, trips, margin=TAIL_MARGIN):
@@ -396,23 +406,28 @@ def comparator_check(fallback_amplitude, trips, top):
 
 def in_lock(amplitudes, cur, trips, top):
     """The logic's check in lock: while the top level trips, lower cur by one code. amplitudes maps cur to the
-    amplitude in the chosen mode. Returns the cur it ends on."""
-    while cur > 0 and trips_above(trip_needed(amplitudes, cur), trips, top):
-        cur -= 1
-    return cur
-
-
-def trip_needed(amplitudes, cur):
+    amplitude in the chosen mode; the amplitude rises with cur, so a code above a tripping code trips too and
+    need not be visited. Returns the cur it ends on."""
     if cur not in amplitudes:
-        raise MeasureError(f"no amplitude at cur {cur} for the check in lock")
-    return amplitudes[cur]
+        raise MeasureError(f"no amplitude at the calibrated cur {cur} for the check in lock")
+    if not trips_above(amplitudes[cur], trips, top):
+        return cur
+    passing = [code for code in amplitudes if code < cur and not trips_above(amplitudes[code], trips, top)]
+    tripping = [code for code in amplitudes if code <= cur and trips_above(amplitudes[code], trips, top)]
+    if passing and max(passing) + 1 in tripping:
+        return max(passing)
+    if min(tripping) == 0:
+        return 0
+    raise MeasureError(f"no amplitude at cur {min(tripping) - 1} for the check in lock")
 
 
 def design_codes(amplitude, vdd, margin=TAIL_MARGIN):
-    """The codes that the binary search and the tail-code test would strobe on the design table."""
-    table = {code: level for code, level in enumerate(comparator.levels(vdd))}
-    found = level_code(amplitude, table)
-    return set(search_path(amplitude, table)) | {min(127, found + margin)}
+    """The codes next to the amplitude on the comparator's design table, where the fallback level and the
+    tail-code test will strobe."""
+    table = dict(enumerate(comparator.levels(vdd)))
+    below = [code for code, level in table.items() if amplitude > level]
+    found = max(below) if below else 0
+    return {code for code in range(found, found + margin + 1) if code <= 127}
 
 
 def preset_match(preset, cur, code, final_band):
@@ -750,12 +765,12 @@ class Comparator:
     def decide(self, rule, *arguments, guess=()):
         """Run one decision of the rule on measured trips, measuring the codes it reaches until it has them all."""
         self.need(guess, self.common)
-        for attempt in range(8):
+        for attempt in range(12):
             try:
                 return rule(*arguments, self.trips)
             except MissingTrip as missing:
-                self.need([missing.code], self.common)
-        raise VcoError(f"{rule.__name__} kept asking for new comparator codes")
+                self.need(missing.codes, self.common)
+        raise VcoError(f"{getattr(rule, '__name__', 'the rule')} kept asking for new comparator codes")
 
 
 def cur_session(bench, band, cur):
@@ -777,20 +792,34 @@ def calibrate(bench, band, preset, comparator_run):
     top = comparator.STRESS_CODE
     sessions = {}
 
-    def visit(curs):
-        fresh = sorted({cur for cur in curs if 0 <= cur <= 7} - set(sessions))
-        jobs = [(cur_session, (bench, band, cur)) for cur in fresh]
-        for cur, result in zip(fresh, bench.parallel(jobs)):
-            sessions[cur] = result
-
-    # Comparator check and the first pair of current codes
     vmid = bench.vdd / 2
-    first = min(6, preset.cur)
-    check, = bench.session([Setting(band, 0, 4, True, vmid)], "check_c0")
-    visit([first, first + 1])
-    common = sessions[first]["fallback"]["common"]
-    guess = {0, top} | design_codes(sessions[first]["fallback"]["amp"], bench.vdd)
-    comparator_run.need(guess, common)
+    steps = {}
+
+    def step(cur):
+        result, = bench.session([Setting(band, cur, 4, False, vmid)], f"step_c{cur}")
+        return {"cur": cur, "tails": {4: result}, "segments": [result]}
+
+    def visit(curs, whole=()):
+        """Tail code 4 alone where only the current step reads the code, the whole session where the rule goes on."""
+        fresh = sorted({cur for cur in curs if 0 <= cur <= 7 and cur not in sessions and (cur in whole or cur not in steps)})
+        jobs = [(cur_session if cur in whole else step, (bench, band, cur) if cur in whole else (cur,)) for cur in fresh]
+        for cur, result in zip(fresh, bench.parallel(jobs)):
+            (sessions if cur in whole else steps)[cur] = result
+
+    def amplitude(cur):
+        return (sessions.get(cur) or steps[cur])["tails"][4]["amp"]
+
+    # Comparator check, the preset's current code and the one above it
+    first = preset.cur
+    jobs = [(bench.session, ([Setting(band, 0, 4, True, vmid)], "check_c0")), (cur_session, (bench, band, first))]
+    if first < 7:
+        jobs.append((step, (first + 1,)))
+    found = bench.parallel(jobs)
+    check, = found[0]
+    sessions[first] = found[1]
+    if first < 7:
+        steps[first + 1] = found[2]
+    comparator_run.need({0, top}, sessions[first]["fallback"]["common"])
     if not comparator_check_on(comparator_run, check["amp"], top):
         raise VcoError(f"comparator check failed in fallback at cur 0 ({check['amp']:.4f} V): level 0 at "
                        f"{comparator_run.trips[0]:.4f} V, top level at {comparator_run.trips[top]:.4f} V")
@@ -798,24 +827,25 @@ def calibrate(bench, band, preset, comparator_run):
     # Core current: the amplitude rises with the code, so the visited codes move by pairs from the preset until
     # the lowest tripping code has a passing code below it.
     for attempt in range(8):
-        over = [cur for cur in sessions if trips_above(sessions[cur]["tails"][4]["amp"], comparator_run.trips, top)]
+        known = set(sessions) | set(steps)
+        over = [cur for cur in known if trips_above(amplitude(cur), comparator_run.trips, top)]
         if over:
             lowest = min(over)
-            if lowest == 0 or lowest - 1 in sessions:
+            if lowest == 0 or lowest - 1 in known:
                 cur = max(0, lowest - 1)
                 break
             visit([lowest - 2, lowest - 1])
-        elif max(sessions) == 7:
+        elif max(known) == 7:
             cur = 7
             break
         else:
-            visit([max(sessions) + 1, max(sessions) + 2])
+            visit([max(known) + 1, max(known) + 2])
     else:
         raise VcoError("the current step did not end")
 
     # Fallback level, tail code and stress check
     for retry in range(STRESS_RETRIES + 1):
-        visit([cur])
+        visit([cur], whole=[cur])
         run = sessions[cur]
         amplitudes = [run["tails"][code]["amp"] for code in CODES]
         guess = design_codes(run["fallback"]["amp"], bench.vdd)
@@ -824,7 +854,7 @@ def calibrate(bench, band, preset, comparator_run):
         if cur == 0 or not trips_above(chosen["amp"], comparator_run.trips, top):
             break
         cur -= 1
-    return {"cur": cur, "code": code, "test_level": test, "sessions": sessions, "check": check}
+    return {"cur": cur, "code": code, "test_level": test, "sessions": sessions, "steps": steps, "check": check}
 
 
 def comparator_check_on(comparator_run, amplitude, top):
@@ -858,14 +888,22 @@ def drift(bench, band, cur, code, comparator_run):
 
     visit([cur, cur - 1])
     comparator_run.need([top], runs[cur]["common"])
+    trip = comparator_run.trips[top]
     for attempt in range(8):
         amplitudes = {value: result["amp"] for value, result in runs.items()}
         try:
             ended = in_lock(amplitudes, cur, comparator_run.trips, top)
             return ended, runs[ended], runs
         except MeasureError:
+            passing = [value for value in runs if amplitudes[value] <= trip]
+            if passing:
+                visit([max(passing) + 1])
+                continue
+            # Jump by the amplitude's slope against cur to the code that should end the check, and its neighbour.
             lowest = min(runs)
-            visit([lowest - 1, lowest - 2])
+            slope = max((amplitudes[cur] - amplitudes[lowest]) / max(cur - lowest, 1), 1e-3)
+            below = max(0, lowest - max(1, math.ceil((amplitudes[lowest] - trip) / slope)))
+            visit([below, below + 1] if below + 1 < lowest else [below])
     raise VcoError("the check in lock did not end")
 
 
@@ -967,6 +1005,9 @@ def main(argv=None):
             cur -= 1
         at_final, fallback_final, at_search, fallback_search = judged
         worst = max(judged, key=lambda result: result["stress"])
+        if cur not in cal["sessions"]:
+            cal["sessions"][cur] = cur_session(bench, search, cur)
+        run = cal["sessions"][cur]
 
         # STRESS AFTER A RISE OF THE SUPPLY AND A FALL OF THE TEMPERATURE
         drift_trips = Comparator(bench, DRIFT_VDD, DRIFT_TEMP, tag="drift_trips")
@@ -976,7 +1017,7 @@ def main(argv=None):
         slopes, curve = kvco(bench, final, cur, tail, code is None)
         bands = coverage(bench, cur, tail)
 
-        segments = [result for session in cal["sessions"].values() for result in session["segments"]]
+        segments = [result for session in (cal["steps"] | cal["sessions"]).values() for result in session["segments"]]
         segments += [cal["check"]] + list(judged) + list(drift_runs.values())
         extra = curves(bench, search) if args.curves else None
     except (VcoError, MeasureError, comparator.LevelError) as error:
@@ -987,7 +1028,6 @@ def main(argv=None):
 
     tails = [run["tails"][level] for level in CODES]
     fallback = run["fallback"]
-    selected = fallback if code is None else run["tails"][code]
     for mode in ("tail", "fallback"):
         print(f"fmin_{mode}_ghz = {bands[mode]['fmin'] / 1e9:.4f}")
         print(f"fmax_{mode}_ghz = {bands[mode]['fmax'] / 1e9:.4f}")
@@ -995,20 +1035,19 @@ def main(argv=None):
         print(f"overlap_{mode}_pair = {bands[mode]['pair']}")
         print(f"overlap_{mode}_checked_pair = {bands[mode]['checked_pair']}")
     print(f"stress_v = {worst['stress']:.3f}")
-    print(f"stress_tail_v = {max(at_final['stress'], at_search['stress']):.3f}" if code is not None else
-          f"stress_tail_v = {max(at_final['stress'], at_search['stress']):.3f}")
+    print(f"stress_{'fallback' if code is None else 'tail'}_mode_v = {max(at_final['stress'], at_search['stress']):.3f}")
     print(f"stress_fallback_v = {max(fallback_final['stress'], fallback_search['stress']):.3f}")
-    print(f"stress_device = {worst['device']} {worst['nets'][0]} {worst['nets'][1]}")
+    print(f"worst device: {worst['device']} ({worst['nets'][0]} to {worst['nets'][1]})")
     for block, (volts, device, nets) in sorted(worst["blocks"].items()):
         print(f"stress_{block}_v = {volts:.3f}")
-    for level, session in sorted(cal["sessions"].items()):
+    for level, session in sorted((cal["steps"] | cal["sessions"]).items()):
         print(f"amp_cur{level}_v = {session['tails'][4]['amp']:.4f}")
         print(f"core_ma_cur{level} = {session['tails'][4]['core_ma']:.3f}")
     for level in CODES:
         print(f"amp_tail{level}_v = {tails[level]['amp']:.4f}")
     print(f"amp_fallback_v = {fallback['amp']:.4f}")
     print(f"tail_fshift_mhz = {(tails[7]['f'] - tails[0]['f']) / 1e6:.2f}")
-    print(f"tail_gain_pct = {(selected['amp'] / fallback['amp'] - 1) * 100 if code is not None else (tails[4]['amp'] / fallback['amp'] - 1) * 100:.2f}")
+    print(f"tail_gain_pct = {(tails[tail]['amp'] / fallback['amp'] - 1) * 100:.2f}")
     print(f"tail_peak_code = {peak_code([result['amp'] for result in tails])}")
     print(f"tail_source_v = {at_search['tail_source_v']:.3f}")
     print(f"cal_cur_code = {cur}")
@@ -1022,7 +1061,7 @@ def main(argv=None):
     print(f"tail_phase_p_deg = {at_search['phase']['p']:.1f}")
     print(f"preset_match = {preset_match(preset, cur, code, final)}")
     print(f"stress_drift_v = {drifted['stress']:.3f}")
-    print(f"stress_drift_device = {drifted['device']}")
+    print(f"worst device after the drift: {drifted['device']} ({drifted['nets'][0]} to {drifted['nets'][1]})")
     print(f"drift_cur_code = {drift_cur}")
     print(f"amp_drift_v = {drifted['amp']:.4f}")
     print(f"trip_top_drift_v = {drift_trips.trips[top]:.4f}")

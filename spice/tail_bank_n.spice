@@ -1,7 +1,7 @@
 .subckt tail_bank_n node tail0 tail1 tail2 vdd vss
 
 * FIXED CAPACITANCE
-xcfix node vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ centres L2n on code 3.5 at the running 2f0
+xcfix node vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ puts the amplitude's top near code 3.5, with the pair and the fallback switch on the node
 
 * BIT 0
 xi0ap off0 tail0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control buffer

@@ -2,8 +2,8 @@
 
 * STAGGERED BIAS
 * The taps carry no capacitors, so the gates' charge after a change of swing settles through the feed and the ladder in about 9 ns.
-xrl0 vdd vb2 vss sky130_fd_pr__res_high_po w=5.64 l=46 $ top tap 0.75 vdd, its gate's swing reaches 1.95 V to the substrate at ff
-xrl1 vb2 vb1 vss sky130_fd_pr__res_high_po w=5.64 l=30 $ tap step 0.29 V at tt
+xrl0 vdd vb2 vss sky130_fd_pr__res_high_po w=5.64 l=56 $ top tap 0.70 vdd, for the top slice's gate-to-substrate stress at 1.89 V and -40 C
+xrl1 vb2 vb1 vss sky130_fd_pr__res_high_po w=5.64 l=20 $ tap step 0.19 V at tt
 xrl2 vb1 vb0 vss sky130_fd_pr__res_high_po w=5.64 l=40 $ tap step 0.39 V at tt
 xrl3 vb0 vss vss sky130_fd_pr__res_high_po w=5.64 l=70 $ bottom tap 0.67 V at tt
 

@@ -142,11 +142,28 @@ def test_level_code_is_the_highest_level_exceeded():
     assert vco_bench.level_code(0.0, LADDER) == 0
 
 
-def test_level_code_needs_every_level_it_strobes():
-    partial = {code: level for code, level in LADDER.items() if code != 96}
+def test_level_code_from_a_bracketing_window():
+    window = {code: LADDER[code] for code in (0, 39, 40, 41, 42, 109)}
+    assert vco_bench.level_code(LADDER[40] + 0.001, window) == 40
+    assert vco_bench.level_code(LADDER[40] - 0.001, window) == 39
+    assert vco_bench.level_code(0.1, window) == 0
+
+
+def test_level_code_asks_for_the_codes_next_to_the_nearer_trip():
+    window = {code: LADDER[code] for code in (0, 44, 45, 109)}
     with pytest.raises(vco_bench.MissingTrip) as missing:
-        vco_bench.level_code(1.2, partial)
-    assert missing.value.code == 96
+        vco_bench.level_code(LADDER[42] + 0.001, window)                 # nearer to code 44's trip
+    assert missing.value.codes == [42, 43]
+    window = {code: LADDER[code] for code in (0, 30, 31, 109)}
+    with pytest.raises(vco_bench.MissingTrip) as missing:
+        vco_bench.level_code(LADDER[33] + 0.001, window)                 # nearer to code 31's trip
+    assert missing.value.codes == [32, 33]
+
+
+def test_level_code_needs_rising_trips():
+    window = {39: LADDER[39], 40: LADDER[41], 41: LADDER[40]}
+    with pytest.raises(MeasureError):
+        vco_bench.level_code(LADDER[40] + 0.001, window)
 
 
 def test_tail_code_middle_of_longest_run():
@@ -359,14 +376,16 @@ def test_in_lock_lowers_cur_while_the_top_level_trips():
     assert vco_bench.in_lock(amplitudes, 5, trips, 100) == 5
     with pytest.raises(MeasureError):
         vco_bench.in_lock({7: 1.2}, 7, trips, 100)
+    # cur 6 was not visited, so the check cannot end on cur 5
+    with pytest.raises(MeasureError):
+        vco_bench.in_lock({7: 1.2, 5: 1.09, 4: 1.05}, 7, trips, 100)
 
 
-def test_design_codes_cover_the_search_and_the_test_level():
+def test_design_codes_are_the_level_and_the_test_level():
     levels = vco_bench.comparator.levels(1.8)
     amplitude = (levels[70] + levels[71]) / 2
-    codes = vco_bench.design_codes(amplitude, 1.8)
-    assert {64, 96, 80, 72, 68, 70, 71} <= codes
-    assert vco_bench.level_code(amplitude, {code: levels[code] for code in codes}) == 70
+    assert vco_bench.design_codes(amplitude, 1.8) == {70, 71}
+    assert vco_bench.design_codes(levels[0] / 2, 1.8) == {0, 1}
 
 
 class FakeTrips:
@@ -393,18 +412,20 @@ def test_rule_measures_the_codes_it_reaches(monkeypatch):
     fallback = levels[40] + 0.001
     passing, failing = levels[41] + 0.001, levels[41] - 0.001
     amplitudes = [failing, passing, passing, passing, failing, failing, failing, failing]
-    assert comparator.decide(vco_bench.tail_code, amplitudes, fallback, guess=[64]) == (2, 41)
-    assert len(fake.asked) > 2 and {32, 48, 40, 44, 42, 41} <= set(comparator.trips)
+    # the design table's guess is three codes high, so the rule walks down to the bracket
+    assert comparator.decide(vco_bench.tail_code, amplitudes, fallback, guess=[0, 43, 44]) == (2, 41)
+    assert fake.asked[0] == [0, 43, 44] and {40, 41, 42} <= set(comparator.trips)
+    assert len(comparator.trips) <= 7
 
 
 def test_rule_fails_on_a_missing_trip(monkeypatch):
     from model import amp_bench
     levels = {code: 0.6 + 0.005 * code for code in range(128)}
-    monkeypatch.setattr(amp_bench, "measure_trips", FakeTrips(levels, drop=[32]))
+    monkeypatch.setattr(amp_bench, "measure_trips", FakeTrips(levels, drop=[41]))
     comparator = vco_bench.Comparator(FakeBench(), 1.8)
     comparator.common = 0.8
     with pytest.raises(VcoError):
-        comparator.decide(vco_bench.tail_code, [0.8] * 8, levels[40] + 0.001, guess=[64])
+        comparator.decide(vco_bench.tail_code, [0.8] * 8, levels[40] + 0.001, guess=[0, 40, 41])
 
 
 # WAVEFORM FILES
