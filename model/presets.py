@@ -11,12 +11,12 @@ class Preset:
 
 
 # CALIBRATED CODES
-# From the vco bench runs of 2026-12-22 (schematic) after the bias-settling change: ss at 05:51, ff at 05:55, tt at 06:00,
-# and ss's tail code from run C3 (.ci/run of commit 9bd3f1f), where calibration at ss took code 0.
+# From the vco bench runs of 2026-12-22 (schematic) with the recentred tail banks and the 28-unit mirror base,
+# which calibrate on the comparator's measured trips: tt and ss from runs V4T and V4S, ff from run V3F.
 PRESETS = {
-    "tt": Preset(cur=7, tail=3, band=9, search_band=10),
-    "ss": Preset(cur=7, tail=0, band=5, search_band=7),
-    "ff": Preset(cur=2, tail=3, band=14, search_band=15),
+    "tt": Preset(cur=7, tail=3, band=10, search_band=11),
+    "ss": Preset(cur=7, tail=3, band=5, search_band=6),
+    "ff": Preset(cur=1, tail=3, band=16, search_band=14),
 }
 
 

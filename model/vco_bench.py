@@ -40,8 +40,9 @@ STRESS_RETRIES = 7
 SETTLE_SLOPE = 0.0005 / 1e-9  # 0.05% of the amplitude a nanosecond
 SLOPE_WINDOW = 3e-9           # span of each slope fit
 READ_WINDOW = 2e-9            # settled span at the end of a segment that every figure is read from
-FIRST_LENGTH = 30e-9          # first segment of a session, from the kick
-NEXT_LENGTH = 12e-9           # every later segment, after a change of codes
+FIRST_LENGTH = 20e-9          # first segment of a session, from the kick
+NEXT_LENGTH = 12e-9           # every later segment, after a change of tail code or mode
+BAND_LENGTH = 24e-9           # a later segment after a change of band, whose off bank drains settle slowly
 LONGEST = 96e-9               # a segment is lengthened up to this before the bench gives up
 LENGTHEN = 2
 
@@ -421,10 +422,14 @@ def in_lock(amplitudes, cur, trips, top):
     raise MeasureError(f"no amplitude at cur {min(tripping) - 1} for the check in lock")
 
 
-def design_codes(amplitude, vdd, margin=TAIL_MARGIN):
+def design_codes(amplitude, vdd, margin=TAIL_MARGIN, measured=None):
     """The codes next to the amplitude on the comparator's design table, where the fallback level and the
-    tail-code test will strobe."""
+    tail-code test will strobe. Measured trips of two or more codes scale the table between them first."""
     table = dict(enumerate(comparator.levels(vdd)))
+    if measured and len(measured) >= 2:
+        codes = sorted(measured)
+        ratios = [measured[code] / table[code] for code in codes]
+        table = {code: level * float(np.interp(code, codes, ratios)) for code, level in table.items()}
     below = [code for code, level in table.items() if amplitude > level]
     found = max(below) if below else 0
     return {code for code in range(found, found + margin + 1) if code <= 127}
@@ -479,6 +484,7 @@ class Bench:
         self.stress_nodes = sorted({node for _, nets in self.devices for node in nets} - {"0"} | {TAIL_SOURCE})
         self.runs = 0
         self.sessions = 0
+        self.cpu = {}
 
     def vco_nets(self):
         ports = self.library["vco"][0]
@@ -558,11 +564,16 @@ class Bench:
     def run_deck(self, folder, text, names, count):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        with open(folder / "ngspice.log", "w") as log_file:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        group = folder.name.split("_")[0]
+        self.cpu[group] = self.cpu.get(group, 0.0) + usage.ru_utime + usage.ru_stime
         self.runs += count
         self.sessions += 1
-        log = done.stdout + done.stderr
-        (folder / "ngspice.log").write_text(log)
+        log = (folder / "ngspice.log").read_text()
+        done = process
         bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|"
                                                             r"Unable to open|no such vector|could not find|not available", line)]
         if done.returncode or bad:
@@ -573,16 +584,17 @@ class Bench:
         """Settings held in turn in one running oscillator, each until its amplitude has settled. A segment that
         has not settled by its end is lengthened and the session run again, up to LONGEST."""
         vdd = self.vdd if vdd is None else vdd
-        lengths = [FIRST_LENGTH] + [NEXT_LENGTH] * (len(settings) - 1)
+        lengths = [FIRST_LENGTH] + [BAND_LENGTH if after.band != before.band else NEXT_LENGTH
+                                    for before, after in zip(settings, settings[1:])]
         while True:
             try:
                 return self.segments(list(zip(settings, lengths)), tag, full, vdd, temp)
             except Unsettled as error:
-                index = error.index
-                if lengths[index] >= LONGEST:
-                    raise VcoError(f"{tag}: {settings[index].name()} had not settled after {lengths[index] * 1e9:.0f} ns "
-                                   f"(last slope window ended {error.settle * 1e9:.1f} ns after the change)") from None
-                lengths[index] = min(LONGEST, lengths[index] * LENGTHEN)
+                for index, settle in error.late.items():
+                    if lengths[index] >= LONGEST:
+                        raise VcoError(f"{tag}: {settings[index].name()} had not settled after {lengths[index] * 1e9:.0f} ns "
+                                       f"(last slope window over the limit ended {settle * 1e9:.1f} ns after the change)") from None
+                    lengths[index] = min(LONGEST, lengths[index] * LENGTHEN)
 
     def segments(self, segments, tag, full, vdd, temp):
         saves, names = ["v(tankp)", "v(tankn)"], ["tankp", "tankn"]
@@ -605,13 +617,15 @@ class Bench:
         time, positive = waves["tankp"]
         _, negative = waves["tankn"]
         difference = positive - negative
-        results, begin = [], 0.0
+        results, begin, late = [], 0.0, {}
         for index, (setting, length) in enumerate(segments):
             end = begin + length
             mids, amplitudes = cycle_amplitudes(time, difference, begin, end)
             settle = settle_time(mids, amplitudes, begin)
             if begin + settle > end - READ_WINDOW:
-                raise Unsettled(index, settle)
+                late[index] = settle
+                begin = end
+                continue
             read = end - READ_WINDOW
             edges = rising_edges(time, difference, read, end)
             result = {"setting": setting, "vdd": vdd, "temp": temp, "settle": settle, "read": (edges[0], edges[-1]),
@@ -630,6 +644,8 @@ class Bench:
                 result.update(stress=volts, device=device, nets=nets, phase=self.phases(waves, result["f"], edges))
             results.append(result)
             begin = end
+        if late:
+            raise Unsettled(late)
         return results
 
     def phases(self, waves, frequency, edges):
@@ -681,9 +697,11 @@ class Bench:
 
 
 class Unsettled(Exception):
-    def __init__(self, index, settle):
-        super().__init__(f"segment {index} had not settled")
-        self.index, self.settle = index, settle
+    """Segments, by index, that had not settled by their end, with the end of their last window over the limit."""
+
+    def __init__(self, late):
+        super().__init__(f"segments {sorted(late)} had not settled")
+        self.late = late
 
 
 def read_waves(path, names):
@@ -848,7 +866,7 @@ def calibrate(bench, band, preset, comparator_run):
         visit([cur], whole=[cur])
         run = sessions[cur]
         amplitudes = [run["tails"][code]["amp"] for code in CODES]
-        guess = design_codes(run["fallback"]["amp"], bench.vdd)
+        guess = design_codes(run["fallback"]["amp"], bench.vdd, measured=comparator_run.trips)
         code, test = comparator_run.decide(tail_code, amplitudes, run["fallback"]["amp"], guess=guess)
         chosen = run["fallback"] if code is None else run["tails"][code]
         if cur == 0 or not trips_above(chosen["amp"], comparator_run.trips, top):
@@ -1073,6 +1091,9 @@ def main(argv=None):
     print(f"kvco_low_mhz_per_v = {slopes['low'] / 1e6:.2f}")
     print(f"kvco_high_mhz_per_v = {slopes['high'] / 1e6:.2f}")
     print(f"runs = {bench.runs}")
+    for group, seconds in sorted(bench.cpu.items()):
+        print(f"cpu_{group}_s = {seconds:.1f}")
+    print(f"cpu_comparator_s = {cpu - sum(bench.cpu.values()):.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
     record = {"corner": bench.corner, "vdd": bench.vdd, "bands": bands, "kvco_curve": sorted(curve.items()),

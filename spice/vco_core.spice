@@ -8,9 +8,10 @@ xmp2 outn outp ps ps sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 
 
 * TAIL CURRENT SOURCE
 xmd ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=23.20 as=23.20 pd=169.28 ps=169.28 $ 100 uA diode at half the old density, for tail headroom
-xmta vt ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=128 ad=185.60 as=185.60 pd=1354.24 ps=1354.24 $ base, 8 of 24 diode units
-xmtb vt ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=128 ad=185.60 as=185.60 pd=1354.24 ps=1354.24 $ base, 8 of 24 diode units
-xmtc vt ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=128 ad=185.60 as=185.60 pd=1354.24 ps=1354.24 $ base, 8 of 24 diode units
+xmta vt ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=128 ad=185.60 as=185.60 pd=1354.24 ps=1354.24 $ base, 8 of 28 diode units
+xmtb vt ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=128 ad=185.60 as=185.60 pd=1354.24 ps=1354.24 $ base, 8 of 28 diode units
+xmtc vt ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=128 ad=185.60 as=185.60 pd=1354.24 ps=1354.24 $ base, 8 of 28 diode units
+xmtd vt ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=64 ad=92.80 as=92.80 pd=677.12 ps=677.12 $ base, 4 of 28 diode units, lifts cur 0 over the comparator's level 0 at ss
 xctop vt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ Ctop, 5 pF
 
 * CORE-CURRENT TRIM

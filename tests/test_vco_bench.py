@@ -388,6 +388,16 @@ def test_design_codes_are_the_level_and_the_test_level():
     assert vco_bench.design_codes(levels[0] / 2, 1.8) == {0, 1}
 
 
+def test_design_codes_scaled_by_measured_trips():
+    # trips measured 2% under the table at both ends move the guess up by the codes that 2% spans
+    levels = vco_bench.comparator.levels(1.8)
+    measured = {0: 0.98 * levels[0], 109: 0.98 * levels[109]}
+    amplitude = (levels[70] + levels[71]) / 2
+    guess = vco_bench.design_codes(amplitude, 1.8, measured=measured)
+    assert min(guess) > 71
+    assert vco_bench.level_code(amplitude, {code: 0.98 * levels[code] for code in guess | set(measured)}) == min(guess)
+
+
 class FakeTrips:
     def __init__(self, levels, drop=()):
         self.levels, self.drop, self.asked = levels, set(drop), []
