@@ -109,22 +109,25 @@ Before the change the frequency was still rising at 250 ns (see the tap-drift no
 
 ## Stress point at 1.89 V
 
-The comparator's top level follows vdd, so it is set from the tank amplitude at which the worst device on the tank nodes reaches 1.95 V with the supply at 1.89 V. We measured it at each process at -40 C and at the process's corner temperature, with the codes of that corner's preset band, vctrl at 0.945 V and tail code 4 or fallback. Each amplitude is settled (less than 0.05% a nanosecond) and the stress is read over the settled cycles, over every device of the VCO and every device of the loads with a terminal on the tank (the comparator's detector and common-mode resistors, the divider's clock pairs). The amplitude at 1.95 V is interpolated between cur 4 and cur 7, or extrapolated where both lie on one side (marked).
+The comparator's top level follows vdd, so it is set from the tank amplitude at which the worst device on the tank nodes reaches 1.95 V with the supply at 1.89 V. We measured it at each process at -40 C and at the process's corner temperature, at the corner's preset band, vctrl at 0.945 V, in tail mode (code 4) and in fallback. Each amplitude is settled and the stress is read over the settled cycles, over every device of the VCO and every device of the loads with a terminal on the tank (the comparator's detector followers and common-mode resistors, the divider's clock pairs). The amplitude at 1.95 V is interpolated between the two of cur 1, 4 and 7 (cur 0, 2 and 4 at ff) that bracket it, or extrapolated from the nearest two where none do.
 
-| process, temperature | mode | stress point (V diff peak) | device that sets it | VCO devices alone | detector alone |
+| process, temperature | mode | stress point, all devices (V diff peak) | device that sets it | VCO devices alone | detector alone |
 |---|---|---|---|---|---|
-| tt, -40 C | tail | 1.780 | detector follower xdp (vdd to tankp) | 1.797 | 1.760 |
-| tt, -40 C | fallback | 1.797 | top varactor slice, gate to substrate | 1.797 | 1.917 |
-| tt, 27 C | tail | 1.809 | top varactor slice, gate to substrate | 1.811 | 1.873 |
-| tt, 27 C | fallback | 1.98 (extrapolated) | fallback switch xmfn, then the top varactor slice | 1.981 | 1.993 |
-| ss, -40 C | tail | 1.593 (extrapolated) | top varactor slice, gate to substrate | 1.593 | 1.884 |
-| ss, -40 C | fallback | 1.584 (extrapolated) | top varactor slice, gate to substrate | 1.583 | 2.014 |
-| ss, 105 C | tail | 1.623 | top varactor slice, gate to substrate | 1.622 | 2.19 (extrapolated) |
-| ss, 105 C | fallback | 1.664 | top varactor slice, gate to substrate | 1.664 | 2.25 (extrapolated) |
-| ff, -40 C | tail | 1.86 (extrapolated) | NMOS pair, then the detector | 1.922 | 1.69 (extrapolated) |
-| ff, -40 C | fallback | 1.83 (extrapolated) | fallback switch xmfn, then the detector | 1.64 (extrapolated) | 1.826 |
+| ff, -40 C | tail | 1.705 | detector follower (vdd to the tank) | 1.922 (NMOS pair) | 1.705 |
+| ff, -40 C | fallback | 1.832 | detector follower | under 1.95 up to 1.84 | 1.832 |
+| tt, -40 C | tail | 1.788 | detector follower | 1.902 (varactor, NMOS pair) | 1.788 |
+| tt, -40 C | fallback | above 1.86 | detector follower | under 1.95 up to 1.86 | above 1.86 |
+| tt, 27 C | tail | above 1.90 | middle varactor slice | above 1.90 | above 1.90 |
+| tt, 27 C | fallback | above 1.80 | | under 1.95 up to 1.80 | above 1.80 |
+| ss, -40 C | tail | 1.827 | middle varactor slice, gate to substrate | 1.830 | 1.881 |
+| ss, -40 C | fallback | 1.83 (extrapolated) | top varactor slice, gate to substrate | 1.83 (extrapolated) | above 1.82 |
+| ss, 105 C | both | above 1.72 | | under 1.95 up to 1.72 | above 1.72 |
 
-These are schematic figures with the circuits of commit aecb4ca and the comparator as it stood there (runs of 2026-12-22, about 18:30, a script over the bench's own session code). The worst process is ss at -40 C, where the top varactor slice reaches 1.95 V at about 1.59 V of amplitude. The next limit is the comparator's detector at about 1.76 V (tt, -40 C). The varactor's top tap is being lowered to move the first limit above the second, and the table will be measured again with the final circuits.
+"Above" means that the highest amplitude reached (cur 7) stayed under 1.95 V. These are schematic figures with the circuits of commit 1e818e4 and the comparator of commit aecb4ca (runs of 2026-12-22, 18:53 to 19:00, a script over the bench's own session code).
+
+The worst case is ff at -40 C in tail mode, where the comparator's detector follower reaches 1.95 V at 1.705 V of amplitude, because the tank's trough falls below vss while the follower's drain sits at vdd. Without the detector, the VCO's own devices set 1.827 V at ss and -40 C (the varactor slices' gate to substrate). The top level at 1.89 V must therefore sit under 1.705 V as long as the detector is unprotected, and under about 1.82 V once it is.
+
+With the top varactor tap at 0.75 vdd (commit aecb4ca) the same measurement gave 1.59 V at ss and -40 C, set by the top slice. We lowered the top tap to 0.70 vdd, which moved the VCO's own stress point above the detector's.
 
 ## Calibration in the bench
 
