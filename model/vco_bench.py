@@ -42,6 +42,7 @@ SLOPE_WINDOW = 3e-9           # span of each slope fit
 READ_WINDOW = 2e-9            # settled span at the end of a segment that every figure is read from
 FIRST_LENGTH = 20e-9          # first segment of a session, from the kick
 NEXT_LENGTH = 12e-9           # every later segment, after a change of tail code or mode
+CHECK_LENGTH = 40e-9          # the start at cur 0 in fallback
 BAND_LENGTH = 24e-9           # a later segment after a change of band, whose off bank drains settle slowly
 LONGEST = 96e-9               # a segment is lengthened up to this before the bench gives up
 LENGTHEN = 2
@@ -580,11 +581,11 @@ class Bench:
             raise VcoError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
         return read_waves(folder / "waves.data", names)
 
-    def session(self, settings, tag, full=False, vdd=None, temp=None):
+    def session(self, settings, tag, full=False, vdd=None, temp=None, first=FIRST_LENGTH):
         """Settings held in turn in one running oscillator, each until its amplitude has settled. A segment that
         has not settled by its end is lengthened and the session run again, up to LONGEST."""
         vdd = self.vdd if vdd is None else vdd
-        lengths = [FIRST_LENGTH] + [BAND_LENGTH if after.band != before.band else NEXT_LENGTH
+        lengths = [first] + [BAND_LENGTH if after.band != before.band else NEXT_LENGTH
                                     for before, after in zip(settings, settings[1:])]
         while True:
             try:
@@ -829,7 +830,9 @@ def calibrate(bench, band, preset, comparator_run):
 
     # Comparator check, the preset's current code and the one above it
     first = preset.cur
-    jobs = [(bench.session, ([Setting(band, 0, 4, True, vmid)], "check_c0")), (cur_session, (bench, band, first))]
+    # The lowest current settles slowest, so its start runs longer.
+    jobs = [(bench.session, ([Setting(band, 0, 4, True, vmid)], "check_c0", False, None, None, CHECK_LENGTH)),
+            (cur_session, (bench, band, first))]
     if first < 7:
         jobs.append((step, (first + 1,)))
     found = bench.parallel(jobs)
@@ -913,15 +916,12 @@ def drift(bench, band, cur, code, comparator_run):
             ended = in_lock(amplitudes, cur, comparator_run.trips, top)
             return ended, runs[ended], runs
         except MeasureError:
+            # Halve the span between the highest passing code (or below cur 0) and the lowest tripping one.
             passing = [value for value in runs if amplitudes[value] <= trip]
-            if passing:
-                visit([max(passing) + 1])
-                continue
-            # Jump by the amplitude's slope against cur to the code that should end the check, and its neighbour.
-            lowest = min(runs)
-            slope = max((amplitudes[cur] - amplitudes[lowest]) / max(cur - lowest, 1), 1e-3)
-            below = max(0, lowest - max(1, math.ceil((amplitudes[lowest] - trip) / slope)))
-            visit([below, below + 1] if below + 1 < lowest else [below])
+            tripping = min(value for value in runs if amplitudes[value] > trip)
+            floor = max(passing) if passing else -1
+            middle = (floor + tripping) // 2
+            visit([middle, middle + 1] if middle + 1 < tripping else [middle])
     raise VcoError("the check in lock did not end")
 
 
