@@ -1037,12 +1037,12 @@ def main(argv=None):
 
         segments = [result for session in (cal["steps"] | cal["sessions"]).values() for result in session["segments"]]
         segments += [cal["check"]] + list(judged) + list(drift_runs.values())
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         extra = curves(bench, search) if args.curves else None
     except (VcoError, MeasureError, comparator.LevelError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     tails = [run["tails"][level] for level in CODES]
     fallback = run["fallback"]
@@ -1091,9 +1091,10 @@ def main(argv=None):
     print(f"kvco_low_mhz_per_v = {slopes['low'] / 1e6:.2f}")
     print(f"kvco_high_mhz_per_v = {slopes['high'] / 1e6:.2f}")
     print(f"runs = {bench.runs}")
-    for group, seconds in sorted(bench.cpu.items()):
+    bench_groups = {group: seconds for group, seconds in bench.cpu.items() if group != "curves"}
+    for group, seconds in sorted(bench_groups.items()):
         print(f"cpu_{group}_s = {seconds:.1f}")
-    print(f"cpu_comparator_s = {cpu - sum(bench.cpu.values()):.1f}")
+    print(f"cpu_comparator_s = {cpu - sum(bench_groups.values()):.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
     record = {"corner": bench.corner, "vdd": bench.vdd, "bands": bands, "kvco_curve": sorted(curve.items()),
@@ -1110,6 +1111,7 @@ def main(argv=None):
                    "bands": bands}
         (bench.folder / "curves.json").write_text(json.dumps(written, indent=1))
         print(f"curves_settle_ns = {extra['settle'] * 1e9:.1f}")
+        print(f"curves_cpu_s = {bench.cpu.get('curves', 0.0):.1f}")
     return 0
 
 
