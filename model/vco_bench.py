@@ -41,9 +41,10 @@ SETTLE_SLOPE = 0.0005 / 1e-9  # 0.05% of the amplitude a nanosecond
 SLOPE_WINDOW = 3e-9           # span of each slope fit
 READ_WINDOW = 2e-9            # settled span at the end of a segment that every figure is read from
 FIRST_LENGTH = 20e-9          # first segment of a session, from the kick
-NEXT_LENGTH = 12e-9           # every later segment, after a change of tail code or mode
+NEXT_LENGTH = 12e-9           # every later segment, after a change of tail code
+MODE_LENGTH = 24e-9           # a later segment after fallback is set or cleared
 CHECK_LENGTH = 40e-9          # the start at cur 0 in fallback
-BAND_LENGTH = 24e-9           # a later segment after a change of band, whose off bank drains settle slowly
+BAND_LENGTH = 36e-9           # a later segment after a change of band, whose off bank drains settle slowly
 LONGEST = 96e-9               # a segment is lengthened up to this before the bench gives up
 LENGTHEN = 2
 
@@ -354,12 +355,17 @@ def level_code(amplitude, trips):
     high = min(above)
     if high - low == 1:
         return low
-    # Walk in from the measured code whose trip lies nearer the amplitude.
+    # Step in from the measured code whose trip lies nearer the amplitude, by the fine step measured next to it
+    # where there is one.
     if trips[high] - amplitude < amplitude - trips[low]:
-        wanted = [high - 1, high - 2]
+        step = trips[high + 1] - trips[high] if high + 1 in trips else None
+        guess = high - 1 if not step else high - math.ceil((trips[high] - amplitude) / step)
     else:
-        wanted = [low + 1, low + 2]
-    raise MissingTrip([code for code in wanted if low < code < high])
+        step = trips[low] - trips[low - 1] if low - 1 in trips else None
+        guess = low + 1 if not step else low + math.floor((amplitude - trips[low]) / step)
+    guess = min(high - 1, max(low + 1, guess))
+    wanted = [code for code in (guess, guess + 1, guess - 1) if low < code < high][:2]
+    raise MissingTrip(wanted)
 
 
 def tail_code(amplitudes, fallback, trips, margin=TAIL_MARGIN):
@@ -585,8 +591,8 @@ class Bench:
         """Settings held in turn in one running oscillator, each until its amplitude has settled. A segment that
         has not settled by its end is lengthened and the session run again, up to LONGEST."""
         vdd = self.vdd if vdd is None else vdd
-        lengths = [first] + [BAND_LENGTH if after.band != before.band else NEXT_LENGTH
-                                    for before, after in zip(settings, settings[1:])]
+        lengths = [first] + [BAND_LENGTH if after.band != before.band else MODE_LENGTH if after.fallback != before.fallback
+                             else NEXT_LENGTH for before, after in zip(settings, settings[1:])]
         while True:
             try:
                 return self.segments(list(zip(settings, lengths)), tag, full, vdd, temp)

@@ -152,12 +152,15 @@ def test_level_code_from_a_bracketing_window():
 def test_level_code_asks_for_the_codes_next_to_the_nearer_trip():
     window = {code: LADDER[code] for code in (0, 44, 45, 109)}
     with pytest.raises(vco_bench.MissingTrip) as missing:
-        vco_bench.level_code(LADDER[42] + 0.001, window)                 # nearer to code 44's trip
+        vco_bench.level_code(LADDER[42] + 0.001, window)                 # nearer to code 44's trip, one step of 5 mV
     assert missing.value.codes == [42, 43]
     window = {code: LADDER[code] for code in (0, 30, 31, 109)}
     with pytest.raises(vco_bench.MissingTrip) as missing:
         vco_bench.level_code(LADDER[33] + 0.001, window)                 # nearer to code 31's trip
-    assert missing.value.codes == [32, 33]
+    assert missing.value.codes == [33, 34]
+    with pytest.raises(vco_bench.MissingTrip) as missing:
+        vco_bench.level_code(LADDER[33] + 0.001, {code: LADDER[code] for code in (0, 31, 109)})
+    assert missing.value.codes == [32, 33]                               # no measured step, so one code in
 
 
 def test_level_code_needs_rising_trips():
@@ -422,10 +425,9 @@ def test_rule_measures_the_codes_it_reaches(monkeypatch):
     fallback = levels[40] + 0.001
     passing, failing = levels[41] + 0.001, levels[41] - 0.001
     amplitudes = [failing, passing, passing, passing, failing, failing, failing, failing]
-    # the design table's guess is three codes high, so the rule walks down to the bracket
+    # the design table's guess is three codes high, so the rule steps down by the measured fine step
     assert comparator.decide(vco_bench.tail_code, amplitudes, fallback, guess=[0, 43, 44]) == (2, 41)
-    assert fake.asked[0] == [0, 43, 44] and {40, 41, 42} <= set(comparator.trips)
-    assert len(comparator.trips) <= 7
+    assert fake.asked == [[0, 43, 44], [40, 41]]
 
 
 def test_rule_fails_on_a_missing_trip(monkeypatch):

@@ -27,13 +27,13 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 
 ## Design
 
-- The tail mirror is pfet_01v8_lvt at L = 1 um in units of 80 um, one unit for the 100 uA diode. The base has 24 units, and cur0, cur1 and cur2 add 4, 8 and 16 units, so the core gets 24 to 52 times the reference current. Each trim bit switches the gates of its own segment between the diode and vdd, so no switch carries core current. The units run at half the current density of the first core, because at ss the first mirror had only 0.25 V across it at the top code and lost current.
+- The tail mirror is pfet_01v8_lvt at L = 1 um in units of 80 um, one unit for the 100 uA diode. The base has 28 units, and cur0, cur1 and cur2 add 4, 8 and 16 units, so the core gets 28 to 56 times the reference current. The base was 24 units until cur 0 in fallback fell under the comparator's level 0 at ss (see the note on level 0 at ss). Each trim bit switches the gates of its own segment between the diode and vdd, so no switch carries core current. The units run at half the current density of the first core, because at ss the first mirror had only 0.25 V across it at the top code and lost current.
 - The NMOS pair is 48 um wide, twice the first core's, which lowers the tank common mode and leaves the tail source more headroom.
 - Calibration picks the core current with the comparator's stress-safe level, so the trim covers the spread of the V-to-I reference (ff gives about 1.22 times the tt current) while no corner runs into the stress limit.
-- L2n runs from the NMOS sources to vss, L2p from the PMOS sources to the Ctop node (5 pF MIM). Each tail bank is a fixed MIM and three binary bits of about 70 fF (NMOS node) and 90 fF (PMOS node) a unit. Both are centred on the running 2f0 near code 3.5 at tt, found from the phase of the tail node's 2f0 voltage against the 2f0 current into its resonator in a transient. The end codes detune each resonator well outside its bandwidth.
+- L2n runs from the NMOS sources to vss, L2p from the PMOS sources to the Ctop node (5 pF MIM). Each tail bank is a fixed MIM and three binary bits of about 70 fF (NMOS node) and 90 fF (PMOS node) a unit. The fixed MIMs (8.5 um and 8.0 um square) put the top of the settled amplitude against tail code at codes 2 to 4 at every corner. The pair's own capacitance and the off fallback switch sit on each tail node too, so centring on the phase against the resonator's current alone (as first done) left the top below code 0. The end codes detune each resonator well outside its bandwidth.
 - The switches of the band bank and both tail banks are driven through an nfet follower, so an on switch sees about vdd - vt on its gate. With the full supply on the gate, the drain's swing below ground put the switch at 1.98 V at ff.
 - Bank switch drains are held at vdd/2 while off, so that no junction forward-biases. Each divider scales with its bit's capacitance (10 kohm for bit 4 up to 100 kohm for bit 0), so an off drain settles in about 7 ns after the first cycles of a start pull it down. The inverter above each divider scales with it. With every bit off the dividers draw about 360 uA at tt.
-- The varactor taps are 0.67, 1.06 and 1.35 V at tt (the top one at 0.75 vdd, set by the top slice's stress at ff). The ladder is res_high_po 5.64 um wide (about 160 uA at tt), the gates are fed through 20 kohm, and the taps carry no capacitors, so a gate's charge settles through its feed and the ladder in about 9 ns.
+- The varactor taps are 0.68, 1.06 and 1.26 V at tt. The top one sits at 0.70 vdd because at 0.75 vdd the top slice's gate reached 1.95 V to the substrate at only 1.59 V of amplitude at 1.89 V and -40 C (ss process). The ladder is res_high_po 5.64 um wide (about 160 uA at tt), the gates are fed through 20 kohm, and the taps carry no capacitors, so a gate's charge settles through its feed and the ladder in about 9 ns.
 - The banks and the varactor ladder take their bias from a local rail, vdd_bias, through a 480 um PMOS header in vco_core. pd high turns it off, and with it every divider, follower and the ladder. The header drops under 4 mV.
 - The fallback input closes an NMOS switch across L2n and a PMOS switch across L2p. The NMOS switch's gate has a 0.5 pF MIM capacitor, which stops the tail swing from lifting it above vdd.
 
@@ -131,19 +131,35 @@ With the top varactor tap at 0.75 vdd (commit aecb4ca) the same measurement gave
 
 ## Calibration in the bench
 
-The `vco` bench (model/vco_bench.py, run by signoff at each corner) repeats the control logic's amplitude calibration on the transistor VCO with its real loads: the bias block, the comparator, the quadrature divider and four converters, each output loaded as in the loop bench. It takes the comparator's 128 levels and its stress-safe code from the comparator's model (model/comparator.py) at the corner's supply.
+The `vco` bench (model/vco_bench.py, run by signoff at each corner) repeats the control logic's amplitude calibration on the transistor VCO with its real loads: the bias block, the comparator, the quadrature divider and four converters, each output loaded as in the loop bench. The comparator's decisions come from trips measured in the same bench on the transistor comparator (model/amp_bench.py, measure_trips) at the corner's supply and temperature, with the tank's common mode as the bench measured it. Only the codes the rule reaches are measured: level 0, the top level (comparator.STRESS_CODE), and the level and test level around the fallback amplitude, guessed from the design table scaled by the trips already measured and widened two codes at a time until the measured trips bracket the amplitude. A missing trip is an error.
 
-1. Band search in fallback at cur 0, at vmid: the band nearest 3.2 GHz.
-2. Core current at tail code 4: the highest code whose amplitude stays under the stress-safe level, found from the preset code upwards or downwards.
-3. Fallback level L_fb by a binary search of the levels, then every tail code against L_fb plus one fine step. The middle of the longest run of passing codes wins (the lower middle for an even run, the lower run on a tie). No passing code means fallback.
-4. Stress check of the chosen mode against the stress-safe level, lowering cur and repeating step 3 when it trips.
-5. Final band in the chosen mode, nearest 3.2 GHz at vmid.
+1. Band search in fallback at cur 0, at vmid: the band nearest 3.2 GHz (frequency only).
+2. Comparator check in fallback at cur 0: level 0 must trip and the top level must not. A failed check stops the bench.
+3. Core current at tail code 4: the highest code whose amplitude stays under the top level. The amplitude rises with cur, so the bench starts at the preset code and visits the code above it, moving by pairs until the lowest tripping code has a passing code below it.
+4. Fallback level L_fb, then every tail code against L_fb plus one fine step. The middle of the longest run of passing codes wins (the lower middle for an even run, the lower run on a tie). No passing code means fallback. The fallback level is the highest measured code below the amplitude whose next code lies above it, which is what the binary search finds wherever the trips rise with the code; the bench checks that the measured trips rise.
+5. Stress check of the chosen mode against the top level, lowering cur and repeating step 4 when it trips.
+6. Final band in the chosen mode, nearest 3.2 GHz at vmid, with the top level tested there.
+7. Check in lock at 1.89 V and -40 C: the calibrated codes at the final band, with the top level's trip measured at that supply and temperature. While it trips, cur falls by one code. The bench visits the calibrated cur and the one below it, then halves the span of codes not yet settled.
 
-The tail gain is the amplitude at the calibrated code over the fallback amplitude at the same cur and band. The stress is the largest voltage between any two terminals of any kit device in the VCO over the measured cycles, in the calibrated tail code and in fallback, at the calibration band and the final band. The tail phases are those of each tail node's 2f0 voltage against the 2f0 current into its resonator (coil, tail bank and wire), by Fourier projection over whole cycles. A positive phase means the resonator sits above 2f0.
+Each start runs from the bias point with a charge pulse across the tank. Within one cur code the oscillator keeps running from tail code 4 to fallback and through the other tail codes, as the logic steps them. A change of cur is always a fresh start, because a cur step disturbs the whole mirror for tens of nanoseconds (see the note on the cur step). Every amplitude the bench reads, decides on or reports waits until the per-cycle amplitude moves less than 0.05% a nanosecond over every 3 ns window, and is then the mean over the segment's last 2 ns. A segment gets 20 ns from a start (40 ns for the check at cur 0), 12 ns after a change of tail code or mode and 24 ns after a change of band. One that has not settled is lengthened (doubled, up to 96 ns) and its session run again, and past that the bench fails. settle_ns is the longest settle time of any segment.
 
-Coverage is taken at the calibrated cur and tail code at both ends of the pump window (0.35 V and vdd - 0.35 V). The binary bank is fitted in 1/f^2 from bands 0, 1, 2, 4, 8 and 16 at the top of the window, with bands 0 and 31 at the window's ends in each mode. In each mode the adjacent pair whose fitted overlap is least is then simulated at the two ends that set its overlap, and the overlap printed is the least over the fitted pairs with that pair's simulated values. The bench prints which pair it checked. KVCO is the slope over 0.2 V centred on vmid and on vmid +- 0.35 V at the final band.
+| figure | how it is taken |
+|---|---|
+| tail_gain_pct | amplitude at the calibrated tail code over the fallback amplitude, same cur and band |
+| tail_peak_code | tail code of the highest amplitude at the calibrated cur, search band and vmid |
+| tail_fshift_mhz | frequency at tail code 7 less that at code 0, same conditions |
+| stress_v | largest voltage between two terminals of one device, over the settled cycles, in the chosen mode and in fallback at the calibrated codes, at the search band and the final band; the devices are every kit device of the VCO and every device of the loads with a terminal on the tank or behind a capacitor from it |
+| stress_drift_v | the same in the chosen mode at the final band, at 1.89 V and -40 C, at the cur that the check in lock ends on |
+| core_ma_cur<N> | mean current through L2p at tail code 4, for each cur code visited |
+| tail_source_v | vdd less the tail node's mean voltage at the calibrated codes |
+| tail_phase_n_deg, tail_phase_p_deg | phase of each tail node's 2f0 voltage against the 2f0 current into its resonator (coil, bank and wire), by Fourier projection over whole cycles; the pair's own capacitance and the fallback switch are not counted, so the top sits near +60 to +70 degrees |
+| preset_match | 1 when cur, tail code and mode equal model/presets.py and the final band is within one code of it |
 
-Each oscillator start runs 10.5 ns (8 ns of settling) where amplitude, stress or phase is read, and 7.5 ns where only the frequency is read, with 50 steps a cycle (trap) and KLU. Two ngspice sessions run at once, each starting the oscillator for several settings in turn. Fallback and tail amplitudes are always compared at equal times, because the amplitude still moves by a few tenths of a percent after 8 ns.
+The tail code moves f0 as well (tail_fshift_mhz, about -35 MHz from code 0 to 7 at tt), and the main tank's parallel resistance rises with f. The bench reads amplitude at a fixed band and vctrl, as the logic does, so the top it reports includes this slope. At matched frequency the top would sit about one code higher, which is why the banks are set for a reported top at code 2 to 4.
+
+Coverage is taken at the calibrated cur and tail code at both ends of the pump window (0.35 V and vdd - 0.35 V) from separate 7.5 ns starts that read the frequency alone. The binary bank is fitted in 1/f^2 from bands 0, 1, 2, 4, 8 and 16 at the top of the window, with bands 0 and 31 at the window's ends in each mode. In each mode the adjacent pair whose fitted overlap is least is then simulated at the two ends that set its overlap. KVCO is the slope over 0.2 V centred on vmid and on vmid +- 0.35 V at the final band.
+
+`make curves CORNER=tt` runs the bench with --curves, which then sweeps every cur code in fallback and at every tail code at the search band and vmid, settled, and writes curves.json (the amplitudes and frequencies, the measured trips, the top code, the calibration and the coverage) in the run folder.
 
 ## Open items
 
