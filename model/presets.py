@@ -11,10 +11,10 @@ class Preset:
 
 
 # CALIBRATED CODES
-# From the vco bench runs of 2026-12-22 (schematic) with the recentred tail banks and the 28-unit mirror base,
-# which calibrate on the comparator's measured trips: tt and ss from runs V4T and V4S, ff from run V3F.
+# From the vco bench runs V6T, V6S and V6F of 2026-12-22 (schematic, recentred tail banks, 28-unit mirror base),
+# which calibrate on the comparator's measured trips with its top level at code 97.
 PRESETS = {
-    "tt": Preset(cur=7, tail=3, band=10, search_band=11),
+    "tt": Preset(cur=6, tail=3, band=10, search_band=10),
     "ss": Preset(cur=7, tail=3, band=5, search_band=6),
     "ff": Preset(cur=1, tail=3, band=16, search_band=14),
 }
