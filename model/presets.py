@@ -11,7 +11,7 @@ class Preset:
 
 
 # CALIBRATED CODES
-# From the vco bench runs V6T, V6S and V6F of 2026-12-22 (schematic, recentred tail banks, 28-unit mirror base),
+# From the vco bench runs V7T, V6S and V6F of 2026-12-22 (schematic, recentred tail banks, 28-unit mirror base),
 # which calibrate on the comparator's measured trips with its top level at code 97.
 PRESETS = {
     "tt": Preset(cur=6, tail=3, band=10, search_band=10),

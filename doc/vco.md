@@ -39,65 +39,88 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 
 ## Results
 
-The figures below are from the `vco` bench in run C4 (`.ci/run` on a clean clone of commit 1d89274, 2026-12-22, schematic). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures below are from `signoff sim` of the `vco` bench at each corner, with the circuits and bench of commit 99d2a82 and the comparator of commit 7b072b4 (top level at code 97), on 2026-12-22: run V6F (ff, from 20:19), run V6S (ss, from 20:28) and run V7T (tt, from 20:36). All are schematic simulations with estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency in tail mode, band 31 at vctrl 0.35 V (GHz) | 2.7144 | 2.5879 | 2.8565 |
-| highest frequency in tail mode, band 0 at vdd - 0.35 V (GHz) | 3.4657 | 3.3784 | 3.5907 |
-| lowest frequency in fallback (GHz) | 2.7050 | 2.6005 | 2.8340 |
-| highest frequency in fallback (GHz) | 3.4847 | 3.3844 | 3.6132 |
-| least overlap of adjacent bands in tail mode (% of a step) | 50.4 | 38.3 | 93.2 |
-| least overlap in fallback (% of a step) | 40.7 | 41.9 | 60.0 |
-| band below the least overlap, both modes (simulated pair) | 0 | 15 | 15 |
-| band found in fallback at cur 0 | 10 | 7 | 15 |
-| calibrated cur code | 7 | 7 | 2 |
-| calibrated tail code | 3 | 0 | 3 |
+| lowest frequency in tail mode (GHz) | 2.7117 | 2.5872 | 2.8597 |
+| highest frequency in tail mode (GHz) | 3.5062 | 3.3911 | 3.6461 |
+| lowest frequency in fallback (GHz) | 2.7061 | 2.6013 | 2.8361 |
+| highest frequency in fallback (GHz) | 3.4938 | 3.3863 | 3.6246 |
+| least overlap in tail mode (% of a step) | 60.9 | 44.8 | 70.9 |
+| least overlap in fallback (% of a step) | 59.6 | 52.4 | 62.3 |
+| band found in fallback at cur 0 | 10 | 6 | 14 |
+| calibrated cur code | 6 | 7 | 1 |
+| calibrated tail code | 3 | 3 | 3 |
 | calibration ended in fallback | 0 | 0 | 0 |
-| amplitude in fallback (V diff peak) | 1.6700 | 1.3997 | 1.6969 |
-| tail gain at the calibrated code (%) | 3.84 | 0.33 | 7.98 |
-| largest terminal voltage, tail mode (V) | 1.884 | 1.797 | 1.912 |
-| largest terminal voltage, fallback (V) | 1.850 | 1.764 | 1.918 |
-| NMOS tail phase at 2f0, calibrated code (deg) | 29.8 | 60.5 | 58.0 |
-| PMOS tail phase at 2f0, calibrated code (deg) | 11.2 | 48.5 | 46.7 |
-| final band in the calibrated mode | 9 | 5 | 14 |
-| its frequency at vmid (GHz) | 3.1889 | 3.2074 | 3.2028 |
-| KVCO at vmid - 0.35 V (MHz/V) | 45.4 | 55.0 | 40.4 |
-| KVCO at vmid (MHz/V) | 51.9 | 46.6 | 51.0 |
-| KVCO at vmid + 0.35 V (MHz/V) | 31.9 | 24.0 | 38.0 |
-| oscillator starts | 33 | 33 | 33 |
-| CPU seconds of the bench | 212.8 | 193.4 | 228.0 |
+| test level of the tail codes (L_fb + 1) | 79 | 35 | 62 |
+| final band | 10 | 5 | 16 |
+| its frequency at vmid (GHz) | 3.1907 | 3.2132 | 3.1906 |
+| amplitude in fallback (V diff peak) | 1.6628 | 1.4349 | 1.6869 |
+| tail gain at the calibrated code (%) | 3.92 | 0.61 | 7.65 |
+| tail code of the highest amplitude | 3 | 2 | 4 |
+| frequency shift from tail code 0 to 7 (MHz) | -33.54 | -10.77 | -41.38 |
+| NMOS tail phase at the calibrated code (deg) | 70.1 | 61.6 | 76.3 |
+| PMOS tail phase at the calibrated code (deg) | 63.8 | 54.1 | 72.0 |
+| largest terminal voltage, chosen mode (V) | 1.821 | 1.720 | 1.915 |
+| largest terminal voltage, fallback (V) | 1.825 | 1.721 | 1.917 |
+| largest terminal voltage, VCO devices (V) | 1.825 | 1.721 | 1.917 |
+| largest terminal voltage, comparator devices (V) | 1.653 | 1.516 | 1.647 |
+| largest terminal voltage, divider devices (V) | 1.653 | 1.516 | 1.647 |
+| stress_v (V) | 1.825 | 1.721 | 1.917 |
+| tail source drain-source voltage at the calibrated code (V) | 0.161 | 0.181 | 0.255 |
+| cur after the check in lock at 1.89 V and -40 C | 2 | 4 | 1 |
+| amplitude there (V) | 1.7462 | 1.7824 | 1.7986 |
+| top level's trip there (V) | 1.7937 | 1.7829 | 1.8402 |
+| stress_drift_v (V) | 1.907 | 1.931 | 1.914 |
+| tank common mode for the trips (V) | 0.821 | 0.792 | 0.789 |
+| level 0 trip (V) | 0.9198 | 0.8970 | 0.9749 |
+| preset_match | 1 | 1 | 1 |
+| longest settle time (ns) | 20.6 | 31.5 | 29.5 |
+| KVCO at vmid - 0.35 V (MHz/V) | 51.36 | 63.53 | 44.27 |
+| KVCO at vmid (MHz/V) | 57.08 | 50.00 | 59.29 |
+| KVCO at vmid + 0.35 V (MHz/V) | 33.22 | 25.43 | 39.49 |
+| CPU seconds of the bench | 557.5 | 628.4 | 704.6 |
 
-Every VCO row of the specification is met at all three corners: coverage of 3.12 to 3.28 GHz in both modes, at least 20% overlap, at most 1.95 V on any device terminal pair and a tail gain above zero. The thinnest margins are the tail gain at ss (+0.33%, where the core is close to current-limited even at the top code), the top of the bank at ss (3.0% above 3.28 GHz) and the stress at ff (1.918 V in fallback). At ss the amplitude falls so little with the tail code that only the lowest codes pass one fine step above the fallback level, and calibration takes code 0; the preset for ss follows it.
+Every VCO row of the specification is met at all three corners. The worst devices are the fallback switch xmfn, from the NMOS tail node to its gate (tt and ff), and the fallback inverter xi1p (ss). After the check in lock at 1.89 V and -40 C they are the tail bank's follower xi2bp, from vdd_bias to its output (tt and ff), and the top varactor slice (ss). The comparator's cascoded detector now stays under 1.66 V. At ss the check in lock ended on cur 4 with the amplitude 0.5 mV under the top level's trip, so cur 3 is as likely there, at a lower stress.
 
 Amplitude (V diff peak) against tail code at the calibrated cur, at the band found in fallback, vctrl at vmid:
 
-| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | fallback |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, cur 7 | 1.7498 | 1.7455 | 1.7398 | 1.7341 | 1.7285 | 1.7229 | 1.7167 | 1.7114 | 1.6700 |
-| ss, cur 7 | 1.4043 | 1.4029 | 1.4025 | 1.4018 | 1.4015 | 1.4012 | 1.4011 | 1.4008 | 1.3997 |
-| ff, cur 2 | 1.8413 | 1.8428 | 1.8371 | 1.8323 | 1.8275 | 1.8193 | 1.8122 | 1.8040 | 1.6969 |
+| corner | cur | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | fallback |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 1.7192 | 1.7241 | 1.7279 | 1.7280 | 1.7277 | 1.7247 | 1.7221 | 1.7179 | 1.6628 |
+| ss | 7 | 1.4403 | 1.4426 | 1.4439 | 1.4437 | 1.4418 | 1.4419 | 1.4415 | 1.4404 | 1.4349 |
+| ff | 1 | 1.7931 | 1.8027 | 1.8121 | 1.8158 | 1.8213 | 1.8186 | 1.8164 | 1.8114 | 1.6869 |
 
-Amplitude and largest terminal voltage at tail code 4 for each cur code the search tried:
+Amplitude and core current at tail code 4 for each cur code the current step visited:
 
-| corner | cur code | amplitude (V diff peak) | largest terminal voltage (V) |
+| corner | cur code | amplitude at tail code 4 (V) | core current (mA) |
 |---|---|---|---|
-| tt | 6 | 1.6983 | 1.866 |
-| tt | 7 | 1.7285 | 1.877 |
-| ss | 6 | 1.3647 | 1.755 |
-| ss | 7 | 1.4015 | 1.771 |
-| ff | 2 | 1.8275 | 1.909 |
-| ff | 3 | 1.8993 | 1.927 |
+| tt | 6 | 1.7277 | 4.040 |
+| tt | 7 | 1.7539 | 4.129 |
+| ss | 7 | 1.4418 | 3.732 |
+| ff | 1 | 1.8213 | 3.618 |
+| ff | 2 | 1.9025 | 3.833 |
 
-At ff, cur 3 stays under 1.95 V but its amplitude is above the comparator's stress-safe level, so calibration stops at cur 2.
+The comparator's trips used were, at tt, 0.9198 V (code 0), 1.6596 and 1.6638 V (codes 78 and 79) and 1.7394 V (code 97); at ss, 0.8970, 1.4332, 1.4369 and 1.6856 V (codes 0, 34, 35 and 97); at ff, 0.9749 V (code 0), 1.6789 to 1.6921 V (codes 60 to 63) and 1.8441 V (code 97). At 1.89 V and -40 C the top level tripped at 1.7937, 1.7829 and 1.8402 V with the tt, ss and ff processes.
+
+The bench's CPU seconds split as follows (cal and step are the calibration sessions, quick the frequency-only starts for the band search, coverage and KVCO):
+
+| corner | cal and step | check | stress | drift | quick | comparator | total |
+|---|---|---|---|---|---|---|---|
+| tt | 105.0 | 28.2 | 66.8 | 60.0 | 140.8 | 156.7 | 557.5 |
+| ss | 93.2 | 26.6 | 61.3 | 134.0 | 147.4 | 165.8 | 628.4 |
+| ff | 99.3 | 26.8 | 98.2 | 34.0 | 172.1 | 274.2 | 704.6 |
 
 ![Tuning curves at tt in both modes](plots/tuning_tt.png)
 
-The committed plot was made by `python3 -m model.plot_tuning` from the vco.json of run T1 (`signoff sim` of the vco bench at tt, 2026-12-22 afternoon, with the circuits of commit 1d89274; its figures are C4's at tt). Each line joins one band's ends at 0.35 V and vdd - 0.35 V from the bank fit (the checked pair is simulated), and the dots are the simulated KVCO points.
+The committed plot was made by `python3 -m model.plot_tuning` from the vco.json of run T1 (circuits of commit 1d89274) and has not been redrawn. Each line joins one band's ends at 0.35 V and vdd - 0.35 V from the bank fit (the checked pair is simulated), and the dots are the simulated KVCO points.
+
+`make curves CORNER=ss` (commit ba0d3e9, 2026-12-22, before the comparator's top level moved to code 97) swept every cur code at ss: at cur 0 the tail codes gave 0.958 to 1.000 V against 1.029 V in fallback, and the tail codes first beat fallback at cur 6. The sweep took 896 CPU seconds after the bench.
 
 ### Settling after start-up
 
-A 250 ns run of the VCO with its loads, vctrl at vdd/2 from a source and the preset codes shows how long the frequency takes to settle after the tank kick (schematic, 2026-12-22). The deviation is taken in 10 ns windows against the mean of the last 40 ns.
+A 250 ns run of the VCO with its loads (circuits of commit 1d89274), vctrl at vdd/2 from a source and the preset codes of that time shows how long the frequency takes to settle after the tank kick (schematic, 2026-12-22). The deviation is taken in 10 ns windows against the mean of the last 40 ns.
 
 | corner | worst deviation from 40 ns on | frequency at 5 to 7.5 ns, against the final value | CPU seconds |
 |---|---|---|---|
@@ -125,7 +148,7 @@ The comparator's top level follows vdd, so it is set from the tank amplitude at 
 
 "Above" means that the highest amplitude reached (cur 7) stayed under 1.95 V. These are schematic figures with the circuits of commit 1e818e4 and the comparator of commit aecb4ca (runs of 2026-12-22, 18:53 to 19:00, a script over the bench's own session code).
 
-The worst case is ff at -40 C in tail mode, where the comparator's detector follower reaches 1.95 V at 1.705 V of amplitude, because the tank's trough falls below vss while the follower's drain sits at vdd. Without the detector, the VCO's own devices set 1.827 V at ss and -40 C (the varactor slices' gate to substrate). The top level at 1.89 V must therefore sit under 1.705 V as long as the detector is unprotected, and under about 1.82 V once it is.
+The worst case is ff at -40 C in tail mode, where the comparator's detector follower reaches 1.95 V at 1.705 V of amplitude, because the tank's trough falls below vss while the follower's drain sits at vdd. Without the detector, the VCO's own devices set 1.827 V at ss and -40 C (the varactor slices' gate to substrate). The top level at 1.89 V had to sit under 1.705 V while the detector was unprotected, and under about 1.82 V once it is. The comparator's detector has since been cascoded (commit 7b072b4), its top level moved to code 97, and at the calibrated codes the detector stays under 1.66 V (see the results above).
 
 With the top varactor tap at 0.75 vdd (commit aecb4ca) the same measurement gave 1.59 V at ss and -40 C, set by the top slice. We lowered the top tap to 0.70 vdd, which moved the VCO's own stress point above the detector's.
 
@@ -163,9 +186,11 @@ Coverage is taken at the calibrated cur and tail code at both ends of the pump w
 
 ## Open items
 
-- KVCO droops away from vmid (see the table above). It lies within 55 MHz/V +- 10% only near vmid, and falls to 24 to 38 MHz/V at vmid + 0.35 V. The top varactor tap cannot rise while the top slice's gate to the substrate sets the stress, so the model must take KVCO at its real lock point from its own block runs (see the KVCO-droop note).
-- Amplitude against tail code falls from code 0 to code 7 with no top, so calibration picks the middle of the passing run, not the tuned code. The bench prints both tail phases at the chosen code.
-- The tail gain at ss is +0.13%, about half the comparator's fine step there (0.27% of the amplitude).
+- The cur step turns segments of the mirror on against its diode and dips the core current for tens of nanoseconds (see the note on the cur step). The bench starts afresh at every cur code, so its figures do not show it, but the logic's check in lock lowers cur in a running, locked loop.
+- The tail mirror sits at its knee at the top cur codes (0.16 V across it at tt at cur 6, 0.18 V at ss at cur 7), where each code adds far less than its design current. At ss calibration still ends on cur 7, because the ss amplitude never reaches the top level (see the note on the tail source).
+- KVCO droops above vmid (33, 25 and 39 MHz/V at vmid + 0.35 V at tt, ss and ff). The lower top tap raised KVCO at vmid and below but not above it.
+- The tail gain at ss is +0.6%, about two fine steps of the comparator there, and below cur 6 the tail codes give less amplitude than fallback at ss.
+- The comparator's trips cost about 40 CPU seconds a code, so the bench takes 450 to 700 CPU seconds a corner, over the 500 aimed at.
 
 Each design failure met on the way, with its cause and fix, has its own short note among the design notes.
 

@@ -21,4 +21,4 @@ Besides the missing node capacitance, the tail code pulls f0 down by 30 to 40 MH
 
 ## Fix
 
-The fixed MIMs are 8.5 um (NMOS node) and 8.0 um (PMOS node) square, five units less than before. The top lies at codes 2 to 4 at tt, ss and ff (figures in the VCO document), inside the specification's codes 1 to 6. The amplitude is flat near the top (0.5% across the range at tt, 0.25% at ss), so the reported code moves by one or two with small changes of current.
+The fixed MIMs are 8.5 um (NMOS node) and 8.0 um (PMOS node) square, five units less than before. With the comparator's top level at code 97 the calibrated cur is 6 at tt, 7 at ss and 1 at ff, and the top lies at code 3, 2 and 4 (runs V7T, V6S and V6F, figures in the VCO document), inside the specification's codes 1 to 6. The amplitude is flat near the top (0.5% across the range at tt, 0.25% at ss), so the reported code moves by one or two with small changes of current.

@@ -20,4 +20,4 @@ We characterised one 100 uA unit of the mirror (pfet_01v8_lvt, its diode at 100 
 
 ## Status
 
-Not fixed. Every cur code still adds current (the bench prints core_ma_cur<N> for each code it visits), but the top codes add much less than designed, and at tt and ss calibration ends on cur 7 because the amplitude there stays under the top level.
+Not fixed. Every cur code still adds current (the bench prints core_ma_cur<N> for each code it visits), but the top codes add much less than designed: at tt cur 6 and 7 drew 4.040 and 4.129 mA, and at ff cur 1 and 2 drew 3.618 and 3.833 mA (runs V7T and V6F, commit 99d2a82). With the comparator's top level at code 97, calibration ends on cur 6 at tt. At ss it still ends on cur 7 at 1.4418 V against a top-level trip of 1.6856 V, because at 1.71 V the core reaches its voltage limit well under the level that follows vdd.
