@@ -27,77 +27,100 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 
 ## Design
 
-- The tail mirror is pfet_01v8_lvt at L = 1 um in units of 80 um, one unit for the 100 uA diode. The base has 24 units, and cur0, cur1 and cur2 add 4, 8 and 16 units, so the core gets 24 to 52 times the reference current. Each trim bit switches the gates of its own segment between the diode and vdd, so no switch carries core current. The units run at half the current density of the first core, because at ss the first mirror had only 0.25 V across it at the top code and lost current.
+- The tail mirror is pfet_01v8_lvt at L = 1 um in units of 80 um, one unit for the 100 uA diode. The base has 28 units, and cur0, cur1 and cur2 add 4, 8 and 16 units, so the core gets 28 to 56 times the reference current. The base was 24 units until cur 0 in fallback fell under the comparator's level 0 at ss (see the note on level 0 at ss). Each trim bit switches the gates of its own segment between the diode and vdd, so no switch carries core current. The units run at half the current density of the first core, because at ss the first mirror had only 0.25 V across it at the top code and lost current.
 - The NMOS pair is 48 um wide, twice the first core's, which lowers the tank common mode and leaves the tail source more headroom.
 - Calibration picks the core current with the comparator's stress-safe level, so the trim covers the spread of the V-to-I reference (ff gives about 1.22 times the tt current) while no corner runs into the stress limit.
-- L2n runs from the NMOS sources to vss, L2p from the PMOS sources to the Ctop node (5 pF MIM). Each tail bank is a fixed MIM and three binary bits of about 70 fF (NMOS node) and 90 fF (PMOS node) a unit. Both are centred on the running 2f0 near code 3.5 at tt, found from the phase of the tail node's 2f0 voltage against the 2f0 current into its resonator in a transient. The end codes detune each resonator well outside its bandwidth.
+- L2n runs from the NMOS sources to vss, L2p from the PMOS sources to the Ctop node (5 pF MIM). Each tail bank is a fixed MIM and three binary bits of about 70 fF (NMOS node) and 90 fF (PMOS node) a unit. The fixed MIMs (8.5 um and 8.0 um square) put the top of the settled amplitude against tail code at codes 2 to 4 at every corner. The pair's own capacitance and the off fallback switch sit on each tail node too, so centring on the phase against the resonator's current alone (as first done) left the top below code 0. The end codes detune each resonator well outside its bandwidth.
 - The switches of the band bank and both tail banks are driven through an nfet follower, so an on switch sees about vdd - vt on its gate. With the full supply on the gate, the drain's swing below ground put the switch at 1.98 V at ff.
 - Bank switch drains are held at vdd/2 while off, so that no junction forward-biases. Each divider scales with its bit's capacitance (10 kohm for bit 4 up to 100 kohm for bit 0), so an off drain settles in about 7 ns after the first cycles of a start pull it down. The inverter above each divider scales with it. With every bit off the dividers draw about 360 uA at tt.
-- The varactor taps are 0.67, 1.06 and 1.35 V at tt (the top one at 0.75 vdd, set by the top slice's stress at ff). The ladder is res_high_po 5.64 um wide (about 160 uA at tt), the gates are fed through 20 kohm, and the taps carry no capacitors, so a gate's charge settles through its feed and the ladder in about 9 ns.
+- The varactor taps are 0.68, 1.06 and 1.26 V at tt. The top one sits at 0.70 vdd because at 0.75 vdd the top slice's gate reached 1.95 V to the substrate at only 1.59 V of amplitude at 1.89 V and -40 C (ss process). The ladder is res_high_po 5.64 um wide (about 160 uA at tt), the gates are fed through 20 kohm, and the taps carry no capacitors, so a gate's charge settles through its feed and the ladder in about 9 ns.
 - The banks and the varactor ladder take their bias from a local rail, vdd_bias, through a 480 um PMOS header in vco_core. pd high turns it off, and with it every divider, follower and the ladder. The header drops under 4 mV.
 - The fallback input closes an NMOS switch across L2n and a PMOS switch across L2p. The NMOS switch's gate has a 0.5 pF MIM capacitor, which stops the tail swing from lifting it above vdd.
 
 ## Results
 
-The figures below are from the `vco` bench in run C4 (`.ci/run` on a clean clone of commit 1d89274, 2026-12-22, schematic). The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures below are from `signoff sim` of the `vco` bench at each corner, with the circuits and bench of commit 99d2a82 and the comparator of commit 7b072b4 (top level at code 97), on 2026-12-22: run V6F (ff, from 20:19), run V6S (ss, from 20:28) and run V7T (tt, from 20:36). All are schematic simulations with estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency in tail mode, band 31 at vctrl 0.35 V (GHz) | 2.7144 | 2.5879 | 2.8565 |
-| highest frequency in tail mode, band 0 at vdd - 0.35 V (GHz) | 3.4657 | 3.3784 | 3.5907 |
-| lowest frequency in fallback (GHz) | 2.7050 | 2.6005 | 2.8340 |
-| highest frequency in fallback (GHz) | 3.4847 | 3.3844 | 3.6132 |
-| least overlap of adjacent bands in tail mode (% of a step) | 50.4 | 38.3 | 93.2 |
-| least overlap in fallback (% of a step) | 40.7 | 41.9 | 60.0 |
-| band below the least overlap, both modes (simulated pair) | 0 | 15 | 15 |
-| band found in fallback at cur 0 | 10 | 7 | 15 |
-| calibrated cur code | 7 | 7 | 2 |
-| calibrated tail code | 3 | 0 | 3 |
+| lowest frequency in tail mode (GHz) | 2.7117 | 2.5872 | 2.8597 |
+| highest frequency in tail mode (GHz) | 3.5062 | 3.3911 | 3.6461 |
+| lowest frequency in fallback (GHz) | 2.7061 | 2.6013 | 2.8361 |
+| highest frequency in fallback (GHz) | 3.4938 | 3.3863 | 3.6246 |
+| least overlap in tail mode (% of a step) | 60.9 | 44.8 | 70.9 |
+| least overlap in fallback (% of a step) | 59.6 | 52.4 | 62.3 |
+| band found in fallback at cur 0 | 10 | 6 | 14 |
+| calibrated cur code | 6 | 7 | 1 |
+| calibrated tail code | 3 | 3 | 3 |
 | calibration ended in fallback | 0 | 0 | 0 |
-| amplitude in fallback (V diff peak) | 1.6700 | 1.3997 | 1.6969 |
-| tail gain at the calibrated code (%) | 3.84 | 0.33 | 7.98 |
-| largest terminal voltage, tail mode (V) | 1.884 | 1.797 | 1.912 |
-| largest terminal voltage, fallback (V) | 1.850 | 1.764 | 1.918 |
-| NMOS tail phase at 2f0, calibrated code (deg) | 29.8 | 60.5 | 58.0 |
-| PMOS tail phase at 2f0, calibrated code (deg) | 11.2 | 48.5 | 46.7 |
-| final band in the calibrated mode | 9 | 5 | 14 |
-| its frequency at vmid (GHz) | 3.1889 | 3.2074 | 3.2028 |
-| KVCO at vmid - 0.35 V (MHz/V) | 45.4 | 55.0 | 40.4 |
-| KVCO at vmid (MHz/V) | 51.9 | 46.6 | 51.0 |
-| KVCO at vmid + 0.35 V (MHz/V) | 31.9 | 24.0 | 38.0 |
-| oscillator starts | 33 | 33 | 33 |
-| CPU seconds of the bench | 212.8 | 193.4 | 228.0 |
+| test level of the tail codes (L_fb + 1) | 79 | 35 | 62 |
+| final band | 10 | 5 | 16 |
+| its frequency at vmid (GHz) | 3.1907 | 3.2132 | 3.1906 |
+| amplitude in fallback (V diff peak) | 1.6628 | 1.4349 | 1.6869 |
+| tail gain at the calibrated code (%) | 3.92 | 0.61 | 7.65 |
+| tail code of the highest amplitude | 3 | 2 | 4 |
+| frequency shift from tail code 0 to 7 (MHz) | -33.54 | -10.77 | -41.38 |
+| NMOS tail phase at the calibrated code (deg) | 70.1 | 61.6 | 76.3 |
+| PMOS tail phase at the calibrated code (deg) | 63.8 | 54.1 | 72.0 |
+| largest terminal voltage, chosen mode (V) | 1.821 | 1.720 | 1.915 |
+| largest terminal voltage, fallback (V) | 1.825 | 1.721 | 1.917 |
+| largest terminal voltage, VCO devices (V) | 1.825 | 1.721 | 1.917 |
+| largest terminal voltage, comparator devices (V) | 1.653 | 1.516 | 1.647 |
+| largest terminal voltage, divider devices (V) | 1.653 | 1.516 | 1.647 |
+| stress_v (V) | 1.825 | 1.721 | 1.917 |
+| tail source drain-source voltage at the calibrated code (V) | 0.161 | 0.181 | 0.255 |
+| cur after the check in lock at 1.89 V and -40 C | 2 | 4 | 1 |
+| amplitude there (V) | 1.7462 | 1.7824 | 1.7986 |
+| top level's trip there (V) | 1.7937 | 1.7829 | 1.8402 |
+| stress_drift_v (V) | 1.907 | 1.931 | 1.914 |
+| tank common mode for the trips (V) | 0.821 | 0.792 | 0.789 |
+| level 0 trip (V) | 0.9198 | 0.8970 | 0.9749 |
+| preset_match | 1 | 1 | 1 |
+| longest settle time (ns) | 20.6 | 31.5 | 29.5 |
+| KVCO at vmid - 0.35 V (MHz/V) | 51.36 | 63.53 | 44.27 |
+| KVCO at vmid (MHz/V) | 57.08 | 50.00 | 59.29 |
+| KVCO at vmid + 0.35 V (MHz/V) | 33.22 | 25.43 | 39.49 |
+| CPU seconds of the bench | 557.5 | 628.4 | 704.6 |
 
-Every VCO row of the specification is met at all three corners: coverage of 3.12 to 3.28 GHz in both modes, at least 20% overlap, at most 1.95 V on any device terminal pair and a tail gain above zero. The thinnest margins are the tail gain at ss (+0.33%, where the core is close to current-limited even at the top code), the top of the bank at ss (3.0% above 3.28 GHz) and the stress at ff (1.918 V in fallback). At ss the amplitude falls so little with the tail code that only the lowest codes pass one fine step above the fallback level, and calibration takes code 0; the preset for ss follows it.
+Every VCO row of the specification is met at all three corners. The worst devices are the fallback switch xmfn, from the NMOS tail node to its gate (tt and ff), and the fallback inverter xi1p (ss). After the check in lock at 1.89 V and -40 C they are the tail bank's follower xi2bp, from vdd_bias to its output (tt and ff), and the top varactor slice (ss). The comparator's cascoded detector now stays under 1.66 V. At ss the check in lock ended on cur 4 with the amplitude 0.5 mV under the top level's trip, so cur 3 is as likely there, at a lower stress.
 
 Amplitude (V diff peak) against tail code at the calibrated cur, at the band found in fallback, vctrl at vmid:
 
-| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | fallback |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, cur 7 | 1.7498 | 1.7455 | 1.7398 | 1.7341 | 1.7285 | 1.7229 | 1.7167 | 1.7114 | 1.6700 |
-| ss, cur 7 | 1.4043 | 1.4029 | 1.4025 | 1.4018 | 1.4015 | 1.4012 | 1.4011 | 1.4008 | 1.3997 |
-| ff, cur 2 | 1.8413 | 1.8428 | 1.8371 | 1.8323 | 1.8275 | 1.8193 | 1.8122 | 1.8040 | 1.6969 |
+| corner | cur | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | fallback |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 1.7192 | 1.7241 | 1.7279 | 1.7280 | 1.7277 | 1.7247 | 1.7221 | 1.7179 | 1.6628 |
+| ss | 7 | 1.4403 | 1.4426 | 1.4439 | 1.4437 | 1.4418 | 1.4419 | 1.4415 | 1.4404 | 1.4349 |
+| ff | 1 | 1.7931 | 1.8027 | 1.8121 | 1.8158 | 1.8213 | 1.8186 | 1.8164 | 1.8114 | 1.6869 |
 
-Amplitude and largest terminal voltage at tail code 4 for each cur code the search tried:
+Amplitude and core current at tail code 4 for each cur code the current step visited:
 
-| corner | cur code | amplitude (V diff peak) | largest terminal voltage (V) |
+| corner | cur code | amplitude at tail code 4 (V) | core current (mA) |
 |---|---|---|---|
-| tt | 6 | 1.6983 | 1.866 |
-| tt | 7 | 1.7285 | 1.877 |
-| ss | 6 | 1.3647 | 1.755 |
-| ss | 7 | 1.4015 | 1.771 |
-| ff | 2 | 1.8275 | 1.909 |
-| ff | 3 | 1.8993 | 1.927 |
+| tt | 6 | 1.7277 | 4.040 |
+| tt | 7 | 1.7539 | 4.129 |
+| ss | 7 | 1.4418 | 3.732 |
+| ff | 1 | 1.8213 | 3.618 |
+| ff | 2 | 1.9025 | 3.833 |
 
-At ff, cur 3 stays under 1.95 V but its amplitude is above the comparator's stress-safe level, so calibration stops at cur 2.
+The comparator's trips used were, at tt, 0.9198 V (code 0), 1.6596 and 1.6638 V (codes 78 and 79) and 1.7394 V (code 97); at ss, 0.8970, 1.4332, 1.4369 and 1.6856 V (codes 0, 34, 35 and 97); at ff, 0.9749 V (code 0), 1.6789 to 1.6921 V (codes 60 to 63) and 1.8441 V (code 97). At 1.89 V and -40 C the top level tripped at 1.7937, 1.7829 and 1.8402 V with the tt, ss and ff processes.
+
+The bench's CPU seconds split as follows (cal and step are the calibration sessions, quick the frequency-only starts for the band search, coverage and KVCO):
+
+| corner | cal and step | check | stress | drift | quick | comparator | total |
+|---|---|---|---|---|---|---|---|
+| tt | 105.0 | 28.2 | 66.8 | 60.0 | 140.8 | 156.7 | 557.5 |
+| ss | 93.2 | 26.6 | 61.3 | 134.0 | 147.4 | 165.8 | 628.4 |
+| ff | 99.3 | 26.8 | 98.2 | 34.0 | 172.1 | 274.2 | 704.6 |
 
 ![Tuning curves at tt in both modes](plots/tuning_tt.png)
 
-The committed plot was made by `python3 -m model.plot_tuning` from the vco.json of run T1 (`signoff sim` of the vco bench at tt, 2026-12-22 afternoon, with the circuits of commit 1d89274; its figures are C4's at tt). Each line joins one band's ends at 0.35 V and vdd - 0.35 V from the bank fit (the checked pair is simulated), and the dots are the simulated KVCO points.
+The committed plot was made by `python3 -m model.plot_tuning` from the vco.json of run T1 (circuits of commit 1d89274) and has not been redrawn. Each line joins one band's ends at 0.35 V and vdd - 0.35 V from the bank fit (the checked pair is simulated), and the dots are the simulated KVCO points.
+
+`make curves CORNER=ss` (commit ba0d3e9, 2026-12-22, before the comparator's top level moved to code 97) swept every cur code at ss: at cur 0 the tail codes gave 0.958 to 1.000 V against 1.029 V in fallback, and the tail codes first beat fallback at cur 6. The sweep took 896 CPU seconds after the bench.
 
 ### Settling after start-up
 
-A 250 ns run of the VCO with its loads, vctrl at vdd/2 from a source and the preset codes shows how long the frequency takes to settle after the tank kick (schematic, 2026-12-22). The deviation is taken in 10 ns windows against the mean of the last 40 ns.
+A 250 ns run of the VCO with its loads (circuits of commit 1d89274), vctrl at vdd/2 from a source and the preset codes of that time shows how long the frequency takes to settle after the tank kick (schematic, 2026-12-22). The deviation is taken in 10 ns windows against the mean of the last 40 ns.
 
 | corner | worst deviation from 40 ns on | frequency at 5 to 7.5 ns, against the final value | CPU seconds |
 |---|---|---|---|
@@ -107,27 +130,67 @@ A 250 ns run of the VCO with its loads, vctrl at vdd/2 from a source and the pre
 
 Before the change the frequency was still rising at 250 ns (see the tap-drift note). The bench reads frequency at 5 to 7.5 ns, so its band frequencies lie up to about 2 MHz below the settled ones.
 
+## Stress point at 1.89 V
+
+The comparator's top level follows vdd, so it is set from the tank amplitude at which the worst device on the tank nodes reaches 1.95 V with the supply at 1.89 V. We measured it at each process at -40 C and at the process's corner temperature, at the corner's preset band, vctrl at 0.945 V, in tail mode (code 4) and in fallback. Each amplitude is settled and the stress is read over the settled cycles, over every device of the VCO and every device of the loads with a terminal on the tank (the comparator's detector followers and common-mode resistors, the divider's clock pairs). The amplitude at 1.95 V is interpolated between the two of cur 1, 4 and 7 (cur 0, 2 and 4 at ff) that bracket it, or extrapolated from the nearest two where none do.
+
+| process, temperature | mode | stress point, all devices (V diff peak) | device that sets it | VCO devices alone | detector alone |
+|---|---|---|---|---|---|
+| ff, -40 C | tail | 1.705 | detector follower (vdd to the tank) | 1.922 (NMOS pair) | 1.705 |
+| ff, -40 C | fallback | 1.832 | detector follower | under 1.95 up to 1.84 | 1.832 |
+| tt, -40 C | tail | 1.788 | detector follower | 1.902 (varactor, NMOS pair) | 1.788 |
+| tt, -40 C | fallback | above 1.86 | detector follower | under 1.95 up to 1.86 | above 1.86 |
+| tt, 27 C | tail | above 1.90 | middle varactor slice | above 1.90 | above 1.90 |
+| tt, 27 C | fallback | above 1.80 | | under 1.95 up to 1.80 | above 1.80 |
+| ss, -40 C | tail | 1.827 | middle varactor slice, gate to substrate | 1.830 | 1.881 |
+| ss, -40 C | fallback | 1.83 (extrapolated) | top varactor slice, gate to substrate | 1.83 (extrapolated) | above 1.82 |
+| ss, 105 C | both | above 1.72 | | under 1.95 up to 1.72 | above 1.72 |
+
+"Above" means that the highest amplitude reached (cur 7) stayed under 1.95 V. These are schematic figures with the circuits of commit 1e818e4 and the comparator of commit aecb4ca (runs of 2026-12-22, 18:53 to 19:00, a script over the bench's own session code).
+
+The worst case is ff at -40 C in tail mode, where the comparator's detector follower reaches 1.95 V at 1.705 V of amplitude, because the tank's trough falls below vss while the follower's drain sits at vdd. Without the detector, the VCO's own devices set 1.827 V at ss and -40 C (the varactor slices' gate to substrate). The top level at 1.89 V had to sit under 1.705 V while the detector was unprotected, and under about 1.82 V once it is. The comparator's detector has since been cascoded (commit 7b072b4), its top level moved to code 97, and at the calibrated codes the detector stays under 1.66 V (see the results above).
+
+With the top varactor tap at 0.75 vdd (commit aecb4ca) the same measurement gave 1.59 V at ss and -40 C, set by the top slice. We lowered the top tap to 0.70 vdd, which moved the VCO's own stress point above the detector's.
+
 ## Calibration in the bench
 
-The `vco` bench (model/vco_bench.py, run by signoff at each corner) repeats the control logic's amplitude calibration on the transistor VCO with its real loads: the bias block, the comparator, the quadrature divider and four converters, each output loaded as in the loop bench. It takes the comparator's 128 levels and its stress-safe code from the comparator's model (model/comparator.py) at the corner's supply.
+The `vco` bench (model/vco_bench.py, run by signoff at each corner) repeats the control logic's amplitude calibration on the transistor VCO with its real loads: the bias block, the comparator, the quadrature divider and four converters, each output loaded as in the loop bench. The comparator's decisions come from trips measured in the same bench on the transistor comparator (model/amp_bench.py, measure_trips) at the corner's supply and temperature, with the tank's common mode as the bench measured it. Only the codes the rule reaches are measured: level 0, the top level (comparator.STRESS_CODE), and the level and test level around the fallback amplitude, guessed from the design table scaled by the trips already measured and widened two codes at a time until the measured trips bracket the amplitude. A missing trip is an error.
 
-1. Band search in fallback at cur 0, at vmid: the band nearest 3.2 GHz.
-2. Core current at tail code 4: the highest code whose amplitude stays under the stress-safe level, found from the preset code upwards or downwards.
-3. Fallback level L_fb by a binary search of the levels, then every tail code against L_fb plus one fine step. The middle of the longest run of passing codes wins (the lower middle for an even run, the lower run on a tie). No passing code means fallback.
-4. Stress check of the chosen mode against the stress-safe level, lowering cur and repeating step 3 when it trips.
-5. Final band in the chosen mode, nearest 3.2 GHz at vmid.
+1. Band search in fallback at cur 0, at vmid: the band nearest 3.2 GHz (frequency only).
+2. Comparator check in fallback at cur 0: level 0 must trip and the top level must not. A failed check stops the bench.
+3. Core current at tail code 4: the highest code whose amplitude stays under the top level. The amplitude rises with cur, so the bench starts at the preset code and visits the code above it, moving by pairs until the lowest tripping code has a passing code below it.
+4. Fallback level L_fb, then every tail code against L_fb plus one fine step. The middle of the longest run of passing codes wins (the lower middle for an even run, the lower run on a tie). No passing code means fallback. The fallback level is the highest measured code below the amplitude whose next code lies above it, which is what the binary search finds wherever the trips rise with the code; the bench checks that the measured trips rise.
+5. Stress check of the chosen mode against the top level, lowering cur and repeating step 4 when it trips.
+6. Final band in the chosen mode, nearest 3.2 GHz at vmid, with the top level tested there.
+7. Check in lock at 1.89 V and -40 C: the calibrated codes at the final band, with the top level's trip measured at that supply and temperature. While it trips, cur falls by one code. The bench visits the calibrated cur and the one below it, then halves the span of codes not yet settled.
 
-The tail gain is the amplitude at the calibrated code over the fallback amplitude at the same cur and band. The stress is the largest voltage between any two terminals of any kit device in the VCO over the measured cycles, in the calibrated tail code and in fallback, at the calibration band and the final band. The tail phases are those of each tail node's 2f0 voltage against the 2f0 current into its resonator (coil, tail bank and wire), by Fourier projection over whole cycles. A positive phase means the resonator sits above 2f0.
+Each start runs from the bias point with a charge pulse across the tank. Within one cur code the oscillator keeps running from tail code 4 to fallback and through the other tail codes, as the logic steps them. A change of cur is always a fresh start, because a cur step disturbs the whole mirror for tens of nanoseconds (see the note on the cur step). Every amplitude the bench reads, decides on or reports waits until the per-cycle amplitude moves less than 0.05% a nanosecond over every 3 ns window, and is then the mean over the segment's last 2 ns. A segment gets 20 ns from a start (40 ns for the check at cur 0), 12 ns after a change of tail code or mode and 24 ns after a change of band. One that has not settled is lengthened (doubled, up to 96 ns) and its session run again, and past that the bench fails. settle_ns is the longest settle time of any segment.
 
-Coverage is taken at the calibrated cur and tail code at both ends of the pump window (0.35 V and vdd - 0.35 V). The binary bank is fitted in 1/f^2 from bands 0, 1, 2, 4, 8 and 16 at the top of the window, with bands 0 and 31 at the window's ends in each mode. In each mode the adjacent pair whose fitted overlap is least is then simulated at the two ends that set its overlap, and the overlap printed is the least over the fitted pairs with that pair's simulated values. The bench prints which pair it checked. KVCO is the slope over 0.2 V centred on vmid and on vmid +- 0.35 V at the final band.
+| figure | how it is taken |
+|---|---|
+| tail_gain_pct | amplitude at the calibrated tail code over the fallback amplitude, same cur and band |
+| tail_peak_code | tail code of the highest amplitude at the calibrated cur, search band and vmid |
+| tail_fshift_mhz | frequency at tail code 7 less that at code 0, same conditions |
+| stress_v | largest voltage between two terminals of one device, over the settled cycles, in the chosen mode and in fallback at the calibrated codes, at the search band and the final band; the devices are every kit device of the VCO and every device of the loads with a terminal on the tank or behind a capacitor from it |
+| stress_drift_v | the same in the chosen mode at the final band, at 1.89 V and -40 C, at the cur that the check in lock ends on |
+| core_ma_cur<N> | mean current through L2p at tail code 4, for each cur code visited |
+| tail_source_v | vdd less the tail node's mean voltage at the calibrated codes |
+| tail_phase_n_deg, tail_phase_p_deg | phase of each tail node's 2f0 voltage against the 2f0 current into its resonator (coil, bank and wire), by Fourier projection over whole cycles; the pair's own capacitance and the fallback switch are not counted, so the top sits near +60 to +70 degrees |
+| preset_match | 1 when cur, tail code and mode equal model/presets.py and the final band is within one code of it |
 
-Each oscillator start runs 10.5 ns (8 ns of settling) where amplitude, stress or phase is read, and 7.5 ns where only the frequency is read, with 50 steps a cycle (trap) and KLU. Two ngspice sessions run at once, each starting the oscillator for several settings in turn. Fallback and tail amplitudes are always compared at equal times, because the amplitude still moves by a few tenths of a percent after 8 ns.
+The tail code moves f0 as well (tail_fshift_mhz, about -35 MHz from code 0 to 7 at tt), and the main tank's parallel resistance rises with f. The bench reads amplitude at a fixed band and vctrl, as the logic does, so the top it reports includes this slope. At matched frequency the top would sit about one code higher, which is why the banks are set for a reported top at code 2 to 4.
+
+Coverage is taken at the calibrated cur and tail code at both ends of the pump window (0.35 V and vdd - 0.35 V) from separate 7.5 ns starts that read the frequency alone. The binary bank is fitted in 1/f^2 from bands 0, 1, 2, 4, 8 and 16 at the top of the window, with bands 0 and 31 at the window's ends in each mode. In each mode the adjacent pair whose fitted overlap is least is then simulated at the two ends that set its overlap. KVCO is the slope over 0.2 V centred on vmid and on vmid +- 0.35 V at the final band.
+
+`make curves CORNER=tt` runs the bench with --curves, which then sweeps every cur code in fallback and at every tail code at the search band and vmid, settled, and writes curves.json (the amplitudes and frequencies, the measured trips, the top code, the calibration and the coverage) in the run folder.
 
 ## Open items
 
-- KVCO droops away from vmid (see the table above). It lies within 55 MHz/V +- 10% only near vmid, and falls to 24 to 38 MHz/V at vmid + 0.35 V. The top varactor tap cannot rise while the top slice's gate to the substrate sets the stress, so the model must take KVCO at its real lock point from its own block runs (see the KVCO-droop note).
-- Amplitude against tail code falls from code 0 to code 7 with no top, so calibration picks the middle of the passing run, not the tuned code. The bench prints both tail phases at the chosen code.
-- The tail gain at ss is +0.13%, about half the comparator's fine step there (0.27% of the amplitude).
+- The cur step turns segments of the mirror on against its diode and dips the core current for tens of nanoseconds (see the note on the cur step). The bench starts afresh at every cur code, so its figures do not show it, but the logic's check in lock lowers cur in a running, locked loop.
+- The tail mirror sits at its knee at the top cur codes (0.16 V across it at tt at cur 6, 0.18 V at ss at cur 7), where each code adds far less than its design current. At ss calibration still ends on cur 7, because the ss amplitude never reaches the top level (see the note on the tail source).
+- KVCO droops above vmid (33, 25 and 39 MHz/V at vmid + 0.35 V at tt, ss and ff). The lower top tap raised KVCO at vmid and below but not above it.
+- The tail gain at ss is +0.6%, about two fine steps of the comparator there, and below cur 6 the tail codes give less amplitude than fallback at ss.
+- The comparator's trips cost about 40 CPU seconds a code, so the bench takes 450 to 700 CPU seconds a corner, over the 500 aimed at.
 
 Each design failure met on the way, with its cause and fix, has its own short note among the design notes.
 
