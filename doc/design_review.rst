@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and who saw only the specification and the plan. They worked concrete cases by hand and reported faults they could show. A second review of the plan, also by hand, added cases 11 to 14. A review of the first transistor loop, made on its netlists and waveforms with the shortest simulation that shows each case, added cases 15 to 25, and a hand review of the changed plan added cases 26 to 29. The plan was changed for each case below, and the table names the test or run that covers it. Where that test does not exist yet, the table says so, and the case stands in the sign-off pending list. Run C4, which most figures below come from, is `.ci/run` on a clean clone of commit 1d89274 on 2026-12-22 (schematic; see the README's Results).
+The plan was reviewed before design work by readers who had no part in it and who saw only the specification and the plan. They worked concrete cases by hand and reported faults they could show. A second review of the plan, also by hand, added cases 11 to 14. A review of the first transistor loop, made on its netlists and waveforms with the shortest simulation that shows each case, added cases 15 to 25, and a hand review of the changed plan added cases 26 to 29. A review of the logic, model and corners, which read the netlists, benches, RTL and waveforms and confirmed each case with a short run, added cases 30 to 41 for the oscillator, the comparator and the calibration logic. The Record column gives each case's number in the review record ("Design review of the plan", with its sections on the first transistor loop and on the logic, model and corners); cases 11 to 14 come from a review that the record does not hold. The plan was changed for each case below, and the table names the test or run that covers it. Where that test does not exist yet, the table says so, and the case stands in the sign-off pending list. Run C4, which most figures below come from, is `.ci/run` on a clean clone of commit 1d89274 on 2026-12-22 (schematic; see the README's Results).
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +108,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - The tail banks were centred by an AC test at the operating point, but in oscillation both resonators sit above 2f0 (NMOS tail 154 Ω at +47°, PMOS tail 65 Ω at +58° at code 4), the PMOS side at no code. Amplitude against code is flat within 1%, so no code can be picked from it.
      - high
      - Each bank is centred on the running 2f0 from a transient (phase of the tail node's 2f0 voltage against its current), and its range widened so the end codes detune the resonator well outside its bandwidth.
-     - The vco bench prints both tails' phase at 2f0 at the calibrated code: NMOS and PMOS tail 29.8 and 11.2° at tt (code 3), 60.5 and 48.5° at ss (code 0) and 58.0 and 46.7° at ff (code 3) in run C4. Amplitude against code still falls from code 0 to 7 with no top, so calibration takes the middle of the passing run, and at ss it ends at code 0; listed as tail_amplitude_peak.
+     - The vco bench prints both tails' phase at 2f0 at the calibrated code: NMOS and PMOS tail 29.8 and 11.2° at tt (code 3), 60.5 and 48.5° at ss (code 0) and 58.0 and 46.7° at ff (code 3) in run C4. Amplitude against code then still fell from code 0 to 7 with no top; case 30 moved the top inside the bank.
    * - 17
      - 13
      - The comparator's four levels (60 to 100% of the typical amplitude) cannot resolve a tail-over-fallback gain of 1 to 6%.
@@ -168,13 +168,13 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - Sixteen levels over 60 to 125% are about 3.6% apart near the top, against a tail gain of 1.4% at ss and 2.2 to 4.0% at tt. A tail code passes the fallback level plus one step only by chance, so most ss dice would end in cal_fail.
      - high
      - 4 coarse and 3 fine DAC bits, the fine step at most 0.3% of the amplitude. The fallback level is found to the fine step, and codes are tested one fine step above it.
-     - The amp bench prints the fine step (0.25% of the amplitude at tt and 0.27% at ff). The cocotb case on the ss curve, with +0.69% of tail gain, must end in a tail code.
+     - The amp bench prints the fine step (0.25% of the amplitude at tt and 0.27% at ff). The cocotb cases on each corner's curves, and on the ss curve with +0.69% of tail gain, must end at the outcome of a reference of the rule on the same curves and levels.
    * - 27
      - 23
      - The levels follow vdd, so a top level at 1.31 times typical at ff let the current step stop about three codes too high (2.06 V). The current was set at code 4, off tune at ff, a cal_fail left fallback unchecked, and a fallback level at the top left no level for the margin.
      - high
-     - The top level comes from ff's stress point. The chosen mode is checked against it after the tail step and again at the final band, lowering cur and repeating when it trips. The fallback level plus the margin is bounded by the DAC's top.
-     - The vco bench measures stress at the codes that calibration picks. The cocotb cases on the ff curve include a stress trip at the final band.
+     - The top level comes from ff's stress point. The chosen mode is checked against it after the tail step, lowering cur and repeating when it trips, and again at the band the re-step ends on, before the long counts, where a trip lowers cur by one code without repeating a count. In lock the top level is strobed every 1024 cycles. The fallback level plus the margin is bounded by the DAC's top.
+     - The vco bench measures stress at the codes that calibration picks. The cocotb cases include a trip at the final band (cold start 91.6 µs in run L6) and an amplitude rising 14% in lock.
    * - 28
      - 24
      - The stop sequence counted reference cycles, so with the reference lost a reset never raised pd, and a power-on reset before the reference started hung the same way. Raising pd directly on reset would clear the gates mid-pulse.
@@ -187,3 +187,75 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - medium
      - In loop mode the bench measures only what the loop needs, its runs go in parallel, and it sets its minutes and prints its CPU seconds.
      - Every command bench prints cpu_s, the loop bench runs its settling run and both transistor runs in parallel, and .ci/run prints the sign-off run's CPU seconds. Runs C3 and C4 took 16 and 22 minutes and 101 and 128 CPU-minutes in all on 8 cores. The same loop bench at tt took 2,130 CPU seconds on the morning of 2026-12-22, 1,050 in C3 and 1,404 in C4, so the margin to 240 CPU-minutes depends on the machine's speed (see the loop-ci-cpu note).
+   * - 30
+     - 26
+     - The tail banks were centred on the wrong reference. At tt, band 10, cur 7 the NMOS tail read +69.8°, +30.2° and −43.3° at codes 0, 3 and 7, amplitude fell from code 0 to code 7 at every corner, and at matched frequency its top lay near code 0. The centring counted the coil, the bank and the wire, but not the pair's capacitance and the off fallback switch on the same node (about 300 fF at tt).
+     - high
+     - Both fixed MIM capacitors are about five units smaller (NMOS 15.7 to 8.5 µm, PMOS 16.9 to 8.0 µm), so the top of the settled amplitude against code lies inside the bank at every corner.
+     - Row vco_tail_peak (vco bench, every corner). Bench runs V7T, V6S and V6F put the top at codes 3 / 2 / 4 (tt / ss / ff), with tail gains of 3.92 / 0.61 / 7.65% at the calibrated code 3. The bench reads amplitude at a fixed band, as the logic does, and prints the frequency the tail code pulls (34 / 11 / 41 MHz from code 0 to 7), so the top at matched frequency lies about one code higher (see the vco-tail-recentring note).
+   * - 31
+     - 27
+     - Amplitudes were read before the oscillator settled: at ss, 8 ns after the start, code 0 read +0.33% over fallback and at 20 ns +0.89%.
+     - medium
+     - Every amplitude the vco bench reads, decides on or reports waits until its per-cycle slope stays under 0.05% a nanosecond over every 3 ns window. A segment that has not settled is lengthened, up to 96 ns, and the bench fails beyond that.
+     - The vco bench prints settle_ns (20.6 / 31.5 / 29.5 ns in runs V7T, V6S and V6F) and row vco_tail_gain judges settled figures.
+   * - 32
+     - 28
+     - The ss calibration was a knife-edge: the fallback amplitude sat 0.09 mV above a DAC level, and a ladder shifted by under a step made the rule pick code 0, 1, 2 or 3. The other benches ran at hand-copied codes that nothing compared with the calibration.
+     - high
+     - Case 30's top makes the choice robust. The vco bench compares its calibration (cur, tail code, mode, final band within one code) with model/presets.py, and a preset that cannot be found is an error.
+     - Row vco_preset at every corner (1 / 1 / 1 in runs V7T, V6S and V6F). The presets are cur 6, tail 3, band 10 at tt, cur 7, tail 3, band 5 at ss and cur 1, tail 3, band 16 at ff.
+   * - 33
+     - 29
+     - Stress missed the top supply and the tank's other loads: the tt codes at 1.89 V put 2.009 V gate to substrate on the varactor, and at ff the comparator's detector saw 2.014 V from vdd to the tank's trough below vss.
+     - high
+     - vco.stress_v covers every kit device with a terminal on the tank or behind a capacitor from it (the VCO, the comparator's detector and common-mode network, the divider's clock pairs). The detector followers sit under an lvt cascode. The varactor's top tap is 0.70 vdd. The top comparator level (code 97) is set from the stress point at 1.89 V, 1.827 V of amplitude at ss and −40 °C.
+     - Row vco_stress: 1.825 / 1.721 / 1.917 V in runs V7T, V6S and V6F. The amp bench prints the comparator's own worst terminal voltage with a 1.95 V stand-in tank at 1.89 V and −40 °C (1.946 / 1.945 / 1.937 V, commit 138e8d8), whose worst devices are the StrongARM and latch nodes at strobe edges.
+   * - 34
+     - 30
+     - The comparator was never judged, and the vco bench calibrated on the design ladder. At ss the measured fine step was 2.23 mV against 3.98 mV, and a trip moved 28 mV between a two- and a three-strobe wait.
+     - high
+     - The detector's hold node is pulled down after each decision and recharges before the next strobe, so every decision sees the present amplitude. The vco bench calibrates on trips it measures on the transistor comparator (measure_trips).
+     - Rows amp_fine_step (0.2726 / 0.2777 / 0.2725%) and amp_step_error (0.0485 / 0.0506 / 0.0465%) at every corner (amp bench, commit 138e8d8). The vco bench prints the trips it used.
+   * - 35
+     - 31
+     - A comparator stuck low overstressed the core: at ff calibration raised cur to 7, found L_fb = 0, failed every tail code and ended in fallback at cur 7 with the outputs enabled, 2.113 V against a 1.890 V top level.
+     - high
+     - A comparator check at cur 0 in fallback before the current step: level 0 must trip and the top level must not. A failed check, L_fb = 0 or a stress trip with cur already 0 is a fault that leaves cur 0, fallback and cal_fail set, with the outputs off until run is cleared.
+     - cocotb cases comparator_stuck_low, comparator_stuck_high (both at ff) and fallback_level_zero (logic bench run L6).
+   * - 36
+     - 32
+     - Register overrides bypassed the stress rule: cur 7 written with cur_override in lock at ff took the amplitude to 2.238 V with out_en high, and an override cleared after calibration applied unchecked codes.
+     - high
+     - The override bits and values are taken only while run is low. When run rises an override cur is the ceiling of the current step, and the stress checks lower it as usual.
+     - cocotb cases override_in_lock, override_in_calibration, override_at_start_tt and override_at_start_ff (run L6).
+   * - 37
+     - 33
+     - The sequencer hung in HOLD when fb_clk stopped during a loss, since the loss flag clears only on fb_clk edges.
+     - medium
+     - A stopped fb_clk seen in HOLD resets the fb domain through its reset synchroniser and restarts from step 1.
+     - cocotb cases lor_vco_stopped (left HOLD 8 cycles after the return and locked again) and lor_vco_dead (left HOLD, then the comparator check ended in the fault) in run L6.
+   * - 38
+     - 42
+     - The cocotb calibration cases ran on amplitude curves that the circuit no longer had, and asserted fixed codes.
+     - medium
+     - The corner files are generated by model/logic_curves.py (make logic-cases) from the vco bench's curves runs (make curves), and the cases assert the outcome of a reference of the rule on the same curves and levels.
+     - Logic bench rows logic_bench and logic_cases; the generated files name the run they come from.
+   * - 39
+     - 44
+     - The core current and the noise estimate were not what the circuit does: cur 7 drew 4.12 mA at tt against 5.2 mA by design with the mirror in triode, and the estimate left out the mirror, the bias, flicker and the tank's loads.
+     - medium
+     - The ISF estimate adds the tail mirror at the cycle's bias points, the bias current's noise, flicker through the ISF's dc term and each network on the tank. The isf bench meters the core's supply and prints the figure of merit against the limit of the tank's loaded Q. The mirror base grew to 28 units so that cur 0 clears level 0 at ss.
+     - isf bench: figure of merit 188.13 / 185.74 / 190.59 dBc/Hz, an estimate, with an excess noise factor of 7.46 / 7.81 / 7.27 dB against the loaded Q (commit 4e25433). The vco bench prints the core current at each cur code. The mirror still sits at its knee at the top codes (4.040 and 4.129 mA at cur 6 and 7 at tt) and ss calibration ends on cur 7, listed as tail_source_headroom with three attempts.
+   * - 40
+     - 47
+     - A stress trip at the final band repeated step 4 with both 2048-cycle counts, which took cold start to about 120 µs.
+     - medium
+     - The top level is tested at the band the re-step ends on, before the long counts. A trip lowers cur by one code at that band without repeating a count.
+     - cocotb case final_band_trip (cold start 91.6 µs in run L6) and row cold_start.
+   * - 41
+     - 48
+     - Stress after calibration had no bound: with the tt codes held, a supply rising to 1.89 V took the stress from 1.884 to 1.992 V, and cooling raises the coil's Q by up to 14% of amplitude.
+     - high
+     - In lock the logic strobes the top level every 1024 cycles and lowers cur by one code on a trip. The vco bench takes each corner's codes to 1.89 V and −40 °C and applies that rule.
+     - Row vco_stress_drift: 1.907 / 1.931 / 1.914 V after the rule, ending on cur 2 / 4 / 1 (runs V7T, V6S and V6F), and the cocotb case amplitude_drift_in_lock (+14%). Lowering cur in lock steps the tail mirror hard (see the vco-cur-step note), listed as vco_cur_step.
