@@ -95,18 +95,12 @@ The gate bench now takes its clock from a converter, fed like the divider's outp
 
 ## Power-down
 
-The pd bench (benches/pd.sp) holds pd high on the whole PLL, with the controls of the first sequencer step, the reference running and every output loaded, and averages the supply current over four reference cycles. The row allows 50 µA. A scratch copy of the deck with one supply per block showed where the current goes at tt (2026-12-22, schematic).
+The pd bench (benches/pd.sp) holds pd high on the whole PLL, with the controls of the first sequencer step, the reference running and every output loaded, and averages the supply current over four reference cycles. The row allows 50 µA.
 
-| block | current with pd high at tt (µA) |
-|---|---|
-| VCO | 77.6 |
-| PFD (reference running) | 31.7 |
-| TSPC divider (before its pd pins) | 57.6 |
-| TSPC divider | 0.002 |
-| bias, comparator, divider, converters, pump, gates, each | under 0.02 |
+A first scratch copy of the deck with one supply per block (tt, 2026-12-22, schematic) found 77.6 µA in the VCO's bias network and 31.7 µA in the PFD's input stages, with the whole PLL at 109.9 / 96.3 / 131.3 µA (tt / ss / ff). The VCO's banks and varactor ladder now hang from a header that pd opens, and the PFD and the converters have their own pd switches (see the vco-pd-current and pfdcp-pd-current notes).
 
-| figure (pd bench, schematic, 2026-12-22) | tt | ss | ff |
+| figure (pd bench, schematic, run C4) | tt | ss | ff |
 |---|---|---|---|
-| supply_ua | 109.9 | 96.3 | 131.3 |
+| supply_ua | 1.30 | 4.36 | 0.39 |
 
-The row is not met, and the VCO and the PFD carry nearly all of the rest.
+At the fast process and 105 °C, which no corner holds, the review measured 66.9 µA, most of it in the lvt tail mirror. That case has its own row (pd_current_hot) and stands in the pending list.
