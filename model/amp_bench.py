@@ -144,13 +144,7 @@ KIT_TERMINALS = {"sky130_fd_pr__nfet_01v8": 4, "sky130_fd_pr__nfet_01v8_lvt": 4,
 def cell_devices(text, cell, ports):
     """Kit devices of one subcircuit as (name, nets), its pins renamed by ports and its inner nets prefixed
     with the instance (xcmp.net). Continuation lines are joined."""
-    lines = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
+    lines = measure.netlist_lines(text)
     body, pins, inside = [], None, False
     for line in lines:
         words = line.split()

@@ -9,6 +9,18 @@ class MeasureError(Exception):
 
 # WAVEFORM FILES
 
+def netlist_lines(text):
+    """The statements of a SPICE netlist: comments and inline $ comments dropped, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
 def read_columns(path, names):
     """Read an ngspice wrdata file: a time column before each vector. Returns {name: (t, v)}."""
     try:

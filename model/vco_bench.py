@@ -87,13 +87,7 @@ def need(name):
 
 def subcircuits(text):
     """{name: (ports, body lines)} of every .subckt in a netlist, with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
+    lines = measure.netlist_lines(text)
     found, current = {}, None
     for line in lines:
         words = line.split()

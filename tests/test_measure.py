@@ -118,3 +118,13 @@ def test_garbled_file_fails():
 def test_wrong_column_count_fails():
     with pytest.raises(MeasureError):
         measure.read_columns(f"{CASES}/short_clock.data", ["ref", "fb", "vctrl"])
+
+
+def test_netlist_lines_join_continuations_and_drop_comments():
+    text = "* title\nxm1 d g s b nfet w=1 $ reason\n+ l=0.15\n\n  * indented comment\nr1 a b 1k\n"
+    lines = measure.netlist_lines(text)
+    assert [line.split() for line in lines] == [["xm1", "d", "g", "s", "b", "nfet", "w=1", "l=0.15"], ["r1", "a", "b", "1k"]]
+
+
+def test_netlist_lines_keep_a_leading_continuation_out():
+    assert measure.netlist_lines("+ l=1\nc1 a b 1f") == ["+ l=1", "c1 a b 1f"]
