@@ -613,9 +613,9 @@ def two_runs(bench, band, pre, values, kvco, tried):
     step_saves = ("ref", "fb_clk", "vctrl", "x1.tankp", "x1.tankn")
     enable_at, _ = placement(pre["first"], 0.0)
     step_decks = {}
-    # The reference moves earlier for a positive step, so the feedback edge lags it. The plus run goes to its
-    # 25th compared edge for the model, the minus run to its eleventh for the correction test.
-    for sign, name, cycles in ((1, "step_plus", MODEL_CYCLES - 1), (-1, "step_minus", CHECK_CYCLES)):
+    # The reference moves earlier for a positive step, so the feedback edge lags it. Both runs go to their 25th
+    # compared edge, so that half their difference cancels the drift they share from the start.
+    for sign, name, cycles in ((1, "step_plus", MODEL_CYCLES - 1), (-1, "step_minus", MODEL_CYCLES - 1)):
         _, ref_first = placement(pre["first"], -sign * PHASE_STEP)
         stop = pre["first"] + (cycles + 0.3) * T_REF
         step_decks[name] = bench.deck(band, pre["vctrl"], stop, ref_first, enable_at, step_saves)
@@ -668,19 +668,32 @@ def read_step(path, saves, vdd, enable_at):
     return {"times": times, "errors": errors, "counts": counts, "means": means, "ok": corrects(errors, means)}
 
 
-def compare_model(bench, values, kvco, pre, plus, band, step):
+def half_difference(plus, minus, cycles=MODEL_CYCLES):
+    """Half the difference of the plus and minus step runs over their first `cycles` errors. A drift that both
+    runs share from the start cancels, and what is left is the response to a step of that half size."""
+    plus, minus = np.asarray(plus, float), np.asarray(minus, float)
+    if len(plus) < cycles or len(minus) < cycles:
+        raise MeasureError(f"{cycles} errors needed from each step run, have {len(plus)} and {len(minus)}")
+    half = (plus[:cycles] - minus[:cycles]) / 2
+    if half[0] <= 0:
+        raise MeasureError("the plus run does not start later than the minus run, so the steps have the wrong signs")
+    return half
+
+
+def compare_model(bench, values, kvco, pre, plus, minus, band, step):
     from model import pll
 
     corner = fitted_corner(bench, values, kvco, pre, band, step)
-    measured, size = step_response(plus, MODEL_CYCLES)
+    measured, size = step_response(half_difference(plus, minus), MODEL_CYCLES)
     modelled = pll.phase_step_response(corner, size, MODEL_CYCLES) / size
     gap = model_gap(measured, modelled, 1.0)
     corner.to_json(bench.folder / "corner.json")
     np.savetxt(bench.folder / "model_step.txt", np.column_stack([measured * size, modelled * size]),
-               header="errors of the step_plus run, and the model's response to the same step (s)")
+               header="half the difference of the step_plus and step_minus runs, and the model's response to the same step (s)")
+    print(f"model_step_ps = {size * 1e12:.2f}")
     print(f"model_error_pct = {gap:.2f}")
-    print("# model_error_pct: the step_plus run over 25 reference cycles against the model fitted to "
-          "this corner's block runs")
+    print("# model_error_pct: half the difference of the step_plus and step_minus runs over 25 reference cycles "
+          "against the model fitted to this corner's block runs")
     return corner
 
 
@@ -780,7 +793,7 @@ def main(argv=None):
         print(f"cpu_settling_s = {seconds['settling']:.1f}")
         print(f"cpu_step_plus_s = {seconds['step_plus']:.1f}")
         print(f"cpu_step_minus_s = {seconds['step_minus']:.1f}")
-        compare_model(bench, values, kvco, pre, plus, band, fit["band_step"])
+        compare_model(bench, values, kvco, pre, plus, minus, band, fit["band_step"])
         print(f"cpu_s = {bench.cpu:.1f}")
         print(f"runs = {bench.runs}")
     except (LoopError, MeasureError, ModelError) as error:

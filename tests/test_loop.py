@@ -237,3 +237,28 @@ def test_mean_supply_needs_the_whole_window():
         loop.mean_supply(time, np.full_like(time, -2e-3), 0.0, 40e-9)
     with pytest.raises(LoopError):
         loop.mean_supply(time, np.full_like(time, -2e-3), 50e-9, 60e-9)
+
+
+def test_half_difference_cancels_a_shared_drift():
+    shape = np.exp(-np.arange(25) / 6.0)
+    drift = np.linspace(-1e-12, 16e-12, 25)
+    plus, minus = 100e-12 * shape + drift, -100e-12 * shape + drift
+    assert loop.half_difference(plus, minus) == pytest.approx(100e-12 * shape, rel=1e-9)
+
+
+def test_half_difference_of_unequal_steps_is_their_mean():
+    shape = np.ones(25)
+    assert loop.half_difference(120e-12 * shape, -80e-12 * shape)[0] == pytest.approx(100e-12)
+    assert loop.half_difference(80e-12 * shape, -120e-12 * shape)[0] == pytest.approx(100e-12)
+
+
+def test_half_difference_with_swapped_runs_fails():
+    shape = np.ones(25)
+    with pytest.raises(MeasureError):
+        loop.half_difference(-100e-12 * shape, 100e-12 * shape)
+
+
+@pytest.mark.parametrize("lengths", [(24, 25), (25, 10), (0, 25)])
+def test_half_difference_needs_25_errors_from_each_run(lengths):
+    with pytest.raises(MeasureError):
+        loop.half_difference(np.ones(lengths[0]) * 1e-10, -np.ones(lengths[1]) * 1e-10)
