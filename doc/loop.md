@@ -48,9 +48,9 @@ Every run repeats the pre-runs' start-up (a kick on the tank and on the quadratu
 
 ## Model comparison
 
-The model is compared with the step_plus run over its 25 compared edges. model_error_pct is the largest gap between that run's errors and `model.pll.phase_step_response` of a Corner fitted from the block measurements above, for the same step, as a share of the step. The Corner takes C2 as the filter's own plus the pump's load at the crossover, and the oscillator's load as its varactor branch. Whatever the run adds of its own (the loop's static error, any drift of the oscillator) counts against the model, so the bench also prints half the sum of the two runs over their first eleven edges, from which the steps cancel.
+Both step runs last 25 compared edges, and the model is compared with half their difference. model_error_pct is the largest gap between that half difference and `model.pll.phase_step_response` of a Corner fitted from the block measurements above, for the same step (model_step_ps, about 100 ps), as a share of the step. The Corner takes C2 as the filter's own plus the pump's load at the crossover, and the oscillator's load as its varactor branch. A drift that both runs share from the start (the oscillator's, or the loop's static error) cancels in the difference, and the bench also prints half the sum of the two runs over their first eleven edges, which is that common part.
 
-The runs used to last 25 edges each, and the model was compared with half their difference, because the oscillator drifted by several MHz for hundreds of ns after start-up. That drift came from the bias of the band bank's off drains and of the varactor gates (see the varactor-tap-drift note). With those biases now settling within about 40 ns, the minus run stops at its eleventh edge, which saves about 14 reference periods of the whole transistor deck a corner.
+For a while the minus run stopped at its eleventh edge and the model was compared with the plus run alone, which saved about 14 reference periods of the whole transistor deck a corner. With the codes of the recentred tail banks the start drift grew, and run C5 read 29.71 / 20.18 / 54.04% on that measure (see the loop-model-start-drift note). The half difference gives 2.79 / 1.86 / 0.73% on the same circuits (runs LC6T, LC6S and LC6F, `signoff sim` of the loop bench on commit 9603741, 2026-12-22).
 
 ## Solver and operating point
 
