@@ -18,7 +18,7 @@ MONTAIL is a 3.2 GHz integer-N charge-pump LC PLL on SKY130 that clocks the CK a
 
 ## Results
 
-Every figure in this section comes from run C5 unless its line names another run. Run C5 is `.ci/run` on a clean clone of commit 230b2de on 2026-12-22 (21:15 UTC), with the stock ngspice 45, an empty HOME and CI=true. It took 24 minutes 51 seconds on 8 cores and 9,766 CPU seconds (162.8 CPU-minutes) in the sign-off run. It ended `SIGNOFF FAIL` on two items off the pending list: model_agreement, which read the step runs' start drift (29.71 / 20.18 / 54.04%), and the pending row of vmid_settle, which was met at every corner. Commit 9603741 mends both, and the loop figures in the table come from its loop bench at each corner (runs LC6T, LC6S and LC6F, `signoff sim` on 2026-12-22). No circuit changed between C5 and those runs. Values are tt / ss / ff. Transistor figures are schematic simulations with estimated wire loads (no block is drawn yet). Model figures come from the sampled loop model fitted to that corner's block runs. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
+Every figure in this section comes from run C5 unless its line names another run. Run C5 is `.ci/run` on a clean clone of commit 230b2de on 2026-12-22 (21:15 UTC), with the stock ngspice 45, an empty HOME and CI=true. It took 24 minutes 51 seconds on 8 cores and 9,766 CPU seconds (162.8 CPU-minutes) in the sign-off run. It ended `SIGNOFF FAIL` on two items off the pending list: model_agreement, which read the step runs' start drift (29.71 / 20.18 / 54.04%), and the pending row of vmid_settle, which was met at every corner. Commit 9603741 mends both, and the loop figures in the table come from its loop bench at each corner (runs LC6T, LC6S and LC6F, `signoff sim` on 2026-12-22). No circuit changed between C5 and those runs. Run C6, `.ci/run` on a clean clone of commit 0fdd820 (22:03 UTC, the same way), gave every figure of the table to the last digit printed, model_agreement included, in 22 minutes 51 seconds and 9,872 CPU seconds (164.5 CPU-minutes) of sign-off, and ended `SIGNOFF OPEN`. Values are tt / ss / ff. Transistor figures are schematic simulations with estimated wire loads (no block is drawn yet). Model figures come from the sampled loop model fitted to that corner's block runs. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
 | row | limit | tt / ss / ff | from |
 |---|---|---|---|
