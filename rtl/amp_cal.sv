@@ -71,6 +71,17 @@ module amp_cal #(
   assign found_level = over ? level : fallback_level;
   assign ceiling     = cur_override ? cur_value : 3'd7;
 
+  // FAULT: cur 0 in fallback, the outputs kept off until run is cleared
+  task automatic enter_fault();
+    cur      <= '0;
+    tail     <= 3'd4;
+    fallback <= 1'b1;
+    cal_fail <= 1'b1;
+    fault    <= 1'b1;
+    done     <= 1'b1;
+    state    <= IDLE;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state          <= IDLE;
@@ -136,10 +147,7 @@ module amp_cal #(
               if (over) begin
                 state <= VERIFY_TOP;
               end else begin
-                cal_fail <= 1'b1;
-                fault    <= 1'b1;
-                done     <= 1'b1;
-                state    <= IDLE;
+                enter_fault();
               end
             end
 
@@ -151,10 +159,7 @@ module amp_cal #(
             end else if (decided) begin
               busy <= 1'b0;
               if (over) begin
-                cal_fail <= 1'b1;
-                fault    <= 1'b1;
-                done     <= 1'b1;
-                state    <= IDLE;
+                enter_fault();
               end else begin
                 fallback <= 1'b0;
                 state    <= CURRENT;
@@ -194,12 +199,7 @@ module amp_cal #(
                 bit_index <= bit_index - 3'd1;
               end else if (found_level == '0) begin
                 // Level 0 tripped at cur 0, so a fallback level of 0 here is a comparator fault.
-                cur      <= '0;
-                tail     <= 3'd4;
-                cal_fail <= 1'b1;
-                fault    <= 1'b1;
-                done     <= 1'b1;
-                state    <= IDLE;
+                enter_fault();
               end else begin
                 fallback <= 1'b0;
                 tail     <= 3'd0;
@@ -245,13 +245,7 @@ module amp_cal #(
                 done  <= 1'b1;
                 state <= IDLE;
               end else if (cur == 3'd0 || retries == 3'(RETRIES)) begin
-                cur      <= '0;
-                tail     <= 3'd4;
-                fallback <= 1'b1;
-                cal_fail <= 1'b1;
-                fault    <= 1'b1;
-                done     <= 1'b1;
-                state    <= IDLE;
+                enter_fault();
               end else begin
                 cur            <= cur - 3'd1;
                 retries        <= retries + 3'd1;
@@ -271,12 +265,7 @@ module amp_cal #(
             end else if (decided) begin
               busy <= 1'b0;
               if (over && cur == 3'd0) begin
-                tail     <= 3'd4;
-                fallback <= 1'b1;
-                cal_fail <= 1'b1;
-                fault    <= 1'b1;
-                done     <= 1'b1;
-                state    <= IDLE;
+                enter_fault();
               end else if (over) begin
                 cur <= cur - 3'd1;
                 // In lock the next strobe comes with the timer, so that the loop settles between steps.
