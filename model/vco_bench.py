@@ -574,11 +574,10 @@ class Bench:
         self.runs += count
         self.sessions += 1
         log = (folder / "ngspice.log").read_text()
-        done = process
         bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|"
                                                             r"Unable to open|no such vector|could not find|not available", line)]
-        if done.returncode or bad:
-            raise VcoError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
+        if process.returncode or bad:
+            raise VcoError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(process.returncode)])[0].strip()}")
         return read_waves(folder / "waves.data", names)
 
     def session(self, settings, tag, full=False, vdd=None, temp=None, first=FIRST_LENGTH):
