@@ -21,6 +21,7 @@ OSCILLATOR_STOP = 9e-9
 CHAIN_STOPS = (13e-9, 23e-9)
 CHAIN_SETTLE = 6e-9
 KVCO_SPAN = 0.05                # each side of the lock point
+WINDOW_OFFSETS = (-0.35, -0.175, 0.0, 0.175, 0.35)  # lock points that calibration allows, from vmid
 KVCO_GUESS = 55e6
 BAND_BITS = 5
 FALLBACK_CODES = (0, 16, 31)
@@ -320,6 +321,37 @@ def kvco(workdir, header, netlist, vdd, band, f_band, vmid, tail, cur, fallback=
     return (gain, lock, float(np.mean(delays)) if delays else None), runner.cpu
 
 
+def local_slopes(points, span):
+    """Slope at each centre from the frequencies at centre - span and centre + span. points maps each centre to
+    that pair (Hz). Returns [(centre, Hz/V)] in centre order."""
+    if span <= 0 or not points:
+        raise BlockError("local slopes need a positive span and at least one point")
+    slopes = []
+    for centre in sorted(points):
+        low, high = points[centre]
+        if not (math.isfinite(low) and math.isfinite(high)):
+            raise BlockError(f"no frequency either side of {centre:.3f} V")
+        slopes.append((centre, (high - low) / (2 * span)))
+    return slopes
+
+
+def kvco_window(workdir, header, netlist, vdd, band, vmid, tail, cur, fallback=False, offsets=WINDOW_OFFSETS,
+                span=KVCO_SPAN):
+    """KVCO at vmid plus each offset at one band, from the loaded oscillator span either side of each point.
+    Returns ([(vctrl, kvco_hz_per_v)], cpu_s)."""
+    runner = Runner(workdir, header, netlist, vdd)
+    points = {}
+    for index, offset in enumerate(offsets):
+        centre = vmid + offset
+        points[centre] = tuple(oscillator_frequency(runner, f"window_{index}_{side:+d}", band, centre + side * span, tail, cur,
+                                                    fallback) for side in (-1, 1))
+    slopes = local_slopes(points, span)
+    flat = [(centre, slope) for centre, slope in slopes if slope <= 0]
+    if flat:
+        raise BlockError(f"the VCO does not tune up with vctrl at band {band} near {flat[0][0]:.3f} V")
+    return slopes, runner.cpu
+
+
 # PUMP AND PFD
 
 def pump_deck(runner, vctrl, lags):
@@ -502,28 +534,38 @@ def fit_filter(freq, admittance, band=AC_FIT):
     return final if final[3] <= best[3] else best
 
 
-def filter_values(workdir, header, netlist, vdd, band, tail, cur, vctrl, icp, kvco, n=32):
-    """R, C1 and C2 of the loop filter from an AC run of the filter alone, and the capacitance of the rest of
-    vctrl's load (pump on without a pulse, the VCO's varactors and wells at this band and vctrl) from a second
-    AC run, taken at the crossover icp R kvco / (2 pi n) and added to C2. The load is not a plain capacitor
-    (the varactor wells are fed through resistors), so it is read where it sets the phase margin.
-    The load is also fitted as a capacitor in parallel with one RC branch, for the model's varactor branch.
-    Returns ({r, c1, c2, c2_filter, c_load, at_hz, fit_error, c_var_fast, c_var_branch, r_var_branch,
-    branch_fit_error}, cpu_s)."""
+def filter_values(workdir, header, netlist, vdd, band, tail, cur, vctrl, icp, kvco, fallback=False, n=32):
+    """R, C1 and C2 of the loop filter from an AC run of the filter alone, and the rest of vctrl's load from two
+    more: the VCO alone, fitted as the varactor branch because the oscillator follows the voltage across its
+    varactors, and the pump alone (its replica amplifier sees vctrl through 1 MOhm and 0.5 pF), which tunes
+    nothing and joins C2 at the crossover icp R kvco / (2 pi n). The model and loop benches both take their
+    Corner from this. Returns ({r, c1, c2_filter, c_pump, c_vco, c2, at_hz, fit_error, c_var_fast,
+    c_var_branch, r_var_branch, branch_fit_error}, cpu_s)."""
     runner = Runner(workdir, header, netlist, vdd)
     folder, _ = runner.simulate("filter_ac", admittance_deck(runner, [runner.instance("lf", "loop_filter", {"vss": "0"})], {}, vctrl))
-    r, c1, c2, error = fit_filter(*read_admittance(folder / "admittance.data"))
-    levels = codes(band, tail, cur, False) | {"pd": 0, "cp_en": 1, "vctrl_hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    parts = [runner.instance("bias", "bias", {"vss": "0"}),
-             runner.instance("vco", "vco", {"vss": "0", "outp": "tankp", "outn": "tankn"}),
-             runner.instance("cp", "charge_pump", {"vss": "0"})]
-    folder, _ = runner.simulate("load_ac", admittance_deck(runner, parts, levels, vctrl))
-    freq, admittance = read_admittance(folder / "admittance.data")
+    r, c1, c2_filter, error = fit_filter(*read_admittance(folder / "admittance.data"))
     at_hz = icp * r * kvco / (2 * math.pi * n)
-    load = load_capacitance(freq, admittance, at_hz)
-    fast, branch, series, branch_error = fit_branch(freq, admittance)
-    return {"r": r, "c1": c1, "c2": c2 + load, "c2_filter": c2, "c_load": load, "at_hz": at_hz, "fit_error": error,
-            "c_var_fast": fast, "c_var_branch": branch, "r_var_branch": series, "branch_fit_error": branch_error}, runner.cpu
+    load = vctrl_load(runner, "", band, tail, cur, fallback, vctrl, at_hz)
+    return {"r": r, "c1": c1, "c2_filter": c2_filter, "c2": c2_filter + load["c_pump"] + load["c_vco"], "at_hz": at_hz,
+            "fit_error": error} | load, runner.cpu
+
+
+def vctrl_load(runner, label, band, tail, cur, fallback, vctrl, at_hz):
+    """The VCO's load on vctrl fitted as the varactor branch, and the pump's read at at_hz, each from an AC run of
+    its own at this vctrl. Returns {c_var_fast, c_var_branch, r_var_branch, branch_fit_error, c_pump, c_vco}."""
+    ground = {"vss": "0"}
+    levels = codes(band, tail, cur, fallback) | {"pd": 0}
+    vco = [runner.instance("bias", "bias", ground), runner.instance("vco", "vco", ground | {"outp": "tankp", "outn": "tankn"})]
+    folder, _ = runner.simulate(f"vco_ac{label}", admittance_deck(runner, vco, levels, vctrl))
+    vco_y = read_admittance(folder / "admittance.data")
+    fast, branch, series, branch_error = fit_branch(*vco_y)
+
+    levels = {"pd": 0, "cp_en": 1, "vctrl_hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    pump = [runner.instance("bias", "bias", ground), runner.instance("cp", "charge_pump", ground)]
+    folder, _ = runner.simulate(f"pump_ac{label}", admittance_deck(runner, pump, levels, vctrl))
+    return {"c_var_fast": fast, "c_var_branch": branch, "r_var_branch": series, "branch_fit_error": branch_error,
+            "c_pump": load_capacitance(*read_admittance(folder / "admittance.data"), at_hz),
+            "c_vco": load_capacitance(*vco_y, at_hz)}
 
 
 def fit_branch(freq, admittance, band=BRANCH_FIT):

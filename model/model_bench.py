@@ -52,7 +52,7 @@ def measure_corner(workdir, header, netlist, vdd, corner_name):
                                                            cur, tables["check_amplitude"])
 
     corner = pll.Corner(name=corner_name, vdd=vdd, vmid=vmid, icp_up=pulses["icp_up"], icp_dn=pulses["icp_dn"],
-                        r=loop_filter["r"], c1=loop_filter["c1"], c2=loop_filter["c2_filter"], kvco=kvco,
+                        r=loop_filter["r"], c1=loop_filter["c1"], c2=loop_filter["c2_filter"] + loop_filter["c_pump"], kvco=kvco,
                         t_reset=pulses["t_reset"], div_delay=delay, bands_tail=tables["tail"], bands_fallback=tables["fallback"],
                         amp_fallback=amplitudes["fallback"], amp_tail=amplitudes["tail"], cmp_levels=comparator.levels(vdd),
                         stress_level_code=comparator.STRESS_CODE, c_var_fast=loop_filter["c_var_fast"],
@@ -60,6 +60,22 @@ def measure_corner(workdir, header, netlist, vdd, corner_name):
     details |= {"band": band, "lock_vctrl": lock, "tables": tables, "pulses": pulses, "filter": loop_filter,
                 "amplitudes": amplitudes}
     return corner, details, cpu
+
+
+def measure_window(workdir, header, netlist, vdd, corner, details):
+    """KVCO and vctrl's load at each lock point that calibration allows, at the lock band, and the Corner fields
+    that change there. Returns ([(vctrl, changes)], cpu_s)."""
+    band, tail, cur = details["band"], details["tail_code"], details["cur_code"]
+    slopes, cpu = blocks.kvco_window(workdir, header, netlist, vdd, band, corner.vmid, tail, cur)
+    runner = blocks.Runner(workdir, header, netlist, vdd)
+    points = []
+    for index, (vctrl, kvco) in enumerate(slopes):
+        at_hz = corner.icp * corner.r * kvco / (2 * math.pi * corner.n)
+        load = blocks.vctrl_load(runner, f"_window_{index}", band, tail, cur, False, vctrl, at_hz)
+        points.append((vctrl, {"kvco": kvco, "c2": details["filter"]["c2_filter"] + load["c_pump"],
+                               "c_var_fast": load["c_var_fast"], "c_var_branch": load["c_var_branch"],
+                               "r_var_branch": load["r_var_branch"]}))
+    return points, cpu + runner.cpu
 
 
 # FIGURES
@@ -81,7 +97,8 @@ def main():
         print(f"r_kohm = {corner.r / 1e3:.3f}")
         print(f"c1_pf = {corner.c1 * 1e12:.3f}")
         print(f"c2_pf = {pll.c2_at(corner, pll.crossover(corner)) * 1e12:.4f}")
-        print(f"c2_filter_pf = {corner.c2 * 1e12:.4f}")
+        print(f"c2_filter_pf = {details['filter']['c2_filter'] * 1e12:.4f}")
+        print(f"c_pump_pf = {details['filter']['c_pump'] * 1e12:.4f}")
         print(f"c_var_fast_pf = {corner.c_var_fast * 1e12:.4f}")
         print(f"c_var_branch_pf = {corner.c_var_branch * 1e12:.4f}")
         print(f"r_var_branch_kohm = {corner.r_var_branch / 1e3:.2f}")
@@ -102,6 +119,22 @@ def main():
         print(f"amp_tail_v = {details['tables']['check_amplitude']['tail']:.4f}")
         print(f"amp_fallback_v = {details['tables']['check_amplitude']['fallback']:.4f}")
         print(f"tail_gain_best_pct = {(max(details['amplitudes']['tail_gain']) - 1) * 100:.3f}")
+        sys.stdout.flush()
+
+        points, cpu["window"] = measure_window(folder, header, netlist, vdd, corner, details)
+        results = pll.lock_window(corner, [changes for _, changes in points])
+        for index, ((vctrl, changes), (bandwidth, peaking)) in enumerate(zip(points, results)):
+            print(f"window_{index}_vctrl_v = {vctrl:.4f}")
+            print(f"window_{index}_kvco_mhz_per_v = {changes['kvco'] / 1e6:.3f}")
+            print(f"window_{index}_c_var_fast_pf = {changes['c_var_fast'] * 1e12:.4f}")
+            print(f"window_{index}_bandwidth_mhz = {bandwidth / 1e6:.4f}")
+            print(f"window_{index}_peaking_db = {peaking:.4f}")
+        low, high, worst = pll.window_extremes(results)
+        print(f"bandwidth_low_mhz = {low / 1e6:.4f}")
+        print(f"bandwidth_high_mhz = {high / 1e6:.4f}")
+        print(f"peaking_window_db = {worst:.4f}")
+        print("# lock window: vctrl from vmid - 0.35 V to vmid + 0.35 V at the lock band, KVCO from the oscillator "
+              "50 mV either side of each point")
         sys.stdout.flush()
 
         pump_density, cpu["pump_noise"] = blocks.pump_noise_density(folder, header, netlist, vdd, details["lock_vctrl"])

@@ -2,7 +2,7 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import asdict, dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -501,6 +501,28 @@ def closed_loop(corner, points=4000):
     y0, y1 = magnitude[index - 1], magnitude[index]
     bandwidth = 10 ** (x0 + (-3 - y0) * (x1 - x0) / (y1 - y0))
     return bandwidth, max(0.0, float(np.max(magnitude)))
+
+
+def lock_window(corner, points):
+    """Bandwidth and peaking at each lock point of the window. points lists the Corner fields that change there
+    (kvco, and the vctrl load as measured at that point). Returns [(bandwidth_hz, peaking_db)] in that order."""
+    if not points:
+        raise ModelError("the lock window has no points")
+    results = []
+    for changes in points:
+        unknown = set(changes) - {item.name for item in fields(Corner)}
+        if unknown:
+            raise ModelError(f"a lock window point changes unknown fields {sorted(unknown)}")
+        results.append(closed_loop(replace(corner, **changes)))
+    return results
+
+
+def window_extremes(results):
+    """Least and greatest bandwidth and greatest peaking over the window's (bandwidth, peaking) pairs."""
+    if not results:
+        raise ModelError("the lock window has no results")
+    bandwidths = [bandwidth for bandwidth, _ in results]
+    return min(bandwidths), max(bandwidths), max(peaking for _, peaking in results)
 
 
 def crossover(corner):
