@@ -8,7 +8,7 @@
 
 * BIAS, PFD, PUMP AND FILTER
 xbias vdd vss pd ib_vco ib_cp ib_cml ib_cmp vmid bias
-xpfd vdd vss pd ref fb_clk up upb dn dnb near pfd
+xpfd vdd vss pd cp_en ref fb_clk up upb dn dnb near pfd
 xcp vdd vss up upb dn dnb cp_en vctrl_hold vmid ib_cp vctrl charge_pump
 xlf vctrl vss loop_filter
 

@@ -436,6 +436,23 @@ def pump_currents(workdir, header, netlist, vdd, vctrl):
     return (up, dn, results[0][1]), runner.cpu
 
 
+def hold_leakage(workdir, header, netlist, vdd, band, tail, cur, vctrl, fallback=False):
+    """DC current into vctrl, held at a source, from the pump with cp_en low and the VCO's varactors, with vctrl
+    released from vmid. This is what moves vctrl while the pump is frozen over a loss of reference.
+    Returns (amperes into vctrl, cpu_s)."""
+    runner = Runner(workdir, header, netlist, vdd)
+    lines = runner.head("montail vctrl leakage")
+    lines += runner.drives(codes(band, tail, cur, fallback) | {"pd": 0, "cp_en": 0, "vctrl_hold": 0, "up": 0, "upb": 1,
+                                                                "dn": 0, "dnb": 1})
+    lines += ["", "* BLOCKS", runner.instance("bias", "bias", {"vss": "0"}), runner.instance("cp", "charge_pump", {"vss": "0"}),
+              runner.instance("vco", "vco", {"vss": "0", "outp": "tankp", "outn": "tankn"}),
+              f"vsense vctrl 0 {vctrl:.6f}",
+              "", ".control", "set num_threads=1", "op", "print i(vsense)", "quit", ".endc", ".end"]
+    _, log = runner.simulate("hold_leakage", "\n".join(lines) + "\n")
+    # Current that the blocks push into vctrl enters the sense source at its positive end.
+    return printed(log, "i(vsense)"), runner.cpu
+
+
 def printed(log, name):
     found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
     if len(found) != 1:

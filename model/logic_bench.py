@@ -116,7 +116,7 @@ def run_model_cases(corner_json, workdir):
         values = json.loads(figures.read_text())
     except (OSError, ValueError) as error:
         raise LogicBenchError(f"{figures}: no figures from the model cases ({error})") from None
-    for name in ("coldstart_us", "relock_us", "relock_band_shift"):
+    for name in ("coldstart_us", "relock_us", "relock_late_us", "relock_band_shift"):
         if not isinstance(values.get(name), (int, float)):
             raise LogicBenchError(f"{figures}: {name} missing")
     values["failures"] = sum(1 for outcome in results.values() if outcome != "pass")

@@ -32,12 +32,12 @@ CHECK_CYCLES = 10
 MODEL_CYCLES = 25
 STEP = 6.25e-12               # 50 steps a VCO cycle
 FB_STEP = 100e-12             # behavioural runs, where fb_clk is the fastest signal
-SETTLE_RUN = 1.2e-6           # after the pump is enabled
+SETTLE_RUN = 3.6e-6           # after the pump is enabled; the zero R C1 is 0.88 us
 FULL_RUN = 1.2e-6
 TUNE_STOP = 25e-9
 PRE_STOP = 27e-9
 START_UP = 15e-9              # oscillator and divider settled, from the pre-runs
-LEAD_IN = 500e-12             # lag of the one reference edge before the pump is enabled
+LEAD_IN = 500e-12             # lag of the lead-in reference edge, whose falling edge releases the PFD
 TUNE_SPAN = 0.05
 VCTRL_LOW = 0.35              # pump window
 KVCO_GUESS = 55e6
@@ -379,21 +379,6 @@ def edge_time(time, value, low, high, after):
     return float(ends[0] - starts[0])
 
 
-def chain_delay(stages, fb_edge):
-    """Delay from the tank to a feedback edge, stage by stage back along the chain. stages lists each stage's
-    edge times from the feedback side towards the tank; each edge is taken as caused by the latest edge of the
-    stage before it."""
-    delay, edge = 0.0, fb_edge
-    for edges in stages:
-        earlier = np.asarray(edges, float)
-        earlier = earlier[earlier < edge]
-        if not len(earlier):
-            raise MeasureError("a stage has no edge before the one it should have caused")
-        delay += edge - earlier[-1]
-        edge = earlier[-1]
-    return delay
-
-
 # TUNING
 
 def tank_frequencies(bench, points):
@@ -444,7 +429,7 @@ def prerun(bench, band, guess, outputs=0):
     compared feedback edge at that vctrl, interpolated between the runs. The first run also gives the
     feedback edge and the divider chain's delay."""
     vdd = bench.vdd
-    saves = ("fb_clk", "x1.tankp", "x1.tankn", "x1.ip", "x1.in", "x1.ck0_raw")
+    saves = ("fb_clk", "x1.tankp", "x1.tankn", "x1.ip", "x1.in", "x1.ck0_raw") + tuple(f"x1.xfb.clock{stage}" for stage in range(1, 5))
     voltages = [guess - TUNE_SPAN, guess + TUNE_SPAN]
     jobs = [bench.start(f"prerun_v{vctrl * 1e3:.0f}", bench.deck(band, vctrl, PRE_STOP, saves=saves, outputs=outputs))
             for vctrl in voltages]
@@ -471,17 +456,15 @@ def prerun(bench, band, guess, outputs=0):
     slope, intercept = np.polyfit(voltages, same, 1)
 
     time, fb = waves["fb_clk"]
-    _, tankp = waves["x1.tankp"]
-    _, tankn = waves["x1.tankn"]
-    _, ip = waves["x1.ip"]
-    _, inn = waves["x1.in"]
-    _, ck0 = waves["x1.ck0_raw"]
-    tank = np.sort(np.concatenate([measure.crossings(time, tankp - tankn, 0.0, edge) for edge in ("rise", "fall")]))
-    quad = np.sort(np.concatenate([measure.crossings(time, ip - inn, 0.0, edge) for edge in ("rise", "fall")]))
-    clock = measure.crossings(time, ck0, vdd / 2, "rise")
+    # The TSPC divider acts on the falling edge of ck0_raw, so the chain is traced stage by stage as the model
+    # bench traces it.
+    try:
+        delay, _ = blocks.chain_delay({name[3:] if name.startswith("x1.") else name: wave for name, wave in waves.items()}, vdd)
+    except blocks.BlockError as error:
+        raise LoopError(str(error)) from None
     return {"first": slope * vctrl + intercept, "vctrl": vctrl, "found": kvco * vctrl + offset, "kvco": kvco,
             "voltages": voltages, "freq": list(freq), "fb_rise": edge_time(time, fb, 0.1 * vdd, 0.9 * vdd, chosen - T_REF / 2),
-            "div_delay": chain_delay([clock, quad, tank], chosen)}
+            "div_delay": delay}
 
 
 def behavioural_prerun(bench, band, vctrl, fit):
@@ -517,41 +500,21 @@ def measure_blocks(bench, band, vctrl, kvco):
 
 
 def vctrl_loads(workdir, header, netlist, vdd, band, codes, vctrl, icp, kvco):
-    """Filter, oscillator and pump on vctrl, each from an AC run of its own. Only the oscillator's load is
-    fitted as the varactor branch, because the oscillator follows the voltage across the varactors. The pump's
-    load (its replica amplifier sees vctrl through 1 MOhm and 0.5 pF) does not tune anything, so it joins C2
-    at the crossover."""
-    runner = blocks.Runner(workdir, header, netlist, vdd)
-    ground = {"vss": "0"}
-    folder, _ = runner.simulate("filter_ac", blocks.admittance_deck(runner, [runner.instance("lf", "loop_filter", ground)], {}, vctrl))
-    r, c1, c2_filter, _ = blocks.fit_filter(*blocks.read_admittance(folder / "admittance.data"))
-    at_hz = icp * r * kvco / (2 * math.pi * N)
-
-    levels = blocks.codes(band, codes["tail"], codes["cur"], codes["fallback"]) | {"pd": 0}
-    vco = [runner.instance("bias", "bias", ground), runner.instance("vco", "vco", ground | {"outp": "tankp", "outn": "tankn"})]
-    folder, _ = runner.simulate("vco_ac", blocks.admittance_deck(runner, vco, levels, vctrl))
-    vco_y = blocks.read_admittance(folder / "admittance.data")
-    fast, branch, series, _ = blocks.fit_branch(*vco_y)
-
-    levels = {"pd": 0, "cp_en": 1, "vctrl_hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    pump = [runner.instance("bias", "bias", ground), runner.instance("cp", "charge_pump", ground)]
-    folder, _ = runner.simulate("pump_ac", blocks.admittance_deck(runner, pump, levels, vctrl))
-    pump_c = blocks.load_capacitance(*blocks.read_admittance(folder / "admittance.data"), at_hz)
-    vco_c = blocks.load_capacitance(*vco_y, at_hz)
-    return {"r": r, "c1": c1, "c2_filter": c2_filter, "c_pump": pump_c, "c_vco": vco_c, "at_hz": at_hz,
-            "c2": c2_filter + pump_c + vco_c, "c_var_fast": fast, "c_var_branch": branch, "r_var_branch": series}, runner.cpu
+    """Filter, oscillator and pump on vctrl, fitted as the model bench fits them."""
+    return blocks.filter_values(workdir, header, netlist, vdd, band, codes["tail"], codes["cur"], vctrl, icp, kvco,
+                                fallback=codes["fallback"])
 
 
 # LOCK
 
 def placement(first, offset):
-    """Reference edges for a run whose first compared feedback edge is first, and the pump's enable time.
+    """The pump's enable time and the reference edges for a run whose first compared feedback edge is first.
 
-    One reference edge comes a period earlier, LEAD_IN behind the feedback edge there, while the pump is still
-    off. It clears whatever the PFD holds from the feedback edges of start-up, so that every later reference
-    edge is paired with the feedback edge nearest to it. Without it the PFD pairs each reference edge with the
-    feedback edge before it, a whole period away. The pump is enabled midway to the first compared edge."""
-    return first - T_REF / 2, [first - T_REF + LEAD_IN, first + offset]
+    The PFD stays in reset until the first reference falling edge after cp_en rises. So the pump is enabled a
+    quarter period before the falling edge of a lead-in reference edge, which comes a period before the first
+    compared edge and LEAD_IN behind the feedback edge there. The release falls midway between the lead-in and
+    the first compared edge, and the feedback edges of start-up find the PFD cleared."""
+    return first - 3 * T_REF / 4, [first - T_REF + LEAD_IN, first + offset]
 
 
 def paired_errors(waves, vdd, enable_at):
@@ -574,22 +537,38 @@ def full_lock(bench, band, pre, offset=START_OFFSET, length=FULL_RUN, saves=("re
     return times, errors, enable_at, waves
 
 
+def settled_figures(errors, window=WINDOW):
+    """Largest error, mean error and drift of the mean over the last `window` errors. The drift is the magnitude
+    of the change in mean from the `window` errors before them, so it needs twice `window` errors."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or len(errors) < 2 * window:
+        raise MeasureError(f"{2 * window} errors needed to judge the settling, have {errors.size}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("an error is nan or inf")
+    last, before = errors[-window:], errors[-2 * window:-window]
+    return {"phase_error": float(np.max(np.abs(last))), "static_error": float(np.mean(last)),
+            "drift": float(abs(np.mean(last) - np.mean(before)))}
+
+
 def report_settling(bench, times, errors, enable_at, waves, run):
-    if len(errors) < WINDOW + 5:
+    if len(errors) < 2 * WINDOW + 5:
         raise LoopError(f"only {len(errors)} reference edges were paired with feedback edges in the {run} run")
+    figures = settled_figures(errors)
     settle = measure.settling_time(times, errors, LOCK_LIMIT, enable_at)
-    last = errors[-WINDOW:]
     np.savetxt(bench.folder / "phase_error.txt", np.column_stack([times, errors]), header="ref edge (s), fb minus ref (s)")
     after = (times[-1] - enable_at - settle) / T_REF if settle is not None else 0
     print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
     print(f"start_error_signed_ps = {errors[0] * 1e12:.2f}")
-    print(f"phase_error_ps = {np.max(np.abs(last)) * 1e12:.2f}")
-    print(f"mean_error_ps = {np.mean(last) * 1e12:.2f}")
+    print(f"phase_error_ps = {figures['phase_error'] * 1e12:.2f}")
+    print(f"static_error_ps = {figures['static_error'] * 1e12:.2f}")
+    print(f"drift_ps = {figures['drift'] * 1e12:.2f}")
     print(f"settle_us = {(settle if settle is not None else times[-1] - enable_at) * 1e6:.4f}")
     print(f"settled = {int(settle is not None and after >= WINDOW)}")
+    print(f"run_us = {(times[-1] - enable_at) * 1e6:.3f}")
     _, vc = waves["vctrl"]
     print(f"vctrl_final_v = {vc[-1]:.4f}")
-    print(f"# {run} run: start_error_ps, phase_error_ps, mean_error_ps, settle_us, settled, vctrl_final_v")
+    print(f"# {run} run: start_error_ps, phase_error_ps, static_error_ps (mean of the last 20 cycles), drift_ps "
+          "(change of that mean from the 20 cycles before), settle_us, settled, vctrl_final_v")
 
 
 def two_runs(bench, band, pre, values, kvco, tried):

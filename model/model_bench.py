@@ -45,6 +45,7 @@ def measure_corner(workdir, header, netlist, vdd, corner_name):
     pulses, cpu["pump_pulses"] = blocks.pump_pulses(workdir, header, netlist, vdd, lock)
     icp = (pulses["icp_up"] + pulses["icp_dn"]) / 2
     loop_filter, cpu["vctrl_ac"] = blocks.filter_values(workdir, header, netlist, vdd, band, tail, cur, lock, icp, kvco)
+    leak, cpu["leakage"] = blocks.hold_leakage(workdir, header, netlist, vdd, band, tail, cur, lock)
     if delay is None:
         (delay, _), cpu["divider"] = blocks.divider_delay(workdir, header, netlist, vdd, band, lock, tail, cur)
 
@@ -56,7 +57,7 @@ def measure_corner(workdir, header, netlist, vdd, corner_name):
                         t_reset=pulses["t_reset"], div_delay=delay, bands_tail=tables["tail"], bands_fallback=tables["fallback"],
                         amp_fallback=amplitudes["fallback"], amp_tail=amplitudes["tail"], cmp_levels=comparator.levels(vdd),
                         stress_level_code=comparator.STRESS_CODE, c_var_fast=loop_filter["c_var_fast"],
-                        c_var_branch=loop_filter["c_var_branch"], r_var_branch=loop_filter["r_var_branch"])
+                        c_var_branch=loop_filter["c_var_branch"], r_var_branch=loop_filter["r_var_branch"], i_hold_leak=leak)
     details |= {"band": band, "lock_vctrl": lock, "tables": tables, "pulses": pulses, "filter": loop_filter,
                 "amplitudes": amplitudes}
     return corner, details, cpu
@@ -105,6 +106,7 @@ def main():
         print(f"vctrl_load_fit_error_pct = {details['filter']['branch_fit_error'] * 100:.3f}")
         print(f"kvco_mhz_per_v = {corner.kvco / 1e6:.3f}")
         print(f"t_reset_ps = {corner.t_reset * 1e12:.2f}")
+        print(f"hold_leak_na = {corner.i_hold_leak * 1e9:.4f}")
         print(f"div_delay_ps = {corner.div_delay * 1e12:.2f}")
         print(f"fc_mhz = {pll.crossover(corner) / 1e6:.4f}")
         print(f"third_pole_ratio = {pll.third_pole_ratio(corner):.3f}")
@@ -152,6 +154,7 @@ def main():
         cpu["logic"] = logic_bench.children_cpu() - before
         print(f"coldstart_us = {cases['coldstart_us']:.3f}")
         print(f"relock_us = {cases['relock_us']:.3f}")
+        print(f"relock_late_us = {cases['relock_late_us']:.3f}")
         print(f"relock_band_shift = {cases['relock_band_shift']}")
         print(f"logic_failures = {cases['failures']}")
         for name, seconds in cpu.items():

@@ -77,16 +77,32 @@ def charge(time, current, start, stop):
     return float(np.trapezoid(values, grid))
 
 
+def line_phasor(time, value, start, frequency):
+    """Complex amplitude of the line at frequency over exactly one of its periods from start, its phase taken
+    from start. A straight line through the period's ends is taken off first, so that a slow drift leaks no line."""
+    period = 1 / frequency
+    # On the waveform's own time points, so that a few picoseconds of net charge are not lost between samples.
+    grid, values = window_of(time, value, start, start + period)
+    values = values - (values[0] + (values[-1] - values[0]) * (grid - start) / period)
+    return complex(2 * np.trapezoid(values * np.exp(-2j * np.pi * frequency * (grid - start)), grid) / period)
+
+
 def line_amplitude(time, value, start, frequency):
     """Peak amplitude of the line at frequency over exactly one of its periods from start."""
-    period = 1 / frequency
-    window_of(time, value, start, start + period)
-    grid = np.linspace(start, start + period, 2001)
-    values = np.interp(grid, time, value)
-    # A straight line through the period's ends is taken off, so that a slow drift leaks no line.
-    values = values - np.linspace(values[0], values[-1], len(grid))
-    phasor = np.trapezoid(values * np.exp(-2j * np.pi * frequency * (grid - start)), grid)
-    return float(2 * abs(phasor) / period)
+    return abs(line_phasor(time, value, start, frequency))
+
+
+def line_at(offsets, phasors, offset):
+    """Peak amplitude of the line at one offset, from a straight line through each cycle's complex line against
+    its offset. A cycle's net charge adds about 2|Q|/T to its line, so the line is read where that charge is zero."""
+    offsets, phasors = np.asarray(offsets, float), np.asarray(phasors, complex)
+    if len(offsets) < 2 or len(offsets) != len(phasors) or np.ptp(offsets) == 0:
+        raise MeasureError(f"need two or more distinct offsets with a line each, got {len(offsets)} and {len(phasors)}")
+    if not np.all(np.isfinite(phasors)):
+        raise MeasureError("a line is nan or inf")
+    real = np.polyval(np.polyfit(offsets, phasors.real, 1), offset)
+    imaginary = np.polyval(np.polyfit(offsets, phasors.imag, 1), offset)
+    return float(abs(complex(real, imaginary)))
 
 
 def zero_offset(offsets, charges):
@@ -437,7 +453,10 @@ def static_phase(bench):
     ref_clock = paired(edges["ref_clock"], [ref[nearest]])[0]
     fb_clock = paired(edges["fb_clock"], [fb[nearest]])[0]
     result = {"error": error, "gain": gain, "skew": (fb_clock - fb[nearest]) - (ref_clock - ref[nearest])}
-    result["current_line"] = line_amplitude(time, current, ref[nearest] - 0.3 * T_REF, F_REF)
+    phasors = [line_phasor(time, current, edge - 0.3 * T_REF, F_REF) for edge in ref]
+    result["current_line"] = line_at(measured, phasors, error)
+    result["cycle_line"] = abs(phasors[nearest])
+    result["cycle_offset"] = measured[nearest]
     result["fb_edge"] = rise_time(*waves["fb"], fb[nearest], bench.vdd)
     result["reset"] = reset_width(waves, ref[nearest], bench.vdd)
     result["window"] = window_margins(waves, ref[nearest], fb[nearest], bench.vdd)
@@ -599,8 +618,13 @@ def main():
         print(f"c2_vco_pf = {c_vco * 1e12:.4f}")
         print(f"z100_kohm = {impedance / 1e3:.3f}")
         print(f"i100_ua = {phase['current_line'] * 1e6:.4f}")
+        print(f"i100_cycle_ua = {phase['cycle_line'] * 1e6:.4f}")
+        print(f"cycle_offset_ps = {phase['cycle_offset'] * 1e12:.2f}")
         print(f"v100_mv = {line * 1e3:.4f}")
         print(f"spur_dbc = {spur_dbc(kvco, line):.2f}")
+        print(f"spur_cycle_dbc = {spur_dbc(kvco, phase['cycle_line'] * impedance):.2f}")
+        print("# spur_dbc: the 100 MHz line of the pump current at the fitted zero-charge offset; spur_cycle_dbc: the "
+              "line of the cycle nearest it, which carries that cycle's net charge")
         for group in ("phase", "pump", "oscillator", "vctrl_load"):
             print(f"cpu_{group}_s = {sum(spent for name, spent in bench.spent.items() if name.startswith(group)):.1f}")
         print(f"cpu_s = {bench.cpu:.1f}")

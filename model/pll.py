@@ -54,6 +54,7 @@ class Corner:
     c_var_fast: float = 0.0    # F, vctrl load that the tuning follows at once
     c_var_branch: float = 0.0  # F, vctrl load through the varactor gates' bias, 0 when absent
     r_var_branch: float = 0.0  # ohm, in series with c_var_branch
+    i_hold_leak: float = 0.0   # A into vctrl while the pump is off and vctrl floats
 
     def __post_init__(self):
         if self.vctrl_max is None:
@@ -73,6 +74,8 @@ class Corner:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
                 raise ModelError(f"corner {self.name}: {name} must be a number of at least 0, not {value!r}")
+        if not isinstance(self.i_hold_leak, (int, float)) or not math.isfinite(self.i_hold_leak):
+            raise ModelError(f"corner {self.name}: i_hold_leak must be a finite number, not {self.i_hold_leak!r}")
         if self.c_var_branch > 0 and (self.c_var_fast <= 0 or self.r_var_branch <= 0):
             raise ModelError(f"corner {self.name}: a varactor branch needs c_var_fast and r_var_branch above 0")
         if not self.vctrl_min < self.vmid < self.vctrl_max:
@@ -262,6 +265,8 @@ class SampledLoop:
         self.up = self.dn = False
         self.reset_at = None
         self.up_sample = self.dn_sample = False
+        self.armed = False                         # PFD released from reset
+        self.ref_before = True                     # the last cycle had a reference pulse, so this one starts on its fall
         self.pending = []                          # (time, kind) carried into the next cycle
         self.time = 0.0                            # reference cycles run, in seconds
         self.cycles = 0.0
@@ -338,7 +343,7 @@ class SampledLoop:
 
     def current(self, cp_en):
         if not cp_en:
-            return 0.0
+            return self.corner.i_hold_leak
         return self.corner.icp_up * self.up - self.corner.icp_dn * self.dn
 
     def advance(self, current, time, level=None):
@@ -376,6 +381,8 @@ class SampledLoop:
     def pfd(self, kind, when, events):
         corner = self.corner
         window = corner.t_reset + NEAR_MARGIN
+        if not self.armed and kind in ("ref", "fb"):
+            return
         if kind == "ref":
             self.up = True
             events.append((when + window, "sample_up"))
@@ -399,6 +406,17 @@ class SampledLoop:
         # The hold switch ties vctrl to vmid at once; C1 follows through R.
         if hold:
             self.filter.set(corner.vmid)
+
+        # The PFD is held in reset while cp_en is low and released on the first reference falling edge after
+        # it rises, which is this cycle's start when the last cycle had a reference pulse.
+        if not cp_en:
+            self.armed = False
+            self.up = self.dn = self.up_sample = self.dn_sample = False
+            self.reset_at = None
+            self.pending = []
+        elif not self.armed and self.ref_before:
+            self.armed = True
+        self.ref_before = ref_present
 
         events = [(t, kind) for t, kind in self.pending]
         if ref_present:

@@ -22,7 +22,7 @@ xfb vdd vss pd ck0_raw fb_clk tspc_div16
 xload90 vdd vss ck90_raw tspc_load
 xload180 vdd vss ck180_raw tspc_load
 xload270 vdd vss ck270_raw tspc_load
-xpfd vdd vss pd ref fb_clk up upb dn dnb near pfd
+xpfd vdd vss pd cp_en ref fb_clk up upb dn dnb near pfd
 xcp vdd vss up upb dn dnb cp_en vctrl_hold vmid ib_cp vctrl charge_pump
 xlf vctrl vss loop_filter
 

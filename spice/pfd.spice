@@ -1,4 +1,4 @@
-.subckt pfd vdd vss pd ref fb up upb dn dnb near
+.subckt pfd vdd vss pd cp_en ref fb up upb dn dnb near
 
 * POWER-DOWN
 xpd_inv_p pd_bar pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, static in use
@@ -55,11 +55,11 @@ xup_state_bar_nb up_state_bar_stack1 up_clear_bar up_state_bar_stack2 vss sky130
 xup_state_bar_nc up_state_bar_stack2 reset_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three at 3 um
 xup_pulse_p up_pulse up_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um, drives the output split and the sampler
 xup_pulse_n up_pulse up_state_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet, balanced edges
-* The done gate is a NAND with pd_bar, so pd holds the reset on and up and dn low.
+* The done gate is a NAND with armed, so the release flop holds the reset on and up and dn low.
 xup_done_pa up_done up_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own 2 um copy for the reset so its kick stays off the outputs
-xup_done_pb up_done pd_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds done high in power-down
+xup_done_pb up_done armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds done high until the release
 xup_done_na up_done up_state_bar up_done_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um over 3 um pulls down like one 1 um nfet with less load on state_bar
-xup_done_nb up_done_stack pd_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static gate, twice the switching nfet
+xup_done_nb up_done_stack armed vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static gate, twice the switching nfet
 
 * DOWN FLIP-FLOP
 xdn_keep_pa dn_keep dn_ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, holds set_bar high through a reset
@@ -95,9 +95,9 @@ xdn_state_bar_nc dn_state_bar_stack2 reset_bar vss vss sky130_fd_pr__nfet_01v8 w
 xdn_pulse_p dn_pulse dn_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um, drives the output split and the sampler
 xdn_pulse_n dn_pulse dn_state_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet, balanced edges
 xdn_done_pa dn_done dn_state_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own 2 um copy for the reset so its kick stays off the outputs
-xdn_done_pb dn_done pd_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds done high in power-down
+xdn_done_pb dn_done armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds done high until the release
 xdn_done_na dn_done dn_state_bar dn_done_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um over 3 um pulls down like one 1 um nfet with less load on state_bar
-xdn_done_nb dn_done_stack pd_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static gate, twice the switching nfet
+xdn_done_nb dn_done_stack armed vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static gate, twice the switching nfet
 
 * RESET
 * Two NAND halves with swapped stacks keep the reset delay the same whichever side is late.
@@ -267,6 +267,34 @@ xdn_slave_fb_n dn_slave_hold dn_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.
 xdn_slave_hold_n dn_slave_hold fb_sample_bar dn_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, closes the loop while the clock is low
 xdn_slave_hold_p dn_slave_hold fb_sample dn_slave vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 
+* RELEASE
+* The PFD stays in reset while pd is high or cp_en is low, and is released by the first falling edge of
+* ref_sample after cp_en rises, about half a period from every rising edge, so that a feedback edge left
+* over from a hold or a loss finds both flip-flops cleared. D is tied high, so the flop only sets.
+xclear_pa clear cp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, static in use
+xclear_pb clear pd_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, static in use
+xclear_na clear cp_en clear_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at 2x unit
+xclear_nb clear_stack pd_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at 2x unit
+xclear_bar_p clear_bar clear vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both clear pull-ups and stacks
+xclear_bar_n clear_bar clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
+xrelease_master_pc release_master_bar clear_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the master over its keeper
+xrelease_master_na release_master_bar ref_sample release_master_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the sample flop's clock load
+xrelease_master_nb release_master_stack clear_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at unit
+xrelease_master_inv_p release_master release_master_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xrelease_master_inv_n release_master release_master_bar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
+xrelease_master_keep_p release_master_bar release_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long keeper, loses to the stack
+xrelease_master_keep_n release_master_bar release_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long keeper, loses to the clear
+xrelease_slave_pc release_slave_bar clear_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the slave over its keeper
+xrelease_slave_na release_slave_bar ref_sample_bar release_slave_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the sample flop's clock load
+xrelease_slave_nb release_slave_stack release_master vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair at unit
+xrelease_slave_keep_p release_slave_bar armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long keeper, loses to the stack
+xrelease_slave_keep_n release_slave_bar armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long keeper, loses to the clear
+xarmed_p armed release_slave_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the four done gate inputs
+xarmed_n armed release_slave_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
+* The release flop's clock gates on ref_sample are copied on fb_sample, so the two sampling edges stay matched.
+xfb_sample_dummy vss fb_sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only, as xrelease_master_na
+xfb_sample_bar_dummy vss fb_sample_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only, as xrelease_slave_na
+
 * NEAR OUTPUT
 xnear_pa near_raw_stack up_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair at 4x the nfet
 xnear_pb near_raw dn_late near_raw_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair at 4x the nfet
@@ -290,4 +318,5 @@ cwupb upb vss 5f $ estimated wire load to the pump
 cwdn dn vss 5f $ estimated wire load to the pump
 cwdnb dnb vss 5f $ estimated wire load to the pump
 cwnear near vss 5f $ estimated wire load
+cwarmed armed vss 3f $ estimated wire load, reaches both done gates
 .ends pfd

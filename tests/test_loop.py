@@ -203,17 +203,17 @@ def test_first_edge_needs_a_period_before_it():
 def test_placement_leads_in_behind_feedback():
     enable_at, edges = loop.placement(20.4e-9, -100e-12)
     assert edges == pytest.approx([10.9e-9, 20.3e-9])
-    assert edges[0] < enable_at < edges[1]
+    assert enable_at == pytest.approx(12.9e-9)
 
 
-def test_chain_delay_adds_stages():
-    tank = np.arange(0, 20e-9, T_VCO / 2)
-    quad = tank + 40e-12
-    clock = quad[::2] + 60e-12
-    fb = clock[20] + 150e-12
-    assert loop.chain_delay([clock, quad, tank], fb) == pytest.approx(250e-12)
-    with pytest.raises(MeasureError):
-        loop.chain_delay([clock, quad, tank + 1e-6], fb)
+def test_placement_enables_the_pump_before_the_releasing_fall():
+    # The lead-in's falling edge releases the PFD, so it must come after the enable and well before the next
+    # compared feedback edge.
+    first = 20.4e-9
+    enable_at, edges = loop.placement(first, 100e-12)
+    release = edges[0] + loop.T_REF / 2
+    assert edges[0] < enable_at < release - 2e-9
+    assert release < first - 4e-9
 
 
 def test_mean_supply_of_a_delivering_source():
@@ -262,3 +262,40 @@ def test_half_difference_with_swapped_runs_fails():
 def test_half_difference_needs_25_errors_from_each_run(lengths):
     with pytest.raises(MeasureError):
         loop.half_difference(np.ones(lengths[0]) * 1e-10, -np.ones(lengths[1]) * 1e-10)
+
+
+# SETTLING
+
+def test_settled_figures_known():
+    errors = np.concatenate([np.full(20, 30e-12), np.full(20, 30e-12), [10e-12] * 19 + [-40e-12]])
+    figures = loop.settled_figures(errors)
+    assert figures["phase_error"] == pytest.approx(40e-12)
+    assert figures["static_error"] == pytest.approx((19 * 10e-12 - 40e-12) / 20)
+    assert figures["drift"] == pytest.approx(30e-12 - 7.5e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_is_a_magnitude_of_either_sign(sign):
+    errors = np.concatenate([np.zeros(10), np.full(20, sign * 12e-12), np.full(20, sign * 4e-12)])
+    figures = loop.settled_figures(errors)
+    assert figures["drift"] == pytest.approx(8e-12)
+    assert figures["static_error"] == pytest.approx(sign * 4e-12)
+    assert figures["phase_error"] == pytest.approx(4e-12)
+
+
+def test_drift_doubles_with_twice_the_change():
+    base = np.concatenate([np.full(20, 5e-12), np.full(20, 3e-12)])
+    double = np.concatenate([np.full(20, 5e-12), np.full(20, 1e-12)])
+    assert loop.settled_figures(double)["drift"] == pytest.approx(2 * loop.settled_figures(base)["drift"])
+
+
+def test_settled_figures_judge_only_the_end():
+    start = np.concatenate([[500e-12, -300e-12], np.zeros(40)])
+    figures = loop.settled_figures(start)
+    assert figures == {"phase_error": 0.0, "static_error": 0.0, "drift": 0.0}
+
+
+@pytest.mark.parametrize("errors", [np.zeros(39), np.concatenate([np.zeros(39), [np.nan]]), np.zeros((20, 2))])
+def test_short_or_garbled_errors_fail(errors):
+    with pytest.raises(MeasureError):
+        loop.settled_figures(errors)

@@ -96,6 +96,57 @@ def test_line_amplitude_takes_only_its_own_line():
         pfdcp.line_amplitude(time, value, 25e-9, 100e6)
 
 
+def pump_cycle(offset, mismatch=0.0, current=100e-6, reset=200e-12):
+    """Pump current of one cycle from its reference edge at 3 ns: up from the reference edge and dn from the
+    feedback edge, both until the reset that follows the later one. up is larger by the mismatch."""
+    time = np.linspace(0, 10e-9, 200001)
+    edge = 3e-9
+    end = edge + max(0.0, offset) + reset
+    up = (time >= edge) & (time < end)
+    down = (time >= edge + offset) & (time < end)
+    return time, current * (1 + mismatch) * up - current * down
+
+
+def phasors_at(offsets, mismatch=0.0):
+    return [pfdcp.line_phasor(*pump_cycle(offset, mismatch), 0.0, 100e6) for offset in offsets]
+
+
+def test_line_of_a_net_charge_is_twice_it_over_the_period():
+    charge = 100e-6 * 8e-12
+    assert abs(phasors_at([8e-12])[0]) == pytest.approx(2 * charge / 10e-9, rel=0.01)
+
+
+def test_line_at_zero_charge_of_matched_pulses_is_nil():
+    offsets = [6e-12, -4e-12, 16e-12]
+    assert pfdcp.line_at(offsets, phasors_at(offsets), 0.0) < 1e-2 * abs(phasors_at([6e-12])[0])
+
+
+@pytest.mark.parametrize("mismatch", [0.04, -0.04])
+def test_line_at_the_fitted_offset_is_the_mismatch_line(mismatch):
+    # The zero-charge offset of a mismatched pump, and the line that its pulses leave there.
+    zero = -mismatch * 200e-12 / (1 + mismatch) if mismatch < 0 else -mismatch * 200e-12
+    time, current = pump_cycle(zero, mismatch)
+    assert abs(np.trapezoid(current, time)) < 1e-3 * 100e-6 * 200e-12
+    expected = pfdcp.line_amplitude(time, current, 0.0, 100e6)
+    offsets = [zero - 10e-12, zero, zero + 10e-12]
+    found = pfdcp.line_at(offsets[::2] + [zero + 3e-12], phasors_at(offsets[::2] + [zero + 3e-12], mismatch), zero)
+    assert found == pytest.approx(expected, rel=0.05)
+    assert found < 0.5 * abs(phasors_at([zero + 3e-12], mismatch)[0])
+
+
+def test_line_doubles_with_the_mismatch():
+    single = pfdcp.line_at([-9e-12, -1e-12], phasors_at([-9e-12, -1e-12], 0.02), -0.02 * 200e-12)
+    double = pfdcp.line_at([-13e-12, -3e-12], phasors_at([-13e-12, -3e-12], 0.04), -0.04 * 200e-12)
+    assert double == pytest.approx(2 * single, rel=0.1)
+
+
+@pytest.mark.parametrize("offsets, phasors", [([1e-12], [1e-6]), ([1e-12, 1e-12], [1e-6, 2e-6]),
+                                              ([1e-12, 2e-12], [1e-6]), ([1e-12, 2e-12], [1e-6, complex("nan")])])
+def test_line_at_refuses_too_little_or_garbled_input(offsets, phasors):
+    with pytest.raises(MeasureError):
+        pfdcp.line_at(offsets, phasors, 0.0)
+
+
 def test_spur_from_narrowband_fm():
     assert pfdcp.spur_dbc(55e6, 1.5e-3) == pytest.approx(20 * math.log10(55e6 * 1.5e-3 / 2e8), abs=1e-9)
     assert pfdcp.spur_dbc(55e6, 1.5e-3) == pytest.approx(-67.69, abs=0.01)

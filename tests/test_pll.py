@@ -111,7 +111,9 @@ def test_hold_and_pump_off():
     for _ in range(5):
         result = loop.cycle(False, False)
     assert result["vctrl"] == pytest.approx(1.2, abs=1e-9)
-    assert not result["near"]
+    # The PFD is held in reset, so both samples read low, as the transistor PFD's do.
+    assert result["near"]
+    assert not loop.up and not loop.dn
 
 
 def test_fb_edges_count_an_offset_band():
@@ -253,3 +255,78 @@ def test_lock_point_outside_the_window_raises():
     corner = dataclasses.replace(Corner.typical(), bands_tail=[2.5e9 - 1e6 * code for code in range(32)])
     with pytest.raises(ModelError):
         pll.lock_point(corner)
+
+
+# PFD RELEASE
+
+def locked_loop(corner=None):
+    corner = corner or Corner.typical()
+    band, vctrl = pll.lock_point(corner)
+    loop = SampledLoop(corner, band, "tail", vctrl)
+    for _ in range(300):
+        loop.cycle(True, False)
+    return loop
+
+
+def test_pfd_ignores_edges_while_cp_en_is_low():
+    loop = locked_loop()
+    loop.phase_s = 2e-9
+    before = loop.filter.vctrl
+    for _ in range(3):
+        result = loop.cycle(False, False)
+        assert result["fb_edges"] == 1
+        assert not loop.up and not loop.dn
+    assert loop.filter.vctrl == pytest.approx(before, abs=1e-12)
+
+
+def test_release_on_the_next_cycle_start_pairs_a_late_feedback_edge_with_its_own_reference():
+    # Feedback 3 ns late at the return: the first released cycle must pump up (feedback late needs a faster
+    # VCO), not read a 7 ns lead from the reference edge before.
+    loop = locked_loop()
+    for _ in range(5):
+        loop.cycle(False, False)
+    loop.phase_s = 3e-9
+    before = loop.filter.vctrl
+    result = loop.cycle(True, False)
+    assert result["phase_s"] == pytest.approx(3e-9, abs=0.2e-9)
+    assert loop.filter.vctrl > before + 0.02
+
+
+@pytest.mark.parametrize("late, sign", [(2e-9, 1), (-2e-9, -1)])
+def test_relock_from_either_side(late, sign):
+    loop = locked_loop()
+    for _ in range(5):
+        loop.cycle(False, False)
+    loop.phase_s = late
+    errors = [loop.cycle(True, False)["phase_s"] for _ in range(300)]
+    assert np.sign(errors[0]) == sign
+    assert abs(errors[-1]) < 20e-12
+
+
+def test_no_release_without_a_reference_fall():
+    loop = locked_loop()
+    loop.cycle(False, False)
+    loop.cycle(False, False, ref_present=False)
+    loop.cycle(True, False, ref_present=True)
+    assert not loop.armed
+    loop.cycle(True, False)
+    assert loop.armed
+
+
+def test_hold_leakage_moves_vctrl_by_its_charge():
+    corner = dataclasses.replace(Corner.typical(), i_hold_leak=-2e-9)
+    loop = locked_loop(corner)
+    before = loop.filter.vctrl
+    cycles = 100
+    for _ in range(cycles):
+        loop.cycle(False, False)
+    # A constant current ramps both capacitors and, once C2's share has settled, adds its drop across R.
+    moved = loop.filter.vctrl - before
+    total = corner.c1 + corner.c2
+    expected = corner.i_hold_leak * (cycles / corner.f_ref / total + corner.r * (corner.c1 / total) ** 2)
+    assert moved == pytest.approx(expected, rel=0.02)
+
+
+def test_non_finite_leakage_fails():
+    with pytest.raises(ModelError):
+        dataclasses.replace(Corner.typical(), i_hold_leak=float("nan"))

@@ -18,6 +18,7 @@ TARGET_HZ = 3.2e9
 DECISION = 48               # cycles from a code change to the decision that lowers it, with margin
 WATCH = 1024                # cycles between top-level strobes in lock
 HOLD_LIMIT = 64             # cycles in hold with the reference back
+RETURN_LATE = (0.5e-9, 1e-9, 2e-9, 3e-9, 4e-9)  # feedback behind the returning reference, model relock
 
 
 def check(condition, message):
@@ -604,21 +605,28 @@ async def lor_each_step(dut):
         assert_search_rule(bench, after)
 
 
-async def relock_sweep(bench, phases=16, loss=20):
+async def relock_sweep(bench, phases=16, loss=20, late=()):
+    """Worst relock over return phases spread over the period, then over returns with the feedback edge the given
+    times behind the reference edge."""
     corner = bench.corner
     worst, shift, rows = 0.0, 0, []
-    for index in range(phases):
+    returns = [(f"{index}/{phases}", index / phases / corner.f_ref, False) for index in range(phases)]
+    returns += [(f"fb {lateness * 1e9:.1f} ns late", lateness, True) for lateness in late]
+    for name, phase, absolute in returns:
         band = bench.trace[-1]["band"]
         start = await lose_reference(bench, loss)
-        bench.plant.shift_phase(index / phases / corner.f_ref)
+        if absolute:
+            check(bench.plant.loop is not None, f"return {name}: the loop is not running")
+            phase -= bench.plant.loop.phase_s
+        bench.plant.shift_phase(phase)
         back = len(bench.trace)
         took = await bench.until(lambda row: row["out_en"] == 1, COLDSTART_LIMIT)
-        check(took is not None, f"no relock at return phase {index}/{phases}")
+        check(took is not None, f"no relock at return {name}")
         holds = states(bench, start).count(HOLD)
-        check(holds == 1, f"return phase {index}/{phases}: {holds} holds")
-        check(POWER not in states(bench, start), f"return phase {index}/{phases}: restarted")
+        check(holds == 1, f"return {name}: {holds} holds")
+        check(POWER not in states(bench, start), f"return {name}: restarted")
         relock_us = (len(bench.trace) - back) * PERIOD_PS * 1e-6
-        rows.append(f"{index}/{phases}: {relock_us:.2f} us")
+        rows.append(f"{name}: {relock_us:.2f} us")
         worst = max(worst, relock_us)
         shift = max(shift, abs(bench.trace[-1]["band"] - band))
         await bench.run_cycles(50)
@@ -938,5 +946,7 @@ async def relock_model(dut):
     bench = Bench(dut, corner, noise_v=NOISE_V)
     await power_on(bench)
     await cold_start(bench)
-    worst, shift = await relock_sweep(bench)
-    save_figures(relock_us=round(worst, 3), relock_band_shift=shift)
+    worst, shift = await relock_sweep(bench, phases=32)
+    late, late_shift = await relock_sweep(bench, phases=0, late=RETURN_LATE)
+    save_figures(relock_us=round(max(worst, late), 3), relock_late_us=round(late, 3),
+                 relock_band_shift=max(shift, late_shift))
