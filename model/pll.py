@@ -302,12 +302,15 @@ class SampledLoop:
             integral = self.filter.tuning_integral(current, time)
         return offset * time + corner.kvco * integral
 
-    def held_level(self, current, hold):
+    def held_level(self, current, hold, pumping=True):
         """The level vctrl is held at over the next segment: vmid under the hold switch, the window's edge when the
-        pump pushes vctrl against it, else None."""
+        pump pushes vctrl against it, else None. Leakage with the pump off holds nothing, since the current
+        through R from C1 pulls vctrl off the edge."""
         corner = self.corner
         if hold:
             return corner.vmid
+        if not pumping:
+            return None
         vctrl = self.filter.vctrl
         if current > 0 and vctrl >= corner.vctrl_max - WINDOW_TOLERANCE:
             return corner.vctrl_max
@@ -428,9 +431,9 @@ class SampledLoop:
             upcoming = [event for event in events if event[0] < period]
             stop = upcoming[0][0] if upcoming else period
             current = 0.0 if hold else self.current(cp_en)
-            level = self.held_level(current, hold)
+            level = self.held_level(current, hold, cp_en)
             # A segment that will reach the window's edge is cut there, so the count below stays exact.
-            if level is None and self.window_edge(current) is not None:
+            if level is None and cp_en and self.window_edge(current) is not None:
                 reach = self.time_to_window(current, stop - now)
                 if reach is not None:
                     stop, upcoming = now + reach, [(now + reach, "window")] + upcoming

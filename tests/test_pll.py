@@ -330,3 +330,17 @@ def test_hold_leakage_moves_vctrl_by_its_charge():
 def test_non_finite_leakage_fails():
     with pytest.raises(ModelError):
         dataclasses.replace(Corner.typical(), i_hold_leak=float("nan"))
+
+
+def test_leakage_does_not_hold_vctrl_at_the_window_edge():
+    # A loss pumps vctrl down to the window's edge before cp_en falls; with the pump off, C1 pulls it back
+    # through R whatever a few picoamperes of leakage do.
+    corner = dataclasses.replace(Corner.typical(), i_hold_leak=-1e-12)
+    loop = locked_loop(corner)
+    for _ in range(3):
+        loop.cycle(True, False, ref_present=False)
+    assert loop.filter.vctrl == pytest.approx(corner.vctrl_min, abs=1e-6)
+    for _ in range(10):
+        loop.cycle(False, False)
+    assert loop.filter.vctrl == pytest.approx(loop.filter.vzero, abs=0.01)
+    assert loop.filter.vctrl > corner.vctrl_min + 0.3
