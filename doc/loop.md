@@ -4,11 +4,11 @@ The `loop` bench (`python3 -m model.loop`) shows lock at each corner. A lock of 
 
 | run | oscillator and dividers | start | length | figures |
 |---|---|---|---|---|
-| settling | behavioural stand-in fitted at this corner, with the transistor bias, PFD, pump and filter | reference 500 ps behind feedback | 1.2 us after the pump is enabled | phase_error_ps, start_error_ps, settle_us |
+| settling | behavioural stand-in fitted at this corner, with the transistor bias, PFD, pump and filter | reference 500 ps behind feedback | 3.6 us after the pump is enabled | phase_error_ps, static_error_ps, drift_ps, start_error_ps, settle_us |
 | step_plus | transistors, the whole top | in lock, reference 100 ps early (feedback lags) | 25 compared reference edges | count_error, correction_ok, model_error_pct |
-| step_minus | transistors, the whole top | in lock, reference 100 ps late | 11 compared reference edges | count_error, correction_ok |
+| step_minus | transistors, the whole top | in lock, reference 100 ps late | 25 compared reference edges | count_error, correction_ok, model_error_pct |
 
-The settling run's figures are followed by a printed line that names the run. Figures with a step_plus_ or step_minus_ prefix belong to that run, and count_error and correction_ok are the worse of the two transistor runs.
+The settling run is judged on its last 20 reference cycles. phase_error_ps is their largest error, static_error_ps their mean, and drift_ps the magnitude of the change of that mean from the 20 cycles before them, so that the lock rows judge a loop that has stopped moving (the zero R C1 is 0.88 us at tt). The settling run's figures are followed by a printed line that names the run. Figures with a step_plus_ or step_minus_ prefix belong to that run, and count_error and correction_ok are the worse of the two transistor runs.
 
 ## Block measurements
 
@@ -19,11 +19,13 @@ Before the three runs the bench measures what the stand-in and the model need, t
 | band | tune_b* | oscillator with its real loads (bias, comparator, quadrature divider, converters) at vmid, three bands at a time, the band nearest 3.2 GHz |
 | KVCO, preset vctrl | prerun_v* | whole top without reference at the guess ± 50 mV, a line through the two tank frequencies |
 | first compared feedback edge | prerun_v* | the first fb_clk edge after 15 ns with another a period before it, interpolated to the preset vctrl |
-| divider delay, fb_clk edge | prerun_v* | tank crossing, ip/in crossing, ck0_raw and fb_clk traced back stage by stage, and the 10 to 90% rise of fb_clk |
+| divider delay, fb_clk edge | prerun_v* | fb_clk traced back through the four TSPC stages to the falling edge of ck0_raw on which the divider acts, then to the ip/in crossing and the tank's rising crossing, with model/blocks.py's chain_delay; and the 10 to 90% rise of fb_clk |
 | Icp up and down, PFD reset | blocks/pump_pulses | model/blocks.py: charge per period against a feedback lag of ±150 and ±450 ps, vctrl held |
 | R, C1, C2 | blocks/filter_ac | AC run of the filter alone, fitted |
 | oscillator's load on vctrl | blocks/vco_ac | AC run of the VCO alone, fitted as c_var_fast in parallel with c_var_branch through r_var_branch |
 | pump's load on vctrl | blocks/pump_ac | AC run of the pump alone, read at the crossover and added to C2 |
+
+The three AC runs are model/blocks.py's filter_values, which the model bench calls too, so both benches fit vctrl's load the same way.
 
 The oscillator follows the voltage across its varactors, whose gates are fed through 20 kOhm from the bias ladder, so its tuning lags vctrl a little and its load is not a plain capacitor. The pump's load is kept apart because it tunes nothing (see the note on splitting vctrl's load).
 
@@ -44,7 +46,7 @@ The settling run's largest time step is 100 ps. At tt, a 120 ns run of the stand
 
 ## Starting the runs
 
-Every run repeats the pre-runs' start-up (a kick on the tank and on the quadrature divider), so its feedback edges are known before the reference starts. The reference has one edge a period before the first compared edge, 500 ps behind the feedback edge there, while the pump is still off. That edge clears whatever the PFD holds from the feedback edges of the start-up. Each later reference edge is then paired with the feedback edge nearest to it, even when the reference leads. The pump is enabled midway to the first compared edge, and vctrl and the filter's zero node start at the preset vctrl.
+Every run repeats the pre-runs' start-up (a kick on the tank and on the quadrature divider), so its feedback edges are known before the reference starts. The PFD is held in reset while cp_en is low and released on the first reference falling edge after cp_en rises. The reference therefore has a lead-in edge a period before the first compared edge, 500 ps behind the feedback edge there, and the pump is enabled a quarter period before that edge's fall. The PFD comes out of reset midway to the first compared edge, with both flip-flops cleared, so each later reference edge is paired with the feedback edge nearest to it, even when the reference leads. vctrl and the filter's zero node start at the preset vctrl.
 
 ## Model comparison
 
@@ -58,46 +60,49 @@ Every whole-top deck uses KLU, which ran the transistor deck 1.76 times faster t
 
 ## Results
 
-Every figure here comes from run C4, which is `.ci/run` on a clean clone of commit 1d89274 on 2026-12-22 (schematic, estimated wire loads, stock ngspice 45). The bench ran at each corner with the preset codes of model/presets.py.
+Every figure here comes from runs L14T, L14S and L14F, which are `signoff sim` of the loop bench at tt, ss and ff on commit 4672392, one after another on 2026-12-22 from 23:35 UTC (schematic, estimated wire loads, stock ngspice 45). The bench ran at each corner with the preset codes of model/presets.py.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, cur code, tail code | 9, 7, 3 | 5, 7, 0 | 14, 2, 3 |
-| oscillator alone at vmid at that band | 3.1888 GHz | 3.2079 GHz | 3.2031 GHz |
-| band step | 25.43 MHz | 29.43 MHz | 21.86 MHz |
-| preset vctrl, KVCO at the lock point | 1.1199 V, 39.17 MHz/V | 0.6915 V, 57.23 MHz/V | 0.8632 V, 50.39 MHz/V |
-| divider delay, fb_clk 10 to 90% | 422.5 ps, 149.2 ps | 677.1 ps, 192.6 ps | 239.1 ps, 118.1 ps |
-| Icp up / dn, PFD reset | 120.51 / 120.54 uA, 184.2 ps | 97.12 / 98.67 uA, 244.2 ps | 150.05 / 147.12 uA, 140.2 ps |
+| band, cur code, tail code | 10, 6, 3 | 5, 7, 3 | 16, 1, 3 |
+| oscillator alone at vmid at that band | 3.1908 GHz | 3.2126 GHz | 3.1908 GHz |
+| band step | 26.41 MHz | 30.65 MHz | 22.67 MHz |
+| preset vctrl, KVCO at the lock point | 1.0740 V, 40.33 MHz/V | 0.6172 V, 64.48 MHz/V | 1.0882 V, 49.92 MHz/V |
+| divider delay, fb_clk 10 to 90% | 734.8 ps, 149.2 ps | 989.5 ps, 192.7 ps | 551.2 ps, 118.1 ps |
+| Icp up / dn, PFD reset | 120.65 / 120.74 uA, 184.2 ps | 96.38 / 97.49 uA, 244.2 ps | 149.33 / 146.02 uA, 140.2 ps |
 | R, C1 | 44.00 kOhm, 20.01 pF | 51.52 kOhm, 22.48 pF | 37.09 kOhm, 17.67 pF |
-| C2 at the crossover (filter, pump and oscillator) | 0.571 pF | 0.624 pF | 0.831 pF |
-| oscillator's load: fast, branch, branch R | 0.304 pF, 0.134 pF, 66.7 kOhm | 0.346 pF, 0.165 pF, 73.8 kOhm | 0.395 pF, 0.321 pF, 27.8 kOhm |
-| settling run: start error | 500.32 ps | 500.30 ps | 500.43 ps |
-| settling run: largest error over the last 20 cycles (lock rows) | 39.25 ps | 10.92 ps | 22.24 ps |
-| settling run: mean error over the last 20 cycles | 34.47 ps | 9.16 ps | 18.53 ps |
-| settling run: within 50 ps for good from | 0.83 us | 0.21 us | 0.65 us |
-| step_plus: start error, after ten cycles | 99.07 ps, 65.64 ps | 99.29 ps, 40.69 ps | 99.74 ps, 56.65 ps |
-| step_minus: start error, after ten cycles | -100.89 ps, -47.12 ps | -100.70 ps, -52.12 ps | -100.18 ps, -45.42 ps |
-| vctrl move over ten cycles, plus and minus | +12.2 mV, -63.1 mV | +18.9 mV, -45.7 mV | +17.9 mV, -57.2 mV |
+| C2 at the crossover (filter, pump and oscillator) | 0.538 pF | 0.632 pF | 0.701 pF |
+| oscillator's load: fast, branch, branch R | 0.292 pF, 0.116 pF, 77.4 kOhm | 0.355 pF, 0.166 pF, 76.2 kOhm | 0.345 pF, 0.239 pF, 34.7 kOhm |
+| settling run: start error | 500.32 ps | 500.31 ps | 500.43 ps |
+| settling run: largest error over the last 20 cycles (lock rows) | 1.33 ps | 10.26 ps | 1.04 ps |
+| settling run: static error (mean of the last 20 cycles) | -1.14 ps | -10.04 ps | +0.97 ps |
+| settling run: drift of that mean from the 20 cycles before (lock_settled) | 0.26 ps | 0.29 ps | 0.11 ps |
+| settling run: within 50 ps for good from | 0.77 us | 0.20 us | 0.68 us |
+| step_plus: start error, after ten cycles | 98.98 ps, 70.26 ps | 99.23 ps, 51.68 ps | 98.93 ps, 75.64 ps |
+| step_minus: start error, after ten cycles | -100.98 ps, -35.70 ps | -100.76 ps, -33.58 ps | -100.99 ps, -11.95 ps |
+| vctrl move over ten cycles, plus and minus | +15.1 mV, -58.4 mV | +18.3 mV, -42.6 mV | +11.3 mV, -59.1 mV |
 | count error, correction | 0, 1 | 0, 1 | 0, 1 |
-| half the sum of the two runs, start and cycle 10 | -0.91 ps, +9.26 ps | -0.71 ps, -5.72 ps | -0.22 ps, +5.61 ps |
-| model_error_pct (step_plus against the model, 25 cycles) | 17.07% | 5.25% | 19.50% |
+| half the sum of the two runs, start and cycle 10 | -1.00 ps, +17.28 ps | -0.76 ps, +9.05 ps | -1.03 ps, +31.85 ps |
+| model_error_pct (half difference against the model, 25 cycles) | 3.07% | 1.39% | 0.56% |
 
-The settling run at tt ends on the slow tail of the loop's zero (R C1 is 0.88 us): it overshoots to +57 ps at 0.64 us and falls to +30 ps at 1.2 us, which is why its last 20 cycles read 39 ps and their mean 34 ps.
+The divider delay is now traced through the TSPC stages to the falling edge of ck0_raw, on which the divider acts. The earlier trace took the last rising edge of ck0_raw and read one VCO period short (422.5 ps at tt in run C4, against 734.8 ps now and 733.8 ps in the model bench).
 
-The two transistor runs now drift together by 6 to 9 ps over ten cycles, where they drifted by 50 ps before the VCO's bias was made to settle within about 40 ns (see the vco-varactor-tap-drift note). What remains still counts against the model in model_error_pct, which is why ff, with the largest drift, has the least margin (19.50% against 20%).
+The settling run now lasts 3.6 us, and its last 20 cycles sit on the loop's static error: -1.1 ps at tt, -10.0 ps at ss and +1.0 ps at ff, with the mean moving by under 0.3 ps from the 20 cycles before. The 1.2 us run of run C6 read 36.29 ps at tt on the zero's slow tail (see the loop-settling-tail note). The ss static error matches the pfdcp bench's static phase error at ss (-11.5 ps in run P3), which comes from the PFD's path skew.
+
+The two transistor runs still drift together, by 9 to 32 ps over ten cycles, from the start at the preset vctrl. The half difference cancels that drift, so model_error_pct stays between 0.6 and 3.1%.
 
 ## CPU time
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| tuning and pre-runs (three 25 ns oscillator runs at once, two 27 ns whole-top pre-runs at once) | 263.6 | 267.1 | 289.4 |
-| block runs (pump pulses, AC runs of the filter, pump and oscillator) | 12.0 | 10.1 | 15.1 |
-| settling run (1.2 us, behavioural oscillator and dividers) | 131.6 | 124.6 | 134.5 |
-| step_plus (whole top, 25 cycles) | 641.8 | 661.2 | 667.3 |
-| step_minus (whole top, ten cycles) | 351.1 | 328.8 | 379.2 |
-| the bench | 1,404.0 | 1,396.0 | 1,492.6 |
+| tuning and pre-runs (three 25 ns oscillator runs at once, two 27 ns whole-top pre-runs at once) | 186.7 | 181.8 | 202.1 |
+| block runs (pump pulses, AC runs of the filter, pump and oscillator) | 9.8 | 9.5 | 12.7 |
+| settling run (3.6 us, behavioural oscillator and dividers) | 287.4 | 287.2 | 319.3 |
+| step_plus (whole top, 25 cycles) | 548.2 | 555.8 | 649.2 |
+| step_minus (whole top, 25 cycles) | 542.4 | 544.0 | 624.1 |
+| the bench | 1,577.8 | 1,581.7 | 1,812.2 |
 
-CPU seconds of run C4, in which the loop bench ran at each corner beside the other benches and a full-lock run. In run C3, an hour earlier, the same bench took 1,050 / 1,019 / 1,094 CPU seconds (the ss figure with the old ss tail code). The three runs go in parallel, so the bench's wall time is about that of the tuning, the pre-runs and step_plus: 9.3 minutes at tt in run T2, a `signoff sim` of the same bench on a machine otherwise nearly idle. The same bench took 2,130 CPU seconds at tt on the morning of 2026-12-22 with the same decks, so these figures move with the machine's speed by up to a factor of two (see the loop-ci-cpu note).
+CPU seconds of runs L14T, L14S and L14F, with other simulations on the machine. The three runs go in parallel, so the bench's wall time is about that of the tuning, the pre-runs and step_plus: 11, 12 and 13 minutes at tt, ss and ff. The longer settling run adds about 160 s a corner, but it still ends before the step runs. These figures move with the machine's speed by up to a factor of two (see the loop-ci-cpu note).
 
 ## Power
 
@@ -105,7 +110,7 @@ The `power` bench (`python3 -m model.loop --power`) tunes as above with the outp
 
 ## Full lock
 
-`make lock-full CORNER=tt` runs the whole transistor loop from the 500 ps start for 1.2 us after the pump is enabled (`python3 -m model.loop --full`) and prints the settling run's figures for it. It is not part of CI. It makes no step runs, so `signoff sim` reports the count, correction and model rows as not measured and the target exits non-zero; the figures it prints are still those of the full run.
+`make lock-full CORNER=tt` runs the whole transistor loop from the 500 ps start for 1.2 us after the pump is enabled (`python3 -m model.loop --full`) and prints the settling run's figures for it. It is not part of CI. It makes no step runs, so `signoff sim` reports the count, correction and model rows as not measured and the target exits non-zero; the figures it prints are still those of the full run. Its 1.2 us is too short for the drift of the settled mean to mean much, so drift_ps from it does not stand for lock_settled.
 
 Run LX2 is `make lock-full CORNER=tt` on a copy of commit 9bd3f1f (the same circuits and tt codes as now), 2026-12-22, beside run C4:
 

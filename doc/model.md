@@ -10,8 +10,9 @@ A `Corner` holds one corner's fitted parameters and is written as JSON (`Corner.
 |---|---|---|
 | vdd, vmid | V | supply and the hold level |
 | icp_up, icp_dn | A | pump currents |
-| r, c1, c2 | Ohm, F | zero resistor, its capacitor, and the rest of vctrl's capacitance |
+| r, c1, c2 | Ohm, F | zero resistor, its capacitor, and the rest of vctrl's capacitance (the filter's own and the pump's load at fc) |
 | c_var_fast, c_var_branch, r_var_branch | F, F, Ohm | the varactor branch (zero when absent) |
+| i_hold_leak | A | current into vctrl while the pump is off and vctrl floats (pump with cp_en low, and the VCO) |
 | kvco | Hz/V | VCO gain at the lock point |
 | t_reset | s | PFD reset pulse |
 | div_delay | s | VCO tank crossing to fb_clk edge |
@@ -25,15 +26,15 @@ A `Corner` holds one corner's fitted parameters and is written as JSON (`Corner.
 
 Each call of `SampledLoop.cycle` covers the half period before a reference edge and the half period after it, so the feedback edge paired with that reference edge falls in the same call when the loop is near lock. Inside a cycle the model moves from event to event (reference edge, feedback edge, end of the PFD reset, the lock-window samples, vctrl reaching the pump window), and the pump current is constant between events.
 
-- PFD: up is set by the reference edge and dn by the feedback edge. When both are high they clear `t_reset` later.
-- Pump: the current into vctrl is `icp_up` while up is high, less `icp_dn` while dn is high, and zero when cp_en is low.
+- PFD: up is set by the reference edge and dn by the feedback edge. When both are high they clear `t_reset` later. While cp_en is low the PFD is held in reset and ignores both edges. It is released at the start of the first cycle with cp_en high, which is the reference's falling edge, provided the cycle before had a reference pulse.
+- Pump: the current into vctrl is `icp_up` while up is high, less `icp_dn` while dn is high. With cp_en low it is `i_hold_leak`.
 - vctrl network: C2 to ground, R in series with C1, and the varactor branch (below). With x = (vctrl, the voltage on C1, the varactor gate's deviation), C dx/dt = -G x + b i, solved exactly over each constant current from the eigenvectors of -C⁻¹G. The integral of the tuning voltage over the segment is exact too.
 - VCO: f = f_band(mode, band) + KVCO (vctrl - v_gate - vmid), with f_band the band table at vmid in tail or fallback mode.
 - Divider: a feedback edge each time the VCO completes N = 32 cycles. The edge time is found by Newton steps on the exact cycle count.
 - Pump window: once vctrl reaches 0.35 V or vdd - 0.35 V with the current pushing outward, the pump loses its current, so vctrl stays at the edge while C1 goes on charging through R.
 - near: up is sampled `t_reset` + 100 ps after the reference edge and dn the same time after the feedback edge. near is high when both samples are low.
 - vctrl_hold: vctrl is tied to vmid. C1 then settles through R (0.88 us at tt) and the gate through its own resistance.
-- Loss of reference: with no reference edge, dn stays high from the next feedback edge until cp_en falls.
+- Loss of reference: with no reference edge, dn stays high from the next feedback edge until cp_en falls. That charge before the freeze, and the leakage over the hold, leave the VCO a little slow, so the feedback edge returns late.
 
 `phase_s` is the feedback edge's time less the reference edge's, positive when feedback lags. It can be set between cycles, which moves the VCO's count.
 
@@ -59,6 +60,10 @@ where Z is the impedance of the vctrl network, T the tuning voltage per volt of 
 
 The bench also prints fc = Icp R KVCO / (2π N) and the third pole over fc, with C2 taken as the capacitance at vctrl at fc.
 
+### Lock window
+
+Calibration leaves the lock point anywhere within about 0.30 V of vmid (0.34 V at ss), and KVCO falls away from vmid, so the bandwidth and peaking are also taken over the window. At the lock band the bench measures the loaded oscillator 50 mV either side of five points, vmid - 0.35 V, vmid - 0.175 V, vmid, vmid + 0.175 V and vmid + 0.35 V, and takes each point's KVCO as the local slope. At each point it also repeats the AC runs of the VCO and the pump on vctrl, so that the varactor branch and the pump's load at that point's crossover follow vctrl too. `pll.lock_window` runs `closed_loop` with those fields changed, and the bench prints each point's vctrl, KVCO, fast varactor capacitance, bandwidth and peaking (window_0 to window_4), then bandwidth_low_mhz, bandwidth_high_mhz and peaking_window_db, the least and greatest bandwidth and the greatest peaking over the five points.
+
 ## Block measurements
 
 Every run includes the corner's header and netlist from signoff, and every run has its own folder with the kit's start-up settings (see the note on finger binning). The decks are built by port name from the netlist's .subckt lines.
@@ -69,7 +74,9 @@ Every run includes the corner's header and netlist from signoff, and every run h
 | band_tables | VCO with its tank loads (comparator, divider, converters) at vmid: tail mode at the all-zero code, each bit alone and the all-one code; fallback at the all-zero code, the top bit alone and the all-one code; then the unused code nearest 3.2 GHz in both modes as the check | band tables in both modes, fit error at the check band, the lock band |
 | kvco | the lock band at the lock point ±50 mV, with the TSPC divider on ck0_raw and its dummy inputs on the other phases | KVCO, the lock vctrl and the divider delay |
 | pump_pulses | bias, PFD and pump with vctrl held at the lock vctrl, reference and feedback through 50 Ohm with 50 ps edges, feedback lagging and leading by 150 and 450 ps | icp_up and icp_dn as the charge per period against lag, t_reset as the width of the shorter pulse |
-| filter_values | AC of the filter alone; AC of the pump and VCO on vctrl at the lock point | R, C1, C2 of the filter; the load's branch fit; C2 plus the load at fc |
+| filter_values | AC of the filter alone; AC of the VCO alone and of the pump alone on vctrl at the lock point | R, C1, C2 of the filter; the VCO's branch fit; the pump's load at fc, which joins C2 |
+| hold_leakage | .op of bias, pump with cp_en low and VCO, vctrl held at the lock point | i_hold_leak |
+| kvco_window, vctrl_load | the loaded oscillator at five points of vmid ± 0.35 V, ±50 mV each; AC of the VCO and pump at each point | the lock window's KVCO and loads |
 | divider_delay | the deck of the kvco runs, when neither of those showed an fb_clk edge after 6 ns | tank zero crossing to fb_clk rising edge |
 | amplitude_tables | VCO at the check band and vmid: fallback at cur 0, the preset and 7, tail mode at tail codes 0, the preset and 7 | amplitude tables for the cocotb plant |
 | pump_noise_density | .noise of bias and pump with both switches on | pump output current noise |
@@ -95,6 +102,10 @@ The jitter rows are estimates. ngspice has no periodic noise analysis and its de
 
 Each is integrated from 10 kHz to 50 MHz at the VCO and turned into time at 3.2 GHz, which is the same time jitter at ck0. The dividers, PFD and buffers are not included.
 
+## Cold start and relock
+
+The bench writes its Corner as JSON and runs two cocotb cases (tests/logic/ctrl_cases.py) with the RTL around the model (model/plant.py). coldstart_model times reset to lock. relock_model locks, then removes the reference for 20 cycles and brings it back, 37 times in a row. The first 32 returns move the feedback edge against the reference by k/32 of the period (k = 0 to 31) on top of wherever the loss left it. The other five set the feedback edge 0.5, 1, 2, 3 and 4 ns behind the returning reference edge. Each relock is the time from the return to out_en high, and relock_us is the worst of all 37. relock_late_us is the worst of the five late returns alone, and relock_band_shift the largest band change.
+
 ## Comparison with the transistor loop
 
 The loop bench computes loop.model_error_pct with `phase_step_response(corner, step_s, cycles)`:
@@ -105,45 +116,62 @@ The loop bench computes loop.model_error_pct with `phase_step_response(corner, s
 
 ## Results
 
-From the `model` bench in run C4 (`.ci/run` on a clean clone of commit 1d89274, 2026-12-22), schematic with estimated wire loads. Jitter figures are estimates from the ISF, .noise and the model.
+From `signoff sim` of the model bench at each corner, one after another: runs M14T (tt, 2026-12-23 00:27 UTC), M14S (ss, 00:17 UTC) and M14F (ff, 00:23 UTC), all on commit d4e3221, schematic with estimated wire loads. Jitter figures are estimates from the ISF, .noise and the model.
 
 | figure | specification | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth (MHz) | 1.4 to 2.8 | 1.483 | 2.053 | 2.070 |
-| peaking (dB) | at most 1.5 | 1.10 | 0.75 | 1.27 |
-| jitter with tail resonators (ps rms) | at most 1.5 (stretch 1.2) | 0.727 | 1.068 | 0.652 |
-| jitter in fallback (ps rms) | at most 2.5 | 0.728 | 1.068 | 0.653 |
-| cold start (us) | at most 100 | 74.99 | 73.43 | 75.36 |
-| relock, worst return phase (us) | at most 5 | 3.88 | 4.44 | 3.41 |
+| bandwidth (MHz) | 1.4 to 2.8 | 1.577 | 2.363 | 2.080 |
+| peaking (dB) | at most 1.5 | 1.05 | 0.69 | 1.20 |
+| least bandwidth over vmid ± 0.35 V (MHz) | at least 1.4 | 1.115 | 0.732 | 1.438 |
+| greatest bandwidth over vmid ± 0.35 V (MHz) | at most 2.8 | 2.437 | 2.415 | 2.409 |
+| greatest peaking over vmid ± 0.35 V (dB) | at most 1.5 | 1.32 | 1.43 | 1.44 |
+| jitter with tail resonators (ps rms) | at most 1.5 (stretch 1.2) | 0.743 | 1.163 | 0.658 |
+| jitter in fallback (ps rms) | at most 2.5 | 0.744 | 1.163 | 0.659 |
+| cold start (us) | at most 100 | 75.57 | 75.77 | 78.68 |
+| relock, worst of 37 returns (us) | at most 5 | 3.50 | 3.17 | 2.77 |
+| relock with the feedback edge 0.5 / 1 ns late (us) | | 1.17 / 1.24 | 1.10 / 1.11 | 1.13 / 1.51 |
 | band shift across relock (codes) | 0 | 0 | 0 | 0 |
 | cocotb failures | | 0 | 0 | 0 |
 
+| lock window point | tt | ss | ff |
+|---|---|---|---|
+| vctrl (V) | 0.550 / 0.725 / 0.900 / 1.075 / 1.250 | 0.505 / 0.680 / 0.855 / 1.030 / 1.205 | 0.595 / 0.770 / 0.945 / 1.120 / 1.295 |
+| KVCO (MHz/V) | 53.70 / 61.09 / 54.11 / 40.72 / 30.53 | 64.37 / 60.32 / 45.40 / 33.08 / 21.52 | 44.93 / 54.11 / 58.35 / 48.74 / 36.95 |
+| bandwidth (MHz) | 2.130 / 2.437 / 2.118 / 1.510 / 1.115 | 2.415 / 2.240 / 1.587 / 1.110 / 0.732 | 1.845 / 2.231 / 2.409 / 1.961 / 1.438 |
+| peaking (dB) | 0.98 / 0.89 / 0.92 / 1.08 / 1.32 | 0.70 / 0.71 / 0.83 / 1.03 / 1.43 | 1.43 / 1.24 / 1.15 / 1.24 / 1.44 |
+
 | fitted parameter | tt | ss | ff |
 |---|---|---|---|
-| preset cur, tail code | 7, 3 | 7, 0 | 2, 3 |
-| Icp up / dn (uA) | 120.32 / 120.32 | 97.18 / 98.76 | 150.11 / 146.92 |
+| preset cur, tail code | 6, 3 | 7, 3 | 1, 3 |
+| Icp up / dn (uA) | 120.57 / 120.63 | 96.39 / 97.54 | 149.19 / 145.98 |
 | R (kOhm), C1 (pF) | 44.00, 20.01 | 51.52, 22.48 | 37.09, 17.67 |
-| filter C2 (pF) | 0.007 | 0.008 | 0.007 |
-| vctrl load: fast, branch (pF), branch R (kOhm) | 0.358, 0.159, 74.7 | 0.401, 0.206, 69.9 | 0.453, 0.352, 29.0 |
-| branch fit error, 1 to 50 MHz (%) | 1.6 | 0.9 | 1.6 |
-| C2 at fc (pF) | 0.524 | 0.611 | 0.809 |
-| KVCO at the lock point (MHz/V) | 40.11 | 55.37 | 50.33 |
-| lock band, lock vctrl (V), vmid (V) | 9, 1.150, 0.900 | 5, 0.717, 0.855 | 14, 0.888, 0.945 |
+| filter C2, pump's load at fc (pF) | 0.007, 0.119 | 0.008, 0.106 | 0.007, 0.110 |
+| VCO's load: fast, branch (pF), branch R (kOhm) | 0.288, 0.111, 80.3 | 0.351, 0.162, 77.4 | 0.343, 0.233, 35.3 |
+| branch fit error, 1 to 50 MHz (%) | 0.015 | 0.020 | 0.014 |
+| C2 at fc (pF) | 0.525 | 0.624 | 0.691 |
+| KVCO at the lock point (MHz/V) | 42.51 | 63.22 | 51.37 |
+| lock band, lock vctrl (V), vmid (V) | 10, 1.090, 0.900 | 5, 0.635, 0.855 | 16, 1.099, 0.945 |
 | t_reset (ps) | 184.2 | 244.2 | 140.2 |
-| divider delay (ps) | 734.4 | 994.8 | 546.9 |
-| fc (MHz), third pole over fc | 1.056, 6.71 | 1.390, 3.74 | 1.379, 4.02 |
-| band fit error at the check band, tail / fallback (%) | -0.009 / -0.045 | 0.002 / 0.003 | -0.055 / -0.069 |
-| pump charge at zero error (fC) | -0.74 | 0.02 | -0.51 |
-| pump noise share of the jitter (ps) | 0.714 | 1.055 | 0.636 |
-| CPU (s) | 213.0 | 183.3 | 233.4 |
+| divider delay (ps) | 733.8 | 994.3 | 546.2 |
+| leakage into vctrl with the pump off (nA) | -0.0008 | 0.0068 | -0.0006 |
+| fc (MHz), third pole over fc | 1.122, 6.31 | 1.571, 3.24 | 1.399, 4.61 |
+| band fit error at the check band, tail / fallback (%) | -0.008 / -0.024 | 0.009 / 0.042 | -0.072 / -0.091 |
+| pump charge at zero error (fC) | -0.61 | 0.01 | -0.86 |
+| pump noise share of the jitter (ps) | 0.730 | 1.149 | 0.642 |
+| CPU (s), of which the lock window | 255.4, 70.6 | 248.6, 68.0 | 270.7, 69.9 |
 
-The pump's current noise sets most of the jitter: at tt the VCO gives 0.041 ps in tail mode and 0.057 ps in fallback, the reference 0.109 ps, R 0.067 ps and the pump 0.714 ps.
+The pump's current noise sets most of the jitter: at tt the VCO gives 0.047 ps in tail mode and 0.060 ps in fallback, the reference 0.112 ps, R 0.069 ps and the pump 0.730 ps.
 
-The tt lock point sits at 1.15 V, where the varactor's KVCO has fallen to 40 MHz/V, so tt has the narrowest bandwidth (1.48 MHz) and the widest third-pole ratio. The third pole sits under the plan's 4.5 fc at ss and ff, because the VCO's load on vctrl (0.61 and 0.81 pF with the pump at fc) is larger than the 0.35 to 0.43 pF of the plan (listed as vco_third_pole). The earlier runs of this bench, before the VCO's bias change and the new presets, missed the bandwidth row at ss with 1.15 MHz (see the model-ss-bandwidth note).
+The lock window misses its low row at tt and ss, because KVCO falls to 30.5 and 21.5 MHz/V at vmid + 0.35 V (see the loop-lock-window note). At the lock points themselves the bandwidth and peaking rows are met at every corner.
+
+The relock is set by how far the returning reference sits from the feedback edge. A return within about 1 ns of lock relocks in 0.9 to 1.5 us, of which the loss flag's 16 cycles and the lock count's 64 cycles are 0.8 us, and the worst return phase, about half a period away, takes 2.8 to 3.5 us, since the phase comes back at the rate that the pump window's headroom allows (see the model-relock-return-phase note). No return slips a cycle.
+
+The VCO's load is now fitted alone, with the pump's load added to C2 at fc, as in the loop bench (see the model-vctrl-load-fit note). The third pole sits at 3.24 fc at ss, under the plan's 4.5 fc (listed as vco_third_pole).
 
 ## Limits
 
 - The jitter leaves out the dividers, the PFD and the buffers, and the VCO's noise from the ISF is white device noise only, so no flicker noise is counted in it.
+- The lock window's KVCO comes from 9 ns runs of the loaded oscillator without the TSPC divider, and the lock point's from 13 ns runs with it. At tt the window's point at 1.075 V reads 40.72 MHz/V against 42.51 MHz/V at the lock point (1.090 V), so the two agree to a few percent.
 - The varactor branch is fitted from 1 to 50 MHz, so whatever the load does below 1 MHz is not in the model. Before the varactor feeds and ladder changed, the taps added about 0.6 pF there at tt; that has not been measured again since.
 - The model locks in tail mode at the lock band. A corner whose calibration ends in fallback would need the band and KVCO in that mode.
 - In the pump runs the feedback edge comes from a 50 Ohm source with 50 ps edges, not from the TSPC output stage.
