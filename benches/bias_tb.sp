@@ -32,10 +32,12 @@ cpdb pdb 0 5f
 * Each copy restarts with the filter left at one end of the pump window, holds vctrl to vmid through the pump's
 * own gate, and must settle within the 256 reference cycles of the first sequencer step. The supply is up and pd
 * low from the start, as in a restart.
+* vctrl_hold rises at 100 ns, once vmid stands at its own level. Held from the start, the operating point pulled
+* vmid to the filter's voltage, so the error began at zero.
 vddc vddc 0 {vdd}
 vpdc pdsrcc 0 0
 rpdc pdsrcc pdc 1k
-vholdc holdsrcc 0 {vdd}
+vholdc holdsrcc 0 pwl(0 0 100n 0 101n {vdd})
 rholdc holdsrcc holdc 1k
 vlowc lowc 0 0
 vhighc highc 0 {vdd}
@@ -122,18 +124,18 @@ let ib_cp_error_pct = (ib_cp_ua/(iref_ideal_ua) - 1)*100
 print iref_ideal_ua ib_cp_error_pct
 
 * VMID SETTLING
-* The error is vctrl against the buffer's own output. The wait of the first sequencer step ends at 2.56 us.
+* The error is vctrl against the buffer's own output. The wait of the first sequencer step ends 2.56 us after
+* the hold closes. The settling time is read from the waveform after the run (model.vmid), which fails when
+* vctrl has not stayed within 10 mV of vmid by the end.
+wrdata bias_vmid.data v(vctrll) v(xlow.vmid_ref) v(vctrlh) v(xhigh.vmid_ref) v(holdc)
 let error_low = abs(v(vctrll) - v(vmidl))
 let error_high = abs(v(vctrlh) - v(vmidh))
-meas tran settle_low when error_low=0.01 fall=last
-meas tran settle_high when error_high=0.01 fall=last
-meas tran error_low_end find error_low at=2.56u
-meas tran error_high_end find error_high at=2.56u
-let vmid_settle_ns = 1e9*max(settle_low, settle_high)
+meas tran error_low_end find error_low at=2.66u
+meas tran error_high_end find error_high at=2.66u
 let vmid_error_mv = 1e3*max(error_low_end, error_high_end)
 meas tran vmid_restart avg v(vmidl) from=6u to=7u
 let vmid_offset_mv = 1e3*(vmid_restart - vsupply/2)
-print vmid_settle_ns vmid_error_mv vmid_offset_mv
+print vmid_error_mv vmid_offset_mv
 
 * DIVIDERS
 meas tran vmid_final avg v(vmida) from=6u to=7u

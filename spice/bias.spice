@@ -72,13 +72,15 @@ xcmid vmid_ref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 0.1 us with 
 cwvmid_ref vmid_ref vss 5f $ estimated wire load
 
 * VMID BUFFER
-* A follower, so the loop filter settles through its own resistor alone while vctrl is held. It runs from the
-* nfet mirror and turns off with it in power-down.
-xvbtail vbtail nmirror vss vss sky130_fd_pr__nfet_01v8 w=28 l=6 nf=2 ad=8.12 as=8.12 pd=57.16 ps=57.16 $ 20 uA, more than 0.55 V across 44 kOhm draws
-xvbin vbdiode vmid_ref vbtail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ lvt keeps the tail saturated at 0.86 V
-xvbfb vmid vmid vbtail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ matches xvbin
-xvbdiode vbdiode vbdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ mirror load, 7 um fingers
-xvbout vmid vbdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ mirror load, sources up to 20 uA
+* A follower, so the loop filter settles through its own resistor and the follower's output resistance while
+* vctrl is held. That resistance is about 4 kOhm at ss. With a 20 uA tail and a narrow pair it was about
+* 10 kOhm, and the filter's current dragged vmid by 70 mV. The follower runs from the nfet mirror and turns
+* off with it in power-down.
+xvbtail vbtail nmirror vss vss sky130_fd_pr__nfet_01v8 w=56 l=6 nf=4 ad=16.24 as=16.24 pd=114.32 ps=114.32 $ 40 uA, sets the follower's output resistance
+xvbin vbdiode vmid_ref vbtail vss sky130_fd_pr__nfet_01v8_lvt w=56 l=1.5 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64 $ lvt and wide, near weak inversion for gm
+xvbfb vmid vmid vbtail vss sky130_fd_pr__nfet_01v8_lvt w=56 l=1.5 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64 $ matches xvbin
+xvbdiode vbdiode vbdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=3 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ mirror load, 7 um fingers
+xvbout vmid vbdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=3 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ mirror load, sources up to 40 uA
 xcvmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, dominant pole of the follower
 cwvbdiode vbdiode vss 5f $ estimated wire load
 

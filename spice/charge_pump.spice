@@ -110,10 +110,13 @@ xdn_gate_dummy_na dn_gate_dummy dn dn_gate_dummy_stack vss sky130_fd_pr__nfet_01
 xdn_gate_dummy_nb dn_gate_dummy_stack cp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at 2 um
 
 * HOLD SWITCH
+* The pass devices are lvt. At ss and -40 C vmid leaves a standard pair too little gate drive, and 2 and 4 um
+* standard devices measured up to 102 kOhm there. Open, both gates sit at least 0.35 V beyond the channel, so
+* the lvt devices leak about 1 nA at ff and 105 C.
 xhold_bar_p hold_bar vctrl_hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, static control
 xhold_bar_n hold_bar vctrl_hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, balanced edges
-xhold_n vctrl vctrl_hold vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the pfet about 6 kOhm, 0.1 us on 20 pF
-xhold_p vctrl hold_bar vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for a flat resistance
+xhold_n vctrl vctrl_hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ under 0.3 kOhm with the pfet at every corner
+xhold_p vctrl hold_bar vmid vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ twice the nfet, at the shortest lvt pfet length
 
 * WIRE LOADS
 cwup_steer up_steer vss 2f $ estimated wire load

@@ -49,7 +49,11 @@ xmfn ns fallback_on vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as
 xmfp ps fallback_b vt vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=507.84 ps=507.84 $ about 20 ohm across L2p
 
 * POWER-DOWN
-xmpd vdd_bias pd vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96 ad=139.2 as=139.2 pd=1015.68 ps=1015.68 $ header for the bank and varactor bias, under 4 mV drop at its largest load
+* The clamps hold the tank at vss, which turns off the nfet pair and the comparator's followers. The lvt tail
+* still leaks through the pfet pair into the clamps, about 16 uA at ff and 105 C.
+xclampp outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small on the tank, holds it within 5 mV of vss against that leakage
+xclampn outn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small on the tank, holds it within 5 mV of vss against that leakage
+xmpd vdd_bias pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=560 l=0.15 nf=112 ad=162.4 as=162.4 pd=1184.96 ps=1184.96 $ hvt, because a standard header leaked 23 uA at ff and 105 C, and wide for the same drop
 
 * WIRING
 cwoutp outp vss 10f $ estimated wire load, tank bus
