@@ -22,7 +22,7 @@ xbpdn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xbpdp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ zero state in power-down
 
 * VDD/4 DIVIDER
-xrsw reftop pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.5 mV drop at 4.5 uA
+xrsw reftop pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ hvt for its leakage at ff and 105 C, 1.5 mV drop at 4.5 uA
 xr1 reftop vr1 vss sky130_fd_pr__res_high_po_0p35 l=99 $ 100 kOhm segment
 xr2 vr1 vr2 vss sky130_fd_pr__res_high_po_0p35 l=99 $ 100 kOhm segment
 xr3 vr2 vref vss sky130_fd_pr__res_high_po_0p35 l=99 $ 100 kOhm segment
@@ -65,7 +65,7 @@ xnmpd nmirror pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 cwnmirror nmirror vss 10f $ estimated wire load
 
 * VMID DIVIDER
-xmsw midtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3 mV drop at 9 uA
+xmsw midtop pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ hvt for its leakage at ff and 105 C, 3 mV drop at 9 uA
 xrm1 midtop vmid_ref vss sky130_fd_pr__res_high_po_0p35 l=99 $ 100 kOhm segment
 xrm2 vmid_ref vss vss sky130_fd_pr__res_high_po_0p35 l=99 $ 100 kOhm segment
 xcmid vmid_ref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 0.1 us with the divider
