@@ -124,12 +124,13 @@ let ib_cp_error_pct = (ib_cp_ua/(iref_ideal_ua) - 1)*100
 print iref_ideal_ua ib_cp_error_pct
 
 * VMID SETTLING
-* The error is vctrl against the buffer's own output. The wait of the first sequencer step ends 2.56 us after
-* the hold closes. The settling time is read from the waveform after the run (model.vmid), which fails when
-* vctrl has not stayed within 10 mV of vmid by the end.
+* The error is vctrl against vmid_ref, the divider node that the follower copies. Against the follower's own
+* output it hid the follower's drop under the filter's current, up to 70 mV at ss. The wait of the first
+* sequencer step ends 2.56 us after the hold closes. The settling time is read from the waveform after the
+* run (model.vmid), which fails when vctrl has not stayed within 10 mV by the end.
 wrdata bias_vmid.data v(vctrll) v(xlow.vmid_ref) v(vctrlh) v(xhigh.vmid_ref) v(holdc)
-let error_low = abs(v(vctrll) - v(vmidl))
-let error_high = abs(v(vctrlh) - v(vmidh))
+let error_low = abs(v(vctrll) - v(xlow.vmid_ref))
+let error_high = abs(v(vctrlh) - v(xhigh.vmid_ref))
 meas tran error_low_end find error_low at=2.66u
 meas tran error_high_end find error_high at=2.66u
 let vmid_error_mv = 1e3*max(error_low_end, error_high_end)

@@ -10,6 +10,8 @@ A cascode holds the followers' drains about 0.6 V under vdd. The tank's trough g
 
 ib_cmp is the reference's vdd/4 across R_ref, mirrored, so the taps are a fixed fraction of vdd set by the ratio of the string to R_ref. To move the full scale, every string length is scaled alike. The preamplifier's tail is fed through a separate pair of mirrors, so that its moving drain does not disturb ib_cmp and the string current (doc/notes/amp-bias-kick.md). The cell draws about 89 uA from vdd at tt, not counting ib_cmp.
 
+The cell has no pd input. In power-down the VCO clamps the tank to vss and the bias block stops ib_cmp, so the followers, the replica and the string carry no current, and the cell draws 0.003 uA at tt and 1.0 uA at ff and 105 C (pd bench, schematic, commit 6844b70, 2026-12-23). The resistor-biased detector and replica drew 23 uA at tt while the tank rested near mid-rail (doc/notes/amp-pd-current.md).
+
 ## Ports
 
 | port | direction | meaning |

@@ -12,4 +12,4 @@ The new detector and its replica are biased by resistors to vss (50 kOhm droop o
 
 ## Fix
 
-Not made yet. The plan already has pd clamp the tank to vss, to cut the lvt tail mirror's leakage path at the fast process when hot (row pd_current_hot). With the tank at vss the followers and the replica are off, which removes this current too. The pd deck must then show the comparator's share near zero at every corner and at ff and 105 C.
+pd now clamps the tank to vss (two 1 um nfets in vco_core), so the followers and the replica have no gate drive. The pd deck also started the tank at mid-rail and read the comparator while its common-mode node was still falling (100 ns), and it now starts the tank at vss. The comparator's share in the pd deck (commit 6844b70, 2026-12-23, schematic) is 0.003 / 0.024 / 0.001 uA at tt / ss / ff and 1.02 uA at ff and 105 C (pd-hot-leakage note). The cell needed no pd input.

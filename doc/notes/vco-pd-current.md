@@ -26,3 +26,9 @@ An operating-point deck of our own (VCO and bias block, pd high, schematic, 2026
 | ff | 0.011 uA | 3.7 mV |
 
 The drop lowers the varactor taps by under 3 mV, which lowers the top slice's stress slightly. The first header (240 um) was checked with the vco bench at tt before the start-up drift fix, and every figure matched the previous run within 0.1% (overlap 51.5% against 51.6%, stress 1.931 V against 1.932 V, tail gain 4.18% against 4.17%, KVCO 45.97, 51.07 and 30.97 MHz/V). The header was then doubled for the larger bias currents of that fix.
+
+## At the fast process and 105 C
+
+At ff and 105 C the standard-Vt header leaked 23.5 uA with pd high, and the lvt tail mirror about 16 uA through the pairs. The header is now 560 um of pfet_01v8_hvt (16 pA/um of leakage there against 38 nA/um), and two 1 um nfets clamp the tank to vss while pd is high. The VCO then draws 15.5 uA at ff and 105 C, all of it the tail mirror's leakage through the pfet pair into the clamps, which no switch outside the tail path can stop (pd-hot-leakage note).
+
+The vco bench at tt with the clamps and the hvt header (commit 6844b70, 2026-12-23) gave the same calibration as run C6 (cur 6, tail code 3, final band 10, preset_match 1), a final frequency of 3.1902 GHz against 3.1907 GHz, tail gain 3.91% against 3.92%, and stress 1.825 V (xmfn) and 1.907 V after the drift, as before. The clamps see at most 1.72 V, from the tank's peak to vss (1.70 V in the drift run at 1.89 V and -40 C), and the tank's trough (-0.05 V at worst) stays far from turning them on.
