@@ -88,7 +88,7 @@ xmfb vdd_fb 0 pd mck0_raw mfb_clk tspc_div16
 xmload90 vdd_fb 0 mck90_raw tspc_load
 xmload180 vdd_fb 0 mck180_raw tspc_load
 xmload270 vdd_fb 0 mck270_raw tspc_load
-xmpfd vdd_pfd 0 pd ref mfb_clk mup mupb mdn mdnb mnear pfd
+xmpfd vdd_pfd 0 pd cp_en ref mfb_clk mup mupb mdn mdnb mnear pfd
 xmcp vdd_cp 0 mup mupb mdn mdnb cp_en vctrl_hold mvmid mib_cp mvctrl charge_pump
 xmlf mvctrl 0 loop_filter
 xmgate0 vdd_gate 0 pd mck0_raw out_en mck0 gated_buf
