@@ -142,6 +142,14 @@ def duty(time, value, level, start):
     return float(np.mean(highs)) / period
 
 
+def worst_duty(duties):
+    """The duty furthest from 50%, as measured, so a spread either side of 50% keeps its sign."""
+    duties = [float(value) for value in duties]
+    if not duties:
+        raise MeasureError("no duty to judge")
+    return max(duties, key=lambda value: abs(value - 50.0))
+
+
 def divides(time, phases, fin, level, start, tolerance=0.01):
     """True when each of the four phases (0, 90, 180, 270) runs at fin/2 within the tolerance after start, and
     they follow each other a quarter period apart within an eighth of a period."""
@@ -174,11 +182,14 @@ def division_range(results, centre):
     return tested[low], tested[high]
 
 
+PINS = ["ck0", "ck90", "ck180", "ck270"]
+
+
 def quad_figures(folder, vdd, centre, low, high, start, range_start):
     """Figures of the quad bench from its three waveform files."""
     level = vdd / 2
     phases = ["ck0_raw", "ck90_raw", "ck180_raw", "ck270_raw"]
-    main = read_columns(folder / "quad_main.data", phases + ["i_diff", "q_diff", "ck0", "ck90", "ck180", "ck270"])
+    main = read_columns(folder / "quad_main.data", phases + ["i_diff", "q_diff"] + PINS)
     time = main["ck0_raw"][0]
     raw = [main[name][1] for name in phases]
     if not divides(time, raw, centre, level, start):
@@ -186,11 +197,17 @@ def quad_figures(folder, vdd, centre, low, high, start, range_start):
     rises = crossings(time, raw[0], level, "rise")
     figures = {"fout_ghz": 1e-9 / clock_period(rises[rises >= start])}
     figures["skew_ps"] = 1e12 * quarter_skew(time, raw[0], raw[1], level, start)
-    figures["skew_pin_ps"] = 1e12 * quarter_skew(time, main["ck0"][1], main["ck90"][1], level, start)
     figures["skew_cml_ps"] = 1e12 * quarter_skew(time, main["i_diff"][1], main["q_diff"][1], 0.0, start)
     duties = [100 * duty(time, value, level, start) for value in raw]
     figures["duty_min_pct"] = min(duties)
     figures["duty_max_pct"] = max(duties)
+
+    pins = [main[name][1] for name in PINS]
+    figures["pin_skew_ps"] = 1e12 * quarter_skew(time, pins[0], pins[1], level, start)
+    pin_duties = [100 * duty(time, value, level, start) for value in pins]
+    figures["pin_duty_pct"] = worst_duty(pin_duties)
+    figures["pin_duty_min_pct"] = min(pin_duties)
+    figures["pin_duty_max_pct"] = max(pin_duties)
 
     results = {centre: True}
     for name, frequency in (("quad_low.data", low), ("quad_high.data", high)):

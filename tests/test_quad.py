@@ -89,7 +89,7 @@ def test_bench_figures_from_files():
     result = figures("quad_skew")
     assert result["fout_ghz"] == pytest.approx(1.6, abs=1e-4)
     assert result["skew_ps"] == pytest.approx(2.0, abs=0.1)
-    assert result["skew_pin_ps"] == pytest.approx(2.0, abs=0.1)
+    assert result["pin_skew_ps"] == pytest.approx(2.0, abs=0.1)
     assert result["duty_min_pct"] == pytest.approx(45.0, abs=0.2)
     assert result["duty_max_pct"] == pytest.approx(55.0, abs=0.2)
     assert (result["fin_low_ghz"], result["fin_high_ghz"]) == (2.4, 4.2)

@@ -1,0 +1,7 @@
+.subckt small_top vdd vss
+xbias vdd vss pd bias
+.ends small_top
+
+.subckt bias vdd vss pd ib
+r1 vdd ib 10k
+.ends bias
