@@ -23,9 +23,11 @@ xrp gp fbp vss sky130_fd_pr__res_high_po w=0.35 l=6 $ 7 kohm, bias settles withi
 xrn gn fbn vss sky130_fd_pr__res_high_po w=0.35 l=6 $ 7 kohm, bias settles within about 1.5 ns
 
 * BIAS SWITCHES AND CLAMPS
-* pd stops the tail, opens both feedback paths and pins gp low and gn high. Every stage then sits at a rail with no
+* pd stops the tail, opens both feedback paths and pins gp and gn low. Every stage then sits at a rail with no
 * path between them, and out is held low. Each gate node carries one clamp of each type, one of them always off, so
 * that both sides see the same load.
+* Both gates go low because an off pfet leaks far more than an off nfet when fast and hot. The wide pfet of the
+* dummy side is then on, which cut 1.5 uA a converter at ff and 105 C.
 * The feedback switches are transmission gates because ap and an swing to vdd. They are wide because their
 * resistance in series with 7 kohm moves the bias point, and their mismatch gave 0.5 ps of delay spread at 1 um.
 xsfp_n fbp pdb ap vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ well under 7 kohm
@@ -34,8 +36,8 @@ xsfn_n fbn pdb an vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xsfn_p fbn pd an vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ passes the top of the swing
 xclp_n gp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls gp low in power-down
 xclp_p gp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, matches xcln_p
-xcln_p gn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls gn high in power-down
-xcln_n gn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, matches xclp_n
+xcln_p gn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off, matches xclp_p
+xcln_n gn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls gn low in power-down
 
 * SELF-BIASED STAGE
 * The rising edge of out is the nfet's pull-down at low overdrive, so the nfet carries most of the spread and is
@@ -46,10 +48,10 @@ xn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 nf=2 ad=2.32 as=4.64 pd=16
 xp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ same as xp1p, equal load on o1n
 
 * OUTPUT DRIVER
-xn3 out ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ TSPC input, gated buffer clock and wire
-xp3 out ap vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 2.5x nfet for equal edges
-xn3d outd an vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ dummy, equal load on an
-xp3d outd an vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ dummy, equal load on an
+xn3 out ap vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gated buffer NAND, TSPC input and wire, edge fast against their spread
+xp3 out ap vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96 $ 2.8x the nfet, duty near 50% at ss
+xn3d outd an vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ dummy, equal load on an
+xp3d outd an vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96 $ dummy, equal load on an
 
 * ESTIMATED WIRE LOADS
 cwo1p o1p vss 2f $ estimated wire load

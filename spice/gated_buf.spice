@@ -78,16 +78,14 @@ xlatch_hold_n latch_hold clk latch_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 xlatch_hold_p latch_hold latch_clk_b latch_in vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ small pass gate
 
 * OUTPUT DRIVER
-xdrive_nand_na drive0 clk drive_nand_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clk input next to the output
-xdrive_nand_nb drive_nand_mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clk input next to the output
-xdrive_nand_pa drive0 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sets equal out high and low times
-xdrive_nand_pb drive0 gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sets equal out high and low times
-xdrive_inv1_n drive1 drive0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ taper about 3.5 per stage
-xdrive_inv1_p drive1 drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ taper about 3.5 per stage
-xdrive_inv2_n drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ taper about 3.5 per stage
-xdrive_inv2_p drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper about 3.5 per stage
-xdrive_inv3_n out drive2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 fF with edges near 130 ps
-xdrive_inv3_p out drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 fF with edges near 130 ps
+* A NAND and one inverter. Every stage adds its own delay mismatch, so two large stages spread the pins less
+* than the first cut's NAND and three tapered inverters.
+xdrive_nand_na drive0 clk drive_nand_mid vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=4 ad=1.949 as=2.923 pd=14.6 ps=21.9 $ clk input next to the output, area against delay mismatch
+xdrive_nand_nb drive_nand_mid gate vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=4 ad=1.949 as=2.923 pd=14.6 ps=21.9 $ in series with the clk input, as wide
+xdrive_nand_pa drive0 clk vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ sets the high time of out, area against delay mismatch
+xdrive_nand_pb drive0 gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while enabled, only holds drive0 high when gated
+xdrive_out_n out drive0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 fF, ratio sets the duty at the pin
+xdrive_out_p out drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=19.5 l=0.15 nf=2 ad=2.827 as=5.655 pd=20.08 ps=40.16 $ 100 fF, ratio sets the duty at the pin
 
 * WIRE LOADS
 cwflop_clk flop_clk vss 3f $ estimated wire load
