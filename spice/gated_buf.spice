@@ -68,10 +68,10 @@ xsync2_hold_s_p q2_b flop_clk sync2_slave vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0
 * when the clock itself is stopping.
 xlatch_pass_n q2_b latch_clk_b latch_in vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ opens on clk and its own clk_b
 xlatch_pass_p q2_b clk latch_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens on clk and its own clk_b
-xlatch_clear_pa gate latch_in latch_clear_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stacked pfets 2x the nfets
-xlatch_clear_pb latch_clear_mid pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stacked pfets 2x the nfets
-xlatch_clear_na gate latch_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate settles early in the low phase
-xlatch_clear_nb gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate settles early in the low phase
+xlatch_clear_pa gate latch_in latch_clear_mid vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ stacked pfets 2x the nfets, drive the NAND's wide gate input
+xlatch_clear_pb latch_clear_mid pd vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ stacked pfets 2x the nfets, drive the NAND's wide gate input
+xlatch_clear_na gate latch_in vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ gate settles early in the low phase
+xlatch_clear_nb gate pd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ gate settles early in the low phase
 xlatch_keep_n latch_hold gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the pass gate
 xlatch_keep_p latch_hold gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the pass gate
 xlatch_hold_n latch_hold clk latch_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small pass gate
