@@ -50,8 +50,10 @@ xp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30
 * OUTPUT DRIVER
 xn3 out ap vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gated buffer NAND, TSPC input and wire, edge fast against their spread
 xp3 out ap vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96 $ 2.8x the nfet, duty near 50% at ss
-xn3d outd an vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ dummy, equal load on an
-xp3d outd an vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96 $ dummy, equal load on an
+* The dummy only loads an. Its drains sit on the rail that holds each device off, so it neither switches nor
+* leaks, which saves its switching power and its pd leakage at no cost to matching.
+xn3d vss an vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ dummy, gate load on an as xn3
+xp3d vdd an vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96 $ dummy, gate load on an as xp3
 
 * ESTIMATED WIRE LOADS
 cwo1p o1p vss 2f $ estimated wire load
