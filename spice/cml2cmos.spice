@@ -48,12 +48,12 @@ xn1n an gn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 nf=2 ad=2.32 as=4.64 pd=16
 xp1n an gn vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ same as xp1p, equal load on o1n
 
 * OUTPUT DRIVER
-xn3 out ap vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gated buffer NAND, TSPC input and wire, edge fast against their spread
-xp3 out ap vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96 $ 2.8x the nfet, duty near 50% at ss
+xn3 out ap vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ gated buffer NAND, TSPC input and wire, no larger so that ap stays fast
+xp3 out ap vdd vdd sky130_fd_pr__pfet_01v8 w=16.4 l=0.15 nf=2 ad=2.378 as=4.756 pd=16.98 ps=33.96 $ 2.7x the nfet, duty near 50% at ss
 * The dummy only loads an. Its drains sit on the rail that holds each device off, so it neither switches nor
 * leaks, which saves its switching power and its pd leakage at no cost to matching.
-xn3d vss an vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ dummy, gate load on an as xn3
-xp3d vdd an vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96 $ dummy, gate load on an as xp3
+xn3d vss an vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ dummy, gate load on an as xn3
+xp3d vdd an vdd vdd sky130_fd_pr__pfet_01v8 w=16.4 l=0.15 nf=2 ad=2.378 as=4.756 pd=16.98 ps=33.96 $ dummy, gate load on an as xp3
 
 * ESTIMATED WIRE LOADS
 cwo1p o1p vss 2f $ estimated wire load

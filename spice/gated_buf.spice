@@ -80,12 +80,12 @@ xlatch_hold_p latch_hold latch_clk_b latch_in vdd sky130_fd_pr__pfet_01v8 w=0.64
 * OUTPUT DRIVER
 * A NAND and one inverter. Every stage adds its own delay mismatch, so two large stages spread the pins less
 * than the first cut's NAND and three tapered inverters.
-xdrive_nand_na drive0 clk drive_nand_mid vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=4 ad=1.949 as=2.923 pd=14.6 ps=21.9 $ clk input next to the output, area against delay mismatch
-xdrive_nand_nb drive_nand_mid gate vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=4 ad=1.949 as=2.923 pd=14.6 ps=21.9 $ in series with the clk input, as wide
-xdrive_nand_pa drive0 clk vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ sets the high time of out, area against delay mismatch
+xdrive_nand_na drive0 clk drive_nand_mid vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=4 ad=1.462 as=2.192 pd=11.24 ps=16.86 $ clk input next to the output, area against delay mismatch
+xdrive_nand_nb drive_nand_mid gate vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=4 ad=1.462 as=2.192 pd=11.24 ps=16.86 $ in series with the clk input, as wide
+xdrive_nand_pa drive0 clk vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ sets the high time of out, area against delay mismatch
 xdrive_nand_pb drive0 gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while enabled, only holds drive0 high when gated
 xdrive_out_n out drive0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 fF, ratio sets the duty at the pin
-xdrive_out_p out drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=19.5 l=0.15 nf=2 ad=2.827 as=5.655 pd=20.08 ps=40.16 $ 100 fF, ratio sets the duty at the pin
+xdrive_out_p out drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16 $ 100 fF, ratio sets the duty at the pin
 
 * WIRE LOADS
 cwflop_clk flop_clk vss 3f $ estimated wire load
