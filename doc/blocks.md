@@ -42,7 +42,7 @@ The trips move by less than 5% at ss and ff. A decision takes at most 1.02 ns af
 
 ## CML quadrature divider and converters
 
-Two CML latches in a loop with lvt clock pairs of 36 µm, 16 µm track and hold pairs, 500 Ω res_high_po loads and 1.0 mA tails (11 × the 100 µA diode, because the tails sit 0.3 V below the diode). Each converter starts with an nfet pair (16/0.2 µm) with 1.2 kΩ res_high_po loads and a tail resistor of about 0.5 kΩ, so its edge is taken at the differential crossing of the divider's outputs. The pair's drains swing about 0.8 V and are AC coupled through 100 fF into a self-biased inverter on each side (7 kΩ feedback resistor), and the inverter on the inp side drives the output inverter (8/22.4 µm). The other side drives the gates of a dummy output stage of the same size, whose drains sit on the rails, so the preamplifier is loaded alike on both drains and the dummy draws no current. The output stage is twice its earlier size because it drives the gated buffer's wide NAND input, and its pfet sets the converter's duty (note "Duty at the gated pins").
+Two CML latches in a loop with lvt clock pairs of 36 µm, 16 µm track and hold pairs, 500 Ω res_high_po loads and 1.0 mA tails (11 × the 100 µA diode, because the tails sit 0.3 V below the diode). Each converter starts with an nfet pair (16/0.2 µm) with 1.2 kΩ res_high_po loads and a tail resistor of about 0.5 kΩ, so its edge is taken at the differential crossing of the divider's outputs. The pair's drains swing about 0.8 V and are AC coupled through 100 fF into a self-biased inverter on each side (7 kΩ feedback resistor), and the inverter on the inp side drives the output inverter (6/16.4 µm). The other side drives the gates of a dummy output stage of the same size, whose drains sit on the rails, so the preamplifier is loaded alike on both drains and the dummy draws no current. The output stage is 1.5 times its earlier size because it drives the gated buffer's wide NAND input, and its pfet sets the converter's duty (note "Duty at the gated pins"). A larger stage loads the self-biased inverter and spreads the skew (note "quad_skew at a second draw of samples").
 
 Every converter carries the same load. The TSPC divider's input is on ck0, and a tspc_load (a copy of that input inverter with the stage-1 clock gates it drives) is on each of ck90, ck180 and ck270. Each converter also drives its gated buffer's clock input.
 
@@ -57,13 +57,13 @@ With pd high each converter stops its preamplifier's tail, opens its bias loop a
 
 The quad bench (benches/quad_tb.sp) drives the divider from a sine tank of 1.19 V differential at 0.79 V common mode through 50 Ω on each side, with the tail current from the bias block. It loads ck0 with the TSPC divider, the other phases with tspc_load, and every phase with a gated buffer into 100 fF. model/measure.py reads its waveforms. Skew is the mean lag of ck90's rising edges behind ck0's less a quarter period, and the range is the span of tested input frequencies (2.4, 3.2 and 4.2 GHz) that divide by two in quadrature.
 
-| figure (quad bench, schematic, 2026-12-23, commit 9101df6) | tt | ss | ff |
+| figure (quad bench, schematic, 2026-12-23, commit ecd6c97) | tt | ss | ff |
 |---|---|---|---|
-| skew at the converter outputs (ps) | -0.010 | -0.035 | -0.001 |
-| skew at the gated outputs (ps) | -0.010 | -0.038 | -0.001 |
-| duty of the four converter outputs (%) | 49.97 to 49.98 | 50.04 to 50.06 | 49.29 |
-| duty of the four gated outputs (%) | 50.05 to 50.06 | 49.98 to 50.00 | 49.06 |
-| four converters (mA) | 7.30 | 6.01 | 9.41 |
+| skew at the converter outputs (ps) | -0.009 | -0.038 | -0.001 |
+| skew at the gated outputs (ps) | -0.010 | -0.041 | -0.002 |
+| duty of the four converter outputs (%) | 49.96 to 49.97 | 50.01 to 50.04 | 49.68 to 49.69 |
+| duty of the four gated outputs (%) | 50.15 to 50.16 | 49.95 to 49.97 | 49.79 |
+| four converters (mA) | 6.97 | 5.72 | 9.06 |
 | divides from (GHz) | 2.4 | 2.4 | 2.4 |
 | divides up to (GHz) | 4.2 | 4.2 | 4.2 |
 
@@ -71,16 +71,19 @@ The quad bench (benches/quad_tb.sp) drives the divider from a sine tank of 1.19 
 
 Under mismatch every row is met at ss. The quad deck prints skew_ps at the converter outputs, pin_skew_ps from ck0 to ck90 at the gated pins, and pin_duty_pct, the duty of the pin furthest from 50% with its sign, each read from 4 ns, after the converters' bias and the outputs have settled.
 
-| figure (quad deck, ss, 30 samples, schematic, 2026-12-23, commit 9101df6) | sigma | mean less and plus 3 sigma | range over the samples |
+| figure (quad deck, ss, 30 samples, schematic, 2026-12-23, netlists of commit ecd6c97) | sigma | mean less and plus 3 sigma | range over the samples |
 |---|---|---|---|
 | skew_cml_ps (CML outputs) | 0.47 ps | | -1.29 to +0.80 ps |
-| skew_ps (row quad_skew) | 0.83 ps | -2.58 and +2.38 ps | -1.88 to +1.40 ps |
-| pin_skew_ps (row pin_skew) | 1.14 ps | -3.45 and +3.41 ps | -1.95 to +1.88 ps |
-| pin_duty_pct (row pin_duty) | 0.21% | 49.40 and 50.67% | 49.70 to 50.46% |
+| skew_ps (row quad_skew) | 0.80 ps | -2.48 and +2.28 ps | -1.77 to +1.31 ps |
+| pin_skew_ps (row pin_skew) | 1.16 ps | -3.48 and +3.49 ps | -2.00 to +1.96 ps |
+| pin_duty_pct (row pin_duty) | 0.23% | 49.25 and 50.63% | 49.67 to 50.49% |
+| skew_ps, second draw (`--seed 2`) | 0.94 ps | -2.76 and +2.87 ps | -1.54 to +2.70 ps |
+| pin_skew_ps, second draw | 1.03 ps | -3.11 and +3.09 ps | -2.11 to +1.84 ps |
+| pin_duty_pct, second draw | 0.25% | 49.16 and 50.66% | 49.58 to 50.38% |
 
-The buffers sized for matching took the pins' skew sigma from 5.2 to 1.1 ps. The converters keep their preamplifier current, because a cut of 0.63 mA left quad_skew only 0.24 ps from its limit (note "Converter current against the skew rows"). The sizing attempts are in the notes "Gated buffer sizing for I to Q skew at the pins" and "Duty at the gated pins".
+The buffers sized for matching took the pins' skew sigma from 5.2 to about 1.1 ps. quad_skew keeps only 0.13 ps at the second draw, and the converters' own spread now sets it. The converters keep their preamplifier current, because a cut of 0.63 mA left quad_skew only 0.24 ps from its limit (note "Converter current against the skew rows"). The sizing attempts are in the notes "Gated buffer sizing for I to Q skew at the pins", "Duty at the gated pins" and "quad_skew at a second draw of samples".
 
-One run of the deck takes about 11 CPU seconds at ss and 13 s at tt and ff on this machine, so the 30 samples of the mismatch rows take about 5.5 CPU minutes (2026-12-23, counted over the signoff sim process).
+One run of the deck takes about 11 CPU seconds at ss and 15 s at tt and ff on this machine, so the 30 samples of the mismatch rows take about 5.5 CPU minutes (2026-12-23, counted over the signoff sim process).
 
 ## TSPC divide-by-16
 
@@ -95,7 +98,7 @@ The divider has a pd input (ports vdd, vss, pd, clk, out). In power-down its clo
 
 ## Gated output buffer
 
-Each output has two clearable flip-flops clocked by its own phase, a latch transparent while the clock is low, and a NAND with one inverter into 100 fF. pd holds both flip-flops cleared. The clock path is sized for matching, since every stage adds its own delay spread. The NAND has 13.44 µm nfets in series and a 16 µm pfet on clk, and the inverter is 10/19.5 µm, where the first cut had a near-minimum NAND and three tapered inverters. The pfet on the NAND's gate input is 2 µm, because it is off while the output is enabled. The latch's output inverter (2.1/4.2 µm) drives the NAND's wide gate input early enough in the low phase. Each output draws 0.62 mA at 1.6 GHz into 100 fF at tt, and 0.08 mA while disabled with its clock running.
+Each output has two clearable flip-flops clocked by its own phase, a latch transparent while the clock is low, and a NAND with one inverter into 100 fF. pd holds both flip-flops cleared. The clock path is sized for matching, since every stage adds its own delay spread. The NAND has 10.08 µm nfets in series and a 12 µm pfet on clk, and the inverter is 10/19 µm, where the first cut had a near-minimum NAND and three tapered inverters. The pfet on the NAND's gate input is 2 µm, because it is off while the output is enabled. The latch's output inverter (2.1/4.2 µm) drives the NAND's wide gate input early enough in the low phase. Each output draws 0.60 mA at 1.6 GHz into 100 fF at tt, and 0.08 mA while disabled with its clock running.
 
 The gate bench takes its clock from a converter, fed like the divider's outputs (0.36 V differential peak at 1.55 V through 500 Ω) and loaded with a tspc_load, where run S1 used a 40 ps pulse through 50 Ω. The converter's own duty reaches the buffer.
 
@@ -104,7 +107,7 @@ The gate bench takes its clock from a converter, fed like the divider's outputs 
 | run S1, pulse clock | 49.5 | 49.7 | 48.9 |
 | gate bench with the converter, schematic, 2026-12-22 | 49.2 | 46.7 | 49.6 |
 | gate bench with the attempt 3 converter, schematic, 2026-12-22 | 48.7 | 48.3 | 48.3 |
-| gate bench, buffer sized for matching, schematic, 2026-12-23, commit 9101df6 | 49.9 | 49.3 | 49.3 |
+| gate bench, buffer sized for matching, schematic, 2026-12-23, commit ecd6c97 | 49.9 | 49.4 | 49.8 |
 
 One run of the gate bench takes about 20 CPU seconds.
 
@@ -112,20 +115,20 @@ One run of the gate bench takes about 20 CPU seconds.
 
 The power bench (model/power_bench.py) runs the whole PLL in lock at tt with every output enabled into 100 fF, as the loop bench's pre-runs set it up. It builds a copy of the top in which the vdd pin of every instance has a net of its own, fed from vdd through a 0 V source, and averages each source's current over the last four reference periods. The bench fails if the blocks do not sum to the supply's total within 1%.
 
-| block (power bench, tt, schematic, 2026-12-23, commit 9101df6) | mW |
+| block (power bench, tt, schematic, 2026-12-23, commit ecd6c97) | mW |
 |---|---|
 | bias | 0.39 |
 | VCO | 8.18 |
 | comparator | 0.18 |
 | CML quadrature divider | 3.77 |
-| four converters | 12.98 |
+| four converters | 12.40 |
 | TSPC divider and three tspc_load | 0.30 |
 | PFD | 0.24 |
 | charge pump | 0.87 |
-| four gated buffers | 4.46 |
-| total (row power_typical, at most 36 mW) | 31.36 |
+| four gated buffers | 4.34 |
+| total (row power_typical, at most 36 mW) | 30.66 |
 
-The converters take 41% of the total, because their preamplifiers keep the current that quad_skew needs. The total is 2.1 mW above the 29.26 mW of run C6, which had the first-cut buffers and the converters' smaller output stage. The run took 341 CPU seconds.
+The converters take 40% of the total, because their preamplifiers keep the current that quad_skew needs. The total is 1.4 mW above the 29.26 mW of run C6, which had the first-cut buffers and the converters' smaller output stage. The run took 296 CPU seconds.
 
 ## Power-down
 

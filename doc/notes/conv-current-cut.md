@@ -8,7 +8,8 @@ Every figure below is from the quad deck at ss with 30 mismatch samples, and the
 |---|---|---|---|---|---|
 | output stage 8/22.4 um, dummy switching | 7.52 | -2.57 / +2.38 | -3.44 / +3.41 | 49.49 / 50.70 | 2026-12-22 23:53, dc18cab |
 | attempt A: tail 0.68 kOhm, loads 1.6 kOhm | 6.89 | -2.76 / +2.55 | -3.60 / +3.57 | 49.46 / 49.99 | 2026-12-22 23:58, d247a86 with the change |
-| dummy output stage as a gate load only (kept) | 7.30 | -2.58 / +2.38 | -3.45 / +3.41 | 49.40 / 50.67 | 2026-12-23 00:02, 9101df6 |
+| dummy output stage as a gate load only | 7.30 | -2.58 / +2.38 | -3.45 / +3.41 | 49.40 / 50.67 | 2026-12-23 00:02, 9101df6 |
+| output stage 6/16.4 um, smaller buffer NAND (kept) | 6.97 | -2.48 / +2.28 | -3.48 / +3.49 | 49.25 / 50.63 | 2026-12-23 00:41, netlists of ecd6c97 |
 
 ## What we saw
 
@@ -20,4 +21,4 @@ The preamplifier's edge rate sets how much of the self-biased stage's mismatch r
 
 ## Fix
 
-The preamplifier keeps its 0.5 kOhm tail. The converters' current rose from 6.54 to 7.52 mA at tt when their output stage was doubled to drive the gated buffer's wider NAND (note "Gated buffer sizing for I to Q skew at the pins"). The dummy output stage now has its drains on the rails that hold each device off, so it loads an with its gates as before but no longer switches, which brought the current back to 7.30 mA at tt with no change in the skew rows.
+The preamplifier keeps its 0.5 kOhm tail. The converters' current rose from 6.54 to 7.52 mA at tt when their output stage was doubled to drive the gated buffer's wider NAND (note "Gated buffer sizing for I to Q skew at the pins"). The dummy output stage now has its drains on the rails that hold each device off, so it loads an with its gates as before but no longer switches, which brought the current back to 7.30 mA at tt with no change in the skew rows. The output stage was then trimmed to 6/16.4 um for quad_skew at a second draw of samples (note "quad_skew at a second draw of samples"), and the four converters draw 6.97 mA at tt.

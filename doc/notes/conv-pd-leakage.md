@@ -22,7 +22,7 @@ At the fast process and 105 °C an off pfet of this kit leaks about 75 nA per um
 ## Fix
 
 - The clamps now pull both gp and gn low. The dummy side's pfet is on and its nfet off, and the loads on gp and gn are unchanged, so matching is not affected. One converter fell from 3.46 to 1.93 uA.
-- The doubled output stage made the dummy's 22.4 um pfet the next leak. The dummy now only loads an, with its drains on the rails (note "Converter current against the skew rows").
-- The buffer's output pfet (19.5 um) stays off while the pin is held low. A pd switch in series would add to the rising edge's delay and its spread, so it was not added.
+- The larger output stage made the dummy's pfet the next leak. The dummy now only loads an, with its drains on the rails (note "Converter current against the skew rows").
+- The buffer's output pfet (19 um) stays off while the pin is held low. A pd switch in series would add to the rising edge's delay and its spread, so it was not added.
 
-With these changes the pd deck at ff and 105 °C reads 106.5 uA for the whole PLL (2026-12-23, commit 9101df6), of which the metered copy gives 2.21 uA for each converter (8.85 uA for four) and 1.70 uA for each buffer (6.79 uA for four). Most of the rest is in the VCO and the comparator.
+With these changes the pd deck at ff and 105 °C reads 104.7 uA for the whole PLL (2026-12-23, commit ecd6c97), of which the metered copy gives 1.79 uA for each converter (7.17 uA for four) and 1.66 uA for each buffer (6.65 uA for four). Most of the rest is in the VCO and the comparator.

@@ -12,8 +12,9 @@ pin_duty_pct is the duty of whichever of the four pins lies furthest from 50%, w
 | 4 | 10.6 um | as 1 | 49.96 | 49.12 to 51.07, missed |
 | 5 | 10.6 um | NAND and inverter, 19 um pfet | 50.17 | 49.67 to 51.006, missed |
 | 6 | 22.4 um (stage doubled) | NAND and inverter, 19.5 um pfet | 50.02 | 49.49 to 50.70, met |
+| 7 | 16.4 um (stage 6/16.4 um) | smaller NAND, 19 um pfet | 49.95 | 49.25 to 50.63, met |
 
-Steps 1 to 4 ran on 2026-12-22 between 23:24 and 23:33 on commit 6d1c8d4 with the changes shown, step 5 at 23:49 and step 6 at 23:53 (commit dc18cab).
+Steps 1 to 4 ran on 2026-12-22 between 23:24 and 23:33 on commit 6d1c8d4 with the changes shown, step 5 at 23:49, step 6 at 23:53 (commit dc18cab) and step 7 on 2026-12-23 at 00:41 (the netlists of commit ecd6c97). Step 7 gives 49.16 to 50.66% with a second draw of samples.
 
 ## Cause
 
@@ -21,6 +22,6 @@ In step 4 the pins were centred, and the sigma of the figure rose from 0.13 to 0
 
 ## Fix
 
-We cut the spread of each pin instead. The NAND and one inverter halved the buffer's own duty sigma (note "Gated buffer sizing for I to Q skew at the pins"), and the doubled converter output stage drives the wider NAND input with a faster edge. In step 6 the highest and lowest pins have sigmas of 0.11 and 0.09%, and the row is met with the pins centred.
+We cut the spread of each pin instead. The NAND and one inverter halved the buffer's own duty sigma (note "Gated buffer sizing for I to Q skew at the pins"), and a larger converter output stage drives the wider NAND input with a faster edge. In step 6 the highest and lowest pins have sigmas of 0.11 and 0.09%, and the row is met with the pins centred. Step 7 gave back part of the output stage for quad_skew (note "quad_skew at a second draw of samples") and still meets the row.
 
-The two output pfets are now set for 50% at ss. The pins read 50.06 / 49.98 / 49.06% at tt / ss / ff without mismatch (quad deck, 2026-12-23, commit 9101df6). The buffer's duty moves with the corner (about 0.9% from ss to ff), so ff sits lowest, with no row at ff.
+The two output pfets are now set for 50% at ss. The pins read 50.16 / 49.95 / 49.79% at tt / ss / ff without mismatch (quad deck, 2026-12-23, commit ecd6c97).

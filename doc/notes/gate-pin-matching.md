@@ -31,6 +31,12 @@ Each stage adds its own delay mismatch, and the tapered chain took 167 ps at ss.
 
 ## Fix
 
-The buffer is now a NAND (13.44 um nfets in series, a 16 um pfet on clk and a 2 um pfet on gate, which is off while enabled) and one inverter of 10/19.5 um into the pin. The clk input grew from about 22 to 34 um of gate, so the converter's output stage was doubled (8/22.4 um) to keep its edge fast. The final figures are in the note "Duty at the gated pins".
+The buffer is now a NAND and one inverter into the pin. The NAND first had 13.44 um nfets in series and a 16 um pfet on clk, and the converter's output stage was doubled (8/22.4 um) to drive it. That load cost quad_skew its margin at a second draw of samples (note "quad_skew at a second draw of samples"), so the NAND now has 10.08 um nfets and a 12 um pfet on clk, the converter's output stage is 6/16.4 um, and the inverter is 10/19 um. The pfet on the NAND's gate input is 2 um, because it is off while the output is enabled.
 
-The NAND's gate input is now 15 um wide. With the latch's first-cut output inverter the gate node settled late at ss, and the first high pulse after each enable was 46.7% of the period (gate deck, ss, 2026-12-22 at 23:56, commit dc18cab). The latch's output inverter is now 2.1/4.2 um, and the narrowest pulse is 49.9 / 49.3 / 49.3% at tt / ss / ff (gate deck, 2026-12-23, commit 9101df6).
+| figure (quad deck, ss, 30 samples, netlists of commit ecd6c97) | default draw | second draw |
+|---|---|---|
+| pin_skew_ps at 3 sigma | -3.48 / +3.49 ps | -3.11 / +3.09 ps |
+| pin_skew_ps sigma | 1.16 ps | 1.03 ps |
+| pin_duty_pct at 3 sigma | 49.25 / 50.63% | 49.16 / 50.66% |
+
+The NAND's gate input was 15 um wide (now 12 um). With the latch's first-cut output inverter the gate node settled late at ss, and the first high pulse after each enable was 46.7% of the period (gate deck, ss, 2026-12-22 at 23:56, commit dc18cab). The latch's output inverter is now 2.1/4.2 um, and the narrowest pulse is 49.9 / 49.4 / 49.8% at tt / ss / ff (gate deck, 2026-12-23, commit ecd6c97).
