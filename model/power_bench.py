@@ -153,7 +153,7 @@ def power(bench, band, pre):
     end = time[-1]
     start = end - POWER_WINDOW
     total = mean_supply(time, current, start, end)
-    # Each half of the window is two whole reference periods; they differ where the supply has not settled.
+    # Each half of the window is two whole reference periods. They differ where the supply has not settled.
     first = mean_supply(time, current, start, end - POWER_WINDOW / 2)
     second = mean_supply(time, current, end - POWER_WINDOW / 2, end)
 
