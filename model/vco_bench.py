@@ -35,6 +35,8 @@ DRIFT_VDD = 1.89
 DRIFT_TEMP = -40.0
 TAIL_MARGIN = 1               # fine steps over the fallback level at which tail codes are tested
 STRESS_RETRIES = 7
+CHECK_ROUNDS = 2              # pairs simulated at both ends of both bands after the bank fit
+FIT_MARGIN = 5.0              # % of a step taken off a fitted share beyond the fit's measured optimism
 
 # SETTLING
 SETTLE_SLOPE = 0.0005 / 1e-9  # 0.05% of the amplitude a nanosecond
@@ -925,34 +927,142 @@ def drift(bench, band, cur, code, comparator_run):
 
 
 def coverage(bench, cur, tail):
-    """Band ends in both modes over the pump window. The binary bank is fitted in 1/f^2 from the single-bit bands,
-    and the adjacent pair whose fitted overlap is least is then measured in each mode."""
+    """Band ends in both modes over the pump window. The binary bank is fitted in 1/f^2 from the single-bit bands
+    and bands 0 and 31, and the least fitted pair and any pair that the fit then cannot clear are simulated at
+    both ends of both bands."""
     low, high = PUMP_MARGIN, bench.vdd - PUMP_MARGIN
-    basis = [0, 1, 2, 4, 8, 16]
-    runs = [Setting(band, cur, tail, False, high) for band in basis]
-    runs += [Setting(31, cur, tail, False, low), Setting(0, cur, tail, True, high), Setting(31, cur, tail, True, low)]
-    results = bench.quick(runs)
-    inverse = {setting_key(result["setting"]): 1 / result["f"] ** 2 for result in results}
-    weights = [inverse[(2 ** bit, False, high)] - inverse[(0, False, high)] for bit in range(5)]
-
-    def fitted(fallback, vctrl):
-        anchor = (0, fallback, high) if vctrl == high else (31, fallback, low)
-        offset = inverse[anchor] - sum(weights[bit] for bit in range(5) if (anchor[0] >> bit) & 1)
-        return np.array([1 / math.sqrt(offset + sum(weights[bit] for bit in range(5) if (band >> bit) & 1)) for band in range(32)])
+    basis = [Setting(band, cur, tail, False, high) for band in (0, 1, 2, 4, 8, 16, 31)]
+    basis += [Setting(0, cur, tail, False, low), Setting(31, cur, tail, False, low)]
+    basis += [Setting(band, cur, tail, True, vctrl) for band in (0, 31) for vctrl in (low, high)]
+    found = {setting_key(result["setting"]): result["f"] for result in bench.quick(basis)}
+    terms, curvature = bank_terms(found[(0, False, high)], {bit: found[(2 ** bit, False, high)] for bit in range(5)},
+                                  found[(31, False, high)])
 
     report = {}
     for fallback in (False, True):
-        f_low, f_high = fitted(fallback, low), fitted(fallback, high)
-        shares = 100 * (f_high[1:] - f_low[:-1]) / ((f_low[:-1] + f_high[:-1] - f_low[1:] - f_high[1:]) / 2)
-        worst = int(np.argmin(shares))
-        checked = bench.quick([Setting(worst, cur, tail, fallback, low), Setting(worst + 1, cur, tail, fallback, high)])
-        f_low[worst], f_high[worst + 1] = checked[0]["f"], checked[1]["f"]
-        share, pair = overlap_pct(f_low, f_high)
-        report["fallback" if fallback else "tail"] = {
-            "fmin": inverse[(31, fallback, low)] ** -0.5, "fmax": inverse[(0, fallback, high)] ** -0.5,
-            "overlap": share, "pair": pair, "checked_pair": worst, "fitted_overlap": float(shares[worst]),
-            "low": f_low.tolist(), "high": f_high.tolist()}
+        mode = "fallback" if fallback else "tail"
+        fit_low, fit_high = (bank_fit(terms, curvature, found[(0, fallback, vctrl)], found[(31, fallback, vctrl)])
+                             for vctrl in (low, high))
+        simulated = {}
+        for attempt in range(CHECK_ROUNDS):
+            pair = next_pair(fit_low, fit_high, simulated)
+            if pair is None:
+                break
+            runs = [Setting(band, cur, tail, fallback, vctrl) for band in (pair, pair + 1) for vctrl in (low, high)
+                    if (band, fallback, vctrl) not in found]
+            found.update({setting_key(result["setting"]): result["f"] for result in bench.quick(runs)})
+            simulated.update({band: (found[(band, fallback, low)], found[(band, fallback, high)]) for band in (pair, pair + 1)})
+        share, pair, measured = least_overlap(fit_low, fit_high, simulated)
+        shares, pairs = pair_shares(fit_low, fit_high, simulated)
+        judged_low, judged_high = fit_low.copy(), fit_high.copy()
+        for band, (f_low, f_high) in simulated.items():
+            judged_low[band], judged_high[band] = f_low, f_high
+        report[mode] = {
+            "fmin": found[(31, fallback, low)], "fmax": found[(0, fallback, high)], "overlap": share, "pair": pair,
+            "pair_simulated": measured, "simulated_overlap": float(min(shares[band] for band in pairs)),
+            "simulated": sorted(simulated), "optimism": fit_optimism(fit_low, fit_high, simulated),
+            "low": judged_low.tolist(), "high": judged_high.tolist()}
     return report
+
+
+def bank_terms(f_zero, f_bits, f_all):
+    """Terms of the bank fit 1/f^2 = a (1 + X + c X^2), X the sum of the set bits' terms, through band 0, the
+    five single-bit bands and band 31 exactly. Returns ([term of each bit], c)."""
+    if sorted(f_bits) != list(range(5)):
+        raise MeasureError(f"single-bit bands {sorted(f_bits)}, expected bits 0 to 4")
+    ratios = np.array([(f_zero / f_bits[bit]) ** 2 - 1 for bit in range(5)])
+    total = (f_zero / f_all) ** 2 - 1
+    if np.any(ratios <= 0) or total <= 0:
+        raise MeasureError("a set bank bit does not lower the frequency")
+
+    def terms(curvature):
+        return 2 * ratios / (1 + np.sqrt(1 + 4 * curvature * ratios))
+
+    def error(curvature):
+        x = terms(curvature).sum()
+        return x + curvature * x * x - total
+
+    # The error is the bits' sum less band 31 plus c times the cross terms of X^2, so it rises with c.
+    lowest, highest = -0.999 / (4 * ratios.max()), 10.0
+    if error(lowest) > 0 or error(highest) < 0:
+        raise MeasureError(f"no bank curvature fits band 31 ({total:.4f} against the bits' sum {ratios.sum():.4f})")
+    for step in range(200):
+        middle = (lowest + highest) / 2
+        lowest, highest = (middle, highest) if error(middle) < 0 else (lowest, middle)
+    curvature = (lowest + highest) / 2
+    return terms(curvature).tolist(), curvature
+
+
+def bank_fit(terms, curvature, f_zero, f_all):
+    """Frequency of every band at one end of the window and in one mode, from the fit's bit terms and curvature,
+    scaled so that the fit passes through that end's bands 0 and 31."""
+    total = float(np.sum(terms))
+    goal = (f_zero / f_all) ** 2 - 1
+    if goal <= 0:
+        raise MeasureError("band 31 is not below band 0")
+    # Scale k of X from goal = k X + c (k X)^2, the root near 1
+    if 1 + 4 * curvature * goal <= 0:
+        raise MeasureError(f"the bank curvature {curvature:.4f} cannot reach band 31 at this end")
+    scale = 2 * goal / (1 + math.sqrt(1 + 4 * curvature * goal)) / total
+    sums = np.array([scale * sum(terms[bit] for bit in range(5) if (band >> bit) & 1) for band in range(32)])
+    return f_zero / np.sqrt(1 + sums + curvature * sums ** 2)
+
+
+def pair_shares(fit_low, fit_high, simulated):
+    """Overlap share of every adjacent pair, as a % of its step. A pair is judged wholly from simulated ends where
+    both of its bands have been simulated at both ends, and otherwise wholly from the fit, so that no pair mixes
+    the two. simulated maps a band to its (low, high). Returns (shares, pairs judged from simulation)."""
+    fit_low, fit_high = np.asarray(fit_low, float), np.asarray(fit_high, float)
+    if len(fit_low) != len(fit_high) or len(fit_low) < 2:
+        raise MeasureError(f"{len(fit_low)} and {len(fit_high)} fitted band ends do not make adjacent pairs")
+    shares, measured = [], []
+    for band in range(len(fit_low) - 1):
+        if band in simulated and band + 1 in simulated:
+            low, high = zip(simulated[band], simulated[band + 1])
+            source = "simulated"
+            measured.append(band)
+        else:
+            low, high = fit_low[band:band + 2], fit_high[band:band + 2]
+            source = "fitted"
+        try:
+            share, _ = overlap_pct(low, high)
+        except MeasureError as error:
+            raise MeasureError(f"{source} bands {band} and {band + 1}: {error}") from None
+        shares.append(share)
+    return np.array(shares), measured
+
+
+def fit_optimism(fit_low, fit_high, simulated):
+    """Largest amount (% of a step) by which the fit overstates the share of a pair judged from simulation, or 0."""
+    fitted, _ = pair_shares(fit_low, fit_high, {})
+    shares, measured = pair_shares(fit_low, fit_high, simulated)
+    return float(max([0.0] + [fitted[band] - shares[band] for band in measured]))
+
+
+def next_pair(fit_low, fit_high, simulated, margin=FIT_MARGIN):
+    """Pair to simulate next, or None. First the least fitted pair. Then the least fitted pair that the fit
+    cannot clear, which is one whose fitted share, less the fit's optimism and the margin, lies under the least
+    simulated share."""
+    fitted, _ = pair_shares(fit_low, fit_high, {})
+    if not simulated:
+        return int(np.argmin(fitted))
+    shares, measured = pair_shares(fit_low, fit_high, simulated)
+    if not measured:
+        raise MeasureError("no pair has both bands simulated at both ends")
+    least = min(shares[band] for band in measured)
+    allowance = fit_optimism(fit_low, fit_high, simulated) + margin
+    open_pairs = [band for band in range(len(fitted)) if band not in measured and fitted[band] - allowance < least]
+    return min(open_pairs, key=lambda band: fitted[band]) if open_pairs else None
+
+
+def least_overlap(fit_low, fit_high, simulated, margin=FIT_MARGIN):
+    """Least overlap over the bank: the simulated share of each simulated pair, and for every other pair its
+    fitted share less the fit's optimism and the margin. Returns (share, pair, whether that pair was simulated)."""
+    shares, measured = pair_shares(fit_low, fit_high, simulated)
+    allowance = fit_optimism(fit_low, fit_high, simulated) + margin
+    bounds = [share if band in measured else share - allowance for band, share in enumerate(shares)]
+    pair = int(np.argmin(bounds))
+    return float(bounds[pair]), pair, pair in measured
 
 
 def setting_key(setting):
@@ -1050,7 +1160,10 @@ def main(argv=None):
         print(f"fmax_{mode}_ghz = {bands[mode]['fmax'] / 1e9:.4f}")
         print(f"overlap_{mode}_pct = {bands[mode]['overlap']:.1f}")
         print(f"overlap_{mode}_pair = {bands[mode]['pair']}")
-        print(f"overlap_{mode}_checked_pair = {bands[mode]['checked_pair']}")
+        print(f"overlap_{mode}_pair_simulated = {int(bands[mode]['pair_simulated'])}")
+        print(f"overlap_{mode}_simulated_pct = {bands[mode]['simulated_overlap']:.1f}")
+        print(f"overlap_{mode}_bands_simulated = {len(bands[mode]['simulated'])}")
+        print(f"overlap_{mode}_fit_optimism_pct = {bands[mode]['optimism']:.1f}")
     print(f"stress_v = {worst['stress']:.3f}")
     print(f"stress_{'fallback' if code is None else 'tail'}_mode_v = {max(at_final['stress'], at_search['stress']):.3f}")
     print(f"stress_fallback_v = {max(fallback_final['stress'], fallback_search['stress']):.3f}")
