@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -128,6 +129,136 @@ def test_falling_tuning_fails():
     low, high = bank([40e6] * 3)
     with pytest.raises(MeasureError):
         vco_bench.overlap_pct(high, low)
+
+
+# BANK FIT AND CHECKED PAIRS
+
+def curved_bank(f_zero, unit, curvature, scale=1.0):
+    sums = scale * unit * np.arange(32)
+    return f_zero / np.sqrt(1 + sums + curvature * sums ** 2)
+
+
+@pytest.mark.parametrize("curvature", [0.2, -0.1, 0.0])
+def test_bank_fit_passes_through_a_curved_bank(curvature):
+    top = curved_bank(3.6e9, 0.012, curvature)
+    terms, found = vco_bench.bank_terms(top[0], {bit: top[2 ** bit] for bit in range(5)}, top[31])
+    assert found == pytest.approx(curvature, abs=1e-9)
+    assert np.max(np.abs(vco_bench.bank_fit(terms, found, top[0], top[31]) - top)) < 1.0
+    other = curved_bank(3.4e9, 0.012, curvature, scale=0.8)
+    assert np.max(np.abs(vco_bench.bank_fit(terms, found, other[0], other[31]) - other)) < 1.0
+
+
+def test_bank_fit_needs_falling_bits():
+    top = curved_bank(3.6e9, 0.012, 0.1)
+    bits = {bit: top[2 ** bit] for bit in range(5)}
+    bits[3] = top[0] * 1.01
+    with pytest.raises(MeasureError):
+        vco_bench.bank_terms(top[0], bits, top[31])
+    with pytest.raises(MeasureError):
+        vco_bench.bank_terms(top[0], {bit: top[2 ** bit] for bit in range(4)}, top[31])
+
+
+def test_a_pair_never_mixes_simulated_and_fitted_ends():
+    # Band 15's simulated bottom lies 45 MHz above the fit, as the ss run with a fourth slice gave. Mixed with
+    # the fitted top of band 15 it would put band 15 above band 14.
+    fit_low, fit_high = bank([40e6] * 32)
+    simulated = {15: (fit_low[15] + 45e6, fit_high[15] + 45e6), 16: (fit_low[16] + 45e6, fit_high[16] + 45e6)}
+    shares, measured = vco_bench.pair_shares(fit_low, fit_high, simulated)
+    assert measured == [15]
+    assert shares[14] == pytest.approx(100 * 13 / 27, rel=1e-9)
+    assert shares[15] == pytest.approx(100 * 13 / 27, rel=1e-9)
+    with pytest.raises(MeasureError):
+        vco_bench.overlap_pct(np.where(np.arange(32) == 15, fit_low + 45e6, fit_low), fit_high)
+
+
+def test_pair_shares_fail_on_garbled_ends():
+    fit_low, fit_high = bank([40e6] * 8)
+    with pytest.raises(MeasureError):
+        vco_bench.pair_shares(fit_low[:7], fit_high, {})
+    with pytest.raises(MeasureError):
+        vco_bench.pair_shares(fit_low, fit_high, {2: (fit_high[2], fit_low[2]), 3: (fit_low[3], fit_high[3])})
+
+
+def test_first_pair_is_the_least_fitted_in_either_order():
+    fit_low, fit_high = bank([40e6] * 5 + [32e6] + [40e6] * 26)
+    assert vco_bench.next_pair(fit_low, fit_high, {}) in (4, 5)
+    fit_low, fit_high = bank([40e6] * 26 + [32e6] + [40e6] * 5)
+    assert vco_bench.next_pair(fit_low, fit_high, {}) in (25, 26)
+
+
+def two_dips():
+    # Band 5 narrow, so pairs 4 and 5 overlap 44.4%, and band 20 less so (pairs 19 and 20 at 48.1%); others 63%.
+    spans = [44e6] * 32
+    spans[5], spans[20] = 34e6, 36e6
+    return bank(spans)
+
+
+def test_a_fitted_pair_the_fit_cannot_clear_is_simulated_next():
+    fit_low, fit_high = two_dips()
+    fitted, _ = vco_bench.pair_shares(fit_low, fit_high, {})
+    assert fitted[19] == pytest.approx(100 * 13 / 27, rel=1e-9)
+    # Band 4 simulated 2 MHz higher at its bottom: the fit overstates pair 4 by about 7%, so pair 19 can no
+    # longer be cleared.
+    simulated = {4: (fit_low[4] + 2e6, fit_high[4]), 5: (fit_low[5], fit_high[5]), 6: (fit_low[6], fit_high[6])}
+    shares, _ = vco_bench.pair_shares(fit_low, fit_high, simulated)
+    optimism = vco_bench.fit_optimism(fit_low, fit_high, simulated)
+    assert optimism == pytest.approx(fitted[4] - shares[4], rel=1e-9)
+    assert 6 < optimism < 9
+    assert vco_bench.next_pair(fit_low, fit_high, simulated) in (19, 20)
+    # Simulated 2 MHz lower, the fit understates pair 4, and pair 19 is cleared.
+    simulated[4] = (fit_low[4] - 2e6, fit_high[4])
+    assert vco_bench.fit_optimism(fit_low, fit_high, simulated) == 0.0
+    assert vco_bench.next_pair(fit_low, fit_high, simulated, margin=1.0) is None
+
+
+def test_least_overlap_takes_a_fitted_bound_below_the_simulated_pairs():
+    fit_low, fit_high = two_dips()
+    fitted, _ = vco_bench.pair_shares(fit_low, fit_high, {})
+    simulated = {band: (fit_low[band], fit_high[band]) for band in (4, 5, 6)}
+    share, pair, measured = vco_bench.least_overlap(fit_low, fit_high, simulated, margin=2.0)
+    assert (pair, measured) == (4, True)
+    assert share == pytest.approx(fitted[4], rel=1e-9)
+    share, pair, measured = vco_bench.least_overlap(fit_low, fit_high, simulated, margin=5.0)
+    assert pair in (19, 20) and measured is False
+    assert share == pytest.approx(fitted[19] - 5.0, rel=1e-9)
+
+
+class StoredBank:
+    """A bench whose quick starts read the band ends of a stored vco bench run."""
+
+    def __init__(self, path):
+        record = json.loads(Path(path).read_text())
+        self.vdd = record["vdd"]
+        self.ends = {(band, bool(fallback), round(vctrl, 6)): frequency for band, fallback, vctrl, frequency in record["ends"]}
+        self.asked = []
+
+    def quick(self, settings):
+        self.asked += list(settings)
+        return [{"setting": setting, "f": self.ends[(setting.band, setting.fallback, round(setting.vctrl, 6))]}
+                for setting in settings]
+
+
+def test_coverage_of_a_stored_ss_bank():
+    stored = StoredBank(f"{CASES}/vco_band_ends_ss.json")
+    report = vco_bench.coverage(stored, 7, 3)
+    assert len(stored.asked) <= 13 + 2 * 4 * vco_bench.CHECK_ROUNDS
+    for mode in ("tail", "fallback"):
+        figures = report[mode]
+        low = [stored.ends[(band, mode == "fallback", 0.35)] for band in range(32)]
+        high = [stored.ends[(band, mode == "fallback", 1.36)] for band in range(32)]
+        truth, _ = vco_bench.overlap_pct(low, high)
+        assert figures["overlap"] <= truth + 1e-9
+        assert figures["overlap"] > truth - 15
+        assert figures["fmin"] == stored.ends[(31, mode == "fallback", 0.35)]
+        assert figures["fmax"] == stored.ends[(0, mode == "fallback", 1.36)]
+        assert len(figures["simulated"]) >= 2
+
+
+def test_coverage_fails_on_a_missing_end():
+    stored = StoredBank(f"{CASES}/vco_band_ends_ss.json")
+    del stored.ends[(16, False, 1.36)]
+    with pytest.raises(KeyError):
+        vco_bench.coverage(stored, 7, 3)
 
 
 # CALIBRATION RULE
