@@ -554,7 +554,9 @@ class Bench:
         lines += ["", ".options klu", "", ".control", "set num_threads=1", "option method=trap", f"save {vectors}"]
         if len(segments) > 1:
             lines += [f"stop when time = {ends[0]:.6e}"]
-        lines += [f"tran {STEP / 2:.4e} {ends[-1]:.6e} {start:.6e} {STEP:.4e}"]
+        # A first step of a twentieth of STEP: with the tank released from its .ic, the Newton iterations of the
+        # first step ran the top slice's gate to kV at ss, out of range of the varactor model's cosh.
+        lines += [f"tran {STEP / 20:.4e} {ends[-1]:.6e} {start:.6e} {STEP:.4e}"]
         for index, (setting, _) in enumerate(segments[1:], 1):
             lines += [f"alter v{name} dc = {level * vdd}" for name, level in self.controls(setting).items()]
             lines += [f"alter vctrl dc = {setting.vctrl:.6f}"]
