@@ -72,6 +72,8 @@ KIT_TERMINALS = [
     (re.compile(r"sky130_fd_pr__diode_"), 2),
 ]
 TANK = ("tankp", "tankn")
+KLU = ".options klu"
+COSH_RANGE = "out of range for cosh"
 
 
 class VcoError(Exception):
@@ -487,6 +489,7 @@ class Bench:
         self.stress_nodes = sorted({node for _, nets in self.devices for node in nets} - {"0"} | {TAIL_SOURCE})
         self.runs = 0
         self.sessions = 0
+        self.reruns = 0
         self.cpu = {}
 
     def vco_nets(self):
@@ -551,12 +554,10 @@ class Bench:
 
         vectors = " ".join(saves)
         ends = np.cumsum([length for _, length in segments])
-        lines += ["", ".options klu", "", ".control", "set num_threads=1", "option method=trap", f"save {vectors}"]
+        lines += ["", KLU, "", ".control", "set num_threads=1", "option method=trap", f"save {vectors}"]
         if len(segments) > 1:
             lines += [f"stop when time = {ends[0]:.6e}"]
-        # A first step of a twentieth of STEP: with the tank released from its .ic, the Newton iterations of the
-        # first step ran the top slice's gate to kV at ss, out of range of the varactor model's cosh.
-        lines += [f"tran {STEP / 20:.4e} {ends[-1]:.6e} {start:.6e} {STEP:.4e}"]
+        lines += [f"tran {STEP / 2:.4e} {ends[-1]:.6e} {start:.6e} {STEP:.4e}"]
         for index, (setting, _) in enumerate(segments[1:], 1):
             lines += [f"alter v{name} dc = {level * vdd}" for name, level in self.controls(setting).items()]
             lines += [f"alter vctrl dc = {setting.vctrl:.6f}"]
@@ -569,20 +570,31 @@ class Bench:
     def run_deck(self, folder, text, names, count):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(text)
+        returncode, bad = self.ngspice(folder)
+        # With KLU, a start now and then runs a varactor gate to hundreds of volts within one Newton step, out of
+        # range of the kit model's cosh. The default solver gives the same waveform to the last digit where both
+        # run, so such a deck is run once more without KLU, and the bench counts these reruns.
+        if any(COSH_RANGE in line for line in bad) and KLU in text:
+            (folder / "deck.sp").write_text(text.replace(KLU, ""))
+            returncode, bad = self.ngspice(folder)
+            self.reruns += 1
+        self.runs += count
+        self.sessions += 1
+        if returncode or bad:
+            raise VcoError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(returncode)])[0].strip()}")
+        return read_waves(folder / "waves.data", names)
+
+    def ngspice(self, folder):
+        """One ngspice run of folder's deck. Returns (exit code, error lines of its log)."""
         with open(folder / "ngspice.log", "w") as log_file:
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
         group = folder.name.split("_")[0]
         self.cpu[group] = self.cpu.get(group, 0.0) + usage.ru_utime + usage.ru_stime
-        self.runs += count
-        self.sessions += 1
         log = (folder / "ngspice.log").read_text()
         bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|"
                                                             r"Unable to open|no such vector|could not find|not available", line)]
-        if process.returncode or bad:
-            raise VcoError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(process.returncode)])[0].strip()}")
-        return read_waves(folder / "waves.data", names)
+        return os.waitstatus_to_exitcode(status), bad
 
     def session(self, settings, tag, full=False, vdd=None, temp=None, first=FIRST_LENGTH):
         """Settings held in turn in one running oscillator, each until its amplitude has settled. A segment that
@@ -1205,6 +1217,7 @@ def main(argv=None):
     print(f"kvco_low_mhz_per_v = {slopes['low'] / 1e6:.2f}")
     print(f"kvco_high_mhz_per_v = {slopes['high'] / 1e6:.2f}")
     print(f"runs = {bench.runs}")
+    print(f"reruns_without_klu = {bench.reruns}")
     bench_groups = {group: seconds for group, seconds in bench.cpu.items() if group != "curves"}
     for group, seconds in sorted(bench_groups.items()):
         print(f"cpu_{group}_s = {seconds:.1f}")

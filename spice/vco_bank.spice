@@ -71,5 +71,5 @@ xrun4 dn4 off4 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, off bias at 
 xrdn4 dn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, off bias at vdd/2 settling in about 7 ns
 
 * FIXED CAPACITANCE
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 $ puts band 0 at 3.6 GHz with the four varactor slices
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ puts band 0 at 3.6 GHz with the four varactor slices
 .ends vco_bank

@@ -2,18 +2,18 @@
 
 * STAGGERED BIAS
 * The taps carry no capacitors, so the gates' charge after a change of swing settles through the feed and the ladder in about 9 ns.
-xrl0 vdd vb3 vss sky130_fd_pr__res_high_po w=5.64 l=30 $ top tap 0.84 vdd, for the small top slice
-xrl1 vb3 vb2 vss sky130_fd_pr__res_high_po w=5.64 l=26 $ tap 0.70 vdd, for the gate-to-substrate stress at 1.89 V and -40 C
+xrl0 vdd vb3 vss sky130_fd_pr__res_high_po w=5.64 l=37 $ top tap 0.80 vdd, for the top slice's gate-to-substrate stress
+xrl1 vb3 vb2 vss sky130_fd_pr__res_high_po w=5.64 l=19 $ tap 0.70 vdd, for the gate-to-substrate stress at 1.89 V and -40 C
 xrl2 vb2 vb1 vss sky130_fd_pr__res_high_po w=5.64 l=20 $ tap step 0.19 V at tt
 xrl3 vb1 vb0 vss sky130_fd_pr__res_high_po w=5.64 l=40 $ tap step 0.39 V at tt
 xrl4 vb0 vss vss sky130_fd_pr__res_high_po w=5.64 l=70 $ bottom tap 0.67 V at tt
 
 * SLICE 0
 xccp0 outp gp0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ passes 55 to 75% of the swing
-xvp0 gp0 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=64 $ short fingers, Q above 10; sets KVCO below vmid
+xvp0 gp0 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=48 $ short fingers, Q above 10
 xrbp0 gp0 vb0 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 xccn0 outn gn0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ passes 55 to 75% of the swing
-xvn0 gn0 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=64 $ short fingers, Q above 10; sets KVCO below vmid
+xvn0 gn0 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=48 $ short fingers, Q above 10
 xrbn0 gn0 vb0 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 
 * SLICE 1
@@ -25,21 +25,21 @@ xvn1 gn1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=13 $ short fingers, Q
 xrbn1 gn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 
 * SLICE 2
-xccp2 outp gp2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ scaled with the varactor, so its gate swings no more than before
-xvp2 gp2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40 $ short fingers, Q above 10; smaller, so KVCO does not peak at vmid
+xccp2 outp gp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ scaled with the varactor, so its gate swings no more than before
+xvp2 gp2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=24 $ short fingers, Q above 10; small, so KVCO does not peak at vmid
 xrbp2 gp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
-xccn2 outn gn2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ scaled with the varactor, so its gate swings no more than before
-xvn2 gn2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40 $ short fingers, Q above 10; smaller, so KVCO does not peak at vmid
+xccn2 outn gn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ scaled with the varactor, so its gate swings no more than before
+xvn2 gn2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=24 $ short fingers, Q above 10; small, so KVCO does not peak at vmid
 xrbn2 gn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 
 * SLICE 3
-* A small coupling capacitor against a large varactor passes about a third of the swing, so the gate stays under
+* A small coupling capacitor against a large varactor passes under half the swing, so the gate stays under
 * 1.95 V on the high tap while the slice lifts KVCO at the top of the window.
-xccp3 outp gp3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about a third of the swing
-xvp3 gp3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=95 $ short fingers, Q above 10
+xccp3 outp gp3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.4 of the swing
+xvp3 gp3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=60 $ short fingers, Q above 10
 xrbp3 gp3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
-xccn3 outn gn3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about a third of the swing
-xvn3 gn3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=95 $ short fingers, Q above 10
+xccn3 outn gn3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.4 of the swing
+xvn3 gn3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=60 $ short fingers, Q above 10
 xrbn3 gn3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm feed, about 9 ns with the ladder
 
 .ends vco_varactor

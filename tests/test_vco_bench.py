@@ -586,3 +586,40 @@ def test_read_waves_garbled_and_short_fail():
         vco_bench.read_waves(f"{CASES}/vco_tank.data", ["tankp", "tankn", "extra"])
     with pytest.raises(MeasureError):
         vco_bench.read_waves(f"{CASES}/missing.data", ["tankp"])
+
+
+# NGSPICE RUNS
+
+def stub_bench(monkeypatch, outcomes):
+    bench = vco_bench.Bench.__new__(vco_bench.Bench)
+    bench.runs, bench.sessions, bench.reruns, bench.cpu = 0, 0, 0, {}
+    decks = []
+
+    def ngspice(folder):
+        decks.append((folder / "deck.sp").read_text())
+        return outcomes[len(decks) - 1]
+
+    monkeypatch.setattr(bench, "ngspice", ngspice)
+    return bench, decks
+
+
+def test_a_cosh_overflow_reruns_without_klu(monkeypatch, tmp_path):
+    bench, decks = stub_bench(monkeypatch, [(1, ["Error: 21025 out of range for cosh"]), (0, [])])
+    bench.run_deck(tmp_path / "quick_x", "* deck\n.options klu\n.end\n", None, 3)
+    assert bench.reruns == 1 and bench.runs == 3
+    assert ".options klu" in decks[0] and ".options klu" not in decks[1]
+
+
+def test_other_failures_are_not_rerun(monkeypatch, tmp_path):
+    bench, decks = stub_bench(monkeypatch, [(1, ["Error: Timestep too small"]), (0, [])])
+    with pytest.raises(VcoError):
+        bench.run_deck(tmp_path / "quick_x", "* deck\n.options klu\n.end\n", None, 1)
+    assert len(decks) == 1 and bench.reruns == 0
+
+
+def test_a_rerun_that_fails_again_fails(monkeypatch, tmp_path):
+    overflow = (1, ["Error: 21025 out of range for cosh"])
+    bench, decks = stub_bench(monkeypatch, [overflow, overflow])
+    with pytest.raises(VcoError):
+        bench.run_deck(tmp_path / "quick_x", "* deck\n.options klu\n.end\n", None, 1)
+    assert len(decks) == 2
