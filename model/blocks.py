@@ -96,15 +96,20 @@ class Runner:
         # The kit's models bin multi-finger devices by finger width only in the hsa mode, which ngspice reads
         # from a start-up file before the deck, so each run folder gets one.
         (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "deck.sp").write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        log = done.stdout + done.stderr
-        (folder / "ngspice.log").write_text(log)
-        bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|"
-                                                            r"Unable to open|no such vector|could not find|singular", line)]
+        # With KLU a start now and then runs a varactor gate to hundreds of volts in one Newton step, out of range
+        # of the kit model's cosh, so such a deck is run once more with the default solver.
+        for deck in (text, text.replace(".options klu", "")):
+            (folder / "deck.sp").write_text(deck)
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            log = done.stdout + done.stderr
+            (folder / "ngspice.log").write_text(log)
+            bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|"
+                                                                r"Unable to open|no such vector|could not find|singular", line)]
+            if not any("out of range for cosh" in line for line in bad) or deck != text or ".options klu" not in text:
+                break
         if done.returncode or bad:
             raise BlockError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
         return folder, log
