@@ -17,7 +17,7 @@ def plot(record, output, title=""):
         for band, (f_low, f_high) in enumerate(zip(bands["low"], bands["high"])):
             axis.plot([low, high], [f_low / 1e9, f_high / 1e9], color="tab:blue" if band % 2 else "tab:orange", linewidth=0.9)
         axis.axhspan(3.12, 3.28, color="0.85", zorder=0)
-        axis.set_title(f"{mode}, {record['corner']}: band ends from the bank fit and the checked pairs, bands 0 (top) to 31", fontsize=9)
+        axis.set_title(f"{mode}, {record['corner']}: bands 0 (top) to 31, fit and checked pairs", fontsize=9)
         axis.set_xlabel("vctrl (V)")
         axis.grid(True, linewidth=0.3)
     vctrl, frequency = zip(*record["kvco_curve"])

@@ -11,12 +11,12 @@ class Preset:
 
 
 # CALIBRATED CODES
-# From the vco bench runs V7T, V6S and V6F of 2026-12-22 (schematic, recentred tail banks, 28-unit mirror base),
-# which calibrate on the comparator's measured trips with its top level at code 97.
+# From the vco bench runs K4S, K4F and K4T of 2026-12-23 (schematic, four-slice varactor of commit 0945648), which
+# calibrate on the comparator's measured trips with its top level at code 97.
 PRESETS = {
     "tt": Preset(cur=6, tail=3, band=10, search_band=10),
     "ss": Preset(cur=7, tail=3, band=5, search_band=6),
-    "ff": Preset(cur=1, tail=3, band=16, search_band=14),
+    "ff": Preset(cur=1, tail=3, band=15, search_band=14),
 }
 
 

@@ -9,7 +9,7 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 | vco | spice/vco.spice | assembly of the cells below and the three coils |
 | vco_core | spice/vco_core.spice | nfet_01v8 and pfet_01v8 cross-coupled pairs, tail mirror with its core-current trim, Ctop, fallback switches, pd header of the bias rail |
 | vco_bank | spice/vco_bank.spice | 5-bit binary MIM bank with NMOS switches, fixed MIM |
-| vco_varactor | spice/vco_varactor.spice | three AC-coupled cap_var_lvt slices on a res_high_po tap ladder |
+| vco_varactor | spice/vco_varactor.spice | four AC-coupled cap_var_lvt slices on a res_high_po tap ladder |
 | tail_bank_n, tail_bank_p | spice/tail_bank_n.spice, spice/tail_bank_p.spice | fixed MIM and 3-bit MIM bank on each common-source node |
 | coil_main, coil_tail | spice/coil_main.spice, spice/coil_tail.spice | pi models of L1 (2.0 nH differential) and L2n, L2p (0.6 nH) |
 
@@ -33,88 +33,95 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 - L2n runs from the NMOS sources to vss, L2p from the PMOS sources to the Ctop node (5 pF MIM). Each tail bank is a fixed MIM and three binary bits of about 70 fF (NMOS node) and 90 fF (PMOS node) a unit. The fixed MIMs (8.5 um and 8.0 um square) put the top of the settled amplitude against tail code at codes 2 to 4 at every corner. The pair's own capacitance and the off fallback switch sit on each tail node too, so centring on the phase against the resonator's current alone (as first done) left the top below code 0. The end codes detune each resonator well outside its bandwidth.
 - The switches of the band bank and both tail banks are driven through an nfet follower, so an on switch sees about vdd - vt on its gate. With the full supply on the gate, the drain's swing below ground put the switch at 1.98 V at ff.
 - Bank switch drains are held at vdd/2 while off, so that no junction forward-biases. Each divider scales with its bit's capacitance (10 kohm for bit 4 up to 100 kohm for bit 0), so an off drain settles in about 7 ns after the first cycles of a start pull it down. The inverter above each divider scales with it. With every bit off the dividers draw about 360 uA at tt.
-- The varactor taps are 0.68, 1.06 and 1.26 V at tt. The top one sits at 0.70 vdd because at 0.75 vdd the top slice's gate reached 1.95 V to the substrate at only 1.59 V of amplitude at 1.89 V and -40 C (ss process). The ladder is res_high_po 5.64 um wide (about 160 uA at tt), the gates are fed through 20 kohm, and the taps carry no capacitors, so a gate's charge settles through its feed and the ladder in about 9 ns.
+- The varactor taps are 0.68, 1.06, 1.26 and 1.38 V at tt (0.376, 0.591, 0.70 and 0.77 vdd). Slice 0 (vm 48) sets KVCO below vmid and slice 1 (vm 13 on a large coupling capacitor, so its gate swings with most of the tank) adds a nearly even slope over the whole window. Slices 2 and 3 are small (vm 24 and 60 on 7 um and 8 um coupling capacitors), so KVCO does not peak at vmid and the top of the window keeps some slope. Every gate reaches its tap plus its share of the swing, so the two upper taps are set by the gate-to-substrate stress at 1.89 V and -40 C with the ss process. The varactor is kept this small because vctrl sees each slice's whole gate-to-well capacitance through its feed, and that load sets the loop's peaking (see the note on KVCO over the lock window). The ladder is res_high_po 5.64 um wide (about 160 uA at tt), the gates are fed through 20 kohm, and the taps carry no capacitors, so a gate's charge settles through its feed and the ladder in about 9 ns.
 - The banks and the varactor ladder take their bias from a local rail, vdd_bias, through a 480 um PMOS header in vco_core. pd high turns it off, and with it every divider, follower and the ladder. The header drops under 4 mV.
 - The fallback input closes an NMOS switch across L2n and a PMOS switch across L2p. The NMOS switch's gate has a 0.5 pF MIM capacitor, which stops the tail swing from lifting it above vdd.
 
 ## Results
 
-The figures below are from `signoff sim` of the `vco` bench at each corner, with the circuits and bench of commit 99d2a82 and the comparator of commit 7b072b4 (top level at code 97), on 2026-12-22: run V6F (ff, from 20:19), run V6S (ss, from 20:28) and run V7T (tt, from 20:36). All are schematic simulations with estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures below are from `signoff sim` of the `vco` bench at each corner, with the circuits and bench of commit 0945648 and the comparator of commit 7b072b4 (top level at code 97), on 2026-12-23: run K4S (ss, from 00:44), run K4F (ff, from 00:51) and run K4T (tt, from 00:58). All are schematic simulations with estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency in tail mode (GHz) | 2.7117 | 2.5872 | 2.8597 |
-| highest frequency in tail mode (GHz) | 3.5062 | 3.3911 | 3.6461 |
-| lowest frequency in fallback (GHz) | 2.7061 | 2.6013 | 2.8361 |
-| highest frequency in fallback (GHz) | 3.4938 | 3.3863 | 3.6246 |
-| least overlap in tail mode (% of a step) | 60.9 | 44.8 | 70.9 |
-| least overlap in fallback (% of a step) | 59.6 | 52.4 | 62.3 |
+| lowest frequency in tail mode (GHz) | 2.7116 | 2.5873 | 2.8597 |
+| highest frequency in tail mode (GHz) | 3.5103 | 3.3980 | 3.6482 |
+| lowest frequency in fallback (GHz) | 2.7060 | 2.6015 | 2.8361 |
+| highest frequency in fallback (GHz) | 3.4982 | 3.3934 | 3.6269 |
+| least overlap in tail mode (% of a step) | 96.6 | 62.9 | 131.8 |
+| least overlap of the simulated pairs, tail mode (%) | 100.5 | 70.8 | 135.4 |
+| least overlap in fallback (% of a step) | 95.1 | 62.9 | 133.0 |
+| least overlap of the simulated pairs, fallback (%) | 109.4 | 71.8 | 151.0 |
 | band found in fallback at cur 0 | 10 | 6 | 14 |
 | calibrated cur code | 6 | 7 | 1 |
 | calibrated tail code | 3 | 3 | 3 |
 | calibration ended in fallback | 0 | 0 | 0 |
-| test level of the tail codes (L_fb + 1) | 79 | 35 | 62 |
-| final band | 10 | 5 | 16 |
-| its frequency at vmid (GHz) | 3.1907 | 3.2132 | 3.1906 |
-| amplitude in fallback (V diff peak) | 1.6628 | 1.4349 | 1.6869 |
-| tail gain at the calibrated code (%) | 3.92 | 0.61 | 7.65 |
+| test level of the tail codes (L_fb + 1) | 79 | 34 | 62 |
+| final band | 10 | 5 | 15 |
+| its frequency at vmid (GHz) | 3.1882 | 3.2134 | 3.2108 |
+| amplitude in fallback (V diff peak) | 1.6606 | 1.4312 | 1.6856 |
+| tail gain at the calibrated code (%) | 3.86 | 0.53 | 7.60 |
 | tail code of the highest amplitude | 3 | 2 | 4 |
-| frequency shift from tail code 0 to 7 (MHz) | -33.54 | -10.77 | -41.38 |
+| frequency shift from tail code 0 to 7 (MHz) | -33.14 | -10.21 | -41.13 |
 | NMOS tail phase at the calibrated code (deg) | 70.1 | 61.6 | 76.3 |
-| PMOS tail phase at the calibrated code (deg) | 63.8 | 54.1 | 72.0 |
-| largest terminal voltage, chosen mode (V) | 1.821 | 1.720 | 1.915 |
+| PMOS tail phase at the calibrated code (deg) | 63.9 | 54.1 | 72.0 |
+| largest terminal voltage, chosen mode (V) | 1.820 | 1.720 | 1.915 |
 | largest terminal voltage, fallback (V) | 1.825 | 1.721 | 1.917 |
 | largest terminal voltage, VCO devices (V) | 1.825 | 1.721 | 1.917 |
-| largest terminal voltage, comparator devices (V) | 1.653 | 1.516 | 1.647 |
-| largest terminal voltage, divider devices (V) | 1.653 | 1.516 | 1.647 |
+| largest terminal voltage, comparator devices (V) | 1.651 | 1.514 | 1.647 |
+| largest terminal voltage, divider devices (V) | 1.651 | 1.514 | 1.647 |
 | stress_v (V) | 1.825 | 1.721 | 1.917 |
-| tail source drain-source voltage at the calibrated code (V) | 0.161 | 0.181 | 0.255 |
+| tail source drain-source voltage at the calibrated code (V) | 0.162 | 0.182 | 0.254 |
 | cur after the check in lock at 1.89 V and -40 C | 2 | 4 | 1 |
-| amplitude there (V) | 1.7462 | 1.7824 | 1.7986 |
+| amplitude there (V) | 1.7416 | 1.7779 | 1.8008 |
 | top level's trip there (V) | 1.7937 | 1.7829 | 1.8402 |
-| stress_drift_v (V) | 1.907 | 1.931 | 1.914 |
-| tank common mode for the trips (V) | 0.821 | 0.792 | 0.789 |
+| stress_drift_v (V) | 1.906 | 1.927 | 1.914 |
+| tank common mode for the trips (V) | 0.820 | 0.792 | 0.789 |
 | level 0 trip (V) | 0.9198 | 0.8970 | 0.9749 |
 | preset_match | 1 | 1 | 1 |
-| longest settle time (ns) | 20.6 | 31.5 | 29.5 |
-| KVCO at vmid - 0.35 V (MHz/V) | 51.36 | 63.53 | 44.27 |
-| KVCO at vmid (MHz/V) | 57.08 | 50.00 | 59.29 |
-| KVCO at vmid + 0.35 V (MHz/V) | 33.22 | 25.43 | 39.49 |
-| CPU seconds of the bench | 557.5 | 628.4 | 704.6 |
+| longest settle time (ns) | 20.3 | 31.5 | 11.1 |
+| KVCO at vmid - 0.35 V (MHz/V) | 46.28 | 56.54 | 43.20 |
+| KVCO at vmid (MHz/V) | 61.85 | 64.88 | 51.96 |
+| KVCO at vmid + 0.35 V (MHz/V) | 43.88 | 35.26 | 51.40 |
+| starts run again without KLU | 0 | 1 | 0 |
+| CPU seconds of the bench | 578.5 | 570.4 | 597.5 |
 
-Every VCO row of the specification is met at all three corners. The worst devices are the fallback switch xmfn, from the NMOS tail node to its gate (tt and ff), and the fallback inverter xi1p (ss). After the check in lock at 1.89 V and -40 C they are the tail bank's follower xi2bp, from vdd_bias to its output (tt and ff), and the top varactor slice (ss). The comparator's cascoded detector now stays under 1.66 V. At ss the check in lock ended on cur 4 with the amplitude 0.5 mV under the top level's trip, so cur 3 is as likely there, at a lower stress.
+Every VCO row of the specification is met at all three corners. The worst devices are the fallback switch xmfn, from the NMOS tail node to its gate (tt and ff), and the fallback inverter xi1p (ss). After the check in lock at 1.89 V and -40 C they are the tail bank's follower xi2bp, from vdd_bias to its output (tt and ff), and slice 2 of the varactor, gate to substrate (ss). The comparator's cascoded detector stays under 1.66 V. At ss the check in lock ended on cur 4 with the amplitude 5 mV under the top level's trip.
+
+The overlap figures are bounds. At every corner the least pair was one judged from the fit, less 5% of a step, and the simulated pairs overlapped more (see the coverage paragraph below).
 
 Amplitude (V diff peak) against tail code at the calibrated cur, at the band found in fallback, vctrl at vmid:
 
 | corner | cur | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | fallback |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 1.7192 | 1.7241 | 1.7279 | 1.7280 | 1.7277 | 1.7247 | 1.7221 | 1.7179 | 1.6628 |
-| ss | 7 | 1.4403 | 1.4426 | 1.4439 | 1.4437 | 1.4418 | 1.4419 | 1.4415 | 1.4404 | 1.4349 |
-| ff | 1 | 1.7931 | 1.8027 | 1.8121 | 1.8158 | 1.8213 | 1.8186 | 1.8164 | 1.8114 | 1.6869 |
+| tt | 6 | 1.7158 | 1.7207 | 1.7245 | 1.7247 | 1.7246 | 1.7216 | 1.7191 | 1.7150 | 1.6606 |
+| ss | 7 | 1.4352 | 1.4376 | 1.4389 | 1.4387 | 1.4370 | 1.4372 | 1.4369 | 1.4359 | 1.4312 |
+| ff | 1 | 1.7909 | 1.8005 | 1.8100 | 1.8137 | 1.8192 | 1.8166 | 1.8143 | 1.8094 | 1.6856 |
 
 Amplitude and core current at tail code 4 for each cur code the current step visited:
 
 | corner | cur code | amplitude at tail code 4 (V) | core current (mA) |
 |---|---|---|---|
-| tt | 6 | 1.7277 | 4.040 |
-| tt | 7 | 1.7539 | 4.129 |
-| ss | 7 | 1.4418 | 3.732 |
-| ff | 1 | 1.8213 | 3.618 |
-| ff | 2 | 1.9025 | 3.833 |
+| tt | 6 | 1.7246 | 4.049 |
+| tt | 7 | 1.7511 | 4.139 |
+| ss | 7 | 1.4370 | 3.735 |
+| ff | 1 | 1.8192 | 3.624 |
+| ff | 2 | 1.9005 | 3.834 |
 
-The comparator's trips used were, at tt, 0.9198 V (code 0), 1.6596 and 1.6638 V (codes 78 and 79) and 1.7394 V (code 97); at ss, 0.8970, 1.4332, 1.4369 and 1.6856 V (codes 0, 34, 35 and 97); at ff, 0.9749 V (code 0), 1.6789 to 1.6921 V (codes 60 to 63) and 1.8441 V (code 97). At 1.89 V and -40 C the top level tripped at 1.7937, 1.7829 and 1.8402 V with the tt, ss and ff processes.
+The comparator's trips used were, at tt, 0.9198 V (code 0), 1.6596 and 1.6638 V (codes 78 and 79) and 1.7394 V (code 97); at ss, 0.8970, 1.4292, 1.4332 and 1.6860 V (codes 0, 33, 34 and 97); at ff, 0.9749 V (code 0), 1.6833 and 1.6877 V (codes 61 and 62) and 1.8441 V (code 97). At 1.89 V and -40 C the top level tripped at 1.7937, 1.7829 and 1.8402 V with the tt, ss and ff processes.
 
 The bench's CPU seconds split as follows (cal and step are the calibration sessions, quick the frequency-only starts for the band search, coverage and KVCO):
 
 | corner | cal and step | check | stress | drift | quick | comparator | total |
 |---|---|---|---|---|---|---|---|
-| tt | 105.0 | 28.2 | 66.8 | 60.0 | 140.8 | 156.7 | 557.5 |
-| ss | 93.2 | 26.6 | 61.3 | 134.0 | 147.4 | 165.8 | 628.4 |
-| ff | 99.3 | 26.8 | 98.2 | 34.0 | 172.1 | 274.2 | 704.6 |
+| tt | 118.6 | 28.7 | 55.7 | 57.5 | 176.6 | 141.2 | 578.5 |
+| ss | 73.9 | 21.5 | 65.4 | 111.0 | 159.8 | 138.9 | 570.4 |
+| ff | 97.9 | 24.9 | 84.1 | 36.8 | 198.4 | 155.5 | 597.5 |
+
+Against runs V7T, V6S and V6F of the three-slice varactor, the band check's added starts raised the quick group by 36, 12 and 26 CPU seconds (tt, ss, ff). Each corner ran alone with two ngspice processes.
 
 ![Tuning curves at tt in both modes](plots/tuning_tt.png)
 
-The committed plot was made by `python3 -m model.plot_tuning` from the vco.json of run T1 (circuits of commit 1d89274) and has not been redrawn. Each line joins one band's ends at 0.35 V and vdd - 0.35 V from the bank fit (the checked pair is simulated), and the dots are the simulated KVCO points.
+The plot was made by `python3 -m model.plot_tuning` from the vco.json of run K4T. Each line joins one band's ends at 0.35 V and vdd - 0.35 V, from the bank fit except for the simulated pairs, and the dots are the simulated KVCO points.
 
 `make curves CORNER=ss` (commit ba0d3e9, 2026-12-22, before the comparator's top level moved to code 97) swept every cur code at ss: at cur 0 the tail codes gave 0.958 to 1.000 V against 1.029 V in fallback, and the tail codes first beat fallback at cur 6. The sweep took 896 CPU seconds after the bench.
 
@@ -164,7 +171,7 @@ The `vco` bench (model/vco_bench.py, run by signoff at each corner) repeats the 
 6. Final band in the chosen mode, nearest 3.2 GHz at vmid, with the top level tested there.
 7. Check in lock at 1.89 V and -40 C: the calibrated codes at the final band, with the top level's trip measured at that supply and temperature. While it trips, cur falls by one code. The bench visits the calibrated cur and the one below it, then halves the span of codes not yet settled.
 
-Each start runs from the bias point with a charge pulse across the tank. Within one cur code the oscillator keeps running from tail code 4 to fallback and through the other tail codes, as the logic steps them. A change of cur is always a fresh start, because a cur step disturbs the whole mirror for tens of nanoseconds (see the note on the cur step). Every amplitude the bench reads, decides on or reports waits until the per-cycle amplitude moves less than 0.05% a nanosecond over every 3 ns window, and is then the mean over the segment's last 2 ns. A segment gets 20 ns from a start (40 ns for the check at cur 0), 12 ns after a change of tail code or mode and 24 ns after a change of band. One that has not settled is lengthened (doubled, up to 96 ns) and its session run again, and past that the bench fails. settle_ns is the longest settle time of any segment.
+Each start runs from the bias point with a charge pulse across the tank. A deck that ngspice stops with the varactor model's cosh overflow under KLU is run again with the default solver, and reruns_without_klu counts these (see the note on the varactor model overflow). Within one cur code the oscillator keeps running from tail code 4 to fallback and through the other tail codes, as the logic steps them. A change of cur is always a fresh start, because a cur step disturbs the whole mirror for tens of nanoseconds (see the note on the cur step). Every amplitude the bench reads, decides on or reports waits until the per-cycle amplitude moves less than 0.05% a nanosecond over every 3 ns window, and is then the mean over the segment's last 2 ns. A segment gets 20 ns from a start (40 ns for the check at cur 0), 12 ns after a change of tail code or mode and 24 ns after a change of band. One that has not settled is lengthened (doubled, up to 96 ns) and its session run again, and past that the bench fails. settle_ns is the longest settle time of any segment.
 
 | figure | how it is taken |
 |---|---|
@@ -180,7 +187,7 @@ Each start runs from the bias point with a charge pulse across the tank. Within 
 
 The tail code moves f0 as well (tail_fshift_mhz, about -35 MHz from code 0 to 7 at tt), and the main tank's parallel resistance rises with f. The bench reads amplitude at a fixed band and vctrl, as the logic does, so the top it reports includes this slope. At matched frequency the top would sit about one code higher, which is why the banks are set for a reported top at code 2 to 4.
 
-Coverage is taken at the calibrated cur and tail code at both ends of the pump window (0.35 V and vdd - 0.35 V) from separate 7.5 ns starts that read the frequency alone. The binary bank is fitted in 1/f^2 from bands 0, 1, 2, 4, 8 and 16 at the top of the window, with bands 0 and 31 at the window's ends in each mode. In each mode the adjacent pair whose fitted overlap is least is then simulated at the two ends that set its overlap. KVCO is the slope over 0.2 V centred on vmid and on vmid +- 0.35 V at the final band.
+Coverage is taken at the calibrated cur and tail code at both ends of the pump window (0.35 V and vdd - 0.35 V) from separate 7.5 ns starts that read the frequency alone. The binary bank is fitted in 1/f^2 = a (1 + X + c X^2), exactly through bands 0, 1, 2, 4, 8, 16 and 31 at the top of the window in tail mode, and scaled at each other end and mode through that end's own bands 0 and 31. The varactor's share of the tank changes with the band's swing, so the fit is checked where it matters. The least fitted pair is simulated at both ends of both bands, and a pair is judged wholly from simulation or wholly from the fit, never from both. Every fitted pair counts as its fitted share less the fit's optimism (the most by which it overstated a simulated pair) and 5% of a step, and a pair whose bound falls below the least simulated share is simulated next, up to two pairs in each mode. The overlap figure is the least of the simulated shares and the fitted bounds (see the note on the band check). KVCO is the slope over 0.2 V centred on vmid and on vmid +- 0.35 V at the final band.
 
 `make curves CORNER=tt` runs the bench with --curves, which then sweeps every cur code in fallback and at every tail code at the search band and vmid, settled, and writes curves.json (the amplitudes and frequencies, the measured trips, the top code, the calibration and the coverage) in the run folder.
 
@@ -188,9 +195,9 @@ Coverage is taken at the calibrated cur and tail code at both ends of the pump w
 
 - The cur step turns segments of the mirror on against its diode and dips the core current for tens of nanoseconds (see the note on the cur step). The bench starts afresh at every cur code, so its figures do not show it, but the logic's check in lock lowers cur in a running, locked loop.
 - The tail mirror sits at its knee at the top cur codes (0.16 V across it at tt at cur 6, 0.18 V at ss at cur 7), where each code adds far less than its design current. At ss calibration still ends on cur 7, because the ss amplitude never reaches the top level (see the note on the tail source).
-- KVCO droops above vmid (33, 25 and 39 MHz/V at vmid + 0.35 V at tt, ss and ff). The lower top tap raised KVCO at vmid and below but not above it.
-- The tail gain at ss is +0.6%, about two fine steps of the comparator there, and below cur 6 the tail codes give less amplitude than fallback at ss.
-- The comparator's trips cost about 40 CPU seconds a code, so the bench takes 450 to 700 CPU seconds a corner, over the 500 aimed at.
+- KVCO over vmid +- 0.35 V is 43.9 to 61.9 MHz/V at tt, 35.3 to 64.9 at ss and 43.2 to 52.0 at ff, against the plan's 55 MHz/V within 10%. At ss the curve sits lower against vmid than at tt, so its top still droops. A larger varactor flattens it further but loads vctrl, which raises the loop's peaking (see the note on KVCO over the lock window).
+- The tail gain at ss is +0.53%, about two fine steps of the comparator there, and below cur 6 the tail codes give less amplitude than fallback at ss. A varactor twice the present vm took it to +0.05% and calibration into fallback.
+- The comparator's trips cost about 40 CPU seconds a code, so the bench takes 570 to 600 CPU seconds a corner, over the 500 aimed at.
 
 Each design failure met on the way, with its cause and fix, has its own short note among the design notes.
 

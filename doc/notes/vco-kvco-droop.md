@@ -41,4 +41,4 @@ The top slice lifts KVCO at vmid + 0.35 V by 17 to 18 MHz/V at tt and ff, and co
 
 ## Status
 
-Not fixed. A kept version of the small top slice needs a bank check that simulates both ends of the bands around the least overlap, rather than one end of each, and then reruns at all three corners with the stress at ff watched (1.925 V against 1.913 V without the slice).
+The band check now judges each pair wholly from simulated or wholly from fitted ends (see the note on the band check), and the fourth slice is drawn in a smaller form on a tap at 0.77 vdd. The attempts that followed, with their vco and model bench runs, are in the note on KVCO over the lock window.
