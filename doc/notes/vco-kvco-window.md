@@ -56,3 +56,40 @@ To choose the size we ran the loop model (pll.closed_loop) on run M1T's tt corne
 A lower feed resistance does not help much: with attempt 6's load, 5 kohm in place of 20 kohm takes the peaking at 55 MHz/V from 1.19 to 1.12 dB, and would load the tank with four times the loss. A higher one is much worse, since the tuning then lags vctrl (2.0 dB at 160 kohm).
 
 Attempt 7 was run in the benches. In run K3S (commit 53870ac, 2026-12-23 00:36) its top slice, on a tap at 0.80 vdd, reached 1.962 V from gate to substrate in the drift case, so we lowered that tap to 0.77 vdd.
+
+## Kept version
+
+The kept varactor is attempt 7 with its top tap at 0.77 vdd (commit 0945648). The vco bench meets every vco row at all three corners with it (runs K4S, K4F and K4T, 2026-12-23, schematic), and gives KVCO at vmid - 0.35 V / vmid / vmid + 0.35 V of 46.28 / 61.85 / 43.88 MHz/V at tt, 56.54 / 64.88 / 35.26 at ss and 43.20 / 51.96 / 51.40 at ff. The model bench's lock-window sweep with it (runs M2T, M2S and M2F, commit abb47cb, 2026-12-23 01:08 to 01:23, schematic) gives:
+
+| corner | vctrl (V) | KVCO (MHz/V) | c_var_fast (pF) | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|---|
+| tt | 0.550 | 46.6 | 0.483 | 1.844 | 1.19 |
+| tt | 0.725 | 53.9 | 0.456 | 2.139 | 1.08 |
+| tt | 0.900 | 61.5 | 0.421 | 2.448 | 0.98 |
+| tt | 1.075 | 53.8 | 0.376 | 2.131 | 0.97 |
+| tt | 1.250 | 41.1 | 0.334 | 1.550 | 1.10 |
+| ss | 0.505 | 57.2 | 0.454 | 2.129 | 0.85 |
+| ss | 0.680 | 66.4 | 0.422 | 2.478 | 0.79 |
+| ss | 0.855 | 61.4 | 0.379 | 2.304 | 0.74 |
+| ss | 1.030 | 46.6 | 0.330 | 1.662 | 0.83 |
+| ss | 1.205 | 31.1 | 0.311 | 1.063 | 1.11 |
+| ff | 0.595 | 42.3 | 0.511 | 1.737 | 1.64 |
+| ff | 0.770 | 45.6 | 0.475 | 1.874 | 1.52 |
+| ff | 0.945 | 50.7 | 0.450 | 2.085 | 1.41 |
+| ff | 1.120 | 56.2 | 0.413 | 2.314 | 1.28 |
+| ff | 1.295 | 48.6 | 0.368 | 1.972 | 1.29 |
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_window_low (MHz, at least 1.4) | 1.550 | 1.063, missed | 1.737 |
+| bandwidth_window_high (MHz, at most 2.8) | 2.448 | 2.478 | 2.314 |
+| peaking_window (dB, at most 1.5) | 1.186 | 1.106 | 1.635, missed |
+| bandwidth at the lock point (MHz) | 2.044 | 2.396 | 2.296 |
+| peaking at the lock point (dB) | 0.980 | 0.793 | 1.269 |
+
+The tt corner now meets all three window rows. Two rows stay missed after the three versions run in the benches (attempts 5, 7 and the kept one):
+
+- At ss the slope still falls to 31.1 MHz/V at vmid + 0.35 V, because the ss curve sits 0.1 to 0.15 V lower against vmid and the top slice cannot rise further under the stress limit (1.927 V after the drift).
+- At ff the peaking at the bottom of the window is 1.64 dB. There KVCO is lowest (42.3 MHz/V) and the vctrl load highest (0.511 pF fast). The loop's zero and third pole at ff leave little room, since attempt 0's load alone gives about 1.45 dB at the same KVCO in the loop model.
+
+A larger varactor closes the ss gap but raises the ff peaking, and a smaller one does the reverse, so the varactor alone cannot meet both. What remains is on the loop's side at ff (more phase margin at the low-KVCO end, for example a larger C1 or a lower R at that corner's process) or a varactor whose gates do not load vctrl through their feeds.
