@@ -90,6 +90,6 @@ The kept varactor is attempt 7 with its top tap at 0.77 vdd (commit 0945648). Th
 The tt corner now meets all three window rows. Two rows stay missed after the three versions run in the benches (attempts 5, 7 and the kept one):
 
 - At ss the slope still falls to 31.1 MHz/V at vmid + 0.35 V, because the ss curve sits 0.1 to 0.15 V lower against vmid and the top slice cannot rise further under the stress limit (1.927 V after the drift).
-- At ff the peaking at the bottom of the window is 1.64 dB. There KVCO is lowest (42.3 MHz/V) and the vctrl load highest (0.511 pF fast). The loop's zero and third pole at ff leave little room, since attempt 0's load alone gives about 1.45 dB at the same KVCO in the loop model.
+- At ff the peaking at the bottom of the window is 1.64 dB. There KVCO is lowest (42.3 MHz/V) and the vctrl load highest (0.511 pF fast). The loop at ff leaves little room: on run M2F's ff corner, attempt 0's vctrl load at vmid - 0.35 V (0.443 pF fast, 0.385 pF through 24.3 kohm) already gives 1.48 dB at 42.3 MHz/V in the loop model.
 
 A larger varactor closes the ss gap but raises the ff peaking, and a smaller one does the reverse, so the varactor alone cannot meet both. What remains is on the loop's side at ff (more phase margin at the low-KVCO end, for example a larger C1 or a lower R at that corner's process) or a varactor whose gates do not load vctrl through their feeds.
