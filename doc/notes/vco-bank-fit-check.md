@@ -4,7 +4,7 @@
 
 With a fourth varactor slice on a tap at 0.84 vdd, the vco bench at ss stopped with "band 15 is not below band 14" (schematic, 2026-12-22, see the note on KVCO droop). The bench fitted the bank in 1/f^2 from the single-bit bands at the top of the pump window, anchored the bottom of the window on band 31 alone, and then replaced the two band ends that set the least fitted overlap with simulated ones. The simulated bottom of band 15 lay about 45 MHz above the fit, so band 15's centre, half simulated and half fitted, rose above band 14's fitted centre.
 
-We then simulated every band at both ends of the window in both modes at ss (cur 7, tail code 3, vctrl 0.35 and 1.36 V, 128 starts of 7.5 ns, schematic, 2026-12-23, varactor of commit 04e6b8c) and compared them with the fits.
+We then simulated every band at both ends of the window in both modes at ss (cur 7, tail code 3, vctrl 0.35 and 1.36 V, 128 starts of 7.5 ns with the bench's deck but without the hsa start-up file that signoff gives ngspice, schematic, 2026-12-22, varactor of commit 04e6b8c) and compared them with the fits.
 
 | fit | largest miss, tail mode | largest miss, fallback |
 |---|---|---|
