@@ -20,7 +20,7 @@ The least bandwidth, 1.116 MHz, misses the specification's 1.4 MHz. At ss the vc
 
 ## Attempts
 
-The trial curves are slopes over 0.1 V steps from vmid - 0.45 V to vmid + 0.45 V, from 7.5 ns starts of the vco bench's own deck at the preset codes (tt band 10, cur 6, tail 3; ss band 5, cur 7, tail 3; ff band 16, cur 1, tail 3), schematic, 2026-12-22 and 23. They land within 0.4 MHz/V of the vco bench's own KVCO figures. Slices are given as coupling capacitor, vm and tap. Stress is the varactor's worst terminal pair with the ss process at 1.89 V and -40 C, cur 4.
+The trial curves are slopes over 0.1 V steps from vmid - 0.45 V to vmid + 0.45 V, from 7.5 ns starts of the vco bench's own deck at the preset codes (tt band 10, cur 6, tail 3; ss band 5, cur 7, tail 3; ff band 16, cur 1, tail 3), schematic, 2026-12-22 and 23. Attempts 0 to 5 ran without the hsa start-up file that signoff gives ngspice, and attempts 6 and 7 with it. Attempt 0's trial figures land within 0.4 MHz/V of the vco bench's own KVCO figures (run V7T), and attempt 7's within 2.1 MHz/V (run K3T). Slices are given as coupling capacitor, vm and tap. Stress is the varactor's worst terminal pair with the ss process at 1.89 V and -40 C, cur 4.
 
 | attempt | slices changed | KVCO range tt (MHz/V) | ss | ff | varactor stress (V) | outcome |
 |---|---|---|---|---|---|---|
