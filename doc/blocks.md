@@ -6,9 +6,9 @@ The VCO and the PFD, pump and filter have notes of their own (doc/vco.md, doc/pf
 
 A beta multiplier (K = 4, 13.4 kΩ, 5 µA) with a start-up kick biases the reference amplifier only. The V-to-I reference drives vdd/4 from a 4 × 100 kΩ divider (5 pF filter) across R_ref with a two-stage amplifier and an lvt nfet follower. R_ref is two 11 kΩ segments of the loop filter's own res_high_po_0p69 geometry, so Icp·R follows the supply alone. Long lvt mirrors give the outputs, and pd turns every current, both dividers and the amplifier off.
 
-vmid comes from a 2 × 100 kΩ divider with a 2 pF filter and a follower (an lvt nfet pair with an lvt pfet mirror, a 20 µA tail from the nfet mirror, 2 pF on its output). The loop filter then settles through its own 44 kΩ while the pump's hold gate ties vctrl to vmid, where the unbuffered 50 kΩ divider added its own resistance to the time constant. The follower's tail turns off with the mirror in power-down.
+vmid comes from a 2 × 100 kΩ divider with a 2 pF filter and a follower (a 56 µm lvt nfet pair with an lvt pfet mirror, a 40 µA tail from the nfet mirror, 2 pF on its output). While vctrl_hold is high the pump's hold gate (a 20 µm lvt nfet and a 40 µm lvt pfet, under 0.3 kΩ at every corner) ties vctrl to vmid, and the loop filter settles through its own 44 kΩ and the follower's output resistance of about 4 kΩ at ss. The follower's tail turns off with the mirror in power-down, and the two divider switches are hvt for their leakage at ff and 105 °C (bias-vmid-hold-gate note).
 
-The bias bench restarts two copies with the filter's capacitors left at 0.35 V and at vdd - 0.35 V, the pump off and vctrl_hold high, and reads vctrl against vmid. vmid_settle_ns is the time after which the worse copy stays within 10 mV, and vmid_error_mv the worse error at 2.56 µs, the end of the first sequencer step.
+The bias bench restarts two copies with the filter's capacitors left at 0.35 V and at vdd - 0.35 V and the pump off, closes vctrl_hold at 100 ns, and reads vctrl against vmid_ref, the divider node that the follower copies, so that the follower's drop under the filter's current counts. vmid_settle_ns is the time from the hold's edge after which the worse copy stays within 10 mV (model/vmid.py, which fails when vctrl has not settled by the end of the run), and vmid_error_mv is the worse error 2.56 µs after the hold closes.
 
 | figure (bias bench, schematic) | tt | ss | ff |
 |---|---|---|---|
@@ -19,11 +19,14 @@ The bias bench restarts two copies with the filter's capacitors left at 0.35 V a
 | vdd/4 across a copy of R_ref (µA) | 20.45 | 16.60 | 25.47 |
 | startup_ns | 32.7 | 51.8 | 10.3 |
 | startup after pd (ns) | 105.7 | 147.6 | 33.3 |
-| vmid_settle_ns | 1746 | 2309 | 1051 |
-| vmid_error_mv at 2.56 µs | 4.5 | 8.4 | 1.2 |
-| vmid less vdd/2 (mV) | -0.18 | -0.54 | -0.08 |
+| vmid_settle_ns, C1 of 20 pF | 1219.5 | 1750.4 | 848.9 |
+| vmid_settle_ns at -40 °C, C1 of 20 pF | 979.7 | 1222.7 | |
+| vmid_error_mv at 2.56 µs, C1 of 20 pF | 3.5 | 6.0 | 2.2 |
+| vmid less vdd/2 (mV) | -0.01 | 0.11 | -0.51 |
+| vmid_settle_ns, C1 of 25 pF | VMID_TT | VMID_SS | VMID_FF |
+| vmid_settle_ns at -40 °C, C1 of 25 pF | | 1514.5 | |
 
-Run S1 gave the first six rows. The 2026-12-22 runs with the buffer gave the same currents and start-up times to the digits shown, and all of the rows below them. The ss margin is small: at 2.56 µs the filter's C1 still charges through R (about 1.1 µs at ss), and the remaining error is that current across the hold gate.
+Run S1 gave the first six rows. The vmid rows with C1 of 20 pF come from `signoff sim` of the bias bench on the hold gate and follower as drawn (2026-12-23, before C1 grew), and those with 25 pF from run C8 and, at ss and -40 °C, from run B3S of the same tree. At ss the filter's C1 still charges through R and the follower at 2.56 µs, and the remaining error is that current across the follower's output resistance and the hold gate.
 
 The sign-off corners move res_high_po by about ±20%, and every block current follows it, as intended for Icp·R. The VCO's core current and amplitude therefore move too (about -19% at ss and +25% at ff), which the VCO stress row must allow for once its bench exists. The amplifier's phase margin is 86 to 89° at the three corners (scratch AC deck).
 
@@ -134,10 +137,17 @@ The converters take 40% of the total, because their preamplifiers keep the curre
 
 The pd bench (benches/pd.sp) holds pd high on the whole PLL, with the controls of the first sequencer step, the reference running and every output loaded, and averages the supply current over four reference cycles. The row allows 50 µA.
 
-A first scratch copy of the deck with one supply per block (tt, 2026-12-22, schematic) found 77.6 µA in the VCO's bias network and 31.7 µA in the PFD's input stages, with the whole PLL at 109.9 / 96.3 / 131.3 µA (tt / ss / ff). The VCO's banks and varactor ladder now hang from a header that pd opens, and the PFD and the converters have their own pd switches (see the vco-pd-current and pfdcp-pd-current notes).
+pd clamps the tank to vss through two 1 µm nfets in vco_core, which turns off the nfet pair and the comparator's detector and replica. The VCO's banks and varactor ladder hang from an hvt header that pd opens, the bias block's divider switches are hvt, and the PFD, the converters (both gates clamped low) and the buffers have their own pd paths (notes pd-hot-leakage, vco-pd-current, pfdcp-pd-current and conv-pd-leakage). The deck also carries a metered copy of the top with one supply per block, and it stops before printing if the blocks' sum differs from the top's by more than 1%.
 
-| figure (pd bench, schematic, run C4) | tt | ss | ff |
-|---|---|---|---|
-| supply_ua | 1.30 | 4.36 | 0.39 |
+| figure (pd bench, schematic) | tt | ss | ff | ff, 105 °C |
+|---|---|---|---|---|
+| supply_ua | PD_TT | PD_SS | PD_FF | PD_HOT |
+| VCO | | | | 15.51 |
+| converters | | | | 7.17 |
+| PFD | | | | 8.49 |
+| gated buffers | | | | 6.65 |
+| pump | | | | 1.69 |
+| comparator | | | | 1.02 |
+| other blocks | | | | 1.12 |
 
-At the fast process and 105 °C, which no corner holds, the review measured 66.9 µA, most of it in the lvt tail mirror. That case has its own row (pd_current_hot) and stands in the pending list.
+The supply figures come from run C8, and the shares at ff and 105 °C from `signoff sim` of the pd bench on commit c6b06b4 (2026-12-23), which has the same netlists except for C1. At ff and 105 °C the VCO's share is the lvt tail mirror's leakage through the pfet pair into the clamps, which the clamp does not stop, and the PFD's is ordinary leakage of off devices in its reset path.

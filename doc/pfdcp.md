@@ -24,7 +24,7 @@ The lock window uses one delay line per input, which repeats the set and reset p
 
 ## Charge pump
 
-The pump steers a cascoded 120 uA source and a cascoded 120 uA sink between vctrl and a dummy node. Both are mirrored from the bias block's 20 uA at ib_cp, which is vdd/4 across a resistor of the filter's own type, so Icp times R follows the supply. A rail-to-rail buffer with 6:1 output mirrors holds the dummy node at vctrl, and cp_en low parks both currents there. vctrl_hold high closes a transmission gate of about 5.5 kOhm from vctrl to vmid.
+The pump steers a cascoded 120 uA source and a cascoded 120 uA sink between vctrl and a dummy node. Both are mirrored from the bias block's 20 uA at ib_cp, which is vdd/4 across a resistor of the filter's own type, so Icp times R follows the supply. A rail-to-rail buffer with 6:1 output mirrors holds the dummy node at vctrl, and cp_en low parks both currents there. vctrl_hold high closes an lvt transmission gate of under 0.3 kOhm from vctrl to vmid.
 
 A replica branch (one sixth of source, cascodes, closed switches and sink) sets the sink to match the source at the present vctrl. A rail-to-rail amplifier compares the replica's middle node with vctrl, seen through 1 MOhm and 0.5 pF, and integrates the difference on 5 pF behind a 17.8 kOhm zero. An lvt follower into a sink-unit diode carries the integrator's voltage to the sink gates. The replica node has 4 pF and is the loop's other pole.
 
@@ -32,7 +32,7 @@ The follower is new. The first cut drove the 1 pF of sink gates from the integra
 
 ## Loop filter
 
-R is four 11 kOhm segments of sky130_fd_pr__res_high_po_0p69 and C1 is sixteen 1.25 pF cap_mim_m3_1 plates. No capacitor is drawn for C2. The whole capacitance on vctrl at 10 MHz is 0.53 pF at tt, of which the oscillator's varactor wells are 0.44 pF, so the third pole sits near 7 MHz, about 5 fc. The 0.24 pF drawn before would have put vctrl near 0.78 pF.
+R is four 11 kOhm segments of sky130_fd_pr__res_high_po_0p69 and C1 is twenty 1.25 pF cap_mim_m3_1 plates (25 pF, for the peaking at the low-KVCO end of the lock window; loop-lock-window note). No capacitor is drawn for C2. The whole capacitance on vctrl at 10 MHz is 0.53 pF at tt, of which the oscillator's varactor wells are 0.44 pF, so the third pole sits near 7 MHz, about 5 fc. The 0.24 pF drawn before would have put vctrl near 0.78 pF.
 
 ## Testbench
 

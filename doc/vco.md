@@ -16,7 +16,7 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 | port | direction | meaning |
 |---|---|---|
 | vdd, vss | supply | |
-| pd | in | high cuts every bias current of the VCO |
+| pd | in | high cuts every bias current of the VCO and clamps the tank to vss |
 | vctrl | in | tuning voltage, pump window 0.35 V to vdd - 0.35 V |
 | ib_vco | in | 100 uA sunk by the bias block from the mirror diode |
 | band0 to band4 | in | main band; a higher code adds capacitance and lowers f |
@@ -34,7 +34,8 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 - The switches of the band bank and both tail banks are driven through an nfet follower, so an on switch sees about vdd - vt on its gate. With the full supply on the gate, the drain's swing below ground put the switch at 1.98 V at ff.
 - Bank switch drains are held at vdd/2 while off, so that no junction forward-biases. Each divider scales with its bit's capacitance (10 kohm for bit 4 up to 100 kohm for bit 0), so an off drain settles in about 7 ns after the first cycles of a start pull it down. The inverter above each divider scales with it. With every bit off the dividers draw about 360 uA at tt.
 - The varactor taps are 0.68, 1.06, 1.26 and 1.38 V at tt (0.376, 0.591, 0.70 and 0.77 vdd). Slice 0 (vm 48) sets KVCO below vmid and slice 1 (vm 13 on a large coupling capacitor, so its gate swings with most of the tank) adds a nearly even slope over the whole window. Slices 2 and 3 are small (vm 24 and 60 on 7 um and 8 um coupling capacitors), so KVCO does not peak at vmid and the top of the window keeps some slope. Every gate reaches its tap plus its share of the swing, so the two upper taps are set by the gate-to-substrate stress at 1.89 V and -40 C with the ss process. The varactor is kept this small because vctrl sees each slice's whole gate-to-well capacitance through its feed, and that load sets the loop's peaking (see the note on KVCO over the lock window). The ladder is res_high_po 5.64 um wide (about 160 uA at tt), the gates are fed through 20 kohm, and the taps carry no capacitors, so a gate's charge settles through its feed and the ladder in about 9 ns.
-- The banks and the varactor ladder take their bias from a local rail, vdd_bias, through a 480 um PMOS header in vco_core. pd high turns it off, and with it every divider, follower and the ladder. The header drops under 4 mV.
+- The banks and the varactor ladder take their bias from a local rail, vdd_bias, through a 560 um hvt PMOS header in vco_core. pd high turns it off, and with it every divider, follower and the ladder. The header drops under 4 mV.
+- pd also clamps the tank to vss through two 1 um nfets, which turns off the nfet pair and the comparator's followers. The lvt tail mirror still leaks about 16 uA through the pfet pair into the clamps at ff and 105 C.
 - The fallback input closes an NMOS switch across L2n and a PMOS switch across L2p. The NMOS switch's gate has a 0.5 pF MIM capacitor, which stops the tail swing from lifting it above vdd.
 
 ## Results
