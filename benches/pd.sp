@@ -110,7 +110,9 @@ xmload_ok mamp_ok 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 .ic v(vctrl)={vdd/2} v(x1.tankp)=0 v(x1.tankn)=0
 .ic v(mvctrl)={vdd/2} v(mtankp)=0 v(mtankn)=0
 
-.options method=trap
+* The first direct Newton step of the operating point can take a floating varactor gate out of the kit
+* model's cosh range at ff and 105 C, so the operating point goes straight to gmin stepping.
+.options method=trap noopiter
 .control
 set num_threads=1
 tran 100p 60n
