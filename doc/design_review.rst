@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and who saw only the specification and the plan. They worked concrete cases by hand and reported faults they could show. A second review of the plan, also by hand, added cases 11 to 14. A review of the first transistor loop, made on its netlists and waveforms with the shortest simulation that shows each case, added cases 15 to 25, and a hand review of the changed plan added cases 26 to 29. A review of the logic, model and corners, which read the netlists, benches, RTL and waveforms and confirmed each case with a short run, added cases 30 to 41 for the oscillator, the comparator and the calibration logic. The Record column gives each case's number in the review record ("Design review of the plan", with its sections on the first transistor loop and on the logic, model and corners); cases 11 to 14 come from a review that the record does not hold. The plan was changed for each case below, and the table names the test or run that covers it. Where that test does not exist yet, the table says so, and the case stands in the sign-off pending list. Run C4, which most figures below come from, is `.ci/run` on a clean clone of commit 1d89274 on 2026-12-22 (schematic; see the README's Results).
+The plan was reviewed before design work by readers who had no part in it and who saw only the specification and the plan. They worked concrete cases by hand and reported faults they could show. A second review of the plan, also by hand, added cases 11 to 14. A review of the first transistor loop, made on its netlists and waveforms with the shortest simulation that shows each case, added cases 15 to 25, and a hand review of the changed plan added cases 26 to 29. A review of the logic, model and corners, which read the netlists, benches, RTL and waveforms and confirmed each case with a short run, added cases 30 to 41 for the oscillator, the comparator and the calibration logic, and cases 42 to 53 for the loop, the outputs, power-down and the bias. The Record column gives each case's number in the review record ("Design review of the plan", with its sections on the first transistor loop and on the logic, model and corners); cases 11 to 14 come from a review that the record does not hold. The plan was changed for each case below, and the table names the test or run that covers it. Where that test does not exist yet, the table says so, and the case stands in the sign-off pending list. Run C4, which most figures of cases 1 to 41 come from, is `.ci/run` on a clean clone of commit 1d89274 on 2026-12-22 (schematic; see the README's Results). Cases 42 to 53 quote run C8, `.ci/run` on a clean clone of commit aba6eba on 2026-12-23 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -259,3 +259,77 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - high
      - In lock the logic strobes the top level every 1024 cycles and lowers cur by one code on a trip. The vco bench takes each corner's codes to 1.89 V and −40 °C and applies that rule.
      - Row vco_stress_drift: 1.907 / 1.931 / 1.914 V after the rule, ending on cur 2 / 4 / 1 (runs V7T, V6S and V6F), and the cocotb case amplitude_drift_in_lock (+14%). Lowering cur in lock steps the tail mirror hard (see the vco-cur-step note), listed as vco_cur_step.
+   * - 42
+     - 34
+     - model_agreement measured the step runs' start, not the model: a tt run with no step drifted 17 ps over 24 cycles, and the figure read 17% where the model was within about 2%.
+     - high
+     - Both whole transistor runs last 25 reference cycles from the same start, and the model is compared with half their difference, which cancels the drift they share. No settle precedes the step (case 53).
+     - Row model_agreement: 5.10 / 1.28 / 3.15% (tt / ss / ff) (run C8).
+   * - 43
+     - 35
+     - The lock rows judged a settling run that had not settled: it stopped at 1.2 µs on a zero of 0.88 µs, so the last 20 cycles read the slow tail, and at ss a static offset cancelled part of it.
+     - high
+     - The settling run lasts 3.6 µs after the pump is enabled. Its last 20 cycles give the largest error, the static error as its own figure, and the drift of their mean from the 20 cycles before.
+     - Rows lock_typical, lock_corners (0.35 / 9.37 / 1.14 ps) and lock_settled (0.45 / 0.53 / 0.37 ps), with the static error -0.18 / -9.02 / -1.09 ps (run C8).
+   * - 44
+     - 36
+     - The worst relock (4.44 µs at ss) came from a PFD that was not re-armed: at the reference's return dn was still set from the last feedback edge, so each feedback edge paired with the next reference edge and the loop slipped a period.
+     - medium
+     - The PFD is held in reset while cp_en is low, by a set-only flop that is cleared by cp_en or pd and set on the reference's falling edge. The sampled model releases at the same instant and carries vctrl's leakage over the hold.
+     - Row relock: 3.35 / 3.18 / 3.20 µs, the worst of 32 return phases and of returns with fb 0.5 to 4 ns late (run C8). A return about half a period off takes about 3 µs, because the pull-in is limited by the pump window's headroom; no return slips a cycle (model-relock-return-phase note).
+   * - 45
+     - 37
+     - The pins broke the DQS use: at ss the converters' skew had σ 0.67 ps but ck0 to ck90 at the pins σ 4.69 ps, and duty ran from 45.96 to 52.91%, because the gated buffers' clock path was near minimum size.
+     - high
+     - The clock path of each gated buffer is one large NAND (10.08 µm series nfets, a 12 µm clock pfet) and one inverter of 10 and 19 µm, with the latch's output inverter sized for the NAND's wide input.
+     - Rows pin_skew (mean less and plus 3σ −3.32 and +2.96 ps) and pin_duty (49.15 and 50.65%), 30 samples at ss (run C8); gate_pulse 49.91 / 49.37 / 49.80%.
+   * - 46
+     - 38
+     - The converters drew 11.6 of the 28.9 mW at tt against a budget of 2.2 mW.
+     - medium
+     - The pins were sized first. The converters keep the preamplifier current that quad_skew needs, and their output stage grew to 6 and 16.4 µm to centre the duty. The power bench meters each block's supply.
+     - Row power_typical: 30.72 mW at tt with the converters at 12.40 mW (power bench by block, run C8).
+   * - 47
+     - 39
+     - pd leaked when fast and hot: 66.9 µA at ff and 105 °C in the review, 108.4 µA in run C5 once the comparator's resistor-biased detector was added.
+     - medium
+     - pd clamps the tank to vss through two 1 µm nfets, so the nfet pair and the comparator's detector and replica turn off. The VCO's bias header and the bias block's divider switches are hvt, and the converters clamp both output gates low.
+     - Row pd_current_hot: 41.64 µA at ff and 105 °C (pd bench after the operating-point fix of the pd-varactor-cosh note; run C8 stopped on that error), with the VCO's lvt tail mirror the largest share (15.5 µA).
+   * - 48
+     - 40
+     - vctrl missed vmid at ss and −40 °C: 141.7 mV off at 2.56 µs through a hold gate of about 130 kΩ, and the bench read 4967 ns from a crossing in the start transient.
+     - medium
+     - The hold gate is an lvt pair of 20 and 40 µm (under 0.3 kΩ at every corner) and the vmid follower runs at 40 µA. The bias bench closes the hold at 100 ns, reads vctrl against the divider node that the follower copies, and fails when vctrl never settles within 10 mV.
+     - Rows vmid_settle (1513 / 2172 / 1052 ns) and vmid_settle_cold (1515 ns at ss and −40 °C) (run C8).
+   * - 49
+     - 41
+     - The spur figure followed the bench's start: the cycle it read sat 4.2 ps from zero charge, and ff moved between −68.5 and −76.3 dBc from run to run.
+     - low
+     - Each compared cycle's complex 100 MHz line is fitted against its offset, and the spur is read at the fitted zero-charge offset.
+     - Row ref_spur: −106.8 / −105.3 / −109.2 dBc (run C8).
+   * - 50
+     - 43
+     - The bandwidth held only at the nominal lock point: KVCO drooped from 45.4 to 31.9 MHz/V over the upper half of the window at tt.
+     - high
+     - The model bench measures KVCO and vctrl's load at five points over vmid ± 0.35 V and prints the least and greatest bandwidth and the greatest peaking. The varactor gained a fourth slice on a tap at 0.77 vdd, and C1 grew to 25 pF for the peaking at the low-KVCO end.
+     - Rows bandwidth_window_low (1.533 / 1.049 / 1.774 MHz), bandwidth_window_high (2.439 / 2.471 / 2.375 MHz) and peaking_window (0.961 / 0.911 / 1.305 dB) (run C8). bandwidth_window_low is missed at ss and stands in the pending list with three attempts (loop-lock-window and vco-kvco-window notes).
+   * - 51
+     - 45
+     - Cutting the converters to the plan's 2.2 mW fails quad_skew and the pin rows, since the pins cannot beat the converters.
+     - high
+     - The converters keep their current. One cut was tried (a 0.68 kΩ tail with 1.6 kΩ loads, 1.1 mW less), which left quad_skew 0.24 ps from its limit and was not kept (conv-current-cut note).
+     - Rows quad_skew (−2.77 and +2.52 ps at 3σ), pin_skew and pin_duty (run C8), and the power bench by block.
+   * - 52
+     - 46
+     - A PFD released on a reference rising edge brings back case 44 when fb returns about 1 ns late after a long loss.
+     - high
+     - The release lands on the reference's falling edge, half a period from both rising edges, and the model releases there too.
+     - Row relock, whose sweep includes returns with fb 0.5, 1, 2, 3 and 4 ns late (3.10 / 2.68 / 2.98 µs at the worst late return, run C8).
+   * - 53
+     - 49
+     - A 100 ns settle before each step and a second vco run would have taken CI to about 192 CPU-minutes or more.
+     - medium
+     - No settle before the step, two equal 25-cycle runs, and the drift scenario inside the vco bench.
+     - Each bench prints its CPU seconds. Run C8 took 174.7 CPU-minutes of sign-off in 24 minutes 8 seconds on 8 cores.
+
+The same review also saw smaller faults, which are mended. The README gave a stale final band, and doc/blocks.md the pd current of the first loop. Three silent fallbacks (presets, corner and comparator levels) now stop with an error. The loop bench read the divider's delay from the last rising edge of ck0_raw, one VCO period short, and now follows the TSPC stages to the falling edge on which the divider acts (748 / 1007 / 561 ps in run C8). The model and loop benches fitted vctrl's load in two ways, and both now use one fit, in which the VCO alone is the varactor branch and the pump's load joins C2 at the crossover.

@@ -23,7 +23,7 @@ The bias bench restarts two copies with the filter's capacitors left at 0.35 V a
 | vmid_settle_ns at -40 °C, C1 of 20 pF | 979.7 | 1222.7 | |
 | vmid_error_mv at 2.56 µs, C1 of 20 pF | 3.5 | 6.0 | 2.2 |
 | vmid less vdd/2 (mV) | -0.01 | 0.11 | -0.51 |
-| vmid_settle_ns, C1 of 25 pF | VMID_TT | VMID_SS | VMID_FF |
+| vmid_settle_ns, C1 of 25 pF | 1512.8 | 2171.9 | 1052.4 |
 | vmid_settle_ns at -40 °C, C1 of 25 pF | | 1514.5 | |
 
 Run S1 gave the first six rows. The vmid rows with C1 of 20 pF come from `signoff sim` of the bias bench on the hold gate and follower as drawn (2026-12-23, before C1 grew), and those with 25 pF from run C8 and, at ss and -40 °C, from run B3S of the same tree. At ss the filter's C1 still charges through R and the follower at 2.56 µs, and the remaining error is that current across the follower's output resistance and the hold gate.
@@ -118,10 +118,10 @@ One run of the gate bench takes about 20 CPU seconds.
 
 The power bench (model/power_bench.py) runs the whole PLL in lock at tt with every output enabled into 100 fF, as the loop bench's pre-runs set it up. It builds a copy of the top in which the vdd pin of every instance has a net of its own, fed from vdd through a 0 V source, and averages each source's current over the last four reference periods. The bench fails if the blocks do not sum to the supply's total within 1%.
 
-| block (power bench, tt, schematic, 2026-12-23, commit ecd6c97) | mW |
+| block (power bench, tt, schematic, run C8) | mW |
 |---|---|
-| bias | 0.39 |
-| VCO | 8.18 |
+| bias | 0.43 |
+| VCO | 8.19 |
 | comparator | 0.18 |
 | CML quadrature divider | 3.77 |
 | four converters | 12.40 |
@@ -129,9 +129,9 @@ The power bench (model/power_bench.py) runs the whole PLL in lock at tt with eve
 | PFD | 0.24 |
 | charge pump | 0.87 |
 | four gated buffers | 4.34 |
-| total (row power_typical, at most 36 mW) | 30.66 |
+| total (row power_typical, at most 36 mW) | 30.72 |
 
-The converters take 40% of the total, because their preamplifiers keep the current that quad_skew needs. The total is 1.4 mW above the 29.26 mW of run C6, which had the first-cut buffers and the converters' smaller output stage. The run took 296 CPU seconds.
+The converters take 40% of the total, because their preamplifiers keep the current that quad_skew needs. The total is 1.5 mW above the 29.26 mW of run C6, which had the first-cut buffers and the converters' smaller output stage, and the vmid follower's larger tail adds 0.04 mW to the bias. The run took 383 CPU seconds in run C8.
 
 ## Power-down
 
@@ -141,7 +141,7 @@ pd clamps the tank to vss through two 1 µm nfets in vco_core, which turns off t
 
 | figure (pd bench, schematic) | tt | ss | ff | ff, 105 °C |
 |---|---|---|---|---|
-| supply_ua | PD_TT | PD_SS | PD_FF | PD_HOT |
+| supply_ua | 0.080 | 0.885 | 0.014 | 41.64 |
 | VCO | | | | 15.51 |
 | converters | | | | 7.17 |
 | PFD | | | | 8.49 |
@@ -150,4 +150,4 @@ pd clamps the tank to vss through two 1 µm nfets in vco_core, which turns off t
 | comparator | | | | 1.02 |
 | other blocks | | | | 1.12 |
 
-The supply figures come from run C8, and the shares at ff and 105 °C from `signoff sim` of the pd bench on commit c6b06b4 (2026-12-23), which has the same netlists except for C1. At ff and 105 °C the VCO's share is the lvt tail mirror's leakage through the pfet pair into the clamps, which the clamp does not stop, and the PFD's is ordinary leakage of off devices in its reset path.
+The supply figures at tt, ss and ff come from run C8. At ff and 105 °C run C8 stopped on an operating-point error (pd-varactor-cosh note), so that column comes from `signoff sim` of the pd bench after the fix (2026-12-23), which gave the same figures at the three corners. At ff and 105 °C the VCO's share is the lvt tail mirror's leakage through the pfet pair into the clamps, which the clamp does not stop, and the PFD's is ordinary leakage of off devices in its reset path.

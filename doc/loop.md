@@ -89,6 +89,8 @@ The divider delay is now traced through the TSPC stages to the falling edge of c
 
 The settling run now lasts 3.6 us, and its last 20 cycles sit on the loop's static error: -1.1 ps at tt, -10.0 ps at ss and +1.0 ps at ff, with the mean moving by under 0.3 ps from the 20 cycles before. The 1.2 us run of run C6 read 36.29 ps at tt on the zero's slow tail (see the loop-settling-tail note). The ss static error matches the pfdcp bench's static phase error at ss (-11.5 ps in run P3), which comes from the PFD's path skew.
 
+Those figures come from runs L14T, L14S and L14F with C1 of 20 pF. With C1 of 25 pF and the four-slice varactor, run C8 gave 0.35 / 9.37 / 1.14 ps over the last 20 cycles (tt / ss / ff), static errors of -0.18 / -9.02 / -1.09 ps, drifts of 0.45 / 0.53 / 0.37 ps and model errors of 5.10 / 1.28 / 3.15%.
+
 The two transistor runs still drift together, by 9 to 32 ps over ten cycles, from the start at the preset vctrl. The half difference cancels that drift, so model_error_pct stays between 0.6 and 3.1%.
 
 ## CPU time
