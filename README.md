@@ -18,7 +18,7 @@ MONTAIL is a 3.2 GHz integer-N charge-pump LC PLL on SKY130 that clocks the CK a
 
 ## Results
 
-Every figure in this section comes from run C8 unless its line names another run. Run C8 is `.ci/run` on a clean clone of commit aba6eba on 2026-12-23 (01:40 UTC), with the stock ngspice 45, an empty HOME and CI=true. It took 24 minutes 8 seconds on 8 cores and 10,484 CPU seconds (174.7 CPU-minutes) in the sign-off run. It ended `SIGNOFF FAIL` on one item off the pending list: the pd bench at ff and 105 °C printed every figure but stopped on an operating-point error in the varactor model, which commit 0af4171 mends (pd-varactor-cosh note); the pd_current_hot figure below comes from `signoff sim` of the pd bench after that fix, which gave C8's figures at the other corners to the digit. Values are tt / ss / ff. Transistor figures are schematic simulations with estimated wire loads (no block is drawn yet). Model figures come from the sampled loop model fitted to that corner's block runs. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
+Every figure in this section comes from run C8 unless its line names another run. Run C8 is `.ci/run` on a clean clone of commit aba6eba on 2026-12-23 (01:40 UTC), with the stock ngspice 45, an empty HOME and CI=true. It took 24 minutes 8 seconds on 8 cores and 10,484 CPU seconds (174.7 CPU-minutes) in the sign-off run. It ended `SIGNOFF FAIL` on one item off the pending list: the pd bench at ff and 105 °C printed every figure but stopped on an operating-point error in the varactor model, which commit 0af4171 mends (pd-varactor-cosh note); the pd_current_hot figure below comes from `signoff sim` of the pd bench after that fix, which gave C8's figures at the other corners to the digit. Run C9, `.ci/run` on a clean clone of commit 2a84d86 (02:57 UTC, the same way), gave every figure of the table to the last digit printed, pd_current_hot included (41.64 uA), in 22 minutes 59 seconds and 10,197 CPU seconds (170.0 CPU-minutes) of sign-off, and ended `SIGNOFF OPEN`. Values are tt / ss / ff. Transistor figures are schematic simulations with estimated wire loads (no block is drawn yet). Model figures come from the sampled loop model fitted to that corner's block runs. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
 | row | limit | tt / ss / ff | from |
 |---|---|---|---|
@@ -48,7 +48,7 @@ Every figure in this section comes from run C8 unless its line names another run
 | power_typical | at most 36 mW at tt | 30.72 mW, by block below | schematic, whole transistor PLL in lock, outputs enabled and loaded, a supply meter on each block |
 | bias_startup | at most 1000 ns | 32.8 / 51.9 / 10.3 ns | schematic, bias deck |
 | pd_current | at most 50 uA | 0.080 / 0.885 / 0.014 uA | schematic, pd deck |
-| pd_current_hot | at most 50 uA, ff at 105 °C | 41.64 uA | schematic, pd deck (after commit 0af4171) |
+| pd_current_hot | at most 50 uA, ff at 105 °C | 41.64 uA | schematic, pd deck (run C9) |
 | vmid_settle | at most 2560 ns | 1513 / 2172 / 1052 ns | schematic, bias deck, vctrl against the divider's vmid from both ends of the window |
 | vmid_settle_cold | at most 2560 ns, ss at -40 °C | 1515 ns | schematic, bias deck |
 | lock_typical, lock_corners | at most 50 ps | 0.35 / 9.37 / 1.14 ps | settling run of 3.6 us: behavioural oscillator and dividers fitted at each corner, transistor bias, PFD, pump and filter |
