@@ -37,7 +37,7 @@ FULL_RUN = 1.2e-6
 TUNE_STOP = 25e-9
 PRE_STOP = 27e-9
 START_UP = 15e-9              # oscillator and divider settled, from the pre-runs
-LEAD_IN = 500e-12             # lag of the lead-in reference edge, whose falling edge releases the PFD
+PRIMING_LAG = 500e-12         # lag of the priming reference edge, whose falling edge releases the PFD
 TUNE_SPAN = 0.05
 VCTRL_LOW = 0.35              # pump window
 KVCO_GUESS = 55e6
@@ -475,7 +475,7 @@ def behavioural_prerun(bench, band, vctrl, fit):
 
 
 def first_edge(edges):
-    """First feedback edge after start-up with another a period before it, for the reference's lead-in."""
+    """First feedback edge after start-up with another a period before it, for the reference's priming edge."""
     edges = np.asarray(edges, float)
     for index in range(1, len(edges)):
         if edges[index] > START_UP and abs(edges[index] - edges[index - 1] - T_REF) < 0.1 * T_REF:
@@ -511,10 +511,10 @@ def placement(first, offset):
     """The pump's enable time and the reference edges for a run whose first compared feedback edge is first.
 
     The PFD stays in reset until the first reference falling edge after cp_en rises. So the pump is enabled a
-    quarter period before the falling edge of a lead-in reference edge, which comes a period before the first
-    compared edge and LEAD_IN behind the feedback edge there. The release falls midway between the lead-in and
+    quarter period before the falling edge of a priming reference edge, which comes a period before the first
+    compared edge and PRIMING_LAG behind the feedback edge there. The release falls midway between the priming edge and
     the first compared edge, and the feedback edges of start-up find the PFD cleared."""
-    return first - 3 * T_REF / 4, [first - T_REF + LEAD_IN, first + offset]
+    return first - 3 * T_REF / 4, [first - T_REF + PRIMING_LAG, first + offset]
 
 
 def paired_errors(waves, vdd, enable_at):

@@ -207,7 +207,7 @@ def test_placement_leads_in_behind_feedback():
 
 
 def test_placement_enables_the_pump_before_the_releasing_fall():
-    # The lead-in's falling edge releases the PFD, so it must come after the enable and well before the next
+    # The priming edge's falling edge releases the PFD, so it must come after the enable and well before the next
     # compared feedback edge.
     first = 20.4e-9
     enable_at, edges = loop.placement(first, 100e-12)
