@@ -219,14 +219,34 @@ def quad_figures(folder, vdd, centre, low, high, start, range_start):
     return figures
 
 
+def quaddiv_figures(folder, centre, start):
+    """Figures of the quaddiv bench: the drawn divider's I to Q skew at its outputs, its output frequency and the
+    smaller of the two differential swings, peak to peak."""
+    main = read_columns(folder / "quaddiv.data", ["i_diff", "q_diff"])
+    time, i_diff = main["i_diff"]
+    q_diff = main["q_diff"][1]
+    window = time >= start
+    rises = crossings(time, i_diff, 0.0, "rise")
+    period = clock_period(rises[rises >= start])
+    if abs(period * centre / 2 - 1) > 0.01:
+        raise MeasureError(f"the divider's I output runs at {1e-9 / period:.3f} GHz, not {centre / 2e9:.3f} GHz")
+    q_rises = crossings(time, q_diff, 0.0, "rise")
+    if abs(clock_period(q_rises[q_rises >= start]) / period - 1) > 0.01:
+        raise MeasureError("the divider's Q output does not run at the I output's frequency")
+    swings = [float(np.ptp(value[window])) for value in (i_diff, q_diff)]
+    return {"fout_ghz": 1e-9 / period,
+            "skew_ps": 1e12 * quarter_skew(time, i_diff, q_diff, 0.0, start),
+            "swing_mv": 1e3 * min(swings)}
+
+
 def main(argv=None):
     import argparse
     import os
     import sys
     from pathlib import Path
 
-    parser = argparse.ArgumentParser(description="figures of the quad bench, read from its waveform files")
-    parser.add_argument("bench", choices=["quad"])
+    parser = argparse.ArgumentParser(description="figures of the quad and quaddiv benches, read from their waveform files")
+    parser.add_argument("bench", choices=["quad", "quaddiv"])
     parser.add_argument("--centre", type=float, default=3.2e9, help="input frequency of quad_main.data (Hz)")
     parser.add_argument("--low", type=float, default=2.4e9, help="input frequency of quad_low.data (Hz)")
     parser.add_argument("--high", type=float, default=4.2e9, help="input frequency of quad_high.data (Hz)")
@@ -236,9 +256,12 @@ def main(argv=None):
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = quad_figures(folder, vdd, args.centre, args.low, args.high, args.start, args.range_start)
+        if args.bench == "quad":
+            figures = quad_figures(folder, vdd, args.centre, args.low, args.high, args.start, args.range_start)
+        else:
+            figures = quaddiv_figures(folder, args.centre, args.start)
     except (MeasureError, KeyError, ValueError) as error:
-        print(f"quad measurement failed: {error}", file=sys.stderr)
+        print(f"{args.bench} measurement failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

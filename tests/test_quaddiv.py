@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasureError
+
+PERIOD = 625e-12
+STEP = 1e-12
+
+
+def write(folder, i_amplitude=0.25, q_amplitude=0.25, skew=0.0, q_period=PERIOD, period=PERIOD):
+    time = np.arange(0, 5.5e-9, STEP)
+    i_diff = i_amplitude * np.sin(2 * np.pi * (time - 0.1e-9) / period)
+    q_diff = q_amplitude * np.sin(2 * np.pi * (time - 0.1e-9 - period / 4 - skew) / q_period)
+    np.savetxt(folder / "quaddiv.data", np.column_stack([time, i_diff, time, q_diff]), fmt="%.12e")
+    return folder
+
+
+def figures(folder):
+    return measure.quaddiv_figures(folder, 3.2e9, 4e-9)
+
+
+@pytest.mark.parametrize("skew", [2e-12, -2e-12, 0.0])
+def test_skew_sign_and_size(tmp_path, skew):
+    assert figures(write(tmp_path, skew=skew))["skew_ps"] == pytest.approx(1e12 * skew, abs=0.05)
+
+
+def test_frequency_is_half_the_input(tmp_path):
+    assert figures(write(tmp_path))["fout_ghz"] == pytest.approx(1.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("amplitudes, expected", [((0.25, 0.2), 400.0), ((0.2, 0.25), 400.0)])
+def test_swing_is_the_smaller_one_in_both_orders(tmp_path, amplitudes, expected):
+    swing = figures(write(tmp_path, i_amplitude=amplitudes[0], q_amplitude=amplitudes[1]))["swing_mv"]
+    assert swing == pytest.approx(expected, rel=1e-3)
+
+
+def test_output_at_the_input_frequency_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures(write(tmp_path, period=PERIOD / 2, q_period=PERIOD / 2))
+
+
+def test_q_at_another_frequency_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures(write(tmp_path, q_period=1.1 * PERIOD))
+
+
+def test_stuck_q_fails(tmp_path):
+    write(tmp_path, q_amplitude=0.0)
+    data = np.loadtxt(tmp_path / "quaddiv.data")
+    data[:, 3] = 0.3
+    np.savetxt(tmp_path / "quaddiv.data", data)
+    with pytest.raises(MeasureError):
+        figures(tmp_path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures(tmp_path)
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "quaddiv.data").write_text("0 0.1 0\n1e-12 nan\n")
+    with pytest.raises(MeasureError):
+        figures(tmp_path)
+
+
+def test_command_line_fails_without_its_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert measure.main(["quaddiv"]) == 1
