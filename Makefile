@@ -3,13 +3,25 @@ BENCH ?= loop
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: check test signoff sim lock lock-full curves logic reset logic-cases pending plots
+.PHONY: check test layout layout-plot signoff sim lock lock-full curves logic reset logic-cases pending plots
 
-# README test command: unit tests, then the whole sign-off of every configuration
-check: test signoff pending
+# README test command: unit tests, the drawn divider, then the whole sign-off of every configuration
+check: test layout signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# The old GDS goes first, so that a script that stops half way can't leave a stale layout behind.
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/quad_div.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/quad_div.tcl \
+	    < /dev/null > build/layout/quad_div.log 2>&1 || { tail -n 20 build/layout/quad_div.log; exit 1; }
+	@test -s build/layout/quad_div.gds || { tail -n 20 build/layout/quad_div.log; echo "layout: no GDS written"; exit 1; }
+
+# picture of the drawn divider for its document
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/quad_div.gds doc/plots/quad_div_layout.png
 
 # Every configuration runs even after one fails. The CPU line counts signoff and every simulation it waited for.
 signoff:

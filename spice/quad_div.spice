@@ -27,12 +27,4 @@ xhq2 qp qn holdq vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd
 xrqp vdd qp vss sky130_fd_pr__res_high_po w=5.73 l=7.53 $ same as I latch
 xrqn vdd qn vss sky130_fd_pr__res_high_po w=5.73 l=7.53 $ same as I latch
 
-* ESTIMATED WIRE LOADS
-cwinp inp vss 10f $ estimated wire load, tank to clock pairs
-cwinn inn vss 10f $ estimated wire load, tank to clock pairs
-cwip ip vss 6f $ estimated wire load, latch to latch and converters
-cwin in vss 6f $ estimated wire load, latch to latch and converters
-cwqp qp vss 6f $ estimated wire load, latch to latch and converters
-cwqn qn vss 6f $ estimated wire load, latch to latch and converters
-
 .ends quad_div

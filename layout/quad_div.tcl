@@ -1,0 +1,393 @@
+# Run from the project root:
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/quad_div.tcl
+# Coordinates are in um. The quadrature axis is x = 0, with the I latch at x < 0
+# and the Q latch drawn as its mirror image at x > 0.
+
+drc off
+cellname rename (UNNAMED) quad_div
+
+# DRAWING HELPERS
+proc grid {v} {expr {round($v * 200.0) / 200.0}}
+proc um {v} {format %.3fum [grid $v]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# cut area centred on x y, by default with 0.06 um of metal round it on both layers
+proc via {level x y {wx 0} {wy 0} {marginx 0.06} {marginy 0.06}} {
+    set size [lindex {0 0.26 0.28 0.32} $level]
+    set lower [lindex {0 m1 m2 m3} $level]
+    set upper [lindex {0 m2 m3 m4} $level]
+    set hx [expr {max($wx, $size) / 2.0}]
+    set hy [expr {max($wy, $size) / 2.0}]
+    set mx [expr {$hx + $marginx}]
+    set my [expr {$hy + $marginy}]
+    rect $lower [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+    rect $upper [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+    rect via$level [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+proc stack {from to x y {wx 0} {wy 0}} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y $wx $wy
+    }
+}
+
+# substrate tap: p+ diffusion, contacts, local interconnect and metal1
+proc tap {xa ya xb yb} {
+    set x1 [expr {min($xa, $xb)}]
+    set x2 [expr {max($xa, $xb)}]
+    set y1 [expr {min($ya, $yb)}]
+    set y2 [expr {max($ya, $yb)}]
+    rect psd $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+proc label_port {name layer x y index} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make $index
+}
+
+# DEVICES
+# A generator cell is centred on x y. Its source and drain strips sit at
+# x0 + i * pitch, with the poly contacts of odd fingers above the diffusion
+# and of even fingers below it (mirrored when flipped).
+proc pitch {l} {expr {$l <= 0.15 ? 0.48 : $l + 0.29}}
+
+proc device {name generator params x y {flip 0}} {
+    set p [sky130::${generator}_defaults]
+    foreach {key value} $params {dict set p $key $value}
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$p
+    select cell $name
+    if {$flip} {sideways}
+    select cell $name
+    set b [box values]
+    set width [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}]
+    set height [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]
+    move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
+    select clear
+}
+
+proc fet {name generator w l nf x y {flip 0}} {
+    device $name $generator [list w $w l $l nf $nf guard 0] $x $y $flip
+}
+
+# gate buses above and below the diffusion, joined by a bar on one side
+proc gates {x y w l nf side} {
+    set x0 [expr {$x - $nf * [pitch $l] / 2.0}]
+    set xn [expr {$x + $nf * [pitch $l] / 2.0}]
+    set left [expr {$side eq "left" ? $x0 - 0.6 : $x0 - 0.115}]
+    set right [expr {$side eq "right" ? $xn + 0.6 : $xn + 0.115}]
+    set top [expr {$y + $w / 2.0 + 0.45}]
+    set bottom [expr {$y - $w / 2.0 - 0.45}]
+    rect m1 $left [expr {$top - 0.29}] $right $top
+    rect m1 $left $bottom $right [expr {$bottom + 0.29}]
+    if {$side eq "left"} {
+        rect m1 $left $bottom [expr {$left + 0.3}] $top
+    } else {
+        rect m1 [expr {$right - 0.3}] $bottom $right $top
+    }
+}
+
+# centre of the gate side bar
+proc gatebar {x l nf side} {
+    set half [expr {$nf * [pitch $l] / 2.0 + 0.45}]
+    expr {$side eq "left" ? $x - $half : $x + $half}
+}
+
+# via1 on a source or drain strip, no wider than the strip's contacts
+proc stripvia {x y height} {
+    via 1 $x $y 0.26 $height 0 0.06
+}
+
+# metal2 bar over the lower or upper half of the strips, with via1 on
+# the even (source) or odd (drain) strips
+proc band {x y w l nf parity half} {
+    set p [pitch $l]
+    set x0 [expr {$x - $nf * $p / 2.0}]
+    set xn [expr {$x + $nf * $p / 2.0}]
+    if {$half eq "lower"} {
+        set y1 [expr {$y - $w / 2.0 + 0.1}]
+        set y2 [expr {$y - 0.25}]
+    } else {
+        set y1 [expr {$y + 0.25}]
+        set y2 [expr {$y + $w / 2.0 - 0.1}]
+    }
+    rect m2 [expr {$x0 - 0.19}] [expr {$y1 - 0.06}] [expr {$xn + 0.19}] [expr {$y2 + 0.06}]
+    set first [expr {$parity eq "even" ? 0 : 1}]
+    for {set i $first} {$i <= $nf} {incr i 2} {
+        stripvia [expr {$x0 + $i * $p}] [expr {($y1 + $y2) / 2.0}] [expr {$y2 - $y1}]
+    }
+}
+
+proc bandcentre {y w half} {
+    expr {$half eq "lower" ? $y - $w / 4.0 - 0.075 : $y + $w / 4.0 + 0.075}
+}
+
+# FLOORPLAN
+# rows
+set yclock 6.25
+set ylatch 12.75
+set ytailb 6.75
+set ytaila 12.15
+set yres 25.0
+
+# output bus: metal2 lines, reversed in order across the axis
+set bus {0 16.0 16.8 17.6 18.4}
+
+# clock input bars under the clock row
+set yinn 2.8
+set yinp 3.6
+
+# centres of the clock quad and latch quads, distance from the axis
+set clockx {18.785 22.755 26.725 30.695}
+set holdx {17.825 19.675 21.525 23.375}
+set trackx {26.045 27.895 29.745 31.595}
+
+# TAIL MIRROR
+# Cross-quad: each tail is two 22-finger halves on a diagonal, with the diode
+# split in two between them. Every outer strip is vss.
+set tailw 4
+set taill 0.25
+fet xtaili_a sky130_fd_pr__nfet_01v8 $tailw $taill 22 -7.27 $ytaila
+fet xbias_a sky130_fd_pr__nfet_01v8 $tailw $taill 2 0 $ytaila
+fet xtailq_a sky130_fd_pr__nfet_01v8 $tailw $taill 22 7.27 $ytaila 1
+fet xtailq_b sky130_fd_pr__nfet_01v8 $tailw $taill 22 -7.27 $ytailb
+fet xbias_b sky130_fd_pr__nfet_01v8 $tailw $taill 2 0 $ytailb
+fet xtaili_b sky130_fd_pr__nfet_01v8 $tailw $taill 22 7.27 $ytailb 1
+
+# ib_cml gate ring round both rows
+foreach y [list $ytaila $ytailb] {
+    rect m1 -13.81 [expr {$y + 2.16}] 13.81 [expr {$y + 2.45}]
+    rect m1 -13.81 [expr {$y - 2.45}] 13.81 [expr {$y - 2.16}]
+    rect m1 -0.115 [expr {$y + 1.9}] 0.115 [expr {$y + 2.2}]
+}
+rect m1 -13.81 [expr {$ytailb - 2.45}] -13.51 [expr {$ytaila + 2.45}]
+rect m1 13.51 [expr {$ytailb - 2.45}] 13.81 [expr {$ytaila + 2.45}]
+
+# sources face each other between the rows and share one metal2 plate
+foreach x {-7.27 7.27} {
+    band $x $ytaila $tailw $taill 22 even lower
+    band $x $ytaila $tailw $taill 22 odd upper
+    band $x $ytailb $tailw $taill 22 even upper
+    band $x $ytailb $tailw $taill 22 odd lower
+}
+band 0 $ytaila $tailw $taill 2 even lower
+band 0 $ytailb $tailw $taill 2 even upper
+rect m2 -16.0 [expr {$ytailb + 0.19}] 16.0 [expr {$ytaila - 0.19}]
+
+# ib_cml down to the lower edge
+rect m1 -0.15 2.6 0.15 [expr {$ytailb - 2.16}]
+
+# taps beside the tail block carry the tail current to the ring
+foreach s {-1 1} {
+    tap [expr {$s * 14.065}] 1.0 [expr {$s * 16.065}] [expr {$ytaila + 2.45}]
+    via 1 [expr {$s * 15.065}] [expr {($ytailb + $ytaila) / 2.0}] 1.5 4.8
+}
+
+# tail drains: row a straight out, row b across the block on two tracks
+proc taildrain {s ya yb} {
+    # row a, upper band
+    set yd [bandcentre $ya 4 upper]
+    via 2 [expr {$s * 7.27}] $yd 2.0 0.4
+    rect m3 [expr {$s * 14.8}] [expr {$yd - 0.25}] [expr {$s * 6.21}] [expr {$yd + 0.25}]
+    # row b, lower band, from the far side of the block
+    set yb1 [expr {$s < 0 ? 5.25 : 6.15}]
+    via 2 [expr {-$s * 7.27}] $yb1 2.0 0.4
+    rect m3 [expr {$s * 14.8}] [expr {$yb1 - 0.26}] [expr {-$s * 8.33}] [expr {$yb1 + 0.26}]
+    # collector over the tap, down to the clock sources
+    rect m3 [expr {$s * 14.8}] 4.99 [expr {$s * 14.3}] [expr {$yd + 0.25}]
+    via 2 [expr {$s * 14.55}] 5.475 0.28 1.05
+}
+taildrain -1 $ytaila $ytailb
+taildrain 1 $ytaila $ytailb
+
+# ONE LATCH
+# s = -1 draws the I latch, s = 1 its mirror, the Q latch. Nets are given in
+# that latch's own names; output bus tracks are numbered from the bottom.
+proc latch {s track hold clock holdgate crossgates} {
+    global yclock ylatch bus yinn yinp clockx holdx trackx
+    set flip [expr {$s > 0}]
+    set outer [expr {$s < 0 ? "left" : "right"}]
+    set inner [expr {$s < 0 ? "right" : "left"}]
+
+    # clock quad: clock, hold, hold, clock from the outside in
+    set names [list ${clock}_b ${holdgate}_b ${holdgate}_a ${clock}_a]
+    set gatebars {}
+    foreach xc $clockx name $names k {0 1 2 3} {
+        set x [expr {$s * $xc}]
+        set side [expr {$k < 2 ? $inner : $outer}]
+        fet $name sky130_fd_pr__nfet_01v8_lvt 3 0.15 6 $x $yclock $flip
+        gates $x $yclock 3 0.15 6 $side
+        band $x $yclock 3 0.15 6 odd upper
+        lappend gatebars [gatebar $x 0.15 6 $side]
+    }
+
+    # clock gates down to inp and inn; the clock device takes the near bar
+    foreach xb $gatebars k {0 1 2 3} {
+        set yb [expr {($k == 0 || $k == 3) ? ($s < 0 ? $yinp : $yinn) : ($s < 0 ? $yinn : $yinp)}]
+        rect m1 [expr {$xb - 0.15}] [expr {$yb - 0.19}] [expr {$xb + 0.15}] [expr {$yclock - 1.8}]
+        via 1 $xb $yb
+    }
+
+    # tail line through the clock sources to the collector
+    set x0 [expr {$s * ([lindex $clockx 3] + 6 * 0.48 / 2.0 + 0.19)}]
+    rect m2 $x0 [expr {$yclock - 1.46}] [expr {$s * 14.2}] [expr {$yclock - 0.19}]
+    foreach xc $clockx {
+        set p 0.48
+        set x1 [expr {$s * $xc - 3 * $p}]
+        for {set i 0} {$i <= 6} {incr i 2} {
+            stripvia [expr {$x1 + $i * $p}] [expr {$yclock - 0.825}] 1.15
+        }
+    }
+
+    # clock drains up to the hold and track lines
+    set ydrain [bandcentre $yclock 3 upper]
+    foreach xc $clockx k {0 1 2 3} {
+        set x [expr {$s * $xc}]
+        set yt [expr {($k == 0 || $k == 3) ? 9.7 : 8.9}]
+        via 2 $x $ydrain 0.28 1.0
+        rect m3 [expr {$x - 0.2}] [expr {$ydrain - 0.5}] [expr {$x + 0.2}] [expr {$yt + 0.2}]
+        via 2 $x $yt
+    }
+    rect m2 [expr {$s * 26.95}] 8.7 [expr {$s * 20.38}] 9.1
+    rect m2 [expr {$s * 30.92}] 9.5 [expr {$s * 18.56}] 9.9
+
+    # latch pairs: track pair outside, hold pair inside, each ABBA
+    # {name drain gate} with drain and gate as output bus tracks
+    set trackpair [list [list ${track}1 1 [lindex $crossgates 0]] [list ${track}2 2 [lindex $crossgates 1]]]
+    set holdpair [list [list ${hold}1 1 2] [list ${hold}2 2 1]]
+    foreach quad [list $holdx $trackx] pair [list $holdpair $trackpair] {
+        set order [list [lindex $pair 0] [lindex $pair 1] [lindex $pair 1] [lindex $pair 0]]
+        foreach xc $quad device $order k {0 1 2 3} {
+            set x [expr {$s * $xc}]
+            set side [expr {$k < 2 ? $inner : $outer}]
+            set name [lindex $device 0][lindex {_a _a _b _b} $k]
+            fet $name sky130_fd_pr__nfet_01v8 4 0.15 2 $x $ylatch $flip
+            gates $x $ylatch 4 0.15 2 $side
+            band $x $ylatch 4 0.15 2 even lower
+            band $x $ylatch 4 0.15 2 odd upper
+
+            # drain up to its output track
+            set yd [lindex $bus [lindex $device 1]]
+            set yb [bandcentre $ylatch 4 upper]
+            via 2 $x $yb 0.28 1.2
+            rect m3 [expr {$x - 0.2}] [expr {$yb - 0.6}] [expr {$x + 0.2}] [expr {$yd + 0.2}]
+            via 2 $x $yd
+
+            # gate from the side bar up to its output track
+            set xg [gatebar $x 0.15 2 $side]
+            set yg [lindex $bus [lindex $device 2]]
+            via 1 $xg [expr {$ylatch + 2.45}] 0 0 0 0.06
+            via 2 $xg [expr {$ylatch + 2.45}]
+            rect m3 [expr {$xg - 0.2}] [expr {$ylatch + 2.25}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+            via 2 $xg $yg
+        }
+        # sources of the quad joined along the lower band
+        set lo [expr {min($s * [lindex $quad 0], $s * [lindex $quad 3]) - 0.67}]
+        set hi [expr {max($s * [lindex $quad 0], $s * [lindex $quad 3]) + 0.67}]
+        rect m2 $lo [expr {$ylatch - 1.96}] $hi [expr {$ylatch - 0.19}]
+    }
+
+    # track pair sources straight down to the track line
+    set lo [expr {min($s * [lindex $trackx 0], $s * [lindex $trackx 3]) - 0.67}]
+    set hi [expr {max($s * [lindex $trackx 0], $s * [lindex $trackx 3]) + 0.67}]
+    rect m2 $lo 9.5 $hi [expr {$ylatch - 1.0}]
+
+    # hold pair sources down to the hold line
+    set x [expr {$s * 20.6}]
+    via 2 $x [bandcentre $ylatch 4 lower] 0.28 1.2
+    rect m3 [expr {$x - 0.2}] 8.7 [expr {$x + 0.2}] [expr {$ylatch - 0.4}]
+    via 2 $x 8.9
+}
+
+# The loop's one inversion shows here: on the I side track 4 (qn) drives the
+# first track device, on the Q side track 4 (in) drives the second.
+latch -1 xti xhi xclki xholdi {4 3}
+latch 1 xtq xhq xclkq xholdq {3 4}
+
+# CLOCK INPUT BARS
+rect m2 -32.8 [expr {$yinn - 0.2}] 32.8 [expr {$yinn + 0.2}]
+rect m2 -32.8 [expr {$yinp - 0.2}] 32.8 [expr {$yinp + 0.2}]
+
+# OUTPUT BUS
+# Left of the axis the tracks carry in, ip, qp, qn; right of it qn, qp, ip, in.
+# in and ip jog on metal3, qn and qp cross under them on metal4.
+set t1 [lindex $bus 1]
+set t2 [lindex $bus 2]
+set t3 [lindex $bus 3]
+set t4 [lindex $bus 4]
+proc line {x1 x2 y} {rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]}
+
+# in: track 1 to track 4
+line -32.8 -0.8 $t1
+via 2 -1.0 $t1
+rect m3 -1.2 [expr {$t1 - 0.2}] -0.8 [expr {$t4 + 0.2}]
+via 2 -1.0 $t4
+line -1.2 33.5 $t4
+
+# qn: track 4 to track 1
+line -32.8 -2.8 $t4
+stack 2 4 -3.0 $t4 0.4 0.4
+rect m4 -3.2 [expr {$t1 - 0.2}] -2.8 [expr {$t4 + 0.2}]
+rect m4 -3.2 [expr {$t1 - 0.2}] 1.2 [expr {$t1 + 0.2}]
+stack 2 4 1.0 $t1 0.4 0.4
+line 0.8 33.5 $t1
+
+# ip: track 2 to track 3
+line -32.8 0.2 $t2
+via 2 0 $t2
+rect m3 -0.2 [expr {$t2 - 0.2}] 0.2 [expr {$t3 + 0.2}]
+via 2 0 $t3
+line -0.2 33.5 $t3
+
+# qp: track 3 to track 2
+line -32.8 -1.8 $t3
+stack 2 4 -2.0 $t3 0.4 0.4
+rect m4 -2.2 [expr {$t2 - 0.2}] -1.8 [expr {$t3 + 0.2}]
+rect m4 -2.2 [expr {$t2 - 0.2}] 2.2 [expr {$t2 + 0.2}]
+stack 2 4 2.0 $t2 0.4 0.4
+line 1.8 33.5 $t2
+
+# LOAD RESISTORS
+# rin rip | rqp rqn, mirrored about the axis; vdd at the top pads
+set resistors {xrin -10.845 1 -10.845 xrip -3.615 2 -5.5 xrqp 3.615 2 5.5 xrqn 10.845 1 10.845}
+foreach {name x track xs} $resistors {
+    device $name sky130_fd_pr__res_high_po_5p73 {l 7.53 guard 0} $x $yres
+    set yp [expr {$yres - 4.76}]
+    stack 1 3 $xs $yp 1.2 1.3
+    rect m3 [expr {$xs - 0.4}] [expr {[lindex $bus $track] - 0.2}] [expr {$xs + 0.4}] [expr {$yp + 0.6}]
+    via 2 $xs [lindex $bus $track] 0.6 0.28
+}
+rect m1 -13.71 30.0 13.71 33.0
+
+# GUARD RING
+tap -34.6 0 34.6 2.0
+tap -34.6 33.6 34.6 34.6
+tap -34.6 0 -33.6 34.6
+tap 33.6 0 34.6 34.6
+
+# PORTS
+label_port vdd m1 0 31.5 1
+label_port vss m1 0 1.0 2
+label_port inp m2 0 $yinp 3
+label_port inn m2 0 $yinn 4
+label_port ib_cml m1 0 3.2 5
+label_port ip m2 33.2 $t3 6
+label_port in m2 33.2 $t4 7
+label_port qp m2 33.2 $t2 8
+label_port qn m2 33.2 $t1 9
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+gds write build/layout/quad_div.gds
+quit -noprompt
