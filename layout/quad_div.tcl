@@ -138,10 +138,11 @@ set yclock 6.25
 set ylatch 12.75
 set ytailb 6.75
 set ytaila 12.15
-set yres 25.0
+set yres 27.345
 
-# output bus: metal2 lines, reversed in order across the axis
-set bus {0 16.0 16.8 17.6 18.4}
+# output bus: metal2 tracks between vss shields, reversed in order across the axis
+set bus {0 16.55 17.75 18.95 20.15}
+set shields {15.95 17.15 18.35 19.55 20.75}
 
 # clock input bars under the clock row
 set yinn 2.8
@@ -325,7 +326,15 @@ set t1 [lindex $bus 1]
 set t2 [lindex $bus 2]
 set t3 [lindex $bus 3]
 set t4 [lindex $bus 4]
-proc line {x1 x2 y} {rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]}
+proc line {x1 x2 y} {rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
+
+# Every track runs between two vss shields, so that each output sees the same
+# neighbours and no output couples to another along the bus.
+foreach y $shields {
+    rect m2 -34.1 [expr {$y - 0.15}] 34.1 [expr {$y + 0.15}]
+    via 1 -34.1 $y 0 0 0.06 0
+    via 1 34.1 $y 0 0 0.06 0
+}
 
 # in: track 1 to track 4
 line -32.8 -0.8 $t1
@@ -367,16 +376,16 @@ foreach {name x track xs} $resistors {
     rect m3 [expr {$xs - 0.4}] [expr {[lindex $bus $track] - 0.2}] [expr {$xs + 0.4}] [expr {$yp + 0.6}]
     via 2 $xs [lindex $bus $track] 0.6 0.28
 }
-rect m1 -13.71 30.0 13.71 33.0
+rect m1 -13.71 32.3 13.71 35.3
 
 # GUARD RING
 tap -34.6 0 34.6 2.0
-tap -34.6 33.6 34.6 34.6
-tap -34.6 0 -33.6 34.6
-tap 33.6 0 34.6 34.6
+tap -34.6 35.9 34.6 36.9
+tap -34.6 0 -33.6 36.9
+tap 33.6 0 34.6 36.9
 
 # PORTS
-label_port vdd m1 0 31.5 1
+label_port vdd m1 0 33.8 1
 label_port vss m1 0 1.0 2
 label_port inp m2 0 $yinp 3
 label_port inn m2 0 $yinn 4
