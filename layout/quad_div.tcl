@@ -128,6 +128,14 @@ proc band {x y w l nf parity half} {
     }
 }
 
+# Beside the gate bar of each end device, a metal1 strip on the quad's source
+# net stands in for the neighbour's source strip that the inner devices see,
+# so that both devices of a pair have the same gate to source coupling.
+proc matchstrip {x y w} {
+    rect m1 [expr {$x - 0.115}] [expr {$y - $w / 2.0}] [expr {$x + 0.115}] [expr {$y + $w / 2.0}]
+    stripvia $x [expr {$y - $w / 4.0 - 0.075}] [expr {$w / 2.0 - 0.35}]
+}
+
 proc bandcentre {y w half} {
     expr {$half eq "lower" ? $y - $w / 4.0 - 0.075 : $y + $w / 4.0 + 0.075}
 }
@@ -144,14 +152,15 @@ set yres 27.345
 set bus {0 16.55 17.75 18.95 20.15}
 set shields {15.95 17.15 18.35 19.55 20.75}
 
-# clock input bars under the clock row
-set yinn 2.8
-set yinp 3.6
+# clock input bars under the clock row: the clock devices take the upper bar,
+# which carries inp on the I side and inn on the Q side
+set ylower 2.8
+set yupper 3.6
 
 # centres of the clock quad and latch quads, distance from the axis
 set clockx {18.785 22.755 26.725 30.695}
 set holdx {17.825 19.675 21.525 23.375}
-set trackx {26.045 27.895 29.745 31.595}
+set trackx {26.845 28.695 30.545 32.395}
 
 # TAIL MIRROR
 # Cross-quad: each tail is two 22-finger halves on a diagonal, with the diode
@@ -183,15 +192,15 @@ foreach x {-7.27 7.27} {
 }
 band 0 $ytaila $tailw $taill 2 even lower
 band 0 $ytailb $tailw $taill 2 even upper
-rect m2 -16.0 [expr {$ytailb + 0.19}] 16.0 [expr {$ytaila - 0.19}]
+rect m2 -15.6 [expr {$ytailb + 0.19}] 15.6 [expr {$ytaila - 0.19}]
 
-# ib_cml down to the lower edge
-rect m1 -0.15 2.6 0.15 [expr {$ytailb - 2.16}]
+# ib_cml down to the lower edge, off the axis where the clock bars cross
+rect m1 -12.15 2.6 -11.85 [expr {$ytailb - 2.16}]
 
 # taps beside the tail block carry the tail current to the ring
 foreach s {-1 1} {
-    tap [expr {$s * 14.065}] 1.0 [expr {$s * 16.065}] [expr {$ytaila + 2.45}]
-    via 1 [expr {$s * 15.065}] [expr {($ytailb + $ytaila) / 2.0}] 1.5 4.8
+    tap [expr {$s * 14.065}] 1.0 [expr {$s * 15.665}] [expr {$ytaila + 2.45}]
+    via 1 [expr {$s * 14.865}] [expr {($ytailb + $ytaila) / 2.0}] 1.2 4.8
 }
 
 # tail drains: row a straight out, row b across the block on two tracks
@@ -215,7 +224,7 @@ taildrain 1 $ytaila $ytailb
 # s = -1 draws the I latch, s = 1 its mirror, the Q latch. Nets are given in
 # that latch's own names; output bus tracks are numbered from the bottom.
 proc latch {s track hold clock holdgate crossgates} {
-    global yclock ylatch bus yinn yinp clockx holdx trackx
+    global yclock ylatch bus ylower yupper clockx holdx trackx
     set flip [expr {$s > 0}]
     set outer [expr {$s < 0 ? "left" : "right"}]
     set inner [expr {$s < 0 ? "right" : "left"}]
@@ -230,17 +239,21 @@ proc latch {s track hold clock holdgate crossgates} {
         gates $x $yclock 3 0.15 6 $side
         band $x $yclock 3 0.15 6 odd upper
         lappend gatebars [gatebar $x 0.15 6 $side]
+        if {$k == 0 || $k == 3} {
+            matchstrip [expr {$x + ($side eq "right" ? 2.53 : -2.53)}] $yclock 3
+        }
     }
 
-    # clock gates down to inp and inn; the clock device takes the near bar
+    # clock gates down to inp and inn
     foreach xb $gatebars k {0 1 2 3} {
-        set yb [expr {($k == 0 || $k == 3) ? ($s < 0 ? $yinp : $yinn) : ($s < 0 ? $yinn : $yinp)}]
+        set yb [expr {($k == 0 || $k == 3) ? $yupper : $ylower}]
         rect m1 [expr {$xb - 0.15}] [expr {$yb - 0.19}] [expr {$xb + 0.15}] [expr {$yclock - 1.8}]
         via 1 $xb $yb
     }
 
-    # tail line through the clock sources to the collector
-    set x0 [expr {$s * ([lindex $clockx 3] + 6 * 0.48 / 2.0 + 0.19)}]
+    # Tail line through the clock sources to the collector. It covers the outer
+    # gate bar as well, so that every clock device has the same gate to tail overlap.
+    set x0 [expr {$s * ([lindex $clockx 3] + 2.72)}]
     rect m2 $x0 [expr {$yclock - 1.46}] [expr {$s * 14.2}] [expr {$yclock - 0.19}]
     foreach xc $clockx {
         set p 0.48
@@ -276,6 +289,9 @@ proc latch {s track hold clock holdgate crossgates} {
             gates $x $ylatch 4 0.15 2 $side
             band $x $ylatch 4 0.15 2 even lower
             band $x $ylatch 4 0.15 2 odd upper
+            if {$k == 0 || $k == 3} {
+                matchstrip [expr {$x + ($side eq "right" ? 1.37 : -1.37)}] $ylatch 4
+            }
 
             # drain up to its output track
             set yd [lindex $bus [lindex $device 1]]
@@ -293,14 +309,16 @@ proc latch {s track hold clock holdgate crossgates} {
             via 2 $xg $yg
         }
         # sources of the quad joined along the lower band
-        set lo [expr {min($s * [lindex $quad 0], $s * [lindex $quad 3]) - 0.67}]
-        set hi [expr {max($s * [lindex $quad 0], $s * [lindex $quad 3]) + 0.67}]
+        # Sources of the quad joined along the lower band, over the outer gate bars
+        # too, so that A and B devices see the same gate to source overlap.
+        set lo [expr {min($s * [lindex $quad 0], $s * [lindex $quad 3]) - 1.56}]
+        set hi [expr {max($s * [lindex $quad 0], $s * [lindex $quad 3]) + 1.56}]
         rect m2 $lo [expr {$ylatch - 1.96}] $hi [expr {$ylatch - 0.19}]
     }
 
     # track pair sources straight down to the track line
-    set lo [expr {min($s * [lindex $trackx 0], $s * [lindex $trackx 3]) - 0.67}]
-    set hi [expr {max($s * [lindex $trackx 0], $s * [lindex $trackx 3]) + 0.67}]
+    set lo [expr {min($s * [lindex $trackx 0], $s * [lindex $trackx 3]) - 1.56}]
+    set hi [expr {max($s * [lindex $trackx 0], $s * [lindex $trackx 3]) + 1.56}]
     rect m2 $lo 9.5 $hi [expr {$ylatch - 1.0}]
 
     # hold pair sources down to the hold line
@@ -316,8 +334,20 @@ latch -1 xti xhi xclki xholdi {4 3}
 latch 1 xtq xhq xclkq xholdq {3 4}
 
 # CLOCK INPUT BARS
-rect m2 -32.8 [expr {$yinn - 0.2}] 32.8 [expr {$yinn + 0.2}]
-rect m2 -32.8 [expr {$yinp - 0.2}] 32.8 [expr {$yinp + 0.2}]
+# The bars swap at the axis so that the two sides are mirror images: inp jogs
+# down on metal3, inn up on metal1.
+rect m2 -32.8 [expr {$yupper - 0.2}] -0.3 [expr {$yupper + 0.2}]
+via 2 -0.5 $yupper
+rect m3 -0.7 $ylower -0.3 $yupper
+via 2 -0.5 $ylower
+rect m2 -0.7 [expr {$ylower - 0.2}] 32.8 [expr {$ylower + 0.2}]
+
+rect m2 -32.8 [expr {$ylower - 0.2}] -1.31 [expr {$ylower + 0.2}]
+via 1 -1.5 $ylower
+rect m1 -1.65 $ylower -1.35 $yupper
+rect m1 -1.65 [expr {$yupper - 0.15}] 0.65 [expr {$yupper + 0.15}]
+via 1 0.5 $yupper
+rect m2 0.31 [expr {$yupper - 0.2}] 32.8 [expr {$yupper + 0.2}]
 
 # OUTPUT BUS
 # Left of the axis the tracks carry in, ip, qp, qn; right of it qn, qp, ip, in.
@@ -331,40 +361,40 @@ proc line {x1 x2 y} {rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
 # Every track runs between two vss shields, so that each output sees the same
 # neighbours and no output couples to another along the bus.
 foreach y $shields {
-    rect m2 -34.1 [expr {$y - 0.15}] 34.1 [expr {$y + 0.15}]
-    via 1 -34.1 $y 0 0 0.06 0
-    via 1 34.1 $y 0 0 0.06 0
+    rect m2 -35.1 [expr {$y - 0.15}] 35.1 [expr {$y + 0.15}]
+    via 1 -35.1 $y 0 0 0.06 0
+    via 1 35.1 $y 0 0 0.06 0
 }
 
 # in: track 1 to track 4
-line -32.8 -0.8 $t1
+line -33.6 -0.8 $t1
 via 2 -1.0 $t1
 rect m3 -1.2 [expr {$t1 - 0.2}] -0.8 [expr {$t4 + 0.2}]
 via 2 -1.0 $t4
-line -1.2 33.5 $t4
+line -1.2 34.5 $t4
 
 # qn: track 4 to track 1
-line -32.8 -2.8 $t4
+line -33.6 -2.8 $t4
 stack 2 4 -3.0 $t4 0.4 0.4
 rect m4 -3.2 [expr {$t1 - 0.2}] -2.8 [expr {$t4 + 0.2}]
 rect m4 -3.2 [expr {$t1 - 0.2}] 1.2 [expr {$t1 + 0.2}]
 stack 2 4 1.0 $t1 0.4 0.4
-line 0.8 33.5 $t1
+line 0.8 34.5 $t1
 
 # ip: track 2 to track 3
-line -32.8 0.2 $t2
+line -33.6 0.2 $t2
 via 2 0 $t2
 rect m3 -0.2 [expr {$t2 - 0.2}] 0.2 [expr {$t3 + 0.2}]
 via 2 0 $t3
-line -0.2 33.5 $t3
+line -0.2 34.5 $t3
 
 # qp: track 3 to track 2
-line -32.8 -1.8 $t3
+line -33.6 -1.8 $t3
 stack 2 4 -2.0 $t3 0.4 0.4
 rect m4 -2.2 [expr {$t2 - 0.2}] -1.8 [expr {$t3 + 0.2}]
 rect m4 -2.2 [expr {$t2 - 0.2}] 2.2 [expr {$t2 + 0.2}]
 stack 2 4 2.0 $t2 0.4 0.4
-line 1.8 33.5 $t2
+line 1.8 34.5 $t2
 
 # LOAD RESISTORS
 # rin rip | rqp rqn, mirrored about the axis; vdd at the top pads
@@ -379,21 +409,21 @@ foreach {name x track xs} $resistors {
 rect m1 -13.71 32.3 13.71 35.3
 
 # GUARD RING
-tap -34.6 0 34.6 2.0
-tap -34.6 35.9 34.6 36.9
-tap -34.6 0 -33.6 36.9
-tap 33.6 0 34.6 36.9
+tap -35.6 0 35.6 2.0
+tap -35.6 35.9 35.6 36.9
+tap -35.6 0 -34.6 36.9
+tap 34.6 0 35.6 36.9
 
 # PORTS
 label_port vdd m1 0 33.8 1
 label_port vss m1 0 1.0 2
-label_port inp m2 0 $yinp 3
-label_port inn m2 0 $yinn 4
-label_port ib_cml m1 0 3.2 5
-label_port ip m2 33.2 $t3 6
-label_port in m2 33.2 $t4 7
-label_port qp m2 33.2 $t2 8
-label_port qn m2 33.2 $t1 9
+label_port inp m2 -2.5 $yupper 3
+label_port inn m2 2.5 $yupper 4
+label_port ib_cml m1 -12.0 3.2 5
+label_port ip m2 34.2 $t3 6
+label_port in m2 34.2 $t4 7
+label_port qp m2 34.2 $t2 8
+label_port qn m2 34.2 $t1 9
 
 # OUTPUT
 select top cell
