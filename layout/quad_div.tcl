@@ -146,11 +146,11 @@ set yclock 6.25
 set ylatch 12.75
 set ytailb 6.75
 set ytaila 12.15
-set yres 27.345
+set yres 29.245
 
 # output bus: metal2 tracks between vss shields, reversed in order across the axis
-set bus {0 16.55 17.75 18.95 20.15}
-set shields {15.95 17.15 18.35 19.55 20.75}
+set bus {0 16.75 18.45 20.15 21.85}
+set shields {15.9 17.6 19.3 21.0 22.7}
 
 # clock input bars under the clock row: the clock devices take the upper bar,
 # which carries inp on the I side and inn on the Q side
@@ -359,9 +359,10 @@ set t4 [lindex $bus 4]
 proc line {x1 x2 y} {rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
 
 # Every track runs between two vss shields, so that each output sees the same
-# neighbours and no output couples to another along the bus.
+# neighbours and no output couples to another along the bus. The shields stand
+# 0.6 um off the tracks, which halves their load against minimum spacing.
 foreach y $shields {
-    rect m2 -35.1 [expr {$y - 0.15}] 35.1 [expr {$y + 0.15}]
+    rect m2 -35.1 [expr {$y - 0.1}] 35.1 [expr {$y + 0.1}]
     via 1 -35.1 $y 0 0 0.06 0
     via 1 35.1 $y 0 0 0.06 0
 }
@@ -373,11 +374,13 @@ rect m3 -1.2 [expr {$t1 - 0.2}] -0.8 [expr {$t4 + 0.2}]
 via 2 -1.0 $t4
 line -1.2 34.5 $t4
 
-# qn: track 4 to track 1
+# qn: track 4 to track 1, on metal4 over the lowest shield
+set s0 [lindex $shields 0]
 line -33.6 -2.8 $t4
 stack 2 4 -3.0 $t4 0.4 0.4
-rect m4 -3.2 [expr {$t1 - 0.2}] -2.8 [expr {$t4 + 0.2}]
-rect m4 -3.2 [expr {$t1 - 0.2}] 1.2 [expr {$t1 + 0.2}]
+rect m4 -3.2 [expr {$s0 - 0.2}] -2.8 [expr {$t4 + 0.2}]
+rect m4 -3.2 [expr {$s0 - 0.2}] 1.2 [expr {$s0 + 0.2}]
+rect m4 0.8 [expr {$s0 - 0.2}] 1.2 $t1
 stack 2 4 1.0 $t1 0.4 0.4
 line 0.8 34.5 $t1
 
@@ -388,11 +391,13 @@ rect m3 -0.2 [expr {$t2 - 0.2}] 0.2 [expr {$t3 + 0.2}]
 via 2 0 $t3
 line -0.2 34.5 $t3
 
-# qp: track 3 to track 2
+# qp: track 3 to track 2, on metal4 over the middle shield
+set s2 [lindex $shields 2]
 line -33.6 -1.8 $t3
 stack 2 4 -2.0 $t3 0.4 0.4
-rect m4 -2.2 [expr {$t2 - 0.2}] -1.8 [expr {$t3 + 0.2}]
-rect m4 -2.2 [expr {$t2 - 0.2}] 2.2 [expr {$t2 + 0.2}]
+rect m4 -2.2 [expr {$s2 - 0.2}] -1.8 $t3
+rect m4 -2.2 [expr {$s2 - 0.2}] 2.2 [expr {$s2 + 0.2}]
+rect m4 1.8 $t2 2.2 [expr {$s2 + 0.2}]
 stack 2 4 2.0 $t2 0.4 0.4
 line 1.8 34.5 $t2
 
@@ -406,16 +411,16 @@ foreach {name x track xs} $resistors {
     rect m3 [expr {$xs - 0.4}] [expr {[lindex $bus $track] - 0.2}] [expr {$xs + 0.4}] [expr {$yp + 0.6}]
     via 2 $xs [lindex $bus $track] 0.6 0.28
 }
-rect m1 -13.71 32.3 13.71 35.3
+rect m1 -13.71 34.2 13.71 37.2
 
 # GUARD RING
 tap -35.6 0 35.6 2.0
-tap -35.6 35.9 35.6 36.9
-tap -35.6 0 -34.6 36.9
-tap 34.6 0 35.6 36.9
+tap -35.6 37.8 35.6 38.8
+tap -35.6 0 -34.6 38.8
+tap 34.6 0 35.6 38.8
 
 # PORTS
-label_port vdd m1 0 33.8 1
+label_port vdd m1 0 35.7 1
 label_port vss m1 0 1.0 2
 label_port inp m2 -2.5 $yupper 3
 label_port inn m2 2.5 $yupper 4
