@@ -22,7 +22,7 @@ LAYERS = [
 ]
 
 
-def plot(gds, png, width, title):
+def plot(gds, png, width):
     if not os.path.isfile(gds):
         raise FileNotFoundError(f"no layout at {gds}")
     view = lay.LayoutView()
@@ -57,9 +57,8 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1600)
-    parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
-    box = plot(args.gds, args.png, args.width, args.title)
+    box = plot(args.gds, args.png, args.width)
     print(f"{args.png}: {box.width():.2f} x {box.height():.2f} um")
     return 0
 

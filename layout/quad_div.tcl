@@ -76,9 +76,15 @@ proc device {name generator params x y {flip 0}} {
     select clear
 }
 
-proc fet {name generator w l nf x y {flip 0}} {
-    device $name $generator [list w $w l $l nf $nf guard 0] $x $y $flip
+proc fet {name generator w l nf x y {flip 0} {contacts {}}} {
+    device $name $generator [concat [list w $w l $l nf $nf guard 0] $contacts] $x $y $flip
 }
+
+# Metal1 on the even strips covers their lower half only and on the odd strips
+# their upper half, where the source and drain vias land. The two sides then
+# never run side by side on metal1, which takes about 0.9 fF off each output
+# per device, at the cost of a local interconnect spine along the other half.
+set halfmetal {viadrn +47 viasrc -47}
 
 # gate buses above and below the diffusion, joined by a bar on one side
 proc gates {x y w l nf side} {
@@ -129,10 +135,11 @@ proc band {x y w l nf parity half} {
 }
 
 # Beside the gate bar of each end device, a metal1 strip on the quad's source
-# net stands in for the neighbour's source strip that the inner devices see,
-# so that both devices of a pair have the same gate to source coupling.
+# net stands in for the lower half of the neighbour's source strip that the
+# inner devices see, so that both devices of a pair have the same gate to
+# source coupling.
 proc matchstrip {x y w} {
-    rect m1 [expr {$x - 0.115}] [expr {$y - $w / 2.0}] [expr {$x + 0.115}] [expr {$y + $w / 2.0}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - $w / 2.0 + 0.085}] [expr {$x + 0.115}] [expr {$y + 0.03}]
     stripvia $x [expr {$y - $w / 4.0 - 0.075}] [expr {$w / 2.0 - 0.35}]
 }
 
@@ -224,7 +231,7 @@ taildrain 1 $ytaila $ytailb
 # s = -1 draws the I latch, s = 1 its mirror, the Q latch. Nets are given in
 # that latch's own names; output bus tracks are numbered from the bottom.
 proc latch {s track hold clock holdgate crossgates} {
-    global yclock ylatch bus ylower yupper clockx holdx trackx
+    global yclock ylatch bus ylower yupper clockx holdx trackx halfmetal
     set flip [expr {$s > 0}]
     set outer [expr {$s < 0 ? "left" : "right"}]
     set inner [expr {$s < 0 ? "right" : "left"}]
@@ -235,7 +242,7 @@ proc latch {s track hold clock holdgate crossgates} {
     foreach xc $clockx name $names k {0 1 2 3} {
         set x [expr {$s * $xc}]
         set side [expr {$k < 2 ? $inner : $outer}]
-        fet $name sky130_fd_pr__nfet_01v8_lvt 3 0.15 6 $x $yclock $flip
+        fet $name sky130_fd_pr__nfet_01v8_lvt 3 0.15 6 $x $yclock $flip $halfmetal
         gates $x $yclock 3 0.15 6 $side
         band $x $yclock 3 0.15 6 odd upper
         lappend gatebars [gatebar $x 0.15 6 $side]
@@ -285,7 +292,7 @@ proc latch {s track hold clock holdgate crossgates} {
             set x [expr {$s * $xc}]
             set side [expr {$k < 2 ? $inner : $outer}]
             set name [lindex $device 0][lindex {_a _a _b _b} $k]
-            fet $name sky130_fd_pr__nfet_01v8 4 0.15 2 $x $ylatch $flip
+            fet $name sky130_fd_pr__nfet_01v8 4 0.15 2 $x $ylatch $flip $halfmetal
             gates $x $ylatch 4 0.15 2 $side
             band $x $ylatch 4 0.15 2 even lower
             band $x $ylatch 4 0.15 2 odd upper
