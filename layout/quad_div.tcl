@@ -1,8 +1,3 @@
-# Run from the project root:
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/quad_div.tcl
-# Coordinates are in um. The quadrature axis is x = 0, with the I latch at x < 0
-# and the Q latch drawn as its mirror image at x > 0.
-
 drc off
 cellname rename (UNNAMED) quad_div
 
@@ -36,7 +31,7 @@ proc stack {from to x y {wx 0} {wy 0}} {
     }
 }
 
-# substrate tap: p+ diffusion, contacts, local interconnect and metal1
+# substrate tap
 proc tap {xa ya xb yb} {
     set x1 [expr {min($xa, $xb)}]
     set x2 [expr {max($xa, $xb)}]
@@ -81,9 +76,9 @@ proc fet {name generator w l nf x y {flip 0} {contacts {}}} {
 }
 
 # Metal1 on the even strips covers their lower half only and on the odd strips
-# their upper half, where the source and drain vias land. The two sides then
-# never run side by side on metal1, which takes about 0.9 fF off each output
-# per device, at the cost of a local interconnect spine along the other half.
+# their upper half, where the source and drain vias land. Sources and drains
+# then never run side by side on metal1, which takes about 3.8 fF off each
+# output, at the cost of a local interconnect spine along the other half.
 set halfmetal {viadrn +47 viasrc -47}
 
 # gate buses above and below the diffusion, joined by a bar on one side
@@ -148,19 +143,20 @@ proc bandcentre {y w half} {
 }
 
 # FLOORPLAN
-# rows
+# Coordinates are in um. The quadrature axis is x = 0, with the I latch at x < 0
+# and the Q latch drawn as its mirror image at x > 0.
 set yclock 6.25
 set ylatch 12.75
 set ytailb 6.75
 set ytaila 12.15
 set yres 29.245
 
-# output bus: metal2 tracks between vss shields, reversed in order across the axis
+# output tracks and their vss shields
 set bus {0 16.75 18.45 20.15 21.85}
 set shields {15.9 17.6 19.3 21.0 22.7}
 
-# clock input bars under the clock row: the clock devices take the upper bar,
-# which carries inp on the I side and inn on the Q side
+# Clock input bars under the clock row. The clock devices take the upper bar,
+# which carries inp on the I side and inn on the Q side.
 set ylower 2.8
 set yupper 3.6
 
@@ -210,7 +206,7 @@ foreach s {-1 1} {
     via 1 [expr {$s * 14.865}] [expr {($ytailb + $ytaila) / 2.0}] 1.2 4.8
 }
 
-# tail drains: row a straight out, row b across the block on two tracks
+# Tail drains. Row a leaves straight out, row b crosses the block on two tracks.
 proc taildrain {s ya yb} {
     # row a, upper band
     set yd [bandcentre $ya 4 upper]
@@ -228,15 +224,15 @@ taildrain -1 $ytaila $ytailb
 taildrain 1 $ytaila $ytailb
 
 # ONE LATCH
-# s = -1 draws the I latch, s = 1 its mirror, the Q latch. Nets are given in
-# that latch's own names; output bus tracks are numbered from the bottom.
+# s = -1 draws the I latch and s = 1 its mirror, the Q latch. Device names are
+# the latch's own, and output bus tracks are numbered from the bottom.
 proc latch {s track hold clock holdgate crossgates} {
     global yclock ylatch bus ylower yupper clockx holdx trackx halfmetal
     set flip [expr {$s > 0}]
     set outer [expr {$s < 0 ? "left" : "right"}]
     set inner [expr {$s < 0 ? "right" : "left"}]
 
-    # clock quad: clock, hold, hold, clock from the outside in
+    # clock quad: clock, hold, hold, clock
     set names [list ${clock}_b ${holdgate}_b ${holdgate}_a ${clock}_a]
     set gatebars {}
     foreach xc $clockx name $names k {0 1 2 3} {
@@ -315,7 +311,6 @@ proc latch {s track hold clock holdgate crossgates} {
             rect m3 [expr {$xg - 0.2}] [expr {$ylatch + 2.25}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
             via 2 $xg $yg
         }
-        # sources of the quad joined along the lower band
         # Sources of the quad joined along the lower band, over the outer gate bars
         # too, so that A and B devices see the same gate to source overlap.
         set lo [expr {min($s * [lindex $quad 0], $s * [lindex $quad 3]) - 1.56}]
@@ -335,14 +330,14 @@ proc latch {s track hold clock holdgate crossgates} {
     via 2 $x 8.9
 }
 
-# The loop's one inversion shows here: on the I side track 4 (qn) drives the
-# first track device, on the Q side track 4 (in) drives the second.
+# The loop's one inversion shows here. On the I side track 4 (qn) drives the
+# first track device, and on the Q side track 4 (in) drives the second.
 latch -1 xti xhi xclki xholdi {4 3}
 latch 1 xtq xhq xclkq xholdq {3 4}
 
 # CLOCK INPUT BARS
-# The bars swap at the axis so that the two sides are mirror images: inp jogs
-# down on metal3, inn up on metal1.
+# The bars swap at the axis so that the two sides are mirror images. inp jogs
+# down on metal3 and inn up on metal1.
 rect m2 -32.8 [expr {$yupper - 0.2}] -0.3 [expr {$yupper + 0.2}]
 via 2 -0.5 $yupper
 rect m3 -0.7 $ylower -0.3 $yupper
@@ -357,8 +352,9 @@ via 1 0.5 $yupper
 rect m2 0.31 [expr {$yupper - 0.2}] 32.8 [expr {$yupper + 0.2}]
 
 # OUTPUT BUS
-# Left of the axis the tracks carry in, ip, qp, qn; right of it qn, qp, ip, in.
-# in and ip jog on metal3, qn and qp cross under them on metal4.
+# From the bottom, the tracks carry in, ip, qp and qn left of the axis and qn,
+# qp, ip and in right of it. in and ip jog on metal3, and qn and qp cross them
+# on metal4.
 set t1 [lindex $bus 1]
 set t2 [lindex $bus 2]
 set t3 [lindex $bus 3]
@@ -409,7 +405,7 @@ stack 2 4 2.0 $t2 0.4 0.4
 line 1.8 34.5 $t2
 
 # LOAD RESISTORS
-# rin rip | rqp rqn, mirrored about the axis; vdd at the top pads
+# rin, rip, rqp, rqn from the left, vdd on the upper heads
 set resistors {xrin -10.845 1 -10.845 xrip -3.615 2 -5.5 xrqp 3.615 2 5.5 xrqn 10.845 1 10.845}
 foreach {name x track xs} $resistors {
     device $name sky130_fd_pr__res_high_po_5p73 {l 7.53 guard 0} $x $yres
