@@ -1,8 +1,3 @@
-# Run from the project root:
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/quad_div.tcl
-# Coordinates are in um. The quadrature axis is x = 0, with the I latch at x < 0
-# and the Q latch drawn as its mirror image at x > 0.
-
 drc off
 cellname rename (UNNAMED) quad_div
 
@@ -36,7 +31,7 @@ proc stack {from to x y {wx 0} {wy 0}} {
     }
 }
 
-# substrate tap: p+ diffusion, contacts, local interconnect and metal1
+# substrate tap
 proc tap {xa ya xb yb} {
     set x1 [expr {min($xa, $xb)}]
     set x2 [expr {max($xa, $xb)}]
@@ -76,9 +71,15 @@ proc device {name generator params x y {flip 0}} {
     select clear
 }
 
-proc fet {name generator w l nf x y {flip 0}} {
-    device $name $generator [list w $w l $l nf $nf guard 0] $x $y $flip
+proc fet {name generator w l nf x y {flip 0} {contacts {}}} {
+    device $name $generator [concat [list w $w l $l nf $nf guard 0] $contacts] $x $y $flip
 }
+
+# Metal1 on the even strips covers their lower half only and on the odd strips
+# their upper half, where the source and drain vias land. Sources and drains
+# then never run side by side on metal1, which takes about 3.8 fF off each
+# output, at the cost of a local interconnect spine along the other half.
+set halfmetal {viadrn +47 viasrc -47}
 
 # gate buses above and below the diffusion, joined by a bar on one side
 proc gates {x y w l nf side} {
@@ -128,29 +129,41 @@ proc band {x y w l nf parity half} {
     }
 }
 
+# Beside the gate bar of each end device, a metal1 strip on the quad's source
+# net stands in for the lower half of the neighbour's source strip that the
+# inner devices see, so that both devices of a pair have the same gate to
+# source coupling.
+proc matchstrip {x y w} {
+    rect m1 [expr {$x - 0.115}] [expr {$y - $w / 2.0 + 0.085}] [expr {$x + 0.115}] [expr {$y + 0.03}]
+    stripvia $x [expr {$y - $w / 4.0 - 0.075}] [expr {$w / 2.0 - 0.35}]
+}
+
 proc bandcentre {y w half} {
     expr {$half eq "lower" ? $y - $w / 4.0 - 0.075 : $y + $w / 4.0 + 0.075}
 }
 
 # FLOORPLAN
-# rows
+# Coordinates are in um. The quadrature axis is x = 0, with the I latch at x < 0
+# and the Q latch drawn as its mirror image at x > 0.
 set yclock 6.25
 set ylatch 12.75
 set ytailb 6.75
 set ytaila 12.15
-set yres 25.0
+set yres 29.245
 
-# output bus: metal2 lines, reversed in order across the axis
-set bus {0 16.0 16.8 17.6 18.4}
+# output tracks and their vss shields
+set bus {0 16.75 18.45 20.15 21.85}
+set shields {15.9 17.6 19.3 21.0 22.7}
 
-# clock input bars under the clock row
-set yinn 2.8
-set yinp 3.6
+# Clock input bars under the clock row. The clock devices take the upper bar,
+# which carries inp on the I side and inn on the Q side.
+set ylower 2.8
+set yupper 3.6
 
 # centres of the clock quad and latch quads, distance from the axis
 set clockx {18.785 22.755 26.725 30.695}
 set holdx {17.825 19.675 21.525 23.375}
-set trackx {26.045 27.895 29.745 31.595}
+set trackx {26.845 28.695 30.545 32.395}
 
 # TAIL MIRROR
 # Cross-quad: each tail is two 22-finger halves on a diagonal, with the diode
@@ -182,18 +195,18 @@ foreach x {-7.27 7.27} {
 }
 band 0 $ytaila $tailw $taill 2 even lower
 band 0 $ytailb $tailw $taill 2 even upper
-rect m2 -16.0 [expr {$ytailb + 0.19}] 16.0 [expr {$ytaila - 0.19}]
+rect m2 -15.6 [expr {$ytailb + 0.19}] 15.6 [expr {$ytaila - 0.19}]
 
-# ib_cml down to the lower edge
-rect m1 -0.15 2.6 0.15 [expr {$ytailb - 2.16}]
+# ib_cml down to the lower edge, off the axis where the clock bars cross
+rect m1 -12.15 2.6 -11.85 [expr {$ytailb - 2.16}]
 
 # taps beside the tail block carry the tail current to the ring
 foreach s {-1 1} {
-    tap [expr {$s * 14.065}] 1.0 [expr {$s * 16.065}] [expr {$ytaila + 2.45}]
-    via 1 [expr {$s * 15.065}] [expr {($ytailb + $ytaila) / 2.0}] 1.5 4.8
+    tap [expr {$s * 14.065}] 1.0 [expr {$s * 15.665}] [expr {$ytaila + 2.45}]
+    via 1 [expr {$s * 14.865}] [expr {($ytailb + $ytaila) / 2.0}] 1.2 4.8
 }
 
-# tail drains: row a straight out, row b across the block on two tracks
+# Tail drains. Row a leaves straight out, row b crosses the block on two tracks.
 proc taildrain {s ya yb} {
     # row a, upper band
     set yd [bandcentre $ya 4 upper]
@@ -211,35 +224,39 @@ taildrain -1 $ytaila $ytailb
 taildrain 1 $ytaila $ytailb
 
 # ONE LATCH
-# s = -1 draws the I latch, s = 1 its mirror, the Q latch. Nets are given in
-# that latch's own names; output bus tracks are numbered from the bottom.
+# s = -1 draws the I latch and s = 1 its mirror, the Q latch. Device names are
+# the latch's own, and output bus tracks are numbered from the bottom.
 proc latch {s track hold clock holdgate crossgates} {
-    global yclock ylatch bus yinn yinp clockx holdx trackx
+    global yclock ylatch bus ylower yupper clockx holdx trackx halfmetal
     set flip [expr {$s > 0}]
     set outer [expr {$s < 0 ? "left" : "right"}]
     set inner [expr {$s < 0 ? "right" : "left"}]
 
-    # clock quad: clock, hold, hold, clock from the outside in
+    # clock quad: clock, hold, hold, clock
     set names [list ${clock}_b ${holdgate}_b ${holdgate}_a ${clock}_a]
     set gatebars {}
     foreach xc $clockx name $names k {0 1 2 3} {
         set x [expr {$s * $xc}]
         set side [expr {$k < 2 ? $inner : $outer}]
-        fet $name sky130_fd_pr__nfet_01v8_lvt 3 0.15 6 $x $yclock $flip
+        fet $name sky130_fd_pr__nfet_01v8_lvt 3 0.15 6 $x $yclock $flip $halfmetal
         gates $x $yclock 3 0.15 6 $side
         band $x $yclock 3 0.15 6 odd upper
         lappend gatebars [gatebar $x 0.15 6 $side]
+        if {$k == 0 || $k == 3} {
+            matchstrip [expr {$x + ($side eq "right" ? 2.53 : -2.53)}] $yclock 3
+        }
     }
 
-    # clock gates down to inp and inn; the clock device takes the near bar
+    # clock gates down to inp and inn
     foreach xb $gatebars k {0 1 2 3} {
-        set yb [expr {($k == 0 || $k == 3) ? ($s < 0 ? $yinp : $yinn) : ($s < 0 ? $yinn : $yinp)}]
+        set yb [expr {($k == 0 || $k == 3) ? $yupper : $ylower}]
         rect m1 [expr {$xb - 0.15}] [expr {$yb - 0.19}] [expr {$xb + 0.15}] [expr {$yclock - 1.8}]
         via 1 $xb $yb
     }
 
-    # tail line through the clock sources to the collector
-    set x0 [expr {$s * ([lindex $clockx 3] + 6 * 0.48 / 2.0 + 0.19)}]
+    # Tail line through the clock sources to the collector. It covers the outer
+    # gate bar as well, so that every clock device has the same gate to tail overlap.
+    set x0 [expr {$s * ([lindex $clockx 3] + 2.72)}]
     rect m2 $x0 [expr {$yclock - 1.46}] [expr {$s * 14.2}] [expr {$yclock - 0.19}]
     foreach xc $clockx {
         set p 0.48
@@ -271,10 +288,13 @@ proc latch {s track hold clock holdgate crossgates} {
             set x [expr {$s * $xc}]
             set side [expr {$k < 2 ? $inner : $outer}]
             set name [lindex $device 0][lindex {_a _a _b _b} $k]
-            fet $name sky130_fd_pr__nfet_01v8 4 0.15 2 $x $ylatch $flip
+            fet $name sky130_fd_pr__nfet_01v8 4 0.15 2 $x $ylatch $flip $halfmetal
             gates $x $ylatch 4 0.15 2 $side
             band $x $ylatch 4 0.15 2 even lower
             band $x $ylatch 4 0.15 2 odd upper
+            if {$k == 0 || $k == 3} {
+                matchstrip [expr {$x + ($side eq "right" ? 1.37 : -1.37)}] $ylatch 4
+            }
 
             # drain up to its output track
             set yd [lindex $bus [lindex $device 1]]
@@ -291,15 +311,16 @@ proc latch {s track hold clock holdgate crossgates} {
             rect m3 [expr {$xg - 0.2}] [expr {$ylatch + 2.25}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
             via 2 $xg $yg
         }
-        # sources of the quad joined along the lower band
-        set lo [expr {min($s * [lindex $quad 0], $s * [lindex $quad 3]) - 0.67}]
-        set hi [expr {max($s * [lindex $quad 0], $s * [lindex $quad 3]) + 0.67}]
+        # Sources of the quad joined along the lower band, over the outer gate bars
+        # too, so that A and B devices see the same gate to source overlap.
+        set lo [expr {min($s * [lindex $quad 0], $s * [lindex $quad 3]) - 1.56}]
+        set hi [expr {max($s * [lindex $quad 0], $s * [lindex $quad 3]) + 1.56}]
         rect m2 $lo [expr {$ylatch - 1.96}] $hi [expr {$ylatch - 0.19}]
     }
 
     # track pair sources straight down to the track line
-    set lo [expr {min($s * [lindex $trackx 0], $s * [lindex $trackx 3]) - 0.67}]
-    set hi [expr {max($s * [lindex $trackx 0], $s * [lindex $trackx 3]) + 0.67}]
+    set lo [expr {min($s * [lindex $trackx 0], $s * [lindex $trackx 3]) - 1.56}]
+    set hi [expr {max($s * [lindex $trackx 0], $s * [lindex $trackx 3]) + 1.56}]
     rect m2 $lo 9.5 $hi [expr {$ylatch - 1.0}]
 
     # hold pair sources down to the hold line
@@ -309,56 +330,82 @@ proc latch {s track hold clock holdgate crossgates} {
     via 2 $x 8.9
 }
 
-# The loop's one inversion shows here: on the I side track 4 (qn) drives the
-# first track device, on the Q side track 4 (in) drives the second.
+# The loop's one inversion shows here. On the I side track 4 (qn) drives the
+# first track device, and on the Q side track 4 (in) drives the second.
 latch -1 xti xhi xclki xholdi {4 3}
 latch 1 xtq xhq xclkq xholdq {3 4}
 
 # CLOCK INPUT BARS
-rect m2 -32.8 [expr {$yinn - 0.2}] 32.8 [expr {$yinn + 0.2}]
-rect m2 -32.8 [expr {$yinp - 0.2}] 32.8 [expr {$yinp + 0.2}]
+# The bars swap at the axis so that the two sides are mirror images. inp jogs
+# down on metal3 and inn up on metal1.
+rect m2 -32.8 [expr {$yupper - 0.2}] -0.3 [expr {$yupper + 0.2}]
+via 2 -0.5 $yupper
+rect m3 -0.7 $ylower -0.3 $yupper
+via 2 -0.5 $ylower
+rect m2 -0.7 [expr {$ylower - 0.2}] 32.8 [expr {$ylower + 0.2}]
+
+rect m2 -32.8 [expr {$ylower - 0.2}] -1.31 [expr {$ylower + 0.2}]
+via 1 -1.5 $ylower
+rect m1 -1.65 $ylower -1.35 $yupper
+rect m1 -1.65 [expr {$yupper - 0.15}] 0.65 [expr {$yupper + 0.15}]
+via 1 0.5 $yupper
+rect m2 0.31 [expr {$yupper - 0.2}] 32.8 [expr {$yupper + 0.2}]
 
 # OUTPUT BUS
-# Left of the axis the tracks carry in, ip, qp, qn; right of it qn, qp, ip, in.
-# in and ip jog on metal3, qn and qp cross under them on metal4.
+# From the bottom, the tracks carry in, ip, qp and qn left of the axis and qn,
+# qp, ip and in right of it. in and ip jog on metal3, and qn and qp cross them
+# on metal4.
 set t1 [lindex $bus 1]
 set t2 [lindex $bus 2]
 set t3 [lindex $bus 3]
 set t4 [lindex $bus 4]
-proc line {x1 x2 y} {rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]}
+proc line {x1 x2 y} {rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
+
+# Every track runs between two vss shields, so that each output sees the same
+# neighbours and no output couples to another along the bus. The shields stand
+# 0.6 um off the tracks, which halves their load against minimum spacing.
+foreach y $shields {
+    rect m2 -35.1 [expr {$y - 0.1}] 35.1 [expr {$y + 0.1}]
+    via 1 -35.1 $y 0 0 0.06 0
+    via 1 35.1 $y 0 0 0.06 0
+}
 
 # in: track 1 to track 4
-line -32.8 -0.8 $t1
+line -33.6 -0.8 $t1
 via 2 -1.0 $t1
 rect m3 -1.2 [expr {$t1 - 0.2}] -0.8 [expr {$t4 + 0.2}]
 via 2 -1.0 $t4
-line -1.2 33.5 $t4
+line -1.2 34.5 $t4
 
-# qn: track 4 to track 1
-line -32.8 -2.8 $t4
+# qn: track 4 to track 1, on metal4 over the lowest shield
+set s0 [lindex $shields 0]
+line -33.6 -2.8 $t4
 stack 2 4 -3.0 $t4 0.4 0.4
-rect m4 -3.2 [expr {$t1 - 0.2}] -2.8 [expr {$t4 + 0.2}]
-rect m4 -3.2 [expr {$t1 - 0.2}] 1.2 [expr {$t1 + 0.2}]
+rect m4 -3.2 [expr {$s0 - 0.2}] -2.8 [expr {$t4 + 0.2}]
+rect m4 -3.2 [expr {$s0 - 0.2}] 1.2 [expr {$s0 + 0.2}]
+rect m4 0.8 [expr {$s0 - 0.2}] 1.2 $t1
 stack 2 4 1.0 $t1 0.4 0.4
-line 0.8 33.5 $t1
+line 0.8 34.5 $t1
 
 # ip: track 2 to track 3
-line -32.8 0.2 $t2
+line -33.6 0.2 $t2
 via 2 0 $t2
 rect m3 -0.2 [expr {$t2 - 0.2}] 0.2 [expr {$t3 + 0.2}]
 via 2 0 $t3
-line -0.2 33.5 $t3
+line -0.2 34.5 $t3
 
-# qp: track 3 to track 2
-line -32.8 -1.8 $t3
+# qp: track 3 to track 2, on metal4 over the middle shield
+set s2 [lindex $shields 2]
+line -33.6 -1.8 $t3
 stack 2 4 -2.0 $t3 0.4 0.4
-rect m4 -2.2 [expr {$t2 - 0.2}] -1.8 [expr {$t3 + 0.2}]
-rect m4 -2.2 [expr {$t2 - 0.2}] 2.2 [expr {$t2 + 0.2}]
+rect m4 -2.2 [expr {$s2 - 0.2}] -1.8 $t3
+rect m4 -2.2 [expr {$s2 - 0.2}] 2.2 [expr {$s2 + 0.2}]
+rect m4 1.8 $t2 2.2 [expr {$s2 + 0.2}]
 stack 2 4 2.0 $t2 0.4 0.4
-line 1.8 33.5 $t2
+line 1.8 34.5 $t2
 
 # LOAD RESISTORS
-# rin rip | rqp rqn, mirrored about the axis; vdd at the top pads
+# rin, rip, rqp, rqn from the left, vdd on the upper heads
 set resistors {xrin -10.845 1 -10.845 xrip -3.615 2 -5.5 xrqp 3.615 2 5.5 xrqn 10.845 1 10.845}
 foreach {name x track xs} $resistors {
     device $name sky130_fd_pr__res_high_po_5p73 {l 7.53 guard 0} $x $yres
@@ -367,24 +414,24 @@ foreach {name x track xs} $resistors {
     rect m3 [expr {$xs - 0.4}] [expr {[lindex $bus $track] - 0.2}] [expr {$xs + 0.4}] [expr {$yp + 0.6}]
     via 2 $xs [lindex $bus $track] 0.6 0.28
 }
-rect m1 -13.71 30.0 13.71 33.0
+rect m1 -13.71 34.2 13.71 37.2
 
 # GUARD RING
-tap -34.6 0 34.6 2.0
-tap -34.6 33.6 34.6 34.6
-tap -34.6 0 -33.6 34.6
-tap 33.6 0 34.6 34.6
+tap -35.6 0 35.6 2.0
+tap -35.6 37.8 35.6 38.8
+tap -35.6 0 -34.6 38.8
+tap 34.6 0 35.6 38.8
 
 # PORTS
-label_port vdd m1 0 31.5 1
+label_port vdd m1 0 35.7 1
 label_port vss m1 0 1.0 2
-label_port inp m2 0 $yinp 3
-label_port inn m2 0 $yinn 4
-label_port ib_cml m1 0 3.2 5
-label_port ip m2 33.2 $t3 6
-label_port in m2 33.2 $t4 7
-label_port qp m2 33.2 $t2 8
-label_port qn m2 33.2 $t1 9
+label_port inp m2 -2.5 $yupper 3
+label_port inn m2 2.5 $yupper 4
+label_port ib_cml m1 -12.0 3.2 5
+label_port ip m2 34.2 $t3 6
+label_port in m2 34.2 $t4 7
+label_port qp m2 34.2 $t2 8
+label_port qn m2 34.2 $t1 9
 
 # OUTPUT
 select top cell
