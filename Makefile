@@ -3,7 +3,7 @@ BENCH ?= loop
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: check test layout layout-plot signoff sim lock lock-full curves logic reset logic-cases pending plots
+.PHONY: check test layout layout-plot quaddiv-range signoff sim lock lock-full curves logic reset logic-cases pending plots
 
 # README test command: unit tests, the drawn divider, then the whole sign-off of every configuration
 check: test layout signoff pending
@@ -22,6 +22,13 @@ layout:
 # picture of the drawn divider for its document
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/quad_div.gds doc/plots/quad_div_layout.png
+
+# drawn divider's input range at each corner, extracted and schematic, run by hand (about 2 CPU-minutes)
+RANGE_FIN := 1.6e9,2.0e9,2.4e9,2.6e9,3.8e9,4.2e9,5.0e9,5.5e9,6.0e9,6.5e9
+quaddiv-range: layout
+	@for corner in tt ss ff; do for view in "" --schematic; do \
+	    signoff sim signoff/quad_div.toml quaddiv --corner $$corner --samples 0 -j 2 $$view --at fin=$(RANGE_FIN) | cut -c1-160; \
+	done; done
 
 # Every configuration runs even after one fails. The CPU line counts signoff and every simulation it waited for.
 signoff:

@@ -53,16 +53,21 @@ xgate270 vdd 0 pd ck270_raw en ck270 gated_buf
 * A perfectly balanced divider sits on its metastable point, so the I latch starts 20 mV off balance.
 .ic v(ip)=1.56 v(in)=1.54 v(qp)=1.55 v(qn)=1.55
 
+* The run covers 4 ns of converter bias settling and then two and a half output cycles, at 50 steps an input cycle,
+* so that a run at another input frequency (signoff sim --at fin=...) sees as many cycles.
+.csparam tstep={1/(50*fin)}
+.csparam tstop={4n+5/fin}
+
 .options method=trap
 .options klu
 .option gmin=1e-11
 .control
 set num_threads=1
 
-* Skew over the last two output cycles, after 4 ns of converter bias settling. 50 steps a cycle.
-tran 6.25p 5.5n
-wrdata quaddiv.data v(ip)-v(in) v(qp)-v(qn)
-meas tran div_current avg i(vmdiv) from=4n to=5.5n
+* Skew and delay after 4 ns
+tran $&tstep $&tstop
+wrdata quaddiv.data v(ip)-v(in) v(qp)-v(qn) v(inp)-v(inn)
+meas tran div_current avg i(vmdiv) from=4n to=$&tstop
 let idd_div_ma = 1e3*div_current
 print idd_div_ma
 .endc

@@ -220,11 +220,13 @@ def quad_figures(folder, vdd, centre, low, high, start, range_start):
 
 
 def quaddiv_figures(folder, centre, start):
-    """Figures of the quaddiv bench: the drawn divider's I to Q skew at its outputs, its output frequency and the
-    smaller of the two differential swings, peak to peak."""
-    main = read_columns(folder / "quaddiv.data", ["i_diff", "q_diff"])
+    """Figures of the quaddiv bench: the drawn divider's I to Q skew at its outputs, its output frequency, the
+    smaller of the two differential swings, peak to peak, and the delay from the clock's rising differential
+    crossing to the I output's rising edge that it launches."""
+    main = read_columns(folder / "quaddiv.data", ["i_diff", "q_diff", "clock_diff"])
     time, i_diff = main["i_diff"]
     q_diff = main["q_diff"][1]
+    clock = crossings(time, main["clock_diff"][1], 0.0, "rise")
     window = time >= start
     rises = crossings(time, i_diff, 0.0, "rise")
     period = clock_period(rises[rises >= start])
@@ -234,9 +236,16 @@ def quaddiv_figures(folder, centre, start):
     if abs(clock_period(q_rises[q_rises >= start]) / period - 1) > 0.01:
         raise MeasureError("the divider's Q output does not run at the I output's frequency")
     swings = [float(np.ptp(value[window])) for value in (i_diff, q_diff)]
+    delays = []
+    for edge in rises[rises >= start]:
+        before = clock[clock < edge]
+        if len(before) == 0:
+            raise MeasureError(f"no rising clock crossing before the I output's edge at {edge:.4e} s")
+        delays.append(edge - before[-1])
     return {"fout_ghz": 1e-9 / period,
             "skew_ps": 1e12 * quarter_skew(time, i_diff, q_diff, 0.0, start),
-            "swing_mv": 1e3 * min(swings)}
+            "swing_mv": 1e3 * min(swings),
+            "delay_ps": 1e12 * float(np.mean(delays))}
 
 
 def main(argv=None):
@@ -259,7 +268,9 @@ def main(argv=None):
         if args.bench == "quad":
             figures = quad_figures(folder, vdd, args.centre, args.low, args.high, args.start, args.range_start)
         else:
-            figures = quaddiv_figures(folder, args.centre, args.start)
+            # A run at another input frequency (signoff sim --at fin=...) sets SIGNOFF_FIN.
+            centre = float(os.environ.get("SIGNOFF_FIN", args.centre))
+            figures = quaddiv_figures(folder, centre, args.start)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"{args.bench} measurement failed: {error}", file=sys.stderr)
         return 1
