@@ -112,6 +112,7 @@ class Bench:
         self.codes = preset_codes(self.corner)
         self.cpu = 0.0
         self.runs = 0
+        self.reruns = 0
 
     def instance(self, name, cell, **nets):
         return instance_line(name, cell, subckt_ports(self.sources, cell), nets)
@@ -228,6 +229,12 @@ class Bench:
         self.cpu += seconds
         self.runs += 1
         text = (folder / "ngspice.log").read_text(errors="replace")
+        # With KLU a start now and then runs a varactor gate out of range of the kit model's cosh within one Newton
+        # step, so such a deck is run once more with the default solver, as the block runs do.
+        deck = (folder / "deck.sp").read_text()
+        if "out of range for cosh" in text and ".options klu" in deck:
+            self.reruns += 1
+            return seconds + self.finish(self.start(name, deck.replace(".options klu", "")))
         check_log(text, process.returncode, folder)
         return seconds
 
@@ -745,12 +752,14 @@ def main(argv=None):
         if args.power:
             power(bench, band, pre)
             print(f"cpu_s = {bench.cpu:.1f}")
+            print(f"reruns_without_klu = {bench.reruns}")
             return 0
         if args.full:
             times, errors, enable_at, waves = full_lock(bench, band, pre)
             report_settling(bench, times, errors, enable_at, waves, "full (whole transistor loop)")
             print(f"cpu_s = {bench.cpu:.1f}")
             print(f"runs = {bench.runs}")
+            print(f"reruns_without_klu = {bench.reruns}")
             return 0
 
         before = bench.cpu
@@ -775,6 +784,7 @@ def main(argv=None):
         compare_model(bench, values, kvco, pre, plus, minus, band, fit["band_step"])
         print(f"cpu_s = {bench.cpu:.1f}")
         print(f"runs = {bench.runs}")
+        print(f"reruns_without_klu = {bench.reruns}")
     except (LoopError, MeasureError, ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
