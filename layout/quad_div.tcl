@@ -146,19 +146,22 @@ proc bandcentre {y w half} {
 # Coordinates are in um. The quadrature axis is x = 0, with the I latch at x < 0
 # and the Q latch drawn as its mirror image at x > 0.
 set yclock 6.25
-set ylatch 12.75
-set ytailb 6.75
-set ytaila 12.15
-set yres 29.245
+set ylatch 13.55
+set ytailb 7.55
+set ytaila 14.55
+set yres 29.97
+set ytop 39.65
 
 # output tracks and their vss shields
-set bus {0 16.75 18.45 20.15 21.85}
-set shields {15.9 17.6 19.3 21.0 22.7}
+set bus {0 18.55 20.25 21.95 23.65}
+set shields {17.7 19.4 21.1 22.8 24.5}
 
 # Clock input bars under the clock row. The clock devices take the upper bar,
 # which carries inp on the I side and inn on the Q side.
 set ylower 2.8
 set yupper 3.6
+
+set latchw 5.6
 
 # centres of the clock quad and latch quads, distance from the axis
 set clockx {18.785 22.755 26.725 30.695}
@@ -167,24 +170,30 @@ set trackx {26.845 28.695 30.545 32.395}
 
 # TAIL MIRROR
 # Cross-quad: each tail is two 22-finger halves on a diagonal, with the diode
-# split in two between them. Every outer strip is vss.
-set tailw 4
+# split in two between them. Every outer strip is vss. The diode keeps its
+# 4 um fingers, centred on the taller tail rows.
+set tailw 5.6
+set diodew 4
 set taill 0.25
 fet xtaili_a sky130_fd_pr__nfet_01v8 $tailw $taill 22 -7.27 $ytaila
-fet xbias_a sky130_fd_pr__nfet_01v8 $tailw $taill 2 0 $ytaila
+fet xbias_a sky130_fd_pr__nfet_01v8 $diodew $taill 2 0 $ytaila
 fet xtailq_a sky130_fd_pr__nfet_01v8 $tailw $taill 22 7.27 $ytaila 1
 fet xtailq_b sky130_fd_pr__nfet_01v8 $tailw $taill 22 -7.27 $ytailb
-fet xbias_b sky130_fd_pr__nfet_01v8 $tailw $taill 2 0 $ytailb
+fet xbias_b sky130_fd_pr__nfet_01v8 $diodew $taill 2 0 $ytailb
 fet xtaili_b sky130_fd_pr__nfet_01v8 $tailw $taill 22 7.27 $ytailb 1
 
-# ib_cml gate ring round both rows
+# ib_cml gate ring round both rows, reaching down to the shorter diode
+set ring [expr {$tailw / 2.0 + 0.45}]
+set diodering [expr {$diodew / 2.0 + 0.16}]
 foreach y [list $ytaila $ytailb] {
-    rect m1 -13.81 [expr {$y + 2.16}] 13.81 [expr {$y + 2.45}]
-    rect m1 -13.81 [expr {$y - 2.45}] 13.81 [expr {$y - 2.16}]
-    rect m1 -0.115 [expr {$y + 1.9}] 0.115 [expr {$y + 2.2}]
+    rect m1 -13.81 [expr {$y + $ring - 0.29}] 13.81 [expr {$y + $ring}]
+    rect m1 -13.81 [expr {$y - $ring}] 13.81 [expr {$y - $ring + 0.29}]
+    rect m1 -0.7 [expr {$y + $diodering}] 0.7 [expr {$y + $ring}]
+    rect m1 -0.7 [expr {$y - $ring}] 0.7 [expr {$y - $diodering}]
+    rect m1 -0.115 [expr {$y + $diodering - 0.26}] 0.115 [expr {$y + $diodering + 0.04}]
 }
-rect m1 -13.81 [expr {$ytailb - 2.45}] -13.51 [expr {$ytaila + 2.45}]
-rect m1 13.51 [expr {$ytailb - 2.45}] 13.81 [expr {$ytaila + 2.45}]
+rect m1 -13.81 [expr {$ytailb - $ring}] -13.51 [expr {$ytaila + $ring}]
+rect m1 13.51 [expr {$ytailb - $ring}] 13.81 [expr {$ytaila + $ring}]
 
 # sources face each other between the rows and share one metal2 plate
 foreach x {-7.27 7.27} {
@@ -193,23 +202,23 @@ foreach x {-7.27 7.27} {
     band $x $ytailb $tailw $taill 22 even upper
     band $x $ytailb $tailw $taill 22 odd lower
 }
-band 0 $ytaila $tailw $taill 2 even lower
-band 0 $ytailb $tailw $taill 2 even upper
+band 0 $ytaila $diodew $taill 2 even lower
+band 0 $ytailb $diodew $taill 2 even upper
 rect m2 -15.6 [expr {$ytailb + 0.19}] 15.6 [expr {$ytaila - 0.19}]
 
 # ib_cml down to the lower edge, off the axis where the clock bars cross
-rect m1 -12.15 2.6 -11.85 [expr {$ytailb - 2.16}]
+rect m1 -12.15 2.6 -11.85 [expr {$ytailb - $ring + 0.29}]
 
-# taps beside the tail block carry the tail current to the ring
+# taps beside the tail block carry the tail current to the ring, 2 um for 1.45 mA each
 foreach s {-1 1} {
-    tap [expr {$s * 14.065}] 1.0 [expr {$s * 15.665}] [expr {$ytaila + 2.45}]
-    via 1 [expr {$s * 14.865}] [expr {($ytailb + $ytaila) / 2.0}] 1.2 4.8
+    tap [expr {$s * 13.95}] 1.0 [expr {$s * 15.98}] [expr {$ytaila + $ring}]
+    via 1 [expr {$s * 14.865}] [expr {($ytailb + $ytaila) / 2.0}] 1.2 [expr {$ytaila - $ytailb - 0.6}]
 }
 
 # Tail drains. Row a leaves straight out, row b crosses the block on two tracks.
-proc taildrain {s ya yb} {
+proc taildrain {s ya yb w} {
     # row a, upper band
-    set yd [bandcentre $ya 4 upper]
+    set yd [bandcentre $ya $w upper]
     via 2 [expr {$s * 7.27}] $yd 2.0 0.4
     rect m3 [expr {$s * 14.8}] [expr {$yd - 0.25}] [expr {$s * 6.21}] [expr {$yd + 0.25}]
     # row b, lower band, from the far side of the block
@@ -220,14 +229,14 @@ proc taildrain {s ya yb} {
     rect m3 [expr {$s * 14.8}] 4.99 [expr {$s * 14.3}] [expr {$yd + 0.25}]
     via 2 [expr {$s * 14.55}] 5.475 0.28 1.05
 }
-taildrain -1 $ytaila $ytailb
-taildrain 1 $ytaila $ytailb
+taildrain -1 $ytaila $ytailb $tailw
+taildrain 1 $ytaila $ytailb $tailw
 
 # ONE LATCH
 # s = -1 draws the I latch and s = 1 its mirror, the Q latch. Device names are
 # the latch's own, and output bus tracks are numbered from the bottom.
 proc latch {s track hold clock holdgate crossgates} {
-    global yclock ylatch bus ylower yupper clockx holdx trackx halfmetal
+    global yclock ylatch latchw bus ylower yupper clockx holdx trackx halfmetal
     set flip [expr {$s > 0}]
     set outer [expr {$s < 0 ? "left" : "right"}]
     set inner [expr {$s < 0 ? "right" : "left"}]
@@ -288,17 +297,17 @@ proc latch {s track hold clock holdgate crossgates} {
             set x [expr {$s * $xc}]
             set side [expr {$k < 2 ? $inner : $outer}]
             set name [lindex $device 0][lindex {_a _a _b _b} $k]
-            fet $name sky130_fd_pr__nfet_01v8 4 0.15 2 $x $ylatch $flip $halfmetal
-            gates $x $ylatch 4 0.15 2 $side
-            band $x $ylatch 4 0.15 2 even lower
-            band $x $ylatch 4 0.15 2 odd upper
+            fet $name sky130_fd_pr__nfet_01v8 $latchw 0.15 2 $x $ylatch $flip $halfmetal
+            gates $x $ylatch $latchw 0.15 2 $side
+            band $x $ylatch $latchw 0.15 2 even lower
+            band $x $ylatch $latchw 0.15 2 odd upper
             if {$k == 0 || $k == 3} {
-                matchstrip [expr {$x + ($side eq "right" ? 1.37 : -1.37)}] $ylatch 4
+                matchstrip [expr {$x + ($side eq "right" ? 1.37 : -1.37)}] $ylatch $latchw
             }
 
             # drain up to its output track
             set yd [lindex $bus [lindex $device 1]]
-            set yb [bandcentre $ylatch 4 upper]
+            set yb [bandcentre $ylatch $latchw upper]
             via 2 $x $yb 0.28 1.2
             rect m3 [expr {$x - 0.2}] [expr {$yb - 0.6}] [expr {$x + 0.2}] [expr {$yd + 0.2}]
             via 2 $x $yd
@@ -306,16 +315,17 @@ proc latch {s track hold clock holdgate crossgates} {
             # gate from the side bar up to its output track
             set xg [gatebar $x 0.15 2 $side]
             set yg [lindex $bus [lindex $device 2]]
-            via 1 $xg [expr {$ylatch + 2.45}] 0 0 0 0.06
-            via 2 $xg [expr {$ylatch + 2.45}]
-            rect m3 [expr {$xg - 0.2}] [expr {$ylatch + 2.25}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+            set ybus [expr {$ylatch + $latchw / 2.0 + 0.45}]
+            via 1 $xg $ybus 0 0 0 0.06
+            via 2 $xg $ybus
+            rect m3 [expr {$xg - 0.2}] [expr {$ybus - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
             via 2 $xg $yg
         }
         # Sources of the quad joined along the lower band, over the outer gate bars
         # too, so that A and B devices see the same gate to source overlap.
         set lo [expr {min($s * [lindex $quad 0], $s * [lindex $quad 3]) - 1.56}]
         set hi [expr {max($s * [lindex $quad 0], $s * [lindex $quad 3]) + 1.56}]
-        rect m2 $lo [expr {$ylatch - 1.96}] $hi [expr {$ylatch - 0.19}]
+        rect m2 $lo [expr {$ylatch - $latchw / 2.0 + 0.04}] $hi [expr {$ylatch - 0.19}]
     }
 
     # track pair sources straight down to the track line
@@ -325,8 +335,9 @@ proc latch {s track hold clock holdgate crossgates} {
 
     # hold pair sources down to the hold line
     set x [expr {$s * 20.6}]
-    via 2 $x [bandcentre $ylatch 4 lower] 0.28 1.2
-    rect m3 [expr {$x - 0.2}] 8.7 [expr {$x + 0.2}] [expr {$ylatch - 0.4}]
+    set ysource [bandcentre $ylatch $latchw lower]
+    via 2 $x $ysource 0.28 1.2
+    rect m3 [expr {$x - 0.2}] 8.7 [expr {$x + 0.2}] [expr {$ysource + 0.6}]
     via 2 $x 8.9
 }
 
@@ -408,22 +419,24 @@ line 1.8 34.5 $t2
 # rin, rip, rqp, rqn from the left, vdd on the upper heads
 set resistors {xrin -10.845 1 -10.845 xrip -3.615 2 -5.5 xrqp 3.615 2 5.5 xrqn 10.845 1 10.845}
 foreach {name x track xs} $resistors {
-    device $name sky130_fd_pr__res_high_po_5p73 {l 7.53 guard 0} $x $yres
-    set yp [expr {$yres - 4.76}]
+    device $name sky130_fd_pr__res_high_po_5p73 {l 5.38 guard 0} $x $yres
+    set yp [expr {$yres - 3.685}]
     stack 1 3 $xs $yp 1.2 1.3
     rect m3 [expr {$xs - 0.4}] [expr {[lindex $bus $track] - 0.2}] [expr {$xs + 0.4}] [expr {$yp + 0.6}]
     via 2 $xs [lindex $bus $track] 0.6 0.28
 }
-rect m1 -13.71 34.2 13.71 37.2
+
+# vdd strap, 4.2 um for 2.8 mA
+rect m1 -13.71 33.85 13.71 38.05
 
 # GUARD RING
 tap -35.6 0 35.6 2.0
-tap -35.6 37.8 35.6 38.8
-tap -35.6 0 -34.6 38.8
-tap 34.6 0 35.6 38.8
+tap -35.6 [expr {$ytop - 1.0}] 35.6 $ytop
+tap -35.6 0 -34.6 $ytop
+tap 34.6 0 35.6 $ytop
 
 # PORTS
-label_port vdd m1 0 35.7 1
+label_port vdd m1 0 35.95 1
 label_port vss m1 0 1.0 2
 label_port inp m2 -2.5 $yupper 3
 label_port inn m2 2.5 $yupper 4
