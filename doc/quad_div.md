@@ -12,15 +12,27 @@ The I latch sits left of the quadrature axis and the Q latch right of it, drawn 
 
 Each latch is two rows. The clock quad is the lower row, next to the clock bars along the lower edge of the cell, and the track and hold quads form the upper row, with the track quad on the outer side. Two metal2 lines between the rows carry tracki and holdi (trackq and holdq on the Q side) from the clock drains to the latch sources.
 
+Each latch runs on about 1.4 mA (1.48 mA at tt, 1.27 mA at ss and 1.70 mA at ff, from the quaddiv bench's supply current). The tails, the track and hold pairs and the load conductance were scaled together from the first cut's 1.0 mA, which keeps the swing and the pairs' overdrive and makes the outputs faster against their wiring (note "Divider layout: skew of the extracted divider"). The clock pairs and the diode kept their sizes, because the clock pairs load the tank.
+
+| device | schematic | drawn as |
+|---|---|---|
+| xtaili, xtailq | 246.4/0.25 um, 44 fingers (15.4 times the diode) | two 22-finger halves of 5.6 um fingers |
+| xbias | 16/0.25 um, 4 fingers | two 2-finger halves of 4 um fingers |
+| xclki, xholdi, xclkq, xholdq | low-Vt 36/0.15 um, 12 fingers | two 6-finger halves of 3 um fingers |
+| xti1, xti2, xhi1, xhi2, xtq1, xtq2, xhq1, xhq2 | 22.4/0.15 um, 4 fingers | two 2-finger halves of 5.6 um fingers |
+| xrip, xrin, xrqp, xrqn | res_high_po 5.73 by 5.38 um (357 ohm) | one body each |
+
+The diode keeps its 4 um fingers in the middle column of the 5.6 um tail rows, and the ib_cml ring reaches down to its gate contacts.
+
 | port | layer | place |
 |---|---|---|
-| vdd | metal1 | strap over the resistors, 27.4 by 3 um |
+| vdd | metal1 | strap over the resistors, 27.4 by 4.2 um |
 | vss | metal1 | guard ring, 2 um wide along the lower edge |
 | inp, inn | metal2 | clock bars along the lower edge, labelled 2.5 um left and right of the axis |
 | ib_cml | metal1 | lower edge, 12 um left of the axis |
 | ip, in, qp, qn | metal2 | right edge, on output tracks 3, 4, 2 and 1 |
 
-The cell is 71.2 by 38.8 um, and the sign-off gives 2790.1 um2 of area.
+The cell is 71.2 by 39.65 um, and the sign-off gives 2850.9 um2 of area (2790.1 um2 at 1.0 mA a latch).
 
 ## Matching
 
@@ -38,39 +50,55 @@ The four output tracks run between five vss shields, 0.6 um off each track. From
 
 ## Taps and straps
 
-A p+ tap ring surrounds the cell (metal1, 1 um wide, 2 um along the lower edge), and a 1.6 um tap strip stands on each side of the tail block. Every nfet body and the resistors' body is the substrate, which is tied to vss alone.
+A p+ tap ring surrounds the cell (metal1, 1 um wide, 2 um along the lower edge), and a 2.03 um tap strip stands on each side of the tail block. Every nfet body and the resistors' body is the substrate, which is tied to vss alone.
 
-- The vdd strap on metal1 joins the four resistor heads and is 3 um wide for 2 mA.
-- The tail sources share a metal2 plate 5.2 um high over the tail block, which drops through 1.2 by 4.8 um via1 arrays onto the two tap strips. Each strip carries about 1.05 mA of vss current to the ring, about 0.66 mA per um of metal1.
+- The vdd strap on metal1 joins the four resistor heads and is 4.2 um wide for the 2.8 mA of both latches (2.96 mA at tt and 3.39 mA at ff).
+- The tail sources share a metal2 plate 6.6 um high over the tail block, which drops through 1.2 by 6.4 um via1 arrays onto the two tap strips. Each strip carries about 1.5 mA of vss current to the ring at tt, about 0.75 mA per um of metal1. The strips cannot grow further, because they sit between the ib_cml ring and the matching strips of the outer clock devices.
 - Each tail drain leaves through a 2 um via2 bar onto a 0.5 um metal3 line.
 
 ## Extracted netlist
 
-`signoff run signoff/quad_div.toml --only drc,lvs,pex` on 2026-12-23 at commit 90d66e4 gave zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match of 19 devices (parallel fingers merged) and 9 ports. The extracted netlist holds 176 devices, one for each finger, and 88 capacitors, 320.9 fF of wiring in all. The load resistors are extracted as sky130_fd_pr__res_high_po_5p73 with l = 7.53 um, the width-specific model of the same device.
+`signoff run signoff/quad_div.toml --only drc,lvs,pex,faults` on 2026-12-23 at 06:24 UTC, at commit 0023fa1, gave zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 19 devices (parallel fingers merged) and 9 ports, and caught the planted fault (quad_div_crossed_track_gates) by LVS. The extracted netlist holds 176 devices, one for each finger, and 86 capacitors, 376.1 fF of wiring in all. The load resistors are extracted as sky130_fd_pr__res_high_po_5p73 with l = 5.38 um, the width-specific model of the same device.
 
 | net | wiring (fF) | of which to vss (fF) |
 |---|---|---|
-| inp / inn | 23.2 / 23.3 | 7.9 / 8.0 |
-| ip / in / qp / qn | 32.8 / 33.8 / 33.1 / 33.3 | 15.6 / 15.4 / 14.9 / 15.9 |
-| ib_cml | 53.1 | 38.2 |
-| vdd | 9.0 | 8.8 |
-| taili / tailq | 63.1 / 63.1 | 38.0 / 38.3 |
-| tracki, trackq | 17.2 each | 2.0 each |
-| holdi, holdq | 15.8 each | 1.6 each |
+| inp / inn | 23.3 / 23.4 | 8.1 / 8.1 |
+| ip / in / qp / qn | 36.8 / 38.1 / 37.2 / 37.5 | 15.7 / 15.5 / 15.0 / 16.0 |
+| ib_cml | 64.3 | 45.8 |
+| vdd | 10.1 | 9.8 |
+| taili / tailq | 79.1 / 78.9 | 51.8 / 51.9 |
+| tracki, trackq | 19.9 each | 2.3 each |
+| holdi, holdq | 18.7 each | 2.0 each |
 
-The schematic used to assume 10 fF on each clock input and 6 fF on each output. The outputs carry more than five times that. By our estimate from Magic's sidewall and fringe values, about a quarter of it is the 66 um output bus with its shields, and the rest is the devices' own strips, gate buses and via stacks.
+Each output carries about 4 fF more than at 1.0 mA a latch (32.8 to 33.8 fF at commit 90d66e4), from the longer drain and source strips of the 5.6 um fingers. By our estimate from Magic's sidewall and fringe values, about a quarter of the outputs' wiring is the 66 um output bus with its shields, and the rest is the devices' own strips, gate buses and via stacks.
 
 ## Skew of the extracted divider
 
-We ran the quad bench with the divider's extracted netlist in place of its schematic, and the converters and their loads as schematics (`signoff sim` of the quad bench at ss on a copy of the configuration whose quad_div cell has this layout, 2026-12-23, layout at commit 90d66e4). The divider still divides at 2.4 and 4.2 GHz, the bench's extremes. The schematic column's nominal figures come from the same bench with `--schematic`, and its spreads from the conv-skew-mismatch note and the results table of the README.
+The quaddiv bench of the divider's own configuration reads the skew at the divider's outputs, loaded by the four converters and their next stages as schematics. Every run below is from commit 0023fa1 on 2026-12-23.
 
-| figure at ss | schematic | extracted divider |
-|---|---|---|
-| skew_cml_ps, no mismatch | 0.00 | -0.13 |
-| skew_ps at the converters, no mismatch | -0.03 | -0.27 |
-| skew_cml_ps, sigma of 30 samples | 0.47 | 1.15 |
-| skew_ps, sigma of 30 samples | 0.88 | 1.24 |
+| figure (quaddiv bench) | tt | ss | ff |
+|---|---|---|---|
+| skew_ps, no mismatch | -0.040 | -0.099 | -0.016 |
+| swing_mv, no mismatch | 1293.6 | 1209.9 | 1314.7 |
+| idd_div_ma, no mismatch | 2.96 | 2.54 | 3.39 |
 
-The systematic skew was -1.55 ps on the first layout and is now -0.13 ps (quaddiv-extracted-skew note). The spread is the concern. Mean and 3 sigma of skew_cml_ps reach -3.58 and +3.32 ps, outside the specification's 3 ps for quad_div_skew if the divider's own bench reads the same figure. The wiring on the outputs sets most of it. On the layout just before the half-length metal (commit 78afa99, sigma 1.22 ps), removing the capacitors on the four outputs alone, with the same samples, brought sigma down to 0.65 ps, and removing those on the tail nodes left it at 1.19 ps. Each femtofarad on every output adds about 0.015 ps of sigma.
+At ss over 30 samples (06:25 UTC) skew_ps has a mean of +0.046 ps and a sigma of 0.403 ps, so mean and 3 sigma lie at -1.16 and +1.26 ps, and quad_div_skew is met. swing_mv runs from 1090.6 to 1260.0 mV. At 1.0 mA a latch (commit 90d66e4) the same bench gave a sigma of 1.22 ps.
 
-The samples follow the extracted netlist's device order, which changes whenever the layout moves a device. One earlier layout with about 6 fF more on each output (commit aad41b8) gave a sigma of 0.83 ps, so a new draw of 30 samples moves this figure by more than the last layout changes did.
+The quad bench of the montail configuration simulates the same extracted divider with the converters, buffers and bias as schematics. It divides at 2.4 and 4.2 GHz, the bench's extremes, at every corner.
+
+| figure (quad bench) | tt | ss | ff |
+|---|---|---|---|
+| skew_ps, no mismatch | -0.101 | -0.175 | -0.063 |
+| skew_cml_ps, no mismatch | -0.040 | -0.100 | -0.016 |
+| pin_skew_ps, no mismatch | -0.104 | -0.181 | -0.061 |
+| pin_duty_pct, no mismatch | 50.197 | 49.971 | 49.842 |
+| duty_min_pct / duty_max_pct | 50.008 / 50.017 | 50.035 / 50.062 | 49.743 / 49.751 |
+
+| quad bench at ss, 30 samples (06:28 UTC) | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit |
+|---|---|---|---|---|---|
+| skew_ps (quad_skew) | -0.109 | 1.068 | -3.31 | +3.10 | ±3 ps |
+| skew_cml_ps | +0.046 | 0.404 | -1.16 | +1.26 | |
+| pin_skew_ps (pin_skew) | -0.056 | 1.197 | -3.65 | +3.53 | ±5 ps |
+| pin_duty_pct (pin_duty) | 49.83 | 0.219 | 49.17 | 50.48 | 49 to 51% |
+
+quad_skew is missed with the extracted divider, although the divider's own sigma of 0.40 ps is close to the 0.38 ps that the resized schematic gives. The converters set the figure (note "quad_skew with the extracted divider").
