@@ -161,6 +161,7 @@ set shields {17.7 19.4 21.1 22.8 24.5}
 set ylower 2.8
 set yupper 3.6
 
+# finger width of the track and hold pairs
 set latchw 5.6
 
 # centres of the clock quad and latch quads, distance from the axis
