@@ -13,12 +13,12 @@ vdd vdd 0 {vdd}
 
 * CLOCK
 * The clock comes from a converter fed like the divider's outputs (0.36 V differential peak at 1.55 V, through
-* their 500 ohm loads). The converter has its own supply and pd, low throughout, so the clock is running at the
+* their 357 ohm loads). The converter has its own supply and pd, low throughout, so the clock is running at the
 * release and i(vdd) is the buffer's alone.
 vcmlp cml_sourcep 0 sin(1.55 0.18 {1/period} 0 0 0)
 vcmln cml_sourcen 0 sin(1.55 0.18 {1/period} 0 0 180)
-rcmlp cml_sourcep cmlp 500
-rcmln cml_sourcen cmln 500
+rcmlp cml_sourcep cmlp 357
+rcmln cml_sourcen cmln 357
 vconv_supply vdd_conv 0 {vdd}
 vconv_pd conv_pd 0 0
 xconv vdd_conv 0 conv_pd cmlp cmln clk cml2cmos

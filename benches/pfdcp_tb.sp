@@ -1,10 +1,10 @@
 * CML CLOCK
-* The quadrature divider's I output at 1.6 GHz: 0.5 V differential below vdd, from its 500 Ohm loads.
+* The quadrature divider's I output at 1.6 GHz: 0.5 V differential below vdd, from its 357 Ohm loads.
 .subckt bench_cml_clock vdd vss p n
 vp p_source vss sin({vdd-0.25} 0.25 1.6g 0 0 0)
 vn n_source vss sin({vdd-0.25} 0.25 1.6g 0 0 180)
-rp p_source p 500
-rn n_source n 500
+rp p_source p 357
+rn n_source n 357
 .ends bench_cml_clock
 
 * IDLE PFD

@@ -116,13 +116,15 @@ The plots are made by `make plots` (model/plot_lock.py, model/plot_tuning.py and
 
 ## Set-up
 
-The machine needs ngspice 45, the SKY130 kit (sky130A under `$PDK_ROOT`), Python 3.11, Icarus Verilog 13 and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The Python packages, cocotb among them, are pinned in requirements.txt. The plots also need matplotlib, which CI does not install.
+The machine needs ngspice 45, Magic (for the drawn divider), the SKY130 kit (sky130A under `$PDK_ROOT`), Python 3.11, Icarus Verilog 13 and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The Python packages, cocotb among them, are pinned in requirements.txt. The plots also need matplotlib, which CI does not install, and the layout picture the klayout Python module.
 
 ```
 python3 -m pip install -r requirements.txt     # pinned Python packages
 make lock                                      # the loop bench at the typical corner
 make sim BENCH=vco CORNER=ss                   # one bench at one corner
 make lock-full CORNER=tt                       # the whole transistor lock from a 500 ps start (50 to 100 CPU-minutes)
+make layout                                    # the divider's layout, build/layout/quad_div.gds
+make quaddiv-range                             # the drawn divider's input range, extracted and schematic
 ```
 
 ## Tests
@@ -131,16 +133,17 @@ make lock-full CORNER=tt                       # the whole transistor lock from 
 make check
 ```
 
-This runs the unit tests of the measurement code and the model (pytest), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the sign-off run. `.ci/run` does the same after installing the Python packages. Run C8 took 24 minutes 8 seconds on 8 cores and 174.7 CPU-minutes of sign-off, within the 45 minutes and 240 CPU-minutes that CI aims at. The loop bench's three corners take about 46% of it, the vco bench's about 17%. A 2-core machine would take roughly 90 minutes of wall time at C8's speed, inside CI's 120 minutes. On the morning of 2026-12-22 the same benches ran about twice as slowly, and at that speed a 2-core machine would not finish in 120 minutes (see the loop-ci-cpu note).
+This runs the unit tests of the measurement code and the model (pytest), draws the divider's layout with Magic (`make layout`), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the sign-off run. `.ci/run` does the same after installing the Python packages. Run C8 took 24 minutes 8 seconds on 8 cores and 174.7 CPU-minutes of sign-off, within the 45 minutes and 240 CPU-minutes that CI aims at. The loop bench's three corners take about 46% of it, the vco bench's about 17%. A 2-core machine would take roughly 90 minutes of wall time at C8's speed, inside CI's 120 minutes. On the morning of 2026-12-22 the same benches ran about twice as slowly, and at that speed a 2-core machine would not finish in 120 minutes (see the loop-ci-cpu note).
 
 ## Files
 
 | folder | contents |
 |---|---|
+| layout/ | the Magic script of the drawn CML quadrature divider and the script that draws its picture |
 | spice/ | one subcircuit a file: leaf blocks of kit devices, the VCO assembly `vco.spice`, the coil models and the top `montail.spice` |
 | rtl/ | the control logic in SystemVerilog, one module a file, top `montail_ctrl.sv` |
 | benches/ | ngspice decks of the blocks, and the behavioural oscillator and dividers of the loop's settling run |
 | model/ | the command benches (`vco_bench`, `isf_bench`, `amp_bench`, `pfdcp`, `model_bench`, `loop`, `power_bench`, `logic_bench`, `reset_bench`), the bias deck's vmid measure (`vmid.py`), the sampled loop model (`pll.py`), its block measurements (`blocks.py`), the ISF (`isf.py`), the logic's view of the analog top (`plant.py`), the calibrated presets and the waveform measurements |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
-| tests/ | pytest tests, the cocotb bench and the reset test of the logic (tests/logic/), with their inputs in tests/cases/ |
-| doc/ | design review, block notes (vco, comparator, isf, pfdcp, blocks, model, loop, logic), and design failures in doc/notes/ |
+| tests/ | pytest tests, the cocotb bench and the reset test of the logic (tests/logic/), with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, block notes (vco, comparator, isf, pfdcp, blocks, model, loop, logic, quad_div), and design failures in doc/notes/ |

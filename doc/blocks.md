@@ -45,7 +45,7 @@ The trips move by less than 5% at ss and ff. A decision takes at most 1.02 ns af
 
 ## CML quadrature divider and converters
 
-Two CML latches in a loop with lvt clock pairs of 36 µm, 16 µm track and hold pairs, 500 Ω res_high_po loads and 1.0 mA tails (11 × the 100 µA diode, because the tails sit 0.3 V below the diode). Each converter starts with an nfet pair (16/0.2 µm) with 1.2 kΩ res_high_po loads and a tail resistor of about 0.5 kΩ, so its edge is taken at the differential crossing of the divider's outputs. The pair's drains swing about 0.8 V and are AC coupled through 100 fF into a self-biased inverter on each side (7 kΩ feedback resistor), and the inverter on the inp side drives the output inverter (6/16.4 µm). The other side drives the gates of a dummy output stage of the same size, whose drains sit on the rails, so the preamplifier is loaded alike on both drains and the dummy draws no current. The output stage is 1.5 times its earlier size because it drives the gated buffer's wide NAND input, and its pfet sets the converter's duty (note "Duty at the gated pins"). A larger stage loads the self-biased inverter and spreads the skew (note "quad_skew at a second draw of samples").
+Two CML latches in a loop with lvt clock pairs of 36 µm, 22.4 µm track and hold pairs, 357 Ω res_high_po loads and 1.4 mA tails (15.4 × the 100 µA diode, because the tails sit 0.3 V below the diode). The divider is drawn, and every bench simulates its extracted layout (doc/quad_div.md). Each converter starts with an nfet pair (16/0.2 µm) with 1.2 kΩ res_high_po loads and a tail resistor of about 0.5 kΩ, so its edge is taken at the differential crossing of the divider's outputs. The pair's drains swing about 0.8 V and are AC coupled through 100 fF into a self-biased inverter on each side (7 kΩ feedback resistor), and the inverter on the inp side drives the output inverter (6/16.4 µm). The other side drives the gates of a dummy output stage of the same size, whose drains sit on the rails, so the preamplifier is loaded alike on both drains and the dummy draws no current. The output stage is 1.5 times its earlier size because it drives the gated buffer's wide NAND input, and its pfet sets the converter's duty (note "Duty at the gated pins"). A larger stage loads the self-biased inverter and spreads the skew (note "quad_skew at a second draw of samples").
 
 Every converter carries the same load. The TSPC divider's input is on ck0, and a tspc_load (a copy of that input inverter with the stage-1 clock gates it drives) is on each of ck90, ck180 and ck270. Each converter also drives its gated buffer's clock input.
 
