@@ -11,13 +11,17 @@ check: test layout signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The old GDS goes first, so that a script that stops half way can't leave a stale layout behind.
+# The divider's GDS, and its extracted netlist with the fingers of each device merged. The old GDS goes first, so that a script that stops half way can't leave a stale layout behind.
 layout:
 	@mkdir -p build/layout
 	rm -f build/layout/quad_div.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/quad_div.tcl \
 	    < /dev/null > build/layout/quad_div.log 2>&1 || { tail -n 20 build/layout/quad_div.log; exit 1; }
 	@test -s build/layout/quad_div.gds || { tail -n 20 build/layout/quad_div.log; echo "layout: no GDS written"; exit 1; }
+	rm -f build/layout/quad_div_magic.spice build/layout/quad_div_extracted.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl \
+	    < /dev/null > extract.log 2>&1 || { tail -n 20 extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/quad_div_magic.spice spice/quad_div.spice build/layout/quad_div_extracted.spice
 
 # picture of the drawn divider for its document
 layout-plot: layout

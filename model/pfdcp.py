@@ -240,6 +240,7 @@ class Bench:
         self.cpu = 0.0
         self.spent = {}
         self.runs = 0
+        self.reruns = 0
 
     def preamble(self, title, vco=False):
         lines = [f"* montail pfdcp {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
@@ -276,12 +277,17 @@ class Bench:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         self.cpu += spent
-        self.spent[name] = spent
+        self.spent[name] = self.spent.get(name, 0.0) + spent
         self.runs += 1
         log = done.stdout + done.stderr
         (folder / "ngspice.log").write_text(log)
         bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|"
                                                             r"Unable to open|no such vector|could not find|failed!", line)]
+        # With KLU a start now and then runs a varactor gate out of range of the kit model's cosh within one Newton
+        # step, so such a deck is run once more with the default solver, as the block runs do.
+        if any("out of range for cosh" in line for line in bad) and ".options klu" in lines:
+            self.reruns += 1
+            return self.simulate(name, [line for line in lines if line != ".options klu"], expect)
         if done.returncode or bad:
             raise BenchError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
         results = read_results(log)
@@ -580,6 +586,7 @@ def main():
         print(f"window_asymmetry_pct = {200 * (late - early) / (late + early):.2f}")
         if bench.sample:
             print(f"cpu_s = {bench.cpu:.1f}")
+            print(f"reruns_without_klu = {bench.reruns}")
             return 0
 
         found, ups, downs, kicks = pump(bench)
@@ -628,6 +635,7 @@ def main():
         for group in ("phase", "pump", "oscillator", "vctrl_load"):
             print(f"cpu_{group}_s = {sum(spent for name, spent in bench.spent.items() if name.startswith(group)):.1f}")
         print(f"cpu_s = {bench.cpu:.1f}")
+        print(f"reruns_without_klu = {bench.reruns}")
         print(f"runs = {bench.runs}")
     except (BenchError, MeasureError) as error:
         print(f"pfdcp bench failed: {error}", file=sys.stderr)
