@@ -30,3 +30,7 @@ The outputs' wiring has only a small share. With every capacitor on the four out
 3. No wiring on the outputs, on copied decks: -3.05 / +3.13 ps. No layout of these sizes can do much better.
 
 The limit is the converters' own mismatch. This draw gives their part a sigma of about 1.1 ps, against 0.91 ps in the schematic run above, and the note "quad_skew at a second draw of samples" already found the row holding by only 0.13 ps at another draw. A further gain needs the converters' front end to match better.
+
+## A third draw
+
+The configurations now simulate the divider from Magic's netlist with each device's fingers merged, 15 devices in place of 176 (note "Divider layout: simulation time of the extracted netlist"). The circuits are the same, but the converters draw other samples. The quad bench at ss with 30 samples (2026-12-23, 07:23 UTC, commit of the merged netlist) then gave -2.97 / +2.68 ps at 3 sigma, with sigma 0.94 ps for skew_ps and 0.55 ps for skew_cml_ps, so the row holds by 0.03 ps. The three draws of the converters' samples at these sizes (0.86, 1.07 and 0.94 ps of sigma) show that the row sits at its limit, and it stands as an open design point in the pending list until the converters match better.
