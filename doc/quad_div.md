@@ -72,6 +72,8 @@ A p+ tap ring surrounds the cell (metal1, 1 um wide, 2 um along the lower edge),
 
 Each output carries about 4 fF more than at 1.0 mA a latch (32.8 to 33.8 fF at commit 90d66e4), from the longer drain and source strips of the 5.6 um fingers. By our estimate from Magic's sidewall and fringe values, about a quarter of the outputs' wiring is the 66 um output bus with its shields, and the rest is the devices' own strips, gate buses and via stacks.
 
+The benches do not simulate that netlist of one device a finger, which made every deck that holds the divider half again as slow (note "Divider layout: simulation time of the extracted netlist"). `make layout` extracts the GDS with Magic itself (layout/extract.tcl, the same capacitance-only extraction with every coupling capacitor) and layout/merge_fingers.py writes each device's parallel fingers as one device with nf set to their count, which gives the schematic's 15 transistors and 4 resistors with all of Magic's capacitors. Both configurations name it as the divider's extracted netlist (build/layout/quad_div_extracted.spice), and the pex check holds it to the schematic and to Magic's capacitance. The tables below were made with the netlist of one device a finger, before that change.
+
 ## Skew of the extracted divider
 
 The quaddiv bench of the divider's own configuration reads the skew at the divider's outputs, loaded by the four converters and their next stages as schematics. Every run below is from commit 0023fa1 on 2026-12-23.
