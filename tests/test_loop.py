@@ -1,5 +1,4 @@
 import math
-import os
 
 import numpy as np
 import pytest
@@ -304,34 +303,31 @@ def test_short_or_garbled_errors_fail(errors):
 
 # NGSPICE RUNS
 
-def fake_ngspice(tmp_path, monkeypatch, script):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\n" + script)
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+def stub_bench(tmp_path):
     bench = loop.Bench.__new__(loop.Bench)
     bench.folder, bench.cpu, bench.runs, bench.reruns = tmp_path, 0.0, 0, 0
     return bench
 
 
-def test_a_cosh_overflow_reruns_without_klu(tmp_path, monkeypatch):
-    bench = fake_ngspice(tmp_path, monkeypatch,
-                         'if grep -q "options klu" deck.sp; then echo "Error: 4952.7 out of range for cosh"; exit 1; fi\n')
+def test_a_cosh_overflow_reruns_without_klu(tmp_path, fake_ngspice):
+    fake_ngspice('if grep -q "options klu" deck.sp; then echo "Error: 4952.7 out of range for cosh"; exit 1; fi\n')
+    bench = stub_bench(tmp_path)
     bench.finish(bench.start("prerun_v818", "* deck\n.options klu\n.end\n"))
     assert bench.reruns == 1 and bench.runs == 2
     assert ".options klu" not in (tmp_path / "prerun_v818" / "deck.sp").read_text()
 
 
-def test_a_rerun_that_fails_again_fails(tmp_path, monkeypatch):
-    bench = fake_ngspice(tmp_path, monkeypatch, 'echo "Error: 4952.7 out of range for cosh"; exit 1\n')
+def test_a_rerun_that_fails_again_fails(tmp_path, fake_ngspice):
+    fake_ngspice('echo "Error: 4952.7 out of range for cosh"; exit 1\n')
+    bench = stub_bench(tmp_path)
     with pytest.raises(loop.LoopError):
         bench.finish(bench.start("prerun_v818", "* deck\n.options klu\n.end\n"))
     assert bench.reruns == 1
 
 
-def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
-    bench = fake_ngspice(tmp_path, monkeypatch, 'echo "Error: Timestep too small"; exit 1\n')
+def test_other_failures_are_not_rerun(tmp_path, fake_ngspice):
+    fake_ngspice('echo "Error: Timestep too small"; exit 1\n')
+    bench = stub_bench(tmp_path)
     with pytest.raises(loop.LoopError):
         bench.finish(bench.start("prerun_v818", "* deck\n.options klu\n.end\n"))
     assert bench.reruns == 0 and bench.runs == 1

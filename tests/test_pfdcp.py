@@ -228,35 +228,32 @@ def test_window_margins_from_pulse_end_to_sample():
 
 # NGSPICE RUNS
 
-def fake_bench(tmp_path, monkeypatch, script):
-    import os
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\n" + script)
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+def stub_bench(tmp_path):
     bench = pfdcp.Bench.__new__(pfdcp.Bench)
     bench.folder, bench.cpu, bench.spent, bench.runs, bench.reruns = tmp_path, 0.0, {}, 0, 0
     return bench
 
 
-def test_a_cosh_overflow_reruns_without_klu(tmp_path, monkeypatch):
-    bench = fake_bench(tmp_path, monkeypatch, 'if grep -q "options klu" deck.sp; then echo "Error: 951.494 out of range '
-                                              'for cosh"; exit 1; fi\necho "@@ spur 1.5"\n')
+def test_a_cosh_overflow_reruns_without_klu(tmp_path, fake_ngspice):
+    fake_ngspice('if grep -q "options klu" deck.sp; then echo "Error: 951.494 out of range for cosh"; exit 1; fi\n'
+                 'echo "@@ spur 1.5"\n')
+    bench = stub_bench(tmp_path)
     folder, results = bench.simulate("oscillator_b15", ["* deck", ".options klu", ".end"], ["spur"])
     assert bench.reruns == 1 and bench.runs == 2 and results["spur"] == 1.5
     assert ".options klu" not in (folder / "deck.sp").read_text()
 
 
-def test_a_rerun_that_fails_again_fails(tmp_path, monkeypatch):
-    bench = fake_bench(tmp_path, monkeypatch, 'echo "Error: 951.494 out of range for cosh"; exit 1\n')
+def test_a_rerun_that_fails_again_fails(tmp_path, fake_ngspice):
+    fake_ngspice('echo "Error: 951.494 out of range for cosh"; exit 1\n')
+    bench = stub_bench(tmp_path)
     with pytest.raises(pfdcp.BenchError):
         bench.simulate("oscillator_b15", ["* deck", ".options klu", ".end"], [])
     assert bench.reruns == 1
 
 
-def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
-    bench = fake_bench(tmp_path, monkeypatch, 'echo "Error: Timestep too small"; exit 1\n')
+def test_other_failures_are_not_rerun(tmp_path, fake_ngspice):
+    fake_ngspice('echo "Error: Timestep too small"; exit 1\n')
+    bench = stub_bench(tmp_path)
     with pytest.raises(pfdcp.BenchError):
         bench.simulate("oscillator_b15", ["* deck", ".options klu", ".end"], [])
     assert bench.reruns == 0 and bench.runs == 1
