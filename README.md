@@ -18,83 +18,83 @@ MONTAIL is a 3.2 GHz integer-N charge-pump LC PLL on SKY130 that clocks the CK a
 
 ## Results
 
-Every figure in this section comes from run C8 unless its line names another run. Run C8 is `.ci/run` on a clean clone of commit aba6eba on 2026-12-23 (01:40 UTC), with the stock ngspice 45, an empty HOME and CI=true. It took 24 minutes 8 seconds on 8 cores and 10,484 CPU seconds (174.7 CPU-minutes) in the sign-off run. It ended `SIGNOFF FAIL` on one item off the pending list: the pd bench at ff and 105 °C printed every figure but stopped on an operating-point error in the varactor model, which commit 0af4171 mends (pd-varactor-cosh note); the pd_current_hot figure below comes from `signoff sim` of the pd bench after that fix, which gave C8's figures at the other corners to the digit. Run C9, `.ci/run` on a clean clone of commit 2a84d86 (02:57 UTC, the same way), gave every figure of the table to the last digit printed, pd_current_hot included (41.64 uA), in 22 minutes 59 seconds and 10,197 CPU seconds (170.0 CPU-minutes) of sign-off, and ended `SIGNOFF OPEN`. Values are tt / ss / ff. Transistor figures are schematic simulations with estimated wire loads (no block is drawn yet). Model figures come from the sampled loop model fitted to that corner's block runs. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
+Every figure in this section comes from run C13 unless its line names another run. Run C13 is `.ci/run` on a clean clone of commit fd2a2fb on 2026-12-23 (07:26 UTC), with the stock ngspice 45, an empty HOME and CI=true. It took 49 minutes 11 seconds on 8 cores and 13,366 CPU seconds (222.8 CPU-minutes) in the sign-off run, and ended `SIGNOFF OPEN` for signoff/montail.toml and `SIGNOFF PASS` for signoff/quad_div.toml. Values are tt / ss / ff. The CML quadrature divider is drawn: every bench that holds it simulates its extracted layout (capacitance only, doc/quad_div.md), and the other blocks are schematics with estimated wire loads. A row marked "extracted divider" comes from such a bench, and quad_div_skew comes from the divider's own configuration. Model figures come from the sampled loop model fitted to that corner's block runs, which hold the extracted divider. Phase noise and jitter are estimates from the impulse sensitivity function, the devices' .noise and the model, since ngspice has no periodic noise analysis. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
 | row | limit | tt / ss / ff | from |
 |---|---|---|---|
-| vco_low_tail, vco_high_tail | at most 3.12, at least 3.28 GHz | 2.711–3.510 / 2.587–3.397 / 2.859–3.648 GHz | schematic, vco bench |
-| vco_low_fallback, vco_high_fallback | at most 3.12, at least 3.28 GHz | 2.706–3.498 / 2.601–3.393 / 2.836–3.626 GHz | schematic, vco bench |
-| vco_overlap_tail, vco_overlap_fallback | at least 20% of a step | 96.6, 95.2 / 62.9, 63.0 / 131.9, 133.0% | schematic, vco bench (a lower bound where a pair comes from the bank fit) |
-| vco_stress | at most 1.95 V | 1.825 / 1.721 / 1.917 V | schematic, vco bench at the calibrated codes, every device on the tank nodes, both modes |
-| vco_stress_drift | at most 1.95 V | 1.906 / 1.927 / 1.910 V | schematic, vco bench, the corner's codes at 1.89 V and -40 °C after the in-lock check |
-| vco_tail_gain | at least 0% | 3.86 / 0.52 / 7.59% | schematic, vco bench, calibration rule on the comparator's measured trips |
-| vco_tail_peak | codes 1 to 6 | 3 / 2 / 4 | schematic, vco bench |
-| vco_preset | 1 | 1 / 1 / 1 | schematic, vco bench against model/presets.py |
+| vco_low_tail, vco_high_tail | at most 3.12, at least 3.28 GHz | 2.703–3.493 / 2.579–3.381 / 2.850–3.631 GHz | schematic with the extracted divider as load, vco bench |
+| vco_low_fallback, vco_high_fallback | at most 3.12, at least 3.28 GHz | 2.697–3.480 / 2.593–3.377 / 2.827–3.608 GHz | schematic with the extracted divider as load, vco bench |
+| vco_overlap_tail, vco_overlap_fallback | at least 20% of a step | 96.4, 95.3 / 62.8, 63.1 / 131.8, 132.9% | schematic with the extracted divider, vco bench (a lower bound where a pair comes from the bank fit) |
+| vco_stress | at most 1.95 V | 1.826 / 1.721 / 1.917 V | schematic with the extracted divider, vco bench at the calibrated codes, every device on the tank nodes, both modes |
+| vco_stress_drift | at most 1.95 V | 1.907 / 1.925 / 1.910 V | schematic with the extracted divider, vco bench, the corner's codes at 1.89 V and -40 °C after the in-lock check |
+| vco_tail_gain | at least 0% | 3.81 / 0.47 / 7.49% | schematic with the extracted divider, vco bench, calibration rule on the comparator's measured trips |
+| vco_tail_peak | codes 1 to 6 | 4 / 2 / 4 | schematic with the extracted divider, vco bench |
+| vco_preset | 1 | 1 / 1 / 1 | schematic with the extracted divider, vco bench against model/presets.py |
 | amp_fine_step | at most 0.3% | 0.2726 / 0.2777 / 0.2726% | schematic, amp bench |
 | amp_step_error | at most 0.15% | 0.0485 / 0.0506 / 0.0462% | schematic, amp bench |
-| isf_tank | at most 1.0 dB | 0.559 / 0.808 / 0.589 dB | schematic and model, isf bench |
-| isf_tail | at most 2.0 dB | 2.661 / 3.272 / 2.996 dB, **unmet** | schematic and model, isf bench |
-| isf_device | at most 2.0 dB | 1.694 / 1.698 / 1.967 dB | schematic and model, isf bench |
-| vco_tail_noise | at least 0 dB | 1.92 / 1.24 / 3.80 dB | estimate, isf bench |
+| isf_tank | at most 1.0 dB | 0.606 / 0.767 / 0.521 dB | schematic with the extracted divider, and model, isf bench |
+| isf_tail | at most 2.0 dB | 2.699 / 3.013 / 2.904 dB, **unmet** | schematic with the extracted divider, and model, isf bench |
+| isf_device | at most 2.0 dB | 1.714 / 1.655 / 1.913 dB | schematic with the extracted divider, and model, isf bench |
+| vco_tail_noise | at least 0 dB | 1.92 / 1.24 / 3.82 dB | estimate, isf bench |
 | VCO figure of merit at 1 MHz (no row) | | 186.73 / 185.29 / 189.44 dBc/Hz at 8.23 / 7.10 / 8.00 mW of core power | estimate, isf bench |
-| ref_spur | at most -45 dBc | -106.8 / -105.3 / -109.2 dBc | schematic, pfdcp bench, 100 MHz line at the fitted zero-charge offset |
-| static_phase_error (stretch) | within ±20 ps, 20 samples at tt | -27.2 to +2.9 ps over the 20 samples at tt, **three samples outside** | schematic, pfdcp bench |
-| gate_pulse | at least 40% | 49.91 / 49.37 / 49.80% | schematic, gate deck |
-| quad_skew_nominal | within ±3 ps | -0.009 / -0.038 / -0.001 ps | schematic, quad deck |
-| quad_skew | within ±3 ps at 3 sigma, 30 samples at ss | mean minus and plus 3 sigma -2.77 and +2.52 ps | schematic, quad deck |
-| quad_range_low, quad_range_high | at most 2.6, at least 3.8 GHz | divides at 2.4 and 4.2 GHz, the tested extremes, at every corner | schematic, quad deck |
-| pin_skew | within ±5 ps at 3 sigma, 30 samples at ss | -3.32 and +2.96 ps | schematic, quad deck at the gated pins |
-| pin_duty | 49 to 51% at 3 sigma, 30 samples at ss | 49.15 and 50.65% (worst of the four pins) | schematic, quad deck at the gated pins |
-| power_typical | at most 36 mW at tt | 30.72 mW, by block below | schematic, whole transistor PLL in lock, outputs enabled and loaded, a supply meter on each block |
+| ref_spur | at most -45 dBc | -112.7 / -106.3 / -110.4 dBc | schematic with the extracted divider, pfdcp bench, 100 MHz line at the fitted zero-charge offset |
+| static_phase_error (stretch) | within ±20 ps, 20 samples at tt | -24.5 to +2.7 ps over the 20 samples at tt, **three samples outside** | schematic with the extracted divider, pfdcp bench |
+| gate_pulse | at least 40% | 49.91 / 49.37 / 49.79% | schematic, gate deck |
+| quad_skew_nominal | within ±3 ps | +0.189 / -0.208 / +0.213 ps | extracted divider, quad deck |
+| quad_skew | within ±3 ps at 3 sigma, 30 samples at ss | mean minus and plus 3 sigma -2.97 and +2.68 ps (0.03 ps to spare; pending list, quad_skew_margin) | extracted divider, quad deck |
+| quad_range_low, quad_range_high | at most 2.6, at least 3.8 GHz | divides at 2.4 and 4.2 GHz, the tested extremes, at every corner (1.6 to 6.5 GHz in `make quaddiv-range`) | extracted divider, quad deck |
+| pin_skew | within ±5 ps at 3 sigma, 30 samples at ss | -3.48 and +3.04 ps | extracted divider, quad deck at the gated pins |
+| pin_duty | 49 to 51% at 3 sigma, 30 samples at ss | 49.25 and 50.72% (worst of the four pins) | extracted divider, quad deck at the gated pins |
+| power_typical | at most 36 mW at tt | 32.43 mW, by block below | extracted divider, whole transistor PLL in lock, outputs enabled and loaded, a supply meter on each block |
 | bias_startup | at most 1000 ns | 32.8 / 51.9 / 10.3 ns | schematic, bias deck |
-| pd_current | at most 50 uA | 0.080 / 0.885 / 0.014 uA | schematic, pd deck |
-| pd_current_hot | at most 50 uA, ff at 105 °C | 41.64 uA | schematic, pd deck (run C9) |
+| pd_current | at most 50 uA | 0.080 / 0.886 / 0.014 uA | extracted divider, pd deck |
+| pd_current_hot | at most 50 uA, ff at 105 °C | 41.68 uA | extracted divider, pd deck |
 | vmid_settle | at most 2560 ns | 1513 / 2172 / 1052 ns | schematic, bias deck, vctrl against the divider's vmid from both ends of the window |
 | vmid_settle_cold | at most 2560 ns, ss at -40 °C | 1515 ns | schematic, bias deck |
-| lock_typical, lock_corners | at most 50 ps | 0.35 / 9.37 / 1.14 ps | settling run of 3.6 us: behavioural oscillator and dividers fitted at each corner, transistor bias, PFD, pump and filter |
-| lock_start | at least 300 ps | 500.34 / 500.31 / 500.45 ps | settling run |
-| lock_settled | at most 5 ps | 0.45 / 0.53 / 0.37 ps | settling run, change of the mean over the last 40 cycles (static error -0.18 / -9.02 / -1.09 ps) |
-| lock_count | 0 cycles | 0 / 0 / 0 | whole transistor loop started in lock, phase steps of each sign |
-| lock_correction | 1 | 1 / 1 / 1 | whole transistor loop started in lock, phase steps of each sign |
-| model_agreement | at most 20% | 5.10 / 1.28 / 3.15% | model against half the difference of the 25-cycle plus and minus transistor runs |
-| bandwidth | 1.4 to 2.8 MHz | 2.004 / 2.412 / 1.899 MHz | model at the lock point |
-| peaking | at most 1.5 dB | 0.80 / 0.65 / 1.23 dB | model at the lock point |
-| bandwidth_window_low | at least 1.4 MHz over vmid ± 0.35 V | 1.533 / 1.049 / 1.774 MHz, **unmet at ss** | model, KVCO and vctrl's load measured at five points |
-| bandwidth_window_high | at most 2.8 MHz over vmid ± 0.35 V | 2.439 / 2.471 / 2.375 MHz | model, as above |
-| peaking_window | at most 1.5 dB over vmid ± 0.35 V | 0.96 / 0.91 / 1.31 dB | model, as above |
-| jitter_tail (and its stretch row at 1.2 ps) | at most 1.5 ps | 0.784 / 1.149 / 0.627 ps | estimate, model with ISF and .noise |
-| jitter_fallback | at most 2.5 ps | 0.784 / 1.150 / 0.629 ps | estimate, model with ISF and .noise |
-| relock | at most 5 us | 3.35 / 3.18 / 3.20 us | model with the RTL in cocotb, worst of 32 return phases and five returns with fb 0.5 to 4 ns late |
+| lock_typical, lock_corners | at most 50 ps | 3.64 / 7.08 / 0.74 ps | settling run of 3.6 us: behavioural oscillator and dividers fitted at each corner to the blocks with the extracted divider, transistor bias, PFD, pump and filter |
+| lock_start | at least 300 ps | 500.32 / 500.31 / 500.45 ps | settling run |
+| lock_settled | at most 5 ps | 0.24 / 0.60 / 0.25 ps | settling run, change of the mean over the last 40 cycles (static error -3.56 / -6.75 / +0.62 ps) |
+| lock_count | 0 cycles | 0 / 0 / 0 | whole transistor loop with the extracted divider, started in lock, phase steps of each sign |
+| lock_correction | 1 | 1 / 1 / 1 | whole transistor loop with the extracted divider, started in lock, phase steps of each sign |
+| model_agreement | at most 20% | 0.75 / 4.34 / 2.01% | model against half the difference of the 25-cycle plus and minus transistor runs |
+| bandwidth | 1.4 to 2.8 MHz | 2.459 / 2.177 / 2.156 MHz | model at the lock point |
+| peaking | at most 1.5 dB | 0.80 / 0.61 / 1.11 dB | model at the lock point |
+| bandwidth_window_low | at least 1.4 MHz over vmid ± 0.35 V | 1.556 / 1.042 / 1.755 MHz, **unmet at ss** | model, KVCO and vctrl's load measured at five points |
+| bandwidth_window_high | at most 2.8 MHz over vmid ± 0.35 V | 2.476 / 2.450 / 2.344 MHz | model, as above |
+| peaking_window | at most 1.5 dB over vmid ± 0.35 V | 0.95 / 0.92 / 1.31 dB | model, as above |
+| jitter_tail (and its stretch row at 1.2 ps) | at most 1.5 ps | 0.839 / 1.088 / 0.652 ps | estimate, model with ISF and .noise |
+| jitter_fallback | at most 2.5 ps | 0.839 / 1.088 / 0.653 ps | estimate, model with ISF and .noise |
+| relock | at most 5 us | 2.94 / 3.26 / 2.82 us | model with the RTL in cocotb, worst of 32 return phases and five returns with fb 0.5 to 4 ns late |
 | relock_band | 0 codes | 0 / 0 / 0 | model with the RTL in cocotb |
-| cold_start | at most 100 us | 78.97 / 74.99 / 79.23 us | model with the RTL in cocotb |
+| cold_start | at most 100 us | 80.88 / 74.70 / 54.04 us | model with the RTL in cocotb |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 29 cases | RTL in cocotb around the model |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | flow rows | | not built yet | pending list |
-| quad_div_skew (divider configuration) | within ±3 ps at 3 sigma | not drawn yet | pending list |
+| quad_div_skew (divider configuration) | within ±3 ps at 3 sigma, 30 samples at ss | mean minus and plus 3 sigma -1.62 and +1.67 ps | extracted layout, quaddiv deck |
 
-Power at tt by block (power bench, run C8, each block on its own supply meter; the parts sum to the total):
+Power at tt by block (power bench, run C13, each block on its own supply meter; the parts sum to the total):
 
 | block | mW |
 |---|---|
 | bias | 0.43 |
-| VCO | 8.19 |
+| VCO | 8.17 |
 | comparator | 0.18 |
-| CML quadrature divider | 3.77 |
-| four converters | 12.40 |
+| CML quadrature divider (extracted) | 5.59 |
+| four converters | 12.30 |
 | TSPC divider and three tspc_load | 0.30 |
 | PFD | 0.24 |
 | charge pump | 0.87 |
 | four gated buffers | 4.34 |
-| total | 30.72 |
+| total | 32.43 |
 
 Notes on the table:
-- The calibrated codes (cur, tail) are 6, 3 at tt, 7, 3 at ss and 1, 3 at ff, and calibration never ended in fallback. The vco bench finds them with the logic's rule on trips it measures on the transistor comparator, and checks them against model/presets.py, from which the other benches start (row vco_preset). The vco bench's search bands are 10, 6 and 14 and its final bands 10, 5 and 15, and the loop bench tunes to the same final bands at 3.2 GHz.
+- The calibrated codes (cur, tail) are 6, 3 at tt, 7, 3 at ss and 1, 3 at ff, and calibration never ended in fallback. The vco bench finds them with the logic's rule on trips it measures on the transistor comparator, and checks them against model/presets.py, from which the other benches start (row vco_preset, which allows the final band one code off). With the extracted divider on the tank the vco bench's final bands are 9, 5 and 15, and the loop bench tunes to the same bands at 3.2 GHz. The tt preset still names band 10, the final band before the divider was drawn.
 - The comparator's top level is code 97, set from the stress point at 1.89 V (1.827 V of amplitude at the slow process and -40 °C). See doc/vco.md and doc/comparator.md.
-- The varactor has a fourth slice on a tap at 0.77 vdd. KVCO is 46.2 / 61.9 / 43.8 MHz/V at vmid - 0.35 V, vmid and vmid + 0.35 V at tt, and 56.6 / 64.9 / 35.2 MHz/V at ss, where the top of the window still droops (pending list, bandwidth_window_low and vco_kvco). C1 grew from 20 to 25 pF so that the peaking at the low-KVCO end of the window holds at ff (loop-lock-window note).
+- The varactor has a fourth slice on a tap at 0.77 vdd. KVCO is 46.7 / 62.4 / 44.0 MHz/V at vmid - 0.35 V, vmid and vmid + 0.35 V at tt, and 55.9 / 64.1 / 35.0 MHz/V at ss (model bench), where the top of the window still droops (pending list, bandwidth_window_low and vco_kvco). C1 grew from 20 to 25 pF so that the peaking at the low-KVCO end of the window holds at ff (loop-lock-window note).
 - At ss calibration ends on the top cur code, and the tail mirror sits at its knee at the top codes (pending list, tail_source_headroom). A cur step in lock disturbs the mirror for tens of ns (pending list, vco_cur_step).
 - The PFD is held in reset while cp_en is low and released on the reference's falling edge. Relock from a return about half a period off takes about 3 us, because the pull-in is limited by the pump window's headroom; no return slips a cycle (model-relock-return-phase note).
-- quad_skew holds with about 0.2 ps to spare at ss. A second draw of 30 samples gave -2.76 and +2.87 ps (conv-skew-second-draw note). The converters keep the current that this needs, 12.4 mW at tt.
-- pd clamps the tank to vss. At ff and 105 °C the largest shares of the 41.64 uA are the lvt tail mirror's leakage (15.5 uA), the PFD (8.5 uA), the converters (7.2 uA) and the gated buffers (6.6 uA); doc/blocks.md has the table.
+- The divider runs at 1.4 mA a latch, 1.4 times its schematic's first current, because its extracted outputs carry about 37 fF of wiring each and at 1.0 mA the extracted divider's own skew had a sigma of 1.22 ps at ss (quaddiv-extracted-skew note). It draws 5.59 mW at tt, 1.82 mW more than before. quad_skew holds with 0.03 ps to spare at ss. The converters set it, and other draws of their 30 samples gave -3.31 / +3.10 ps and -2.66 / +2.50 ps with the same circuits (quaddiv-quad-skew note), so it stands as an open point in the pending list (quad_skew_margin).
+- pd clamps the tank to vss. At ff and 105 °C the largest shares of the 41.6 uA are the lvt tail mirror's leakage (15.5 uA), the PFD (8.5 uA), the converters (7.2 uA) and the gated buffers (6.6 uA); doc/blocks.md has the table.
 - The pump's current noise still sets most of the jitter, so the two modes read nearly alike although the VCO is 1.2 to 3.8 dB quieter at 1 MHz with the tail resonators.
 - Jitter and the reference profile are described in doc/model.md, the ISF in doc/isf.md, the comparator in doc/comparator.md and the logic's rules and cases in doc/logic.md.
 
@@ -102,7 +102,7 @@ Notes on the table:
 
 The loop is signed off by the specification's two runs at each corner, because the whole transistor lock from a 500 ps start takes 50 CPU-minutes to 1.6 CPU-hours a corner, depending on the machine. The loop bench first measures the band and KVCO near the lock point, the pump's currents, the filter, vctrl's load and the dividers' delays, and fits the sampled model to them. The settling run then simulates the transistor bias, PFD, pump and filter with a behavioural oscillator and dividers fitted to those measurements, from a 500 ps start, for 3.6 us after the pump is enabled, and its last 20 cycles are judged. Two whole transistor runs, started in lock at the preset band, codes and vctrl, take a 100 ps phase step of each sign and last 25 reference cycles each. Their first ten cycles give the count and the sign of the correction, and half their difference, which cancels the drift they share, is compared with the model. doc/loop.md has the method and each run's figures.
 
-In run C8 the loop bench took 1,618 / 1,482 / 1,681 CPU seconds (tt / ss / ff), of which the settling run took 307 to 324 s and the two transistor runs 491 to 591 s each. The model bench took 290 / 251 / 307 s, the vco bench 573 / 613 / 587 s and the power bench 383 s at tt. These times move with the machine (see the loop-ci-cpu note).
+In run C13 the loop bench took 1,919 / 1,845 / 2,765 CPU seconds (tt / ss / ff), of which the settling run took 367 to 379 s and the two transistor runs 615 to 653 s each at tt and ss. At ff both transistor runs met the varactor model's cosh overflow under KLU and were run once more with the default solver (868 and 1,184 s, reruns_without_klu = 2), which made that corner the last bench to finish. The model bench took 341 / 307 / 372 s, the vco bench 725 / 773 / 649 s and the power bench 518 s at tt. The amp bench, which holds no divider, took about 15% longer than in run C10, so part of the rise over earlier runs is the machine. The delay from the tank to the feedback edge, through the divider, a converter and the TSPC divider, is 750.9 / 1008.7 / 564.8 ps against 748 / 1007 / 561 ps on the schematic in run C8: the faster latches make up for the wiring. These times move with the machine (see the loop-ci-cpu note).
 
 The whole transistor lock from a 500 ps start, `make lock-full CORNER=tt` (run LX2, on a copy of commit 9bd3f1f, with the circuits and tt codes before the tail banks were recentred), started 500.89 ps from lock, was within 50 ps for good from 0.93 us and ended with 44.40 ps over its last 20 cycles (mean 38.55 ps). It took 2,990 CPU seconds and 52 minutes on one thread. It has not been run on the present circuits.
 
@@ -133,7 +133,7 @@ make quaddiv-range                             # the drawn divider's input range
 make check
 ```
 
-This runs the unit tests of the measurement code and the model (pytest), draws the divider's layout with Magic (`make layout`), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the sign-off run. `.ci/run` does the same after installing the Python packages. Run C8 took 24 minutes 8 seconds on 8 cores and 174.7 CPU-minutes of sign-off, within the 45 minutes and 240 CPU-minutes that CI aims at. The loop bench's three corners take about 46% of it, the vco bench's about 17%. A 2-core machine would take roughly 90 minutes of wall time at C8's speed, inside CI's 120 minutes. On the morning of 2026-12-22 the same benches ran about twice as slowly, and at that speed a 2-core machine would not finish in 120 minutes (see the loop-ci-cpu note).
+This runs the unit tests of the measurement code and the model (pytest), draws the divider's layout with Magic and extracts it (`make layout`), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the sign-off run. `.ci/run` does the same after installing the Python packages. Run C13 took 49 minutes 11 seconds on 8 cores and 222.8 CPU-minutes of sign-off, within the 240 CPU-minutes but over the 30 minutes that CI aims at: the loop bench at ff ran last, with both of its transistor runs repeated without KLU. A 2-core machine would take roughly 115 minutes at C13's speed, close to CI's 120 minutes. Before the divider's fingers were merged in its extracted netlist, run C12 took 290 CPU-minutes (quaddiv-extracted-cpu note). On the morning of 2026-12-22 the same benches ran about twice as slowly as in run C8 (see the loop-ci-cpu note).
 
 ## Files
 
