@@ -104,3 +104,17 @@ The quad bench of the montail configuration simulates the same extracted divider
 | pin_duty_pct (pin_duty) | 49.83 | 0.219 | 49.17 | 50.48 | 49 to 51% |
 
 quad_skew is missed with the extracted divider, although the divider's own sigma of 0.40 ps is close to the 0.38 ps that the resized schematic gives. The converters set the figure (note "quad_skew with the extracted divider").
+
+## Range and delay against the schematic
+
+`make quaddiv-range` runs the quaddiv deck without mismatch at input frequencies from 1.6 to 6.5 GHz at each corner, on the extracted netlist with merged fingers and on the schematic of the same sizes (2026-12-23, 08:20 UTC). Both divide by two in quadrature at every frequency and corner tried, so the drawn divider's range still covers the specification's 2.6 to 3.8 GHz with room on both sides. The wiring costs speed, which shows in the delay from the clock's crossing to the I output and in the swing at the top of the range.
+
+| corner | delay at 3.8 GHz, extracted / schematic (ps) | swing at 6.5 GHz, extracted / schematic (mV, differential peak to peak) |
+|---|---|---|
+| tt | 58.8 / 49.3 | 701 / 949 |
+| ss | 72.0 / 60.0 | 522 / 799 |
+| ff | 47.7 / 40.1 | 881 / 1091 |
+
+In the loop bench of run C13 the delay from the tank to the feedback edge, through the divider, a converter and the TSPC divider, is 750.9 / 1008.7 / 564.8 ps (tt / ss / ff), against 748 / 1007 / 561 ps with the schematic divider at 1.0 mA a latch in run C8.
+
+The merged netlist reads a nominal skew of +0.19 / -0.21 / +0.21 ps at the converters in run C13, where the netlist of one device a finger read -0.10 / -0.18 / -0.06 ps. The two netlists hold the same devices and capacitors, but Magic's raw extraction books the junction area of a shared diffusion on one finger, so the merged devices do not carry their junctions exactly as the finger-by-finger netlist does. We take the difference, about 0.3 ps, as the uncertainty of the extracted figures.
