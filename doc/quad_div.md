@@ -117,4 +117,4 @@ quad_skew is missed with the extracted divider, although the divider's own sigma
 
 In the loop bench of run C13 the delay from the tank to the feedback edge, through the divider, a converter and the TSPC divider, is 750.9 / 1008.7 / 564.8 ps (tt / ss / ff), against 748 / 1007 / 561 ps with the schematic divider at 1.0 mA a latch in run C8.
 
-The merged netlist reads a nominal skew of +0.19 / -0.21 / +0.21 ps at the converters in run C13, where the netlist of one device a finger read -0.10 / -0.18 / -0.06 ps. The two netlists hold the same devices and capacitors, but Magic's raw extraction books the junction area of a shared diffusion on one finger, so the merged devices do not carry their junctions exactly as the finger-by-finger netlist does. We take the difference, about 0.3 ps, as the uncertainty of the extracted figures.
+The merged netlist reads a nominal skew of +0.19 / -0.21 / +0.21 ps at the converters in run C13, where the netlist of one device a finger read -0.10 / -0.18 / -0.06 ps. The two netlists hold the same devices and wiring capacitors. They differ in how the junction areas are booked (Magic's raw extraction puts the area of a shared diffusion on one finger, where the sign-off's netlist gives each finger its own) and in the kit's width terms for a merged device. We have not separated the cause, and take the difference, about 0.3 ps, as the uncertainty of the extracted figures.
