@@ -33,6 +33,10 @@ def read_columns(path, names):
         raise MeasureError(f"{path}: {rows.shape[1]} columns in {rows.shape[0]} rows, expected {2 * len(names)} for {names}")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: the waveform holds nan or inf")
+    # ngspice now and then writes two points at one time where it cuts a step at a breakpoint. The later one is
+    # the accepted solution, so the earlier goes; time that runs backwards still fails.
+    repeated = np.nonzero(np.diff(rows[:, 0]) == 0)[0]
+    rows = np.delete(rows, repeated, axis=0)
     time = rows[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")

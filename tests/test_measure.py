@@ -120,6 +120,20 @@ def test_wrong_column_count_fails():
         measure.read_columns(f"{CASES}/short_clock.data", ["ref", "fb", "vctrl"])
 
 
+def test_a_point_repeated_at_one_time_keeps_the_later(tmp_path):
+    rows = [[0.0, 0.0], [1e-12, 0.5], [1e-12, 0.4], [2e-12, 1.0]]
+    (tmp_path / "repeat.data").write_text("\n".join(f"{t:.6e} {v}" for t, v in rows) + "\n")
+    time, value = measure.read_columns(tmp_path / "repeat.data", ["v"])["v"]
+    assert list(time) == [0.0, 1e-12, 2e-12] and list(value) == [0.0, 0.4, 1.0]
+
+
+def test_time_running_backwards_fails(tmp_path):
+    rows = [[0.0, 0.0], [2e-12, 0.5], [1e-12, 0.4], [3e-12, 1.0]]
+    (tmp_path / "back.data").write_text("\n".join(f"{t:.6e} {v}" for t, v in rows) + "\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "back.data", ["v"])
+
+
 def test_netlist_lines_join_continuations_and_drop_comments():
     text = "* title\nxm1 d g s b nfet w=1 $ reason\n+ l=0.15\n\n  * indented comment\nr1 a b 1k\n"
     lines = measure.netlist_lines(text)
