@@ -1204,10 +1204,14 @@ def main(argv=None):
     print(f"tail_phase_n_deg = {at_search['phase']['n']:.1f}")
     print(f"tail_phase_p_deg = {at_search['phase']['p']:.1f}")
     print(f"preset_match = {preset_match(preset, cur, code, final)}")
-    print(f"stress_drift_v = {drifted['stress']:.3f}")
-    print(f"worst device after the drift: {drifted['device']} ({drifted['nets'][0]} to {drifted['nets'][1]})")
+    held = drift_runs[cur]
+    print(f"stress_drift_v = {held['stress']:.3f}")
+    print(f"worst device after the drift: {held['device']} ({held['nets'][0]} to {held['nets'][1]})")
+    print(f"amp_drift_v = {held['amp']:.4f}")
+    # The logic still lowers cur in lock on a top-level trip; these show where that rule ends.
     print(f"drift_cur_code = {drift_cur}")
-    print(f"amp_drift_v = {drifted['amp']:.4f}")
+    print(f"stress_drift_stepped_v = {drifted['stress']:.3f}")
+    print(f"amp_drift_stepped_v = {drifted['amp']:.4f}")
     print(f"trip_top_drift_v = {drift_trips.trips[top]:.4f}")
     for level, value in sorted(trips.trips.items()):
         print(f"trip{level}_v = {value:.4f}")

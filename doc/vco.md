@@ -180,7 +180,8 @@ Each start runs from the bias point with a charge pulse across the tank. A deck 
 | tail_peak_code | tail code of the highest amplitude at the calibrated cur, search band and vmid |
 | tail_fshift_mhz | frequency at tail code 7 less that at code 0, same conditions |
 | stress_v | largest voltage between two terminals of one device, over the settled cycles, in the chosen mode and in fallback at the calibrated codes, at the search band and the final band; the devices are every kit device of the VCO and every device of the loads with a terminal on the tank or behind a capacitor from it |
-| stress_drift_v | the same in the chosen mode at the final band, at 1.89 V and -40 C, at the cur that the check in lock ends on |
+| stress_drift_v | the same in the chosen mode at the final band, at 1.89 V and -40 C, with the calibrated codes unchanged |
+| stress_drift_stepped_v, drift_cur_code | the same at the cur on which the logic's present in-lock check ends, for comparison |
 | core_ma_cur<N> | mean current through L2p at tail code 4, for each cur code visited |
 | tail_source_v | vdd less the tail node's mean voltage at the calibrated codes |
 | tail_phase_n_deg, tail_phase_p_deg | phase of each tail node's 2f0 voltage against the 2f0 current into its resonator (coil, bank and wire), by Fourier projection over whole cycles; the pair's own capacitance and the fallback switch are not counted, so the top sits near +60 to +70 degrees |
