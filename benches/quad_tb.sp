@@ -68,6 +68,7 @@ xload_ck270 ck270 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * Ten times the default gmin holds the TSPC divider's dynamic nodes in the operating point, which otherwise
 * needs gmin stepping at ff with KLU.
 .option gmin=1e-11
+.csparam mismatch_sample={MC_MM_SWITCH}
 .control
 set num_threads=1
 
@@ -85,15 +86,19 @@ print idd_conv_ma
 * RANGE
 * The ends of the tested range, read after 1.25 ns. Division only needs to be seen, so these runs are shorter,
 * and the gated outputs are disabled to save CPU time. Their clock inputs still load the converters.
-alterparam fin=2.4g
-alterparam en_level=0
-reset
-tran 8.33p 3n
-wrdata quad_low.data v(ck0_raw) v(ck90_raw) v(ck180_raw) v(ck270_raw)
+* The range rows are judged without mismatch, so a mismatch sample (the kit's MC_MM_SWITCH set) skips these
+* runs, and the post step reads them only when no seed is given.
+if mismatch_sample = 0
+  alterparam fin=2.4g
+  alterparam en_level=0
+  reset
+  tran 8.33p 3n
+  wrdata quad_low.data v(ck0_raw) v(ck90_raw) v(ck180_raw) v(ck270_raw)
 
-alterparam fin=4.2g
-reset
-tran 4.76p 3n
-wrdata quad_high.data v(ck0_raw) v(ck90_raw) v(ck180_raw) v(ck270_raw)
+  alterparam fin=4.2g
+  reset
+  tran 4.76p 3n
+  wrdata quad_high.data v(ck0_raw) v(ck90_raw) v(ck180_raw) v(ck270_raw)
+end
 .endc
 .end

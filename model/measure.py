@@ -189,8 +189,8 @@ def division_range(results, centre):
 PINS = ["ck0", "ck90", "ck180", "ck270"]
 
 
-def quad_figures(folder, vdd, centre, low, high, start, range_start):
-    """Figures of the quad bench from its three waveform files."""
+def quad_figures(folder, vdd, centre, low, high, start, range_start, ranges=True):
+    """Figures of the quad bench from its three waveform files, or from the first alone without ranges."""
     level = vdd / 2
     phases = ["ck0_raw", "ck90_raw", "ck180_raw", "ck270_raw"]
     main = read_columns(folder / "quad_main.data", phases + ["i_diff", "q_diff"] + PINS)
@@ -212,6 +212,8 @@ def quad_figures(folder, vdd, centre, low, high, start, range_start):
     figures["pin_duty_pct"] = worst_duty(pin_duties)
     figures["pin_duty_min_pct"] = min(pin_duties)
     figures["pin_duty_max_pct"] = max(pin_duties)
+    if not ranges:
+        return figures
 
     results = {centre: True}
     for name, frequency in (("quad_low.data", low), ("quad_high.data", high)):
@@ -270,7 +272,9 @@ def main(argv=None):
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         vdd = float(os.environ["SIGNOFF_VDD"])
         if args.bench == "quad":
-            figures = quad_figures(folder, vdd, args.centre, args.low, args.high, args.start, args.range_start)
+            # A mismatch sample runs no range transients, as its deck says.
+            ranges = not os.environ.get("SIGNOFF_SEED")
+            figures = quad_figures(folder, vdd, args.centre, args.low, args.high, args.start, args.range_start, ranges)
         else:
             # A run at another input frequency (signoff sim --at fin=...) sets SIGNOFF_FIN.
             centre = float(os.environ.get("SIGNOFF_FIN", args.centre))

@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -117,3 +118,29 @@ def test_command_fails_without_files(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert measure.main(["quad"]) == 1
+
+
+# MISMATCH SAMPLES
+
+def test_sample_reads_the_main_file_alone(tmp_path):
+    shutil.copy(CASES / "quad_skew" / "quad_main.data", tmp_path)
+    result = measure.quad_figures(tmp_path, 1.8, 3.2e9, 2.4e9, 4.2e9, 1e-9, 0.5e-9, ranges=False)
+    assert result["skew_ps"] == pytest.approx(2.0, abs=0.1)
+    assert "fin_low_ghz" not in result and "fin_high_ghz" not in result
+
+
+def test_corner_run_without_range_files_fails(tmp_path):
+    shutil.copy(CASES / "quad_skew" / "quad_main.data", tmp_path)
+    with pytest.raises(MeasureError):
+        measure.quad_figures(tmp_path, 1.8, 3.2e9, 2.4e9, 4.2e9, 1e-9, 0.5e-9)
+
+
+def test_sample_command_needs_the_main_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert measure.main(["quad"]) == 1
+    shutil.copy(CASES / "quad_skew" / "quad_main.data", tmp_path)
+    assert measure.main(["quad", "--start", "1e-9"]) == 0
+    printed = capsys.readouterr().out
+    assert "pin_duty_pct = " in printed and "fin_low_ghz" not in printed
