@@ -374,10 +374,22 @@ def tune(bench):
 
 # PHASE DETECTOR AND PUMP WITH THE REAL FEEDBACK EDGE
 
-def phase_deck(bench, ref_edges, stop):
+def first_edge_stop(level, after):
+    """Control lines that pause the transient at the first point of fb above level past the time after, so
+    that a search ends at the edge it looks for. A stop on time would add a breakpoint and move the time steps,
+    so the stop watches fb alone, and an earlier rise is waited out with resume, which keeps the steps as a
+    whole run takes them."""
+    return [f"stop when v(fb) > {level:.4f}"], [
+        "let now = time[length(time) - 1]", f"while now < {after:.4e}", "  delete all", f"  stop when v(fb) < {level:.4f}",
+        "  resume", "  delete all", f"  stop when v(fb) > {level:.4f}", "  resume", "  let now = time[length(time) - 1]", "end"]
+
+
+def phase_deck(bench, ref_edges, stop, edge_after=None):
     """PFD fed by the TSPC divider through its own output stage and by a 50 Ohm reference. vctrl is held at vmid
-    by the bench through a current sense, so each cycle's charge is the pump's alone."""
+    by the bench through a current sense, so each cycle's charge is the pump's alone. With edge_after, the run
+    ends at fb's first rising edge after that time."""
     vdd = bench.vdd
+    watch, resume = first_edge_stop(vdd / 2, edge_after) if edge_after is not None else ([], [])
     nets = bench.nets()
     points = ["0 0"]
     for edge in ref_edges:
@@ -398,13 +410,13 @@ def phase_deck(bench, ref_edges, stop):
               "ven cp_en 0 {vdd}", "vhold vctrl_hold 0 0", instance("xcp", "charge_pump", nets | {"vctrl": "pump_out"}),
               "vsense pump_out vctrl 0", "vforce vctrl 0 {vdd/2}", instance("xlf", "loop_filter", nets), start_state(vdd)]
     saves = "v(ref) v(fb) v(xpfd.ref_clock) v(xpfd.fb_clock) v(up) v(dn) v(xpfd.up_pulse) v(xpfd.dn_pulse) v(xpfd.ref_sample) v(xpfd.fb_sample) i(vsense)"
-    lines += ["", options, ".options klu", ".control", "set num_threads=1", f"tran {PHASE_STEP / 2:.4e} {stop:.6e} 0 {PHASE_STEP:.4e}",
+    lines += ["", options, ".options klu", ".control", "set num_threads=1", *watch, f"tran {PHASE_STEP / 2:.4e} {stop:.6e} 0 {PHASE_STEP:.4e}", *resume,
               f"wrdata phase.data {saves}", 'echo "@@ done 1"', ".endc", ".end"]
     return lines
 
 
-def phase_run(bench, name, ref_edges, stop):
-    folder, _ = bench.simulate(name, phase_deck(bench, ref_edges, stop), ["done"])
+def phase_run(bench, name, ref_edges, stop, edge_after=None):
+    folder, _ = bench.simulate(name, phase_deck(bench, ref_edges, stop, edge_after), ["done"])
     names = ["ref", "fb", "ref_clock", "fb_clock", "up", "dn", "up_pulse", "dn_pulse", "ref_sample", "fb_sample", "current"]
     waves = measure.read_columns(folder / "phase.data", names)
     half = bench.vdd / 2
@@ -428,8 +440,13 @@ def static_phase(bench):
     # The first run, with the reference held low, finds the divider's first edge. The divider starts alike in
     # every run of the same deck and the clock is exact, so each cycle of the next runs can get its own offset.
     # Without the PFD on fb_clk the divider settles into another phase, so the search keeps it.
-    _, edges = phase_run(bench, "phase_search", [], SEARCH_STOP)
+    waves, edges = phase_run(bench, "phase_search", [], SEARCH_STOP, SEARCH_FROM)
     first = edges["fb"][edges["fb"] > SEARCH_FROM]
+    # A rise that crosses the level just before SEARCH_FROM stops the run past it with no edge to use, so the
+    # search is run again to its end.
+    if not len(first) and waves["fb"][0][-1] < SEARCH_STOP - PHASE_STEP:
+        _, edges = phase_run(bench, "phase_search_whole", [], SEARCH_STOP)
+        first = edges["fb"][edges["fb"] > SEARCH_FROM]
     if not len(first):
         raise MeasureError(f"the divider gave no fb_clk edge between {SEARCH_FROM * 1e9:.0f} and {SEARCH_STOP * 1e9:.0f} ns")
     cycles = first[0] + T_REF * np.arange(len(DITHER) + 1)

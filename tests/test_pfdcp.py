@@ -257,3 +257,13 @@ def test_other_failures_are_not_rerun(tmp_path, fake_ngspice):
     with pytest.raises(pfdcp.BenchError):
         bench.simulate("oscillator_b15", ["* deck", ".options klu", ".end"], [])
     assert bench.reruns == 0 and bench.runs == 1
+
+
+# SEARCH STOP
+
+def test_search_stops_on_fb_alone():
+    watch, resume = pfdcp.first_edge_stop(0.855, 2e-9)
+    assert watch == ["stop when v(fb) > 0.8550"]
+    assert "time" not in " ".join(watch)
+    assert resume[1] == "while now < 2.0000e-09"
+    assert resume.index("  stop when v(fb) < 0.8550") < resume.index("  stop when v(fb) > 0.8550")
