@@ -289,6 +289,28 @@ async def calibration_no_pass(dut):
 
 
 @cocotb.test()
+async def calibration_longest_run(dut):
+    """The tt curves with a top, as the tuned tail resonators give it: codes 2 to 6 are 3 to 4% over fallback,
+    code 0 passes on its own and codes 1 and 7 are 2% under. The tail code must be 4, the middle of the
+    longest run."""
+    corner = load_corner(corner_file("tt"))
+    gains = (1.03, 0.98, 1.03, 1.04, 1.04, 1.04, 1.03, 0.98)
+    corner.amp_tail = [[amp * gain for gain in gains] for amp in corner.amp_fallback]
+    bench = Bench(dut, corner, noise_v=NOISE_V)
+    await power_on(bench)
+    took = await cold_start(bench)
+    row = bench.trace[-1]
+    found = check_outcome(bench, row)
+    margin, held = assert_top_kept(bench)
+    report(dut, f"longest run: lock after {took:.1f} us, {describe(bench, row)}, outcome {tuple(found)}, "
+                f"{over_top(margin, held)}")
+    check(row["fallback"] == 0 and row["tail"] == 4, f"tail code {row['tail']}, fallback {row['fallback']}; "
+                                                     "the middle of codes 2 to 6 is 4")
+    assert_search_rule(bench)
+    assert_hold_left(bench)
+
+
+@cocotb.test()
 async def final_band_trip(dut):
     """The ff curves scaled so that the best tail code crosses the top level between cur 3 and 4, and tail mode
     75 MHz below fallback, so that the re-step moves the band two or three codes down. There the amplitude is 3%

@@ -172,6 +172,7 @@ Run L6 is `signoff sim signoff/montail.toml logic --corner tt` and `reset` on 20
 | coldstart_tt, _ss, _ff | lock within 100 us, outcome of the rule, band next to the nearest, no hold, pd defined after 16 reset cycles | pass. 71.7, 75.3 and 84.8 us. tt cur 7, tail code 3, ss cur 7, tail code 3, ff cur 0, tail code 5 |
 | coldstart_ss_low_gain | the ss curves with the best code only 0.69% over fallback at cur 7 | pass. cur 7, tail code 3, 75.3 us |
 | calibration_no_pass | tail 3% under fallback at every code: fallback, cal_fail and cal_done in STATUS, TAIL reads fallback, outcome of the rule | pass |
+| calibration_longest_run | tt curves with a top: codes 2 to 6 3 to 4% over fallback, code 0 passing alone, codes 1 and 7 2% under: tail code 4, the middle of the longest run, and the outcome of the rule | added after run L6. Pass in run FT9: cur 6, tail code 4, 75.6 us |
 | final_band_trip | ff curves scaled so the best code crosses the top level between cur 3 and 4, tail mode 75 MHz below fallback, amplitude rising below the search band: a trip at the check, no part of step 4 repeated, lock within 100 us | pass. Band 10 at the check, cur 3 to 1, 91.6 us |
 | band_restep, band_half_step | re-step to the nearest tail band in at most four steps, the nearer of two bands by the long counts | pass. Band 13 to 15, band 14 |
 | comparator_stuck_low, _high | amp_ok stuck at ff: fault within one or two decisions of calibration, cur never above 0, out_en never high, STATUS state 10 with cal_fail and cal_done | pass. Fault after 36 and 70 cycles of calibration, STATUS 0xac |
@@ -190,7 +191,7 @@ Run L6 is `signoff sim signoff/montail.toml logic --corner tt` and `reset` on 20
 | stop_sequence, reset_during_lor | at least 8 fb_clk edges from out_en falling to pd rising, restart after the stop | pass. 10 edges, second lock after 72.7 us |
 | reset_vco_stopped, stop_vco_stopped | pd high within three reference cycles with fb_clk stopped | pass |
 
-The bench ran 29 cases with no failure in 67.7 CPU seconds. Icarus prints a failed RTL assertion and runs on, so the bench also reads the simulation log and adds a failed case when an assertion fired. None did. Two more cases, coldstart_model and relock_model, serve the model bench through run_model_cases() with its fitted corner. The model bench at tt (18:02 UTC, same commit, model corner fitted to the schematic) gave a cold start of 75.05 us and a worst relock of 3.84 us with no failed case.
+The bench ran 29 cases with no failure in 67.7 CPU seconds. Run FT9 (`signoff sim signoff/montail.toml logic` on 2026-12-23, with the committed corner files) ran 30 cases, calibration_longest_run among them, with no failure in 61 CPU seconds. Icarus prints a failed RTL assertion and runs on, so the bench also reads the simulation log and adds a failed case when an assertion fired. None did. Two more cases, coldstart_model and relock_model, serve the model bench through run_model_cases() with its fitted corner. The model bench at tt (18:02 UTC, same commit, model corner fitted to the schematic) gave a cold start of 75.05 us and a worst relock of 3.84 us with no failed case.
 
 The reset test (tests/logic/reset_tb.sv) holds rst_n low with every input but the clocks unknown, releases it with the inputs known, runs 3000 cycles after setting run with random amp_ok and near, then resets again with the inputs unknown. It samples every output at each falling reference edge, from the 16th cycle of the power-on reset. In run L6 it took 3161 samples and found no unknown output (9 unknown outputs before the 16th cycle, all pd), in 0.17 CPU seconds.
 
