@@ -135,6 +135,17 @@ make check
 
 This runs the unit tests of the measurement code and the model (pytest), draws the divider's layout with Magic and extracts it (`make layout`), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the sign-off run. `.ci/run` does the same after installing the Python packages. Run C13 took 49 minutes 11 seconds on 8 cores and 222.8 CPU-minutes of sign-off, within the 240 CPU-minutes but over the 30 minutes that CI aims at: the loop bench at ff ran last, with both of its transistor runs repeated without KLU. A 2-core machine would take roughly 115 minutes at C13's speed, close to CI's 120 minutes. Before the divider's fingers were merged in its extracted netlist, run C12 took 290 CPU-minutes (quaddiv-extracted-cpu note). On the morning of 2026-12-22 the same benches ran about twice as slowly as in run C8 (see the loop-ci-cpu note).
 
+The sign-off also plants four faults, each a patch in tests/faults/ that it applies to a copy of the project. Each must make a passing row or check fail.
+
+| patch | fault | caught by |
+|---|---|---|
+| quad_div_crossed_track_gates | the divider's Q latch takes the I latch's gate tracks | LVS of the drawn divider (signoff/quad_div.toml) |
+| montail_tail_code_precedence | the tail code loses the parentheses around the half run length, so a passing run that starts above code 0 gives a code under its middle | row logic_bench (case calibration_longest_run) |
+| montail_vmid_follower_tail | the vmid follower's tail is one 10 uA finger instead of 40 uA | row vmid_settle (bias bench) |
+| montail_filter_resistor_width | the zero resistor's segments are the 0.35 um poly, so R is about 92 kOhm at tt instead of 44 | row bandwidth (model bench) |
+
+In run FT8 (`signoff run signoff/montail.toml --only faults` on 2026-12-23, schematic) the three faults of signoff/montail.toml failed their rows. The logic bench failed calibration_longest_run with tail code 3 against the rule's 4 (about 68 CPU seconds). vmid_settle read 3518 and 5048 ns at tt and ss against 1513 and 2172 ns without the fault and the 2560 ns limit, and 2505 ns at ff (about 45 CPU seconds). The bandwidth read 3.537 / 3.435 / 3.295 MHz (tt / ss / ff) against 2.459 / 2.177 / 2.156 MHz without it and the 2.8 MHz limit, and the model bench took 831 CPU seconds over the three corners, so the faults cost about 1,100 CPU seconds in all. Run on its own, `--only faults` also runs every row once without a fault for comparison, which is most of a whole sign-off. Run FT8 was stopped in that part, so it gave no verdict.
+
 ## Files
 
 | folder | contents |
