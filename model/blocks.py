@@ -18,6 +18,7 @@ F_TARGET = 3.2e9
 T_REF = 10e-9
 STEP = 6.25e-12                 # 50 steps a VCO cycle
 OSCILLATOR_STOP = 9e-9
+BAND_STOP = 6e-9                # band frequencies only; their fits hold against 9 ns runs
 CHAIN_STOPS = (13e-9, 23e-9)
 CHAIN_SETTLE = 6e-9
 KVCO_SPAN = 0.05                # each side of the lock point
@@ -167,10 +168,12 @@ def oscillator_deck(runner, band, vctrl, tail, cur, fallback, divider=False):
     return "\n".join(lines) + "\n"
 
 
-def tank_frequency(waves, positive="tankp", negative="tankn"):
+def tank_frequency(waves, positive="tankp", negative="tankn", stop=None):
+    """Mean frequency over the second half of the run, or of its first stop seconds."""
     time, high = waves[positive]
     _, low = waves[negative]
-    return measure.frequency(measure.crossings(time, high - low, 0.0, "rise"), time[-1] / 2)
+    stop = time[-1] if stop is None else stop
+    return measure.frequency(measure.crossings(time, high - low, 0.0, "rise"), stop / 2, stop)
 
 
 def tank_amplitude(waves, positive="tankp", negative="tankn"):
@@ -182,14 +185,15 @@ def tank_amplitude(waves, positive="tankp", negative="tankn"):
     return (np.max(value) - np.min(value)) / 2
 
 
-def oscillator(runner, name, band, vctrl, tail, cur, fallback):
-    """Frequency and differential amplitude of the loaded VCO."""
-    waves = runner.transient(name, oscillator_deck(runner, band, vctrl, tail, cur, fallback), ("tankp", "tankn"), OSCILLATOR_STOP)
-    return tank_frequency(waves), tank_amplitude(waves)
+def oscillator(runner, name, band, vctrl, tail, cur, fallback, stop=OSCILLATOR_STOP, frequency_stop=None):
+    """Frequency and differential amplitude of the loaded VCO. The frequency is taken over the second half of
+    the first frequency_stop seconds (the whole run by default), the amplitude over the run's second half."""
+    waves = runner.transient(name, oscillator_deck(runner, band, vctrl, tail, cur, fallback), ("tankp", "tankn"), stop)
+    return tank_frequency(waves, stop=frequency_stop), tank_amplitude(waves)
 
 
-def oscillator_frequency(runner, name, band, vctrl, tail, cur, fallback):
-    return oscillator(runner, name, band, vctrl, tail, cur, fallback)[0]
+def oscillator_frequency(runner, name, band, vctrl, tail, cur, fallback, stop=OSCILLATOR_STOP):
+    return oscillator(runner, name, band, vctrl, tail, cur, fallback, stop)[0]
 
 
 def bank_fit(measured):
@@ -262,9 +266,9 @@ def band_tables(workdir, header, netlist, vdd, tail, cur, vmid=None):
     tail_codes = [0] + [1 << bit for bit in range(BAND_BITS)] + [2 ** BAND_BITS - 1]
     measured = {"tail": {}, "fallback": {}}
     for code in tail_codes:
-        measured["tail"][code] = oscillator_frequency(runner, f"band_tail_{code}", code, vmid, tail, cur, False)
+        measured["tail"][code] = oscillator_frequency(runner, f"band_tail_{code}", code, vmid, tail, cur, False, BAND_STOP)
     for code in FALLBACK_CODES:
-        measured["fallback"][code] = oscillator_frequency(runner, f"band_fallback_{code}", code, vmid, tail, cur, True)
+        measured["fallback"][code] = oscillator_frequency(runner, f"band_fallback_{code}", code, vmid, tail, cur, True, BAND_STOP)
     tables, bits = {}, None
     tables["tail"], bits = bank_fit(measured["tail"])
     tables["fallback"] = scaled_fit(bits, measured["fallback"])
@@ -273,7 +277,9 @@ def band_tables(workdir, header, netlist, vdd, tail, cur, vmid=None):
     check = min(unused, key=lambda code: abs(tables["tail"][code] - F_TARGET))
     errors, amplitudes = {}, {}
     for mode in ("tail", "fallback"):
-        found, amplitudes[mode] = oscillator(runner, f"band_{mode}_{check}_check", check, vmid, tail, cur, mode == "fallback")
+        # The check run is long for its amplitude, and its frequency is read over the same time span as the fitted codes.
+        found, amplitudes[mode] = oscillator(runner, f"band_{mode}_{check}_check", check, vmid, tail, cur, mode == "fallback",
+                                             frequency_stop=BAND_STOP)
         errors[mode] = (tables[mode][check] - found) / found
         measured[mode][check] = found
 

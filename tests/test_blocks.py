@@ -5,6 +5,7 @@ import pytest
 
 from model import blocks
 from model.blocks import BlockError
+from model.measure import MeasureError
 
 CASES = __file__.rsplit("/", 1)[0] + "/cases"
 
@@ -196,3 +197,15 @@ def test_tank_frequency_and_amplitude():
     waves = {"tankp": (time, 0.8 + swing / 2), "tankn": (time, 0.8 - swing / 2)}
     assert blocks.tank_frequency(waves) == pytest.approx(3.17e9, rel=1e-4)
     assert blocks.tank_amplitude(waves) == pytest.approx(0.62, rel=0.01)
+
+
+def test_tank_frequency_over_an_earlier_stop():
+    time = np.arange(0, 9e-9, 2e-12)
+    early, late = 3.1e9, 3.3e9
+    phase = np.where(time < 6e-9, early * time, early * 6e-9 + late * (time - 6e-9))
+    swing = 0.6 * np.sin(2 * math.pi * phase)
+    waves = {"tankp": (time, 0.8 + swing / 2), "tankn": (time, 0.8 - swing / 2)}
+    assert blocks.tank_frequency(waves, stop=6e-9) == pytest.approx(early, rel=1e-3)
+    assert blocks.tank_frequency(waves) == pytest.approx((early * 1.5 + late * 3) / 4.5, rel=5e-3)
+    with pytest.raises(MeasureError):
+        blocks.tank_frequency(waves, stop=0.5e-9)
