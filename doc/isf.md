@@ -173,4 +173,4 @@ The plot is made by `python3 -m model.plot_noise RUN doc/plots/phase_noise_tt.pn
 
 ## Using the model
 
-`vco_phase_noise(workdir, header, netlist, vdd, mode, cur, tail, band)` in model/isf.py runs one 20 ns transient and the three noise decks without kicks and returns (offsets in Hz, L in dBc/Hz, L by source, CPU seconds), with the sources and flicker above. It took about 18 s of CPU in tail mode at ff. It is there for the model's jitter estimate.
+`vco_phase_noise(workdir, header, netlist, vdd, mode, cur, tail, band)` in model/isf.py runs one 10 ns transient and the three noise decks without kicks and returns (offsets in Hz, L in dBc/Hz, L by source, CPU seconds), with the sources and flicker above. In run MC1 it took 11.9 s of CPU in tail mode at tt (26.3 s with the 20 ns transient in run B1). It is there for the model's jitter estimate.

@@ -87,6 +87,8 @@ The pump current is measured from pulses, not from the .op, because the gain of 
 
 The oscillator runs last 9 ns from a kick of the tank, and frequency and amplitude are taken over the second half. On the 12 ns runs of the first full run at tt, cutting the waveforms at 9 ns moved the band runs' frequency by at most 0.25 MHz (1% of a band step), the frequency at cur 0 by 1.0 MHz, and the amplitude by up to 26 mV (2%).
 
+The ten runs of the band fits give only a frequency, so they stop at 6 ns and read it from 3 to 6 ns. The two check runs still last 9 ns for their amplitude, and read their frequency over the same 3 to 6 ns, so the fit error compares like with like. On the 9 ns waveforms of run B1, reading 3 to 6 ns instead of 4.5 to 9 ns moved a band frequency by at most 0.56 MHz at tt, 0.33 MHz at ss and 1.42 MHz at ff (band 31, 6% of a band step), and the fit errors at the check band by at most 0.009 percentage points. The lock window's runs keep 9 ns, because at vmid + 0.35 V the oscillator is still settling there (see the model-bench-cpu note).
+
 The cocotb plant also needs the amplitude against cur and tail code. It is interpolated between the measured codes, and tail mode at other cur codes is scaled with the fallback amplitude, which assumes that the tail gain does not move with cur. These tables are coarse. They set which codes calibration picks in the cocotb cases, not the loop's dynamics. The comparator levels and the stress-safe level are those of model/comparator.py.
 
 ## Jitter
@@ -158,7 +160,8 @@ From `signoff sim` of the model bench at each corner, one after another: runs M1
 | band fit error at the check band, tail / fallback (%) | -0.008 / -0.024 | 0.009 / 0.042 | -0.072 / -0.091 |
 | pump charge at zero error (fC) | -0.61 | 0.01 | -0.86 |
 | pump noise share of the jitter (ps) | 0.730 | 1.149 | 0.642 |
-| CPU (s), of which the lock window | 255.4, 70.6 | 248.6, 68.0 | 270.7, 69.9 |
+
+The bench took 278.2 CPU seconds at tt (run MC1), 258.7 s at ss (MC2) and 290.9 s at ff (MC3), of which the lock window took 86.7, 83.8 and 92.9 s, with the band and phase-noise runs of the model-bench-cpu note. The table's figures are from the M14 runs.
 
 The pump's current noise sets most of the jitter: at tt the VCO gives 0.047 ps in tail mode and 0.060 ps in fallback, the reference 0.112 ps, R 0.069 ps and the pump 0.730 ps.
 
