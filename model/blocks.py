@@ -29,6 +29,9 @@ LAGS = (150e-12, 450e-12)       # feedback lags of the pump's pulse runs, each a
 AC_FIT = (30e3, 30e6)
 BRANCH_FIT = (1e6, 50e6)        # the loop's band; slower settling of the varactor taps is left out
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+KICK_CURRENT = 8e-3             # start-up pulse across the tank, about 0.3 V on its 1.3 pF
+KICK_DELAY = 50e-12
+KICK_WIDTH = 40e-12
 # KLU for speed. Ten times the default gmin holds the TSPC divider's dynamic nodes while its clock stands still
 # in the operating point, which otherwise fails at ff.
 TRANSIENT_OPTIONS = [".option gmin=1e-11", ".options klu"]
@@ -158,12 +161,12 @@ def oscillator_deck(runner, band, vctrl, tail, cur, fallback, divider=False):
                       "xload_fb fb_clk 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16"]
         elif divider:
             lines += [runner.instance(f"dummy_{pin}", "tspc_load", {"vss": "0", "clk": raw})]
-    # A noiseless divider would stay at its balanced operating point, so it starts 20 mV off it. With the TSPC
-    # divider attached, that start gave no operating point at ff, and the tank's kick alone starts the divider.
-    kick = f".ic v(tankp)={vdd / 2 + 0.2:.4f} v(tankn)={vdd / 2 - 0.2:.4f}"
+    # The tank starts at its operating point from a current pulse (see kick_source in model/loop.py). A noiseless
+    # divider would stay at its balanced operating point, so it starts 20 mV off it. With the TSPC divider
+    # attached, that start gave no operating point at ff, and the tank's kick alone starts the divider.
+    lines += ["", "* KICK", f"ikick tankp tankn pulse(0 {KICK_CURRENT} {KICK_DELAY:.3e} 20p 20p {KICK_WIDTH:.3e})"]
     if not divider:
-        kick += f" v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"
-    lines += ["", "* KICK", kick]
+        lines += [f".ic v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
     return "\n".join(lines) + "\n"
 
 

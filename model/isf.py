@@ -21,6 +21,7 @@ NOISE_RUN = 20e-9
 BIAS_POINTS = 32              # phases of the cycle at which .noise runs
 BIAS_CYCLES = 8               # cycles averaged into each bias point
 OFFSETS = np.logspace(4, 8, 41)
+START_KICK = 8e-3             # start-up pulse across the tank, about 0.3 V on its 1.3 pF
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 CONTROLS = re.compile(r"^(band\d|tail\d|cur\d|fallback|pd|amp_strobe|amp_level\d)$")
 
@@ -586,8 +587,9 @@ class Oscillator:
         lines = ["* montail isf oscillator", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{path}"' for path in self.files]
         lines += self.circuit()
-        lines += ["", "* START", f".ic v(tankp)={vdd / 2 + 0.2:.4f} v(tankn)={vdd / 2 - 0.2:.4f} "
-                  f"v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
+        # The tank starts at its operating point from a current pulse (see kick_source in model/loop.py).
+        lines += ["", "* START", f"ikick tankp tankn pulse(0 {START_KICK} 5.000e-11 20p 20p 4.000e-11)",
+                  f".ic v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
         if kicks:
             # The kicks are the bench's stimulus, not part of the oscillator. Gaussian pulses leave the time
             # step to the integrator, where a PWL would add three breakpoints a kick to every run.

@@ -45,6 +45,9 @@ BAND_STEP_GUESS = 27e6
 POWER_RUN = 60e-9             # after the pump is enabled; the loop starts in lock
 POWER_WINDOW = 40e-9          # whole reference periods, the last of the run
 CLOCK_START_CORNERS = {"ff"}  # corners whose operating point needs the divider clock held low
+KICK_CURRENT = 8e-3           # start-up pulse across the tank, about 0.3 V on its 1.3 pF
+KICK_DELAY = 50e-12
+KICK_WIDTH = 40e-12
 
 
 class LoopError(Exception):
@@ -113,6 +116,7 @@ class Bench:
         self.cpu = 0.0
         self.runs = 0
         self.reruns = 0
+        self.running = {}
 
     def instance(self, name, cell, **nets):
         return instance_line(name, cell, subckt_ports(self.sources, cell), nets)
@@ -162,7 +166,7 @@ class Bench:
         lines += ["rib_cp vdd ib_cp 35k"]
         for pin in ("ck0", "ck90", "ck180", "ck270"):
             lines += [f"xload_{pin} {pin} 0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74"]
-        lines += ["", "* KICK", f".ic v(tankp)={vdd / 2 + 0.2:.4f} v(tankn)={vdd / 2 - 0.2:.4f} v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
+        lines += ["", "* KICK", kick_source("tankp", "tankn"), f".ic v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
         return "\n".join(lines + self.control_block(stop, ("tankp", "tankn"))) + "\n"
 
     def deck(self, band, vctrl, stop, reference=None, enable_at=None, saves=(), outputs=0, fit=None):
@@ -198,8 +202,7 @@ class Bench:
         lines += ["", "* PRESET", f".ic v(vctrl)={vctrl:.6f} v(x1.xlf.filter_zero)={vctrl:.6f}"]
         if not behavioural:
             # A noiseless divider would stay at its balanced operating point, so it starts 20 mV off it.
-            lines += [f".ic v(x1.tankp)={vdd / 2 + 0.2:.4f} v(x1.tankn)={vdd / 2 - 0.2:.4f}",
-                      f".ic v(x1.ip)={vdd - 0.23:.4f} v(x1.in)={vdd - 0.25:.4f}"]
+            lines += [kick_source("x1.tankp", "x1.tankn"), f".ic v(x1.ip)={vdd - 0.23:.4f} v(x1.in)={vdd - 0.25:.4f}"]
             # At ff the TSPC divider's clock starts low, as the converter's clamp leaves it after power-down.
             # With its clock at the converter's bias point the divider's dynamic nodes leave the ff operating
             # point without a solution, while at tt the same start has none.
@@ -217,12 +220,14 @@ class Bench:
         (folder / ".spiceinit").write_text(blocks.SPICEINIT)
         log = open(folder / "ngspice.log", "w")
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        self.running[process.pid] = process
         return name, folder, process, log
 
     def finish(self, job):
         """Wait for one run, charge its CPU time, and fail on any error in its log."""
         name, folder, process, log = job
         _, status, usage = os.wait4(process.pid, 0)
+        self.running.pop(process.pid, None)
         process.returncode = os.waitstatus_to_exitcode(status)
         log.close()
         seconds = usage.ru_utime + usage.ru_stime
@@ -238,10 +243,24 @@ class Bench:
         check_log(text, process.returncode, folder)
         return seconds
 
+    def stop(self):
+        """Ends the runs still going when the bench fails."""
+        for process in self.running.values():
+            process.kill()
+            process.wait()
+        self.running = {}
+
     def simulate(self, name, text, saves):
         job = self.start(name, text)
         self.finish(job)
         return measure.read_columns(job[1] / "waves.data", list(saves))
+
+
+def kick_source(positive, negative):
+    """A current pulse across the tank, which starts at its operating point. An .ic of 0.4 V across the tank
+    put about 120 mA into the coil at the first step, swung the tank to 3.6 V and left the varactors' inner
+    nodes to KLU's first pivot order, under which a Newton iterate could overflow the kit model's cosh."""
+    return f"ikick {positive} {negative} pulse(0 {KICK_CURRENT} {KICK_DELAY:.3e} 20p 20p {KICK_WIDTH:.3e})"
 
 
 def wrap(line, width=110):
@@ -578,9 +597,26 @@ def report_settling(bench, times, errors, enable_at, waves, run):
           "(change of that mean from the 20 cycles before), settle_us, settled, vctrl_final_v")
 
 
-def two_runs(bench, band, pre, values, kvco, tried):
-    """The settling run on the behavioural oscillator and dividers, and two transistor runs started in lock
-    with a phase step of each sign, all three at once."""
+STEP_SAVES = ("ref", "fb_clk", "vctrl", "x1.tankp", "x1.tankn")
+
+
+def start_steps(bench, band, pre):
+    """Two transistor runs started in lock with a phase step of each sign. They need only the pre-runs, so they
+    start before the block runs. Returns the running jobs and the pump's enable time."""
+    enable_at, _ = placement(pre["first"], 0.0)
+    jobs = []
+    # The reference moves earlier for a positive step, so the feedback edge lags it. Both runs go to their 25th
+    # compared edge, so that half their difference cancels the drift they share from the start.
+    for sign, name, cycles in ((1, "step_plus", MODEL_CYCLES - 1), (-1, "step_minus", MODEL_CYCLES - 1)):
+        _, ref_first = placement(pre["first"], -sign * PHASE_STEP)
+        stop = pre["first"] + (cycles + 0.3) * T_REF
+        jobs.append(bench.start(name, bench.deck(band, pre["vctrl"], stop, ref_first, enable_at, STEP_SAVES)))
+    return jobs, enable_at
+
+
+def two_runs(bench, band, pre, values, kvco, tried, step_jobs, enable_at):
+    """The settling run on the behavioural oscillator and dividers, beside the two transistor runs, which are
+    already running."""
     vdd = bench.vdd
     fit = {"f_lock": pre["found"], "v_lock": pre["vctrl"], "kvco": kvco, "band_lock": band,
            "band_step": band_step(tried), **varactor_network(values["c_var_fast"], values["c_var_branch"], values["r_var_branch"]),
@@ -596,17 +632,7 @@ def two_runs(bench, band, pre, values, kvco, tried):
     settle_deck = bench.deck(band, pre["vctrl"], settle_stop, settle_ref, settle_enable, settle_saves,
                              fit=fit)
 
-    step_saves = ("ref", "fb_clk", "vctrl", "x1.tankp", "x1.tankn")
-    enable_at, _ = placement(pre["first"], 0.0)
-    step_decks = {}
-    # The reference moves earlier for a positive step, so the feedback edge lags it. Both runs go to their 25th
-    # compared edge, so that half their difference cancels the drift they share from the start.
-    for sign, name, cycles in ((1, "step_plus", MODEL_CYCLES - 1), (-1, "step_minus", MODEL_CYCLES - 1)):
-        _, ref_first = placement(pre["first"], -sign * PHASE_STEP)
-        stop = pre["first"] + (cycles + 0.3) * T_REF
-        step_decks[name] = bench.deck(band, pre["vctrl"], stop, ref_first, enable_at, step_saves)
-
-    jobs = [bench.start("settling", settle_deck)] + [bench.start(name, text) for name, text in step_decks.items()]
+    jobs = [bench.start("settling", settle_deck)] + list(step_jobs)
     seconds = {job[0]: bench.finish(job) for job in jobs}
 
     waves = measure.read_columns(bench.folder / "settling" / "waves.data", list(settle_saves))
@@ -614,8 +640,8 @@ def two_runs(bench, band, pre, values, kvco, tried):
     report_settling(bench, times, errors, settle_enable, waves, "settling (behavioural oscillator and dividers)")
 
     steps = {}
-    for name in step_decks:
-        steps[name] = read_step(bench.folder / name / "waves.data", step_saves, vdd, enable_at)
+    for name in ("step_plus", "step_minus"):
+        steps[name] = read_step(bench.folder / name / "waves.data", STEP_SAVES, vdd, enable_at)
         times, errors, counts, means = (steps[name][key] for key in ("times", "errors", "counts", "means"))
         np.savetxt(bench.folder / f"{name}_error.txt", np.column_stack([times, errors]),
                    header="ref edge (s), fb minus ref (s)")
@@ -729,6 +755,7 @@ def main(argv=None):
     mode.add_argument("--power", action="store_true", help="supply power in lock with the outputs enabled")
     mode.add_argument("--full", action="store_true", help="whole transistor lock from the start error (about an hour of CPU)")
     args = parser.parse_args(argv)
+    bench = None
     try:
         bench = Bench(need("SIGNOFF_DIR"))
         vmid = bench.vdd / 2
@@ -762,6 +789,7 @@ def main(argv=None):
             print(f"reruns_without_klu = {bench.reruns}")
             return 0
 
+        step_jobs, enable_at = start_steps(bench, band, pre)
         before = bench.cpu
         values = measure_blocks(bench, band, pre["vctrl"], kvco)
         print(f"icp_up_ua = {values['icp_up'] * 1e6:.3f}")
@@ -777,7 +805,7 @@ def main(argv=None):
         print(f"c_var_branch_pf = {values['c_var_branch'] * 1e12:.4f}")
         print(f"r_var_branch_kohm = {values['r_var_branch'] / 1e3:.2f}")
         print(f"cpu_blocks_s = {bench.cpu - before:.1f}")
-        seconds, plus, minus, fit = two_runs(bench, band, pre, values, kvco, tried)
+        seconds, plus, minus, fit = two_runs(bench, band, pre, values, kvco, tried, step_jobs, enable_at)
         print(f"cpu_settling_s = {seconds['settling']:.1f}")
         print(f"cpu_step_plus_s = {seconds['step_plus']:.1f}")
         print(f"cpu_step_minus_s = {seconds['step_minus']:.1f}")
@@ -786,6 +814,8 @@ def main(argv=None):
         print(f"runs = {bench.runs}")
         print(f"reruns_without_klu = {bench.reruns}")
     except (LoopError, MeasureError, ModelError) as error:
+        if bench is not None:
+            bench.stop()
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     return 0

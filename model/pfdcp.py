@@ -25,6 +25,7 @@ WINDOW_MARGIN = 0.35          # pump window ends this far from each rail
 SHORT_PULSE = 0.2e-9
 LONG_EXTRA = 0.5e-9
 KICK_CURRENT = 10e-6
+TANK_KICK = 8e-3              # start-up pulse across the tank, about 0.3 V on its 1.3 pF
 KICK_LENGTH = 2e-9
 KICK_AT = 100e-9
 KICK_STOP = 800e-9
@@ -310,7 +311,9 @@ def oscillator(bench, band, levels):
     lines += ["", "* OSCILLATOR AND ITS LOADS", "vtune vctrl 0 {vdd/2}", instance("xvco", "vco", nets),
               instance("xquad", "quad_div", nets | {"ip": "ip", "in": "in", "qp": "qp", "qn": "qn"})]
     lines += [f"xload_{name} {name} 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5" for name in ("ip", "in", "qp", "qn")]
-    lines += ["", "* KICK", f".ic v(tankp)={vdd / 2 + 0.2:.4f} v(tankn)={vdd / 2 - 0.2:.4f} v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
+    # The tank starts at its operating point from a current pulse (see kick_source in model/loop.py).
+    lines += ["", "* KICK", f"ikick tankp tankn pulse(0 {TANK_KICK} 5.000e-11 20p 20p 4.000e-11)",
+              f".ic v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
     lines += ["", ".option method=trap", ".options klu", ".control", "set num_threads=1"]
     start = VCO_STOP - VCO_WINDOW
     for index, level in enumerate(levels):

@@ -305,7 +305,7 @@ def test_short_or_garbled_errors_fail(errors):
 
 def stub_bench(tmp_path):
     bench = loop.Bench.__new__(loop.Bench)
-    bench.folder, bench.cpu, bench.runs, bench.reruns = tmp_path, 0.0, 0, 0
+    bench.folder, bench.cpu, bench.runs, bench.reruns, bench.running = tmp_path, 0.0, 0, 0, {}
     return bench
 
 
@@ -331,3 +331,37 @@ def test_other_failures_are_not_rerun(tmp_path, fake_ngspice):
     with pytest.raises(loop.LoopError):
         bench.finish(bench.start("prerun_v818", "* deck\n.options klu\n.end\n"))
     assert bench.reruns == 0 and bench.runs == 1
+
+
+def test_a_failed_bench_ends_its_running_jobs(tmp_path, fake_ngspice):
+    fake_ngspice("sleep 30\n")
+    bench = stub_bench(tmp_path)
+    name, folder, process, log = bench.start("step_plus", "* deck\n.end\n")
+    assert process.poll() is None
+    bench.stop()
+    log.close()
+    assert process.returncode is not None and bench.running == {}
+
+
+# START
+
+def test_the_kick_is_a_pulse_across_the_tank():
+    line = loop.kick_source("x1.tankp", "x1.tankn")
+    words = line.split()
+    assert words[:3] == ["ikick", "x1.tankp", "x1.tankn"]
+    assert line.endswith(f"pulse(0 {loop.KICK_CURRENT} {loop.KICK_DELAY:.3e} 20p 20p {loop.KICK_WIDTH:.3e})")
+
+
+def test_step_runs_start_in_lock_with_steps_of_each_sign(tmp_path):
+    bench = stub_bench(tmp_path)
+    decks, started = [], []
+    bench.deck = lambda band, vctrl, stop, reference, enable_at, saves: decks.append((stop, reference, enable_at)) or "deck"
+    bench.start = lambda name, text: started.append(name) or (name,)
+    first = 40e-9
+    jobs, enable_at = loop.start_steps(bench, 16, {"first": first, "vctrl": 0.9})
+    assert started == ["step_plus", "step_minus"] and len(jobs) == 2
+    assert enable_at == pytest.approx(first - 7.5e-9)
+    (plus_stop, plus_ref, _), (minus_stop, minus_ref, _) = decks
+    # The plus step moves the reference 100 ps early, the minus step 100 ps late.
+    assert plus_ref[1] == pytest.approx(first - 100e-12) and minus_ref[1] == pytest.approx(first + 100e-12)
+    assert plus_stop == minus_stop == pytest.approx(first + (loop.MODEL_CYCLES - 1 + 0.3) * 10e-9)
