@@ -45,25 +45,21 @@ module amp_cal #(
   logic [9:0] watch_timer;
 
   // MIDDLE OF THE LONGEST PASSING RUN
+  // Every window of passing codes is tested at once, longest first, and the first window of the longest length
+  // is the first longest run. A run-length count over the codes would be a chain of eight adders, 17 ns deep at the
+  // slow corner.
   function automatic logic [3:0] longest_middle(input logic [7:0] codes);
-    logic [3:0] best_start, best_length, run_start, run_length;
-    best_start  = '0;
-    best_length = '0;
-    run_start   = '0;
-    run_length  = '0;
-    for (int code = 0; code < 8; code++) begin
-      if (codes[code]) begin
-        if (run_length == 0) run_start = 4'(code);
-        run_length = run_length + 4'd1;
-        if (run_length > best_length) begin
-          best_length = run_length;
-          best_start  = run_start;
+    logic [3:0] choice;
+    logic       found;
+    choice = 4'd7;
+    found  = 1'b0;
+    for (int length = 8; length >= 1; length--)
+      for (int start = 0; start + length <= 8; start++)
+        if (!found && ((codes >> start) & (8'hff >> (8 - length))) == (8'hff >> (8 - length))) begin
+          choice = 4'(start + (length - 1) / 2);
+          found  = 1'b1;
         end
-      end else begin
-        run_length = '0;
-      end
-    end
-    return best_start + ((best_length - 4'd1) >> 1);
+    return choice;
   endfunction
 
   assign middle      = longest_middle(pass);
