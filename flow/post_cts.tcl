@@ -1,0 +1,8 @@
+# Timing repair after the clock tree, on propagated clocks and both corners.
+set ::clock_tree_built 1
+read_sdc $::env(MONTAIL_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
