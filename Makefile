@@ -3,7 +3,7 @@ BENCH ?= loop
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: check test layout layout-plot quaddiv-range signoff sim lock lock-full curves logic reset logic-cases pending plots
+.PHONY: check test layout layout-plot quaddiv-range signoff sim lock lock-full curves logic reset flow logic-cases pending plots
 
 # README test command: unit tests, the drawn divider, then the whole sign-off of every configuration
 check: test layout signoff pending
@@ -67,6 +67,10 @@ logic:
 
 reset:
 	signoff sim signoff/montail.toml reset --corner tt
+
+# the flow bench by hand, in build/flow (flow/run.sh alone stops at the routed database)
+flow:
+	$(PYTHON) -m model.flow_bench
 
 # logic bench corner files from the newest vco bench curves run of each corner under build/signoff
 logic-cases:

@@ -69,7 +69,8 @@ Every figure in this section comes from run C13 unless its line names another ru
 | cold_start | at most 100 us | 80.88 / 74.70 / 54.04 us | model with the RTL in cocotb |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 29 cases | RTL in cocotb around the model |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
-| flow rows | | not built yet | pending list |
+| flow_clean | 0 violations | 0 (router DRC, antenna and unrouted nets), run FL3 | routed logic, flow bench |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | at least 0 ns with a 5% derate | setup 0.803 and hold 0.301 ns at the slow library corner, setup 3.354 and hold 0.110 ns at the fast one, run FL3 | routed logic with OpenRCX parasitics, flow bench |
 | quad_div_skew (divider configuration) | within ±3 ps at 3 sigma, 30 samples at ss | mean minus and plus 3 sigma -1.62 and +1.67 ps | extracted layout, quaddiv deck |
 
 Power at tt by block (power bench, run C13, each block on its own supply meter; the parts sum to the total):
@@ -96,6 +97,7 @@ Notes on the table:
 - The divider runs at 1.4 mA a latch, 1.4 times its schematic's first current, because its extracted outputs carry about 37 fF of wiring each and at 1.0 mA the extracted divider's own skew had a sigma of 1.22 ps at ss (quaddiv-extracted-skew note). It draws 5.59 mW at tt, 1.82 mW more than before. quad_skew holds with 0.03 ps to spare at ss. The converters set it, and other draws of their 30 samples gave -3.31 / +3.10 ps and -2.66 / +2.50 ps with the same circuits (quaddiv-quad-skew note), so it stands as an open point in the pending list (quad_skew_margin).
 - pd clamps the tank to vss. At ff and 105 °C the largest shares of the 41.6 uA are the lvt tail mirror's leakage (15.5 uA), the PFD (8.5 uA), the converters (7.2 uA) and the gated buffers (6.6 uA); doc/blocks.md has the table.
 - The pump's current noise still sets most of the jitter, so the two modes read nearly alike although the VCO is 1.2 to 3.8 dB quieter at 1 MHz with the tail resonators.
+- The control logic, routed by the stock OpenROAD flow on sky130hd, has 2,206 cells (fill and taps left out) in 21,379 µm² (run FL3 of 2026-12-23, `signoff sim signoff/montail.toml flow`, 169 s and 264 CPU seconds). doc/logic.md has the flow.
 - Jitter and the reference profile are described in doc/model.md, the ISF in doc/isf.md, the comparator in doc/comparator.md and the logic's rules and cases in doc/logic.md.
 
 ### The loop
@@ -116,7 +118,7 @@ The plots are made by `make plots` (model/plot_lock.py, model/plot_tuning.py and
 
 ## Set-up
 
-The machine needs ngspice 45, Magic (for the drawn divider), the SKY130 kit (sky130A under `$PDK_ROOT`), Python 3.11, Icarus Verilog 13 and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The Python packages, cocotb among them, are pinned in requirements.txt. The plots also need matplotlib, which CI does not install, and the layout picture the klayout Python module.
+The machine needs ngspice 45, Magic (for the drawn divider), the SKY130 kit (sky130A under `$PDK_ROOT`), OpenROAD, Yosys with read_slang and OpenROAD-flow-scripts (under `$FLOW_HOME`) for the logic's flow, Python 3.11, Icarus Verilog 13 and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The Python packages, cocotb among them, are pinned in requirements.txt. The plots also need matplotlib, which CI does not install, and the layout picture the klayout Python module.
 
 ```
 python3 -m pip install -r requirements.txt     # pinned Python packages
@@ -125,6 +127,7 @@ make sim BENCH=vco CORNER=ss                   # one bench at one corner
 make lock-full CORNER=tt                       # the whole transistor lock from a 500 ps start (50 to 100 CPU-minutes)
 make layout                                    # the divider's layout, build/layout/quad_div.gds
 make quaddiv-range                             # the drawn divider's input range, extracted and schematic
+make flow                                      # the logic's OpenROAD flow and its figures, in build/flow
 ```
 
 ## Tests
@@ -142,8 +145,9 @@ This runs the unit tests of the measurement code and the model (pytest), draws t
 | layout/ | the Magic script of the drawn CML quadrature divider and the script that draws its picture |
 | spice/ | one subcircuit a file: leaf blocks of kit devices, the VCO assembly `vco.spice`, the coil models and the top `montail.spice` |
 | rtl/ | the control logic in SystemVerilog, one module a file, top `montail_ctrl.sv` |
+| flow/ | the logic's OpenROAD flow: its configuration, constraints, the script that runs it and the script that times the routed result |
 | benches/ | ngspice decks of the blocks, and the behavioural oscillator and dividers of the loop's settling run |
-| model/ | the command benches (`vco_bench`, `isf_bench`, `amp_bench`, `pfdcp`, `model_bench`, `loop`, `power_bench`, `logic_bench`, `reset_bench`), the bias deck's vmid measure (`vmid.py`), the sampled loop model (`pll.py`), its block measurements (`blocks.py`), the ISF (`isf.py`), the logic's view of the analog top (`plant.py`), the calibrated presets and the waveform measurements |
+| model/ | the command benches (`vco_bench`, `isf_bench`, `amp_bench`, `pfdcp`, `model_bench`, `loop`, `power_bench`, `logic_bench`, `reset_bench`, `flow_bench`), the bias deck's vmid measure (`vmid.py`), the sampled loop model (`pll.py`), its block measurements (`blocks.py`), the ISF (`isf.py`), the logic's view of the analog top (`plant.py`), the calibrated presets and the waveform measurements |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | tests/ | pytest tests, the cocotb bench and the reset test of the logic (tests/logic/), with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review, block notes (vco, comparator, isf, pfdcp, blocks, model, loop, logic, quad_div), and design failures in doc/notes/ |

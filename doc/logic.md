@@ -196,9 +196,49 @@ The reset test (tests/logic/reset_tb.sv) holds rst_n low with every input but th
 
 Yosys with read_slang (`synth -top montail_ctrl` and `check -assert`) maps montail_ctrl to 2005 generic cells, 347 of them flops, with no latch, and slang reports no error or warning.
 
+## OpenROAD flow
+
+flow/run.sh takes the logic through the stock OpenROAD-flow-scripts flow on sky130hd to a routed database, with the settings in flow/config.mk. Yosys reads rtl/*.sv as they are with its built-in read_slang. The block is placed at 30% utilisation with two sites of padding beside every cell, each clock gets its own tree, and the timing is repaired after the tree at the slow and fast library corners at once (flow/post_cts.tcl, which reads the constraints again with the tree built). Global routing leaves most of met1 and met2 to pin access (flow/fastroute.tcl), and the detailed router runs with seed 7. The flow writes only into the bench's run folder, or build/flow by hand (`make flow`).
+
+The bench `flow` (model/flow_bench.py) runs the script, then opens the routed database in openroad (flow/report.tcl) and times it with the committed constraints:
+
+| corner | Liberty | parasitics |
+|---|---|---|
+| slow | ss_100C_1v60 | OpenRCX with the kit's Calibre-fitted max rules |
+| fast | ff_n40C_1v95 | OpenRCX with the min rules |
+
+Both corners lie outside the PLL's 1.71 to 1.89 V. Cell and net delays are derated by 5%, early and late. The slack of each corner and check is the worst path of any group, so recovery and removal on the reset pins and the bounded crossings are included. The violations are the router's DRC markers, the nets that check_antennas flags and the signal nets left without wires, summed and each printed on its own line.
+
+The constraints (flow/constraint.sdc):
+
+| item | value |
+|---|---|
+| ref_clk, fb_clk | 10 ns, 0.2 ns setup and 0.05 ns hold uncertainty |
+| register bus inputs | 0.3 to 3 ns after ref_clk |
+| outputs | 3 ns before the next ref_clk edge, no hold |
+| amp_ok, near, rst_n | zero delay on ref_clk, no hold check |
+| ref_clk to fb_clk | 4 ns, clock latency left out, no hold check |
+| fb_clk to ref_clk | 10 ns, clock latency left out, no hold check |
+
+The 4 ns bound into the fb_clk domain comes from the loss detector, which reads the reference toggle on the falling fb_clk edge without a synchroniser. In lock that edge is half a period from the reference edge, and 1 ns is left for the two trees.
+
+Run FL3 (`signoff sim signoff/montail.toml flow`, 2026-12-23 at 18:16 UTC, commit 96d09a8) gave the following on the routed layout:
+
+| figure | result |
+|---|---|
+| violations (DRC, antenna, unrouted) | 0 (0, 0, 0) |
+| setup slack, slow | 0.803 ns (out_en) |
+| hold slack, slow | 0.301 ns (removal at a sequencer register) |
+| setup slack, fast | 3.354 ns |
+| hold slack, fast | 0.110 ns (removal at a sequencer register) |
+| cells, fill and taps left out | 2,206 |
+| their area | 21,379 µm² |
+
+The tree has 39 buffers on ref_clk (283 sinks) and 9 on fb_clk (65 sinks). The repair after the tree added 10 hold buffers, and the antenna repair 2 diodes. The bench took 169 s and 264 CPU seconds. The same flow took 192 CPU seconds in run FL2 a few minutes earlier, with the same router iteration counts, so the CPU time follows the machine's speed (see the flow-router-cpu note). The first run missed setup by 8.2 ns at the slow corner on the tail code choice, which was rewritten with the same function (flow-tail-choice-depth note). The logic bench (run FL5, 29 cases, no failure) and the reset test (run FL4, no unknown output in 3161 samples) were run again on that change.
+
 ## Not covered
 
 - A reset with both clocks stopped cannot raise pd, as above.
 - The plant ignores the 2 MHz that each tail code and the frequency that each cur code move the VCO. Its amplitude curves do not depend on the band, except through band_gain.
 - The long counts can end on the neighbour of the band that step 4 tested. Its amplitude is then checked only by the first strobe in lock, 1024 cycles after lock.
-- The OpenROAD flow and its slack are not part of this work.
+- The flow stops at the routed database. No GDS is written, and no DRC or LVS of the layout runs beyond the router's own checks.
