@@ -1,0 +1,27 @@
+# The tank's .ic start left the varactors' inner nodes to KLU's first pivot order
+
+## What we saw
+
+In run C13 both step runs of the loop bench at ff met "out of range for cosh" in the kit's cap_var_lvt (b.x1.xvco.xvar.xvn3.bcg) under KLU and ran again with the default solver (868 and 1,184 CPU seconds). Run LP1 (`signoff sim` of the loop bench at ff on commit 35a2233, 2026-12-23, schematic) did the same. Both step runs stopped at 5.098 ns, the overflow repeating at every shorter step until "Timestep too small", and the bench read reruns_without_klu = 3, 2,830 CPU seconds and 45.6 minutes. The step_plus deck cut at 5.2 ns fails the same way in 41 CPU seconds, and the default solver runs it.
+
+## Cause
+
+ngspice writes the model's charge element as a current source carrying q(V) through a 1 H inductor, whose voltage is put back as the varactor's current between the gate and the model's inner node p2 by a 1 S transconductance. The kit's rg ties p2 to vctrl through 3.5 to 40 Ohm at vm=60. We found this with `listing expand` on a one-varactor deck.
+
+To see which node a failing Newton iterate moves, we added sources of log(cosh(v/20 mV)) into their own 1 Ohm loads on the tank, the eight gates, the taps, vdd_bias, vctrl, and each varactor's p2 and charge node. The deck still failed at 5.098 ns. The sentinel of xvn3's p2 overflowed first (26 V), and with the p2 sentinels removed, that of its charge node (548 A of varactor current). The gate, tap, tank and vctrl sentinels stayed in range. The wrong iterate sits on the model's inner nodes, not on the gate or its feed.
+
+Those unknowns carry entries from dq/dV (about 1e-13 F) to L/h of the 1 H inductor (1e11 at 10 ps steps, 3e13 at the first step of 31 fs). ngspice chooses the pivot order once, at the first iteration of the first time step, and refactors with it from then on. ngspice passes neither pivtol nor pivrel to KLU, so those options cannot change its order. The default solver also refactors with a fixed order, and its order held on these decks. Once one iterate overflows log(cosh()), ngspice starts every retry at a shorter step from that iterate, so the same value repeats. With the overflow written out of a local copy of the model (for this diagnosis only), the same deck ran past 5.1 ns and stopped at 9.45 ns without convergence, so the wrong solve is the cause and the cosh range only its symptom.
+
+The start decided whether the first order held. An .ic of 0.4 V across the tank drives about 120 mA into the 2 nH coil (3.3 Ohm at -40 C) in the operating point. The tank then starts at 3.6 V peak differential, the gates swing far past their running range, and the first factorization is taken in that jolt. A common-mode .ic away from the tank's operating point (0.85 V at ff) failed too.
+
+| start of the ff step_plus deck, first 30 ns, six preset vctrl from -6 to +4 mV | KLU runs that overflowed | CPU seconds each |
+|---|---|---|
+| .ic of 0.4 V across the tank (the old start) | 4 of 6 | 41 to 180 |
+| common-mode .ic from 0.80 to 1.30 V (seven values) and a current pulse, first 0.5 ns (5.2 ns at 0.81 V), preset vctrl | 5 of 7 | 16 to 63 |
+| tank at its operating point and a current pulse | 0 of 6 | 90 to 103 |
+
+## Fix
+
+Every deck that starts the VCO under KLU now leaves the tank at its operating point and starts it with 8 mA for 40 ps after 50 ps, the pulse that the vco bench's sessions already used: the loop bench's tuning runs, pre-runs, step runs, power run and full lock, the oscillator decks of model/blocks.py, the isf bench and the pfdcp bench's oscillator deck. The vco bench drops its common-mode .ic of the tank. The divider keeps its 20 mV start on ip and in. At ff the tank reaches 1.63 V peak differential by 1 ns and 1.80 V by 4 ns, from below, where the .ic start still read 1.85 V at 5 ns.
+
+The full ff step_plus deck with the new start ran under KLU in 624 CPU seconds and under the default solver in 840. The two agree to 0.004 ps on every feedback edge and to 0.16 kHz on the tank frequency over 20 to 60 ns (0.04 kHz later). The loop bench runs LP2, LP3 and LP4 read reruns_without_klu = 0 at tt, ss and ff (see the closed-loop document, Results). The rerun without KLU stays in the benches as a counted guard. The pulse start is not shown to hold for every deck: on trial varactors of an earlier commit, vco bench starts without the tank's .ic still overflowed (note on the varactor model overflow at the start). The model, vco, isf and pfdcp benches were not run with the new start.
