@@ -257,9 +257,9 @@ class Bench:
 
 
 def kick_source(positive, negative):
-    """A current pulse across the tank, which starts at its operating point. An .ic of 0.4 V across the tank
-    put about 120 mA into the coil at the first step, swung the tank to 3.6 V and left the varactors' inner
-    nodes to KLU's first pivot order, under which a Newton iterate could overflow the kit model's cosh."""
+    """A current pulse across the tank, which starts at its operating point. An .ic across the tank drove about
+    120 mA into the coil at the first step, where KLU takes its pivot order, and under that order a Newton
+    iterate could overflow the varactor model's cosh."""
     return f"ikick {positive} {negative} pulse(0 {KICK_CURRENT} {KICK_DELAY:.3e} 20p 20p {KICK_WIDTH:.3e})"
 
 

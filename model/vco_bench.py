@@ -546,8 +546,8 @@ class Bench:
             lines += [f"xload_{pin} {pin} 0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74"]
 
         # A charge pulse starts the tank from its operating point. An .ic on the tank instead left the varactor
-        # gates 0.19 V off their taps, which then took about 40 ns to settle through the feeds, and a common-mode
-        # .ic away from the operating point let a KLU Newton iterate overflow the varactor model's cosh.
+        # gates 0.19 V off their taps, which then took about 40 ns to settle through the feeds, and under KLU a common-mode
+        # .ic away from the operating point could let a Newton iterate overflow the varactor model's cosh.
         lines += ["", "* KICK", f"ikick tankp tankn pulse(0 {KICK_CURRENT} {KICK_DELAY:.3e} 20p 20p {KICK_WIDTH:.3e})",
                   f".ic v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
 

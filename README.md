@@ -102,7 +102,7 @@ Notes on the table:
 
 The loop is signed off by the specification's two runs at each corner, because the whole transistor lock from a 500 ps start takes 50 CPU-minutes to 1.6 CPU-hours a corner, depending on the machine. The loop bench first measures the band and KVCO near the lock point, the pump's currents, the filter, vctrl's load and the dividers' delays, and fits the sampled model to them. The settling run then simulates the transistor bias, PFD, pump and filter with a behavioural oscillator and dividers fitted to those measurements, from a 500 ps start, for 3.6 us after the pump is enabled, and its last 20 cycles are judged. Two whole transistor runs, started in lock at the preset band, codes and vctrl, take a 100 ps phase step of each sign and last 25 reference cycles each. Their first ten cycles give the count and the sign of the correction, and half their difference, which cancels the drift they share, is compared with the model. doc/loop.md has the method and each run's figures.
 
-In run C13 the loop bench took 1,919 / 1,845 / 2,765 CPU seconds (tt / ss / ff), of which the settling run took 367 to 379 s and the two transistor runs 615 to 653 s each at tt and ss. At ff both transistor runs met the varactor model's cosh overflow under KLU and were run once more with the default solver (868 and 1,184 s, reruns_without_klu = 2), which made that corner the last bench to finish. The model bench took 341 / 307 / 372 s, the vco bench 725 / 773 / 649 s and the power bench 518 s at tt. The amp bench, which holds no divider, took about 15% longer than in run C10, so part of the rise over earlier runs is the machine. The delay from the tank to the feedback edge, through the divider, a converter and the TSPC divider, is 750.9 / 1008.7 / 564.8 ps against 748 / 1007 / 561 ps on the schematic in run C8: the faster latches make up for the wiring. These times move with the machine (see the loop-ci-cpu note).
+In run C13 the loop bench took 1,919 / 1,845 / 2,765 CPU seconds (tt / ss / ff), of which the settling run took 367 to 379 s and the two transistor runs 615 to 653 s each at tt and ss. At ff both transistor runs met the varactor model's cosh overflow under KLU and were run once more with the default solver (868 and 1,184 s, reruns_without_klu = 2), which made that corner the last bench to finish. The model bench took 341 / 307 / 372 s, the vco bench 725 / 773 / 649 s and the power bench 518 s at tt. The amp bench, which holds no divider, took about 15% longer than in run C10, so part of the rise over earlier runs is the machine. The delay from the tank to the feedback edge, through the divider, a converter and the TSPC divider, is 750.9 / 1008.7 / 564.8 ps against 748 / 1007 / 561 ps on the schematic in run C8: the faster latches make up for the wiring. These times move with the machine (see the loop-ci-cpu note). The tank now starts at its operating point from a current pulse, which removed that overflow, and the step runs start before the block runs. `signoff sim` of the loop bench on commit 63f8c88 (runs LP2, LP3 and LP4, 2026-12-23) took 2,035 / 2,150 / 2,041 CPU seconds and 14 to 15 minutes a corner, with reruns_without_klu = 0 at every corner. That is still over the loop bench's CPU cap, because the model_agreement row holds the step runs at 25 cycles (doc/loop.md, CPU time).
 
 The whole transistor lock from a 500 ps start, `make lock-full CORNER=tt` (run LX2, on a copy of commit 9bd3f1f, with the circuits and tt codes before the tail banks were recentred), started 500.89 ps from lock, was within 50 ps for good from 0.93 us and ended with 44.40 ps over its last 20 cycles (mean 38.55 ps). It took 2,990 CPU seconds and 52 minutes on one thread. It has not been run on the present circuits.
 

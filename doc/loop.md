@@ -1,6 +1,6 @@
 # Closed loop
 
-The `loop` bench (`python3 -m model.loop`) shows lock at each corner. A lock of the whole transistor PLL from a 500 ps start takes 50 CPU-minutes or more a corner with the stock ngspice (run LX2), so the bench runs three shorter runs in its place, in parallel and one thread each. The full lock stays available as `make lock-full CORNER=tt`.
+The `loop` bench (`python3 -m model.loop`) shows lock at each corner. A lock of the whole transistor PLL from a 500 ps start takes 50 CPU-minutes or more a corner with the stock ngspice (run LX2), so the bench runs three shorter runs in its place, in parallel and one thread each. The two transistor runs need only the pre-runs, so they start before the block runs and the settling run's own pre-run. The full lock stays available as `make lock-full CORNER=tt`.
 
 | run | oscillator and dividers | start | length | figures |
 |---|---|---|---|---|
@@ -46,65 +46,65 @@ The settling run's largest time step is 100 ps. At tt, a 120 ns run of the stand
 
 ## Starting the runs
 
-Every run repeats the pre-runs' start-up (a kick on the tank and on the quadrature divider), so its feedback edges are known before the reference starts. The PFD is held in reset while cp_en is low and released on the first reference falling edge after cp_en rises. The reference therefore has a lead-in edge a period before the first compared edge, 500 ps behind the feedback edge there, and the pump is enabled a quarter period before that edge's fall. The PFD comes out of reset midway to the first compared edge, with both flip-flops cleared, so each later reference edge is paired with the feedback edge nearest to it, even when the reference leads. vctrl and the filter's zero node start at the preset vctrl.
+Every run repeats the pre-runs' start-up, so its feedback edges are known before the reference starts. The tank starts at its operating point and is kicked by 8 mA across it for 40 ps after 50 ps, and the quadrature divider starts 20 mV off balance. An .ic of 0.4 V across the tank, used before, drove about 120 mA into the coil at the first step and let a KLU Newton iterate overflow the varactor model's cosh (see the note on the tank's .ic start and the varactors' inner nodes). The PFD is held in reset while cp_en is low and released on the first reference falling edge after cp_en rises. The reference therefore has a lead-in edge a period before the first compared edge, 500 ps behind the feedback edge there, and the pump is enabled a quarter period before that edge's fall. The PFD comes out of reset midway to the first compared edge, with both flip-flops cleared, so each later reference edge is paired with the feedback edge nearest to it, even when the reference leads. vctrl and the filter's zero node start at the preset vctrl.
 
 ## Model comparison
 
-Both step runs last 25 compared edges, and the model is compared with half their difference. model_error_pct is the largest gap between that half difference and `model.pll.phase_step_response` of a Corner fitted from the block measurements above, for the same step (model_step_ps, about 100 ps), as a share of the step. The Corner takes C2 as the filter's own plus the pump's load at the crossover, and the oscillator's load as its varactor branch. A drift that both runs share from the start (the oscillator's, or the loop's static error) cancels in the difference, and the bench also prints half the sum of the two runs over their first eleven edges, which is that common part.
+Both step runs last 25 compared edges, as the model_agreement row asks (at least 25 reference cycles), and the model is compared with half their difference. Over shorter runs the figure reads lower at tt, where the largest gap sits at the 20th edge (see the note on the step runs' length). model_error_pct is the largest gap between that half difference and `model.pll.phase_step_response` of a Corner fitted from the block measurements above, for the same step (model_step_ps, about 100 ps), as a share of the step. The Corner takes C2 as the filter's own plus the pump's load at the crossover, and the oscillator's load as its varactor branch. A drift that both runs share from the start (the oscillator's, or the loop's static error) cancels in the difference, and the bench also prints half the sum of the two runs over their first eleven edges, which is that common part.
 
 For a while the minus run stopped at its eleventh edge and the model was compared with the plus run alone, which saved about 14 reference periods of the whole transistor deck a corner. With the codes of the recentred tail banks the start drift grew, and run C5 read 29.71 / 20.18 / 54.04% on that measure (see the loop-model-start-drift note). The half difference gives 2.79 / 1.86 / 0.73% on the same circuits (runs LC6T, LC6S and LC6F, `signoff sim` of the loop bench on commit 9603741, 2026-12-22).
 
 ## Solver and operating point
 
-Every whole-top deck uses KLU, which ran the transistor deck 1.76 times faster than the default sparse solver with edges identical to 0.001 ps (12 ns at tt, schematic, 2026-12-22). It also sets `.option gmin=1e-11` and starts the TSPC divider's clock input low, because the divider's dynamic nodes otherwise leave the whole top without an operating point at ff (see the loop-ff-operating-point note).
+Every whole-top deck uses KLU, which ran the transistor deck 1.76 times faster than the default sparse solver with edges identical to 0.001 ps (12 ns at tt, schematic, 2026-12-22). The ff step_plus deck of run LP1, with the pulse start in place of the .ic, ran in 624 CPU seconds under KLU and 840 under the default solver, with feedback edges equal to 0.004 ps. A deck that still meets the cosh overflow runs once more without KLU, and the bench prints the count as reruns_without_klu. The decks also set `.option gmin=1e-11` and starts the TSPC divider's clock input low, because the divider's dynamic nodes otherwise leave the whole top without an operating point at ff (see the loop-ff-operating-point note).
 
 ## Results
 
-Every figure here comes from runs L14T, L14S and L14F, which are `signoff sim` of the loop bench at tt, ss and ff on commit 4672392, one after another on 2026-12-22 from 23:35 UTC (schematic, estimated wire loads, stock ngspice 45). The bench ran at each corner with the preset codes of model/presets.py.
+Every figure here comes from runs LP2, LP3 and LP4, which are `signoff sim` of the loop bench at tt, ss and ff on commit 63f8c88, one after another on 2026-12-23 from 17:33 UTC (schematic with the extracted divider, stock ngspice 45). The bench ran at each corner with the preset codes of model/presets.py, and every run started the tank from the current pulse.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, cur code, tail code | 10, 6, 3 | 5, 7, 3 | 16, 1, 3 |
-| oscillator alone at vmid at that band | 3.1908 GHz | 3.2126 GHz | 3.1908 GHz |
-| band step | 26.41 MHz | 30.65 MHz | 22.67 MHz |
-| preset vctrl, KVCO at the lock point | 1.0740 V, 40.33 MHz/V | 0.6172 V, 64.48 MHz/V | 1.0882 V, 49.92 MHz/V |
-| divider delay, fb_clk 10 to 90% | 734.8 ps, 149.2 ps | 989.5 ps, 192.7 ps | 551.2 ps, 118.1 ps |
-| Icp up / dn, PFD reset | 120.65 / 120.74 uA, 184.2 ps | 96.38 / 97.49 uA, 244.2 ps | 149.33 / 146.02 uA, 140.2 ps |
-| R, C1 | 44.00 kOhm, 20.01 pF | 51.52 kOhm, 22.48 pF | 37.09 kOhm, 17.67 pF |
-| C2 at the crossover (filter, pump and oscillator) | 0.538 pF | 0.632 pF | 0.701 pF |
-| oscillator's load: fast, branch, branch R | 0.292 pF, 0.116 pF, 77.4 kOhm | 0.355 pF, 0.166 pF, 76.2 kOhm | 0.345 pF, 0.239 pF, 34.7 kOhm |
-| settling run: start error | 500.32 ps | 500.31 ps | 500.43 ps |
-| settling run: largest error over the last 20 cycles (lock rows) | 1.33 ps | 10.26 ps | 1.04 ps |
-| settling run: static error (mean of the last 20 cycles) | -1.14 ps | -10.04 ps | +0.97 ps |
-| settling run: drift of that mean from the 20 cycles before (lock_settled) | 0.26 ps | 0.29 ps | 0.11 ps |
-| settling run: within 50 ps for good from | 0.77 us | 0.20 us | 0.68 us |
-| step_plus: start error, after ten cycles | 98.98 ps, 70.26 ps | 99.23 ps, 51.68 ps | 98.93 ps, 75.64 ps |
-| step_minus: start error, after ten cycles | -100.98 ps, -35.70 ps | -100.76 ps, -33.58 ps | -100.99 ps, -11.95 ps |
-| vctrl move over ten cycles, plus and minus | +15.1 mV, -58.4 mV | +18.3 mV, -42.6 mV | +11.3 mV, -59.1 mV |
-| count error, correction | 0, 1 | 0, 1 | 0, 1 |
-| half the sum of the two runs, start and cycle 10 | -1.00 ps, +17.28 ps | -0.76 ps, +9.05 ps | -1.03 ps, +31.85 ps |
-| model_error_pct (half difference against the model, 25 cycles) | 3.07% | 1.39% | 0.56% |
+| band, cur code, tail code | 9, 6, 3 | 5, 7, 3 | 15, 1, 3 |
+| oscillator alone at vmid at that band | 3.2007 GHz | 3.1979 GHz | 3.1980 GHz |
+| band step | 26.12 MHz | 30.39 MHz | 22.77 MHz |
+| preset vctrl, KVCO at the lock point | 0.8723 V, 63.89 MHz/V | 0.8736 V, 57.44 MHz/V | 0.9714 V, 54.18 MHz/V |
+| divider delay, fb_clk 10 to 90% | 750.9 ps, 149.2 ps | 1008.7 ps, 192.7 ps | 564.8 ps, 118.2 ps |
+| Icp up / dn, PFD reset | 121.00 / 121.52 uA, 184.2 ps | 96.83 / 98.01 uA, 244.2 ps | 150.11 / 146.47 uA, 140.2 ps |
+| R, C1 | 44.00 kOhm, 25.01 pF | 51.52 kOhm, 28.10 pF | 37.09 kOhm, 22.09 pF |
+| C2 at the crossover (filter, pump and oscillator) | 0.947 pF | 0.740 pF | 1.102 pF |
+| oscillator's load: fast, branch, branch R | 0.427 pF, 0.392 pF, 24.4 kOhm | 0.373 pF, 0.224 pF, 45.3 kOhm | 0.444 pF, 0.525 pF, 16.1 kOhm |
+| settling run: start error | 500.33 ps | 500.31 ps | 500.43 ps |
+| settling run: largest error over the last 20 cycles (lock rows) | 3.80 ps | 7.06 ps | 0.62 ps |
+| settling run: static error (mean of the last 20 cycles) | -3.66 ps | -6.68 ps | +0.49 ps |
+| settling run: drift of that mean from the 20 cycles before (lock_settled) | 0.35 ps | 0.72 ps | 0.28 ps |
+| settling run: within 50 ps for good from | 0.36 us | 0.21 us | 0.54 us |
+| step_plus: start error, after ten cycles | 99.71 ps, 58.49 ps | 98.93 ps, 46.72 ps | 99.89 ps, 66.01 ps |
+| step_minus: start error, after ten cycles | -100.26 ps, -26.96 ps | -101.07 ps, -44.60 ps | -100.03 ps, -32.37 ps |
+| vctrl move over ten cycles, plus and minus | +18.7 mV, -48.5 mV | +14.3 mV, -51.0 mV | +23.2 mV, -50.5 mV |
+| count error, correction (lock_count, lock_correction) | 0, 1 | 0, 1 | 0, 1 |
+| half the sum of the two runs, start and cycle 10 | -0.27 ps, +15.76 ps | -1.07 ps, +1.06 ps | -0.07 ps, +16.82 ps |
+| model_error_pct (model_agreement, 25 edges) | 0.81% | 4.84% | 2.23% |
+| reruns_without_klu | 0 | 0 | 0 |
 
-The divider delay is now traced through the TSPC stages to the falling edge of ck0_raw, on which the divider acts. The earlier trace took the last rising edge of ck0_raw and read one VCO period short (422.5 ps at tt in run C4, against 734.8 ps now and 733.8 ps in the model bench).
+The settling run's last 20 cycles sit on the loop's static error, -3.7 ps at tt, -6.7 ps at ss and +0.5 ps at ff, with the mean moving by under 0.8 ps from the 20 cycles before. The two transistor runs still drift together, by 1 to 17 ps over ten cycles, from the start at the preset vctrl. The half difference cancels that drift. Run C13, with the tank's .ic start, read 0.75 / 4.34 / 2.01% for model_agreement and 0.24 / 0.60 / 0.25 ps for lock_settled.
 
-The settling run now lasts 3.6 us, and its last 20 cycles sit on the loop's static error: -1.1 ps at tt, -10.0 ps at ss and +1.0 ps at ff, with the mean moving by under 0.3 ps from the 20 cycles before. The 1.2 us run of run C6 read 36.29 ps at tt on the zero's slow tail (see the loop-settling-tail note). The ss static error matches the pfdcp bench's static phase error at ss (-11.5 ps in run P3), which comes from the PFD's path skew.
-
-Those figures come from runs L14T, L14S and L14F with C1 of 20 pF. With C1 of 25 pF and the four-slice varactor, run C8 gave 0.35 / 9.37 / 1.14 ps over the last 20 cycles (tt / ss / ff), static errors of -0.18 / -9.02 / -1.09 ps, drifts of 0.45 / 0.53 / 0.37 ps and model errors of 5.10 / 1.28 / 3.15%.
-
-The two transistor runs still drift together, by 9 to 32 ps over ten cycles, from the start at the preset vctrl. The half difference cancels that drift, so model_error_pct stays between 0.6 and 3.1%.
+The divider delay is traced through the TSPC stages to the falling edge of ck0_raw, on which the divider acts (see the loop-divider-delay-edge note). The settling run lasts 3.6 us because a 1.2 us run stops on the zero's slow tail (see the loop-settling-tail note).
 
 ## CPU time
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| tuning and pre-runs (three 25 ns oscillator runs at once, two 27 ns whole-top pre-runs at once) | 186.7 | 181.8 | 202.1 |
-| block runs (pump pulses, AC runs of the filter, pump and oscillator) | 9.8 | 9.5 | 12.7 |
-| settling run (3.6 us, behavioural oscillator and dividers) | 287.4 | 287.2 | 319.3 |
-| step_plus (whole top, 25 cycles) | 548.2 | 555.8 | 649.2 |
-| step_minus (whole top, 25 cycles) | 542.4 | 544.0 | 624.1 |
-| the bench | 1,577.8 | 1,581.7 | 1,812.2 |
+| tuning and pre-runs (three 25 ns oscillator runs at once, two 27 ns whole-top pre-runs at once) | 206.7 | 213.3 | 273.4 |
+| block runs (pump pulses, AC runs of the filter, pump and oscillator) | 10.4 | 16.7 | 15.5 |
+| settling run (3.6 us, behavioural oscillator and dividers) | 357.7 | 395.7 | 352.0 |
+| step_plus (whole top, 25 compared edges) | 722.2 | 730.6 | 679.3 |
+| step_minus (whole top, 25 compared edges) | 734.5 | 789.3 | 715.3 |
+| the bench | 2,034.9 | 2,150.3 | 2,040.7 |
+| wall time | 13.9 min | 15.0 min | 14.2 min |
 
-CPU seconds of runs L14T, L14S and L14F, with other simulations on the machine. The three runs go in parallel, so the bench's wall time is about that of the tuning, the pre-runs and step_plus: 11, 12 and 13 minutes at tt, ss and ff. The longer settling run adds about 160 s a corner, but it still ends before the step runs. These figures move with the machine's speed by up to a factor of two (see the loop-ci-cpu note).
+CPU seconds of runs LP2, LP3 and LP4, with a few other simulations on the machine. The step runs now start as soon as the pre-runs end, beside the block runs, the settling run's pre-run and the settling run, so the bench's wall time is that of the tuning, the pre-runs and the longer step run. Before the change, run LP1 (ff, commit 35a2233) ran both step runs again without KLU and took 2,830 CPU seconds and 45.6 minutes, and run C13 took 1,919 / 1,845 / 2,765 CPU seconds. The bench's `minutes` is 95, twice LP1's 45.6 minutes, so that a bench in which the guard runs both step runs again without KLU, one after the other, still ends in time on a machine twice as slow.
+
+The three corners together take 6,226 CPU seconds, over the 4,200 that the plan gives the loop bench. The step runs take 27 to 29 CPU seconds a reference cycle and hold 25 compared edges, which the model_agreement row asks for (see the note on the step runs' length). These figures move with the machine's speed by up to a factor of two (see the loop-ci-cpu note).
 
 ## Power
 
