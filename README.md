@@ -26,7 +26,7 @@ Every figure in this section comes from run C13 unless its line names another ru
 | vco_low_fallback, vco_high_fallback | at most 3.12, at least 3.28 GHz | 2.697–3.480 / 2.593–3.377 / 2.827–3.608 GHz | schematic with the extracted divider as load, vco bench |
 | vco_overlap_tail, vco_overlap_fallback | at least 20% of a step | 96.4, 95.3 / 62.8, 63.1 / 131.8, 132.9% | schematic with the extracted divider, vco bench (a lower bound where a pair comes from the bank fit) |
 | vco_stress | at most 1.95 V | 1.826 / 1.721 / 1.917 V | schematic with the extracted divider, vco bench at the calibrated codes, every device on the tank nodes, both modes |
-| vco_stress_drift | at most 1.95 V | 1.907 / 1.925 / 1.910 V | schematic with the extracted divider, vco bench, the corner's codes at 1.89 V and -40 °C after the in-lock check |
+| vco_stress_drift | at most 1.95 V | **pending**: the row now judges the calibrated codes unchanged, which calibration is not yet derated for (about 1.977 V at tt by the design review); C13 gave 1.907 / 1.925 / 1.910 V after the in-lock step, which the reworded row no longer counts | schematic with the extracted divider, vco bench, the corner's codes at 1.89 V and -40 °C |
 | vco_tail_gain | at least 0% | 3.81 / 0.47 / 7.49% | schematic with the extracted divider, vco bench, calibration rule on the comparator's measured trips |
 | vco_tail_peak | codes 1 to 6 | 4 / 2 / 4 | schematic with the extracted divider, vco bench |
 | vco_preset | 1 | 1 / 1 / 1 | schematic with the extracted divider, vco bench against model/presets.py |
@@ -136,7 +136,22 @@ make flow                                      # the logic's OpenROAD flow and i
 make check
 ```
 
-This runs the unit tests of the measurement code and the model (pytest), draws the divider's layout with Magic and extracts it (`make layout`), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the sign-off run. `.ci/run` does the same after installing the Python packages. Run C13 took 49 minutes 11 seconds on 8 cores and 222.8 CPU-minutes of sign-off, within the 240 CPU-minutes but over the 30 minutes that CI aims at: the loop bench at ff ran last, with both of its transistor runs repeated without KLU. A 2-core machine would take roughly 115 minutes at C13's speed, close to CI's 120 minutes. Before the divider's fingers were merged in its extracted netlist, run C12 took 290 CPU-minutes (quaddiv-extracted-cpu note). On the morning of 2026-12-22 the same benches ran about twice as slowly as in run C8 (see the loop-ci-cpu note).
+This runs the unit tests of the measurement code and the model (pytest), draws the divider's layout with Magic and extracts it (`make layout`), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the whole sign-off (`== sign-off CPU seconds`). `.ci/run` does the same after installing the Python packages.
+
+The sign-off does not yet fit the plan's 10,800 CPU seconds. Run B1 (`signoff run signoff/montail.toml` on a clean clone of commit 35a2233 with the locked limits copied, 2026-12-23, beside other simulations) took 13,671 CPU seconds and 59 minutes on 8 cores, and the divider's configuration 184 s more. The table gives each bench's CPU seconds there, the plan's cap, and what this change did about it.
+
+| bench | B1, CPU-s (tt + ss + ff) | cap, CPU-s | change |
+|---|---|---|---|
+| loop | 2,276 + 2,076 + 3,245 | 4,200 | the tank starts from a current pulse, so no run is repeated without KLU (reruns_without_klu 0 at every corner in runs LP2 to LP4, 2,035 / 2,150 / 2,041 CPU-s); the step runs keep 25 cycles, which the model_agreement row asks for (loop-step-length note) |
+| vco | 605 + 652 + 547 | 2,000 | none |
+| model | 316 + 266 + 330 | 1,000 | shorter band-fit and phase-noise runs, about 40 s a corner (model-bench-cpu note) |
+| amp, isf | 596, 520 | 1,100 | none |
+| power | 491 | 500 | none |
+| pfdcp, quad, pd, bias, gate, logic, reset, quaddiv | 405, about 770, 280, 59, 64, 58, 0.2, 184 | 1,500 | quad samples skip the range runs (798 to 434 CPU-s), pfdcp's divider search stops at its edge (short-bench-cpu note) |
+| flow | not built | 300 | 192 to 264 CPU-s (runs FL2, FL3) |
+| faults | not built | 200 | about 68 (logic), 45 (bias) and 830 to 1,000 (model bench at three corners) CPU-s in run FT8 |
+
+The loop bench alone still needs about 6,200 CPU seconds, because each transistor step run costs 27 to 29 CPU seconds a reference cycle and the row holds it at 25 cycles. The fault that reaches the model reruns the whole model bench at three corners. So the total stays over 10,800 CPU seconds (pending list, signoff_cpu). signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration. The loop bench's own chain is shorter, because its step runs now start before its block runs. The sign-off has not been run with `-j 2` on this change yet.
 
 The sign-off also plants four faults, each a patch in tests/faults/ that it applies to a copy of the project. Each must make a passing row or check fail.
 
@@ -147,7 +162,7 @@ The sign-off also plants four faults, each a patch in tests/faults/ that it appl
 | montail_vmid_follower_tail | the vmid follower's tail is one 10 uA finger instead of 40 uA | row vmid_settle (bias bench) |
 | montail_filter_resistor_width | the zero resistor's segments are the 0.35 um poly, so R is about 92 kOhm at tt instead of 44 | row bandwidth (model bench) |
 
-In run FT8 (`signoff run signoff/montail.toml --only faults` on 2026-12-23, schematic) the three faults of signoff/montail.toml failed their rows. The logic bench failed calibration_longest_run with tail code 3 against the rule's 4 (about 68 CPU seconds). vmid_settle read 3518 and 5048 ns at tt and ss against 1513 and 2172 ns without the fault and the 2560 ns limit, and 2505 ns at ff (about 45 CPU seconds). The bandwidth read 3.537 / 3.435 / 3.295 MHz (tt / ss / ff) against 2.459 / 2.177 / 2.156 MHz without it and the 2.8 MHz limit, and the model bench took 831 CPU seconds over the three corners, so the faults cost about 1,100 CPU seconds in all. Run on its own, `--only faults` also runs every row once without a fault for comparison, which is most of a whole sign-off. Run FT8 was stopped in that part, so it gave no verdict.
+In run FT8 (`signoff run signoff/montail.toml --only faults` on 2026-12-23, schematic) the three faults of signoff/montail.toml failed their rows. The logic bench failed calibration_longest_run with tail code 3 against the rule's 4 (about 68 CPU seconds). vmid_settle read 3518 and 5048 ns at tt and ss against 1513 and 2172 ns without the fault and the 2560 ns limit, and 2505 ns at ff (about 45 CPU seconds). The bandwidth read 3.537 / 3.435 / 3.295 MHz (tt / ss / ff) against 2.459 / 2.177 / 2.156 MHz without it and the 2.8 MHz limit, and the model bench took 831 CPU seconds over the three corners, so the faults cost about 1,100 CPU seconds in all. Run on its own, `--only faults` also runs every row once without a fault for comparison, which is most of a whole sign-off. Run FT8 was stopped in that part, so it gave no verdict. The logic patch was then written again for the windowed tail-code choice of the flow change, and `signoff sim signoff/montail.toml logic` on a patched clone of commit 8a48bf9 gave 1 failure in 30 cases (82.5 CPU seconds).
 
 ## Files
 
