@@ -331,7 +331,6 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - medium
      - No settle before the step, two equal 25-cycle runs, and the drift scenario inside the vco bench.
      - Each bench prints its CPU seconds. Run C8 took 174.7 CPU-minutes of sign-off in 24 minutes 8 seconds on 8 cores.
-
    * - 54
      - 62
      - Run C13's 13,366 CPU seconds would take about 111 minutes on two cores with perfect packing, and the ff loop bench reran both of its step runs without KLU (1,184 s for one of them).
@@ -344,4 +343,5 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - high
      - A table of caps per bench that adds up to 180 CPU-minutes, each cut named.
      - README, Tests, gives each bench's CPU seconds against its cap. The loop bench cannot meet its cap while model_agreement holds the step runs at 25 cycles (loop-step-length note), and the fault that reaches the model reruns the model bench at three corners (pending list, signoff_cpu).
+
 The same review also saw smaller faults, which are mended. The README gave a stale final band, and doc/blocks.md the pd current of the first loop. Three silent fallbacks (presets, corner and comparator levels) now stop with an error. The loop bench read the divider's delay from the last rising edge of ck0_raw, one VCO period short, and now follows the TSPC stages to the falling edge on which the divider acts (748 / 1007 / 561 ps in run C8). The model and loop benches fitted vctrl's load in two ways, and both now use one fit, in which the VCO alone is the varactor branch and the pump's load joins C2 at the crossover.
