@@ -258,8 +258,8 @@ class Bench:
 
 def kick_source(positive, negative):
     """A current pulse across the tank, which starts at its operating point. An .ic across the tank drove about
-    120 mA into the coil at the first step, where KLU takes its pivot order, and under that order a Newton
-    iterate could overflow the varactor model's cosh."""
+    120 mA into the coil, and in the femtosecond steps of that start KLU's solve could put a Newton iterate out
+    of range of the varactor model's cosh."""
     return f"ikick {positive} {negative} pulse(0 {KICK_CURRENT} {KICK_DELAY:.3e} 20p 20p {KICK_WIDTH:.3e})"
 
 

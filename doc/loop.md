@@ -46,7 +46,7 @@ The settling run's largest time step is 100 ps. At tt, a 120 ns run of the stand
 
 ## Starting the runs
 
-Every run repeats the pre-runs' start-up, so its feedback edges are known before the reference starts. The tank starts at its operating point and is kicked by 8 mA across it for 40 ps after 50 ps, and the quadrature divider starts 20 mV off balance. An .ic of 0.4 V across the tank, used before, drove about 120 mA into the coil at the first step and let a KLU Newton iterate overflow the varactor model's cosh (see the note on the tank's .ic start and the varactors' inner nodes). The PFD is held in reset while cp_en is low and released on the first reference falling edge after cp_en rises. The reference therefore has a lead-in edge a period before the first compared edge, 500 ps behind the feedback edge there, and the pump is enabled a quarter period before that edge's fall. The PFD comes out of reset midway to the first compared edge, with both flip-flops cleared, so each later reference edge is paired with the feedback edge nearest to it, even when the reference leads. vctrl and the filter's zero node start at the preset vctrl.
+Every run repeats the pre-runs' start-up, so its feedback edges are known before the reference starts. The tank starts at its operating point and is kicked by 8 mA across it for 40 ps after 50 ps, and the quadrature divider starts 20 mV off balance. An .ic of 0.4 V across the tank, used before, drove about 120 mA into the coil, and in the short steps of that start a KLU Newton iterate could overflow the varactor model's cosh (see the note on KLU and the varactor model's inner nodes). The PFD is held in reset while cp_en is low and released on the first reference falling edge after cp_en rises. The reference therefore has a lead-in edge a period before the first compared edge, 500 ps behind the feedback edge there, and the pump is enabled a quarter period before that edge's fall. The PFD comes out of reset midway to the first compared edge, with both flip-flops cleared, so each later reference edge is paired with the feedback edge nearest to it, even when the reference leads. vctrl and the filter's zero node start at the preset vctrl.
 
 ## Model comparison
 

@@ -6,7 +6,7 @@ Run C8 (`.ci/run` on a clean clone of commit aba6eba, 2026-12-23) stopped the pd
 
 ## Cause
 
-With pd high the ladder that biases the varactor gates is off, so the gates sit on 20 kOhm feeds to an unpowered tap. The first direct Newton step of the operating point puts one of them hundreds of volts away, outside the range of the kit model's cosh. The transient overflow under KLU in the vco and loop benches has another cause, the varactors' inner nodes under KLU's first pivot order (note on the tank's .ic start and the varactors' inner nodes).
+With pd high the ladder that biases the varactor gates is off, so the gates sit on 20 kOhm feeds to an unpowered tap. The first direct Newton step of the operating point puts one of them hundreds of volts away, outside the range of the kit model's cosh. The transient overflow under KLU in the vco and loop benches has another cause, KLU's solve on the varactor model's inner nodes at femtosecond steps (note on KLU and the varactor model's inner nodes).
 
 ## Fix
 
