@@ -556,10 +556,7 @@ class Bench:
         lines += ["", KLU, "", ".control", "set num_threads=1", "option method=trap", f"save {vectors}"]
         if len(segments) > 1:
             lines += [f"stop when time = {ends[0]:.6e}"]
-        # ngspice's first step is a hundredth of the print step. At 31 fs KLU's solve on the varactor model's
-        # charge node went wrong within the first step and a Newton iterate overflowed the model's cosh, so the
-        # print step is four time steps, which changes no computed point's accuracy.
-        lines += [f"tran {4 * STEP:.4e} {ends[-1]:.6e} {start:.6e} {STEP:.4e}"]
+        lines += [f"tran {STEP / 2:.4e} {ends[-1]:.6e} {start:.6e} {STEP:.4e}"]
         for index, (setting, _) in enumerate(segments[1:], 1):
             lines += [f"alter v{name} dc = {level * vdd}" for name, level in self.controls(setting).items()]
             lines += [f"alter vctrl dc = {setting.vctrl:.6f}"]

@@ -21,10 +21,10 @@ Every failure we traced came at steps of tens of femtoseconds. ngspice's first s
 | tank at its operating point and a current pulse | 0 of 6 | 90 to 103 |
 | the common-mode start at 0.81 V with a print step of 6.25 ps (first step 62.5 fs), 5.2 ns | 0 of 1 | 44 |
 
-The vco bench at ff with the pulse start (run LP6, `signoff sim` on commit c752001) still ran 4 of its 50 decks again without KLU. Two of them, quick decks that start at the operating point, overflowed within the first step of 31 and 62 fs, before the pulse. With a print step of 6.25 or 25 ps they ran under KLU, and the tank's frequency matched the default solver's to 2.2 and 0.06 kHz.
+The vco bench at ff with the pulse start (run LP6, `signoff sim` on commit c752001) still ran 4 of its 50 decks again without KLU. Two of them, quick decks that start at the operating point, overflowed within the first step of 31 and 62 fs, before the pulse. With a print step of 6.25 or 25 ps they ran under KLU, and the tank's frequency matched the default solver's to 2.2 and 0.06 kHz. The whole vco bench at ff with a 25 ps print step (run LP10, a trial not kept) then ran 7 other decks again without KLU, with every row as in LP6, so the first step's length moves the failures among the vco bench's decks rather than removing them.
 
 ## Fix
 
 Every deck that starts the VCO under KLU now leaves the tank at its operating point and starts it with 8 mA for 40 ps after 50 ps, the pulse that the vco bench's sessions already used: the loop bench's tuning runs, pre-runs, step runs, power run and full lock, the oscillator decks of model/blocks.py, the isf bench and the pfdcp bench's oscillator deck. The vco bench drops its common-mode .ic of the tank. The divider keeps its 20 mV start on ip and in. At ff the tank reaches 1.63 V peak differential by 1 ns and 1.80 V by 4 ns, from below, where the .ic start still read 1.85 V at 5 ns.
 
-The full ff step_plus deck with the new start ran under KLU in 624 CPU seconds and under the default solver in 840. The two agree to 0.004 ps on every feedback edge and to 0.16 kHz on the tank frequency over 20 to 60 ns (0.04 kHz later). The loop bench runs LP2, LP3 and LP4 read reruns_without_klu = 0 at tt, ss and ff (see the closed-loop document, Results). The vco bench also writes its print step as four time steps (25 ps), so its first step is 250 fs. Run LP10 (vco bench at ff) gave VCOLP10. The loop, model, isf and pfdcp decks keep the 3.125 ps print step and its 31 fs first step, which the runs above passed with the pulse start, and the rerun without KLU stays in every bench as a counted guard. `signoff sim` of the model bench at ss with the new start (run LP5, commit c752001) printed every row within 1.3% of run C13 (bandwidth 2.159 against 2.177 MHz, least bandwidth over the window 1.041 against 1.042 MHz, still on the pending list), and an oscillator deck of the block runs at tt read 0.14 MHz lower over 4.5 to 9 ns than with the .ic start, on a band step of 26 MHz. The pfdcp bench was not run with the new start.
+The full ff step_plus deck with the new start ran under KLU in 624 CPU seconds and under the default solver in 840. The two agree to 0.004 ps on every feedback edge and to 0.16 kHz on the tank frequency over 20 to 60 ns (0.04 kHz later). The loop bench runs LP2, LP3 and LP4 read reruns_without_klu = 0 at tt, ss and ff (see the closed-loop document, Results). The rerun without KLU stays in every bench as a counted guard. In the loop bench it read 0 at every corner. In the vco bench it still reads 4 at ff with the pulse start (LP6), so the overflow is not removed there, and the vco bench's decks, which change codes in a running oscillator and start short quick runs, need a fix of their own. `signoff sim` of the model bench at ss with the new start (run LP5, commit c752001) printed every row within 1.3% of run C13 (bandwidth 2.159 against 2.177 MHz, least bandwidth over the window 1.041 against 1.042 MHz, still on the pending list), and an oscillator deck of the block runs at tt read 0.14 MHz lower over 4.5 to 9 ns than with the .ic start, on a band step of 26 MHz. With the new start, the isf bench at ff (LP7) gave 0.511 / 2.87 / 1.914 dB for isf_tank, isf_tail and isf_device against 0.521 / 2.904 / 1.913 dB in C13, the power bench at tt (LP9) 32.435 mW against 32.43 mW, and the pfdcp bench at ff (LP8) a ref_spur of -110.38 dBc against -110.4 dBc. LP8's mismatch sample 17 at ff timed out in its phase_search deck, which holds no oscillator and hangs in its operating point when run alone too. That is not from this change and is left open. The vco bench was not run at tt or ss, and the model, isf, pfdcp and power benches at one corner each.

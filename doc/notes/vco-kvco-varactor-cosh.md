@@ -12,4 +12,4 @@ The kit's cap_var_lvt is a charge source with log(cosh((V - vt) / slope)) terms,
 
 The bench runs a deck once more without `.options klu` when ngspice reports this overflow, and prints the number of such reruns (reruns_without_klu). Any other error, or a second failure, still stops the bench. The other benches that start the VCO with KLU (isf, model, loop) can meet the same error with the new varactor.
 
-The overflow was later traced to KLU's solve on the varactor model's inner nodes at time steps of tens of femtoseconds, the first step among them (note on KLU and the varactor model's inner nodes). The vco bench now starts its tank at the operating point, without the common-mode .ic, and takes a print step of four time steps, so that its first step is 250 fs. It keeps the counted rerun as a guard.
+The overflow was later traced to KLU's solve on the varactor model's inner nodes at time steps of tens of femtoseconds, the first step among them (note on KLU and the varactor model's inner nodes). The vco bench now starts its tank at the operating point, without the common-mode .ic, as the loop bench does. That did not remove the overflow here: `signoff sim` of the vco bench at ff (run LP6, 2026-12-23) still ran 4 of its 50 decks again without KLU, so the counted rerun stays.
