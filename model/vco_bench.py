@@ -29,6 +29,7 @@ PARALLEL = 2
 CODES = range(8)
 KICK_CURRENT = 8e-3            # start-up pulse across the tank, about 0.3 V on its 1.3 pF
 KICK_DELAY = 50e-12
+COMMON_START = 0.43           # tank common mode at the start, a share of vdd, near where it runs
 KICK_WIDTH = 40e-12
 DRIFT_VDD = 1.89
 DRIFT_TEMP = -40.0
@@ -523,10 +524,11 @@ class Bench:
         return (code_bits("band", setting.band, 5) | code_bits("tail", setting.tail, 3) | code_bits("cur", setting.cur, 3)
                 | levels | {"fallback": int(setting.fallback), "pd": 0, "amp_strobe": 0})
 
-    def deck(self, segments, saves, vdd, temp, start=0.0):
+    def deck(self, segments, saves, vdd, temp, start=0.0, common=None):
         """One transient that holds each (setting, length) in turn. The first starts from the kick, and each
         later one changes the codes of the running oscillator, as the logic does."""
         first = segments[0][0]
+        common = COMMON_START * vdd if common is None else common
         lines = ["* montail vco with its loads", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{ROOT / name}"' for name in ASSEMBLIES]
         if temp is not None:
@@ -545,11 +547,11 @@ class Bench:
         for pin in ("ck0", "ck90", "ck180", "ck270"):
             lines += [f"xload_{pin} {pin} 0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74"]
 
-        # A charge pulse starts the tank from its operating point. An .ic on the tank instead left the varactor
-        # gates 0.19 V off their taps, which then took about 40 ns to settle through the feeds, and under KLU a common-mode
-        # .ic away from the operating point could let a Newton iterate overflow the varactor model's cosh.
+        # A charge pulse starts the tank from its bias point. An .ic on the tank instead left the varactor gates
+        # 0.19 V off their taps, which then took about 40 ns to settle through the feeds. Without the common-mode .ic
+        # the calibration at tt ended one cur code lower and more decks overflowed the varactor's cosh under KLU.
         lines += ["", "* KICK", f"ikick tankp tankn pulse(0 {KICK_CURRENT} {KICK_DELAY:.3e} 20p 20p {KICK_WIDTH:.3e})",
-                  f".ic v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
+                  f".ic v(tankp)={common:.4f} v(tankn)={common:.4f} v(ip)={vdd - 0.23:.4f} v(in)={vdd - 0.25:.4f}"]
 
         vectors = " ".join(saves)
         ends = np.cumsum([length for _, length in segments])
