@@ -153,6 +153,8 @@ The sign-off does not yet fit the plan's 10,800 CPU seconds. Run B1 (`signoff ru
 
 The loop bench alone still needs about 6,200 CPU seconds, because each transistor step run costs 27 to 29 CPU seconds a reference cycle and the row holds it at 25 cycles. The fault that reaches the model reruns the whole model bench at three corners. So the total stays over 10,800 CPU seconds (pending list, signoff_cpu). signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration. The loop bench's own chain is shorter, because its step runs now start before its block runs. The sign-off has not been run with `-j 2` on this change yet.
 
+Run C14 (`.ci/run` on a clean clone of commit 8a5a90c, 2026-12-23 from 18:42 UTC, 8 cores) printed 15,321 CPU seconds of sign-off. That evening the machine ran slower than during B1 (the amp bench took 274 against 199 CPU seconds a corner). C14 caught all four planted faults, and the three of signoff/montail.toml took 631 s of its faults check. It met the five flow rows. Its vco bench started the tank from the pulse alone and missed vco_preset at tt, so the vco bench's start of run B1 is back (vco-bench-common-mode-start note). The whole sign-off has not been run again since.
+
 The sign-off also plants four faults, each a patch in tests/faults/ that it applies to a copy of the project. Each must make a passing row or check fail.
 
 | patch | fault | caught by |
