@@ -104,7 +104,7 @@ Notes on the table:
 
 The loop is signed off by the specification's two runs at each corner, because the whole transistor lock from a 500 ps start takes 50 CPU-minutes to 1.6 CPU-hours a corner, depending on the machine. The loop bench first measures the band and KVCO near the lock point, the pump's currents, the filter, vctrl's load and the dividers' delays, and fits the sampled model to them. The settling run then simulates the transistor bias, PFD, pump and filter with a behavioural oscillator and dividers fitted to those measurements, from a 500 ps start, for 3.6 us after the pump is enabled, and its last 20 cycles are judged. Two whole transistor runs, started in lock at the preset band, codes and vctrl, take a 100 ps phase step of each sign and last 25 reference cycles each. Their first ten cycles give the count and the sign of the correction, and half their difference, which cancels the drift they share, is compared with the model. doc/loop.md has the method and each run's figures.
 
-In run C13 the loop bench took 1,919 / 1,845 / 2,765 CPU seconds (tt / ss / ff), of which the settling run took 367 to 379 s and the two transistor runs 615 to 653 s each at tt and ss. At ff both transistor runs met the varactor model's cosh overflow under KLU and were run once more with the default solver (868 and 1,184 s, reruns_without_klu = 2), which made that corner the last bench to finish. The model bench took 341 / 307 / 372 s, the vco bench 725 / 773 / 649 s and the power bench 518 s at tt. The amp bench, which holds no divider, took about 15% longer than in run C10, so part of the rise over earlier runs is the machine. The delay from the tank to the feedback edge, through the divider, a converter and the TSPC divider, is 750.9 / 1008.7 / 564.8 ps against 748 / 1007 / 561 ps on the schematic in run C8: the faster latches make up for the wiring. These times move with the machine (see the loop-ci-cpu note). The tank now starts at its operating point from a current pulse, which removed that overflow, and the step runs start before the block runs. `signoff sim` of the loop bench on commit 63f8c88 (runs LP2, LP3 and LP4, 2026-12-23) took 2,035 / 2,150 / 2,041 CPU seconds and 14 to 15 minutes a corner, with reruns_without_klu = 0 at every corner. That is still over the loop bench's CPU cap, because the model_agreement row holds the step runs at 25 cycles (doc/loop.md, CPU time).
+In run C13 the loop bench took 1,919 / 1,845 / 2,765 CPU seconds (tt / ss / ff), of which the settling run took 367 to 379 s and the two transistor runs 615 to 653 s each at tt and ss. At ff both transistor runs met the varactor model's cosh overflow under KLU and were run once more with the default solver (868 and 1,184 s, reruns_without_klu = 2), which made that corner the last bench to finish. The model bench took 341 / 307 / 372 s, the vco bench 725 / 773 / 649 s and the power bench 518 s at tt. The amp bench, which holds no divider, took about 15% longer than in run C10, so part of the rise over earlier runs is the machine. The delay from the tank to the feedback edge, through the divider, a converter and the TSPC divider, is 750.9 / 1008.7 / 564.8 ps against 748 / 1007 / 561 ps on the schematic in run C8: the faster latches make up for the wiring. These times move with the machine (see the loop-ci-cpu note). The tank now starts at its operating point from a current pulse, and the step runs start before the block runs. That start removed the overflow in runs LP2 to LP4 and in run C15, but not everywhere: in run LT1 (`signoff sim` of the loop bench at tt on commit d6c8b3f, later on the same day) both step runs stopped at their first time point under KLU and ran again with the default solver, 1,908 CPU seconds in all (loop-step-cpu note, pending list, vco_cosh_reruns). `signoff sim` of the loop bench on commit 63f8c88 (runs LP2, LP3 and LP4, 2026-12-23) took 2,035 / 2,150 / 2,041 CPU seconds and 14 to 15 minutes a corner, with reruns_without_klu = 0 at every corner. That is still over the loop bench's CPU cap, because the model_agreement row holds the step runs at 25 cycles (doc/loop.md, CPU time).
 
 The whole transistor lock from a 500 ps start, `make lock-full CORNER=tt` (run LX2, on a copy of commit 9bd3f1f, with the circuits and tt codes before the tail banks were recentred), started 500.89 ps from lock, was within 50 ps for good from 0.93 us and ended with 44.40 ps over its last 20 cycles (mean 38.55 ps). It took 2,990 CPU seconds and 52 minutes on one thread. It has not been run on the present circuits.
 
@@ -138,22 +138,22 @@ make check
 
 This runs the unit tests of the measurement code and the model (pytest), draws the divider's layout with Magic and extracts it (`make layout`), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the whole sign-off (`== sign-off CPU seconds`). `.ci/run` does the same after installing the Python packages.
 
-The sign-off does not yet fit the plan's 10,800 CPU seconds. Run B1 (`signoff run signoff/montail.toml` on a clean clone of commit 35a2233 with the locked limits copied, 2026-12-23, beside other simulations) took 13,671 CPU seconds and 59 minutes on 8 cores, and the divider's configuration 184 s more. The table gives each bench's CPU seconds there, the plan's cap, and what this change did about it.
+The sign-off does not fit the plan's 10,800 CPU seconds, and it does not fit two cores (pending list, signoff_cpu). Run C15 is `.ci/run` on a clean clone of commit f2eacd0 (2026-12-23, 22:08 to 23:10 UTC, empty HOME, CI=true), pinned to six of the eight cores while the `-j 2` run J1 had the other two. It passed (SIGNOFF OPEN for signoff/montail.toml with every failure on the pending list, SIGNOFF PASS for signoff/quad_div.toml) in 62 minutes and printed 18,118 CPU seconds of sign-off. The machine was loaded 10 to 15 deep on 8 cores, and CPU seconds grow under such a load: the loop bench's settling run took 560 to 577 CPU seconds in C15 against 287 to 373 s in runs of the loop bench alone on the same day (runs LT1, S10T, B625S). Run B1 (`signoff run signoff/montail.toml` on a clean clone of commit 35a2233, beside other simulations) took 13,671 CPU seconds and 59 minutes on 8 cores. The table gives each bench's CPU seconds and its longest wall time in C15 against the plan's cap and the bench's time limit. Command benches print their CPU seconds; for deck benches, which run one ngspice thread a run, the sum of the runs' wall times stands in.
 
-| bench | B1, CPU-s (tt + ss + ff) | cap, CPU-s | change |
-|---|---|---|---|
-| loop | 2,276 + 2,076 + 3,245 | 4,200 | the tank starts from a current pulse, so no run is repeated without KLU (reruns_without_klu 0 at every corner in runs LP2 to LP4, 2,035 / 2,150 / 2,041 CPU-s); the step runs keep 25 cycles, which the model_agreement row asks for (loop-step-length note) |
-| vco | 605 + 652 + 547 | 2,000 | none |
-| model | 316 + 266 + 330 | 1,000 | shorter band-fit and phase-noise runs, about 40 s a corner (model-bench-cpu note) |
-| amp, isf | 596, 520 | 1,100 | none |
-| power | 491 | 500 | none |
-| pfdcp, quad, pd, bias, gate, logic, reset, quaddiv | 405, about 770, 280, 59, 64, 58, 0.2, 184 | 1,500 | quad samples skip the range runs (798 to 434 CPU-s), pfdcp's divider search stops at its edge (short-bench-cpu note) |
-| flow | not built | 300 | 192 to 264 CPU-s (runs FL2, FL3) |
-| faults | not built | 200 | about 68 (logic), 45 (bias) and 830 to 1,000 (model bench at three corners) CPU-s in run FT8 |
+| bench | C15, CPU-s (tt + ss + ff, or all runs) | B1, CPU-s | cap, CPU-s | C15 longest wall, min | minutes |
+|---|---|---|---|---|---|
+| loop | 2,789 + 2,695 + 2,850 | 2,276 + 2,076 + 3,245 | 4,200 | 30.5 | 95 |
+| vco | 893 + 950 + 827 | 605 + 652 + 547 | 2,000 | 14.7 | 50 |
+| model | 433 + 396 + 409 | 316 + 266 + 330 | 1,000 | 15.1 | 60 |
+| amp, isf | 778, 989 | 596, 520 | 1,100 | 4.5, 6.6 | 20, 40 |
+| power | 612 | 491 | 500 | 18.1 | 90 |
+| pfdcp, quad, pd, bias, gate, logic, reset | 514, about 506, 426, 73, 83, 85, 0.2 | 405, about 770, 280, 59, 64, 58, 0.2 | 1,500 | 1.1 (pfdcp), 3.4 (a pd run), 2.9 (logic) | 40 (pfdcp), 30 a deck run, 20 (logic), 5 (reset) |
+| flow | 244 | not built | 300 | 5.4 | 20 |
+| faults | about 900: the model bench at three corners 772, logic 63, the bias decks | not built | 200 | 627 s for the three | |
 
-The loop bench alone still needs about 6,200 CPU seconds, because each transistor step run costs 27 to 29 CPU seconds a reference cycle and the row holds it at 25 cycles. The fault that reaches the model reruns the whole model bench at three corners. So the total stays over 10,800 CPU seconds (pending list, signoff_cpu). signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration. The loop bench's own chain is shorter, because its step runs now start before its block runs. The sign-off has not been run with `-j 2` on this change yet.
+Every bench's time limit is more than twice its longest wall time in C15. The isf bench's oscillator decks now run on the default solver, since a phase-noise run of the model bench overflowed the varactor's cosh under KLU in the CI run before C15 (isf-default-solver note); that costs the isf bench about 80 CPU seconds a corner. Three attempts on the CPU total are recorded: the tank's pulse start with the step runs first (varactor-cosh-tank-start note), shorter runs in the short benches and the model bench (short-bench-cpu and model-bench-cpu notes), and a 10 ps largest step in the loop bench, which cut its CPU by about a third but moved the lock point by 0.1 V of vctrl and was not kept (loop-step-cpu note). The loop bench needs about 6,000 CPU seconds on an unloaded day, because the model_agreement row holds its two whole transistor step runs at 25 cycles, and the fault that reaches the model reruns the model bench at three corners. signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration.
 
-Run C14 (`.ci/run` on a clean clone of commit 8a5a90c, 2026-12-23 from 18:42 UTC, 8 cores) printed 15,321 CPU seconds of sign-off. That evening the machine ran slower than during B1 (the amp bench took 274 against 199 CPU seconds a corner). C14 caught all four planted faults, and the three of signoff/montail.toml took 631 s of its faults check. It met the five flow rows. Its vco bench started the tank from the pulse alone and missed vco_preset at tt, so the vco bench's start of run B1 is back (vco-bench-common-mode-start note). The whole sign-off has not been run again since.
+Run J1 is the same sign-off with two cores: `signoff run -j 2` on each configuration, on a clean clone of commit f2eacd0 with the layout built first, pinned to two of the eight cores (taskset), from 22:08 to 00:20 UTC on 2026-12-23; its first 62 minutes ran beside run C15 on the other six. It took 132 minutes (7,933 s) and 15,013 CPU seconds, against 62 minutes on six to eight cores in C15, and over the 105 minutes that a two-core machine allows inside CI's 120. Its spec check of signoff/montail.toml took 116 minutes, its faults 15 minutes and the divider's configuration under 2. The loop bench took 2,096 / 1,958 / 1,955 CPU seconds (tt / ss / ff) and reran 0 / 3 / 1 runs without KLU. Both runs ended SIGNOFF OPEN for signoff/montail.toml and SIGNOFF PASS for signoff/quad_div.toml, with the same rows open.
 
 The sign-off also plants four faults, each a patch in tests/faults/ that it applies to a copy of the project. Each must make a passing row or check fail.
 
@@ -164,7 +164,7 @@ The sign-off also plants four faults, each a patch in tests/faults/ that it appl
 | montail_vmid_follower_tail | the vmid follower's tail is one 10 uA finger instead of 40 uA | row vmid_settle (bias bench) |
 | montail_filter_resistor_width | the zero resistor's segments are the 0.35 um poly, so R is about 92 kOhm at tt instead of 44 | row bandwidth (model bench) |
 
-In run FT8 (`signoff run signoff/montail.toml --only faults` on 2026-12-23, schematic) the three faults of signoff/montail.toml failed their rows. The logic bench failed calibration_longest_run with tail code 3 against the rule's 4 (about 68 CPU seconds). vmid_settle read 3518 and 5048 ns at tt and ss against 1513 and 2172 ns without the fault and the 2560 ns limit, and 2505 ns at ff (about 45 CPU seconds). The bandwidth read 3.537 / 3.435 / 3.295 MHz (tt / ss / ff) against 2.459 / 2.177 / 2.156 MHz without it and the 2.8 MHz limit, and the model bench took 831 CPU seconds over the three corners, so the faults cost about 1,100 CPU seconds in all. Run on its own, `--only faults` also runs every row once without a fault for comparison, which is most of a whole sign-off. Run FT8 was stopped in that part, so it gave no verdict. The logic patch was then written again for the windowed tail-code choice of the flow change, and `signoff sim signoff/montail.toml logic` on a patched clone of commit 8a48bf9 gave 1 failure in 30 cases (82.5 CPU seconds).
+Run C15 caught all four. The logic bench failed calibration_longest_run (1 failure, 63 CPU seconds). vmid_settle read 3518 / 5048 / 2505 ns (tt / ss / ff) against 1513 / 2172 / 1052 ns without the fault and the 2560 ns limit. The bandwidth read 3.549 / 3.427 / 3.287 MHz against 2.470 / 2.158 / 2.145 MHz without it and the 2.8 MHz limit, and the model bench took 772 CPU seconds over the three corners. The faults check of signoff/montail.toml took 627 s of wall time, and the divider's layout fault was caught by LVS in signoff/quad_div.toml (7 s).
 
 ## Files
 

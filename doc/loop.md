@@ -106,6 +106,8 @@ CPU seconds of runs LP2, LP3 and LP4, with a few other simulations on the machin
 
 The three corners together take 6,226 CPU seconds, over the 4,200 that the plan gives the loop bench. The step runs take 27 to 29 CPU seconds a reference cycle and hold 25 compared edges, which the model_agreement row asks for (see the note on the step runs' length). These figures move with the machine's speed by up to a factor of two (see the loop-ci-cpu note).
 
+In run C15 (`.ci/run` on a clean clone of commit f2eacd0, six cores loaded 10 to 15 deep) the bench took 2,789 / 2,695 / 2,850 CPU seconds and 30 minutes a corner, with reruns_without_klu = 0: the settling run 577 / 563 / 559 s and each step run 908 to 947 s, about half as much again as in LP2 to LP4, because of the load. A 10 ps largest step, in place of 6.25 ps, cut the bench to 1,289 CPU seconds at ss but moved the lock point by 0.1 V of vctrl, so it was not kept (loop-step-cpu note).
+
 ## Power
 
 The `power` bench (`python3 -m model.loop --power`) tunes as above with the outputs enabled, starts the whole transistor PLL in lock with every output enabled into 100 fF, runs 60 ns after the pump is enabled, and averages the supply current over the last 40 ns (four reference periods). It prints total_mw, supply_ma, supply_drift_pct (the second half of that window against the first) and cpu_s. In run C4 it drew 29.145 mW at tt (16.19 mA), with a drift of -0.011% between the halves and 1.69 ps of phase error, in 497 CPU seconds (364 in C3). A 120 ns run averaged over its last 50 ns gave the same 29.14 mW (run LP of the morning).

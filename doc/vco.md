@@ -193,6 +193,18 @@ Coverage is taken at the calibrated cur and tail code at both ends of the pump w
 
 `make curves CORNER=tt` runs the bench with --curves, which then sweeps every cur code in fallback and at every tail code at the search band and vmid, settled, and writes curves.json (the amplitudes and frequencies, the measured trips, the top code, the calibration and the coverage) in the run folder.
 
+## Drift with temperature at held codes
+
+The loop must hold lock while the die's temperature moves with band and codes fixed. We reran three of run C15's vco bench decks (`.ci/run` on commit f2eacd0, 2026-12-23; the VCO with its bias, comparator, drawn divider with extracted capacitance, and converters) with only the temperature changed: each corner's process and supply, its calibrated cur and tail codes, its lock band, vctrl at the bench's preset, 20 ns from the bench's start, frequency read over 12 to 20 ns. At tt and 105 C the run overflowed the varactor model's cosh under KLU and was run with the default solver.
+
+| corner (process, supply, codes, band, vctrl) | -40 C | 27 C | 105 C | drift from -40 to 105 C |
+|---|---|---|---|---|
+| tt, 1.8 V, cur 6, tail 3, band 9, 0.900 V | 3228.89 MHz | 3200.90 MHz | 3171.87 MHz | -57.0 MHz |
+| ss, 1.71 V, cur 7, tail 3, band 5, 0.855 V | 3272.59 MHz | 3234.77 MHz | 3199.03 MHz | -73.6 MHz |
+| ff, 1.89 V, cur 1, tail 3, band 15, 0.945 V | 3197.99 MHz | 3173.50 MHz | 3146.09 MHz | -51.9 MHz |
+
+At the loop bench's KVCO near the lock point in run C15 (63.9 / 57.5 / 54.2 MHz/V at tt / ss / ff) that is 0.89 / 1.28 / 0.96 V of vctrl, and more where KVCO falls over the window, against a lock window of vmid +- 0.35 V, so a loop calibrated at one end of the range loses lock before it reaches the other. The slow tuning path that will carry this drift is not built yet (pending list, temperature_track). These runs are decks run by hand, not a bench of the sign-off, and the supply was held at each corner's value.
+
 ## Open items
 
 - The cur step turns segments of the mirror on against its diode and dips the core current for tens of nanoseconds (see the note on the cur step). The bench starts afresh at every cur code, so its figures do not show it, but the logic's check in lock lowers cur in a running, locked loop.
