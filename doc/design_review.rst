@@ -336,12 +336,12 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - Run C13's 13,366 CPU seconds would take about 111 minutes on two cores with perfect packing, and the ff loop bench reran both of its step runs without KLU (1,184 s for one of them).
      - high
      - The tank starts from its operating point by a current pulse, and the oscillator decks of the ISF code run on the default solver. The loop bench starts its step runs first, and the bench time limits are at least twice their wall time on a slow day.
-     - The loop bench prints reruns_without_klu: 0 at every corner in runs LP2 to LP4 and C15, 2 at tt in run LT1, so the overflow is not removed on every machine (pending list, vco_cosh_reruns). Every time limit is more than twice its bench's wall time in run C15. The sign-off took 18,118 CPU seconds in C15 on a loaded machine, over 10,800 s, and the two-core run J1 took 132 minutes, over 105 (pending list, signoff_cpu).
+     - The loop bench prints reruns_without_klu: 0 at every corner in runs LP2 to LP4 and C15, 2 at tt in run LT1, so the overflow is not removed on every machine (pending list, vco_cosh_reruns). Every time limit is more than twice its bench's wall time in runs C15 and C16. The sign-off took 14,053 CPU seconds in C16 (18,118 in C15 on a loaded machine), over 10,800 s, and the two-core run J1 took 132 minutes, over 105 (pending list, signoff_cpu).
    * - 55
      - 68
      - The CPU budget did not close. The named cuts leave about 189 CPU-minutes against 150, before the flow, the faults and the new rows.
      - high
      - A table of caps per bench that adds up to 180 CPU-minutes, each cut named.
-     - README, Tests, gives each bench's CPU seconds in run C15 against its cap. The loop bench cannot meet its cap while model_agreement holds the step runs at 25 cycles (loop-step-length note) and a longer time step moves its lock point (loop-step-cpu note), and the fault that reaches the model reruns the model bench at three corners (pending list, signoff_cpu).
+     - README, Tests, gives each bench's CPU seconds in run C16 against its cap. The loop bench cannot meet its cap while model_agreement holds the step runs at 25 cycles (loop-step-length note) and a longer time step moves its lock point (loop-step-cpu note), and the fault that reaches the model reruns the model bench at three corners (pending list, signoff_cpu).
 
 The same review also saw smaller faults, which are mended. The README gave a stale final band, and doc/blocks.md the pd current of the first loop. Three silent fallbacks (presets, corner and comparator levels) now stop with an error. The loop bench read the divider's delay from the last rising edge of ck0_raw, one VCO period short, and now follows the TSPC stages to the falling edge on which the divider acts (748 / 1007 / 561 ps in run C8). The model and loop benches fitted vctrl's load in two ways, and both now use one fit, in which the VCO alone is the varactor branch and the pump's load joins C2 at the crossover.

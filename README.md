@@ -138,20 +138,20 @@ make check
 
 This runs the unit tests of the measurement code and the model (pytest), draws the divider's layout with Magic and extracts it (`make layout`), then `signoff run` whole on each configuration in `signoff/` (signoff/montail.toml and the divider's own signoff/quad_div.toml), then prints `signoff/pending`. It also prints the CPU seconds of the whole sign-off (`== sign-off CPU seconds`). `.ci/run` does the same after installing the Python packages.
 
-The sign-off does not fit the plan's 10,800 CPU seconds, and it does not fit two cores (pending list, signoff_cpu). Run C15 is `.ci/run` on a clean clone of commit f2eacd0 (2026-12-23, 22:08 to 23:10 UTC, empty HOME, CI=true), pinned to six of the eight cores while the `-j 2` run J1 had the other two. It passed (SIGNOFF OPEN for signoff/montail.toml with every failure on the pending list, SIGNOFF PASS for signoff/quad_div.toml) in 62 minutes and printed 18,118 CPU seconds of sign-off. The machine was loaded 10 to 15 deep on 8 cores, and CPU seconds grow under such a load: the loop bench's settling run took 560 to 577 CPU seconds in C15 against 287 to 373 s in runs of the loop bench alone on the same day (runs LT1, S10T, B625S). Run B1 (`signoff run signoff/montail.toml` on a clean clone of commit 35a2233, beside other simulations) took 13,671 CPU seconds and 59 minutes on 8 cores. The table gives each bench's CPU seconds and its longest wall time in C15 against the plan's cap and the bench's time limit. Command benches print their CPU seconds; for deck benches, which run one ngspice thread a run, the sum of the runs' wall times stands in.
+The sign-off does not fit the plan's 10,800 CPU seconds, and it does not fit two cores (pending list, signoff_cpu). Run C16 is `.ci/run` on a clean clone of commit d60a53e (2026-12-23/24, 00:22 to 01:03 UTC, empty HOME, CI=true, 8 cores, no other simulations on the machine). It passed (SIGNOFF OPEN for signoff/montail.toml with every failure on the pending list, SIGNOFF PASS for signoff/quad_div.toml) in 41 minutes and printed 14,053 CPU seconds of sign-off. Run C15, the same on commit f2eacd0 (22:08 to 23:10 UTC), was pinned to six cores while the `-j 2` run J1 had the other two; loaded 10 to 15 deep, it took 62 minutes and 18,118 CPU seconds, because CPU seconds grow under such a load (the loop bench's settling run took 560 to 577 CPU seconds there against 287 to 373 s otherwise). The table gives each bench's CPU seconds in C16, and its longest wall time in C15 and C16, against the plan's cap and the bench's time limit. Command benches print their CPU seconds; for deck benches, which run one ngspice thread a run, the sum of the runs' wall times stands in.
 
-| bench | C15, CPU-s (tt + ss + ff, or all runs) | B1, CPU-s | cap, CPU-s | C15 longest wall, min | minutes |
+| bench | C16, CPU-s (tt + ss + ff, or all runs) | B1, CPU-s | cap, CPU-s | longest wall, min (C15 / C16) | minutes |
 |---|---|---|---|---|---|
-| loop | 2,789 + 2,695 + 2,850 | 2,276 + 2,076 + 3,245 | 4,200 | 30.5 | 95 |
-| vco | 893 + 950 + 827 | 605 + 652 + 547 | 2,000 | 14.7 | 50 |
-| model | 433 + 396 + 409 | 316 + 266 + 330 | 1,000 | 15.1 | 60 |
-| amp, isf | 778, 989 | 596, 520 | 1,100 | 4.5, 6.6 | 20, 40 |
-| power | 612 | 491 | 500 | 18.1 | 90 |
-| pfdcp, quad, pd, bias, gate, logic, reset | 514, about 506, 426, 73, 83, 85, 0.2 | 405, about 770, 280, 59, 64, 58, 0.2 | 1,500 | 1.1 (pfdcp), 3.4 (a pd run), 2.9 (logic) | 40 (pfdcp), 30 a deck run, 20 (logic), 5 (reset) |
-| flow | 244 | not built | 300 | 5.4 | 20 |
-| faults | about 900: the model bench at three corners 772, logic 63, the bias decks | not built | 200 | 627 s for the three | |
+| loop | 2,069 + 2,023 + 2,224 | 2,276 + 2,076 + 3,245 | 4,200 | 30.5 / 19.7 | 95 |
+| vco | 672 + 707 + 612 | 605 + 652 + 547 | 2,000 | 14.7 / 11.0 | 50 |
+| model | 298 + 265 + 336 | 316 + 266 + 330 | 1,000 | 15.1 / 10.3 | 60 |
+| amp, isf | 677, 696 | 596, 520 | 1,100 | 4.5 / 4.0, 6.6 / 5.1 | 20, 40 |
+| power | 445 | 491 | 500 | 18.1 / 11.8 | 90 |
+| pfdcp, quad, pd, bias, gate, logic, reset | 406, about 413, 250, 67, 61, 63, 0.2 | 405, about 770, 280, 59, 64, 58, 0.2 | 1,500 | 1.1 (pfdcp), 3.4 (a pd run), 2.9 (logic) in C15 | 40 (pfdcp), 30 a deck run, 20 (logic), 5 (reset) |
+| flow | 240 | not built | 300 | 5.4 / 4.5 | 20 |
+| faults | about 980: the model bench at three corners 849, logic 65, the bias decks | not built | 200 | 627 s / 659 s for the three | |
 
-Every bench's time limit is more than twice its longest wall time in C15. The isf bench's oscillator decks now run on the default solver, since a phase-noise run of the model bench overflowed the varactor's cosh under KLU in the CI run before C15 (isf-default-solver note); that costs the isf bench about 80 CPU seconds a corner. Three attempts on the CPU total are recorded: the tank's pulse start with the step runs first (varactor-cosh-tank-start note), shorter runs in the short benches and the model bench (short-bench-cpu and model-bench-cpu notes), and a 10 ps largest step in the loop bench, which cut its CPU by about a third but moved the lock point by 0.1 V of vctrl and was not kept (loop-step-cpu note). The loop bench needs about 6,000 CPU seconds on an unloaded day, because the model_agreement row holds its two whole transistor step runs at 25 cycles, and the fault that reaches the model reruns the model bench at three corners. signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration.
+The loop bench reran 0 / 1 / 0 runs without KLU in C16 (tt / ss / ff). Every bench's time limit is more than twice its longest wall time in C15 and in C16. The isf bench's oscillator decks now run on the default solver, since a phase-noise run of the model bench overflowed the varactor's cosh under KLU in the CI run before C15 (isf-default-solver note); that costs the isf bench about 80 CPU seconds a corner. Three attempts on the CPU total are recorded: the tank's pulse start with the step runs first (varactor-cosh-tank-start note), shorter runs in the short benches and the model bench (short-bench-cpu and model-bench-cpu notes), and a 10 ps largest step in the loop bench, which cut its CPU by about a third but moved the lock point by 0.1 V of vctrl and was not kept (loop-step-cpu note). The loop bench needs about 6,000 CPU seconds on an unloaded day, because the model_agreement row holds its two whole transistor step runs at 25 cycles, and the fault that reaches the model reruns the model bench at three corners. signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration.
 
 Run J1 is the same sign-off with two cores: `signoff run -j 2` on each configuration, on a clean clone of commit f2eacd0 with the layout built first, pinned to two of the eight cores (taskset), from 22:08 to 00:20 UTC on 2026-12-23; its first 62 minutes ran beside run C15 on the other six. It took 132 minutes (7,933 s) and 15,013 CPU seconds, against 62 minutes on six to eight cores in C15, and over the 105 minutes that a two-core machine allows inside CI's 120. Its spec check of signoff/montail.toml took 116 minutes, its faults 15 minutes and the divider's configuration under 2. The loop bench took 2,096 / 1,958 / 1,955 CPU seconds (tt / ss / ff) and reran 0 / 3 / 1 runs without KLU. Both runs ended SIGNOFF OPEN for signoff/montail.toml and SIGNOFF PASS for signoff/quad_div.toml, with the same rows open.
 
@@ -164,7 +164,7 @@ The sign-off also plants four faults, each a patch in tests/faults/ that it appl
 | montail_vmid_follower_tail | the vmid follower's tail is one 10 uA finger instead of 40 uA | row vmid_settle (bias bench) |
 | montail_filter_resistor_width | the zero resistor's segments are the 0.35 um poly, so R is about 92 kOhm at tt instead of 44 | row bandwidth (model bench) |
 
-Run C15 caught all four. The logic bench failed calibration_longest_run (1 failure, 63 CPU seconds). vmid_settle read 3518 / 5048 / 2505 ns (tt / ss / ff) against 1513 / 2172 / 1052 ns without the fault and the 2560 ns limit. The bandwidth read 3.549 / 3.427 / 3.287 MHz against 2.470 / 2.158 / 2.145 MHz without it and the 2.8 MHz limit, and the model bench took 772 CPU seconds over the three corners. The faults check of signoff/montail.toml took 627 s of wall time, and the divider's layout fault was caught by LVS in signoff/quad_div.toml (7 s).
+Run C15 caught all four, and so did run C16. The logic bench failed calibration_longest_run (1 failure, 63 CPU seconds). vmid_settle read 3518 / 5048 / 2505 ns (tt / ss / ff) against 1513 / 2172 / 1052 ns without the fault and the 2560 ns limit. The bandwidth read 3.549 / 3.427 / 3.287 MHz against 2.470 / 2.158 / 2.145 MHz without it and the 2.8 MHz limit, and the model bench took 772 CPU seconds over the three corners. The faults check of signoff/montail.toml took 627 s of wall time, and the divider's layout fault was caught by LVS in signoff/quad_div.toml (7 s).
 
 ## Files
 
