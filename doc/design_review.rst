@@ -336,7 +336,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - Run C13's 13,366 CPU seconds would take about 111 minutes on two cores with perfect packing, and the ff loop bench reran both of its step runs without KLU (1,184 s for one of them).
      - high
      - The tank starts from its operating point by a current pulse, and the oscillator decks of the ISF code run on the default solver. The loop bench starts its step runs first, and the bench time limits are at least twice their wall time on a slow day.
-     - The loop bench prints reruns_without_klu: 0 at every corner in runs LP2 to LP4 and C15, 2 at tt in run LT1, so the overflow is not removed on every machine (pending list, vco_cosh_reruns). Every time limit is more than twice its bench's wall time in runs C15 and C16. The sign-off took 14,053 CPU seconds in C16 (18,118 in C15 on a loaded machine), over 10,800 s, and the two-core run J1 took 132 minutes, over 105 (pending list, signoff_cpu).
+     - The loop bench prints reruns_without_klu: 0 at every corner in runs LP2 to LP4 and C15, 2 at tt in run LT1, 1 at ss in run C16 and 0 / 3 / 1 in run J1, so the overflow is not removed on every machine (pending list, vco_cosh_reruns). Every time limit is more than twice its bench's wall time in runs C15 and C16. The sign-off took 14,053 CPU seconds in C16 (18,118 in C15 on a loaded machine), over 10,800 s, and the two-core run J1 took 132 minutes, over 105 (pending list, signoff_cpu).
    * - 55
      - 68
      - The CPU budget did not close. The named cuts leave about 189 CPU-minutes against 150, before the flow, the faults and the new rows.

@@ -604,7 +604,8 @@ class Oscillator:
         # The default solver, not KLU: under KLU the varactor model's inner nodes can take a wrong Newton iterate
         # at the start's femtosecond steps and overflow its cosh, on one machine and not another (an ff phase-noise
         # run in CI did; varactor-cosh-tank-start and isf-default-solver notes). These decks hold the oscillator
-        # and its loads alone, where the default solver costs about 15% more (8.8 against 7.6 s at ff, 10 ns).
+        # and its loads alone: a 10 ns phase-noise run costs 8.8 against 7.6 CPU-s at ff, the isf bench about
+        # 60 CPU-s a corner more.
         lines += ["", ".control", "set num_threads=1", "option method=trap", f"save {names}",
                   f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata waves.data {names}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"

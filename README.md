@@ -104,7 +104,7 @@ Notes on the table:
 
 The loop is signed off by the specification's two runs at each corner, because the whole transistor lock from a 500 ps start takes 50 CPU-minutes to 1.6 CPU-hours a corner, depending on the machine. The loop bench first measures the band and KVCO near the lock point, the pump's currents, the filter, vctrl's load and the dividers' delays, and fits the sampled model to them. The settling run then simulates the transistor bias, PFD, pump and filter with a behavioural oscillator and dividers fitted to those measurements, from a 500 ps start, for 3.6 us after the pump is enabled, and its last 20 cycles are judged. Two whole transistor runs, started in lock at the preset band, codes and vctrl, take a 100 ps phase step of each sign and last 25 reference cycles each. Their first ten cycles give the count and the sign of the correction, and half their difference, which cancels the drift they share, is compared with the model. doc/loop.md has the method and each run's figures.
 
-In run C13 the loop bench took 1,919 / 1,845 / 2,765 CPU seconds (tt / ss / ff), of which the settling run took 367 to 379 s and the two transistor runs 615 to 653 s each at tt and ss. At ff both transistor runs met the varactor model's cosh overflow under KLU and were run once more with the default solver (868 and 1,184 s, reruns_without_klu = 2), which made that corner the last bench to finish. The model bench took 341 / 307 / 372 s, the vco bench 725 / 773 / 649 s and the power bench 518 s at tt. The amp bench, which holds no divider, took about 15% longer than in run C10, so part of the rise over earlier runs is the machine. The delay from the tank to the feedback edge, through the divider, a converter and the TSPC divider, is 750.9 / 1008.7 / 564.8 ps against 748 / 1007 / 561 ps on the schematic in run C8: the faster latches make up for the wiring. These times move with the machine (see the loop-ci-cpu note). The tank now starts at its operating point from a current pulse, and the step runs start before the block runs. That start removed the overflow in runs LP2 to LP4 and in run C15, but not everywhere: in run LT1 (`signoff sim` of the loop bench at tt on commit d6c8b3f, later on the same day) both step runs stopped at their first time point under KLU and ran again with the default solver, 1,908 CPU seconds in all (loop-step-cpu note, pending list, vco_cosh_reruns). `signoff sim` of the loop bench on commit 63f8c88 (runs LP2, LP3 and LP4, 2026-12-23) took 2,035 / 2,150 / 2,041 CPU seconds and 14 to 15 minutes a corner, with reruns_without_klu = 0 at every corner. That is still over the loop bench's CPU cap, because the model_agreement row holds the step runs at 25 cycles (doc/loop.md, CPU time).
+In run C13 the loop bench took 1,919 / 1,845 / 2,765 CPU seconds (tt / ss / ff), of which the settling run took 367 to 379 s and the two transistor runs 615 to 653 s each at tt and ss. At ff both transistor runs met the varactor model's cosh overflow under KLU and were run once more with the default solver (868 and 1,184 s, reruns_without_klu = 2), which made that corner the last bench to finish. The model bench took 341 / 307 / 372 s, the vco bench 725 / 773 / 649 s and the power bench 518 s at tt. The amp bench, which holds no divider, took about 15% longer than in run C10, so part of the rise over earlier runs is the machine. The delay from the tank to the feedback edge, through the divider, a converter and the TSPC divider, is 750.9 / 1008.7 / 564.8 ps against 748 / 1007 / 561 ps on the schematic in run C8: the faster latches make up for the wiring. These times move with the machine (see the loop-ci-cpu note). The tank now starts at its operating point from a current pulse, and the step runs start before the block runs. That start removed the overflow in runs LP2 to LP4 and C15, but not everywhere (one ss step run reran in run C16, and 0 / 3 / 1 runs at tt / ss / ff in run J1): in run LT1 (`signoff sim` of the loop bench at tt on commit d6c8b3f, later on the same day) both step runs stopped at their first time point under KLU and ran again with the default solver, 1,908 CPU seconds in all (loop-step-cpu note, pending list, vco_cosh_reruns). `signoff sim` of the loop bench on commit 63f8c88 (runs LP2, LP3 and LP4, 2026-12-23) took 2,035 / 2,150 / 2,041 CPU seconds and 14 to 15 minutes a corner, with reruns_without_klu = 0 at every corner. That is still over the loop bench's CPU cap, because the model_agreement row holds the step runs at 25 cycles (doc/loop.md, CPU time).
 
 The whole transistor lock from a 500 ps start, `make lock-full CORNER=tt` (run LX2, on a copy of commit 9bd3f1f, with the circuits and tt codes before the tail banks were recentred), started 500.89 ps from lock, was within 50 ps for good from 0.93 us and ended with 44.40 ps over its last 20 cycles (mean 38.55 ps). It took 2,990 CPU seconds and 52 minutes on one thread. It has not been run on the present circuits.
 
@@ -151,7 +151,7 @@ The sign-off does not fit the plan's 10,800 CPU seconds, and it does not fit two
 | flow | 240 | not built | 300 | 5.4 / 4.5 | 20 |
 | faults | about 980: the model bench at three corners 849, logic 65, the bias decks | not built | 200 | 627 s / 659 s for the three | |
 
-The loop bench reran 0 / 1 / 0 runs without KLU in C16 (tt / ss / ff). Every bench's time limit is more than twice its longest wall time in C15 and in C16. The isf bench's oscillator decks now run on the default solver, since a phase-noise run of the model bench overflowed the varactor's cosh under KLU in the CI run before C15 (isf-default-solver note); that costs the isf bench about 80 CPU seconds a corner. Three attempts on the CPU total are recorded: the tank's pulse start with the step runs first (varactor-cosh-tank-start note), shorter runs in the short benches and the model bench (short-bench-cpu and model-bench-cpu notes), and a 10 ps largest step in the loop bench, which cut its CPU by about a third but moved the lock point by 0.1 V of vctrl and was not kept (loop-step-cpu note). The loop bench needs about 6,000 CPU seconds on an unloaded day, because the model_agreement row holds its two whole transistor step runs at 25 cycles, and the fault that reaches the model reruns the model bench at three corners. signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration.
+The loop bench reran 0 / 1 / 0 runs without KLU in C16 (tt / ss / ff). Every bench's time limit is more than twice its longest wall time in C15 and in C16. The isf bench's oscillator decks now run on the default solver, since a phase-noise run of the model bench overflowed the varactor's cosh under KLU in the CI run before C15 (isf-default-solver note); that costs the isf bench about 60 CPU seconds a corner (230 to 237 in C16 against about 173 in B1). Three attempts on the CPU total are recorded: the tank's pulse start with the step runs first (varactor-cosh-tank-start note), shorter runs in the short benches and the model bench (short-bench-cpu and model-bench-cpu notes), and a 10 ps largest step in the loop bench, which cut its CPU by about a third but moved the lock point by 0.1 V of vctrl and was not kept (loop-step-cpu note). The loop bench needs about 6,000 CPU seconds on an unloaded day, because the model_agreement row holds its two whole transistor step runs at 25 cycles, and the fault that reaches the model reruns the model bench at three corners. signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration.
 
 Run J1 is the same sign-off with two cores: `signoff run -j 2` on each configuration, on a clean clone of commit f2eacd0 with the layout built first, pinned to two of the eight cores (taskset), from 22:08 to 00:20 UTC on 2026-12-23; its first 62 minutes ran beside run C15 on the other six. It took 132 minutes (7,933 s) and 15,013 CPU seconds, against 62 minutes on six to eight cores in C15, and over the 105 minutes that a two-core machine allows inside CI's 120. Its spec check of signoff/montail.toml took 116 minutes, its faults 15 minutes and the divider's configuration under 2. The loop bench took 2,096 / 1,958 / 1,955 CPU seconds (tt / ss / ff) and reran 0 / 3 / 1 runs without KLU. Both runs ended SIGNOFF OPEN for signoff/montail.toml and SIGNOFF PASS for signoff/quad_div.toml, with the same rows open.
 
@@ -164,7 +164,7 @@ The sign-off also plants four faults, each a patch in tests/faults/ that it appl
 | montail_vmid_follower_tail | the vmid follower's tail is one 10 uA finger instead of 40 uA | row vmid_settle (bias bench) |
 | montail_filter_resistor_width | the zero resistor's segments are the 0.35 um poly, so R is about 92 kOhm at tt instead of 44 | row bandwidth (model bench) |
 
-Run C15 caught all four, and so did run C16. The logic bench failed calibration_longest_run (1 failure, 63 CPU seconds). vmid_settle read 3518 / 5048 / 2505 ns (tt / ss / ff) against 1513 / 2172 / 1052 ns without the fault and the 2560 ns limit. The bandwidth read 3.549 / 3.427 / 3.287 MHz against 2.470 / 2.158 / 2.145 MHz without it and the 2.8 MHz limit, and the model bench took 772 CPU seconds over the three corners. The faults check of signoff/montail.toml took 627 s of wall time, and the divider's layout fault was caught by LVS in signoff/quad_div.toml (7 s).
+Run C15 caught all four, and so did run C16. The logic bench failed calibration_longest_run (1 failure, 63 CPU seconds). vmid_settle read 3518 / 5048 / 2505 ns (tt / ss / ff) against 1513 / 2172 / 1052 ns without the fault and the 2560 ns limit. The bandwidth read 3.549 / 3.427 / 3.287 MHz against 2.470 / 2.158 / 2.145 MHz without it and the 2.8 MHz limit, and the model bench took 772 CPU seconds over the three corners in C15 (849 in C16). The faults check of signoff/montail.toml took 627 s of wall time, and the divider's layout fault was caught by LVS in signoff/quad_div.toml (7 s).
 
 ## Files
 
