@@ -164,7 +164,7 @@ The sign-off also plants four faults, each a patch in tests/faults/ that it appl
 | montail_vmid_follower_tail | the vmid follower's tail is one 10 uA finger instead of 40 uA | row vmid_settle (bias bench) |
 | montail_filter_resistor_width | the zero resistor's segments are the 0.35 um poly, so R is about 92 kOhm at tt instead of 44 | row bandwidth (model bench) |
 
-Run C15 caught all four, and so did run C16. The logic bench failed calibration_longest_run (1 failure, 63 CPU seconds). vmid_settle read 3518 / 5048 / 2505 ns (tt / ss / ff) against 1513 / 2172 / 1052 ns without the fault and the 2560 ns limit. The bandwidth read 3.549 / 3.427 / 3.287 MHz against 2.470 / 2.158 / 2.145 MHz without it and the 2.8 MHz limit, and the model bench took 772 CPU seconds over the three corners in C15 (849 in C16). The faults check of signoff/montail.toml took 627 s of wall time, and the divider's layout fault was caught by LVS in signoff/quad_div.toml (7 s).
+Run C15 caught all four, and so did run C16 (schematic benches, the divider extracted). The logic bench failed calibration_longest_run (1 failure, 63 CPU seconds). vmid_settle read 3518 / 5048 / 2505 ns (tt / ss / ff) against 1513 / 2172 / 1052 ns without the fault and the 2560 ns limit. The bandwidth read 3.549 / 3.427 / 3.287 MHz against 2.470 / 2.158 / 2.145 MHz without it and the 2.8 MHz limit, and the model bench took 772 CPU seconds over the three corners in C15 (849 in C16). The faults check of signoff/montail.toml took 627 s of wall time, and the divider's layout fault was caught by LVS in signoff/quad_div.toml (7 s).
 
 ## Files
 
