@@ -11,12 +11,12 @@ class Preset:
 
 
 # CALIBRATED CODES
-# From the vco bench runs K4S, K4F and K4T of 2026-12-23 (schematic, four-slice varactor of commit 0945648), which
-# calibrate on the comparator's measured trips with its top level at code 97.
+# From the vco bench runs N1T, N1S and N1F of 2026-12-24 (schematic with the extracted divider, band bank with native
+# followers), which calibrate on the comparator's measured trips with its top level at code 97.
 PRESETS = {
-    "tt": Preset(cur=6, tail=3, band=10, search_band=10),
+    "tt": Preset(cur=4, tail=3, band=9, search_band=9),
     "ss": Preset(cur=7, tail=3, band=5, search_band=6),
-    "ff": Preset(cur=1, tail=3, band=15, search_band=14),
+    "ff": Preset(cur=0, tail=3, band=15, search_band=14),
 }
 
 
