@@ -343,5 +343,11 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - high
      - A table of caps per bench that adds up to 180 CPU-minutes, each cut named.
      - README, Tests, gives each bench's CPU seconds in run C16 against its cap. The loop bench cannot meet its cap while model_agreement holds the step runs at 25 cycles (loop-step-length note) and a longer time step moves its lock point (loop-step-cpu note), and the fault that reaches the model reruns the model bench at three corners (pending list, signoff_cpu).
+   * - 56
+     - —
+     - At ss, 1.71 V and -40 °C, nfet followers gave bank switches 0.79 V of gate; bands with bit 3 or 4 on did not start.
+     - high
+     - Native followers, fed only while their bit is on.
+     - Row vco_start_cold.
 
 The same review also saw smaller faults, which are mended. The README gave a stale final band, and doc/blocks.md the pd current of the first loop. Three silent fallbacks (presets, corner and comparator levels) now stop with an error. The loop bench read the divider's delay from the last rising edge of ck0_raw, one VCO period short, and now follows the TSPC stages to the falling edge on which the divider acts (748 / 1007 / 561 ps in run C8). The model and loop benches fitted vctrl's load in two ways, and both now use one fit, in which the VCO alone is the varactor branch and the pump's load joins C2 at the crossover.

@@ -8,7 +8,7 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 |---|---|---|
 | vco | spice/vco.spice | assembly of the cells below and the three coils |
 | vco_core | spice/vco_core.spice | nfet_01v8 and pfet_01v8 cross-coupled pairs, tail mirror with its core-current trim, Ctop, fallback switches, pd header of the bias rail |
-| vco_bank | spice/vco_bank.spice | 5-bit binary MIM bank with NMOS switches, fixed MIM |
+| vco_bank | spice/vco_bank.spice | 5-bit binary MIM bank with NMOS switches, whose gates native followers drive, fixed MIM |
 | vco_varactor | spice/vco_varactor.spice | four AC-coupled cap_var_lvt slices on a res_high_po tap ladder |
 | tail_bank_n, tail_bank_p | spice/tail_bank_n.spice, spice/tail_bank_p.spice | fixed MIM and 3-bit MIM bank on each common-source node |
 | coil_main, coil_tail | spice/coil_main.spice, spice/coil_tail.spice | pi models of L1 (2.0 nH differential) and L2n, L2p (0.6 nH) |
@@ -31,7 +31,8 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 - The NMOS pair is 48 um wide, twice the first core's, which lowers the tank common mode and leaves the tail source more headroom.
 - Calibration picks the core current with the comparator's stress-safe level, so the trim covers the spread of the V-to-I reference (ff gives about 1.22 times the tt current) while no corner runs into the stress limit.
 - L2n runs from the NMOS sources to vss, L2p from the PMOS sources to the Ctop node (5 pF MIM). Each tail bank is a fixed MIM and three binary bits of about 70 fF (NMOS node) and 90 fF (PMOS node) a unit. The fixed MIMs (8.5 um and 8.0 um square) put the top of the settled amplitude against tail code at codes 2 to 4 at every corner. The pair's own capacitance and the off fallback switch sit on each tail node too, so centring on the phase against the resonator's current alone (as first done) left the top below code 0. The end codes detune each resonator well outside its bandwidth.
-- The switches of the band bank and both tail banks are driven through an nfet follower, so an on switch sees about vdd - vt on its gate. With the full supply on the gate, the drain's swing below ground put the switch at 1.98 V at ff.
+- Each switch of the band bank is driven through a native nfet follower (nfet_03v3_nvt, threshold near 0.1 V), fed from vdd_bias through a 1 um pfet only while its bit is on, since a native with its gate at 0 still conducts. An on switch's gate sits at about 1.53 V at ss, 1.71 V and -40 C and at most about 1.83 V at ff, 1.89 V and 105 C (DC deck of the follower and its load). The full supply on the gate put the switch at 1.98 V at ff, because its drain swings below ground, and a standard nfet follower left 0.79 V at ss, 1.71 V and -40 C, where the bands with bit 3 or 4 on did not start (notes vco-switch-gate-stress and vco-bank-switch-cold).
+- The tail banks' switches are driven through standard nfet followers, so an on switch sees about vdd - vt. Native followers there added about 0.015 V of amplitude in tail mode at ss, 1.71 V and -40 C.
 - Bank switch drains are held at vdd/2 while off, so that no junction forward-biases. Each divider scales with its bit's capacitance (10 kohm for bit 4 up to 100 kohm for bit 0), so an off drain settles in about 7 ns after the first cycles of a start pull it down. The inverter above each divider scales with it. With every bit off the dividers draw about 360 uA at tt.
 - The varactor taps are 0.68, 1.06, 1.26 and 1.38 V at tt (0.376, 0.591, 0.70 and 0.77 vdd). Slice 0 (vm 48) sets KVCO below vmid and slice 1 (vm 13 on a large coupling capacitor, so its gate swings with most of the tank) adds a nearly even slope over the whole window. Slices 2 and 3 are small (vm 24 and 60 on 7 um and 8 um coupling capacitors), so KVCO does not peak at vmid and the top of the window keeps some slope. Every gate reaches its tap plus its share of the swing, so the two upper taps are set by the gate-to-substrate stress at 1.89 V and -40 C with the ss process. The varactor is kept this small because vctrl sees each slice's whole gate-to-well capacitance through its feed, and that load sets the loop's peaking (see the note on KVCO over the lock window). The ladder is res_high_po 5.64 um wide (about 160 uA at tt), the gates are fed through 20 kohm, and the taps carry no capacitors, so a gate's charge settles through its feed and the ladder in about 9 ns.
 - The banks and the varactor ladder take their bias from a local rail, vdd_bias, through a 560 um hvt PMOS header in vco_core. pd high turns it off, and with it every divider, follower and the ladder. The header drops under 4 mV.
@@ -40,53 +41,55 @@ The VCO is the complementary p-n class-B oscillator with a resonator at 2f0 in e
 
 ## Results
 
-The figures below are from `signoff sim` of the `vco` bench at each corner, with the circuits and bench of commit 0945648 and the comparator of commit 7b072b4 (top level at code 97), on 2026-12-23: run K4S (ss, from 00:44), run K4F (ff, from 00:51) and run K4T (tt, from 00:58). All are schematic simulations with estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures below are from the `vco` bench in run NB1, `signoff run signoff/montail.toml` on a clean clone of the commit that gave the band bank its native followers (2026-12-24, from 15:40 UTC, 8 cores shared with the rest of the sign-off). All are schematic simulations with the extracted divider and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency in tail mode (GHz) | 2.7116 | 2.5873 | 2.8597 |
-| highest frequency in tail mode (GHz) | 3.5103 | 3.3980 | 3.6482 |
-| lowest frequency in fallback (GHz) | 2.7060 | 2.6015 | 2.8361 |
-| highest frequency in fallback (GHz) | 3.4982 | 3.3934 | 3.6269 |
-| least overlap in tail mode (% of a step) | 96.6 | 62.9 | 131.8 |
-| least overlap of the simulated pairs, tail mode (%) | 100.5 | 70.8 | 135.4 |
-| least overlap in fallback (% of a step) | 95.1 | 62.9 | 133.0 |
-| least overlap of the simulated pairs, fallback (%) | 109.4 | 71.8 | 151.0 |
-| band found in fallback at cur 0 | 10 | 6 | 14 |
-| calibrated cur code | 6 | 7 | 1 |
+| lowest frequency in tail mode (GHz) | 2.7026 | 2.5721 | 2.8493 |
+| highest frequency in tail mode (GHz) | 3.4987 | 3.3814 | 3.6387 |
+| lowest frequency in fallback (GHz) | 2.6947 | 2.5774 | 2.8296 |
+| highest frequency in fallback (GHz) | 3.4880 | 3.3765 | 3.6225 |
+| least overlap in tail mode (% of a step) | 91.6 | 53.4 | 130.9 |
+| least overlap of the simulated pairs, tail mode (%) | 95.2 | 57.2 | 134.4 |
+| least overlap in fallback (% of a step) | 91.5 | 53.9 | 131.7 |
+| least overlap of the simulated pairs, fallback (%) | 104.7 | 63.2 | 149.7 |
+| band found in fallback at cur 0 | 9 | 6 | 14 |
+| calibrated cur code | 4 | 7 | 0 |
 | calibrated tail code | 3 | 3 | 3 |
 | calibration ended in fallback | 0 | 0 | 0 |
-| test level of the tail codes (L_fb + 1) | 79 | 34 | 62 |
-| final band | 10 | 5 | 15 |
-| its frequency at vmid (GHz) | 3.1882 | 3.2134 | 3.2108 |
-| amplitude in fallback (V diff peak) | 1.6606 | 1.4312 | 1.6856 |
-| tail gain at the calibrated code (%) | 3.86 | 0.53 | 7.60 |
-| tail code of the highest amplitude | 3 | 2 | 4 |
-| frequency shift from tail code 0 to 7 (MHz) | -33.14 | -10.21 | -41.13 |
-| NMOS tail phase at the calibrated code (deg) | 70.1 | 61.6 | 76.3 |
-| PMOS tail phase at the calibrated code (deg) | 63.9 | 54.1 | 72.0 |
-| largest terminal voltage, chosen mode (V) | 1.820 | 1.720 | 1.915 |
-| largest terminal voltage, fallback (V) | 1.825 | 1.721 | 1.917 |
-| largest terminal voltage, VCO devices (V) | 1.825 | 1.721 | 1.917 |
-| largest terminal voltage, comparator devices (V) | 1.651 | 1.514 | 1.647 |
-| largest terminal voltage, divider devices (V) | 1.651 | 1.514 | 1.647 |
-| stress_v (V) | 1.825 | 1.721 | 1.917 |
-| tail source drain-source voltage at the calibrated code (V) | 0.162 | 0.182 | 0.254 |
-| cur after the check in lock at 1.89 V and -40 C | 2 | 4 | 1 |
-| amplitude there (V) | 1.7416 | 1.7779 | 1.8008 |
-| top level's trip there (V) | 1.7937 | 1.7829 | 1.8402 |
-| stress_drift_v (V) | 1.906 | 1.927 | 1.914 |
-| tank common mode for the trips (V) | 0.820 | 0.792 | 0.789 |
-| level 0 trip (V) | 0.9198 | 0.8970 | 0.9749 |
+| test level of the tail codes (L_fb + 1) | 73 | 47 | 49 |
+| final band | 9 | 5 | 15 |
+| its frequency at vmid (GHz) | 3.2005 | 3.1910 | 3.1994 |
+| amplitude in fallback (V diff peak) | 1.6433 | 1.4819 | 1.6338 |
+| tail gain at the calibrated code (%) | 4.46 | 1.46 | 7.14 |
+| tail code of the highest amplitude | 4 | 2 | 4 |
+| frequency shift from tail code 0 to 7 (MHz) | -34.54 | -16.01 | -35.87 |
+| NMOS tail phase at the calibrated code (deg) | 69.9 | 62.2 | 76.5 |
+| PMOS tail phase at the calibrated code (deg) | 64.1 | 54.9 | 72.4 |
+| largest terminal voltage, chosen mode (V) | 1.820 | 1.723 | 1.908 |
+| largest terminal voltage, fallback (V) | 1.826 | 1.722 | 1.915 |
+| largest terminal voltage, VCO devices (V) | 1.826 | 1.723 | 1.915 |
+| largest terminal voltage, comparator devices (V) | 1.626 | 1.571 | 1.598 |
+| largest terminal voltage, divider devices (V) | 1.626 | 1.571 | 1.598 |
+| stress_v (V) | 1.826 | 1.723 | 1.915 |
+| tail source drain-source voltage at the calibrated code (V) | 0.189 | 0.169 | 0.300 |
+| amplitude at 1.89 V and -40 C, calibrated codes (V) | 1.9346 | 1.9389 | 1.7392 |
+| stress_drift_v (V) | 1.961 | 1.990 | 1.908 |
+| cur after the check in lock at 1.89 V and -40 C | 1 | 2 | 0 |
+| amplitude there (V) | 1.7244 | 1.7047 | 1.7392 |
+| top level's trip there (V) | 1.7967 | 1.7821 | 1.8458 |
+| largest terminal voltage there (V) | 1.906 | 1.901 | 1.908 |
+| tank common mode for the trips (V) | 0.804 | 0.796 | 0.766 |
+| level 0 trip (V) | 0.9254 | 0.8953 | 0.9808 |
 | preset_match | 1 | 1 | 1 |
-| longest settle time (ns) | 20.3 | 31.5 | 11.1 |
-| KVCO at vmid - 0.35 V (MHz/V) | 46.28 | 56.54 | 43.20 |
-| KVCO at vmid (MHz/V) | 61.85 | 64.88 | 51.96 |
-| KVCO at vmid + 0.35 V (MHz/V) | 43.88 | 35.26 | 51.40 |
-| starts run again without KLU | 0 | 1 | 0 |
-| CPU seconds of the bench | 578.5 | 570.4 | 597.5 |
+| longest settle time (ns) | 12.8 | 15.7 | 11.2 |
+| KVCO at vmid - 0.35 V (MHz/V) | 46.61 | 54.27 | 44.11 |
+| KVCO at vmid (MHz/V) | 61.78 | 62.06 | 52.05 |
+| KVCO at vmid + 0.35 V (MHz/V) | 43.45 | 34.34 | 51.46 |
+| starts run again without KLU | 1 | 0 | 0 |
+| CPU seconds of the bench | 881.2 | 806.2 | 845.0 |
 
-Every VCO row of the specification is met at all three corners. The worst devices are the fallback switch xmfn, from the NMOS tail node to its gate (tt and ff), and the fallback inverter xi1p (ss). After the check in lock at 1.89 V and -40 C they are the tail bank's follower xi2bp, from vdd_bias to its output (tt and ff), and slice 2 of the varactor, gate to substrate (ss). The comparator's cascoded detector stays under 1.66 V. At ss the check in lock ended on cur 4 with the amplitude 5 mV under the top level's trip.
+The VCO rows are met at all three corners except vco_stress_drift at tt and ss, which judges the calibrated codes unchanged at 1.89 V and -40 C (pending list), and the rows whose figures the bench does not print yet (vco_tail_impedance, vco_stress_transit and vco_drift_trips, pending list). The worst devices are the fallback switch xmfn, from the NMOS tail node to its gate (tt and ff), and the PMOS tail bank's follower xi2bp, from vdd_bias to its output (ss). At the calibrated codes at 1.89 V and -40 C they are the NMOS pair's xmn1, from the tank to the NMOS tail node (tt), slice 1 of the varactor, gate to substrate (ss), and the tail bank's follower xi2bp (ff). The comparator's cascoded detector stays under 1.63 V.
 
 The overlap figures are bounds. At every corner the least pair was one judged from the fit, less 5% of a step, and the simulated pairs overlapped more (see the coverage paragraph below).
 
@@ -94,35 +97,52 @@ Amplitude (V diff peak) against tail code at the calibrated cur, at the band fou
 
 | corner | cur | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | fallback |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 1.7158 | 1.7207 | 1.7245 | 1.7247 | 1.7246 | 1.7216 | 1.7191 | 1.7150 | 1.6606 |
-| ss | 7 | 1.4352 | 1.4376 | 1.4389 | 1.4387 | 1.4370 | 1.4372 | 1.4369 | 1.4359 | 1.4312 |
-| ff | 1 | 1.7909 | 1.8005 | 1.8100 | 1.8137 | 1.8192 | 1.8166 | 1.8143 | 1.8094 | 1.6856 |
+| tt | 4 | 1.7086 | 1.7137 | 1.7173 | 1.7165 | 1.7174 | 1.7120 | 1.7086 | 1.7035 | 1.6433 |
+| ss | 7 | 1.5024 | 1.5043 | 1.5048 | 1.5036 | 1.5030 | 1.4997 | 1.4982 | 1.4959 | 1.4819 |
+| ff | 0 | 1.7270 | 1.7367 | 1.7467 | 1.7504 | 1.7563 | 1.7541 | 1.7520 | 1.7471 | 1.6338 |
 
 Amplitude and core current at tail code 4 for each cur code the current step visited:
 
 | corner | cur code | amplitude at tail code 4 (V) | core current (mA) |
 |---|---|---|---|
-| tt | 6 | 1.7246 | 4.049 |
-| tt | 7 | 1.7511 | 4.139 |
-| ss | 7 | 1.4370 | 3.735 |
-| ff | 1 | 1.8192 | 3.624 |
-| ff | 2 | 1.9005 | 3.834 |
+| tt | 4 | 1.7174 | 3.670 |
+| tt | 5 | 1.7558 | 3.771 |
+| ss | 7 | 1.5030 | 3.612 |
+| ff | 0 | 1.7563 | 3.272 |
+| ff | 1 | 1.8669 | 3.552 |
 
-The comparator's trips used were, at tt, 0.9198 V (code 0), 1.6596 and 1.6638 V (codes 78 and 79) and 1.7394 V (code 97); at ss, 0.8970, 1.4292, 1.4332 and 1.6860 V (codes 0, 33, 34 and 97); at ff, 0.9749 V (code 0), 1.6833 and 1.6877 V (codes 61 and 62) and 1.8441 V (code 97). At 1.89 V and -40 C the top level tripped at 1.7937, 1.7829 and 1.8402 V with the tt, ss and ff processes.
+The comparator's trips used were, at tt, 0.9254 V (code 0), 1.6400 and 1.6442 V (codes 72 and 73) and 1.7448 V (code 97); at ss, 0.8953, 1.4789, 1.4829 and 1.6840 V (codes 0, 46, 47 and 97); at ff, 0.9808 V (code 0), 1.6317 and 1.6361 V (codes 48 and 49) and 1.8505 V (code 97). At 1.89 V and -40 C the top level tripped at 1.7967, 1.7821 and 1.8458 V with the tt, ss and ff processes.
 
 The bench's CPU seconds split as follows (cal and step are the calibration sessions, quick the frequency-only starts for the band search, coverage and KVCO):
 
 | corner | cal and step | check | stress | drift | quick | comparator | total |
 |---|---|---|---|---|---|---|---|
-| tt | 118.6 | 28.7 | 55.7 | 57.5 | 176.6 | 141.2 | 578.5 |
-| ss | 73.9 | 21.5 | 65.4 | 111.0 | 159.8 | 138.9 | 570.4 |
-| ff | 97.9 | 24.9 | 84.1 | 36.8 | 198.4 | 155.5 | 597.5 |
+| tt | 170.6 | 40.0 | 79.5 | 98.8 | 306.4 | 186.1 | 881.2 |
+| ss | 143.9 | 48.1 | 89.7 | 80.2 | 259.5 | 184.8 | 806.2 |
+| ff | 189.6 | 44.1 | 96.1 | 18.0 | 313.2 | 184.0 | 845.0 |
 
-Against runs V7T, V6S and V6F of the three-slice varactor, the band check's added starts raised the quick group by 36, 12 and 26 CPU seconds (tt, ss, ff). Each corner ran alone with two ngspice processes.
+The bench ran beside the rest of the sign-off, so these seconds are loaded ones.
+
+### Start at the slow process, 1.71 V and -40 C
+
+The sign-off corners do not combine slow transistors with -40 C and the low supply, where the bank's switches get the least gate drive. The `vco_start` bench (model/vco_start.py, row vco_start_cold, run there alone) starts the VCO with its loads from one kick at the ss calibrated band and the two bands below and four above it, in tail mode at the calibrated codes and in fallback at cur 0, and at band 16 in fallback at cur 0, where step 1 starts the VCO. Each start is read over its last 2 ns once settled (20 ns in tail mode, 40 ns in fallback, doubled up to 96 ns while the amplitude still moves); a start that does not rise and lies under the level is judged there. The level 0 trip is measured on the transistor comparator at the tank common mode of the calibrated start, as the vco bench does. In run NB1:
+
+| band | tail mode, cur 7, tail code 3: amplitude (V), f (GHz) | fallback at cur 0: amplitude (V), f (GHz) |
+|---|---|---|
+| 3 | 1.6767, 3.3169 | 1.3805, 3.3338 |
+| 4 | 1.6681, 3.2850 | 1.3702, 3.3014 |
+| 5 | 1.6570, 3.2500 | 1.3570, 3.2661 |
+| 6 | 1.6464, 3.2175 | 1.3442, 3.2335 |
+| 7 | 1.6355, 3.1843 | 1.3311, 3.2001 |
+| 8 | 1.6307, 3.1587 | 1.3260, 3.1742 |
+| 9 | 1.6199, 3.1270 | 1.3129, 3.1426 |
+| 16 | | 1.2470, 2.9579 |
+
+The level 0 trip is 0.8220 V at a common mode of 0.790 V, so the least start, band 16 in fallback at cur 0, clears it by 0.425 V. The bench took 598 CPU seconds, with 2 of its 15 starts run again without KLU.
 
 ![Tuning curves at tt in both modes](plots/tuning_tt.png)
 
-The plot was made by `python3 -m model.plot_tuning` from the vco.json of run K4T. Each line joins one band's ends at 0.35 V and vdd - 0.35 V, from the bank fit except for the simulated pairs, and the dots are the simulated KVCO points.
+The plot was made by `python3 -m model.plot_tuning` from the vco.json of run NB1 at tt. Each line joins one band's ends at 0.35 V and vdd - 0.35 V, from the bank fit except for the simulated pairs, and the dots are the simulated KVCO points.
 
 `make curves CORNER=ss` (commit ba0d3e9, 2026-12-22, before the comparator's top level moved to code 97) swept every cur code at ss: at cur 0 the tail codes gave 0.958 to 1.000 V against 1.029 V in fallback, and the tail codes first beat fallback at cur 6. The sweep took 896 CPU seconds after the bench.
 
@@ -195,23 +215,23 @@ Coverage is taken at the calibrated cur and tail code at both ends of the pump w
 
 ## Drift with temperature at held codes
 
-The loop must hold lock while the die's temperature moves with band and codes fixed. We reran three of run C15's vco bench decks (`.ci/run` on commit f2eacd0, 2026-12-23; the VCO with its bias, comparator, drawn divider with extracted capacitance, and converters) with only the temperature changed: each corner's process and supply, its calibrated cur and tail codes, its lock band, vctrl at the bench's preset, 20 ns from the bench's start, frequency read over 12 to 20 ns. At tt and 105 C the run overflowed the varactor model's cosh under KLU and was run with the default solver.
+The loop must hold lock while the die's temperature moves with band and codes fixed. We reran by hand the vco bench's deck of the calibrated codes at the final band from run NB1 (2026-12-24; the VCO with its bias, comparator, drawn divider with extracted capacitance, and converters), with each corner's process and supply, vctrl at vdd/2 and only the temperature changed: 20 ns from the bench's start, frequency read over 12 to 20 ns (runs TD1, one ngspice thread each).
 
 | corner (process, supply, codes, band, vctrl) | -40 C | 27 C | 105 C | drift from -40 to 105 C |
 |---|---|---|---|---|
-| tt, 1.8 V, cur 6, tail 3, band 9, 0.900 V | 3228.89 MHz | 3200.90 MHz | 3171.87 MHz | -57.0 MHz |
-| ss, 1.71 V, cur 7, tail 3, band 5, 0.855 V | 3272.59 MHz | 3234.77 MHz | 3199.03 MHz | -73.6 MHz |
-| ff, 1.89 V, cur 1, tail 3, band 15, 0.945 V | 3197.99 MHz | 3173.50 MHz | 3146.09 MHz | -51.9 MHz |
+| tt, 1.8 V, cur 4, tail 3, band 9, 0.900 V | 3225.73 MHz | 3200.62 MHz | 3173.26 MHz | -52.5 MHz |
+| ss, 1.71 V, cur 7, tail 3, band 5, 0.855 V | 3250.04 MHz | 3220.61 MHz | 3191.10 MHz | -58.9 MHz |
+| ff, 1.89 V, cur 0, tail 3, band 15, 0.945 V | 3199.45 MHz | 3175.36 MHz | 3147.09 MHz | -52.4 MHz |
 
-At the loop bench's KVCO near the lock point in run C15 (63.9 / 57.5 / 54.2 MHz/V at tt / ss / ff) that is 0.89 / 1.28 / 0.96 V of vctrl, and more where KVCO falls over the window, against a lock window of vmid +- 0.35 V, so a loop calibrated at one end of the range loses lock before it reaches the other. The slow tuning path that will carry this drift is not built yet (pending list, temperature_track). These runs are decks run by hand, not a bench of the sign-off, and the supply was held at each corner's value.
+At the loop bench's KVCO near the lock point in run NB1 (63.6 / 44.6 / 53.3 MHz/V at tt / ss / ff) that is 0.83 / 1.32 / 0.98 V of vctrl, and more where KVCO falls over the window, against a lock window of vmid +- 0.35 V, so a loop calibrated at one end of the range loses lock before it reaches the other. The slow tuning path that will carry this drift is not built yet (pending list, temperature_track). These runs are decks run by hand, not a bench of the sign-off, and the supply was held at each corner's value.
 
 ## Open items
 
 - The cur step turns segments of the mirror on against its diode and dips the core current for tens of nanoseconds (see the note on the cur step). The bench starts afresh at every cur code, so its figures do not show it, but the logic's check in lock lowers cur in a running, locked loop.
-- The tail mirror sits at its knee at the top cur codes (0.16 V across it at tt at cur 6, 0.18 V at ss at cur 7), where each code adds far less than its design current. At ss calibration still ends on cur 7, because the ss amplitude never reaches the top level (see the note on the tail source).
-- KVCO over vmid +- 0.35 V is 43.9 to 61.9 MHz/V at tt, 35.3 to 64.9 at ss and 43.2 to 52.0 at ff, against the plan's 55 MHz/V within 10%. At ss the curve sits lower against vmid than at tt, so its top still droops. A larger varactor flattens it further but loads vctrl, which raises the loop's peaking (see the note on KVCO over the lock window).
-- The tail gain at ss is +0.53%, about two fine steps of the comparator there, and below cur 6 the tail codes give less amplitude than fallback at ss. A varactor twice the present vm took it to +0.05% and calibration into fallback.
-- The comparator's trips cost about 40 CPU seconds a code, so the bench takes 570 to 600 CPU seconds a corner, over the 500 aimed at.
+- The tail mirror sits at its knee at the top cur codes (0.17 V across it at ss at cur 7 in run NB1), where each code adds far less than its design current. At ss calibration still ends on cur 7, because the ss amplitude never reaches the top level (see the note on the tail source).
+- KVCO over vmid +- 0.35 V is 43.5 to 61.8 MHz/V at tt, 34.3 to 62.1 at ss and 44.1 to 52.1 at ff (run NB1), against the plan's 55 MHz/V within 10%. At ss the curve sits lower against vmid than at tt, so its top still droops. A larger varactor flattens it further but loads vctrl, which raises the loop's peaking (see the note on KVCO over the lock window).
+- The tail gain at ss is +1.46% in run NB1, about five fine steps of the comparator there. A varactor twice the present vm took it to +0.05% and calibration into fallback (before the bank's native followers).
+- The comparator's trips cost about 45 CPU seconds a code, and the bench took 806 to 881 CPU seconds a corner in run NB1, over the 500 aimed at.
 
 Each design failure met on the way, with its cause and fix, has its own short note among the design notes.
 
