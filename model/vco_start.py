@@ -18,8 +18,9 @@ from model.measure import MeasureError
 from model.vco_bench import (CHECK_LENGTH, FIRST_LENGTH, LONGEST, READ_WINDOW, Bench, Comparator, Setting, VcoError,
                              cycle_amplitudes, need, rising_edges, settle_time)
 
-# The calibrated band at the corner's temperature, two below it and four above: cooling to -40 C raises the
-# frequency at held codes by up to 74 MHz (about three bands), and the lock window adds one band each way.
+# The calibrated band at the corner's temperature, two below it and four above: cooling from 105 to -40 C raises
+# the frequency at held codes by up to 59 MHz at ss, about two bands (doc/vco.md, drift at held codes), so the band
+# nearest 3.2 GHz there lies up to three above; the range adds one band or more either side for the lock window.
 BANDS_BELOW = 2
 BANDS_ABOVE = 4
 START_BAND = 16                # step 1 starts the VCO here, in fallback at cur 0
