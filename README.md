@@ -154,7 +154,7 @@ The sign-off does not fit the plan's 10,800 CPU seconds, and it does not fit two
 | vco_start (ss at -40 °C only) | not built in C16; 598 in run NB1 | not built | none in the plan | 8.7 in run NB1 | 30 |
 | faults | about 980: the model bench at three corners 849, logic 65, the bias decks | not built | 200 | 627 s / 659 s for the three | |
 
-The vco_start bench came after C16: in run NB1 it took 598 CPU seconds (491 in run ST2, which ran beside three vco benches) and reran 2 of its 15 starts without KLU, and it adds that much to the total that signoff_cpu records. The loop bench reran 0 / 1 / 0 runs without KLU in C16 (tt / ss / ff). Every bench's time limit is more than twice its longest wall time in C15 and in C16. The isf bench's oscillator decks now run on the default solver, since a phase-noise run of the model bench overflowed the varactor's cosh under KLU in the CI run before C15 (isf-default-solver note); that costs the isf bench about 60 CPU seconds a corner (230 to 237 in C16 against about 173 in B1). Three attempts on the CPU total are recorded: the tank's pulse start with the step runs first (varactor-cosh-tank-start note), shorter runs in the short benches and the model bench (short-bench-cpu and model-bench-cpu notes), and a 10 ps largest step in the loop bench, which cut its CPU by about a third but moved the lock point by 0.1 V of vctrl and was not kept (loop-step-cpu note). The loop bench needs about 6,000 CPU seconds on an unloaded day, because the model_agreement row holds its two whole transistor step runs at 25 cycles, and the fault that reaches the model reruns the model bench at three corners. signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration.
+Run C17 is `.ci/run` on a clean clone of commit 8591a91 (the band bank with native followers; 2026-12-24, 16:32 to 17:44 UTC, empty HOME, CI=true, 8 cores, no other simulations on the machine). It passed (SIGNOFF OPEN for signoff/montail.toml with every failure on the pending list, SIGNOFF PASS for signoff/quad_div.toml) in 72 minutes and printed 16,313 CPU seconds of sign-off. Its loop bench took 2,249 / 2,092 / 2,793 CPU seconds (tt / ss / ff) and 19 / 18 / 47 minutes: both ff step runs stopped on the varactor's cosh under KLU and ran again with the default solver, the second only after the first had finished. The vco bench took 731 / 667 / 695, vco_start 448, the model bench 338 / 312 / 378, the isf bench about 249 a corner and the power bench 538 CPU seconds, and the three faults of signoff/montail.toml were caught in 799 s with the same figures as in run NB1. The vco_start bench came after C16: in run NB1 it took 598 CPU seconds (491 in run ST2, which ran beside three vco benches) and reran 2 of its 15 starts without KLU, and it adds that much to the total that signoff_cpu records. The loop bench reran 0 / 1 / 0 runs without KLU in C16 (tt / ss / ff). Every bench's time limit is more than twice its longest wall time in C15 and in C16. The isf bench's oscillator decks now run on the default solver, since a phase-noise run of the model bench overflowed the varactor's cosh under KLU in the CI run before C15 (isf-default-solver note); that costs the isf bench about 60 CPU seconds a corner (230 to 237 in C16 against about 173 in B1). Three attempts on the CPU total are recorded: the tank's pulse start with the step runs first (varactor-cosh-tank-start note), shorter runs in the short benches and the model bench (short-bench-cpu and model-bench-cpu notes), and a 10 ps largest step in the loop bench, which cut its CPU by about a third but moved the lock point by 0.1 V of vctrl and was not kept (loop-step-cpu note). The loop bench needs about 6,000 CPU seconds on an unloaded day, because the model_agreement row holds its two whole transistor step runs at 25 cycles, and the fault that reaches the model reruns the model bench at three corners. signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration.
 
 Run J1 is the same sign-off with two cores: `signoff run -j 2` on each configuration, on a clean clone of commit f2eacd0 with the layout built first, pinned to two of the eight cores (taskset), from 22:08 to 00:20 UTC on 2026-12-23; its first 62 minutes ran beside run C15 on the other six. It took 132 minutes (7,933 s) and 15,013 CPU seconds, against 62 minutes on six to eight cores in C15, and over the 105 minutes that a two-core machine allows inside CI's 120. Its spec check of signoff/montail.toml took 116 minutes, its faults 15 minutes and the divider's configuration under 2. The loop bench took 2,096 / 1,958 / 1,955 CPU seconds (tt / ss / ff) and reran 0 / 3 / 1 runs without KLU. Both runs ended SIGNOFF OPEN for signoff/montail.toml and SIGNOFF PASS for signoff/quad_div.toml, with the same rows open.
 
