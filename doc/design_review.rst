@@ -349,5 +349,11 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - high
      - Native followers, fed only while their bit is on.
      - Row vco_start_cold.
+   * - 57
+     - —
+     - The README showed bias_startup met, timed against the copy's own current; from a fast supply ramp the bias reaches its currents after 1000 ns at tt and ss.
+     - medium
+     - The README reports it unmet.
+     - Pending list, bias_startup_figure.
 
 The same review also saw smaller faults, which are mended. The README gave a stale final band, and doc/blocks.md the pd current of the first loop. Three silent fallbacks (presets, corner and comparator levels) now stop with an error. The loop bench read the divider's delay from the last rising edge of ck0_raw, one VCO period short, and now follows the TSPC stages to the falling edge on which the divider acts (748 / 1007 / 561 ps in run C8). The model and loop benches fitted vctrl's load in two ways, and both now use one fit, in which the VCO alone is the varactor branch and the pump's load joins C2 at the crossover.

@@ -47,7 +47,7 @@ Every figure in this section comes from run NB1 unless its line names another ru
 | pin_skew | within ±5 ps at 3 sigma, 30 samples at ss | -3.48 and +3.04 ps | extracted divider, quad deck at the gated pins |
 | pin_duty | 49 to 51% at 3 sigma, 30 samples at ss | 49.25 and 50.72% (worst of the four pins) | extracted divider, quad deck at the gated pins |
 | power_typical | at most 36 mW at tt | 31.78 mW, by block below | extracted divider, whole transistor PLL in lock, outputs enabled and loaded, a supply meter on each block |
-| bias_startup | at most 1000 ns | 32.8 / 51.9 / 10.3 ns | schematic, bias deck |
+| bias_startup | at most 1000 ns | **unmet**: from a fast supply ramp the bias reaches its currents after 1000 ns at tt and ss; the bias deck times the start against the copy's own current (pending list, bias_startup_figure) | schematic, bias deck |
 | pd_current | at most 50 uA | 0.080 / 0.885 / 0.014 uA | extracted divider, pd deck |
 | pd_current_hot | at most 50 uA, ff at 105 °C | 41.61 uA | extracted divider, pd deck |
 | vmid_settle | at most 2560 ns | 1513 / 2172 / 1052 ns | schematic, bias deck, vctrl against the divider's vmid from both ends of the window |
