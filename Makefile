@@ -55,7 +55,7 @@ lock-full:
 	    -e '/^name = "loop"$$/,/^minutes/ s/^minutes = .*/minutes = 180/' signoff/montail.toml > build/lock_full.toml
 	signoff sim build/lock_full.toml loop --corner $(CORNER)
 
-# VCO amplitude and frequency at every cur and tail code after the vco bench, for the logic's cases (build/.../curves.json)
+# VCO amplitude and frequency at every cur and tail code, and the cur step in the running VCO, after the vco bench, for the logic's cases (build/.../curves.json)
 curves:
 	@mkdir -p build
 	sed -e 's/^command = "python3 -m model.vco_bench"$$/command = "python3 -m model.vco_bench --curves"/' \

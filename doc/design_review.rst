@@ -355,5 +355,11 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - medium
      - The README reports it unmet.
      - Pending list, bias_startup_figure.
+   * - 58
+     - —
+     - An in-lock top-level trip stepped cur 4 to 3 at tt, 226 ps beyond the ramp, dropping lock; at ff it faulted the outputs off.
+     - high
+     - The trip sets amp_high; no code changes.
+     - Row vco_inlock_trip; cocotb drift cases, tt and ff.
 
 The same review also saw smaller faults, which are mended. The README gave a stale final band, and doc/blocks.md the pd current of the first loop. Three silent fallbacks (presets, corner and comparator levels) now stop with an error. The loop bench read the divider's delay from the last rising edge of ck0_raw, one VCO period short, and now follows the TSPC stages to the falling edge on which the divider acts (748 / 1007 / 561 ps in run C8). The model and loop benches fitted vctrl's load in two ways, and both now use one fit, in which the VCO alone is the varactor branch and the pump's load joins C2 at the crossover.

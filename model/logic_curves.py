@@ -92,6 +92,20 @@ def read_curves(path):
                                  "fallback": calibration["fallback"],
                                  "search_band": integer(calibration.get("search_band"), "search_band", BANDS - 1),
                                  "final_band": integer(calibration.get("final_band"), "final_band", BANDS - 1)}
+        if "cur_step" not in data:
+            raise CurvesError("cur_step needs the in-lock cur step, or null where calibration ends on cur 0")
+        step = data["cur_step"]
+        if step is not None:
+            if not isinstance(step, dict):
+                raise CurvesError("cur_step must be an object or null")
+            curves["cur_step"] = {"cur": integer(step.get("cur"), "cur_step cur", 7),
+                                  "df_hz": number(step.get("df_hz"), "cur_step df_hz"),
+                                  "end_s": number(step.get("end_s"), "cur_step end_s"),
+                                  "hit_s": number(step.get("hit_s"), "cur_step hit_s")}
+            if curves["cur_step"]["cur"] == 0:
+                raise CurvesError("cur_step starts at cur 0, where no lower code is left")
+        else:
+            curves["cur_step"] = None
         bands = data.get("bands")
         if not isinstance(bands, dict):
             raise CurvesError("bands needs a tail and a fallback report")
@@ -172,6 +186,9 @@ def corner_data(curves, base, source):
     data["amp_tail"] = curves["amp_tail"]
     data["cmp_levels"] = measured_levels(vdd, curves["trips"])
     data["stress_level_code"] = curves["stress_code"]
+    step = curves["cur_step"]
+    data["cur_step_hz"] = step["df_hz"] if step else 0.0
+    data["cur_step_kick_s"] = step["end_s"] if step else 0.0
     text = Path(source).read_bytes()
     stamp = datetime.datetime.fromtimestamp(Path(source).stat().st_mtime, datetime.timezone.utc)
     header = {
@@ -188,6 +205,10 @@ def corner_data(curves, base, source):
         "trips": {str(level): volts for level, volts in sorted(curves["trips"].items())},
         "loop": f"{', '.join(LOOP_FIELDS)} kept from the previous corner file",
         "vco_calibration": curves["calibration"],
+        "cur_step": ("the one-code cur step down from the calibrated codes at the final band's lock point in the "
+                     "running oscillator: settled frequency change and the edge deviation beyond its ramp once "
+                     f"settled; its peak within 40 ns was {step['hit_s'] * 1e12:.1f} ps" if step else
+                     "none: calibration ends on cur 0, where no lower code is left"),
     }
     return {"generated": header, **data}
 
@@ -286,6 +307,12 @@ def calibration_rule(over, search_band, check_band, cur_override=None, tail_over
             return FAULT
         cur -= 1
     return Outcome(cur, tail, bool(fallback), cal_fail, False)
+
+
+def in_lock_trip(cur, tail, fallback):
+    """The codes (cur, tail, fallback) amp_cal leaves after a top-level trip in lock: the same codes, at every cur,
+    since the trip sets amp_high and changes no code while the outputs run."""
+    return cur, tail, fallback
 
 
 def calibration_outcomes(amplitude, levels, search_band, check_band, noise_v=0.0, limit=4096, **overrides):

@@ -71,6 +71,39 @@ def frequency(edges, start=None, stop=None):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+
+def step_phase(edges, step, span, fit):
+    """The phase hit of a change made at time step in a running oscillator, from its rising edges (s, in order).
+    The edges over fit before the step give the old clock, and those over fit at the end the settled new one. An
+    edge's deviation is its time against the old clock, late positive; the settled frequency's ramp is the
+    deviation that the new clock alone would have built up since the step. Returns the settled frequency change
+    (Hz), and the signed deviation of largest size within span after the step in all (total_s) and beyond the
+    ramp (hit_s), and the deviation beyond the ramp that stays once settled (end_s)."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the edges must be finite times in rising order")
+    if span <= 0 or fit <= 0:
+        raise MeasureError("the span and the fit must be positive")
+    index = np.arange(len(edges), dtype=float)
+    before = (edges >= step - fit) & (edges < step)
+    after = edges >= edges[-1] - fit
+    if np.count_nonzero(before) < 4 or np.count_nonzero(after) < 4:
+        raise MeasureError("fewer than 4 edges in a fit window before the step or at the end")
+    if edges[-1] - fit < step + span:
+        raise MeasureError(f"the edges end {(edges[-1] - step) * 1e9:.1f} ns after the step, short of the span and "
+                           f"the settled fit")
+    old_period, old_start = np.polyfit(index[before], edges[before], 1)
+    new_period, _ = np.polyfit(index[after], edges[after], 1)
+    at_step = (step - old_start) / old_period
+    deviation = edges - (old_start + index * old_period)
+    beyond = deviation - (new_period - old_period) * (index - at_step)
+    inside = (edges >= step) & (edges <= step + span)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no edges within the span after the step")
+    total, hit = deviation[inside], beyond[inside]
+    return {"df_hz": 1 / new_period - 1 / old_period, "total_s": float(total[np.argmax(np.abs(total))]),
+            "hit_s": float(hit[np.argmax(np.abs(hit))]), "end_s": float(np.mean(beyond[after]))}
+
 # PHASE ERROR
 
 def phase_errors(ref_edges, fb_edges, period):

@@ -68,7 +68,11 @@ class Plant:
     rises with f). vctrl_stuck pins vctrl once the pump is enabled, and fast_hz moves the VCO up by that much
     from then on. near_off keeps the lock window closed for that many reference cycles after the pump is
     enabled. amp_stuck pins the comparator's decision at 0 or 1. The amplitude is scaled up by ramp_rate a
-    cycle, to at most ramp_limit, once the pump has run for ramp_after cycles."""
+    cycle, to at most ramp_limit, once the pump has run for ramp_after cycles.
+
+    A cur code changed while the loop runs moves the VCO by the corner's cur_step_hz a code down and its
+    feedback edge by cur_step_kick_s a code down, as the transistor step at the calibrated codes did; the bands
+    hold for the codes the loop started with. Other code changes in a running loop move nothing here."""
 
     def __init__(self, corner, seed=1, noise_v=0.0, band_gain=0.0, vctrl_stuck=None, fast_hz=0.0, near_off=0,
                  levels=None, amp_stuck=None, ramp_rate=0.0, ramp_limit=0.0, ramp_after=0, band_reference=16):
@@ -97,6 +101,8 @@ class Plant:
         self.loop = None
         self.next_edge = None      # s from the coming reference edge, while vctrl is held
         self.fast = False
+        self.loop_cur = None       # cur when the loop started, which the bands hold for
+        self.steps_down = 0        # cur codes stepped down since then
         self.pumped = 0
         self.amp_ok = False
         self.vco_dead = False
@@ -140,6 +146,16 @@ class Plant:
         mode = "fallback" if controls["fallback"] else "tail"
         self.loop = SampledLoop(corner, controls["band"], mode, corner.vmid, self.next_edge)
         self.next_edge = None
+        self.loop_cur = controls["cur"]
+        self.steps_down = 0
+
+    def retune(self):
+        """The loop's bands moved by the fast offset and the cur steps, without moving the feedback edge."""
+        loop = self.loop
+        offset = (self.fast_hz if self.fast else 0.0) + self.steps_down * self.corner.cur_step_hz
+        phase = loop.phase_s
+        loop.corner = shifted(self.corner, offset) if offset else self.corner
+        loop.phase_s = phase
 
     def held_cycle(self, controls):
         """With vctrl held at vmid the VCO runs at its band's frequency, so the edges are counted here and the
@@ -196,13 +212,16 @@ class Plant:
         if pumping:
             self.pumped += 1
             if self.fast_hz and not self.fast:
-                # Move the bands without moving the feedback edge.
-                phase = loop.phase_s
-                loop.corner = shifted(self.corner, self.fast_hz)
-                loop.phase_s = phase
                 self.fast = True
+                self.retune()
         if self.fast and loop.corner is self.corner:
-            loop.corner = shifted(self.corner, self.fast_hz)
+            self.retune()
+        if controls["cur"] != self.loop_cur:
+            down = self.loop_cur - controls["cur"]
+            self.loop_cur = controls["cur"]
+            self.steps_down += down
+            self.retune()
+            loop.phase_s = loop.phase_s + down * self.corner.cur_step_kick_s
         if self.vctrl_stuck is not None and pumping:
             phase = loop.phase_s
             loop.filter.set(self.vctrl_stuck, self.vctrl_stuck)

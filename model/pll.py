@@ -55,6 +55,8 @@ class Corner:
     c_var_branch: float = 0.0  # F, vctrl load through the varactor gates' bias, 0 when absent
     r_var_branch: float = 0.0  # ohm, in series with c_var_branch
     i_hold_leak: float = 0.0   # A into vctrl while the pump is off and vctrl floats
+    cur_step_hz: float = 0.0   # Hz, settled VCO frequency change of a one-code cur step down in lock
+    cur_step_kick_s: float = 0.0  # s, the step's edge deviation beyond that frequency's ramp once settled, late positive
 
     def __post_init__(self):
         if self.vctrl_max is None:
@@ -74,8 +76,10 @@ class Corner:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
                 raise ModelError(f"corner {self.name}: {name} must be a number of at least 0, not {value!r}")
-        if not isinstance(self.i_hold_leak, (int, float)) or not math.isfinite(self.i_hold_leak):
-            raise ModelError(f"corner {self.name}: i_hold_leak must be a finite number, not {self.i_hold_leak!r}")
+        for name in ("i_hold_leak", "cur_step_hz", "cur_step_kick_s"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"corner {self.name}: {name} must be a finite number, not {value!r}")
         if self.c_var_branch > 0 and (self.c_var_fast <= 0 or self.r_var_branch <= 0):
             raise ModelError(f"corner {self.name}: a varactor branch needs c_var_fast and r_var_branch above 0")
         if not self.vctrl_min < self.vmid < self.vctrl_max:

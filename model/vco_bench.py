@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import comparator, measure, presets
+from model import comparator, logic_curves, measure, presets
 from model.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,6 +48,9 @@ MODE_LENGTH = 24e-9           # a later segment after fallback is set or cleared
 CHECK_LENGTH = 40e-9          # the start at cur 0 in fallback
 BAND_LENGTH = 36e-9           # a later segment after a change of band, whose off bank drains settle slowly
 LONGEST = 96e-9               # a segment is lengthened up to this before the bench gives up
+HIT_SPAN = 40e-9              # a change's phase hit is read over this span after it
+HIT_LENGTH = 48e-9            # first length of the segment after the change: the span and a settled read
+HIT_LONGEST = 192e-9          # the cur step dips the core for up to about 150 ns
 LENGTHEN = 2
 
 # Ports of the loads, by the name of each subcircuit pin.
@@ -410,23 +413,6 @@ def comparator_check(fallback_amplitude, trips, top):
     return trips_above(fallback_amplitude, trips, 0) and not trips_above(fallback_amplitude, trips, top)
 
 
-def in_lock(amplitudes, cur, trips, top):
-    """The logic's check in lock: while the top level trips, lower cur by one code. amplitudes maps cur to the
-    amplitude in the chosen mode; the amplitude rises with cur, so a code above a tripping code trips too and
-    need not be visited. Returns the cur it ends on."""
-    if cur not in amplitudes:
-        raise MeasureError(f"no amplitude at the calibrated cur {cur} for the check in lock")
-    if not trips_above(amplitudes[cur], trips, top):
-        return cur
-    passing = [code for code in amplitudes if code < cur and not trips_above(amplitudes[code], trips, top)]
-    tripping = [code for code in amplitudes if code <= cur and trips_above(amplitudes[code], trips, top)]
-    if passing and max(passing) + 1 in tripping:
-        return max(passing)
-    if min(tripping) == 0:
-        return 0
-    raise MeasureError(f"no amplitude at cur {min(tripping) - 1} for the check in lock")
-
-
 def design_codes(amplitude, vdd, margin=TAIL_MARGIN, measured=None):
     """The codes next to the amplitude on the comparator's design table, where the fallback level and the
     tail-code test will strobe. Measured trips of two or more codes scale the table between them first."""
@@ -455,8 +441,11 @@ def code_bits(name, code, width):
 
 
 class Setting:
-    def __init__(self, band, cur, tail, fallback, vctrl):
+    """Codes and vctrl of one segment; strobe raises the comparator's strobe with amp_level at level."""
+
+    def __init__(self, band, cur, tail, fallback, vctrl, level=0, strobe=False):
         self.band, self.cur, self.tail, self.fallback, self.vctrl = band, cur, tail, fallback, vctrl
+        self.level, self.strobe = level, strobe
 
     def name(self):
         mode = "fb" if self.fallback else f"t{self.tail}"
@@ -520,9 +509,9 @@ class Bench:
         return nets
 
     def controls(self, setting):
-        levels = {f"amp_level{bit}": 0 for bit in range(7)}
         return (code_bits("band", setting.band, 5) | code_bits("tail", setting.tail, 3) | code_bits("cur", setting.cur, 3)
-                | levels | {"fallback": int(setting.fallback), "pd": 0, "amp_strobe": 0})
+                | code_bits("amp_level", setting.level, 7)
+                | {"fallback": int(setting.fallback), "pd": 0, "amp_strobe": int(setting.strobe)})
 
     def deck(self, segments, saves, vdd, temp, start=0.0, common=None):
         """One transient that holds each (setting, length) in turn. The first starts from the kick, and each
@@ -646,6 +635,7 @@ class Bench:
             read = end - READ_WINDOW
             edges = rising_edges(time, difference, read, end)
             result = {"setting": setting, "vdd": vdd, "temp": temp, "settle": settle, "read": (edges[0], edges[-1]),
+                      "start": begin, "edges": rising_edges(time, difference, begin, end),
                       "amp": float(np.mean(amplitudes[(mids >= edges[0]) & (mids <= edges[-1])])),
                       "f": measure.frequency(edges)}
             inside = (time >= edges[0]) & (time <= edges[-1])
@@ -908,37 +898,12 @@ def stress_session(bench, cur, code, bands):
     return bench.session(settings, f"stress_c{cur}", full=True)
 
 
-def drift(bench, band, cur, code, comparator_run):
-    """This corner's calibrated codes at 1.89 V and -40 C, with the logic's check in lock: while the top level
-    trips, cur falls by one code. Returns (cur it ends on, its result, {cur: result})."""
-    top = comparator.STRESS_CODE
-    vmid = DRIFT_VDD / 2
+def drift(bench, band, cur, code):
+    """This corner's calibrated codes at 1.89 V and -40 C. In lock a top-level trip sets amp_high and changes no
+    code, so these codes stay."""
     tail = 4 if code is None else code
-    runs = {}
-
-    def visit(curs):
-        fresh = sorted({value for value in curs if 0 <= value <= 7} - set(runs))
-        jobs = [(bench.session, ([Setting(band, value, tail, code is None, vmid)], f"drift_c{value}", True, DRIFT_VDD, DRIFT_TEMP))
-                for value in fresh]
-        for value, (result,) in zip(fresh, bench.parallel(jobs)):
-            runs[value] = result
-
-    visit([cur, cur - 1])
-    comparator_run.need([top], runs[cur]["common"])
-    trip = comparator_run.trips[top]
-    for attempt in range(8):
-        amplitudes = {value: result["amp"] for value, result in runs.items()}
-        try:
-            ended = in_lock(amplitudes, cur, comparator_run.trips, top)
-            return ended, runs[ended], runs
-        except MeasureError:
-            # Halve the span between the highest passing code (or below cur 0) and the lowest tripping one.
-            passing = [value for value in runs if amplitudes[value] <= trip]
-            tripping = min(value for value in runs if amplitudes[value] > trip)
-            floor = max(passing) if passing else -1
-            middle = (floor + tripping) // 2
-            visit([middle, middle + 1] if middle + 1 < tripping else [middle])
-    raise VcoError("the check in lock did not end")
+    return bench.session([Setting(band, cur, tail, code is None, DRIFT_VDD / 2)], f"drift_c{cur}", True, DRIFT_VDD,
+                         DRIFT_TEMP)[0]
 
 
 def coverage(bench, cur, tail):
@@ -1080,6 +1045,37 @@ def least_overlap(fit_low, fit_high, simulated, margin=FIT_MARGIN):
     return float(bounds[pair]), pair, pair in measured
 
 
+def lock_point(curve, vmid, target=F_TARGET):
+    """vctrl where the VCO runs at target on the KVCO curve {vctrl: f} of the final band, linear between points."""
+    points = sorted(curve.items())
+    for (low, f_low), (high, f_high) in zip(points, points[1:]):
+        if min(f_low, f_high) <= target <= max(f_low, f_high) and f_low != f_high:
+            return low + (target - f_low) / (f_high - f_low) * (high - low)
+    raise MeasureError(f"the final band does not reach {target / 1e9:.3f} GHz between vctrl {points[0][0]:.3f} and "
+                       f"{points[-1][0]:.3f} V")
+
+
+def code_change(bench, before, after, tag):
+    """The running oscillator settled at before, then changed to after, the edges read until the change has
+    settled. Returns the phase hit of the change (measure.step_phase over HIT_SPAN) and the second segment's
+    result."""
+    lengths = [FIRST_LENGTH, HIT_LENGTH]
+    while True:
+        try:
+            first, second = bench.segments(list(zip([before, after], lengths)), tag, False, bench.vdd, None)
+            break
+        except Unsettled as error:
+            for index, settle in error.late.items():
+                longest = LONGEST if index == 0 else HIT_LONGEST
+                if lengths[index] >= longest:
+                    raise VcoError(f"{tag}: {[before, after][index].name()} had not settled after "
+                                   f"{lengths[index] * 1e9:.0f} ns") from None
+                lengths[index] = min(longest, lengths[index] * LENGTHEN)
+    edges = np.concatenate([first["edges"][first["edges"] < second["start"]], second["edges"]])
+    hit = measure.step_phase(edges, second["start"], HIT_SPAN, READ_WINDOW)
+    return hit, second
+
+
 def setting_key(setting):
     return (setting.band, setting.fallback, setting.vctrl)
 
@@ -1153,17 +1149,32 @@ def main(argv=None):
 
         # STRESS AFTER A RISE OF THE SUPPLY AND A FALL OF THE TEMPERATURE
         drift_trips = Comparator(bench, DRIFT_VDD, DRIFT_TEMP, tag="drift_trips")
-        drift_cur, drifted, drift_runs = drift(bench, final, cur, code, drift_trips)
+        held_drift = drift(bench, final, cur, code)
+        drift_trips.need([top], held_drift["common"])
 
         # KVCO AND COVERAGE
         slopes, curve = kvco(bench, final, cur, tail, code is None)
         bands = coverage(bench, cur, tail)
 
+        # A TOP-LEVEL TRIP IN LOCK, at the final band's lock point
+        lock_vctrl = lock_point(curve, vmid)
+        held = Setting(final, cur, tail, code is None, lock_vctrl)
+        tripped = logic_curves.in_lock_trip(cur, tail, code is None)
+        trip, _ = code_change(bench, held, Setting(final, *tripped, lock_vctrl, level=top, strobe=True), "trip")
+
         segments = [result for session in (cal["steps"] | cal["sessions"]).values() for result in session["segments"]]
-        segments += [cal["check"]] + list(judged) + list(drift_runs.values())
+        segments += [cal["check"]] + list(judged) + [held_drift]
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         extra = curves(bench, search) if args.curves else None
+        if args.curves and cur > 0:
+            # One cur code down in the running VCO, for the logic bench's plant
+            step, _ = code_change(bench, held, Setting(final, cur - 1, tail, code is None, lock_vctrl), "curstep")
+            extra["cur_step"] = {"cur": cur, "tail": tail, "fallback": code is None, "band": final,
+                                 "vctrl": lock_vctrl, "df_hz": step["df_hz"], "total_s": step["total_s"],
+                                 "hit_s": step["hit_s"], "end_s": step["end_s"]}
+        elif args.curves:
+            extra["cur_step"] = None
     except (VcoError, MeasureError, comparator.LevelError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
@@ -1205,15 +1216,12 @@ def main(argv=None):
     print(f"tail_phase_n_deg = {at_search['phase']['n']:.1f}")
     print(f"tail_phase_p_deg = {at_search['phase']['p']:.1f}")
     print(f"preset_match = {preset_match(preset, cur, code, final)}")
-    held = drift_runs[cur]
-    print(f"stress_drift_v = {held['stress']:.3f}")
-    print(f"worst device after the drift: {held['device']} ({held['nets'][0]} to {held['nets'][1]})")
-    print(f"amp_drift_v = {held['amp']:.4f}")
-    # The logic still lowers cur in lock on a top-level trip; these show where that rule ends.
-    print(f"drift_cur_code = {drift_cur}")
-    print(f"stress_drift_stepped_v = {drifted['stress']:.3f}")
-    print(f"amp_drift_stepped_v = {drifted['amp']:.4f}")
+    print(f"stress_drift_v = {held_drift['stress']:.3f}")
+    print(f"worst device after the drift: {held_drift['device']} ({held_drift['nets'][0]} to {held_drift['nets'][1]})")
+    print(f"amp_drift_v = {held_drift['amp']:.4f}")
     print(f"trip_top_drift_v = {drift_trips.trips[top]:.4f}")
+    # A trip of the top level there sets amp_high in lock.
+    print(f"amp_high_drift = {int(trips_above(held_drift['amp'], drift_trips.trips, top))}")
     for level, value in sorted(trips.trips.items()):
         print(f"trip{level}_v = {value:.4f}")
     print(f"trip_common_v = {trips.common:.3f}")
@@ -1221,9 +1229,16 @@ def main(argv=None):
     print(f"kvco_mhz_per_v = {slopes['mid'] / 1e6:.2f}")
     print(f"kvco_low_mhz_per_v = {slopes['low'] / 1e6:.2f}")
     print(f"kvco_high_mhz_per_v = {slopes['high'] / 1e6:.2f}")
+    print(f"lock_vctrl_v = {lock_vctrl:.4f}")
+    print(f"inlock_trip_codes = cur {tripped[0]}, tail {tripped[1]}, fallback {int(tripped[2])}")
+    print(f"inlock_trip_ps = {abs(trip['hit_s']) * 1e12:.3f}")
+    print(f"inlock_trip_signed_ps = {trip['hit_s'] * 1e12:.3f}")
+    print(f"inlock_trip_total_ps = {trip['total_s'] * 1e12:.3f}")
+    print(f"inlock_trip_end_ps = {trip['end_s'] * 1e12:.3f}")
+    print(f"inlock_trip_mhz = {trip['df_hz'] / 1e6:.3f}")
     print(f"runs = {bench.runs}")
     print(f"reruns_without_klu = {bench.reruns}")
-    bench_groups = {group: seconds for group, seconds in bench.cpu.items() if group != "curves"}
+    bench_groups = {group: seconds for group, seconds in bench.cpu.items() if group not in ("curves", "curstep")}
     for group, seconds in sorted(bench_groups.items()):
         print(f"cpu_{group}_s = {seconds:.1f}")
     print(f"cpu_comparator_s = {cpu - sum(bench_groups.values()):.1f}")
@@ -1240,10 +1255,16 @@ def main(argv=None):
                    "trips": {str(level): value for level, value in sorted(trips.trips.items())},
                    "stress_code": top,
                    "calibration": {"cur": cur, "tail": tail, "fallback": code is None, "search_band": search, "final_band": final},
+                   "cur_step": extra["cur_step"],
                    "bands": bands}
         (bench.folder / "curves.json").write_text(json.dumps(written, indent=1))
         print(f"curves_settle_ns = {extra['settle'] * 1e9:.1f}")
         print(f"curves_cpu_s = {bench.cpu.get('curves', 0.0):.1f}")
+        if extra["cur_step"] is not None:
+            for name in ("total_s", "hit_s", "end_s"):
+                print(f"cur_step_{name[:-2]}_ps = {extra['cur_step'][name] * 1e12:.3f}")
+            print(f"cur_step_mhz = {extra['cur_step']['df_hz'] / 1e6:.3f}")
+            print(f"cur_step_cpu_s = {bench.cpu.get('curstep', 0.0):.1f}")
     return 0
 
 

@@ -1,4 +1,4 @@
-// Amplitude calibration and the top-level checks that guard it, at start-up and in lock.
+// Amplitude calibration and the top-level checks that guard it at start-up, and the top-level flag in lock.
 module amp_cal #(
   parameter logic [6:0] STRESS_LEVEL = 7'd97,
   parameter int         MARGIN       = 1      // fine steps above the fallback level
@@ -9,7 +9,7 @@ module amp_cal #(
   input  logic       clear,
   input  logic       start,      // whole calibration
   input  logic       check,      // top level at the final band
-  input  logic       watch,      // in lock
+  input  logic       watch,      // in lock: strobe the top level, flag a trip, change no code
   input  logic       cur_override,
   input  logic [2:0] cur_value,
   input  logic       tail_override,
@@ -25,7 +25,8 @@ module amp_cal #(
   output logic [6:0] fallback_level,
   output logic       done,
   output logic       cal_fail,
-  output logic       fault
+  output logic       fault,
+  output logic       amp_high    // a top-level trip in lock, until the next calibration
 );
 
   localparam int RETRIES      = 7;
@@ -95,6 +96,7 @@ module amp_cal #(
       done           <= 1'b0;
       cal_fail       <= 1'b0;
       fault          <= 1'b0;
+      amp_high       <= 1'b0;
     end else begin
       decide <= 1'b0;
       done   <= 1'b0;
@@ -112,6 +114,7 @@ module amp_cal #(
         retries  <= '0;
         cal_fail <= 1'b0;
         fault    <= 1'b0;
+        amp_high <= 1'b0;
       end else if (clear) begin
         state <= IDLE;
         busy  <= 1'b0;
@@ -125,6 +128,7 @@ module amp_cal #(
               retries  <= '0;
               cal_fail <= 1'b0;
               fault    <= 1'b0;
+              amp_high <= 1'b0;
               state    <= VERIFY_LOW;
             end else if (check) begin
               state <= CHECK;
@@ -252,7 +256,9 @@ module amp_cal #(
               end
             end
 
-          // TOP LEVEL AT THE FINAL BAND, or in lock: a trip lowers cur by one code and tests again
+          // TOP LEVEL AT THE FINAL BAND, where a trip lowers cur by one code and tests again, or in lock
+          // In lock a trip only sets amp_high, because a one-code cur step in the running loop moves the outputs'
+          // phase by hundreds of ps and can break lock.
           CHECK, WATCH:
             if (!busy) begin
               level  <= STRESS_LEVEL;
@@ -260,14 +266,15 @@ module amp_cal #(
               busy   <= 1'b1;
             end else if (decided) begin
               busy <= 1'b0;
-              if (over && cur == 3'd0) begin
+              if (state == WATCH) begin
+                if (over) amp_high <= 1'b1;
+                state <= IDLE;
+              end else if (over && cur == 3'd0) begin
                 enter_fault();
               end else if (over) begin
                 cur <= cur - 3'd1;
-                // In lock the next strobe comes with the timer, so that the loop settles between steps.
-                if (state == WATCH) state <= IDLE;
               end else begin
-                done  <= state == CHECK;
+                done  <= 1'b1;
                 state <= IDLE;
               end
             end

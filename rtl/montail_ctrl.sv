@@ -35,7 +35,7 @@ module montail_ctrl #(
   logic [4:0]  band_value;
   logic [2:0]  tail_value, cur_value;
   logic        lock, lor, lor_fb;
-  logic        cal_done_flag, cal_fail, cal_fault;
+  logic        cal_done_flag, cal_fail, cal_fault, amp_high;
   logic [3:0]  state_code;
   logic [15:0] count;
 
@@ -45,7 +45,7 @@ module montail_ctrl #(
     .run, .out_enable, .force_fallback, .band_override, .tail_override, .cur_override,
     .band_value, .tail_value, .cur_value,
     .band, .tail, .fallback, .cur,
-    .lock(lock && !lor), .lor, .cal_done(cal_done_flag), .cal_fail, .state(state_code), .count
+    .lock(lock && !lor), .lor, .cal_done(cal_done_flag), .cal_fail, .amp_high, .state(state_code), .count
   );
 
   // INPUT SYNCHRONISERS
@@ -92,7 +92,7 @@ module montail_ctrl #(
     .cur_override, .cur_value, .tail_override, .tail_value, .force_fallback,
     .decide, .level(amp_level), .decided, .over,
     .cur, .tail, .fallback, .fallback_level,
-    .done(cal_done), .cal_fail, .fault(cal_fault)
+    .done(cal_done), .cal_fail, .fault(cal_fault), .amp_high
   );
 
   amp_decide u_amp_decide (
@@ -125,6 +125,17 @@ module montail_ctrl #(
     if (ref_rst_n && state_code >= 4'd2 && state_code <= 4'd6)
       assert (vctrl_hold && !cp_en)
         else $error("montail_ctrl: step state %0d runs with vctrl_hold %b and cp_en %b", state_code, vctrl_hold, cp_en);
+
+  // IN-LOCK RULE: no VCO code changes while out_en is high
+  logic [11:0] codes_before;
+  logic        out_en_before;
+  always @(posedge ref_clk) begin
+    if (ref_rst_n && out_en_before && out_en)
+      assert ({band, tail, cur, fallback} == codes_before)
+        else $error("montail_ctrl: VCO codes changed with out_en high");
+    codes_before  <= {band, tail, cur, fallback};
+    out_en_before <= ref_rst_n && out_en;
+  end
 
   // FAULT RULE
   always @(posedge ref_clk)

@@ -26,6 +26,7 @@ module regs (
   input  logic        lor,
   input  logic        cal_done,
   input  logic        cal_fail,
+  input  logic        amp_high,
   input  logic [3:0]  state,
   input  logic [15:0] count
 );
@@ -69,7 +70,8 @@ module regs (
       case (reg_addr)
         CTRL:       reg_rdata <= {2'b00, cur_override, tail_override, band_override, force_fallback, out_enable, run};
         BAND:       reg_rdata <= {3'b000, band};
-        TAIL:       reg_rdata <= {1'b0, cur, fallback, tail};
+        // STATUS has no bit left, so amp_high reads as the top bit of TAIL.
+        TAIL:       reg_rdata <= {amp_high, cur, fallback, tail};
         STATUS:     reg_rdata <= {state, cal_fail, cal_done, lor, lock};
         COUNT_LOW:  reg_rdata <= count[7:0];
         COUNT_HIGH: reg_rdata <= count_high;

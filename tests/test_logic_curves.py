@@ -7,7 +7,7 @@ import pytest
 
 from model import comparator, logic_curves
 from model.logic_curves import (FAULT, CurvesError, Outcome, bands_at_vmid, calibration_outcomes, calibration_rule,
-                                generate, longest_middle, measured_levels, newest_curves, read_curves)
+                                generate, in_lock_trip, longest_middle, measured_levels, newest_curves, read_curves)
 from model.plant import load_corner
 
 CASES = Path(__file__).parent / "cases"
@@ -33,12 +33,32 @@ def test_made_up_curves_are_read():
     assert curves["amp_tail"][2][5] == pytest.approx(1.3731)
     assert curves["trips"] == {0: 0.9393, 64: 1.61138, 109: 1.78171}
     assert curves["calibration"]["fallback"] is False
+    assert curves["cur_step"]["df_hz"] == pytest.approx(5e6) and curves["cur_step"]["end_s"] == pytest.approx(60e-12)
+
+
+def test_no_cur_step_where_calibration_ends_on_cur_0(tmp_path):
+    data = made_up()
+    data["cur_step"] = None
+    data["stress_code"] = TOP
+    target = tmp_path / "logic_tt.json"
+    generate(written(tmp_path, data, "logic_curves_made_up.json"), target, base=CASES / "logic_tt.json")
+    corner = load_corner(target)
+    assert corner.cur_step_hz == 0 and corner.cur_step_kick_s == 0
+
+
+def test_a_curves_file_without_the_cur_step_raises(tmp_path):
+    data = made_up()
+    del data["cur_step"]
+    with pytest.raises(CurvesError):
+        read_curves(written(tmp_path, data))
 
 
 @pytest.mark.parametrize("change", [
     {"corner": "xx"}, {"vdd": "1.8"}, {"band": 32}, {"amp_fallback": [1.0] * 7}, {"amp_tail": [[1.0] * 8] * 7},
     {"trips": {}}, {"trips": {"top": 1.8}}, {"stress_code": 128}, {"calibration": {"cur": 7}},
-    {"bands": {"tail": {"low": [3e9] * 32}}}, {"vmid": 1.6}, {"amp_fallback": [-1.0] * 8}])
+    {"bands": {"tail": {"low": [3e9] * 32}}}, {"vmid": 1.6}, {"amp_fallback": [-1.0] * 8},
+    {"cur_step": {"cur": 0, "df_hz": 5e6, "end_s": 1e-11, "hit_s": 1e-11}}, {"cur_step": {"cur": 7, "df_hz": "5e6"}},
+    {"cur_step": [1, 2]}])
 def test_bad_curves_raise(tmp_path, change):
     data = made_up()
     data.update(change)
@@ -105,6 +125,7 @@ def test_generated_corner_keeps_the_loop_and_takes_the_run(tmp_path):
     assert header["source"].endswith("logic_curves_made_up.json")
     assert len(header["commit"]) == 40 and len(header["source_sha256"]) == 64
     assert header["vco_calibration"]["cur"] == 7
+    assert corner.cur_step_hz == pytest.approx(5e6) and corner.cur_step_kick_s == pytest.approx(60e-12)
 
 
 def test_a_stress_code_other_than_the_comparator_raises(tmp_path):
@@ -232,3 +253,9 @@ def test_a_decision_inside_the_noise_goes_both_ways():
 def test_too_many_paths_raise():
     with pytest.raises(CurvesError):
         calibration_outcomes(curve(), LEVELS, 13, 13, noise_v=0.2, limit=10, top=TOP_TEST)
+
+
+def test_a_trip_in_lock_changes_no_code_at_any_cur():
+    assert in_lock_trip(4, 3, False) == (4, 3, False)
+    assert in_lock_trip(0, 3, False) == (0, 3, False)
+    assert in_lock_trip(2, 4, True) == (2, 4, True)

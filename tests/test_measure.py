@@ -142,3 +142,62 @@ def test_netlist_lines_join_continuations_and_drop_comments():
 
 def test_netlist_lines_keep_a_leading_continuation_out():
     assert measure.netlist_lines("+ l=1\nc1 a b 1f") == ["+ l=1", "c1 a b 1f"]
+
+
+# PHASE HIT OF A CHANGE IN A RUNNING OSCILLATOR
+
+def step_edges(f_old, f_new, step, stop, jump=0.0, bump=0.0, bump_tau=5e-9):
+    """Edges of a clock at f_old that turns to f_new at step, with its edges later by jump from the step on and
+    by a bump that decays with bump_tau."""
+    edges, time = [], 0.0
+    while time < stop:
+        edges.append(time)
+        frequency = f_old if time < step else f_new
+        time += 1 / frequency
+    edges = np.array(edges)
+    late = edges >= step
+    edges[late] += jump + bump * np.exp(-(edges[late] - step) / bump_tau)
+    return edges
+
+
+def test_step_phase_of_a_clean_frequency_step():
+    found = measure.step_phase(step_edges(3.2e9, 3.21e9, 20e-9, 100e-9), 20e-9, 40e-9, 2e-9)
+    assert found["df_hz"] == pytest.approx(10e6, rel=1e-3)
+    # 10 MHz for 40 ns builds up 39 ps against the old clock, and nothing beyond the ramp.
+    assert found["total_s"] == pytest.approx(-10e6 / 3.21e9 * 40e-9, rel=0.03)
+    assert abs(found["hit_s"]) < 0.5e-12
+    assert abs(found["end_s"]) < 0.5e-12
+
+
+@pytest.mark.parametrize("jump", [50e-12, -20e-12])
+def test_step_phase_of_a_jump_keeps_size_and_sign(jump):
+    # The step falls between two edges, as a change of codes does.
+    step = 20.15e-9
+    found = measure.step_phase(step_edges(3.2e9, 3.2e9, step, 100e-9, jump=jump), step, 40e-9, 2e-9)
+    assert found["hit_s"] == pytest.approx(jump, rel=0.02)
+    assert found["end_s"] == pytest.approx(jump, rel=0.02)
+    assert abs(found["df_hz"]) < 1e3
+
+
+def test_step_phase_of_a_bump_reads_its_peak_not_its_end():
+    found = measure.step_phase(step_edges(3.2e9, 3.19e9, 20e-9, 100e-9, bump=30e-12), 20e-9, 40e-9, 2e-9)
+    assert found["hit_s"] == pytest.approx(30e-12, rel=0.05)
+    assert abs(found["end_s"]) < 0.5e-12
+    assert found["df_hz"] == pytest.approx(-10e6, rel=1e-3)
+
+
+def test_step_phase_needs_edges_past_the_span():
+    with pytest.raises(measure.MeasureError):
+        measure.step_phase(step_edges(3.2e9, 3.2e9, 20e-9, 50e-9), 20e-9, 40e-9, 2e-9)
+
+
+def test_step_phase_needs_edges_before_the_step():
+    with pytest.raises(measure.MeasureError):
+        measure.step_phase(step_edges(3.2e9, 3.2e9, 0.5e-9, 100e-9), 0.5e-9, 40e-9, 2e-9)
+
+
+def test_step_phase_refuses_unordered_edges():
+    edges = step_edges(3.2e9, 3.2e9, 20e-9, 100e-9)
+    edges[10], edges[11] = edges[11], edges[10]
+    with pytest.raises(measure.MeasureError):
+        measure.step_phase(edges, 20e-9, 40e-9, 2e-9)

@@ -199,3 +199,45 @@ def test_bad_header_or_unknown_field_raises(tmp_path, change):
     (tmp_path / "corner.json").write_text(json.dumps(data))
     with pytest.raises(PlantError):
         load_corner(tmp_path / "corner.json")
+
+
+# A CUR STEP IN A RUNNING LOOP
+
+def running(corner, cycles=5, **changes):
+    """A plant whose loop has run a few cycles with the pump on at cur 3."""
+    plant = Plant(corner)
+    for _ in range(cycles):
+        plant.step(controls(vctrl_hold=0, cp_en=1, **changes))
+    return plant
+
+
+@pytest.mark.parametrize("down", [1, -2])
+def test_a_cur_step_in_the_loop_moves_the_frequency_and_the_edge(corner, down):
+    import dataclasses
+    stepped = dataclasses.replace(corner, cur_step_hz=8e6, cur_step_kick_s=150e-12)
+    plant, twin = running(stepped), running(stepped)
+    loop = plant.loop
+    plant.step(controls(vctrl_hold=0, cp_en=1, cur=3 - down))
+    twin.step(controls(vctrl_hold=0, cp_en=1))
+    assert plant.loop is loop
+    assert plant.loop.corner.bands_tail[16] - corner.bands_tail[16] == pytest.approx(8e6 * down)
+    assert plant.last["phase_s"] - twin.last["phase_s"] == pytest.approx(150e-12 * down, rel=0.5)
+
+
+def test_the_kick_moves_the_feedback_edge_late_for_a_positive_kick(corner):
+    import dataclasses
+    kicked = dataclasses.replace(corner, cur_step_hz=0.0, cur_step_kick_s=100e-12)
+    plant, twin = running(kicked), running(kicked)
+    plant.step(controls(vctrl_hold=0, cp_en=1, cur=2))
+    twin.step(controls(vctrl_hold=0, cp_en=1))
+    # One cycle of pump reaction is far under the kick, so the edge lands about 100 ps later.
+    assert 60e-12 < plant.last["phase_s"] - twin.last["phase_s"] <= 100e-12
+
+
+def test_a_cur_change_with_vctrl_held_moves_nothing(corner):
+    import dataclasses
+    stepped = dataclasses.replace(corner, cur_step_hz=8e6, cur_step_kick_s=150e-12)
+    plant, twin = Plant(stepped, seed=3), Plant(stepped, seed=3)
+    plant.step(controls())
+    twin.step(controls())
+    assert plant.step(controls(cur=2))["fb"] == twin.step(controls())["fb"]

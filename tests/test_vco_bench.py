@@ -503,16 +503,16 @@ def test_comparator_check():
     assert not vco_bench.comparator_check(1.2, trips, 100)     # the top level trips
 
 
-def test_in_lock_lowers_cur_while_the_top_level_trips():
-    trips = dict(LADDER)
-    amplitudes = {7: 1.2, 6: 1.15, 5: 1.09, 4: 1.05}
-    assert vco_bench.in_lock(amplitudes, 7, trips, 100) == 5
-    assert vco_bench.in_lock(amplitudes, 5, trips, 100) == 5
+def test_lock_point_between_curve_points_in_either_order():
+    curve = {0.8: 3.19e9, 1.0: 3.21e9, 1.2: 3.23e9}
+    assert vco_bench.lock_point(curve, 0.9) == pytest.approx(0.9)
+    assert vco_bench.lock_point({0.8: 3.21e9, 1.0: 3.19e9}, 0.9) == pytest.approx(0.9)
+    assert vco_bench.lock_point(curve, 0.9, target=3.225e9) == pytest.approx(1.15)
+
+
+def test_lock_point_outside_the_curve_fails():
     with pytest.raises(MeasureError):
-        vco_bench.in_lock({7: 1.2}, 7, trips, 100)
-    # cur 6 was not visited, so the check cannot end on cur 5
-    with pytest.raises(MeasureError):
-        vco_bench.in_lock({7: 1.2, 5: 1.09, 4: 1.05}, 7, trips, 100)
+        vco_bench.lock_point({0.8: 3.21e9, 1.0: 3.23e9}, 0.9)
 
 
 def test_design_codes_are_the_level_and_the_test_level():

@@ -17,6 +17,7 @@ COLDSTART_LIMIT = 20_000    # reference cycles
 TARGET_HZ = 3.2e9
 DECISION = 48               # cycles from a code change to the decision that lowers it, with margin
 WATCH = 1024                # cycles between top-level strobes in lock
+PHASE_HELD = 1e-12          # s, the feedback edge's movement in lock that the drift cases allow
 HOLD_LIMIT = 64             # cycles in hold with the reference back
 RETURN_LATE = (0.5e-9, 1e-9, 2e-9, 3e-9, 4e-9)  # feedback behind the returning reference, model relock
 
@@ -122,10 +123,10 @@ def setting(row):
 
 def assert_top_kept(bench, since=0):
     """Every setting whose amplitude is over the top level is gone by the end of the step that set it: step 3's
-    stress check, step 4's check at the re-step band, or the first strobe in lock for a setting made in the long
-    counts or later. Anywhere else it may last one decision. The top level is widened by the comparator's noise,
-    which no decision can resolve. Returns the highest amplitude against the top level (V) and the longest time
-    a setting stayed over it (cycles)."""
+    stress check or step 4's check at the re-step band; anywhere else it may last one decision. In the long
+    counts and in lock no code changes, and an amplitude over the top level there sets amp_high by the first
+    strobe in lock. The top level is widened by the comparator's noise, which no decision can resolve. Returns
+    the highest amplitude against the top level (V) and the longest time a setting stayed over it (cycles)."""
     top = stress_level(bench) + AMBIGUOUS_SIGMAS * bench.plant.noise_v
     rows = bench.trace[since:]
     worst = max((row["amp"] for row in rows), default=0.0) - stress_level(bench)
@@ -140,19 +141,21 @@ def assert_top_kept(bench, since=0):
         if start is not None and (not over or setting(row) != setting(rows[start])):
             first = rows[start]
             longest = max(longest, index - start)
+            flagged = None
             if first["state"] == CALIBRATE:
                 deadline = leaves(start, (CALIBRATE,))
             elif first["state"] in (FINAL, CHECK):
                 deadline = leaves(start, (FINAL, CHECK))
             elif first["state"] in (COUNT, LOCK_WAIT, LOCKED):
                 locked = next((k for k in range(start, len(rows)) if rows[k]["state"] == LOCKED), None)
-                deadline = len(rows) if locked is None else locked + WATCH + DECISION
+                deadline = len(rows) if locked is None else max(start, locked) + WATCH + DECISION
+                flagged = next((k for k in range(start, index) if rows[k]["amp_high"]), None)
             else:
                 deadline = start + DECISION
-            check(index <= deadline,
+            check(index <= deadline or (flagged is not None and flagged <= deadline),
                   f"cycle {first['cycle']}: amplitude {first['amp']:.4f} V over the top level at cur {first['cur']}, "
                   f"tail {first['tail']}, fallback {first['fallback']}, band {first['band']} for {index - start} "
-                  f"cycles from {STATE_NAMES[first['state']]}")
+                  f"cycles from {STATE_NAMES[first['state']]}, amp_high {'set' if flagged is not None else 'not set'}")
             start = None
         if over and start is None:
             start = index
@@ -446,38 +449,49 @@ async def fallback_level_zero(dut):
     assert_hold_left(bench)
 
 
+async def drift_in_lock(dut, name):
+    """After lock the amplitude rises by 14% over 60 us (supply rising or the coil cooling), far faster than
+    either can. The plant steps the VCO as the transistors do when cur changes in the running loop. Lock and
+    out_en must hold, no code may change while out_en is high, the feedback edge may not move, and the trip
+    must set amp_high."""
+    limit, cycles, after = 0.14, 6000, 1000
+    bench = await locked_bench(dut, name, ramp_rate=0.14 / 6000, ramp_limit=limit, ramp_after=after)
+    locked_at = len(bench.trace)
+    # The feedback edge is judged from the start of the ramp, 10 us after the pump started, when the loop has
+    # settled from its acquisition.
+    check(await bench.until(lambda r: bench.plant.pumped >= after, after) is not None, "the pump never ran")
+    ramp_at = len(bench.trace)
+    await bench.run_cycles(cycles + 2 * WATCH)
+    row = bench.trace[-1]
+    rows = bench.trace[locked_at:]
+    scale = bench.plant.scale()
+    changes = [(r["cycle"], setting(r)) for a, r in zip(rows, rows[1:]) if setting(r) != setting(a)]
+    phases = [min(r["fb"], key=abs) for r in bench.trace[ramp_at:] if r["fb"]]
+    moved = max(abs(phase - phases[0]) for phase in phases) if phases else None
+    report(dut, f"{name} drift of +{(scale - 1) * 100:.1f}%: code changes {changes}, feedback edge moved "
+                f"{moved * 1e12 if moved is not None else float('nan'):.3f} ps, lock "
+                f"{min(r['lock'] for r in rows)}, out_en {min(r['out_en'] for r in rows)}, {describe(bench, row)}, "
+                f"amplitude {(row['amp'] - stress_level(bench)) * 1e3:+.1f} mV from the top level")
+    check(abs(scale - 1 - limit) < 1e-9, "the ramp did not finish")
+    check(row["amp"] > stress_level(bench) + AMBIGUOUS_SIGMAS * bench.plant.noise_v,
+          "the ramp never took the amplitude over the top level")
+    check(row["state"] == LOCKED and all(r["lock"] == 1 and r["out_en"] == 1 for r in rows), "lock or out_en dropped")
+    check(not changes, f"codes changed in lock with out_en high: {changes}")
+    check(moved is not None and moved <= PHASE_HELD, f"the feedback edge moved {moved} s in lock")
+    flagged = (await bench_read(bench, TAIL)) >> 7
+    check(flagged == 1, "amp_high does not read 1 in TAIL after the trip")
+    assert_top_kept(bench)
+    assert_hold_left(bench)
+
+
 @cocotb.test()
 async def amplitude_drift_in_lock(dut):
-    """After lock the tt amplitude rises by 14% over 60 us (supply rising or the coil cooling), far faster than
-    either can, yet under one code a strobe. The strobes in lock must lower cur as far as needed and no further."""
-    limit, cycles = 0.14, 6000
-    bench = await locked_bench(dut, "tt", ramp_rate=0.14 / 6000, ramp_limit=limit, ramp_after=1000)
-    locked_at = len(bench.trace)
-    before = bench.trace[-1]
-    await bench.run_cycles(1000 + cycles + 2 * WATCH)
-    row = bench.trace[-1]
-    top = stress_level(bench)
-    window = AMBIGUOUS_SIGMAS * bench.plant.noise_v
-    scale = bench.plant.scale()
-    plant = bench.plant
+    await drift_in_lock(dut, "tt")
 
-    def scaled(cur):
-        return plant.amplitude(dict(row, cur=cur))
 
-    # The last code under the top level, allowing for a decision within the noise either way
-    possible = max(cur for cur in range(before["cur"] + 1) if cur == 0 or scaled(cur) <= top + window)
-    certain = max(cur for cur in range(before["cur"] + 1) if cur == 0 or scaled(cur) <= top - window)
-    steps = [(r["cycle"], r["cur"]) for a, r in zip(bench.trace[locked_at:], bench.trace[locked_at + 1:])
-             if r["cur"] != a["cur"]]
-    margin, held = assert_top_kept(bench)
-    report(dut, f"drift of +{(scale - 1) * 100:.1f}%: cur {before['cur']} to {row['cur']} at cycles {steps}, "
-                f"{describe(bench, row)}, {over_top(margin, held)}")
-    check(abs(scale - 1 - limit) < 1e-9, "the ramp did not finish")
-    check(row["state"] == LOCKED and all(r["out_en"] == 1 for r in bench.trace[locked_at:]), "lock or out_en dropped")
-    check(certain <= row["cur"] <= possible, f"cur {row['cur']}, the last code under the top level is {possible}")
-    check(all(a - b == 1 for (_, a), (_, b) in zip([(0, before["cur"])] + steps, steps)), "cur moved by more than one")
-    check(row["amp"] <= top + window, f"the amplitude ends {(row['amp'] - top) * 1e3:.1f} mV over the top level")
-    assert_hold_left(bench)
+@cocotb.test()
+async def amplitude_drift_in_lock_ff(dut):
+    await drift_in_lock(dut, "ff")
 
 
 # OVERRIDES
@@ -561,9 +575,9 @@ async def override_at_start(dut, name, cur, tail):
 
 @cocotb.test()
 async def override_at_start_tt(dut):
-    """At tt calibration would take cur 7, so cur 5 must end at 5."""
-    row = await override_at_start(dut, "tt", 5, 2)
-    check(row["cur"] == 5, f"cur {row['cur']}, not the override 5")
+    """At tt calibration takes cur 4, so cur 3 must end at 3."""
+    row = await override_at_start(dut, "tt", 3, 2)
+    check(row["cur"] == 3, f"cur {row['cur']}, not the override 3")
 
 
 @cocotb.test()

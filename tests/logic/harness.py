@@ -73,7 +73,8 @@ class Bench:
                    out_en=resolved(dut.out_en), lor=resolved(dut.u_lor.lor), lor_fb=resolved(dut.u_lor.lor_fb),
                    cal_fail=resolved(dut.u_amp_cal.cal_fail), pd_raw=resolved(dut.pd, unknown=-1),
                    ref=self.ref_present, near=resolved(dut.near, unknown=0), fb=self.plant.last.get("fb"),
-                   amp=self.plant.amplitude(controls), fault=resolved(dut.u_amp_cal.fault))
+                   amp=self.plant.amplitude(controls), fault=resolved(dut.u_amp_cal.fault),
+                   amp_high=resolved(dut.u_amp_cal.amp_high))
         if not self.trace or self.trace[-1]["state"] != row["state"]:
             self.entries[row["state"]] = self.entries.get(row["state"], 0) + 1
         self.trace.append(row)

@@ -31,6 +31,7 @@ Every figure in this section comes from run NB1 unless its line names another ru
 | vco_tail_peak | codes 1 to 6 | 4 / 2 / 4 | schematic with the extracted divider, vco bench |
 | vco_preset | 1 | 1 / 1 / 1 | schematic with the extracted divider, vco bench against model/presets.py |
 | vco_start_cold | at least 0 V, ss at 1.71 V and -40 °C | 0.425 V: least settled amplitude 1.2470 V (band 16, fallback, cur 0) against a level 0 trip of 0.8220 V | schematic with the extracted divider, vco_start bench, 15 starts |
+| vco_inlock_trip | at most 1 ps | 0.354 ps at tt (run VT1); 0.281 / 0.106 ps at ss / ff from the bench's trip deck run by hand at the codes and lock points of runs CV2 and CV3 (runs HT1, HT2) | schematic with the extracted divider, vco bench: the comparator strobed at the top level in the running oscillator at the lock point, with the codes the in-lock rule leaves (no change) |
 | amp_fine_step | at most 0.3% | 0.2726 / 0.2777 / 0.2726% | schematic, amp bench |
 | amp_step_error | at most 0.15% | 0.0485 / 0.0506 / 0.0462% | schematic, amp bench |
 | isf_tank | at most 1.0 dB | 0.622 / 0.696 / 0.523 dB | schematic with the extracted divider, and model, isf bench |
@@ -68,11 +69,13 @@ Every figure in this section comes from run NB1 unless its line names another ru
 | relock | at most 5 us | 2.88 / 3.83 / 2.83 us | model with the RTL in cocotb, worst of 32 return phases and five returns with fb 0.5 to 4 ns late |
 | relock_band | 0 codes | 0 / 0 / 0 | model with the RTL in cocotb |
 | cold_start | at most 100 us | 74.73 / 74.83 / 77.97 us | model with the RTL in cocotb |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 30 cases | RTL in cocotb around the model |
-| logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
-| flow_clean | 0 violations | 0 (router DRC, antenna and unrouted nets) | routed logic, flow bench |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | at least 0 ns with a 5% derate | setup 0.803 and hold 0.301 ns at the slow library corner, setup 3.354 and hold 0.110 ns at the fast one | routed logic with OpenRCX parasitics, flow bench |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 31 cases, run LG2 | RTL in cocotb around the model, corner files from transistor curves runs |
+| logic_reset | 0 unknown outputs | 0, run RS2 | RTL in Icarus |
+| flow_clean | 0 violations | 0 (router DRC, antenna and unrouted nets), run FL7 | routed logic, flow bench |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | at least 0 ns with a 5% derate | setup 0.734 and hold 0.279 ns at the slow library corner, setup 3.343 and hold 0.095 ns at the fast one, run FL7 | routed logic with OpenRCX parasitics, flow bench |
 | quad_div_skew (divider configuration) | within ±3 ps at 3 sigma, 30 samples at ss | mean minus and plus 3 sigma -1.62 and +1.67 ps, run C13 | extracted layout, quaddiv deck |
+
+Runs CV1, CV2 and CV3 are `make curves` at tt, ss and ff, with the vco bench's cur step and trip decks on the logic's rule before the in-lock flag. VT1 is `signoff sim signoff/montail.toml vco --corner tt`, HT1 and HT2 are the vco bench's trip deck run by hand at ss and ff, and LG2, RS2 and FL7 are the logic bench, the reset test and the flow bench, all on the tree that became the commit of the in-lock flag. All ran on 2026-12-25 (doc/vco.md and doc/logic.md have them).
 
 Power at tt by block (power bench, run NB1, each block on its own supply meter; the parts sum to the total):
 
@@ -94,12 +97,12 @@ Notes on the table:
 - The band bank's switches are driven by native followers, so an on switch gets about 1.5 V of gate at ss, 1.71 V and -40 °C, where the standard followers gave 0.79 V and the bands with bit 3 or 4 on did not start (vco-bank-switch-cold note). Row vco_start_cold starts the VCO there from one kick at the bands around 3.2 GHz and at band 16 in fallback at cur 0. The bank now loses less at every corner, so calibration ends two cur codes lower at tt and one lower at ff than before.
 - The comparator's top level is code 97, set from the stress point at 1.89 V (1.827 V of amplitude at the slow process and -40 °C). See doc/vco.md and doc/comparator.md.
 - The varactor has a fourth slice on a tap at 0.77 vdd. KVCO is 46.6 / 61.8 / 43.5 MHz/V at vmid - 0.35 V, vmid and vmid + 0.35 V at tt, and 54.3 / 62.1 / 34.3 MHz/V at ss (vco bench), where the top of the window still droops (pending list, bandwidth_window_low and vco_kvco). At ss band 5 sits 9 MHz under 3.2 GHz at vmid, so the loop locks at vctrl 1.011 V, where KVCO is 44.6 MHz/V, and the bandwidth there is 1.69 MHz. C1 grew from 20 to 25 pF so that the peaking at the low-KVCO end of the window holds at ff (loop-lock-window note).
-- At ss calibration ends on the top cur code, and the tail mirror sits at its knee at the top codes (pending list, tail_source_headroom). A cur step in lock disturbs the mirror for tens of ns (pending list, vco_cur_step).
+- At ss calibration ends on the top cur code, and the tail mirror sits at its knee at the top codes (pending list, tail_source_headroom). A cur step disturbs the mirror for tens of ns (pending list, vco_cur_step); one code down from the calibrated codes in the running oscillator moves its edges by -226 ps beyond the new frequency's ramp at tt (run CV1), so in lock a top-level trip sets amp_high (TAIL bit 7) and changes no code, and nothing in lock lowers an amplitude that supply and temperature raise after calibration (pending list, vco_stress_drift).
 - The PFD is held in reset while cp_en is low and released on the reference's falling edge. Relock from a return about half a period off takes about 3 us, because the pull-in is limited by the pump window's headroom; no return slips a cycle (model-relock-return-phase note).
 - The divider runs at 1.4 mA a latch, 1.4 times its schematic's first current, because its extracted outputs carry about 37 fF of wiring each and at 1.0 mA the extracted divider's own skew had a sigma of 1.22 ps at ss (quaddiv-extracted-skew note). It draws 5.57 mW at tt. quad_skew holds with 0.03 ps to spare at ss. The converters set it, and other draws of their 30 samples gave -3.31 / +3.10 ps and -2.66 / +2.50 ps with the same circuits (quaddiv-quad-skew note), so it stands as an open point in the pending list (quad_skew_margin).
 - pd clamps the tank to vss. At ff and 105 °C the largest shares of the 41.6 uA (run C13) are the lvt tail mirror's leakage (15.5 uA), the PFD (8.5 uA), the converters (7.2 uA) and the gated buffers (6.6 uA); doc/blocks.md has the table.
 - The pump's current noise still sets most of the jitter, so the two modes read nearly alike although the VCO is 1.5 to 4.0 dB quieter at 1 MHz with the tail resonators.
-- The control logic, routed by the stock OpenROAD flow on sky130hd, has 2,206 cells (fill and taps left out) in 21,379 µm² (run FL3 of 2026-12-23, `signoff sim signoff/montail.toml flow`, 169 s and 264 CPU seconds). doc/logic.md has the flow.
+- The control logic, routed by the stock OpenROAD flow on sky130hd, has 2,277 cells (fill and taps left out) in 21,600 µm² (run FL7 of 2026-12-25, `signoff sim signoff/montail.toml flow`, 144 s and 220 CPU seconds). doc/logic.md has the flow.
 - Jitter and the reference profile are described in doc/model.md, the ISF in doc/isf.md, the comparator in doc/comparator.md and the logic's rules and cases in doc/logic.md.
 
 ### The loop

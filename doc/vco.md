@@ -75,10 +75,7 @@ The figures below are from the `vco` bench in run NB1, `signoff run signoff/mont
 | tail source drain-source voltage at the calibrated code (V) | 0.189 | 0.169 | 0.300 |
 | amplitude at 1.89 V and -40 C, calibrated codes (V) | 1.9346 | 1.9389 | 1.7392 |
 | stress_drift_v (V) | 1.961 | 1.990 | 1.908 |
-| cur after the check in lock at 1.89 V and -40 C | 1 | 2 | 0 |
-| amplitude there (V) | 1.7244 | 1.7047 | 1.7392 |
-| top level's trip there (V) | 1.7967 | 1.7821 | 1.8458 |
-| largest terminal voltage there (V) | 1.906 | 1.901 | 1.908 |
+| top level's trip at 1.89 V and -40 C (V) | 1.7967 | 1.7821 | 1.8458 |
 | tank common mode for the trips (V) | 0.804 | 0.796 | 0.766 |
 | level 0 trip (V) | 0.9254 | 0.8953 | 0.9808 |
 | preset_match | 1 | 1 | 1 |
@@ -121,7 +118,7 @@ The bench's CPU seconds split as follows (cal and step are the calibration sessi
 | ss | 143.9 | 48.1 | 89.7 | 80.2 | 259.5 | 184.8 | 806.2 |
 | ff | 189.6 | 44.1 | 96.1 | 18.0 | 313.2 | 184.0 | 845.0 |
 
-The bench ran beside the rest of the sign-off, so these seconds are loaded ones.
+The bench ran beside the rest of the sign-off, so these seconds are loaded ones. Since run NB1 the drift group holds one session, the calibrated codes alone, and a trip group (step 8) has joined: in run VT1 at tt they took 15.5 and 46.1 of the bench's 607.0 CPU seconds.
 
 ### Start at the slow process, 1.71 V and -40 C
 
@@ -190,9 +187,10 @@ The `vco` bench (model/vco_bench.py, run by signoff at each corner) repeats the 
 4. Fallback level L_fb, then every tail code against L_fb plus one fine step. The middle of the longest run of passing codes wins (the lower middle for an even run, the lower run on a tie). No passing code means fallback. The fallback level is the highest measured code below the amplitude whose next code lies above it, which is what the binary search finds wherever the trips rise with the code; the bench checks that the measured trips rise.
 5. Stress check of the chosen mode against the top level, lowering cur and repeating step 4 when it trips.
 6. Final band in the chosen mode, nearest 3.2 GHz at vmid, with the top level tested there.
-7. Check in lock at 1.89 V and -40 C: the calibrated codes at the final band, with the top level's trip measured at that supply and temperature. While it trips, cur falls by one code. The bench visits the calibrated cur and the one below it, then halves the span of codes not yet settled.
+7. The calibrated codes at the final band at 1.89 V and -40 C, unchanged, with the top level's trip measured at that supply and temperature. In lock a trip sets amp_high and changes no code, so the codes stay; amp_high_drift reads whether the top level trips there.
+8. A top-level trip in lock: at the final band's lock point, the vctrl where the KVCO points cross 3.2 GHz, the running oscillator settles at the calibrated codes, and then the comparator's strobe rises with amp_level at the top code and the codes are set that the logic's rule sets on a trip (in_lock_trip in model/logic_curves.py, which the logic bench's drift cases hold the RTL to: the same codes). The strobe stays high for the rest of the run; its fall and the decision's other two strobes are not in the deck.
 
-Each start runs from the bias point with a charge pulse across the tank. A deck that ngspice stops with the varactor model's cosh overflow under KLU is run again with the default solver, and reruns_without_klu counts these (see the note on the varactor model overflow). Within one cur code the oscillator keeps running from tail code 4 to fallback and through the other tail codes, as the logic steps them. A change of cur is always a fresh start, because a cur step disturbs the whole mirror for tens of nanoseconds (see the note on the cur step). Every amplitude the bench reads, decides on or reports waits until the per-cycle amplitude moves less than 0.05% a nanosecond over every 3 ns window, and is then the mean over the segment's last 2 ns. A segment gets 20 ns from a start (40 ns for the check at cur 0), 12 ns after a change of tail code or mode and 24 ns after a change of band. One that has not settled is lengthened (doubled, up to 96 ns) and its session run again, and past that the bench fails. settle_ns is the longest settle time of any segment.
+Each start runs from the bias point with a charge pulse across the tank. A deck that ngspice stops with the varactor model's cosh overflow under KLU is run again with the default solver, and reruns_without_klu counts these (see the note on the varactor model overflow). Within one cur code the oscillator keeps running from tail code 4 to fallback and through the other tail codes, as the logic steps them. A change of cur is a fresh start in calibration, because a cur step disturbs the whole mirror for tens of nanoseconds (see the note on the cur step); only the cur step deck of `make curves` changes cur in a running oscillator. Every amplitude the bench reads, decides on or reports waits until the per-cycle amplitude moves less than 0.05% a nanosecond over every 3 ns window, and is then the mean over the segment's last 2 ns. A segment gets 20 ns from a start (40 ns for the check at cur 0), 12 ns after a change of tail code or mode and 24 ns after a change of band. One that has not settled is lengthened (doubled, up to 96 ns) and its session run again, and past that the bench fails. settle_ns is the longest settle time of any segment.
 
 | figure | how it is taken |
 |---|---|
@@ -201,7 +199,9 @@ Each start runs from the bias point with a charge pulse across the tank. A deck 
 | tail_fshift_mhz | frequency at tail code 7 less that at code 0, same conditions |
 | stress_v | largest voltage between two terminals of one device, over the settled cycles, in the chosen mode and in fallback at the calibrated codes, at the search band and the final band; the devices are every kit device of the VCO and every device of the loads with a terminal on the tank or behind a capacitor from it |
 | stress_drift_v | the same in the chosen mode at the final band, at 1.89 V and -40 C, with the calibrated codes unchanged |
-| stress_drift_stepped_v, drift_cur_code | the same at the cur on which the logic's present in-lock check ends, for comparison |
+| amp_high_drift | 1 when the amplitude there is over the top level's trip measured there, which in lock sets amp_high |
+| lock_vctrl_v | vctrl at which the final band runs at 3.2 GHz, linear between the KVCO points |
+| inlock_trip_ps | step 8: the largest deviation of the tank's rising edges from the old clock, less the ramp that the settled new frequency builds up from the change, within 40 ns of it; the old clock is a straight-line fit to the edges over the last 2 ns before the change, the new one to the edges over the run's last 2 ns, and a run whose amplitude has not settled after the change is lengthened up to 192 ns (inlock_trip_signed_ps keeps the sign, late positive; inlock_trip_total_ps is the deviation with the ramp, inlock_trip_end_ps the part beyond it that stays, inlock_trip_mhz the frequency change) |
 | core_ma_cur<N> | mean current through L2p at tail code 4, for each cur code visited |
 | tail_source_v | vdd less the tail node's mean voltage at the calibrated codes |
 | tail_phase_n_deg, tail_phase_p_deg | phase of each tail node's 2f0 voltage against the 2f0 current into its resonator (coil, bank and wire), by Fourier projection over whole cycles; the pair's own capacitance and the fallback switch are not counted, so the top sits near +60 to +70 degrees |
@@ -211,7 +211,19 @@ The tail code moves f0 as well (tail_fshift_mhz, about -35 MHz from code 0 to 7 
 
 Coverage is taken at the calibrated cur and tail code at both ends of the pump window (0.35 V and vdd - 0.35 V) from separate 7.5 ns starts that read the frequency alone. The binary bank is fitted in 1/f^2 = a (1 + X + c X^2), exactly through bands 0, 1, 2, 4, 8, 16 and 31 at the top of the window in tail mode, and scaled at each other end and mode through that end's own bands 0 and 31. The varactor's share of the tank changes with the band's swing, so the fit is checked where it matters. The least fitted pair is simulated at both ends of both bands, and a pair is judged wholly from simulation or wholly from the fit, never from both. Every fitted pair counts as its fitted share less the fit's optimism (the most by which it overstated a simulated pair) and 5% of a step, and a pair whose bound falls below the least simulated share is simulated next, up to two pairs in each mode. The overlap figure is the least of the simulated shares and the fitted bounds (see the note on the band check). KVCO is the slope over 0.2 V centred on vmid and on vmid +- 0.35 V at the final band.
 
-`make curves CORNER=tt` runs the bench with --curves, which then sweeps every cur code in fallback and at every tail code at the search band and vmid, settled, and writes curves.json (the amplitudes and frequencies, the measured trips, the top code, the calibration and the coverage) in the run folder.
+`make curves CORNER=tt` runs the bench with --curves, which then sweeps every cur code in fallback and at every tail code at the search band and vmid, settled, and writes curves.json (the amplitudes and frequencies, the measured trips, the top code, the calibration and the coverage) in the run folder. It also runs step 8 with cur one code below the calibrated one and nothing else changed, measured the same way, and writes it as cur_step for the logic bench's plant (none where calibration ends on cur 0).
+
+## A top-level trip in lock
+
+One cur code down in the running oscillator at the calibrated codes and the lock point, from the cur step deck of runs CV1 and CV2 (`make curves` at tt and ss on 2026-12-25, schematic with the extracted divider); at ff calibration ends on cur 0, and the table gives the step that the rule before the top-level flag made there, its fault's fallback at cur 0, from the trip deck of run CV3:
+
+| corner | lock point | step | frequency change | deviation within 40 ns | beyond the ramp, largest | beyond the ramp, once settled |
+|---|---|---|---|---|---|---|
+| tt | band 9, 0.885 V | cur 4 to 3 | +3.49 MHz | -269 ps | -226 ps | -260 ps |
+| ss | band 5, 1.012 V | cur 7 to 6 | +2.17 MHz | -24.6 ps | +2.3 ps | +2.3 ps |
+| ff | band 15, 0.943 V | cur 0, tail mode to fallback | -33.7 MHz | +391 ps | -31.2 ps | -29.9 ps |
+
+The edges come early at tt: the step turns a trim segment on, the core current dips (see the note on the cur step), and the VCO runs fast while the amplitude recovers. At ss the top codes sit at the tail mirror's knee, so the step is small. In lock the logic now changes no code on a trip, and the row vco_inlock_trip judges step 8 with the codes that rule leaves: 0.354 ps at tt (run VT1, `signoff sim signoff/montail.toml vco --corner tt` on 2026-12-25, 607 CPU seconds for the bench, 46 of them for the trip deck), with a frequency change of 0.050 MHz that is the oscillator's own settling.
 
 ## Drift with temperature at held codes
 
@@ -227,7 +239,7 @@ At the loop bench's KVCO near the lock point in run NB1 (63.6 / 44.6 / 53.3 MHz/
 
 ## Open items
 
-- The cur step turns segments of the mirror on against its diode and dips the core current for tens of nanoseconds (see the note on the cur step). The bench starts afresh at every cur code, so its figures do not show it, but the logic's check in lock lowers cur in a running, locked loop.
+- The cur step turns segments of the mirror on against its diode and dips the core current for tens of nanoseconds (see the note on the cur step). The logic changes cur only with the outputs off, and no bench checks calibration's 16-cycle wait against the dip.
 - The tail mirror sits at its knee at the top cur codes (0.17 V across it at ss at cur 7 in run NB1), where each code adds far less than its design current. At ss calibration still ends on cur 7, because the ss amplitude never reaches the top level (see the note on the tail source).
 - KVCO over vmid +- 0.35 V is 43.5 to 61.8 MHz/V at tt, 34.3 to 62.1 at ss and 44.1 to 52.1 at ff (run NB1), against the plan's 55 MHz/V within 10%. At ss the curve sits lower against vmid than at tt, so its top still droops. A larger varactor flattens it further but loads vctrl, which raises the loop's peaking (see the note on KVCO over the lock window).
 - The tail gain at ss is +1.46% in run NB1, about five fine steps of the comparator there. A varactor twice the present vm took it to +0.05% and calibration into fallback (before the bank's native followers).

@@ -19,8 +19,8 @@ Each trim segment's gates are held at vdd while off and switched onto the mirror
 ## Consequence
 
 - The vco bench starts the oscillator afresh at every cur code, since a running session does not settle in a useful time.
-- The logic lowers cur by one code in lock when the top level trips. A step that turns a segment on (cur 6 to 5, 4 to 3, 2 to 1) will dip the amplitude and the frequency for tens of nanoseconds, which the loop sees as a phase disturbance, not as the small frequency step that the plan assumes.
+- In the running oscillator one code down from the calibrated codes at tt (cur 4 to 3) moved the edges by -226 ps beyond the new frequency's ramp within 40 ns, so the logic no longer changes cur in lock (see the note on the in-lock cur step). It still changes cur with the outputs off, in calibration and at the final band.
 
 ## Status
 
-Not fixed. Holding the off segments' gates at a replica of the diode voltage through a switch, or a reservoir capacitor on ib_vco, would cut the dip; either needs a run of the in-lock step with the loop closed.
+Not fixed. Holding the off segments' gates at a replica of the diode voltage through a switch, or a reservoir capacitor on ib_vco, would cut the dip. Each calibration decision waits 16 reference cycles (160 ns) after a code change, and no bench yet checks that wait against the dip in a running oscillator (pending list, vco_cur_step).
