@@ -31,7 +31,7 @@ Every figure in this section comes from run NB1 unless its line names another ru
 | vco_tail_peak | codes 1 to 6 | 4 / 2 / 4 | schematic with the extracted divider, vco bench |
 | vco_preset | 1 | 1 / 1 / 1 | schematic with the extracted divider, vco bench against model/presets.py |
 | vco_start_cold | at least 0 V, ss at 1.71 V and -40 °C | 0.425 V: least settled amplitude 1.2470 V (band 16, fallback, cur 0) against a level 0 trip of 0.8220 V | schematic with the extracted divider, vco_start bench, 15 starts |
-| vco_inlock_trip | at most 1 ps | 0.354 ps at tt (run VT1); 0.281 / 0.106 ps at ss / ff from the bench's trip deck run by hand at the codes and lock points of runs CV2 and CV3 (runs HT1, HT2) | schematic with the extracted divider, vco bench: the comparator strobed at the top level in the running oscillator at the lock point, with the codes the in-lock rule leaves (no change) |
+| vco_inlock_trip | at most 1 ps | 0.346 / 0.285 / 0.113 ps, run C20 | schematic with the extracted divider, vco bench: the comparator strobed at the top level in the running oscillator at the lock point, with the codes the in-lock rule leaves (no change) |
 | amp_fine_step | at most 0.3% | 0.2726 / 0.2777 / 0.2726% | schematic, amp bench |
 | amp_step_error | at most 0.15% | 0.0485 / 0.0506 / 0.0462% | schematic, amp bench |
 | isf_tank | at most 1.0 dB | 0.622 / 0.696 / 0.523 dB | schematic with the extracted divider, and model, isf bench |
@@ -75,7 +75,7 @@ Every figure in this section comes from run NB1 unless its line names another ru
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | at least 0 ns with a 5% derate | setup 0.734 and hold 0.279 ns at the slow library corner, setup 3.343 and hold 0.095 ns at the fast one, run FL7 | routed logic with OpenRCX parasitics, flow bench |
 | quad_div_skew (divider configuration) | within ±3 ps at 3 sigma, 30 samples at ss | mean minus and plus 3 sigma -1.62 and +1.67 ps, run C13 | extracted layout, quaddiv deck |
 
-Runs CV1, CV2 and CV3 are `make curves` at tt, ss and ff, with the vco bench's cur step and trip decks on the logic's rule before the in-lock flag. VT1 is `signoff sim signoff/montail.toml vco --corner tt`, HT1 and HT2 are the vco bench's trip deck run by hand at ss and ff, and LG2, RS2 and FL7 are the logic bench, the reset test and the flow bench, all on the tree that became the commit of the in-lock flag. All ran on 2026-12-25 (doc/vco.md and doc/logic.md have them).
+Runs CV1, CV2 and CV3 are `signoff sim` of the configuration that `make curves` writes, at tt, ss and ff, with the vco bench's cur step and trip decks on the logic's rule before the in-lock flag. VT1 is `signoff sim signoff/montail.toml vco --corner tt`, and LG2, RS2 and FL7 are the logic bench, the reset test and the flow bench, all on the tree that became the commit of the in-lock flag. All ran on 2026-12-25 (doc/vco.md and doc/logic.md have them).
 
 Power at tt by block (power bench, run NB1, each block on its own supply meter; the parts sum to the total):
 
@@ -158,6 +158,8 @@ The sign-off does not fit the plan's 10,800 CPU seconds, and it does not fit two
 | faults | about 980: the model bench at three corners 849, logic 65, the bias decks | not built | 200 | 627 s / 659 s for the three | |
 
 Run C17 is `.ci/run` on a clean clone of commit 8591a91 (the band bank with native followers; 2026-12-24, 16:32 to 17:44 UTC, empty HOME, CI=true, 8 cores, no other simulations on the machine). It passed (SIGNOFF OPEN for signoff/montail.toml with every failure on the pending list, SIGNOFF PASS for signoff/quad_div.toml) in 72 minutes and printed 16,313 CPU seconds of sign-off. Its loop bench took 2,249 / 2,092 / 2,793 CPU seconds (tt / ss / ff) and 19 / 18 / 47 minutes: both ff step runs stopped on the varactor's cosh under KLU and ran again with the default solver, the second only after the first had finished. The vco bench took 731 / 667 / 695, vco_start 448, the model bench 338 / 312 / 378, the isf bench about 249 a corner and the power bench 538 CPU seconds, and the three faults of signoff/montail.toml were caught in 799 s with the same figures as in run NB1. The vco_start bench came after C16: in run NB1 it took 598 CPU seconds (491 in run ST2, which ran beside three vco benches) and reran 2 of its 15 starts without KLU, and it adds that much to the total that signoff_cpu records. The loop bench reran 0 / 1 / 0 runs without KLU in C16 (tt / ss / ff). Every bench's time limit is more than twice its longest wall time in C15 and in C16. The isf bench's oscillator decks now run on the default solver, since a phase-noise run of the model bench overflowed the varactor's cosh under KLU in the CI run before C15 (isf-default-solver note); that costs the isf bench about 60 CPU seconds a corner (230 to 237 in C16 against about 173 in B1). Three attempts on the CPU total are recorded: the tank's pulse start with the step runs first (varactor-cosh-tank-start note), shorter runs in the short benches and the model bench (short-bench-cpu and model-bench-cpu notes), and a 10 ps largest step in the loop bench, which cut its CPU by about a third but moved the lock point by 0.1 V of vctrl and was not kept (loop-step-cpu note). The loop bench needs about 6,000 CPU seconds on an unloaded day, because the model_agreement row holds its two whole transistor step runs at 25 cycles, and the fault that reaches the model reruns the model bench at three corners. signoff starts its runs in the order of the locked rows, so the longest benches cannot be put first from the configuration.
+
+Run C20 is `.ci/run` on a clean clone of commit d5d7e38 (the in-lock top-level flag; 2026-12-25, 03:25 to 04:09 UTC, empty HOME, CI=true, 8 cores, no other simulations on the machine). It passed (SIGNOFF OPEN for signoff/montail.toml, 55 of 63 spec items, every failure on the pending list, and SIGNOFF PASS for signoff/quad_div.toml) in 44 minutes and printed 15,605 CPU seconds of sign-off. Its vco bench took 673 / 640 / 726 CPU seconds (tt / ss / ff) with the trip deck, and read vco_inlock_trip at 0.346 / 0.285 / 0.113 ps; the loop bench took 2,300 / 2,170 / 2,308 CPU seconds with no run repeated without KLU, and one pfdcp deck at ff ran again without KLU. The logic bench ran 31 cases with no failure in 74 CPU seconds, and the three faults of signoff/montail.toml were caught in 657 s.
 
 Run J1 is the same sign-off with two cores: `signoff run -j 2` on each configuration, on a clean clone of commit f2eacd0 with the layout built first, pinned to two of the eight cores (taskset), from 22:08 to 00:20 UTC on 2026-12-23; its first 62 minutes ran beside run C15 on the other six. It took 132 minutes (7,933 s) and 15,013 CPU seconds, against 62 minutes on six to eight cores in C15, and over the 105 minutes that a two-core machine allows inside CI's 120. Its spec check of signoff/montail.toml took 116 minutes, its faults 15 minutes and the divider's configuration under 2. The loop bench took 2,096 / 1,958 / 1,955 CPU seconds (tt / ss / ff) and reran 0 / 3 / 1 runs without KLU. Both runs ended SIGNOFF OPEN for signoff/montail.toml and SIGNOFF PASS for signoff/quad_div.toml, with the same rows open.
 

@@ -162,7 +162,7 @@ The corner files tests/cases/logic_tt.json, logic_ss.json and logic_ff.json are 
 
 A "generated" header names the source file, its SHA-256 and time, the commit, the run's temperature and band, the trips, the vco bench's own calibration and the cur step. load_corner sets the header aside. The generator is also tested on a made-up curves file (tests/cases/logic_curves_made_up.json).
 
-The committed files come from runs CV1, CV2 and CV3 (`make curves` at tt, ss and ff on 2026-12-25, each in its own output folder, on the band bank with native followers; schematic with the extracted divider; 910 / 740 / 783 CPU seconds of bench and 749 / 725 / 843 of curves). The header's commit is the one the working tree stood on, which held the vco bench's cur step and trip decks uncommitted, with the logic's rule before the in-lock flag. Calibration there ends on cur 4, tail code 3 at band 9 (tt), cur 7, tail code 3 at band 5 (ss) and cur 0, tail code 3 at band 15 (ff). One cur code down from those codes at the lock point moves the VCO by +3.49 MHz and its edges by -260 ps once settled, with a peak of -226 ps beyond the ramp within 40 ns, at tt, and by +2.17 MHz and +2.3 ps at ss, where the top codes sit at the tail mirror's knee; at ff no lower code is left.
+The committed files come from runs CV1, CV2 and CV3 (`signoff sim` of the configuration that `make curves` writes, at tt, ss and ff on 2026-12-25, each with its own --out folder, on the band bank with native followers; schematic with the extracted divider; 910 / 740 / 783 CPU seconds of bench and 749 / 725 / 843 of curves). The header's commit is the one the working tree stood on, which held the vco bench's cur step and trip decks uncommitted, with the logic's rule before the in-lock flag. Calibration there ends on cur 4, tail code 3 at band 9 (tt), cur 7, tail code 3 at band 5 (ss) and cur 0, tail code 3 at band 15 (ff). One cur code down from those codes at the lock point moves the VCO by +3.49 MHz and its edges by -260 ps once settled, with a peak of -226 ps beyond the ramp within 40 ns, at tt, and by +2.17 MHz and +2.3 ps at ss, where the top codes sit at the tail mirror's knee; at ff no lower code is left.
 
 ## Results
 

@@ -215,7 +215,7 @@ Coverage is taken at the calibrated cur and tail code at both ends of the pump w
 
 ## A top-level trip in lock
 
-One cur code down in the running oscillator at the calibrated codes and the lock point, from the cur step deck of runs CV1 and CV2 (`make curves` at tt and ss on 2026-12-25, schematic with the extracted divider); at ff calibration ends on cur 0, and the table gives the step that the rule before the top-level flag made there, its fault's fallback at cur 0, from the trip deck of run CV3:
+One cur code down in the running oscillator at the calibrated codes and the lock point, from the cur step deck of runs CV1 and CV2 (`signoff sim` of the `make curves` configuration at tt and ss on 2026-12-25, schematic with the extracted divider); at ff calibration ends on cur 0, and the table gives the step that the rule before the top-level flag made there, its fault's fallback at cur 0, from the trip deck of run CV3:
 
 | corner | lock point | step | frequency change | deviation within 40 ns | beyond the ramp, largest | beyond the ramp, once settled |
 |---|---|---|---|---|---|---|
@@ -223,7 +223,7 @@ One cur code down in the running oscillator at the calibrated codes and the lock
 | ss | band 5, 1.012 V | cur 7 to 6 | +2.17 MHz | -24.6 ps | +2.3 ps | +2.3 ps |
 | ff | band 15, 0.943 V | cur 0, tail mode to fallback | -33.7 MHz | +391 ps | -31.2 ps | -29.9 ps |
 
-The edges come early at tt: the step turns a trim segment on, the core current dips (see the note on the cur step), and the VCO runs fast while the amplitude recovers. At ss the top codes sit at the tail mirror's knee, so the step is small. In lock the logic now changes no code on a trip, and the row vco_inlock_trip judges step 8 with the codes that rule leaves: 0.354 ps at tt (run VT1, `signoff sim signoff/montail.toml vco --corner tt` on 2026-12-25, 607 CPU seconds for the bench, 46 of them for the trip deck), with a frequency change of 0.050 MHz that is the oscillator's own settling.
+The edges come early at tt: the step turns a trim segment on, the core current dips (see the note on the cur step), and the VCO runs fast while the amplitude recovers. At ss the top codes sit at the tail mirror's knee, so the step is small. In lock the logic now changes no code on a trip, and the row vco_inlock_trip judges step 8 with the codes that rule leaves: 0.346 / 0.285 / 0.113 ps at tt / ss / ff in run C20 (`.ci/run` on 2026-12-25, README), with frequency changes of +0.050 / -0.007 / -0.077 MHz that are the oscillator's own settling. In run VT1 (`signoff sim signoff/montail.toml vco --corner tt` on the same day) the trip deck took 46 of the bench's 607 CPU seconds.
 
 ## Drift with temperature at held codes
 

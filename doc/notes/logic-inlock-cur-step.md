@@ -24,7 +24,7 @@ The benches had not shown it: the logic bench's curves came from a run on the ol
 
 In lock a top-level trip sets amp_high (bit 7 of TAIL) and changes no code, as the plan's rule asks: no VCO code changes while out_en is high. The check at the final band, before the long counts and with the outputs off, still lowers cur on a trip. An assertion in montail_ctrl reports any code change between two cycles with out_en high.
 
-With the fix the same cases keep lock and out_en at tt and ff with no code change and a feedback edge that moves 0.001 ps (run LG2), and the vco bench's trip deck, the comparator strobed at the top level with the codes the rule then leaves, reads under 1 ps (row vco_inlock_trip).
+With the fix the same cases keep lock and out_en at tt and ff with no code change and a feedback edge that moves 0.001 ps (run LG2), and the vco bench's trip deck, the comparator strobed at the top level with the codes the rule then leaves, reads 0.346 / 0.285 / 0.113 ps at tt / ss / ff (row vco_inlock_trip, run C20).
 
 ## What this leaves
 
