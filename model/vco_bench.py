@@ -586,21 +586,25 @@ class Bench:
                                                             r"Unable to open|no such vector|could not find|not available", line)]
         return os.waitstatus_to_exitcode(status), bad
 
-    def session(self, settings, tag, full=False, vdd=None, temp=None, first=FIRST_LENGTH):
+    def session(self, settings, tag, full=False, vdd=None, temp=None, first=FIRST_LENGTH, lengths=None, longest=None):
         """Settings held in turn in one running oscillator, each until its amplitude has settled. A segment that
-        has not settled by its end is lengthened and the session run again, up to LONGEST."""
+        has not settled by its end is lengthened and the session run again, up to its longest (LONGEST unless
+        given). lengths replaces the first lengths that follow from the changes."""
         vdd = self.vdd if vdd is None else vdd
-        lengths = [first] + [BAND_LENGTH if after.band != before.band else MODE_LENGTH if after.fallback != before.fallback
-                             else NEXT_LENGTH for before, after in zip(settings, settings[1:])]
+        if lengths is None:
+            lengths = [first] + [BAND_LENGTH if after.band != before.band else MODE_LENGTH if after.fallback != before.fallback
+                                 else NEXT_LENGTH for before, after in zip(settings, settings[1:])]
+        lengths = list(lengths)
+        longest = [LONGEST] * len(settings) if longest is None else longest
         while True:
             try:
                 return self.segments(list(zip(settings, lengths)), tag, full, vdd, temp)
             except Unsettled as error:
                 for index, settle in error.late.items():
-                    if lengths[index] >= LONGEST:
+                    if lengths[index] >= longest[index]:
                         raise VcoError(f"{tag}: {settings[index].name()} had not settled after {lengths[index] * 1e9:.0f} ns "
                                        f"(last slope window over the limit ended {settle * 1e9:.1f} ns after the change)") from None
-                    lengths[index] = min(LONGEST, lengths[index] * LENGTHEN)
+                    lengths[index] = min(longest[index], lengths[index] * LENGTHEN)
 
     def segments(self, segments, tag, full, vdd, temp):
         saves, names = ["v(tankp)", "v(tankn)"], ["tankp", "tankn"]
@@ -1057,23 +1061,10 @@ def lock_point(curve, vmid, target=F_TARGET):
 
 def code_change(bench, before, after, tag):
     """The running oscillator settled at before, then changed to after, the edges read until the change has
-    settled. Returns the phase hit of the change (measure.step_phase over HIT_SPAN) and the second segment's
-    result."""
-    lengths = [FIRST_LENGTH, HIT_LENGTH]
-    while True:
-        try:
-            first, second = bench.segments(list(zip([before, after], lengths)), tag, False, bench.vdd, None)
-            break
-        except Unsettled as error:
-            for index, settle in error.late.items():
-                longest = LONGEST if index == 0 else HIT_LONGEST
-                if lengths[index] >= longest:
-                    raise VcoError(f"{tag}: {[before, after][index].name()} had not settled after "
-                                   f"{lengths[index] * 1e9:.0f} ns") from None
-                lengths[index] = min(longest, lengths[index] * LENGTHEN)
+    settled. Returns the phase hit of the change (measure.step_phase over HIT_SPAN)."""
+    first, second = bench.session([before, after], tag, lengths=[FIRST_LENGTH, HIT_LENGTH], longest=[LONGEST, HIT_LONGEST])
     edges = np.concatenate([first["edges"][first["edges"] < second["start"]], second["edges"]])
-    hit = measure.step_phase(edges, second["start"], HIT_SPAN, READ_WINDOW)
-    return hit, second
+    return measure.step_phase(edges, second["start"], HIT_SPAN, READ_WINDOW)
 
 
 def setting_key(setting):
@@ -1160,7 +1151,7 @@ def main(argv=None):
         lock_vctrl = lock_point(curve, vmid)
         held = Setting(final, cur, tail, code is None, lock_vctrl)
         tripped = logic_curves.in_lock_trip(cur, tail, code is None)
-        trip, _ = code_change(bench, held, Setting(final, *tripped, lock_vctrl, level=top, strobe=True), "trip")
+        trip = code_change(bench, held, Setting(final, *tripped, lock_vctrl, level=top, strobe=True), "trip")
 
         segments = [result for session in (cal["steps"] | cal["sessions"]).values() for result in session["segments"]]
         segments += [cal["check"]] + list(judged) + [held_drift]
@@ -1169,7 +1160,7 @@ def main(argv=None):
         extra = curves(bench, search) if args.curves else None
         if args.curves and cur > 0:
             # One cur code down in the running VCO, for the logic bench's plant
-            step, _ = code_change(bench, held, Setting(final, cur - 1, tail, code is None, lock_vctrl), "curstep")
+            step = code_change(bench, held, Setting(final, cur - 1, tail, code is None, lock_vctrl), "curstep")
             extra["cur_step"] = {"cur": cur, "tail": tail, "fallback": code is None, "band": final,
                                  "vctrl": lock_vctrl, "df_hz": step["df_hz"], "total_s": step["total_s"],
                                  "hit_s": step["hit_s"], "end_s": step["end_s"]}

@@ -188,7 +188,7 @@ The `vco` bench (model/vco_bench.py, run by signoff at each corner) repeats the 
 5. Stress check of the chosen mode against the top level, lowering cur and repeating step 4 when it trips.
 6. Final band in the chosen mode, nearest 3.2 GHz at vmid, with the top level tested there.
 7. The calibrated codes at the final band at 1.89 V and -40 C, unchanged, with the top level's trip measured at that supply and temperature. In lock a trip sets amp_high and changes no code, so the codes stay; amp_high_drift reads whether the top level trips there.
-8. A top-level trip in lock: at the final band's lock point, the vctrl where the KVCO points cross 3.2 GHz, the running oscillator settles at the calibrated codes, and then the comparator's strobe rises with amp_level at the top code and the codes are set that the logic's rule sets on a trip (in_lock_trip in model/logic_curves.py, which the logic bench's drift cases hold the RTL to: the same codes). The strobe stays high for the rest of the run; its fall and the decision's other two strobes are not in the deck.
+8. A top-level trip in lock: at the final band's lock point, the vctrl where the KVCO points cross 3.2 GHz, the running oscillator settles at the calibrated codes, and then the comparator's strobe rises with amp_level at the top code and the codes are set that the logic's rule sets on a trip (in_lock_trip in model/logic_curves.py: the same codes, which is what the logic bench's drift cases require of the RTL). The strobe stays high for the rest of the run; its fall and the decision's other two strobes are not in the deck.
 
 Each start runs from the bias point with a charge pulse across the tank. A deck that ngspice stops with the varactor model's cosh overflow under KLU is run again with the default solver, and reruns_without_klu counts these (see the note on the varactor model overflow). Within one cur code the oscillator keeps running from tail code 4 to fallback and through the other tail codes, as the logic steps them. A change of cur is a fresh start in calibration, because a cur step disturbs the whole mirror for tens of nanoseconds (see the note on the cur step); only the cur step deck of `make curves` changes cur in a running oscillator. Every amplitude the bench reads, decides on or reports waits until the per-cycle amplitude moves less than 0.05% a nanosecond over every 3 ns window, and is then the mean over the segment's last 2 ns. A segment gets 20 ns from a start (40 ns for the check at cur 0), 12 ns after a change of tail code or mode and 24 ns after a change of band. One that has not settled is lengthened (doubled, up to 96 ns) and its session run again, and past that the bench fails. settle_ns is the longest settle time of any segment.
 
